@@ -1,0 +1,442 @@
+girth-lock ring oscillator with its bias and real loads: bands, fine range and injection
+.include $ROOT/spice/globals.sp
+
+.param band=0 vc=0.325 tp=100n rnudge=1e15
+.param b0={band-2*floor(band/2)}
+.param b1={floor(band/2)-2*floor(band/4)}
+.param b2={floor(band/4)-2*floor(band/8)}
+.param b3={floor(band/8)-2*floor(band/16)}
+.param b4={floor(band/16)}
+
+* KIT INVERTER FOR LOADS AND DRIVERS
+.subckt load_inv A Y VDD VSS nn=3 np=3
+N1 Y A VDD VDD pmos_rvt l=20n nfin={np}
+N2 Y A VSS VSS nmos_rvt l=20n nfin={nn}
+* An output with no capacitance stalls the time step at -40 C, so every stand-in drives a small wire.
+C1 Y VSS {0.5f*cscale*wirescale}
+.ends
+
+* SUPPLIES
+Vring vddr 0 {vdd}
+Vbias vddb 0 {vdd}
+Vbuf vddo 0 {vdd}
+Vaux vdda 0 {vdd}
+
+* CONTROLS
+Vctrl vctrl_src 0 {vc}
+Rctrl vctrl_src vctrl 1k
+* The kit models at -40 C sometimes reach NaN in the operating point. A failed run is repeated with
+* this shunt lowered, which moves VCTRL by microvolts at most but changes the Newton path.
+Rnudge vctrl 0 {rnudge}
+Vpd pd 0 0
+Vfast fast 0 0
+Vicp0 icp0 0 0
+Vicp1 icp1 0 0
+Vicp2 icp2 0 0
+Vband0 band0 0 {vdd*b0}
+Vband1 band1 0 {vdd*b1}
+Vband2 band2 0 {vdd*b2}
+Vband3 band3 0 {vdd*b3}
+Vband4 band4 0 {vdd*b4}
+
+* ENABLE AND PULSE DRIVERS
+Ven en_src 0 pwl(0 0 10p 0 25p {vdd})
+Xen1 en_src en_b vdda 0 load_inv nn=2 np=2
+Xen2 en_b en vdda 0 load_inv nn=4 np=6
+Vpulse pulse_src 0 pwl(0 0 {tp} 0 {tp+15p} {vdd} {tp+25p} {vdd} {tp+40p} 0)
+Xpl1 pulse_src pulse_b vdda 0 load_inv nn=2 np=3
+Xpl2 pulse_b pulse vdda 0 load_inv nn=4 np=6
+
+* DEVICE UNDER TEST
+Xbias vctrl pd fast icp0 icp1 icp2 vbn vbp iref vpre vddb 0 bias
+Xring vbn vbp band0 band1 band2 band3 band4 pulse en node clk vddr 0 ring_osc
+Xbuf clk en out vddo 0 out_buffer
+Niref iref iref 0 0 nmos_rvt l=40n nfin=2
+
+* LOADS
+* The divider, the counter and the PFD run as in the loop. PREF is held low, so the PFD only
+* loads NODE through its gate.
+Vdiv vddd 0 {vdd}
+Vrstn rstn 0 {vdd}
+Vnsel0 nsel0 0 0
+Vnsel1 nsel1 0 0
+Vnsel2 nsel2 0 {vdd}
+Vpref pref 0 0
+Xdiv clk rstn half halfb vddd 0 tspc_div2
+Xcount half nsel0 nsel1 nsel2 rstn node win divclk state0 state1 state2 vddd 0 counter
+Xpfd pref node win en up upb dn dnb vddd 0 pfd
+Ctree out 0 {50f*cscale}
+
+* WIRES BETWEEN BLOCKS
+Cw_vctrl vctrl 0 {1f*cscale*wirescale}
+Cw_vbn vbn 0 {1f*cscale*wirescale}
+Cw_vbp vbp 0 {1f*cscale*wirescale}
+Cw_iref iref 0 {1f*cscale*wirescale}
+Cw_vpre vpre 0 {1f*cscale*wirescale}
+Cw_pulse pulse 0 {1f*cscale*wirescale}
+Cw_en en 0 {1f*cscale*wirescale}
+Cw_node node 0 {1f*cscale*wirescale}
+Cw_clk clk 0 {1f*cscale*wirescale}
+Cw_out out 0 {1f*cscale*wirescale}
+Cw_half half 0 {1f*cscale*wirescale}
+Cw_halfb halfb 0 {1f*cscale*wirescale}
+Cw_win win 0 {1f*cscale*wirescale}
+Cw_divclk divclk 0 {1f*cscale*wirescale}
+Cw_up up 0 {1f*cscale*wirescale}
+Cw_upb upb 0 {1f*cscale*wirescale}
+Cw_dn dn 0 {1f*cscale*wirescale}
+Cw_dnb dnb 0 {1f*cscale*wirescale}
+
+* At -40 C the kit models reach NaN in the operating point on nodes held only by off devices
+* (series switches, band capacitor plates), so every node gets a 10 GOhm shunt.
+.options klu rshunt=1e10
+
+.control
+set noaskquit
+
+* Vectors made after a transient belong to its plot and vanish with the next run,
+* so every value that outlives a run is declared here first.
+let failed = 0
+let vhalf = 0
+let b = 0
+let s = 0
+let vcs = 0
+let tstop = 0
+let step = 0
+let done = 0
+let needed = 0
+let tlast = 0
+let attempt = 0
+let rn = 0
+let nudges = vector(4)
+let nudges[0] = 1e15
+let nudges[1] = 1e12
+let nudges[2] = 3e11
+let nudges[3] = 1e11
+let overlap = 1e9
+let fine = 1e9
+let band6 = -1
+let vbest = 0
+let best = 1e9
+let kvco = 0
+let tref0 = 0
+let tref1 = 0
+let tref5 = 0
+let period = 0
+let span_ref = 0
+let ffree = 0
+let pring = 0
+let pbias = 0
+let pbuf = 0
+let nstep = 17
+let offset = vector(17)
+let advance = vector(17)
+let delay = 12e-12
+let k = 0
+let target = 0
+let tsrc = 0
+let flo = vector(32)
+let fmid = vector(32)
+let fhi = vector(32)
+
+* BAND SWEEP
+* Each run is cut to about five periods, estimated from the band below. The mid-window point is
+* run only where a band reaches 6 GHz, elsewhere the mean of the window ends stands in for it.
+let vgrid = vector(3)
+let vgrid[0] = 0.2
+let vgrid[1] = 0.45
+let vgrid[2] = 0.325
+let festimate = vector(3) * 0 + 1.2
+let b = 0
+while b < 32
+  alterparam band = $&b
+  let s = 0
+  while s < 3
+    let needed = 1
+    if s = 2
+      let needed = 0
+      if flo[b] < 6.5 and fhi[b] > 5.5
+        let needed = 1
+      end
+    end
+    if needed > 0
+      let vcs = vgrid[s]
+      alterparam vc = $&vcs
+      let tstop = 0.1e-9 + 4.8 / (festimate[s] * 1e9)
+      let step = 2e-12
+      let attempt = 0
+      let done = 0
+      while done < 1
+        let rn = nudges[attempt]
+        alterparam rnudge = $&rn
+        let tlast = 0
+        reset
+        tran $&step $&tstop 0 $&step
+        let tlast = time[length(time) - 1]
+        if tlast > 0.999 * tstop
+          let done = 1
+        else
+          let attempt = attempt + 1
+          if attempt > 3
+            echo "band $&b vctrl $&vcs: transient failed"
+            quit 1
+          end
+          let step = step * 2 / 3
+        end
+      end
+      let vhalf = v(vddr)[0] / 2
+      let ta = -1
+      let tb = -1
+      meas tran ta when v(node)=$&vhalf rise=2
+      meas tran tb when v(node)=$&vhalf rise=4
+      if ta < 0 or tb < 0
+        echo "band $&b vctrl $&vcs: no clean NODE period"
+        let failed = 1
+      else
+        let f = 2 / (tb - ta) / 1e9
+        let festimate[s] = 0.9 * f
+        if s = 0
+          let flo[b] = f
+        end
+        if s = 1
+          let fhi[b] = f
+        end
+        if s = 2
+          let fmid[b] = f
+        end
+      end
+    else
+      let fmid[b] = (flo[b] + fhi[b]) / 2
+    end
+    let s = s + 1
+  end
+  let fa = flo[b]
+  let fb = fmid[b]
+  let fc = fhi[b]
+  echo "band $&b: $&fa $&fb $&fc GHz"
+  let b = b + 1
+end
+if failed > 0
+  echo "ring bench: band sweep failed"
+  quit 1
+end
+
+* BAND FIGURES
+let b = 0
+while b < 31
+  let wlow = fhi[b] - flo[b]
+  let whigh = fhi[b + 1] - flo[b + 1]
+  let wide = wlow
+  if whigh > wlow
+    let wide = whigh
+  end
+  let o = 100 * (fhi[b] - flo[b + 1]) / wide
+  if o < overlap
+    let overlap = o
+  end
+  let b = b + 1
+end
+let b = 0
+while b < 32
+  let r = 100 * (fhi[b] - flo[b]) / fmid[b]
+  if r < fine
+    let fine = r
+  end
+  let b = b + 1
+end
+
+* BAND AT 6 GHZ
+let b = 0
+while b < 32
+  if flo[b] <= 6 and fhi[b] >= 6
+    if fmid[b] >= 6
+      let slope = (fmid[b] - flo[b]) / 0.125
+      let vtry = 0.2 + (6 - flo[b]) / slope
+    else
+      let slope = (fhi[b] - fmid[b]) / 0.125
+      let vtry = 0.325 + (6 - fmid[b]) / slope
+    end
+    let distance = abs(vtry - 0.325)
+    if distance < best
+      let best = distance
+      let band6 = b
+      let vbest = vtry
+      let kvco = slope
+    end
+  end
+  let b = b + 1
+end
+if band6 < 0
+  echo "ring bench: no band contains 6.0 GHz"
+  quit 1
+end
+
+* FREE RUN AT 6 GHZ
+alterparam band = $&band6
+alterparam vc = $&vbest
+alterparam tp = 100n
+let attempt = 0
+let done = 0
+while done < 1
+  let rn = nudges[attempt]
+  alterparam rnudge = $&rn
+  let tlast = 0
+  reset
+  tran 1.5p 1.3n 0 1.5p
+  let tlast = time[length(time) - 1]
+  if tlast > 1.299e-9
+    let done = 1
+  else
+    let attempt = attempt + 1
+    if attempt > 3
+      echo "ring bench: free run at 6 GHz failed"
+      quit 1
+    end
+  end
+end
+let vhalf = v(vddr)[0] / 2
+let t0 = -1
+let t1 = -1
+let t5 = -1
+meas tran t0 when v(node)=$&vhalf rise=3
+meas tran t1 when v(node)=$&vhalf rise=4
+meas tran t5 when v(node)=$&vhalf rise=7
+let iring = 1
+let ibias = 1
+let ibuf = 1
+if t0 < 0 or t1 < 0 or t5 < 0
+  echo "ring bench: free run at 6 GHz has no NODE edges"
+  quit 1
+end
+meas tran iring avg i(vring) from=$&t1 to=$&t5
+meas tran ibias avg i(vbias) from=$&t1 to=$&t5
+meas tran ibuf avg i(vbuf) from=$&t1 to=$&t5
+if iring > 0 or ibias > 0 or ibuf > 0
+  echo "ring bench: supply currents not measured"
+  quit 1
+end
+let tref0 = t0
+let tref1 = t1
+let tref5 = t5
+let period = (t5 - t1) / 3
+let span_ref = t5 - t0
+let ffree = 1e-9 / period
+let pring = -iring * 2 * vhalf * 1e3
+let pbias = -ibias * 2 * vhalf * 1e3
+let pbuf = -ibuf * 2 * vhalf * 1e3
+
+* INJECTION SWEEP
+let k = 0
+while k < nstep
+  let target = tref1 + period * (k / 16 - 0.5)
+  let tsrc = target - delay - 7.5e-12
+  alterparam tp = $&tsrc
+  let attempt = 0
+  let done = 0
+  while done < 1
+    let rn = nudges[attempt]
+    alterparam rnudge = $&rn
+    let tlast = 0
+    reset
+    tran 1.5p 1.3n 0 1.5p
+    let tlast = time[length(time) - 1]
+    if tlast > 1.299e-9
+      let done = 1
+    else
+      let attempt = attempt + 1
+      if attempt > 3
+        echo "ring bench: injection run $&k did not finish"
+        quit 1
+      end
+    end
+  end
+  let p0 = -1
+  let e0 = -1
+  let e5 = -1
+  meas tran p0 when v(pulse)=$&vhalf rise=1
+  meas tran e0 when v(node)=$&vhalf rise=3
+  meas tran e5 when v(node)=$&vhalf rise=7
+  if p0 < 0 or e0 < 0 or e5 < 0
+    echo "ring bench: injection run $&k failed"
+    quit 1
+  end
+  let delay = p0 - tsrc - 7.5e-12
+  let offset[k] = (p0 - tref1) * 1e12
+  let advance[k] = (span_ref - (e5 - e0)) * 1e12
+  let oa = offset[k]
+  let ob = advance[k]
+  echo "injection offset $&oa ps advance $&ob ps"
+  let k = k + 1
+end
+
+* INJECTOR ZERO AND SLOPE
+* The restoring flank runs from the largest advance down towards zero as the pulse moves later.
+* A straight line through its points between 10% and 90% of the peak gives beta and the zero.
+let peak = 0
+let ipeak = -1
+let k = 0
+while k < nstep
+  if advance[k] > peak
+    let peak = advance[k]
+    let ipeak = k
+  end
+  let k = k + 1
+end
+if ipeak < 0 or peak < 1
+  echo "ring bench: injection gives no advance"
+  quit 1
+end
+let sx = 0
+let sy = 0
+let sxx = 0
+let sxy = 0
+let count = 0
+let k = ipeak
+let inflank = 1
+while k < nstep
+  if inflank > 0
+    if advance[k] <= 0.9 * peak and advance[k] >= 0.1 * peak
+      let sx = sx + offset[k]
+      let sy = sy + advance[k]
+      let sxx = sxx + offset[k] * offset[k]
+      let sxy = sxy + offset[k] * advance[k]
+      let count = count + 1
+    end
+    if advance[k] < 0.1 * peak
+      let inflank = 0
+    end
+  end
+  let k = k + 1
+end
+if count < 2
+  echo "ring bench: too few points on the restoring flank"
+  quit 1
+end
+let slope = (count * sxy - sx * sy) / (count * sxx - sx * sx)
+let intercept = (sy - slope * sx) / count
+let beta = -slope
+let zero = -intercept / slope
+if beta <= 0
+  echo "ring bench: injection slope is not restoring"
+  quit 1
+end
+
+* FIGURES
+let fa = flo[0]
+let fc = fhi[31]
+echo "fmin_ghz = $&fa"
+echo "fmax_ghz = $&fc"
+echo "overlap_pct = $&overlap"
+echo "fine_min_pct = $&fine"
+echo "kvco_ghz_per_v = $&kvco"
+echo "band_6g = $&band6"
+echo "vctrl_6g = $&vbest"
+echo "f_free_ghz = $&ffree"
+echo "ring_power_mw = $&pring"
+echo "bias_power_mw = $&pbias"
+echo "buffer_power_mw = $&pbuf"
+echo "inj_zero_ps = $&zero"
+echo "beta = $&beta"
+quit 0
+.endc
+.end

@@ -1,0 +1,62 @@
+"""Plots of the loop bench's runs for the datasheet."""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from girth import loopbench, measure  # noqa: E402
+
+def errors(folder, vdd):
+    waves = measure.read_wrdata(folder / "waves.dat", loopbench.STEP_PROBES)
+    half = vdd / 2
+    time = waves["time"]
+    pref = measure.crossings(time, waves["v(xcore.pref)"], half, "rise")
+    error = measure.timing_error(loopbench.windowed_rises(waves, vdd), pref)
+    return waves, error
+
+
+def lock_transient(run_folder, vdd, output, title):
+    run_folder = Path(run_folder)
+    settling, settling_error = errors(run_folder / "settling_step", vdd)
+    _, transistor_error = errors(run_folder / "transistor_lock", vdd)
+    time = settling["time"]
+    ref = measure.crossings(time, settling["v(ref)"], vdd / 2, "rise")
+    counts = measure.counts_per_cycle(ref, measure.crossings(time, settling["v(clkout)"],
+                                                             vdd / 2, "rise"))
+
+    figure, axes = plt.subplots(3, 1, figsize=(7, 7), sharex=True)
+    axes[0].plot(np.arange(len(settling_error)), settling_error * 1e12, ".-", ms=3,
+                 label="settling run (behavioural ring and dividers)")
+    axes[0].plot(np.arange(len(transistor_error)), transistor_error * 1e12, "s-", ms=3,
+                 label="transistors alone")
+    for limit in (-10, 10):
+        axes[0].axhline(limit, color="grey", lw=0.8, ls="--")
+    axes[0].set_ylabel("NODE·WIN − PREF (ps)")
+    axes[0].legend(loc="lower right", fontsize=7)
+    axes[1].plot(np.arange(len(counts)), counts, ".", ms=3)
+    axes[1].set_ylabel("CLKOUT edges\nper cycle")
+    cycles = (time - ref[0]) / loopbench.TREF
+    axes[2].plot(cycles, settling["v(xcore.vctrl)"] * 1e3, lw=0.6, label="VCTRL")
+    axes[2].plot(cycles, settling[f"v({loopbench.C1_NODE})"] * 1e3, lw=0.8, label="C1")
+    axes[2].set_ylabel("mV")
+    axes[2].set_xlabel("reference cycle")
+    axes[2].legend(loc="best", fontsize=7)
+    axes[0].set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
+def main(argv):
+    if len(argv) != 5:
+        print("usage: python3 -m girth.plots RUN_FOLDER VDD OUTPUT.png TITLE", file=sys.stderr)
+        return 2
+    lock_transient(argv[1], float(argv[2]), argv[3], argv[4])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,194 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from girth.measure import (MeasureError, average_power, counts_per_cycle, crossings,
+                           read_wrdata, spur_dbc, timing_error)
+
+CASES = Path(__file__).parent / "cases"
+FOUT = 6.0e9
+FREF = 250e6
+N = 24
+
+
+def grid_edges(cycles, error=None, fout=FOUT, start=37e-12):
+    k = np.arange(cycles * N)
+    edges = start + k / fout
+    if error is not None:
+        edges = edges + error(k, edges)
+    return edges
+
+
+# WRDATA FILES
+
+def test_read_wrdata_columns():
+    data = read_wrdata(CASES / "wrdata_sine.txt", ["v(a)", "I(V1)"])
+    assert set(data) == {"time", "v(a)", "I(V1)"}
+    assert data["time"].size == 30
+    assert data["time"][-1] == pytest.approx(1e-9)
+    assert data["v(a)"].max() == pytest.approx(0.499985788)
+    assert data["time"][np.argmax(data["v(a)"])] == pytest.approx(2.512e-10)
+    np.testing.assert_allclose(data["I(V1)"], -data["v(a)"] / 1e3, rtol=1e-6, atol=1e-18)
+
+
+def test_read_wrdata_falling_edge_of_file():
+    data = read_wrdata(CASES / "wrdata_sine.txt", ["v(a)"])
+    falls = crossings(data["time"], data["v(a)"], 0.0, "fall")
+    rises = crossings(data["time"], data["v(a)"], 0.0, "rise")
+    assert falls.size == 1 and falls[0] == pytest.approx(0.5e-9, abs=1e-12)
+    assert rises.size == 0
+
+
+@pytest.mark.parametrize("name, names", [
+    ("wrdata_missing.txt", ["v(a)"]),
+    ("wrdata_sine.txt", ["v(b)"]),
+    ("wrdata_garbled.txt", ["v(a)"]),
+    ("wrdata_short_line.txt", ["v(a)"]),
+    ("wrdata_one_row.txt", ["v(a)"]),
+    ("wrdata_time_back.txt", ["v(a)"]),
+])
+def test_read_wrdata_rejects(name, names):
+    with pytest.raises(MeasureError):
+        read_wrdata(CASES / name, names)
+
+
+def test_measure_error_is_value_error():
+    assert issubclass(MeasureError, ValueError)
+
+
+# CROSSINGS
+
+def test_crossings_rise_and_fall_of_sine():
+    time = np.arange(0, 3001) * 1e-12
+    value = np.sin(2 * np.pi * 1e9 * (time - 0.1e-9))
+    rises = crossings(time, value, 0.5, "rise")
+    falls = crossings(time, value, 0.5, "fall")
+    np.testing.assert_allclose(rises, 0.1e-9 + np.arange(3) * 1e-9 + 1e-9 / 12, atol=2e-15)
+    np.testing.assert_allclose(falls, 0.1e-9 + np.arange(3) * 1e-9 + 5e-9 / 12, atol=2e-15)
+
+
+def test_crossings_interpolates_between_samples():
+    time = np.array([0.0, 10e-12, 20e-12, 30e-12])
+    value = np.array([0.0, 0.7, 0.7, 0.0])
+    assert crossings(time, value, 0.35, "rise") == pytest.approx([5e-12])
+    assert crossings(time, value, 0.175, "fall") == pytest.approx([27.5e-12])
+
+
+@pytest.mark.parametrize("edge", ["both", "Rise", "", None])
+def test_crossings_rejects_edge(edge):
+    with pytest.raises(MeasureError):
+        crossings([0, 1, 2], [0, 1, 0], 0.5, edge)
+
+
+@pytest.mark.parametrize("time, value", [
+    ([0, 1, 2], [0, 1]),
+    ([0, 2, 1], [0, 1, 0]),
+    ([0], [0]),
+    ([0, 1, 2], [0, float("nan"), 0]),
+])
+def test_crossings_rejects_bad_series(time, value):
+    with pytest.raises(MeasureError):
+        crossings(time, value, 0.5, "rise")
+
+
+# COUNTS AND TIMING ERROR
+
+def test_counts_per_cycle_half_open():
+    ref = np.array([0, 4, 8, 12]) * 1e-9
+    edges = np.array([0, 1, 2, 3, 4, 5, 9, 10, 11, 11.9, 12.5]) * 1e-9
+    assert counts_per_cycle(ref, edges).tolist() == [4, 2, 4]
+    assert counts_per_cycle(ref, edges[::-1]).tolist() == [4, 2, 4]
+
+
+def test_counts_per_cycle_rejects():
+    with pytest.raises(MeasureError):
+        counts_per_cycle([0.0], [0.5e-9])
+    with pytest.raises(MeasureError):
+        counts_per_cycle([4e-9, 0.0], [0.5e-9])
+
+
+def test_timing_error_sign_and_size():
+    shift = {N: 3e-12, 2 * N: -2e-12}
+    edges = grid_edges(4, lambda k, t: np.array([shift.get(int(i), 0.0) for i in k]), start=0.0)
+    ref = np.arange(3) / FREF
+    np.testing.assert_allclose(timing_error(edges, ref), [0.0, 3e-12, -2e-12], atol=1e-16)
+
+
+def test_timing_error_takes_early_edge():
+    period = 1 / FOUT
+    edges = np.arange(100) * period
+    ref = np.array([10.4, 20.6]) * period
+    np.testing.assert_allclose(timing_error(edges, ref), [-0.4 * period, 0.4 * period],
+                               rtol=1e-9)
+
+
+def test_timing_error_rejects_missing_edge():
+    edges = np.arange(24) / FOUT
+    with pytest.raises(MeasureError):
+        timing_error(edges, [0.0, 1 / FREF])
+    with pytest.raises(MeasureError):
+        timing_error([1e-9], [0.0])
+
+
+# SPUR
+
+@pytest.mark.parametrize("drift", [1e-12, 2e-12, 4.2e-12])
+def test_spur_of_sawtooth(drift):
+    edges = grid_edges(20, lambda k, t: drift * (k % N) / N)
+    assert spur_dbc(edges, FREF) == pytest.approx(20 * math.log10(FOUT * drift), abs=0.5)
+
+
+@pytest.mark.parametrize("fout", [FOUT, 6.003e9])
+def test_spur_of_sine(fout):
+    amplitude = 1e-12
+    edges = grid_edges(16, lambda k, t: amplitude * np.sin(2 * np.pi * FREF * t + 0.3), fout=fout)
+    expected = 20 * math.log10(math.pi * fout * amplitude)
+    assert spur_dbc(edges, FREF) == pytest.approx(expected, abs=0.3)
+
+
+def test_spur_ignores_other_frequencies():
+    edges = grid_edges(16, lambda k, t: 1e-12 * np.sin(2 * np.pi * 2 * FREF * t))
+    assert spur_dbc(edges, FREF) < -80
+
+
+def test_spur_rejects_short_record():
+    with pytest.raises(MeasureError):
+        spur_dbc(grid_edges(1)[:30], FREF)
+    with pytest.raises(MeasureError):
+        spur_dbc(grid_edges(4)[::-1], FREF)
+    with pytest.raises(MeasureError):
+        spur_dbc(grid_edges(4), 0.0)
+
+
+# POWER
+
+def test_average_power_of_sine_ripple():
+    time = np.arange(0, 10001) * 1e-12
+    current = -(1e-3 + 0.5e-3 * np.sin(2 * np.pi * 1e9 * time))
+    assert average_power(time, current, 0.7, 2e-9, 7e-9) == pytest.approx(0.7e-3, rel=1e-6)
+
+
+def test_average_power_window_between_samples():
+    time = np.array([0, 1, 3, 4, 10]) * 1e-9
+    current = -(1e-3 + 0.1e-3 * time / 1e-9)
+    assert average_power(time, current, 0.7, 0.5e-9, 7.5e-9) == pytest.approx(0.98e-3, rel=1e-9)
+
+
+def test_average_power_sign():
+    time = np.array([0.0, 1e-9, 2e-9])
+    assert average_power(time, [2e-3, 2e-3, 2e-3], 0.7, 0.0, 2e-9) == pytest.approx(-1.4e-3)
+
+
+@pytest.mark.parametrize("t_start, t_stop", [(-1e-9, 5e-9), (1e-9, 11e-9), (3e-9, 3e-9),
+                                             (5e-9, 2e-9)])
+def test_average_power_rejects_window(t_start, t_stop):
+    time = np.arange(11) * 1e-9
+    with pytest.raises(MeasureError):
+        average_power(time, -np.ones(11) * 1e-3, 0.7, t_start, t_stop)
+
+
+def test_average_power_rejects_length():
+    with pytest.raises(MeasureError):
+        average_power([0, 1e-9, 2e-9], [1e-3, 1e-3], 0.7, 0.0, 1e-9)

@@ -1,0 +1,1 @@
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
