@@ -1,8 +1,9 @@
 girth-lock divider window bench
 .include $ROOT/spice/globals.sp
 
-* Charges on these nodes are a fraction of a femtocoulomb, far below the default
-* chgtol. With the defaults trap stalls on a time step too small at tt and ff.
+* Node charges here are a fraction of a femtocoulomb, far below the default
+* chgtol. With the default tolerances trap stalls on a time step too small at
+* tt and ff.
 .option reltol=1e-4 chgtol=1e-17
 
 .param fring=6e9 code2=1 code1=0 code0=0
@@ -22,14 +23,15 @@ NNRESET RSTN reset_drive VSS VSS nmos_rvt l=20n nfin=3
 
 * RING TAPS
 * NODE is node A inverted and CLK is node B inverted, so CLK rises a third of a
-* period before NODE. Swap XTAPS for ring_osc and bias to run on the real taps.
+* period before NODE. The tap inverters give 12 to 15 ps edges at tt and 18 to
+* 25 ps at ss. Swap XTAPS for ring_osc and bias to run on the real taps.
 .subckt ring_taps NODE CLK VDD VSS
 VNODE node_drive VSS PULSE({vdd} 0 {0.3n} {edge} {edge} {period/2-edge} {period})
 VCLK clk_drive VSS PULSE({vdd} 0 {0.3n-period/3} {edge} {edge} {period/2-edge} {period})
-NPNODE NODE node_drive VDD VDD pmos_rvt l=20n nfin=3
-NNNODE NODE node_drive VSS VSS nmos_rvt l=20n nfin=3
-NPCLK CLK clk_drive VDD VDD pmos_rvt l=20n nfin=3
-NNCLK CLK clk_drive VSS VSS nmos_rvt l=20n nfin=3
+NPNODE NODE node_drive VDD VDD pmos_rvt l=20n nfin=2
+NNNODE NODE node_drive VSS VSS nmos_rvt l=20n nfin=2
+NPCLK CLK clk_drive VDD VDD pmos_rvt l=20n nfin=2
+NNCLK CLK clk_drive VSS VSS nmos_rvt l=20n nfin=2
 .ends
 XTAPS NODE CLK VDD VSS ring_taps
 
@@ -75,8 +77,6 @@ CNSEL2 NSEL2 VSS {1f*cscale*wirescale}
 
 .control
 * CASES
-* N = 16 at 4 GHz and N = 24 at 6 GHz are the operating points; the other two
-* pairings cover the window rule at both frequencies for both ratios.
 compose case_freq values 4e9 6e9
 compose case_ratio values 16 24
 let cases = length(case_freq)
@@ -273,7 +273,7 @@ while case < cases
     let const.first_24 = first
   end
 
-  echo "case $&case: $&freq Hz, N = $&ratio, margin so far $&const.margin_min"
+  echo "case $&case done at $&freq Hz and ratio $&ratio, least margin so far $&const.margin_min"
   let const.case = const.case + 1
 end
 

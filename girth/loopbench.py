@@ -3,8 +3,8 @@
 The whole transistor loop costs about 13 s of CPU for each reference cycle, so the balance
 search and the 128-cycle step response (about 360 cycles) would take over an hour a corner.
 The loop bench therefore uses the two-run arrangement: a settling run with a behavioural ring
-and dividers fitted at the corner, and ten reference cycles on transistors alone, started in
-lock at the balance that the settling run found.
+and dividers fitted at the corner, and ten reference cycles on transistors alone after a phase
+step, started at the balance that the settling run found with the window on the injected edge.
 """
 import re
 import sys
@@ -22,7 +22,7 @@ FOUT = RATIO * FREF
 TOUT = 1 / FOUT
 
 # RUN LENGTHS IN REFERENCE CYCLES
-SETTLE_CYCLES = 4
+SETTLE_CYCLES = 6
 TRIAL_CYCLES = 30
 STEP_CYCLES = 128
 LOCK_COUNT_CYCLES = 64
@@ -42,12 +42,11 @@ C1_NODE = "xcore.xfilter.zero"
 FIRST_EDGE = 0.5e-9
 EDGE = 20e-12
 # Steps of 3 ps stall the transistor loop with "timestep too small", so it runs at 2 ps. The
-# settling run stalls at 4 ps too, even with backward-Euler damping (xmu) against trapezoidal
-# ringing, so it also runs at 2 ps and keeps the damping. A run that stalls is rerun at half
-# the step.
+# settling run stalls at 4 ps too, even with backward-Euler damping, so it also runs at 2 ps.
+# A run that stalls is rerun at half the step.
 MAX_STEP = 2e-12
 SETTLING_STEP = 2e-12
-SETTLING_OPTIONS = "xmu=0.4"
+SETTLING_OPTIONS = ""
 WORKERS = 3
 
 SETTLING_CELLS = {"ring_osc": "ring_osc_beh", "tspc_div2": "tspc_div2_beh",
@@ -197,12 +196,13 @@ def errors_from(waves, vdd, ref):
 
 # RING AT THE CORNER
 
-def free_running(corner, band, vctrl):
+def free_running(corner, band, vctrl, ring=None):
     """Free-running frequency and VBN of the ring in the loop, injection off, filter held."""
     probes = ["v(xcore.node)", "v(xcore.vbn)"]
-    waves = simulate(corner, f"ring_b{band:02d}_{vctrl * 1e3:.1f}mv",
+    kind = "ring" if ring is None else "model"
+    waves = simulate(corner, f"{kind}_b{band:02d}_{vctrl * 1e3:.1f}mv",
                      deck(corner, "girth-lock free-running ring", band, vctrl, 1, probes,
-                          inj=0, rstn_at=None), probes)
+                          ring=ring, inj=0, rstn_at=None), probes)
     edges = rises(waves, "v(xcore.node)", corner.vdd)
     edges = edges[edges > FIRST_EDGE + 1e-9]
     if len(edges) < 8:
@@ -307,13 +307,21 @@ def injection_shape(samples, reach=40e-12):
     return {"beta_late": slopes["late"], "beta_early": slopes["early"], "zero": float(zero)}
 
 
-def behavioural_ring(preset, injection):
-    """Parameters of ring_osc_beh fitted to the transistor ring at this corner."""
-    return {"f0": preset["frequency"], "bandref": preset["band"], "bandstep": 0,
+def behavioural_ring(corner, preset, injection):
+    """Parameters of ring_osc_beh fitted to the transistor ring at this corner.
+
+    The transistor ring pulls VBN a few millivolts below the value that the bias gives into
+    the behavioural ring's small load, so f0 is corrected by one free-running run of the
+    settling deck at the preset VCTRL.
+    """
+    ring = {"f0": preset["frequency"], "bandref": preset["band"], "bandstep": 0,
             "kvco": preset["kvbn"], "vmid": preset["vbn"],
             "beta": injection["beta_late"],
             "early": injection["beta_early"] / injection["beta_late"],
             "zero": injection["zero"] - injection["pulse_centre"]}
+    frequency, _ = free_running(corner, preset["band"], preset["vctrl"], ring)
+    ring["f0"] -= frequency - preset["frequency"]
+    return ring
 
 
 # LOOP RUNS
@@ -495,7 +503,7 @@ def main(argv):
         raise spice.SimulationError("the behavioural model of the loop is not built yet")
 
     # SETTLING RUN WITH BEHAVIOURAL RING AND DIVIDERS, TEN CYCLES ON TRANSISTORS
-    settling = Loop(corner, preset["band"], behavioural_ring(preset, injection))
+    settling = Loop(corner, preset["band"], behavioural_ring(corner, preset, injection))
     settling.align(preset["vctrl"])
     balance = settling.find_balance(preset["vctrl"])
     for index, (vctrl, charge) in enumerate(settling.trials):

@@ -75,8 +75,13 @@ def read_wrdata(path, names):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time is not strictly increasing")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    # XSPICE event iterations repeat a time point; the last row of each repeat is the settled one
+    data = data[np.append(steps > 0, True)]
+    if len(data) < 2:
+        raise MeasureError(f"{path}: fewer than 2 distinct time points")
     return {name: data[:, column].copy() for name, column in columns.items()}
 
 

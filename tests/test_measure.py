@@ -192,3 +192,10 @@ def test_average_power_rejects_window(t_start, t_stop):
 def test_average_power_rejects_length():
     with pytest.raises(MeasureError):
         average_power([0, 1e-9, 2e-9], [1e-3, 1e-3], 0.7, 0.0, 1e-9)
+
+
+def test_read_wrdata_repeated_time_keeps_last():
+    plain = read_wrdata(CASES / "wrdata_sine.txt", ["v(a)"])
+    repeated = read_wrdata(CASES / "wrdata_repeated_time.txt", ["v(a)"])
+    np.testing.assert_array_equal(repeated["time"], plain["time"])
+    np.testing.assert_array_equal(repeated["v(a)"], plain["v(a)"])
