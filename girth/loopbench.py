@@ -434,6 +434,20 @@ STEP_PROBES = ["v(ref)", "v(xcore.pref)", "v(xcore.node)", "v(xcore.win)", "v(cl
                "v(xcore.vctrl)", f"v({C1_NODE})", "i(vcore)"]
 
 
+def output_counts(waves, vdd, ref):
+    """CLKOUT rises between successive injected edges, one count for each cycle of ref.
+
+    A CLKOUT rise can fall within a few picoseconds of the REF input edge, so a count
+    between REF edges flips with the smallest phase move. The injected NODE edge that
+    passes WIN comes from the same ring and is never near a CLKOUT rise.
+    """
+    injected = windowed_rises(waves, vdd)
+    index = np.searchsorted(injected, ref - TREF / 2)
+    if index[-1] >= len(injected) or np.any(np.diff(index) != 1):
+        raise measure.MeasureError("a reference cycle has no injected edge of its own")
+    return measure.counts_per_cycle(injected[index], rises(waves, "v(clkout)", vdd))
+
+
 def settling_figures(waves, corner):
     """Lock, timing error, spur and drift over the end of the settling run."""
     ref = rises(waves, "v(ref)", corner.vdd)
@@ -441,7 +455,7 @@ def settling_figures(waves, corner):
     if len(last) < LOCK_COUNT_CYCLES + 1:
         raise measure.MeasureError("the run has fewer reference cycles than the lock window")
     out = rises(waves, "v(clkout)", corner.vdd)
-    counts = measure.counts_per_cycle(last, out)
+    counts = output_counts(waves, corner.vdd, last)
     error = errors_from(waves, corner.vdd, ref[SETTLE_CYCLES:])
     late = error[-LOCK_ERROR_CYCLES:]
     locked = int(np.all(counts == RATIO) and np.max(np.abs(late)) <= LOCK_ERROR_LIMIT)
@@ -465,7 +479,7 @@ def transistor_figures(waves, corner):
     cycles = ref[-(TRANSISTOR_CYCLES + 1):]
     if len(cycles) < TRANSISTOR_CYCLES + 1:
         raise measure.MeasureError("the transistor run has too few reference cycles")
-    counts = measure.counts_per_cycle(cycles, rises(waves, "v(clkout)", corner.vdd))
+    counts = output_counts(waves, corner.vdd, cycles)
     after = errors_from(waves, corner.vdd, cycles)
     right_sign = after[0] < -PHASE_STEP / 2
     settles = abs(after[-1]) < abs(after[0]) and abs(after[-1]) <= LOCK_ERROR_LIMIT

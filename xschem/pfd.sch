@@ -134,13 +134,13 @@ C {lab_pin.sym} 480 1250 0 0 {name=l85 lab=SETUPB}
 C {lab_pin.sym} 520 1220 0 1 {name=l86 lab=UP}
 C {lab_pin.sym} 520 1280 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 520 1250 0 1 {name=l88 lab=VSS}
-C {asap7/pfet.sym} 1000 1250 0 0 {name=N14p model=pmos_rvt l=20n nfin=2}
+C {asap7/pfet.sym} 1000 1250 0 0 {name=N14p model=pmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 980 1250 0 0 {name=l89 lab=UP}
 C {lab_pin.sym} 1020 1220 0 1 {name=l90 lab=UPB}
 C {lab_pin.sym} 1020 1280 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 1020 1250 0 1 {name=l92 lab=VDD}
-T {2 fins: UPB falls in 15 ps at tt, 27 ps at ss, into the 4-fin pump switch} 1060 1210 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 1500 1250 0 0 {name=N14n model=nmos_rvt l=20n nfin=2}
+T {4 fins: UPB drives the 4-fin pump switch one stage after UP, so it is made fast; 2 fins left 0.6 ps more static offset at tt} 1060 1210 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1500 1250 0 0 {name=N14n model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 1480 1250 0 0 {name=l93 lab=UP}
 C {lab_pin.sym} 1520 1220 0 1 {name=l94 lab=UPB}
 C {lab_pin.sym} 1520 1280 0 1 {name=l95 lab=VSS}

@@ -206,13 +206,13 @@ C {lab_pin.sym} 1480 2000 0 0 {name=l141 lab=PREF1}
 C {lab_pin.sym} 1520 1970 0 1 {name=l142 lab=PREF2}
 C {lab_pin.sym} 1520 2030 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 1520 2000 0 1 {name=l144 lab=VSS}
-C {asap7/pfet.sym} 0 2250 0 0 {name=N12p model=pmos_slvt l=32n nfin=1}
+C {asap7/pfet.sym} 0 2250 0 0 {name=N12p model=pmos_slvt l=20n nfin=2}
 C {lab_pin.sym} -20 2250 0 0 {name=l145 lab=PREF2}
 C {lab_pin.sym} 20 2220 0 1 {name=l146 lab=PREF}
 C {lab_pin.sym} 20 2280 0 1 {name=l147 lab=VDD}
 C {lab_pin.sym} 20 2250 0 1 {name=l148 lab=VDD}
-T {trim stage, 1 fin l=32n: PREF 11.2 ps after PULSE rise at tt, mid-pulse is 12.5 ps; longer l delays PREF} 60 2210 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 500 2250 0 0 {name=N12n model=nmos_slvt l=32n nfin=1}
+T {trim stage, 2 fins: PREF 3.4 ps after PULSE rise at tt with a fast edge; 1 fin at l=32n put PREF mid-pulse but left the loop balance 12 ps late of PREF} 60 2210 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 500 2250 0 0 {name=N12n model=nmos_slvt l=20n nfin=2}
 C {lab_pin.sym} 480 2250 0 0 {name=l149 lab=PREF2}
 C {lab_pin.sym} 520 2220 0 1 {name=l150 lab=PREF}
 C {lab_pin.sym} 520 2280 0 1 {name=l151 lab=VSS}

@@ -22,6 +22,18 @@ RESULTS_TABLE
 
 Every figure above comes from the schematic transistors, in the run that the table names. The runs are those of `signoff run signoff/girth.toml` in CI, whose report is `build/signoff/girth/report.json`. The whole list of what is not met yet is `signoff/pending`, which CI prints.
 
+## Benches
+
+| Bench | What it runs |
+|---|---|
+| `ring` | bias, ring_osc and out_buffer with the real divider, counter and PFD on its taps: every band at VCTRL = 0.20, 0.325 and 0.45 V, and a single-pulse injection sweep at the 6 GHz point |
+| `window` | tspc_div2 and counter driven by pulse sources with the ring's tap phases: NODE·WIN rises in every reference cycle at N = 16 (4 GHz) and N = 24 (6 GHz), with the margins of WIN against NODE |
+| `loop` | the ring preset for 6.0 GHz and an injection fit on the transistor loop, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner (balance search by the net charge through the hold switch over 30-cycle trials, to 1 mV, then a 0.2 T phase step and 128 cycles), and ten cycles on transistors alone after the same step |
+| `pump` | pulse_gen, pfd, charge_pump and loop_filter: pulse width, reset width, pump currents at the window ends and the static offset (outside CI) |
+| `loop_behavioural` | the whole loop on behavioural blocks, the fallback settling run (outside CI) |
+
+The whole transistor loop costs about 13 s of CPU for each reference cycle at 2 ps steps, so a balance search and step response on transistors alone would take over an hour a corner. That is why the loop bench uses the two-run arrangement.
+
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project builds against the specification's limits in `signoff/girth.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -47,6 +59,7 @@ make test           # netlists from the schematics, then the unit tests
 | `benches/` | ngspice decks: `ring`, `window`, `pump`, and the behavioural loop |
 | `girth/` | The loop bench (`loopbench.py`), its ngspice runner and the measurements |
 | `tools/wireload.py` | Adds the estimated local wire load to every internal net of a netlist |
+| `tools/schematics/` | The generators that write the schematics from their size files (`make schematics`) |
 | `tests/` | Unit tests of the measurements, with their input files in `tests/cases/` |
 | `doc/` | Design review, design failures and plots |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
