@@ -65,8 +65,11 @@ Plan findings
      - The loop bench bisects the VCTRL preset on the transistor loop by the net charge through
        the hold switch to within 1 mV, then applies the phase step and measures, with the
        residual drift printed.
-     - ``loop`` bench rows lock_typical, lock_corners, ref_spur and power; model_agreement is
-       pending with the model.
+     - ``loop`` bench rows lock_typical, lock_corners, ref_spur and power. The whole transistor
+       loop costs about 13 s a reference cycle, so the bench uses the specification's two-run
+       arrangement: the search and the step response run with the behavioural ring and dividers
+       fitted at the corner, and ten cycles run on transistors alone. model_agreement is pending
+       with the model.
    * - 7
      - Mismatch adds a random offset: the worst of 20 seeds gives a spur of −29 to −26 dBc, and
        a 1.7 mV ripple in phase could cross −32 dBc at nominal.
@@ -79,8 +82,8 @@ Plan findings
        drive, near an RVT threshold.
      - minor
      - SLVT switches with on-resistance below R1/20 across the window at ss.
-     - ``pump`` block bench (switch resistance across the window at ss); the ``loop`` bench at
-       ss.
+     - A switch sweep outside CI gave 87, 123 and 292 Ω at 0.20, 0.325 and 0.45 V at ss, and
+       513 Ω at 0.45 V at ss and −40 °C, against 550 Ω. The ``loop`` bench runs at ss in CI.
    * - 9
      - Four pump levels for five ratios leave one ratio 9% high in Icp/N.
      - minor

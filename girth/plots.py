@@ -10,8 +10,15 @@ import numpy as np  # noqa: E402
 
 from girth import loopbench, measure  # noqa: E402
 
+def latest(folder):
+    """A run that stalled was repeated at half the step in a folder of its own."""
+    while (folder.parent / f"{folder.name}_half").is_dir():
+        folder = folder.parent / f"{folder.name}_half"
+    return folder
+
+
 def errors(folder, vdd):
-    waves = measure.read_wrdata(folder / "waves.dat", loopbench.STEP_PROBES)
+    waves = measure.read_wrdata(latest(folder) / "waves.dat", loopbench.STEP_PROBES)
     half = vdd / 2
     time = waves["time"]
     pref = measure.crossings(time, waves["v(xcore.pref)"], half, "rise")
@@ -36,8 +43,11 @@ def lock_transient(run_folder, vdd, output, title):
     for limit in (-10, 10):
         axes[0].axhline(limit, color="grey", lw=0.8, ls="--")
     axes[0].set_ylabel("NODE·WIN − PREF (ps)")
+    # the window opens only after the counter is released, so the first cycles read far off
+    axes[0].set_ylim(-50, 50)
     axes[0].legend(loc="lower right", fontsize=7)
     axes[1].plot(np.arange(len(counts)), counts, ".", ms=3)
+    axes[1].set_ylim(20, 28)
     axes[1].set_ylabel("CLKOUT edges\nper cycle")
     cycles = (time - ref[0]) / loopbench.TREF
     axes[2].plot(cycles, settling["v(xcore.vctrl)"] * 1e3, lw=0.6, label="VCTRL")

@@ -18,9 +18,30 @@ REF ─► pulse_gen ─ PULSE ────────────────�
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic transistors, with the estimated wire loads, unless a row says otherwise. "CI run" is the clean-clone run of `.ci/run` on this revision (`signoff run signoff/girth.toml` whole). "First whole run" is the whole sign-off run of the previous revision, before the PREF and UPB trim, and "signoff sim" is a single bench at one corner.
 
-Every figure above comes from the schematic transistors, in the run that the table names. The runs are those of `signoff run signoff/girth.toml` in CI, whose report is `build/signoff/girth/report.json`. The whole list of what is not met yet is `signoff/pending`, which CI prints.
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+| Lowest band, lowest frequency (GHz) | 2.37 | 1.57 | no figure | at most 4.0 | ring, CI run |
+| Highest band, highest frequency (GHz) | 9.24 | 7.17 | no figure | at least 6.0 | ring, CI run |
+| Least band overlap (%) | 44.5 | **5.1** | no figure | at least 10 | ring, CI run |
+| Least fine range (%) | 10.2 | 7.1 | 12.0 (voided) | 6.1 planned | ring, CI run |
+| Kvco near 6 GHz (GHz/V) | 3.45 | 2.25 | 4.26 (voided) | 1.3 to 1.9 planned | ring, CI run |
+| Ring, bias and buffer power (mW) | 0.29, 0.11, 0.18 | 0.20, 0.08, 0.18 | | | ring, CI run |
+| NODE·WIN rises per reference cycle, N = 16 and 24 | 1 and 1 | | | exactly 1 | window, signoff sim |
+| Least WIN margin against NODE (T) | 0.398 | | | at least 0.25 | window, signoff sim |
+| Locked at N = 24 | no figure (run stopped) | **1** | no figure (run stopped) | 1 | loop, CI run |
+| Locked at N = 24 | 0 (12.2 ps) | | | 1 | loop, first whole run |
+| Reference spur (dBc) | −29.9 | −36.4 | | at most −32 | loop settling run; tt from the first whole run, ss from the CI run |
+| Power of all analog blocks (mW) | 0.61 | 0.48 | | at most 6.5 at tt | loop, ten cycles on transistors; tt from the first whole run, ss from the CI run |
+
+The ff ring runs are voided by the sign-off command because some band transients at −40 °C stop with "timestep too small", so the ff band rows have no figure, and the figures marked "voided" are from the log of that run. The loop at tt and ff stops the same way in the settling run's step response. `signoff/pending` lists each of these with its reason, and `doc/failures.md` keeps the record.
+
+![Lock transient at ss](doc/lock_transient.png)
+
+The plot shows the CI run's loop bench at ss: the timing error of the injected edge against PREF after a phase step of 0.2 of the output period, in the settling run and in the ten cycles on transistors alone, the output count per reference cycle and the loop filter voltages.
+
+The sign-off report of a run is `build/signoff/girth/report.json`. The whole list of what is not met yet is `signoff/pending`, which CI prints.
 
 ## Benches
 
@@ -43,7 +64,7 @@ The project also needs ngspice 45 with the kit's OSDI BSIM-CMG model, xschem, GN
 ## Use
 
 ```
-make lock-typical   # the loop bench at tt, and doc/lock_transient.png
+make lock-typical   # the loop bench at tt, and its lock transient plot in doc/lock_transient.png
 make test           # netlists from the schematics, then the unit tests
 ```
 
