@@ -12,7 +12,7 @@ Each entry is a design attempt that missed its target, with the run that showed 
 - **Net charge of short trials.** With four start-up cycles the trial charge was not monotonic in VCTRL far from the balance (+0.7 fC at 285.8 mV, +19.9 fC at 287.8 mV, tt). A rerun at reltol = 1e-4 gave the same values, so the cause is the start-up pull-in and not the solver. Trials now start measuring after six cycles.
 - **Repeated time points.** An XSPICE event iteration in the behavioural divider wrote 20 rows at the same time, and the waveform reader refused the file. The reader now keeps the last row of a repeated time and still refuses time that goes backwards.
 - **Static offset of the loop at tt.** In the first whole run the settling run balanced with the windowed NODE edge 12.2 ps late of PREF, over the 10 ps lock limit, and its spur read −29.9 dBc (loop bench, tt). The PREF trim stage (one fin at l = 32 nm) gave PREF a 29 ps edge against NODE's 12 ps at the matched gate pair, and UPB reached the pump switch one small inverter after UP. A two-fin trim stage at l = 20 nm and a four-fin UPB inverter cut the pump bench's static offset from 8.2 to 4.0 ps at tt (2.8 ps at ss, 3.5 ps at ff) and put PREF 3.4 ps after the PULSE rise instead of 11.1 ps.
-- **Step response stalls after the trim.** In the clean-clone CI run after the PREF and UPB trim, the settling run's 134-cycle step response stopped with "timestep too small" at 480.5 ns with a 2 ps step, at 238.9 ns with 1 ps and again at 0.5 ps, at tt and ff alike (trouble reported on the bench's REF inverter supply). The same times at two corners point at the stimulus, not the loop. The ss corner ran through and locked. Outside CI, 1 fF wire loads on the three nets of the bench's REF driver (the resistor output, the first inverter's output and REF) let the stalled decks run through: the ff step response at 2 ps, the ff transistor run at 1 ps and the tt step response at 2 ps, each rerun from the CI run's own deck. With them the tt settling run locked (4.4 ps, spur −47.0 dBc), the tt transistor run counted 24 in every cycle and came back to 9.6 ps after the step (0.61 mW), and the ff settling run locked (0.2 ps, spur −41.4 dBc). This fix is not in the loop bench yet, because it has not been through a whole run, so lock_typical and power stay open.
+- **Step response stalls after the trim.** In the clean-clone CI run after the PREF and UPB trim, the settling run's 134-cycle step response stopped with "timestep too small" at 480.5 ns with a 2 ps step, at 238.9 ns with 1 ps and again at 0.5 ps, at tt and ff alike (trouble reported on the bench's REF inverter supply). The same times at two corners point at the stimulus, not the loop. The ss corner ran through and locked. Outside CI, 1 fF wire loads on the three nets of the bench's REF driver (the resistor output, the first inverter's output and REF) let the stalled step responses run through at 2 ps at tt and ff, each rerun from the whole run's own deck. The ff transistor run still stalled with them (10.4 ns at 2 ps), and its rerun at 1 ps was not made. With them the tt settling run locked (4.4 ps, spur −47.0 dBc), the tt transistor run counted 24 in every cycle and came back to 9.6 ps after the step (0.61 mW), and the ff settling run locked (0.2 ps, spur −41.4 dBc). This fix is not in the loop bench yet, because it has not been through a whole run, so lock_typical and power stay open.
 - **Output count against REF.** The transistor run counted 23 CLKOUT rises in one cycle after the phase step (tt), because a CLKOUT rise falls within a few picoseconds of the REF input edge in this design, so the count between REF edges flips with any phase move. The count is now taken between successive injected NODE edges, which come from the same ring.
 - **Injection fit from a geometric settling.** The first fit of the injector took the ratio of successive error steps in two detuned runs as 1 − β. The slow run did not settle geometrically, because a pull-down injector hardly moves an early edge, and the fit returned β = 0.35 on the early side where the corrections showed about 0.12. The fit now samples the correction c(e) = d − Δe at every cycle of both runs and takes the zero and the slope on each side from those samples (tt: zero −5.3 ps against PREF, β 0.23 late and 0.12 early).
 
