@@ -2,7 +2,7 @@ CELLS = pulse_gen pfd charge_pump loop_filter bias ring_osc tspc_div2 counter ou
 NETLISTS = $(CELLS:%=build/%.spice)
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists test lock-typical schematics clean FORCE
+.PHONY: all netlists test lock-typical clean FORCE
 
 all: netlists
 
@@ -29,12 +29,3 @@ lock-typical: netlists
 	signoff sim signoff/girth.toml loop --corner tt
 	python3 -m girth.plots $(LOOP_RUN) 0.7 doc/lock_transient.png "Loop bench at tt, N = 24, 0.2 T phase step"
 
-# The schematics are written by these generators from their size files
-schematics:
-	for cell in pulse_gen pfd charge_pump loop_filter; do \
-	    python3 tools/schematics/pump_cells.py tools/schematics/$$cell.spec xschem/$$cell.sch; done
-	cd tools/schematics && python3 vco_cells.py vco_cells.json ../../xschem
-	python3 tools/schematics/divider_cells.py tools/schematics/counter.sp \
-	    tools/schematics/counter.reasons xschem/counter.sch iiiiiiooooobb
-	python3 tools/schematics/divider_cells.py tools/schematics/tspc_div2.sp \
-	    tools/schematics/tspc_div2.reasons xschem/tspc_div2.sch iioobb
