@@ -17,11 +17,11 @@ C {lab_pin.sym} 20 -200 0 1 {name=l2 lab=VDD}
 C {asap7/pfet.sym} 0 -100 2 1 {name=NP2 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 20 -100 0 1 {name=l3 lab=VDD}
 T {2 fins: arm recharges only while CLK
-is low and RST is released} 90 -165 0 0 0.2 0.2 {}
+is low and RST is released} 160 -165 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 0 0 0 0 {name=NN1 model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
 C {lab_pin.sym} 20 30 0 1 {name=l5 lab=VSS}
-T {2 fins: arm falls 6 ps after RST at tt} 90 -15 0 0 0.2 0.2 {}
+T {2 fins: arm falls 6 ps after RST at tt} 160 -15 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -150 0 1 {name=l6 lab=arm_stack}
 N 20 -170 20 -130 {lab=arm_stack}
 N 20 -70 20 -30 {lab=arm}
@@ -39,14 +39,14 @@ T {SET STACK} 340 -350 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 400 -200 2 1 {name=NP3 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 420 -230 0 1 {name=l8 lab=VDD}
 C {lab_pin.sym} 420 -200 0 1 {name=l9 lab=VDD}
-T {2 fins: SETB pull-up on reset} 490 -215 0 0 0.2 0.2 {}
+T {2 fins: SETB pull-up on reset} 560 -215 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 400 -100 0 0 {name=NN2 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 420 -100 0 1 {name=l10 lab=VSS}
 C {asap7/nfet.sym} 400 0 0 0 {name=NN3 model=nmos_rvt l=20n nfin=3}
 C {lab_pin.sym} 420 0 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 30 0 1 {name=l12 lab=VSS}
 T {3 fins: the set path beats the keeper,
-UP rises 36 ps after PREF at tt} 490 -65 0 0 0.2 0.2 {}
+UP rises 36 ps after PREF at tt} 560 -65 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -50 0 1 {name=l13 lab=set_stack}
 N 420 -170 420 -130 {lab=SETB}
 N 420 -70 420 -30 {lab=set_stack}
