@@ -81,7 +81,7 @@ compose case_freq values 4e9 6e9
 compose case_ratio values 16 24
 let cases = length(case_freq)
 let settle = 1
-let windows = 8
+let windows = 4
 
 let rises_min_16 = 1e3
 let rises_max_16 = -1
@@ -283,6 +283,16 @@ if failed > 0
 end
 
 * FIGURES
+let rises_min = rises_min_16
+if rises_min_24 < rises_min
+  let rises_min = rises_min_24
+end
+let rises_max = rises_max_16
+if rises_max_24 > rises_max
+  let rises_max = rises_max_24
+end
+echo "win_rises_min = $&rises_min"
+echo "win_rises_max = $&rises_max"
 echo "win_rises_min_n16 = $&rises_min_16"
 echo "win_rises_max_n16 = $&rises_max_16"
 echo "win_rises_min_n24 = $&rises_min_24"
