@@ -37,4 +37,7 @@ cw_half HALF VSS {1f*cscale*wirescale}
 cw_halfb HALFB VSS {1f*cscale*wirescale}
 cw_clkout CLKOUT VSS {1f*cscale*wirescale}
 cw_divclk DIVCLK VSS {1f*cscale*wirescale}
+cw_state0 STATE0 VSS {1f*cscale*wirescale}
+cw_state1 STATE1 VSS {1f*cscale*wirescale}
+cw_state2 STATE2 VSS {1f*cscale*wirescale}
 .ends girth_core
