@@ -1,0 +1,124 @@
+girth-lock standby draw and VCTRL droop
+.include $ROOT/spice/globals.sp
+.include $ROOT/spice/girth_core.sp
+
+.param band=24 ratio=24
+.param tref=4n tedge=20p
+.param b0={band-2*floor(band/2)}
+.param b1={floor(band/2)-2*floor(band/4)}
+.param b2={floor(band/4)-2*floor(band/8)}
+.param b3={floor(band/8)-2*floor(band/16)}
+.param b4={floor(band/16)}
+.param code={(ratio-16)/2}
+.param n0={code-2*floor(code/2)}
+.param n1={floor(code/2)-2*floor(code/4)}
+.param n2={floor(code/4)}
+
+* LOGIC DRIVER
+.subckt logic_driver input output vdd vss
+R1 input resistor_out 1k
+C1 resistor_out vss {1f*cscale*wirescale}
+N1 middle resistor_out vdd vdd pmos_rvt l=20n nfin=3
+N2 middle resistor_out vss vss nmos_rvt l=20n nfin=3
+C2 middle vss {0.15f*cscale*wirescale}
+N3 output middle vdd vdd pmos_rvt l=20n nfin=6
+N4 output middle vss vss nmos_rvt l=20n nfin=6
+C3 output vss {1f*cscale*wirescale}
+.ends
+
+* SUPPLIES
+* The core and the logic drivers have their own supplies, so VCORE carries the IP's draw alone.
+* Both ramp from zero and the run starts with uic, because at -40 C the operating point fails
+* on nodes held only by off devices.
+VCORE vdd 0 pwl(0 0 1n {vdd})
+VLOGIC vdd_logic 0 pwl(0 0 1n {vdd})
+
+* STANDBY CONTROL STATE
+* BAND and the divide ratio are kept, the hold switch is open, and the pump, ring, divider,
+* buffer and bias are stopped.
+VHIGH high_level 0 pwl(0 0 1n {vdd})
+VLOW low_level 0 0
+VBAND0 band0_level 0 pwl(0 0 1n {b0*vdd})
+VBAND1 band1_level 0 pwl(0 0 1n {b1*vdd})
+VBAND2 band2_level 0 pwl(0 0 1n {b2*vdd})
+VBAND3 band3_level 0 pwl(0 0 1n {b3*vdd})
+VBAND4 band4_level 0 pwl(0 0 1n {b4*vdd})
+VNSEL0 nsel0_level 0 pwl(0 0 1n {n0*vdd})
+VNSEL1 nsel1_level 0 pwl(0 0 1n {n1*vdd})
+VNSEL2 nsel2_level 0 pwl(0 0 1n {n2*vdd})
+XEN low_level en vdd_logic 0 logic_driver
+XINJ low_level inj vdd_logic 0 logic_driver
+XFAST low_level fast vdd_logic 0 logic_driver
+XTRACK low_level track vdd_logic 0 logic_driver
+XPRESET low_level preset vdd_logic 0 logic_driver
+XPD high_level pd vdd_logic 0 logic_driver
+XRSTN low_level rstn vdd_logic 0 logic_driver
+XBAND0 band0_level band0 vdd_logic 0 logic_driver
+XBAND1 band1_level band1 vdd_logic 0 logic_driver
+XBAND2 band2_level band2 vdd_logic 0 logic_driver
+XBAND3 band3_level band3 vdd_logic 0 logic_driver
+XBAND4 band4_level band4 vdd_logic 0 logic_driver
+XNSEL0 nsel0_level nsel0 vdd_logic 0 logic_driver
+XNSEL1 nsel1_level nsel1 vdd_logic 0 logic_driver
+XNSEL2 nsel2_level nsel2 vdd_logic 0 logic_driver
+XICP0 nsel0_level icp0 vdd_logic 0 logic_driver
+XICP1 nsel1_level icp1 vdd_logic 0 logic_driver
+XICP2 nsel2_level icp2 vdd_logic 0 logic_driver
+
+* REFERENCE
+* The reference keeps running in standby, because the logic runs on it.
+VREF ref_level 0 pulse(0 {vdd} {tref/2} {tedge} {tedge} {tref/2-tedge} {tref})
+XREF ref_level ref vdd_logic 0 logic_driver
+
+* CORE AND ITS LOADS
+XCORE ref en inj band0 band1 band2 band3 band4 nsel0 nsel1 nsel2 icp0 icp1 icp2 fast
++ track preset pd rstn clkout divclk state0 state1 state2 vdd 0 girth_core
+CLOAD clkout 0 {50f*cscale}
+CSTATE0 state0 0 {1f*cscale*wirescale}
+CSTATE1 state1 0 {1f*cscale*wirescale}
+CSTATE2 state2 0 {1f*cscale*wirescale}
+
+* TOLERANCES
+* With the default tolerances the core stops with "timestep too small" within the first
+* nanoseconds at ff and 125 C, and the tighter charge tolerance lets it run through.
+.option reltol=1e-4 chgtol=1e-17
+
+* HELD FILTER
+* VCTRL, the C1 node and CPOUT start where the loop left them at the top of the window.
+.ic v(xcore.vctrl)=0.45 v(xcore.xfilter.zero)=0.45 v(xcore.cpout)=0.45
+
+.control
+set noaskquit
+tran 10p 0.8u 0 100p uic
+rusage time
+let stop = time[length(time) - 1]
+if stop < 0.799u
+  echo "standby bench: the transient stopped early"
+  quit 1
+end
+
+* STANDBY DRAW
+* The window holds whole reference cycles, so the reference edges average out.
+meas tran supply find v(vdd) at=0.5u
+meas tran core_current avg i(vcore) from=0.2u to=0.8u
+meas tran early_current avg i(vcore) from=0.2u to=0.5u
+meas tran late_current avg i(vcore) from=0.5u to=0.8u
+let standby_power = -supply*core_current*1e3
+
+* DROOP
+* Both filter nodes are read, because C1 holds most of the charge and VCTRL follows it through R1.
+meas tran vctrl_start avg v(xcore.vctrl) from=0.2u to=0.24u
+meas tran vctrl_end avg v(xcore.vctrl) from=0.76u to=0.8u
+meas tran c1_start avg v(xcore.xfilter.zero) from=0.2u to=0.24u
+meas tran c1_end avg v(xcore.xfilter.zero) from=0.76u to=0.8u
+let vctrl_slope = (vctrl_end - vctrl_start)/0.56u
+let c1_slope = (c1_end - c1_start)/0.56u
+let droop = abs(vctrl_slope)*10u*1e3
+
+* FIGURES
+echo "standby_mw = $&standby_power"
+echo "vctrl_slope_v_per_s = $&vctrl_slope"
+echo "c1_slope_v_per_s = $&c1_slope"
+echo "droop_mv_10us = $&droop"
+.endc
+.end
