@@ -1,0 +1,715 @@
+import itertools
+import math
+import re
+import sys
+import zlib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+import numpy as np
+
+from girth import measure, spice
+
+FREF = 250e6
+TREF = 1 / FREF
+FOUT = 6e9
+TOUT = 1 / FOUT
+ICP_CODE = 4
+BAND_6G = 24
+LEVELS = (0.20, 0.45)
+SEEDS = tuple(range(1, 21))
+BETA = 0.5  # top of the injection strength range
+
+# Threshold offset sigma of one fin at minimum length, scaled as 1/sqrt(nfin*L/Lmin)
+SIGMA_UNIT = 30e-3
+LENGTH_MIN = 20e-9
+
+# STIMULUS
+RAMP = 100e-12
+FIRST_EDGE = 1.5e-9
+EDGE = 20e-12
+BURST = (-2, -1, 0, 1)
+# A 2 ps step moves the balance by 0.05 ps against 0.5 ps and costs a third of the time
+MAX_STEP = 2e-12
+WORKERS = 2
+
+# SEARCH
+BRACKET = 8e-12
+SEARCH_ROUNDS = 5
+
+# TRANSFER AT THE NOMINAL SEED
+TRANSFER_POINTS = 21
+FINE_REACH = 6e-12
+FINE_STEP = 1e-12
+TRANSFER_RUNS = 3
+
+CHAIN_CELLS = (("xpulse", "pulse_gen"), ("xpfd", "pfd"), ("xpump", "charge_pump"),
+               ("xfilter", "loop_filter"), ("xbias", "bias"))
+HELD_CELLS = (("xpump", "charge_pump"), ("xbias", "bias"))
+CHAIN_PROBES = ["v(pref)", "v(node)", "v(win)", "v(up)", "v(dn)", "i(vsense)"]
+
+
+# NETLIST AND MISMATCH
+
+@dataclass(frozen=True)
+class Device:
+    path: str
+    nfin: float
+    length: float
+
+    @property
+    def sigma(self):
+        return SIGMA_UNIT / math.sqrt(self.nfin * self.length / LENGTH_MIN)
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+          "g": 1e9}
+
+
+def spice_number(text):
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*",
+                         text.strip().lower())
+    if not found:
+        raise measure.MeasureError(f"not a plain number: {text!r}")
+    return float(found.group(1)) * SUFFIX.get(found.group(2), 1.0)
+
+
+def subcircuits(text):
+    """Body lines of every .subckt in a netlist, by lower-case name, continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells, name = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise measure.MeasureError(f"subcircuit {words[1]} opens inside {name}")
+            name = words[1].lower()
+            cells[name] = []
+        elif keyword == ".ends":
+            if name is None:
+                raise measure.MeasureError(".ends without .subckt")
+            name = None
+        elif name is not None:
+            cells[name].append(words)
+    if name is not None:
+        raise measure.MeasureError(f"subcircuit {name} has no .ends")
+    return cells
+
+
+def devices(text, instances):
+    """Every FinFET under the given instances, with its flattened ngspice name."""
+    cells = subcircuits(text)
+    found = []
+
+    def walk(prefix, cell, depth):
+        if cell not in cells:
+            raise measure.MeasureError(f"the netlist has no subcircuit {cell}")
+        if depth > 8:
+            raise measure.MeasureError(f"subcircuit {cell} nests too deep")
+        for words in cells[cell]:
+            kind = words[0][0].lower()
+            if kind == "x":
+                nets = [word for word in words[1:] if "=" not in word]
+                walk(f"{prefix}.{words[0].lower()}", nets[-1].lower(), depth + 1)
+            elif kind == "n":
+                options = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+                if "nfin" not in options or "l" not in options:
+                    raise measure.MeasureError(f"{cell}: {words[0]} has no nfin or l")
+                found.append(Device(f"n{prefix}.{words[0].lower()}",
+                                    spice_number(options["nfin"]), spice_number(options["l"])))
+            elif kind == "m":
+                raise measure.MeasureError(f"{cell}: {words[0]} is not a kit FinFET")
+
+    for instance, cell in instances:
+        walk(f".{instance}", cell, 0)
+    if not found:
+        raise measure.MeasureError("no FinFET found under " + ", ".join(i for i, _ in instances))
+    return found
+
+
+def threshold_offsets(devices, seed):
+    """Offset of each device for one seed; seed 0 is the nominal circuit.
+
+    Each device draws from its own generator keyed by the seed and its name, so adding a
+    device to a cell leaves the offsets of the others unchanged.
+    """
+    if seed == 0:
+        return {device.path: 0.0 for device in devices}
+    return {device.path: device.sigma * np.random.default_rng(
+        [seed, zlib.crc32(device.path.encode())]).standard_normal() for device in devices}
+
+
+def alter_lines(offsets):
+    # The kit's OSDI BSIM-CMG takes delvtrand as an instance parameter, and alter reaches it
+    # through the flattened name. A positive value lowers |Vth| for both polarities.
+    return "\n".join(f"alter @{path}[delvtrand]={value:.6e}" for path, value in offsets.items())
+
+
+# DECKS
+
+def preamble(corner):
+    return "\n".join(f".include {path}" for path in
+                     (corner.header, corner.netlist, spice.ROOT / "spice/globals.sp"))
+
+
+def rising_pulses(rises, width, edge=EDGE):
+    """PWL corner points of pulses that cross mid-level at each rise and width later."""
+    points = [(0.0, 0)]
+    for rise in sorted(rises):
+        for time, level in ((rise - edge / 2, 0), (rise + edge / 2, 1),
+                            (rise + width - edge / 2, 1), (rise + width + edge / 2, 0)):
+            if time <= points[-1][0]:
+                raise measure.MeasureError(f"pulses overlap near {rise:.4e} s")
+            points.append((time, level))
+    return " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+
+
+def reference_rises(cycles):
+    return FIRST_EDGE + np.arange(cycles) * TREF
+
+
+def node_rises(shifts):
+    """Target NODE rise of each cycle, the first cycle being a warm-up at the first shift."""
+    shifts = [shifts[0], *shifts]
+    return reference_rises(len(shifts)) + np.array(shifts)
+
+
+def logic_levels(levels):
+    lines = []
+    for name, level in levels.items():
+        lines += [f"e{name} {name}_drive 0 vdd 0 {level}",
+                  f"r{name} {name}_drive {name} 1k",
+                  f"cw_{name} {name} 0 {{1f*cscale*wirescale}}"]
+    return "\n".join(lines)
+
+
+def chain_levels():
+    levels = {"en": 1, "inj": 1, "track": 1, "preset": 0, "pd": 0, "fast": 0}
+    levels |= {f"icp{bit}": (ICP_CODE >> bit) & 1 for bit in range(3)}
+    levels |= {f"band{bit}": (BAND_6G >> bit) & 1 for bit in range(5)}
+    return levels
+
+
+def capacitor_nodes(text, cell, instance, ports):
+    """Nets of a cell's capacitors as the top level names them, ground left out."""
+    body = subcircuits(text).get(cell)
+    if body is None:
+        raise measure.MeasureError(f"the netlist has no subcircuit {cell}")
+    header = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
+    names = [word.lower() for word in header.group(1).split() if "=" not in word]
+    outside = dict(zip(names, ports))
+    nodes = []
+    for words in body:
+        if words[0][0].lower() != "c":
+            continue
+        for net in (word.lower() for word in words[1:3]):
+            net = outside.get(net, f"{instance}.{net}")
+            if net not in ("0", "vss") and net not in nodes:
+                nodes.append(net)
+    return nodes
+
+
+def chain_deck(corner, netlist, level, shifts, offsets):
+    rises = node_rises(shifts)
+    burst = (rises[:, None] + np.array(BURST) * TOUT).ravel()
+    stop = rises[-1] + TREF / 2 + 0.2e-9
+    filter_ports = ["cpin", "vctrl", "track", "preset", "vpre", "0"]
+    held = capacitor_nodes(netlist, "loop_filter", "xfilter", filter_ports)
+    initial = " ".join(f"v({node})={level:.4f}" for node in held)
+    return f"""girth-lock offset bench, PFD and pump chain at VCTRL {level:.3f} V
+{preamble(corner)}
+
+* SUPPLY AND LOGIC LEVELS
+vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})
+{logic_levels(chain_levels())}
+
+* BENCH DRIVERS
+.subckt bench_inverter a y vdd vss
+Nn y a vss vss nmos_rvt l=20n nfin=4
+Np y a vdd vdd pmos_rvt l=20n nfin=4
+.ends bench_inverter
+.subckt tap_inverter a y vdd vss
+Nn y a vss vss nmos_rvt l=20n nfin=2
+Np y a vdd vdd pmos_rvt l=20n nfin=2
+.ends tap_inverter
+
+* REFERENCE THROUGH TWO INVERTERS
+vref ref_drive 0 pwl({rising_pulses(reference_rises(len(rises)), TREF / 2)})
+rref ref_drive ref_source 1k
+xref1 ref_source ref_inverted vdd 0 bench_inverter
+xref2 ref_inverted ref vdd 0 bench_inverter
+cw_ref_source ref_source 0 {{1f*cscale*wirescale}}
+cw_ref_inverted ref_inverted 0 {{1f*cscale*wirescale}}
+cw_ref ref 0 {{1f*cscale*wirescale}}
+
+* RING TAP AND WINDOW STAND-INS
+vnode node_drive 0 pwl({rising_pulses(burst, TOUT / 2)})
+rnode node_drive node_source 1k
+xnode1 node_source node_inverted vdd 0 tap_inverter
+xnode2 node_inverted node vdd 0 tap_inverter
+vwin win_drive 0 pwl({rising_pulses(rises - TOUT / 4, TOUT)})
+rwin win_drive win_source 1k
+xwin1 win_source win_inverted vdd 0 tap_inverter
+xwin2 win_inverted win vdd 0 tap_inverter
+cw_node_source node_source 0 {{1f*cscale*wirescale}}
+cw_node_inverted node_inverted 0 {{1f*cscale*wirescale}}
+cw_win_source win_source 0 {{1f*cscale*wirescale}}
+cw_win_inverted win_inverted 0 {{1f*cscale*wirescale}}
+
+* CHAIN
+xpulse ref en inj vbn vbp band0 band1 band2 band3 band4 pulse pref vdd 0 pulse_gen
+xpfd pref node win en up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb iref cpout vdd 0 charge_pump
+vsense cpout cpin 0
+xfilter cpin vctrl track preset vpre 0 loop_filter
+xbias vctrl pd fast icp0 icp1 icp2 vbn vbp iref vpre vdd 0 bias
+.ic {initial}
+
+* INJECTOR LOAD
+Ninjector vdd pulse 0 0 nmos_rvt l=20n nfin=8
+
+* WIRE LOADS BETWEEN BLOCKS
+{chr(10).join(f"cw_{net} {net} 0 {{1f*cscale*wirescale}}" for net in
+              ("pulse", "pref", "node", "win", "up", "upb", "dn", "dnb", "iref", "cpout", "vctrl",
+               "vpre", "vbn", "vbp"))}
+
+.options method=trap
+.control
+{alter_lines(offsets)}
+tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic
+set wr_singlescale
+set wr_vecnames
+wrdata waves.dat {' '.join(CHAIN_PROBES)}
+echo DONE
+.endc
+.end
+"""
+
+
+# MEASUREMENTS
+
+@dataclass
+class Cycle:
+    delta: float      # windowed NODE rise less PREF rise (s)
+    charge: float     # net charge into the filter over one reference period (C)
+    up_time: float
+    down_time: float
+
+    @property
+    def on_difference(self):
+        return self.up_time - self.down_time
+
+
+def integral(time, value, start, stop):
+    """Trapezoidal integral of a sampled value from start to stop."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise measure.MeasureError(
+            f"integral from {start:.6e} to {stop:.6e} s is outside the run "
+            f"({time[0]:.6e} to {time[-1]:.6e} s)")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside],
+                        [np.interp(stop, time, value)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)))
+
+
+def one_edge(edges, start, stop, what):
+    inside = edges[(edges >= start) & (edges < stop)]
+    if inside.size != 1:
+        raise measure.MeasureError(
+            f"{inside.size} {what} edges from {start:.4e} to {stop:.4e} s, one expected")
+    return float(inside[0])
+
+
+def cycle_figures(waves, vdd, reference, on_times=True):
+    """Phase error, net charge and UP and DN on-times in each reference cycle.
+
+    A cycle belongs to each reference time given, and spans half a period either side of it.
+    The charge is taken over one whole period centred on the PREF rise, so the pump's tails
+    and its leakage count once each.
+    """
+    time = waves["time"]
+    half = vdd / 2
+    pref = measure.crossings(time, waves["v(pref)"], half, "rise")
+    gated = np.minimum(waves["v(node)"], waves["v(win)"])
+    windowed = measure.crossings(time, gated, half, "rise")
+    pulses = {name: (measure.crossings(time, waves[f"v({name})"], half, "rise"),
+                     measure.crossings(time, waves[f"v({name})"], half, "fall"))
+              for name in ("up", "dn")}
+    cycles = []
+    for centre in reference:
+        start, stop = centre - TREF / 2, centre + TREF / 2
+        rise = one_edge(pref, start, stop, "PREF")
+        node = one_edge(windowed, start, stop, "windowed NODE")
+        times = {}
+        if on_times:
+            for name, (rises, falls) in pulses.items():
+                opened = one_edge(rises, start, stop, f"{name.upper()} rising")
+                closed = falls[falls > opened]
+                if closed.size == 0 or closed[0] >= stop:
+                    raise measure.MeasureError(f"{name.upper()} does not fall after {opened:.4e} s")
+                times[name] = float(closed[0] - opened)
+        charge = integral(time, waves["i(vsense)"], rise - TREF / 2, rise + TREF / 2)
+        cycles.append(Cycle(node - rise, charge, times.get("up", math.nan),
+                            times.get("dn", math.nan)))
+    return cycles
+
+
+# BALANCE SEARCH
+
+@dataclass
+class Balance:
+    delta: float
+    on_difference: float
+    shift: float
+    slope: float      # charge per second of phase error (A)
+    rounds: int
+
+
+def find_balance(evaluate, guess, spacing=BRACKET, rounds=SEARCH_ROUNDS):
+    """Phase error at which the net charge per cycle is zero, by secant on the NODE shift.
+
+    evaluate(shifts) runs one deck with a cycle at each NODE shift and returns its Cycle
+    list. The first round brackets the guess; a round that finds no sign change steps out
+    along the secant, and a bracket wider than the spacing is narrowed around the secant root.
+    The result is interpolated between the two neighbours that bracket zero.
+    """
+    points = []
+    shifts = [guess - spacing, guess, guess + spacing]
+    for round_number in range(1, rounds + 1):
+        cycles = evaluate(shifts)
+        if len(cycles) != len(shifts):
+            raise measure.MeasureError(f"{len(cycles)} cycles measured for {len(shifts)} shifts")
+        points = sorted(points + list(zip(shifts, cycles)), key=lambda point: point[0])
+        charges = np.array([cycle.charge for _, cycle in points])
+        positive = charges > 0
+        changes = np.flatnonzero(positive[1:] != positive[:-1])
+        if changes.size > 1 or (changes.size == 1 and positive[0]):
+            raise measure.MeasureError(
+                "the net charge does not rise through zero once with the NODE delay: "
+                + " ".join(f"{shift * 1e12:.2f} ps {cycle.charge * 1e18:+.2f} aC"
+                           for shift, cycle in points))
+        if changes.size == 1:
+            (low, below), (high, above) = points[changes[0]], points[changes[0] + 1]
+            slope = (above.charge - below.charge) / (above.delta - below.delta)
+            fraction = -below.charge / (above.charge - below.charge)
+            if high - low <= spacing * (1 + 1e-9):
+                return Balance(below.delta + fraction * (above.delta - below.delta),
+                               below.on_difference + fraction * (
+                                   above.on_difference - below.on_difference),
+                               low + fraction * (high - low), slope, round_number)
+            root = low + fraction * (high - low)
+            shifts = [root - spacing / 4, root + spacing / 4]
+            continue
+        (first, one), (second, two) = (points[:2] if positive[0] else points[-2:])
+        slope = (two.charge - one.charge) / (second - first)
+        if slope <= 0:
+            raise measure.MeasureError("the net charge falls as NODE comes later: the sign is wrong")
+        nearest, charge = (first, one.charge) if positive[0] else (second, two.charge)
+        step = float(np.clip(-charge / slope, -4 * spacing, 4 * spacing))
+        shifts = [nearest + step - spacing / 2, nearest + step + spacing / 2]
+    raise measure.MeasureError(f"no balance within {rounds} rounds")
+
+
+# TRANSFER FIGURES
+
+def transfer_errors(period=TOUT, points=TRANSFER_POINTS, reach=FINE_REACH, step=FINE_STEP):
+    """Phase errors of the transfer: the whole period in even steps, and a fine grid near zero."""
+    coarse = np.linspace(-period / 2, period / 2, points)
+    fine = np.arange(-reach, reach + step / 2, step)
+    return np.unique(np.round(np.concatenate([coarse, fine]) * 1e15) / 1e15)
+
+
+def middle_slope(errors, charges, period=TOUT):
+    errors, charges = np.asarray(errors), np.asarray(charges)
+    middle = np.abs(errors) <= period / 4
+    if np.count_nonzero(middle) < 3:
+        raise measure.MeasureError("fewer than three transfer points within a quarter period")
+    slope = np.polyfit(errors[middle], charges[middle], 1)[0]
+    if slope <= 0:
+        raise measure.MeasureError(f"the transfer slope is {slope:.3e} A, not positive")
+    return float(slope)
+
+
+def dead_zone(errors, charges, reach=FINE_REACH, period=TOUT):
+    """Width (s) of the steps near zero error over which the charge moves at under half the
+    middle slope."""
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    slope = middle_slope(errors, charges, period)
+    near = np.abs(errors) <= reach * (1 + 1e-9)
+    if np.count_nonzero(near) < 5:
+        raise measure.MeasureError("fewer than five transfer points near zero error")
+    steps = np.diff(errors[near])
+    local = np.diff(charges[near]) / steps
+    return float(np.sum(steps[local < slope / 2]))
+
+
+def end_slope_ratio(errors, charges, period=TOUT, segments=2):
+    """Least slope over the outer segments at each end of the transfer, against the middle."""
+    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
+    order = np.argsort(errors)
+    errors, charges = errors[order], charges[order]
+    if errors[0] > -0.49 * period or errors[-1] < 0.49 * period:
+        raise measure.MeasureError("the transfer does not reach half a period each way")
+    slope = middle_slope(errors, charges, period)
+    local = np.diff(charges) / np.diff(errors)
+    ends = np.concatenate([local[:segments], local[-segments:]])
+    return float(np.min(np.abs(ends)) / slope)
+
+
+# MISMATCH FIGURES
+
+def worst(results):
+    """The result with the largest |delta|; the first one on a tie."""
+    if not results:
+        raise measure.MeasureError("no mismatch results")
+    return max(results, key=lambda result: abs(result["delta"]))
+
+
+def spur_dbc(delta, beta=BETA, fout=FOUT):
+    """Reference spur of the sawtooth left by a static offset, with drift beta*delta/(1 - beta)."""
+    if not 0 < beta < 1:
+        raise measure.MeasureError(f"beta {beta} is outside (0, 1)")
+    drift = beta * abs(delta) / (1 - beta)
+    if drift == 0:
+        return -math.inf
+    return 20 * math.log10(fout * drift)
+
+
+def mismatch_check(measured, expected, low=0.5, high=2.0):
+    """Ratio of the measured spread over the seeds to the spread expected from sensitivities.
+
+    A mismatch that does nothing, or lands on the wrong devices, gives a ratio far from one.
+    """
+    measured = np.asarray(measured, dtype=float)
+    if measured.size < 5:
+        raise measure.MeasureError(f"{measured.size} seeds, at least 5 needed for a spread")
+    if not expected > 0:
+        raise measure.MeasureError("the threshold offsets do not move the pump currents")
+    ratio = float(np.std(measured, ddof=1)) / expected
+    if not low <= ratio <= high:
+        raise measure.MeasureError(
+            f"the spread of di/I over the seeds is {ratio:.2f} times the expected one")
+    return ratio
+
+
+# HELD PUMP CURRENTS
+
+STATES = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1},
+          "down": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}
+HELD_STOP = 3e-9
+HELD_AVERAGE = 0.5e-9
+
+
+def held_case(name, level, state, fast, offsets):
+    """Control lines of one held run; its current is printed as name."""
+    lines = [alter_lines(offsets)] if offsets else []
+    lines += [f"alter vhold dc={level:.4f}", f"alter vctrl dc={level:.4f}",
+              f"alter efast gain={fast}"]
+    lines += [f"alter e{pin} gain={value}" for pin, value in STATES[state].items()]
+    lines += [f"tran 1p {HELD_STOP:.3e} 0 {MAX_STEP:.1e} uic",
+              f"meas tran {name} avg i(vhold) from={HELD_STOP - HELD_AVERAGE:.3e} "
+              f"to={HELD_STOP:.3e}"]
+    return "\n".join(lines)
+
+
+def held_deck(corner, cases):
+    levels = chain_levels()
+    for name in ("en", "inj", "track", "preset") + tuple(f"band{bit}" for bit in range(5)):
+        levels.pop(name)
+    levels |= {pin: 0 for pin in ("up", "upb", "dn", "dnb")}
+    return f"""girth-lock offset bench, pump currents into a held output
+{preamble(corner)}
+
+* SUPPLY AND LOGIC LEVELS
+vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})
+{logic_levels(levels)}
+
+* PUMP AND BIAS
+vctrl vctrl 0 0
+vhold cpout 0 0
+xpump up upb dn dnb iref cpout vdd 0 charge_pump
+xbias vctrl pd fast icp0 icp1 icp2 vbn vbp iref vpre vdd 0 bias
+cw_iref iref 0 {{1f*cscale*wirescale}}
+cw_vbn vbn 0 {{1f*cscale*wirescale}}
+cw_vbp vbp 0 {{1f*cscale*wirescale}}
+cw_vpre vpre 0 {{1f*cscale*wirescale}}
+
+.options method=trap
+.control
+{chr(10).join(cases)}
+echo DONE
+.endc
+.end
+"""
+
+
+def held_currents(corner, folder_name, requests):
+    """Held pump currents (A, positive into the output) for each request.
+
+    requests maps a name to (level, state, fast, offsets). Altered offsets persist from one
+    run of the deck to the next, so each request gives the offset of every device.
+    """
+    cases = [held_case(name, *request) for name, request in requests.items()]
+    _, log = spice.run_deck(corner.folder, folder_name, held_deck(corner, cases))
+    return {name: spice.echoed(log, name) for name in requests}
+
+
+# BENCH
+
+class Chain:
+    """The PFD and pump chain at one corner, run with a cycle at each NODE shift."""
+
+    def __init__(self, corner, netlist):
+        self.corner = corner
+        self.netlist = netlist
+        self.devices = devices(netlist, CHAIN_CELLS)
+
+    def run(self, name, level, shifts, offsets, on_times=True):
+        text = chain_deck(self.corner, self.netlist, level, shifts, offsets)
+        folder, _ = spice.run_deck(self.corner.folder, name, text)
+        waves = measure.read_wrdata(folder / "waves.dat", CHAIN_PROBES)
+        return cycle_figures(waves, self.corner.vdd, reference_rises(len(shifts) + 1)[1:],
+                             on_times)
+
+    def balance(self, label, level, offsets, guess):
+        rounds = itertools.count()
+        return find_balance(
+            lambda shifts: self.run(f"{label}_{level * 1e3:.0f}mv_round{next(rounds)}",
+                                    level, shifts, offsets), guess)
+
+    def transfer_runs(self, level, offsets, nominal):
+        """Runs that sweep the phase error over a whole output period around the balance."""
+        shifts = nominal.shift - nominal.delta + transfer_errors()
+        return [(f"transfer_{level * 1e3:.0f}mv_part{index}", level, list(part), offsets, False)
+                for index, part in enumerate(np.array_split(shifts, TRANSFER_RUNS))]
+
+
+def relative_difference(up, down):
+    return (up - down) / ((up + down) / 2)
+
+
+def main():
+    corner = spice.Corner()
+    netlist = corner.netlist.read_text()
+    chain = Chain(corner, netlist)
+    pump = devices(netlist, (("xpump", "charge_pump"),))
+    held = devices(netlist, HELD_CELLS)
+    seeds = (0, *SEEDS)
+    offsets = {seed: threshold_offsets(chain.devices, seed) for seed in seeds}
+    print(f"mismatch: delvtrand on {len(chain.devices)} FinFETs, sigma 30 mV/sqrt(nfin*L/20 nm), "
+          f"seeds {SEEDS[0]} to {SEEDS[-1]}")
+
+    # HELD CURRENTS, SENSITIVITIES AND NOMINAL BALANCE
+    requests = {}
+    for seed in seeds:
+        chosen = {device.path: offsets[seed][device.path] for device in held}
+        for index, level in enumerate(LEVELS):
+            for state in STATES:
+                requests[f"i_{state}_s{seed}_l{index}"] = (level, state, 0, chosen)
+                if seed == 0:
+                    requests[f"i_{state}_fast_l{index}"] = (level, state, 1, chosen)
+    for number, device in enumerate(pump):
+        chosen = {other.path: 0.0 for other in held} | {device.path: device.sigma}
+        for index, level in enumerate(LEVELS):
+            for state in STATES:
+                requests[f"i_{state}_d{number}_l{index}"] = (level, state, 0, chosen)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        currents = pool.submit(held_currents, corner, "held", requests)
+        nominal = dict(zip(LEVELS, pool.map(
+            lambda level: chain.balance("nominal", level, offsets[0], 0.0), LEVELS)))
+        currents = currents.result()
+
+        # TRANSFER AND SEEDS
+        transfers = [pool.submit(chain.run, *run) for level in LEVELS
+                     for run in chain.transfer_runs(level, offsets[0], nominal[level])]
+        jobs = {(seed, level): pool.submit(chain.balance, f"seed{seed:02d}", level,
+                                           offsets[seed], nominal[level].shift)
+                for seed in SEEDS for level in LEVELS}
+        transfer_cycles = [future.result() for future in transfers]
+        balances = {key: job.result() for key, job in jobs.items()}
+
+    # PUMP CURRENTS
+    results = []
+    print("seed  vctrl_v  delta_ps  dton_ps  iup_ua  idn_ua  di_pct")
+    for seed in seeds:
+        for index, level in enumerate(LEVELS):
+            up, down = currents[f"i_up_s{seed}_l{index}"], -currents[f"i_down_s{seed}_l{index}"]
+            found = nominal[level] if seed == 0 else balances[(seed, level)]
+            result = {"seed": seed, "level": level, "delta": found.delta,
+                      "dton": found.on_difference, "dii": relative_difference(up, down)}
+            if seed:
+                results.append(result)
+            print(f"{seed:4d}  {level:7.2f}  {found.delta * 1e12:8.2f}  "
+                  f"{found.on_difference * 1e12:7.2f}  {up * 1e6:6.3f}  {down * 1e6:6.3f}  "
+                  f"{result['dii'] * 100:6.2f}")
+
+    for index, level in enumerate(LEVELS):
+        tag = f"{level * 1e3:.0f}mv"
+        show(f"iup_{tag}_ua", currents[f"i_up_s0_l{index}"] * 1e6)
+        show(f"idn_{tag}_ua", -currents[f"i_down_s0_l{index}"] * 1e6)
+        show(f"iup_fast_{tag}_ua", currents[f"i_up_fast_l{index}"] * 1e6)
+        show(f"idn_fast_{tag}_ua", -currents[f"i_down_fast_l{index}"] * 1e6)
+        show(f"offset_nominal_{tag}_ps", nominal[level].delta * 1e12)
+        show(f"dton_nominal_{tag}_ps", nominal[level].on_difference * 1e12)
+        show(f"charge_slope_{tag}_ua", nominal[level].slope * 1e6)
+
+    # TRANSFER
+    dead, ends = [], []
+    for index, level in enumerate(LEVELS):
+        parts = transfer_cycles[index * TRANSFER_RUNS:(index + 1) * TRANSFER_RUNS]
+        cycles = [cycle for part in parts for cycle in part]
+        errors = [cycle.delta for cycle in cycles]
+        charges = [cycle.charge for cycle in cycles]
+        print(f"transfer at {level:.2f} V: " + " ".join(
+            f"{error * 1e12:.1f}:{charge * 1e18:.1f}" for error, charge in zip(errors, charges))
+            + " (ps:aC)")
+        dead.append(dead_zone(errors, charges))
+        ends.append(end_slope_ratio(errors, charges))
+    show("dead_zone_ps", max(dead) * 1e12)
+    show("end_slope_ratio", min(ends))
+
+    # MISMATCH CHECK AND FIGURES
+    for index, level in enumerate(LEVELS):
+        base = relative_difference(currents[f"i_up_s0_l{index}"], -currents[f"i_down_s0_l{index}"])
+        expected = math.sqrt(sum(
+            (relative_difference(currents[f"i_up_d{number}_l{index}"],
+                                 -currents[f"i_down_d{number}_l{index}"]) - base) ** 2
+            for number in range(len(pump))))
+        measured = [result["dii"] for result in results if result["level"] == level]
+        ratio = mismatch_check(measured, expected)
+        tag = f"{level * 1e3:.0f}mv"
+        show(f"di_sigma_{tag}_pct", float(np.std(measured, ddof=1)) * 100)
+        show(f"di_expected_{tag}_pct", expected * 100)
+        show(f"di_spread_ratio_{tag}", ratio)
+        show(f"offset_sigma_{tag}_ps", float(np.std(
+            [result["delta"] for result in results if result["level"] == level], ddof=1)) * 1e12)
+    highest = worst(results)
+    show("worst_seed", highest["seed"])
+    show("worst_vctrl_v", highest["level"])
+    show("offset_ps", abs(highest["delta"]) * 1e12)
+    show("spur_dbc", spur_dbc(highest["delta"]))
+    show("cpu_s", spice.cpu_seconds(), 5)
+    return 0
+
+
+def show(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasureError) as failure:
+        print(f"offset bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

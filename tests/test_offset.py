@@ -1,0 +1,464 @@
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from girth import offset
+from girth.measure import MeasureError, crossings
+from girth.offset import (BAND_6G, CHAIN_CELLS, ICP_CODE, TOUT, TREF, Cycle, Device, alter_lines,
+                          capacitor_nodes, chain_deck, cycle_figures, dead_zone, devices,
+                          end_slope_ratio, find_balance, held_case, mismatch_check,
+                          relative_difference, rising_pulses, spice_number, spur_dbc,
+                          threshold_offsets, transfer_errors, worst)
+
+CASES = Path(__file__).parent / "cases"
+VDD = 0.7
+RAMP = 1e-12
+
+
+# NETLIST READER
+
+@pytest.mark.parametrize("text, value", [("80n", 80e-9), ("12", 12.0), ("1.5u", 1.5e-6),
+                                         ("2meg", 2e6), ("0.15fF", 0.15e-15), ("3e-9", 3e-9),
+                                         ("20N", 20e-9)])
+def test_spice_number(text, value):
+    assert spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["{fins}", "", "n80", "1.2.3", "12*2"])
+def test_spice_number_rejects(text):
+    with pytest.raises(MeasureError):
+        spice_number(text)
+
+
+def test_devices_flattened_names_and_sizes():
+    text = (CASES / "offset_cells.spice").read_text()
+    found = devices(text, [("xpump", "mirror")])
+    assert [device.path for device in found] == [
+        "n.xpump.n1", "n.xpump.n2", "n.xpump.xbuffer.np", "n.xpump.xbuffer.nn"]
+    assert found[0] == Device("n.xpump.n1", 12.0, 80e-9)
+    assert found[2] == Device("n.xpump.xbuffer.np", 2.0, 20e-9)
+
+
+def test_devices_under_two_instances():
+    text = (CASES / "offset_cells.spice").read_text()
+    found = devices(text, [("xa", "inverter"), ("xb", "inverter")])
+    assert [device.path for device in found] == ["n.xa.np", "n.xa.nn", "n.xb.np", "n.xb.nn"]
+
+
+@pytest.mark.parametrize("name, cell", [("offset_cells_no_fins.spice", "mirror"),
+                                        ("offset_cells_open.spice", "mirror"),
+                                        ("offset_cells_garbled.spice", "mirror"),
+                                        ("offset_cells.spice", "nokit_mirror")])
+def test_devices_rejects(name, cell):
+    with pytest.raises(MeasureError):
+        devices((CASES / name).read_text(), [("xpump", cell)])
+
+
+def test_devices_rejects_a_cell_without_finfets():
+    with pytest.raises(MeasureError):
+        devices(".subckt empty A B\nR1 A B 1k\n.ends\n", [("x1", "empty")])
+
+
+@pytest.mark.parametrize("nfin, length, sigma", [(1, 20e-9, 30e-3), (4, 20e-9, 15e-3),
+                                                 (12, 80e-9, 30e-3 / math.sqrt(48)),
+                                                 (2, 40e-9, 15e-3)])
+def test_device_sigma(nfin, length, sigma):
+    assert Device("n.x.n1", nfin, length).sigma == pytest.approx(sigma, rel=1e-12)
+
+
+def test_capacitor_nodes_map_ports():
+    text = (CASES / "offset_cells.spice").read_text()
+    nodes = capacitor_nodes(text, "mirror", "xpump", ["bias", "vctrl", "vdd", "0"])
+    assert nodes == ["vctrl", "xpump.buf"]
+
+
+# THRESHOLD OFFSETS
+
+def many(count, nfin=4, length=20e-9):
+    return [Device(f"n.x.n{index}", nfin, length) for index in range(count)]
+
+
+def test_nominal_seed_has_no_offset():
+    assert set(threshold_offsets(many(20), 0).values()) == {0.0}
+
+
+def test_offsets_repeat_and_differ_between_seeds():
+    first = threshold_offsets(many(50), 3)
+    assert threshold_offsets(many(50), 3) == first
+    other = threshold_offsets(many(50), 4)
+    assert all(first[path] != other[path] for path in first)
+
+
+def test_offsets_have_the_stated_sigma():
+    values = np.array(list(threshold_offsets(many(4000), 1).values()))
+    assert abs(np.mean(values)) < 0.1 * 15e-3
+    assert np.std(values) == pytest.approx(15e-3, rel=0.05)
+    values = np.array(list(threshold_offsets(many(4000, nfin=48, length=80e-9), 1).values()))
+    assert np.std(values) == pytest.approx(30e-3 / math.sqrt(192), rel=0.05)
+
+
+def test_offsets_keep_their_device_when_one_is_added():
+    base = threshold_offsets(many(10), 7)
+    grown = threshold_offsets([Device("n.x.new", 2, 20e-9)] + many(10), 7)
+    assert all(grown[path] == value for path, value in base.items())
+
+
+def test_alter_lines():
+    assert alter_lines({"n.xpump.n9": 1.5e-3, "n.xpfd.n1": -2e-3}).splitlines() == [
+        "alter @n.xpump.n9[delvtrand]=1.500000e-03", "alter @n.xpfd.n1[delvtrand]=-2.000000e-03"]
+
+
+# DECKS
+
+def pwl_crossings(points, edge):
+    values = [float(word) if not word.startswith("{") else float(word[1]) * VDD
+              for word in points.split()]
+    time, level = np.array(values[0::2]), np.array(values[1::2])
+    return crossings(time, level, VDD / 2, edge)
+
+
+def test_rising_pulses_cross_at_mid_level():
+    points = rising_pulses([1e-9, 2e-9], 0.3e-9)
+    np.testing.assert_allclose(pwl_crossings(points, "rise"), [1e-9, 2e-9], atol=1e-18)
+    np.testing.assert_allclose(pwl_crossings(points, "fall"), [1.3e-9, 2.3e-9], atol=1e-18)
+
+
+def test_rising_pulses_reject_overlap():
+    with pytest.raises(MeasureError):
+        rising_pulses([1e-9, 1.1e-9], 0.2e-9)
+
+
+def test_chain_deck_drives_every_port_and_offset(tmp_path):
+    text = """.subckt pulse_gen REF EN INJ VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS
+N1 PULSE REF VSS VSS nmos_rvt l=20n nfin=2
+.ends
+.subckt loop_filter CPOUT VCTRL TRACK PRESET VPRE VSS
+R1 VCTRL ZERO 11k
+C1 ZERO VSS 70p
+C2 VCTRL VSS 5p
+.ends
+"""
+    corner = SimpleNamespace(header=tmp_path / "header.sp", netlist=tmp_path / "cells.spice")
+    offsets = {"n.xpulse.n1": 2e-3}
+    deck = chain_deck(corner, text, 0.45, [10e-12, 20e-12], offsets)
+    assert "xpulse ref en inj vbn vbp band0 band1 band2 band3 band4 pulse pref vdd 0 pulse_gen" \
+        in deck
+    assert "alter @n.xpulse.n1[delvtrand]=2.000000e-03" in deck
+    initial = next(line for line in deck.splitlines() if line.startswith(".ic "))
+    assert sorted(initial.split()[1:]) == ["v(vctrl)=0.4500", "v(xfilter.zero)=0.4500"]
+    for bit in range(5):
+        assert f"eband{bit} band{bit}_drive 0 vdd 0 {(BAND_6G >> bit) & 1}" in deck
+    for bit in range(3):
+        assert f"eicp{bit} icp{bit}_drive 0 vdd 0 {(ICP_CODE >> bit) & 1}" in deck
+    assert "efast fast_drive 0 vdd 0 0" in deck
+    node = next(line for line in deck.splitlines() if line.startswith("vnode "))
+    rises = pwl_crossings(node[node.index("(") + 1:-1], "rise")
+    targets = offset.FIRST_EDGE + np.array([0, 1, 2]) * TREF + np.array([10e-12, 10e-12, 20e-12])
+    np.testing.assert_allclose(rises.reshape(3, -1)[:, 2], targets, atol=1e-18)
+
+
+def test_held_case_sets_level_state_and_offsets():
+    lines = held_case("i_up", 0.2, "up", 1, {"n.xpump.n1": 1e-3}).splitlines()
+    assert lines[0] == "alter @n.xpump.n1[delvtrand]=1.000000e-03"
+    assert "alter vhold dc=0.2000" in lines and "alter vctrl dc=0.2000" in lines
+    assert "alter efast gain=1" in lines
+    assert "alter eupb gain=0" in lines and "alter edn gain=0" in lines
+    assert lines[-1].startswith("meas tran i_up avg i(vhold)")
+    down = held_case("i_dn", 0.45, "down", 0, {})
+    assert "alter eupb gain=1" in down and "alter edn gain=1" in down
+
+
+# CYCLE FIGURES
+
+def edges_wave(rises, falls, stop):
+    """Logic wave with 1 ps edges crossing mid-level at the given times."""
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise - RAMP / 2, 0.0), (rise + RAMP / 2, VDD),
+                   (fall - RAMP / 2, VDD), (fall + RAMP / 2, 0.0)]
+    points.append((stop, 0.0))
+    return np.array(points).T
+
+
+def chain_waves(reference, delta, up_current=5e-6, down_current=5e-6, reset=30e-12,
+                pref_delay=60e-12, drop_pref=None, extra_window=False):
+    """PREF, NODE burst, WIN, UP, DN and the pump current of a few cycles."""
+    stop = reference[-1] + TREF
+    pref = reference + pref_delay
+    node = pref + delta
+    late = np.maximum(pref, node)
+    up = (pref, late + reset)
+    dn = (node, late + reset)
+    burst = (node[:, None] + np.array([-2, -1, 0, 1]) * TOUT).ravel()
+    window = node - TOUT / 4
+    if extra_window:
+        window = np.append(window, node[1] + 3 * TOUT / 2 - TOUT / 4)
+    shown_pref = pref if drop_pref is None else np.delete(pref, drop_pref)
+    signals = {
+        "v(pref)": edges_wave(shown_pref, shown_pref + TREF / 2, stop),
+        "v(node)": edges_wave(burst, burst + TOUT / 2, stop),
+        "v(win)": edges_wave(np.sort(window), np.sort(window) + TOUT, stop),
+        "v(up)": edges_wave(*up, stop),
+        "v(dn)": edges_wave(*dn, stop),
+    }
+    time = np.unique(np.concatenate([t for t, _ in signals.values()]))
+    waves = {name: np.interp(time, t, v) for name, (t, v) in signals.items()}
+    fine = np.unique(np.concatenate([time, np.arange(0, stop, 0.05e-12)]))
+    waves = {name: np.interp(fine, time, value) for name, value in waves.items()}
+    waves["i(vsense)"] = np.zeros_like(fine)
+    for opened, closed in zip(*up):
+        waves["i(vsense)"] += up_current * ((fine >= opened) & (fine < closed))
+    for opened, closed in zip(*dn):
+        waves["i(vsense)"] -= down_current * ((fine >= opened) & (fine < closed))
+    waves["time"] = fine
+    return waves
+
+
+REFERENCE = 1e-9 + np.arange(1, 4) * TREF
+
+
+@pytest.mark.parametrize("delta", [7e-12, -7e-12, 0.0])
+def test_cycle_figures_known_answer(delta):
+    waves = chain_waves(np.concatenate([[1e-9], REFERENCE]), delta)
+    cycles = cycle_figures(waves, VDD, REFERENCE)
+    assert len(cycles) == 3
+    for cycle in cycles:
+        assert cycle.delta == pytest.approx(delta, abs=0.01e-12)
+        assert cycle.up_time == pytest.approx(30e-12 + max(delta, 0), abs=0.01e-12)
+        assert cycle.down_time == pytest.approx(30e-12 + max(-delta, 0), abs=0.01e-12)
+        assert cycle.on_difference == pytest.approx(delta, abs=0.02e-12)
+        assert cycle.charge == pytest.approx(5e-6 * delta, abs=0.5e-18)
+
+
+def test_cycle_figures_charge_follows_each_current():
+    waves = chain_waves(np.concatenate([[1e-9], REFERENCE]), 0.0, up_current=6e-6,
+                        down_current=3e-6)
+    for cycle in cycle_figures(waves, VDD, REFERENCE):
+        assert cycle.charge == pytest.approx(3e-6 * 30e-12, rel=0.01)
+
+
+def test_cycle_figures_without_on_times():
+    waves = chain_waves(np.concatenate([[1e-9], REFERENCE]), 5e-12)
+    cycle = cycle_figures(waves, VDD, REFERENCE, on_times=False)[0]
+    assert math.isnan(cycle.up_time) and cycle.delta == pytest.approx(5e-12, abs=0.01e-12)
+
+
+@pytest.mark.parametrize("options", [{"drop_pref": 2}, {"extra_window": True}])
+def test_cycle_figures_rejects_missing_or_extra_edges(options):
+    waves = chain_waves(np.concatenate([[1e-9], REFERENCE]), 5e-12, **options)
+    with pytest.raises(MeasureError):
+        cycle_figures(waves, VDD, REFERENCE)
+
+
+def test_cycle_figures_rejects_a_short_run():
+    waves = chain_waves(np.concatenate([[1e-9], REFERENCE]), 5e-12)
+    with pytest.raises(MeasureError):
+        cycle_figures(waves, VDD, np.append(REFERENCE, REFERENCE[-1] + TREF))
+
+
+def test_cycle_figures_rejects_a_missing_probe():
+    waves = chain_waves(np.concatenate([[1e-9], REFERENCE]), 5e-12)
+    del waves["v(dn)"]
+    with pytest.raises(KeyError):
+        cycle_figures(waves, VDD, REFERENCE)
+
+
+# BALANCE SEARCH
+
+class Chain:
+    """Charge per cycle that is linear in the error, with a small bend and a fixed lag."""
+
+    def __init__(self, root, slope=5e-6, lag=15e-12, bend=0.0, on_slope=1.2):
+        self.root, self.slope, self.lag, self.bend, self.on_slope = root, slope, lag, bend, on_slope
+        self.calls = []
+
+    def __call__(self, shifts):
+        self.calls.append(list(shifts))
+        cycles = []
+        for shift in shifts:
+            delta = shift - self.lag
+            error = delta - self.root
+            charge = self.slope * (error + self.bend * error * abs(error) / 1e-12 * 1e-12 / 1e-11)
+            cycles.append(Cycle(delta, charge, 30e-12 + self.on_slope * error + 2e-12, 30e-12))
+        return cycles
+
+
+@pytest.mark.parametrize("root", [1e-12, -3e-12, 7.5e-12])
+def test_find_balance_inside_the_first_bracket(root):
+    chain = Chain(root)
+    found = find_balance(chain, 15e-12)
+    assert found.delta == pytest.approx(root, abs=1e-16)
+    assert found.on_difference == pytest.approx(2e-12, abs=1e-16)
+    assert found.slope == pytest.approx(5e-6)
+    assert found.shift == pytest.approx(root + 15e-12, abs=1e-16)
+    assert found.rounds == 1 and len(chain.calls) == 1
+
+
+@pytest.mark.parametrize("root", [40e-12, -40e-12, 20e-12])
+def test_find_balance_steps_out_of_the_bracket(root):
+    chain = Chain(root, bend=0.05)
+    found = find_balance(chain, 15e-12)
+    assert found.delta == pytest.approx(root, abs=0.05e-12)
+    assert 2 <= found.rounds <= offset.SEARCH_ROUNDS
+    assert len(chain.calls) == found.rounds
+
+
+def test_find_balance_with_a_bend_stays_close():
+    found = find_balance(Chain(3e-12, bend=0.05), 15e-12)
+    assert found.delta == pytest.approx(3e-12, abs=0.1e-12)
+
+
+def test_find_balance_is_limited_by_its_count():
+    chain = Chain(1e-9)
+    with pytest.raises(MeasureError):
+        find_balance(chain, 15e-12, rounds=3)
+    assert len(chain.calls) == 3
+
+
+def test_find_balance_rejects_the_wrong_sign():
+    with pytest.raises(MeasureError):
+        find_balance(Chain(2e-12, slope=-5e-6), 15e-12)
+
+
+def test_find_balance_rejects_a_charge_that_never_moves():
+    with pytest.raises(MeasureError):
+        find_balance(Chain(2e-12, slope=0.0), 15e-12)
+
+
+def test_find_balance_rejects_two_sign_changes():
+    def folded(shifts):
+        return [Cycle(shift, 5e-6 * (abs(shift) - 4e-12), 0.0, 0.0) for shift in shifts]
+    with pytest.raises(MeasureError):
+        find_balance(folded, 0.0)
+
+
+def test_find_balance_rejects_a_lost_cycle():
+    with pytest.raises(MeasureError):
+        find_balance(lambda shifts: Chain(0.0)(shifts)[:-1], 15e-12)
+
+
+# TRANSFER
+
+def test_transfer_errors_cover_the_period_and_the_fine_grid():
+    errors = transfer_errors()
+    assert errors[0] == pytest.approx(-TOUT / 2) and errors[-1] == pytest.approx(TOUT / 2)
+    assert np.all(np.diff(errors) > 0)
+    assert np.count_nonzero(np.abs(errors) <= 6.001e-12) == 13
+
+
+def linear(errors, slope=5e-6):
+    return slope * np.asarray(errors)
+
+
+def test_linear_transfer_has_no_dead_zone_and_full_ends():
+    errors = transfer_errors()
+    assert dead_zone(errors, linear(errors)) == 0.0
+    assert end_slope_ratio(errors, linear(errors)) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("width", [2e-12, 4e-12])
+def test_dead_zone_width(width):
+    errors = transfer_errors()
+    flat = np.sign(errors) * np.maximum(np.abs(errors) - width / 2, 0)
+    assert dead_zone(errors, linear(flat)) == pytest.approx(width, abs=1e-16)
+
+
+def test_dead_zone_order_does_not_matter():
+    errors = transfer_errors()
+    flat = np.sign(errors) * np.maximum(np.abs(errors) - 2e-12, 0)
+    assert dead_zone(errors[::-1], linear(flat)[::-1]) == pytest.approx(4e-12, abs=1e-16)
+
+
+@pytest.mark.parametrize("side", [0, -1])
+def test_end_slope_ratio_sees_a_missing_edge(side):
+    errors = transfer_errors()
+    charges = linear(errors)
+    charges[side] = charges[side - 1 if side == -1 else 1]
+    assert end_slope_ratio(errors, charges) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_end_slope_ratio_catches_half_the_slope():
+    errors = transfer_errors()
+    bent = np.where(errors > TOUT / 4, TOUT / 4 + (errors - TOUT / 4) / 2, errors)
+    assert end_slope_ratio(errors, linear(bent)) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_transfer_figures_reject_a_short_sweep():
+    errors = transfer_errors()[5:]
+    with pytest.raises(MeasureError):
+        end_slope_ratio(errors, linear(errors))
+    with pytest.raises(MeasureError):
+        dead_zone(errors[np.abs(errors) > 7e-12], linear(errors[np.abs(errors) > 7e-12]))
+
+
+def test_transfer_rejects_a_falling_slope():
+    errors = transfer_errors()
+    with pytest.raises(MeasureError):
+        dead_zone(errors, linear(errors, -5e-6))
+
+
+# MISMATCH FIGURES
+
+def test_worst_in_both_orders():
+    small = {"seed": 1, "delta": 3e-12}
+    large = {"seed": 2, "delta": -9e-12}
+    assert worst([small, large]) is large
+    assert worst([large, small]) is large
+
+
+def test_worst_rejects_nothing():
+    with pytest.raises(MeasureError):
+        worst([])
+
+
+@pytest.mark.parametrize("delta, beta, spur", [
+    (4.2e-12, 0.5, 20 * math.log10(6e9 * 4.2e-12)),
+    (-4.2e-12, 0.5, 20 * math.log10(6e9 * 4.2e-12)),
+    (4.2e-12, 0.25, 20 * math.log10(6e9 * 1.4e-12)),
+    (30e-12, 0.5, 20 * math.log10(0.18)),
+])
+def test_spur_known_answers(delta, beta, spur):
+    assert spur_dbc(delta, beta) == pytest.approx(spur, abs=1e-9)
+
+
+def test_spur_at_the_specification_edge():
+    assert spur_dbc(4.2e-12) == pytest.approx(-31.97, abs=0.01)
+    assert spur_dbc(8.4e-12) == pytest.approx(-31.97 + 6.02, abs=0.01)
+    assert spur_dbc(0.0) == -math.inf
+
+
+@pytest.mark.parametrize("beta", [0.0, 1.0, -0.2])
+def test_spur_rejects_beta(beta):
+    with pytest.raises(MeasureError):
+        spur_dbc(4e-12, beta)
+
+
+def test_relative_difference():
+    assert relative_difference(5.5e-6, 4.5e-6) == pytest.approx(0.2)
+    assert relative_difference(4.5e-6, 5.5e-6) == pytest.approx(-0.2)
+
+
+def test_mismatch_check_passes_the_expected_spread():
+    values = np.random.default_rng(5).normal(0.0, 0.08, 20)
+    assert mismatch_check(values, 0.08) == pytest.approx(np.std(values, ddof=1) / 0.08)
+
+
+@pytest.mark.parametrize("values, expected", [
+    (np.zeros(20), 0.08),
+    (np.full(20, 0.05), 0.08),
+    (np.random.default_rng(5).normal(0.0, 0.24, 20), 0.08),
+    (np.random.default_rng(5).normal(0.0, 0.02, 20), 0.08),
+    (np.random.default_rng(5).normal(0.0, 0.08, 20), 0.0),
+    (np.random.default_rng(5).normal(0.0, 0.08, 4), 0.08),
+])
+def test_mismatch_check_catches_a_mismatch_that_does_not_act(values, expected):
+    with pytest.raises(MeasureError):
+        mismatch_check(values, expected)
+
+
+def test_chain_cells_name_the_ip_blocks():
+    assert [cell for _, cell in CHAIN_CELLS] == ["pulse_gen", "pfd", "charge_pump",
+                                                 "loop_filter", "bias"]

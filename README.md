@@ -50,6 +50,7 @@ The sign-off report of a run is `build/signoff/girth/report.json`. The whole lis
 | `ring` | bias, ring_osc and out_buffer with the real divider, counter and PFD on its taps: every band at VCTRL = 0.20, 0.325 and 0.45 V, and a single-pulse injection sweep at the 6 GHz point |
 | `window` | tspc_div2 and counter driven by pulse sources with the ring's tap phases: NODE·WIN rises in every reference cycle at N = 16 (4 GHz) and N = 24 (6 GHz), with the margins of WIN against NODE |
 | `loop` | the ring preset for 6.0 GHz and an injection fit on the transistor loop, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner (balance search by the net charge through the hold switch over 30-cycle trials, to 1 mV, then a 0.2 T phase step and 128 cycles), and ten cycles on transistors alone after the same step |
+| `offset` | pulse_gen, pfd, charge_pump and loop_filter with the bias at VCTRL = 0.20 and 0.45 V, nominal and over 20 fixed mismatch seeds: static offset, on-time difference and current mismatch of every seed, the worst offset and its spur, the transfer over one output period, and the pump currents |
 | `pump` | pulse_gen, pfd, charge_pump and loop_filter: pulse width, reset width, pump currents at the window ends and the static offset (outside CI) |
 | `loop_behavioural` | the whole loop on behavioural blocks, the fallback settling run (outside CI) |
 
@@ -78,9 +79,9 @@ make test           # netlists from the schematics, then the unit tests
 | `spice/girth_core.sp` | The loop that wires the nine cells, with the wire load of every net between blocks |
 | `spice/behavioural.sp` | Behavioural models of the nine cells, with the same ports |
 | `benches/` | ngspice decks: `ring`, `window`, `pump`, and the behavioural loop |
-| `girth/` | The loop bench (`loopbench.py`), its ngspice runner and the measurements |
+| `girth/` | The loop bench (`loopbench.py`), the offset bench (`offset.py`), their ngspice runner and the measurements |
 | `tools/wireload.py` | Adds the estimated local wire load to every internal net of a netlist |
-| `tools/schematics/` | The generators that write the schematics from their size files (`make schematics`) |
+| `tools/schematics/` | The generators that write the other schematics from their size files (`make schematics`); `xschem/charge_pump.sch` is drawn and is its own source |
 | `tests/` | Unit tests of the measurements, with their input files in `tests/cases/` |
 | `doc/` | Design review, design failures and plots |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
