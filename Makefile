@@ -31,7 +31,7 @@ lock-typical: netlists
 
 # The schematics are written by these generators from their size files
 schematics:
-	for cell in pulse_gen pfd charge_pump loop_filter; do \
+	for cell in pulse_gen pfd loop_filter; do \
 	    python3 tools/schematics/pump_cells.py tools/schematics/$$cell.spec xschem/$$cell.sch; done
 	cd tools/schematics && python3 vco_cells.py vco_cells.json ../../xschem
 	python3 tools/schematics/divider_cells.py tools/schematics/counter.sp \

@@ -29,8 +29,10 @@ RAMP = 100e-12
 FIRST_EDGE = 1.5e-9
 EDGE = 20e-12
 BURST = (-2, -1, 0, 1)
-# A 2 ps step moves the balance by 0.05 ps against 0.5 ps and costs a third of the time
+# A 2 ps step moves the balance by 0.05 ps against 0.5 ps and costs a third of the time.
+# Single points still scatter by about 1 aC at ff, so the fine transfer runs at 1 ps.
 MAX_STEP = 2e-12
+FINE_MAX_STEP = 1e-12
 WORKERS = 2
 
 # SEARCH
@@ -41,7 +43,6 @@ SEARCH_ROUNDS = 5
 TRANSFER_POINTS = 21
 FINE_REACH = 6e-12
 FINE_STEP = 1e-12
-TRANSFER_RUNS = 3
 
 CHAIN_CELLS = (("xpulse", "pulse_gen"), ("xpfd", "pfd"), ("xpump", "charge_pump"),
                ("xfilter", "loop_filter"), ("xbias", "bias"))
@@ -217,7 +218,7 @@ def capacitor_nodes(text, cell, instance, ports):
     return nodes
 
 
-def chain_deck(corner, netlist, level, shifts, offsets):
+def chain_deck(corner, netlist, level, shifts, offsets, step=MAX_STEP):
     rises = node_rises(shifts)
     burst = (rises[:, None] + np.array(BURST) * TOUT).ravel()
     stop = rises[-1] + TREF / 2 + 0.2e-9
@@ -284,7 +285,7 @@ Ninjector vdd pulse 0 0 nmos_rvt l=20n nfin=8
 .options method=trap
 .control
 {alter_lines(offsets)}
-tran 1p {stop:.6e} 0 {MAX_STEP:.1e} uic
+tran 1p {stop:.6e} 0 {step:.1e} uic
 set wr_singlescale
 set wr_vecnames
 wrdata waves.dat {' '.join(CHAIN_PROBES)}
@@ -422,10 +423,11 @@ def find_balance(evaluate, guess, spacing=BRACKET, rounds=SEARCH_ROUNDS):
 # TRANSFER FIGURES
 
 def transfer_errors(period=TOUT, points=TRANSFER_POINTS, reach=FINE_REACH, step=FINE_STEP):
-    """Phase errors of the transfer: the whole period in even steps, and a fine grid near zero."""
+    """Phase errors of the transfer: the whole period in even steps outside the fine grid,
+    and the fine grid near zero."""
     coarse = np.linspace(-period / 2, period / 2, points)
     fine = np.arange(-reach, reach + step / 2, step)
-    return np.unique(np.round(np.concatenate([coarse, fine]) * 1e15) / 1e15)
+    return coarse[np.abs(coarse) > reach + step / 2], fine
 
 
 def middle_slope(errors, charges, period=TOUT):
@@ -446,7 +448,7 @@ def dead_zone(errors, charges, reach=FINE_REACH, period=TOUT):
     order = np.argsort(errors)
     errors, charges = errors[order], charges[order]
     slope = middle_slope(errors, charges, period)
-    near = np.abs(errors) <= reach * (1 + 1e-9)
+    near = np.abs(errors) <= reach + FINE_STEP / 2
     if np.count_nonzero(near) < 5:
         raise measure.MeasureError("fewer than five transfer points near zero error")
     steps = np.diff(errors[near])
@@ -575,8 +577,8 @@ class Chain:
         self.netlist = netlist
         self.devices = devices(netlist, CHAIN_CELLS)
 
-    def run(self, name, level, shifts, offsets, on_times=True):
-        text = chain_deck(self.corner, self.netlist, level, shifts, offsets)
+    def run(self, name, level, shifts, offsets, on_times=True, step=MAX_STEP):
+        text = chain_deck(self.corner, self.netlist, level, shifts, offsets, step)
         folder, _ = spice.run_deck(self.corner.folder, name, text)
         waves = measure.read_wrdata(folder / "waves.dat", CHAIN_PROBES)
         return cycle_figures(waves, self.corner.vdd, reference_rises(len(shifts) + 1)[1:],
@@ -590,9 +592,12 @@ class Chain:
 
     def transfer_runs(self, level, offsets, nominal):
         """Runs that sweep the phase error over a whole output period around the balance."""
-        shifts = nominal.shift - nominal.delta + transfer_errors()
-        return [(f"transfer_{level * 1e3:.0f}mv_part{index}", level, list(part), offsets, False)
-                for index, part in enumerate(np.array_split(shifts, TRANSFER_RUNS))]
+        coarse, fine = transfer_errors()
+        start = nominal.shift - nominal.delta
+        tag = f"transfer_{level * 1e3:.0f}mv"
+        return [(f"{tag}_coarse{index}", level, list(start + part), offsets, False)
+                for index, part in enumerate(np.array_split(coarse, 2))] + [
+                (f"{tag}_fine", level, list(start + fine), offsets, False, FINE_MAX_STEP)]
 
 
 def relative_difference(up, down):
@@ -631,12 +636,14 @@ def main():
         currents = currents.result()
 
         # TRANSFER AND SEEDS
-        transfers = [pool.submit(chain.run, *run) for level in LEVELS
-                     for run in chain.transfer_runs(level, offsets[0], nominal[level])]
+        transfers = {level: [pool.submit(chain.run, *run) for run in
+                             chain.transfer_runs(level, offsets[0], nominal[level])]
+                     for level in LEVELS}
         jobs = {(seed, level): pool.submit(chain.balance, f"seed{seed:02d}", level,
                                            offsets[seed], nominal[level].shift)
                 for seed in SEEDS for level in LEVELS}
-        transfer_cycles = [future.result() for future in transfers]
+        transfers = {level: [cycle for future in futures for cycle in future.result()]
+                     for level, futures in transfers.items()}
         balances = {key: job.result() for key, job in jobs.items()}
 
     # PUMP CURRENTS
@@ -666,9 +673,8 @@ def main():
 
     # TRANSFER
     dead, ends = [], []
-    for index, level in enumerate(LEVELS):
-        parts = transfer_cycles[index * TRANSFER_RUNS:(index + 1) * TRANSFER_RUNS]
-        cycles = [cycle for part in parts for cycle in part]
+    for level, cycles in transfers.items():
+        cycles = sorted(cycles, key=lambda cycle: cycle.delta)
         errors = [cycle.delta for cycle in cycles]
         charges = [cycle.charge for cycle in cycles]
         print(f"transfer at {level:.2f} V: " + " ".join(

@@ -342,11 +342,17 @@ def test_find_balance_rejects_a_lost_cycle():
 
 # TRANSFER
 
+def sweep():
+    return np.sort(np.concatenate(transfer_errors()))
+
+
 def test_transfer_errors_cover_the_period_and_the_fine_grid():
-    errors = transfer_errors()
+    coarse, fine = transfer_errors()
+    errors = sweep()
     assert errors[0] == pytest.approx(-TOUT / 2) and errors[-1] == pytest.approx(TOUT / 2)
-    assert np.all(np.diff(errors) > 0)
-    assert np.count_nonzero(np.abs(errors) <= 6.001e-12) == 13
+    assert np.all(np.diff(errors) > 0.9e-12)
+    assert fine.size == 13 and fine[6] == pytest.approx(0.0, abs=1e-20)
+    assert coarse.size == 20 and np.all(np.abs(coarse) > 8e-12)
 
 
 def linear(errors, slope=5e-6):
@@ -354,40 +360,40 @@ def linear(errors, slope=5e-6):
 
 
 def test_linear_transfer_has_no_dead_zone_and_full_ends():
-    errors = transfer_errors()
+    errors = sweep()
     assert dead_zone(errors, linear(errors)) == 0.0
     assert end_slope_ratio(errors, linear(errors)) == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("width", [2e-12, 4e-12])
 def test_dead_zone_width(width):
-    errors = transfer_errors()
+    errors = sweep()
     flat = np.sign(errors) * np.maximum(np.abs(errors) - width / 2, 0)
     assert dead_zone(errors, linear(flat)) == pytest.approx(width, abs=1e-16)
 
 
 def test_dead_zone_order_does_not_matter():
-    errors = transfer_errors()
+    errors = sweep()
     flat = np.sign(errors) * np.maximum(np.abs(errors) - 2e-12, 0)
     assert dead_zone(errors[::-1], linear(flat)[::-1]) == pytest.approx(4e-12, abs=1e-16)
 
 
 @pytest.mark.parametrize("side", [0, -1])
 def test_end_slope_ratio_sees_a_missing_edge(side):
-    errors = transfer_errors()
+    errors = sweep()
     charges = linear(errors)
     charges[side] = charges[side - 1 if side == -1 else 1]
     assert end_slope_ratio(errors, charges) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_end_slope_ratio_catches_half_the_slope():
-    errors = transfer_errors()
+    errors = sweep()
     bent = np.where(errors > TOUT / 4, TOUT / 4 + (errors - TOUT / 4) / 2, errors)
     assert end_slope_ratio(errors, linear(bent)) == pytest.approx(0.5, rel=1e-6)
 
 
 def test_transfer_figures_reject_a_short_sweep():
-    errors = transfer_errors()[5:]
+    errors = sweep()[5:]
     with pytest.raises(MeasureError):
         end_slope_ratio(errors, linear(errors))
     with pytest.raises(MeasureError):
@@ -395,7 +401,7 @@ def test_transfer_figures_reject_a_short_sweep():
 
 
 def test_transfer_rejects_a_falling_slope():
-    errors = transfer_errors()
+    errors = sweep()
     with pytest.raises(MeasureError):
         dead_zone(errors, linear(errors, -5e-6))
 
