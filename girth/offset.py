@@ -1,5 +1,6 @@
 import itertools
 import math
+import os
 import re
 import sys
 import zlib
@@ -43,6 +44,10 @@ SEARCH_ROUNDS = 5
 TRANSFER_POINTS = 21
 FINE_REACH = 6e-12
 FINE_STEP = 1e-12
+
+# A locked ring's edges hardly move with the corner, while a fixed inverter's spread about
+# 2.2 times, so the tap stand-ins take their fins from the process to stay within 12 to 25 ps.
+TAP_FINS = {"tt": 2, "ss": 3, "ff": 1}
 
 CHAIN_CELLS = (("xpulse", "pulse_gen"), ("xpfd", "pfd"), ("xpump", "charge_pump"),
                ("xfilter", "loop_filter"), ("xbias", "bias"))
@@ -218,7 +223,7 @@ def capacitor_nodes(text, cell, instance, ports):
     return nodes
 
 
-def chain_deck(corner, netlist, level, shifts, offsets, step=MAX_STEP):
+def chain_deck(corner, netlist, level, shifts, offsets, step=MAX_STEP, tap_fins=2):
     rises = node_rises(shifts)
     burst = (rises[:, None] + np.array(BURST) * TOUT).ravel()
     stop = rises[-1] + TREF / 2 + 0.2e-9
@@ -238,8 +243,8 @@ Nn y a vss vss nmos_rvt l=20n nfin=4
 Np y a vdd vdd pmos_rvt l=20n nfin=4
 .ends bench_inverter
 .subckt tap_inverter a y vdd vss
-Nn y a vss vss nmos_rvt l=20n nfin=2
-Np y a vdd vdd pmos_rvt l=20n nfin=2
+Nn y a vss vss nmos_rvt l=20n nfin={tap_fins}
+Np y a vdd vdd pmos_rvt l=20n nfin={tap_fins}
 .ends tap_inverter
 
 * REFERENCE THROUGH TWO INVERTERS
@@ -362,6 +367,22 @@ def cycle_figures(waves, vdd, reference, on_times=True):
         cycles.append(Cycle(node - rise, charge, times.get("up", math.nan),
                             times.get("dn", math.nan)))
     return cycles
+
+
+def edge_times(time, value, vdd):
+    """Median 10 to 90% rise and 90 to 10% fall times of a logic wave."""
+    low, high = 0.1 * vdd, 0.9 * vdd
+    result = []
+    for start, stop, edge in ((low, high, "rise"), (high, low, "fall")):
+        begins = measure.crossings(time, value, start, edge)
+        ends = measure.crossings(time, value, stop, edge)
+        pairs = [(begin, ends[ends > begin][0]) for begin in begins if np.any(ends > begin)]
+        durations = [end - begin for begin, end in pairs
+                     if not np.any((begins > begin) & (begins < end))]
+        if not durations:
+            raise measure.MeasureError(f"no whole {edge} edge")
+        result.append(float(np.median(durations)))
+    return tuple(result)
 
 
 # BALANCE SEARCH
@@ -572,14 +593,17 @@ def held_currents(corner, folder_name, requests):
 class Chain:
     """The PFD and pump chain at one corner, run with a cycle at each NODE shift."""
 
-    def __init__(self, corner, netlist):
+    def __init__(self, corner, netlist, tap_fins):
         self.corner = corner
         self.netlist = netlist
+        self.tap_fins = tap_fins
         self.devices = devices(netlist, CHAIN_CELLS)
+        self.folders = {}
 
     def run(self, name, level, shifts, offsets, on_times=True, step=MAX_STEP):
-        text = chain_deck(self.corner, self.netlist, level, shifts, offsets, step)
+        text = chain_deck(self.corner, self.netlist, level, shifts, offsets, step, self.tap_fins)
         folder, _ = spice.run_deck(self.corner.folder, name, text)
+        self.folders[name] = folder
         waves = measure.read_wrdata(folder / "waves.dat", CHAIN_PROBES)
         return cycle_figures(waves, self.corner.vdd, reference_rises(len(shifts) + 1)[1:],
                              on_times)
@@ -606,8 +630,11 @@ def relative_difference(up, down):
 
 def main():
     corner = spice.Corner()
+    process = os.environ.get("SIGNOFF_PROCESS", corner.name)
+    if process not in TAP_FINS:
+        raise spice.SimulationError(f"no tap stand-in for process {process}")
     netlist = corner.netlist.read_text()
-    chain = Chain(corner, netlist)
+    chain = Chain(corner, netlist, TAP_FINS[process])
     pump = devices(netlist, (("xpump", "charge_pump"),))
     held = devices(netlist, HELD_CELLS)
     seeds = (0, *SEEDS)
@@ -645,6 +672,13 @@ def main():
         transfers = {level: [cycle for future in futures for cycle in future.result()]
                      for level, futures in transfers.items()}
         balances = {key: job.result() for key, job in jobs.items()}
+
+    # TAP STAND-IN EDGES
+    waves = measure.read_wrdata(
+        chain.folders[f"nominal_{LEVELS[0] * 1e3:.0f}mv_round0"] / "waves.dat", ["v(node)"])
+    rise, fall = edge_times(waves["time"], waves["v(node)"], corner.vdd)
+    show("node_rise_ps", rise * 1e12)
+    show("node_fall_ps", fall * 1e12)
 
     # PUMP CURRENTS
     results = []

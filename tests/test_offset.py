@@ -8,7 +8,7 @@ import pytest
 from girth import offset
 from girth.measure import MeasureError, crossings
 from girth.offset import (BAND_6G, CHAIN_CELLS, ICP_CODE, TOUT, TREF, Cycle, Device, alter_lines,
-                          capacitor_nodes, chain_deck, cycle_figures, dead_zone, devices,
+                          capacitor_nodes, chain_deck, cycle_figures, dead_zone, devices, edge_times,
                           end_slope_ratio, find_balance, held_case, mismatch_check,
                           relative_difference, rising_pulses, spice_number, spur_dbc,
                           threshold_offsets, transfer_errors, worst)
@@ -143,7 +143,7 @@ C2 VCTRL VSS 5p
 """
     corner = SimpleNamespace(header=tmp_path / "header.sp", netlist=tmp_path / "cells.spice")
     offsets = {"n.xpulse.n1": 2e-3}
-    deck = chain_deck(corner, text, 0.45, [10e-12, 20e-12], offsets)
+    deck = chain_deck(corner, text, 0.45, [10e-12, 20e-12], offsets, tap_fins=3)
     assert "xpulse ref en inj vbn vbp band0 band1 band2 band3 band4 pulse pref vdd 0 pulse_gen" \
         in deck
     assert "alter @n.xpulse.n1[delvtrand]=2.000000e-03" in deck
@@ -154,6 +154,7 @@ C2 VCTRL VSS 5p
     for bit in range(3):
         assert f"eicp{bit} icp{bit}_drive 0 vdd 0 {(ICP_CODE >> bit) & 1}" in deck
     assert "efast fast_drive 0 vdd 0 0" in deck
+    assert "Nn y a vss vss nmos_rvt l=20n nfin=3" in deck
     node = next(line for line in deck.splitlines() if line.startswith("vnode "))
     rises = pwl_crossings(node[node.index("(") + 1:-1], "rise")
     targets = offset.FIRST_EDGE + np.array([0, 1, 2]) * TREF + np.array([10e-12, 10e-12, 20e-12])
@@ -264,6 +265,24 @@ def test_cycle_figures_rejects_a_missing_probe():
     del waves["v(dn)"]
     with pytest.raises(KeyError):
         cycle_figures(waves, VDD, REFERENCE)
+
+
+# EDGE TIMES
+
+def ramp_wave(rise, fall, stop=2e-9):
+    time = np.array([0.0, 0.2e-9, 0.2e-9 + rise, 1e-9, 1e-9 + fall, stop])
+    return time, np.array([0.0, 0.0, VDD, VDD, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("rise, fall", [(20e-12, 10e-12), (10e-12, 20e-12)])
+def test_edge_times_known_answer(rise, fall):
+    measured = edge_times(*ramp_wave(rise, fall), VDD)
+    assert measured == pytest.approx((0.8 * rise, 0.8 * fall), rel=1e-9)
+
+
+def test_edge_times_rejects_a_wave_without_edges():
+    with pytest.raises(MeasureError):
+        edge_times(np.array([0.0, 1e-9]), np.array([0.0, 0.0]), VDD)
 
 
 # BALANCE SEARCH
