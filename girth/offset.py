@@ -80,8 +80,14 @@ def spice_number(text):
     return float(found.group(1)) * SUFFIX.get(found.group(2), 1.0)
 
 
+@dataclass
+class Subcircuit:
+    ports: list
+    body: list
+
+
 def subcircuits(text):
-    """Body lines of every .subckt in a netlist, by lower-case name, continuations joined."""
+    """Ports and body lines of every .subckt, by lower-case name, continuations joined."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -98,13 +104,13 @@ def subcircuits(text):
             if name is not None:
                 raise measure.MeasureError(f"subcircuit {words[1]} opens inside {name}")
             name = words[1].lower()
-            cells[name] = []
+            cells[name] = Subcircuit([word.lower() for word in words[2:] if "=" not in word], [])
         elif keyword == ".ends":
             if name is None:
                 raise measure.MeasureError(".ends without .subckt")
             name = None
         elif name is not None:
-            cells[name].append(words)
+            cells[name].body.append(words)
     if name is not None:
         raise measure.MeasureError(f"subcircuit {name} has no .ends")
     return cells
@@ -120,7 +126,7 @@ def devices(text, instances):
             raise measure.MeasureError(f"the netlist has no subcircuit {cell}")
         if depth > 8:
             raise measure.MeasureError(f"subcircuit {cell} nests too deep")
-        for words in cells[cell]:
+        for words in cells[cell].body:
             kind = words[0][0].lower()
             if kind == "x":
                 nets = [word for word in words[1:] if "=" not in word]
@@ -206,14 +212,14 @@ def chain_levels():
 
 def capacitor_nodes(text, cell, instance, ports):
     """Nets of a cell's capacitors as the top level names them, ground left out."""
-    body = subcircuits(text).get(cell)
-    if body is None:
+    found = subcircuits(text).get(cell)
+    if found is None:
         raise measure.MeasureError(f"the netlist has no subcircuit {cell}")
-    header = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
-    names = [word.lower() for word in header.group(1).split() if "=" not in word]
-    outside = dict(zip(names, ports))
+    if len(found.ports) != len(ports):
+        raise measure.MeasureError(f"{cell} has {len(found.ports)} ports, {len(ports)} given")
+    outside = dict(zip(found.ports, ports))
     nodes = []
-    for words in body:
+    for words in found.body:
         if words[0][0].lower() != "c":
             continue
         for net in (word.lower() for word in words[1:3]):
@@ -588,6 +594,35 @@ def held_currents(corner, folder_name, requests):
     return {name: spice.echoed(log, name) for name in requests}
 
 
+def held_requests(offsets, held, pump):
+    """Held runs for every seed and window end, FAST at the nominal seed, and one run for each
+    pump device offset by its own sigma alone."""
+    requests = {}
+    for seed, drawn in offsets.items():
+        chosen = {device.path: drawn[device.path] for device in held}
+        for index, level in enumerate(LEVELS):
+            for state in STATES:
+                requests[f"i_{state}_s{seed}_l{index}"] = (level, state, 0, chosen)
+                if seed == 0:
+                    requests[f"i_{state}_fast_l{index}"] = (level, state, 1, chosen)
+    for number, device in enumerate(pump):
+        chosen = {other.path: 0.0 for other in held} | {device.path: device.sigma}
+        for index, level in enumerate(LEVELS):
+            for state in STATES:
+                requests[f"i_{state}_d{number}_l{index}"] = (level, state, 0, chosen)
+    return requests
+
+
+def expected_spread(currents, index, count):
+    """Sigma of di/I that the pump devices' own sigmas give, summed in power."""
+    def mismatch(tag):
+        return relative_difference(currents[f"i_up_{tag}_l{index}"],
+                                   -currents[f"i_down_{tag}_l{index}"])
+
+    base = mismatch("s0")
+    return math.sqrt(sum((mismatch(f"d{number}") - base) ** 2 for number in range(count)))
+
+
 # BENCH
 
 class Chain:
@@ -643,19 +678,7 @@ def main():
           f"seeds {SEEDS[0]} to {SEEDS[-1]}")
 
     # HELD CURRENTS, SENSITIVITIES AND NOMINAL BALANCE
-    requests = {}
-    for seed in seeds:
-        chosen = {device.path: offsets[seed][device.path] for device in held}
-        for index, level in enumerate(LEVELS):
-            for state in STATES:
-                requests[f"i_{state}_s{seed}_l{index}"] = (level, state, 0, chosen)
-                if seed == 0:
-                    requests[f"i_{state}_fast_l{index}"] = (level, state, 1, chosen)
-    for number, device in enumerate(pump):
-        chosen = {other.path: 0.0 for other in held} | {device.path: device.sigma}
-        for index, level in enumerate(LEVELS):
-            for state in STATES:
-                requests[f"i_{state}_d{number}_l{index}"] = (level, state, 0, chosen)
+    requests = held_requests(offsets, held, pump)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         currents = pool.submit(held_currents, corner, "held", requests)
         nominal = dict(zip(LEVELS, pool.map(
@@ -721,11 +744,7 @@ def main():
 
     # MISMATCH CHECK AND FIGURES
     for index, level in enumerate(LEVELS):
-        base = relative_difference(currents[f"i_up_s0_l{index}"], -currents[f"i_down_s0_l{index}"])
-        expected = math.sqrt(sum(
-            (relative_difference(currents[f"i_up_d{number}_l{index}"],
-                                 -currents[f"i_down_d{number}_l{index}"]) - base) ** 2
-            for number in range(len(pump))))
+        expected = expected_spread(currents, index, len(pump))
         measured = [result["dii"] for result in results if result["level"] == level]
         ratio = mismatch_check(measured, expected)
         tag = f"{level * 1e3:.0f}mv"

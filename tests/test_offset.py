@@ -9,7 +9,8 @@ from girth import offset
 from girth.measure import MeasureError, crossings
 from girth.offset import (BAND_6G, CHAIN_CELLS, ICP_CODE, TOUT, TREF, Cycle, Device, alter_lines,
                           capacitor_nodes, chain_deck, cycle_figures, dead_zone, devices, edge_times,
-                          end_slope_ratio, find_balance, held_case, mismatch_check,
+                          end_slope_ratio, expected_spread, find_balance, held_case,
+                          held_requests, mismatch_check,
                           relative_difference, rising_pulses, spice_number, spur_dbc,
                           threshold_offsets, transfer_errors, worst)
 
@@ -73,6 +74,17 @@ def test_capacitor_nodes_map_ports():
     text = (CASES / "offset_cells.spice").read_text()
     nodes = capacitor_nodes(text, "mirror", "xpump", ["bias", "vctrl", "vdd", "0"])
     assert nodes == ["vctrl", "xpump.buf"]
+
+
+def test_capacitor_nodes_read_a_continued_header():
+    text = ".subckt hold A\n+ B VSS\nC1 A X 1p\nC2 B VSS 1p\n.ends\n"
+    assert capacitor_nodes(text, "hold", "xh", ["top", "bottom", "0"]) == ["top", "xh.x", "bottom"]
+
+
+def test_capacitor_nodes_reject_a_port_count():
+    text = (CASES / "offset_cells.spice").read_text()
+    with pytest.raises(MeasureError):
+        capacitor_nodes(text, "mirror", "xpump", ["bias", "vctrl", "0"])
 
 
 # THRESHOLD OFFSETS
@@ -170,6 +182,35 @@ def test_held_case_sets_level_state_and_offsets():
     assert lines[-1].startswith("meas tran i_up avg i(vhold)")
     down = held_case("i_dn", 0.45, "down", 0, {})
     assert "alter eupb gain=1" in down and "alter edn gain=1" in down
+
+
+def test_held_requests_cover_seeds_fast_and_each_pump_device():
+    pump = [Device("n.xpump.n1", 32, 80e-9)]
+    held = pump + [Device("n.xbias.n1", 2, 20e-9)]
+    offsets = {0: {"n.xpump.n1": 0.0, "n.xbias.n1": 0.0},
+               3: {"n.xpump.n1": 1e-3, "n.xbias.n1": -2e-3, "n.xpfd.n1": 5e-3}}
+    requests = held_requests(offsets, held, pump)
+    assert len(requests) == 2 * 2 * 2 + 4 + 4
+    assert requests["i_up_s3_l1"] == (0.45, "up", 0, {"n.xpump.n1": 1e-3, "n.xbias.n1": -2e-3})
+    assert requests["i_down_fast_l0"][2] == 1
+    level, state, fast, chosen = requests["i_down_d0_l0"]
+    assert (level, state, fast) == (0.20, "down", 0)
+    assert chosen == {"n.xpump.n1": pytest.approx(30e-3 / math.sqrt(128)), "n.xbias.n1": 0.0}
+
+
+def test_expected_spread_sums_in_power():
+    currents = {"i_up_s0_l0": 5e-6, "i_down_s0_l0": -5e-6,
+                "i_up_d0_l0": 5.3e-6, "i_down_d0_l0": -5e-6,
+                "i_up_d1_l0": 5e-6, "i_down_d1_l0": -5.4e-6}
+    first = relative_difference(5.3e-6, 5e-6)
+    second = relative_difference(5e-6, 5.4e-6)
+    assert expected_spread(currents, 0, 2) == pytest.approx(math.hypot(first, second))
+    assert expected_spread(currents, 0, 1) == pytest.approx(abs(first))
+
+
+def test_expected_spread_rejects_a_missing_run():
+    with pytest.raises(KeyError):
+        expected_spread({"i_up_s0_l0": 5e-6, "i_down_s0_l0": -5e-6}, 0, 1)
 
 
 # CYCLE FIGURES

@@ -36,7 +36,7 @@ C {lab_pin.sym} -60 120 0 0 {name=l3 lab=VDD}
 T {PMOS diode, SRAM flavour, 48 fins l=80n: 1.5 times the
 NMOS fins centres the nominal offset at tt (-1.8 and +1.5 ps
 at 0.20 and 0.45 V); 48 fins on both sides gave +4.5 and +8.1 ps.
-RVT and LVT gave -10.5 and -11.1 ps at 0.20 V at ss against -8.1 ps} -420 90 0 0 0.2 0.2 {}
+RVT and LVT moved it 2.3 and 3.0 ps further from zero at 0.20 V at ss} -420 90 0 0 0.2 0.2 {}
 N -20 150 -20 180 {lab=PBIAS}
 N -20 180 -20 210 {lab=PBIAS}
 N -20 180 40 180 {lab=PBIAS}
@@ -91,8 +91,8 @@ C {asap7/pfet.sym} 1000 0 2 1 {name=N8 model=pmos_rvt l=20n nfin=4}
 N 920 0 980 0 {lab=UPB}
 N 1020 0 1060 0 {lab=VDD}
 C {lab_pin.sym} 1060 0 0 1 {name=l10 lab=VDD}
-T {UP switch at the rail, 4 fins: 2 fins spread the nominal offset
-over the window by 11.0 ps at ss, against 9.8 ps with 4 fins} 1120 -20 0 0 0.2 0.2 {}
+T {UP switch at the rail, 4 fins: 2 fins widened the spread of the
+nominal offset over the window at ss by 1.2 ps} 1120 -20 0 0 0.2 0.2 {}
 N 1020 30 1020 60 {lab=PSOURCE}
 N 1020 60 1020 90 {lab=PSOURCE}
 C {lab_wire.sym} 1020 60 0 0 {name=l17 lab=PSOURCE}
