@@ -30,10 +30,11 @@ RAMP = 100e-12
 FIRST_EDGE = 1.5e-9
 EDGE = 20e-12
 BURST = (-2, -1, 0, 1)
-# A 2 ps step moves the balance by 0.05 ps against 0.5 ps and costs a third of the time.
-# Single points still scatter by about 1 aC at ff, so the fine transfer runs at 1 ps.
-MAX_STEP = 2e-12
-FINE_MAX_STEP = 1e-12
+# With the default charge tolerance a step above 2 ps lands on the edges of the pulse
+# generator's small SLVT nodes and stops the run with "timestep too small" at ff. At 1e-17 C
+# the step control follows those edges, so the quiet part of each cycle runs at 10 ps.
+MAX_STEP = 10e-12
+CHARGE_TOLERANCE = 1e-17
 WORKERS = 2
 
 # SEARCH
@@ -44,6 +45,7 @@ SEARCH_ROUNDS = 5
 TRANSFER_POINTS = 21
 FINE_REACH = 6e-12
 FINE_STEP = 1e-12
+END_SEGMENTS = 2
 
 # A locked ring's edges hardly move with the corner, while a fixed inverter's spread about
 # 2.2 times, so the tap stand-ins take their fins from the process to stay within 12 to 25 ps.
@@ -293,7 +295,7 @@ Ninjector vdd pulse 0 0 nmos_rvt l=20n nfin=8
               ("pulse", "pref", "node", "win", "up", "upb", "dn", "dnb", "iref", "cpout", "vctrl",
                "vpre", "vbn", "vbp"))}
 
-.options method=trap
+.options method=trap chgtol={CHARGE_TOLERANCE:.0e}
 .control
 {alter_lines(offsets)}
 tran 1p {stop:.6e} 0 {step:.1e} uic
@@ -318,6 +320,10 @@ class Cycle:
     @property
     def on_difference(self):
         return self.up_time - self.down_time
+
+    @property
+    def on_time(self):
+        return (self.up_time + self.down_time) / 2
 
 
 def integral(time, value, start, stop):
@@ -400,18 +406,25 @@ class Balance:
     shift: float
     slope: float      # charge per second of phase error (A)
     rounds: int
+    on_time: float    # mean of the UP and DN on-times
 
 
-def find_balance(evaluate, guess, spacing=BRACKET, rounds=SEARCH_ROUNDS):
+def find_balance(evaluate, guess, spacing=BRACKET, rounds=SEARCH_ROUNDS, first_round=3):
     """Phase error at which the net charge per cycle is zero, by secant on the NODE shift.
 
     evaluate(shifts) runs one deck with a cycle at each NODE shift and returns its Cycle
-    list. The first round brackets the guess; a round that finds no sign change steps out
-    along the secant, and a bracket wider than the spacing is narrowed around the secant root.
-    The result is interpolated between the two neighbours that bracket zero.
+    list. The first round brackets the guess with three shifts a spacing apart, or with two
+    half a spacing either side. A round that finds no sign change steps out along the secant,
+    and a bracket wider than the spacing is narrowed around the secant root. The result is
+    interpolated between the two neighbours that bracket zero.
     """
     points = []
-    shifts = [guess - spacing, guess, guess + spacing]
+    if first_round == 3:
+        shifts = [guess - spacing, guess, guess + spacing]
+    elif first_round == 2:
+        shifts = [guess - spacing / 2, guess + spacing / 2]
+    else:
+        raise measure.MeasureError(f"the first round takes 2 or 3 shifts, not {first_round}")
     for round_number in range(1, rounds + 1):
         cycles = evaluate(shifts)
         if len(cycles) != len(shifts):
@@ -430,10 +443,12 @@ def find_balance(evaluate, guess, spacing=BRACKET, rounds=SEARCH_ROUNDS):
             slope = (above.charge - below.charge) / (above.delta - below.delta)
             fraction = -below.charge / (above.charge - below.charge)
             if high - low <= spacing * (1 + 1e-9):
-                return Balance(below.delta + fraction * (above.delta - below.delta),
-                               below.on_difference + fraction * (
-                                   above.on_difference - below.on_difference),
-                               low + fraction * (high - low), slope, round_number)
+                def between(value):
+                    return value(below) + fraction * (value(above) - value(below))
+                return Balance(between(lambda cycle: cycle.delta),
+                               between(lambda cycle: cycle.on_difference),
+                               low + fraction * (high - low), slope, round_number,
+                               between(lambda cycle: cycle.on_time))
             root = low + fraction * (high - low)
             shifts = [root - spacing / 4, root + spacing / 4]
             continue
@@ -449,12 +464,19 @@ def find_balance(evaluate, guess, spacing=BRACKET, rounds=SEARCH_ROUNDS):
 
 # TRANSFER FIGURES
 
-def transfer_errors(period=TOUT, points=TRANSFER_POINTS, reach=FINE_REACH, step=FINE_STEP):
-    """Phase errors of the transfer: the whole period in even steps outside the fine grid,
-    and the fine grid near zero."""
+def transfer_errors(period=TOUT, points=TRANSFER_POINTS, reach=FINE_REACH, step=FINE_STEP,
+                    segments=END_SEGMENTS):
+    """Phase errors of the transfer: even steps over the whole period outside the fine grid,
+    and the fine grid near zero.
+
+    Of the even steps only those that a figure reads are kept, the middle half of the period
+    for the middle slope and the end segments at each side.
+    """
     coarse = np.linspace(-period / 2, period / 2, points)
+    ends = period / 2 - segments * period / (points - 1) - period * 1e-9
+    read = (np.abs(coarse) <= period / 4 * (1 + 1e-9)) | (np.abs(coarse) >= ends)
     fine = np.arange(-reach, reach + step / 2, step)
-    return coarse[np.abs(coarse) > reach + step / 2], fine
+    return coarse[read & (np.abs(coarse) > reach + step / 2)], fine
 
 
 def middle_slope(errors, charges, period=TOUT):
@@ -483,7 +505,7 @@ def dead_zone(errors, charges, reach=FINE_REACH, period=TOUT):
     return float(np.sum(steps[local < slope / 2]))
 
 
-def end_slope_ratio(errors, charges, period=TOUT, segments=2):
+def end_slope_ratio(errors, charges, period=TOUT, segments=END_SEGMENTS):
     """Least slope over the outer segments at each end of the transfer, against the middle."""
     errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
     order = np.argsort(errors)
@@ -536,8 +558,10 @@ def mismatch_check(measured, expected, low=0.5, high=2.0):
 
 STATES = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1},
           "down": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}
-HELD_STOP = 3e-9
+# The held pump has no pulse generator in it and settles within 1 ns at every corner.
+HELD_STOP = 1.5e-9
 HELD_AVERAGE = 0.5e-9
+HELD_MAX_STEP = 10e-12
 
 
 def held_case(name, level, state, fast, offsets):
@@ -546,7 +570,7 @@ def held_case(name, level, state, fast, offsets):
     lines += [f"alter vhold dc={level:.4f}", f"alter vctrl dc={level:.4f}",
               f"alter efast gain={fast}"]
     lines += [f"alter e{pin} gain={value}" for pin, value in STATES[state].items()]
-    lines += [f"tran 1p {HELD_STOP:.3e} 0 {MAX_STEP:.1e} uic",
+    lines += [f"tran 1p {HELD_STOP:.3e} 0 {HELD_MAX_STEP:.1e} uic",
               f"meas tran {name} avg i(vhold) from={HELD_STOP - HELD_AVERAGE:.3e} "
               f"to={HELD_STOP:.3e}"]
     return "\n".join(lines)
@@ -635,32 +659,43 @@ class Chain:
         self.devices = devices(netlist, CHAIN_CELLS)
         self.folders = {}
 
-    def run(self, name, level, shifts, offsets, on_times=True, step=MAX_STEP):
-        text = chain_deck(self.corner, self.netlist, level, shifts, offsets, step, self.tap_fins)
+    def run(self, name, level, shifts, offsets, on_times=True):
+        text = chain_deck(self.corner, self.netlist, level, shifts, offsets,
+                          tap_fins=self.tap_fins)
         folder, _ = spice.run_deck(self.corner.folder, name, text)
         self.folders[name] = folder
         waves = measure.read_wrdata(folder / "waves.dat", CHAIN_PROBES)
         return cycle_figures(waves, self.corner.vdd, reference_rises(len(shifts) + 1)[1:],
                              on_times)
 
-    def balance(self, label, level, offsets, guess):
+    def balance(self, label, level, offsets, guess, first_round=3):
         rounds = itertools.count()
         return find_balance(
             lambda shifts: self.run(f"{label}_{level * 1e3:.0f}mv_round{next(rounds)}",
-                                    level, shifts, offsets), guess)
+                                    level, shifts, offsets), guess, first_round=first_round)
 
-    def transfer_runs(self, level, offsets, nominal):
-        """Runs that sweep the phase error over a whole output period around the balance."""
-        coarse, fine = transfer_errors()
+    def transfer(self, level, offsets, nominal):
+        """One run that sweeps the phase error over a whole output period around zero."""
         start = nominal.shift - nominal.delta
-        tag = f"transfer_{level * 1e3:.0f}mv"
-        return [(f"{tag}_coarse{index}", level, list(start + part), offsets, False)
-                for index, part in enumerate(np.array_split(coarse, 2))] + [
-                (f"{tag}_fine", level, list(start + fine), offsets, False, FINE_MAX_STEP)]
+        errors = np.sort(np.concatenate(transfer_errors()))
+        return self.run(f"transfer_{level * 1e3:.0f}mv", level, list(start + errors), offsets,
+                        on_times=False)
 
 
 def relative_difference(up, down):
     return (up - down) / ((up + down) / 2)
+
+
+def seed_guess(nominal, mismatch, nominal_mismatch):
+    """NODE shift at which a seed should balance, from its held pump current mismatch.
+
+    A stronger UP current must run for a shorter time, so a rise in (Iup - Idn)/I moves the
+    balance earlier by that rise times the pump on-time.
+    """
+    guess = nominal.shift - nominal.on_time * (mismatch - nominal_mismatch)
+    if not math.isfinite(guess):
+        raise measure.MeasureError("the held currents give no balance guess")
+    return guess
 
 
 def main():
@@ -686,14 +721,18 @@ def main():
         currents = currents.result()
 
         # TRANSFER AND SEEDS
-        transfers = {level: [pool.submit(chain.run, *run) for run in
-                             chain.transfer_runs(level, offsets[0], nominal[level])]
+        # The held currents place most seeds within 4 ps of their balance, so the first round
+        # of a seed is a pair around its guess.
+        transfers = {level: pool.submit(chain.transfer, level, offsets[0], nominal[level])
                      for level in LEVELS}
-        jobs = {(seed, level): pool.submit(chain.balance, f"seed{seed:02d}", level,
-                                           offsets[seed], nominal[level].shift)
-                for seed in SEEDS for level in LEVELS}
-        transfers = {level: [cycle for future in futures for cycle in future.result()]
-                     for level, futures in transfers.items()}
+        mismatch = {(seed, index): relative_difference(currents[f"i_up_s{seed}_l{index}"],
+                                                       -currents[f"i_down_s{seed}_l{index}"])
+                    for seed in seeds for index in range(len(LEVELS))}
+        jobs = {(seed, level): pool.submit(
+                    chain.balance, f"seed{seed:02d}", level, offsets[seed],
+                    seed_guess(nominal[level], mismatch[(seed, index)], mismatch[(0, index)]), 2)
+                for seed in SEEDS for index, level in enumerate(LEVELS)}
+        transfers = {level: future.result() for level, future in transfers.items()}
         balances = {key: job.result() for key, job in jobs.items()}
 
     # TAP STAND-IN EDGES

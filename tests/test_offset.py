@@ -11,8 +11,8 @@ from girth.offset import (BAND_6G, CHAIN_CELLS, ICP_CODE, TOUT, TREF, Cycle, Dev
                           capacitor_nodes, chain_deck, cycle_figures, dead_zone, devices, edge_times,
                           end_slope_ratio, expected_spread, find_balance, held_case,
                           held_requests, mismatch_check,
-                          relative_difference, rising_pulses, spice_number, spur_dbc,
-                          threshold_offsets, transfer_errors, worst)
+                          relative_difference, rising_pulses, seed_guess, spice_number,
+                          spur_dbc, threshold_offsets, transfer_errors, worst)
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.7
@@ -167,6 +167,7 @@ C2 VCTRL VSS 5p
         assert f"eicp{bit} icp{bit}_drive 0 vdd 0 {(ICP_CODE >> bit) & 1}" in deck
     assert "efast fast_drive 0 vdd 0 0" in deck
     assert "Nn y a vss vss nmos_rvt l=20n nfin=3" in deck
+    assert ".options method=trap chgtol=1e-17" in deck
     node = next(line for line in deck.splitlines() if line.startswith("vnode "))
     rises = pwl_crossings(node[node.index("(") + 1:-1], "rise")
     targets = offset.FIRST_EDGE + np.array([0, 1, 2]) * TREF + np.array([10e-12, 10e-12, 20e-12])
@@ -180,6 +181,7 @@ def test_held_case_sets_level_state_and_offsets():
     assert "alter efast gain=1" in lines
     assert "alter eupb gain=0" in lines and "alter edn gain=0" in lines
     assert lines[-1].startswith("meas tran i_up avg i(vhold)")
+    assert lines[-2] == f"tran 1p {offset.HELD_STOP:.3e} 0 1.0e-11 uic"
     down = held_case("i_dn", 0.45, "down", 0, {})
     assert "alter eupb gain=1" in down and "alter edn gain=1" in down
 
@@ -352,6 +354,7 @@ def test_find_balance_inside_the_first_bracket(root):
     found = find_balance(chain, 15e-12)
     assert found.delta == pytest.approx(root, abs=1e-16)
     assert found.on_difference == pytest.approx(2e-12, abs=1e-16)
+    assert found.on_time == pytest.approx(31e-12, abs=1e-16)
     assert found.slope == pytest.approx(5e-6)
     assert found.shift == pytest.approx(root + 15e-12, abs=1e-16)
     assert found.rounds == 1 and len(chain.calls) == 1
@@ -400,6 +403,35 @@ def test_find_balance_rejects_a_lost_cycle():
         find_balance(lambda shifts: Chain(0.0)(shifts)[:-1], 15e-12)
 
 
+@pytest.mark.parametrize("root", [3.5e-12, -3.5e-12, 0.0])
+def test_find_balance_from_a_pair(root):
+    chain = Chain(root)
+    found = find_balance(chain, 15e-12, first_round=2)
+    assert chain.calls == [[11e-12, 19e-12]]
+    assert found.delta == pytest.approx(root, abs=1e-16)
+    assert found.slope == pytest.approx(5e-6)
+    assert found.rounds == 1
+
+
+@pytest.mark.parametrize("root", [6e-12, -6e-12, 25e-12])
+def test_find_balance_from_a_pair_steps_out(root):
+    chain = Chain(root, bend=0.05)
+    found = find_balance(chain, 15e-12, first_round=2)
+    assert found.delta == pytest.approx(root, abs=0.05e-12)
+    assert found.rounds == 2 and len(chain.calls[1]) == 2
+
+
+def test_find_balance_from_a_pair_rejects_the_wrong_sign():
+    with pytest.raises(MeasureError):
+        find_balance(Chain(2e-12, slope=-5e-6), 15e-12, first_round=2)
+
+
+@pytest.mark.parametrize("first", [1, 4])
+def test_find_balance_rejects_a_first_round_of_other_sizes(first):
+    with pytest.raises(MeasureError):
+        find_balance(Chain(0.0), 15e-12, first_round=first)
+
+
 # TRANSFER
 
 def sweep():
@@ -412,7 +444,19 @@ def test_transfer_errors_cover_the_period_and_the_fine_grid():
     assert errors[0] == pytest.approx(-TOUT / 2) and errors[-1] == pytest.approx(TOUT / 2)
     assert np.all(np.diff(errors) > 0.9e-12)
     assert fine.size == 13 and fine[6] == pytest.approx(0.0, abs=1e-20)
-    assert coarse.size == 20 and np.all(np.abs(coarse) > 8e-12)
+    assert coarse.size == 16 and np.all(np.abs(coarse) > 8e-12)
+
+
+def test_transfer_errors_keep_only_the_points_that_a_figure_reads():
+    coarse, _ = transfer_errors()
+    unread = (np.abs(coarse) > TOUT / 4 + 1e-18) & (np.abs(coarse) < 0.4 * TOUT - 1e-18)
+    assert not np.any(unread)
+    ends = np.sort(coarse)[[0, 1, 2, -3, -2, -1]]
+    np.testing.assert_allclose(ends, np.array([-0.5, -0.45, -0.4, 0.4, 0.45, 0.5]) * TOUT,
+                               rtol=1e-9)
+    assert np.count_nonzero(np.abs(coarse) <= TOUT / 4 + 1e-18) == 10
+    wider, _ = transfer_errors(segments=3)
+    assert wider.size == 18 and np.any(np.isclose(np.abs(wider), 0.35 * TOUT))
 
 
 def linear(errors, slope=5e-6):
@@ -500,6 +544,24 @@ def test_spur_at_the_specification_edge():
 def test_spur_rejects_beta(beta):
     with pytest.raises(MeasureError):
         spur_dbc(4e-12, beta)
+
+
+def nominal_balance(shift=20e-12, on_time=30e-12):
+    return offset.Balance(1e-12, 2e-12, shift, 5e-6, 1, on_time)
+
+
+@pytest.mark.parametrize("mismatch, guess", [(0.15, 17e-12), (-0.15, 26e-12), (0.05, 20e-12)])
+def test_seed_guess_moves_a_stronger_up_current_earlier(mismatch, guess):
+    assert seed_guess(nominal_balance(), mismatch, 0.05) == pytest.approx(guess, abs=1e-18)
+
+
+def test_seed_guess_scales_with_the_on_time():
+    assert seed_guess(nominal_balance(on_time=60e-12), 0.15, 0.05) == pytest.approx(14e-12)
+
+
+def test_seed_guess_rejects_a_missing_current():
+    with pytest.raises(MeasureError):
+        seed_guess(nominal_balance(), math.nan, 0.05)
 
 
 def test_relative_difference():
