@@ -79,9 +79,9 @@ CSTATE1 state1 0 {1f*cscale*wirescale}
 CSTATE2 state2 0 {1f*cscale*wirescale}
 
 * TOLERANCES
-* With the default tolerances the core stops with "timestep too small" within the first
-* nanoseconds at ff and 125 C, and the tighter charge tolerance lets it run through.
-.option reltol=1e-4 chgtol=1e-17
+* With the default charge tolerance the core stops with "timestep too small" within the first
+* nanoseconds at ff and 125 C, and the tighter one lets it run through.
+.option chgtol=1e-17
 
 * HELD FILTER
 * VCTRL, the C1 node and CPOUT start where the loop left them at the top of the window.
@@ -89,30 +89,32 @@ CSTATE2 state2 0 {1f*cscale*wirescale}
 
 .control
 set noaskquit
-tran 10p 0.8u 0 100p uic
+tran 10p 0.4u 0 100p uic
 rusage time
 let stop = time[length(time) - 1]
-if stop < 0.799u
+if stop < 0.399u
   echo "standby bench: the transient stopped early"
   quit 1
 end
 
 * STANDBY DRAW
-* The window holds whole reference cycles, so the reference edges average out.
-meas tran supply find v(vdd) at=0.5u
-meas tran core_current avg i(vcore) from=0.2u to=0.8u
-meas tran early_current avg i(vcore) from=0.2u to=0.5u
-meas tran late_current avg i(vcore) from=0.5u to=0.8u
+* VCTRL settles through R1 and C2 for about 0.3 us after the start, so the draw and the droop
+* are taken over the last 0.1 us, which holds 25 whole reference cycles.
+meas tran supply find v(vdd) at=0.35u
+meas tran core_current avg i(vcore) from=0.3u to=0.4u
+meas tran early_current avg i(vcore) from=0.3u to=0.35u
+meas tran late_current avg i(vcore) from=0.35u to=0.4u
 let standby_power = -supply*core_current*1e3
 
 * DROOP
 * Both filter nodes are read, because C1 holds most of the charge and VCTRL follows it through R1.
-meas tran vctrl_start avg v(xcore.vctrl) from=0.2u to=0.24u
-meas tran vctrl_end avg v(xcore.vctrl) from=0.76u to=0.8u
-meas tran c1_start avg v(xcore.xfilter.zero) from=0.2u to=0.24u
-meas tran c1_end avg v(xcore.xfilter.zero) from=0.76u to=0.8u
-let vctrl_slope = (vctrl_end - vctrl_start)/0.56u
-let c1_slope = (c1_end - c1_start)/0.56u
+* The slope over the last 0.1 us is extrapolated to 10 us of standby.
+meas tran vctrl_start avg v(xcore.vctrl) from=0.3u to=0.32u
+meas tran vctrl_end avg v(xcore.vctrl) from=0.38u to=0.4u
+meas tran c1_start avg v(xcore.xfilter.zero) from=0.3u to=0.32u
+meas tran c1_end avg v(xcore.xfilter.zero) from=0.38u to=0.4u
+let vctrl_slope = (vctrl_end - vctrl_start)/0.08u
+let c1_slope = (c1_end - c1_start)/0.08u
 let droop = abs(vctrl_slope)*10u*1e3
 
 * FIGURES

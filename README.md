@@ -51,6 +51,7 @@ The sign-off report of a run is `build/signoff/girth/report.json`. The whole lis
 | `window` | tspc_div2 and counter driven by pulse sources with the ring's tap phases: NODE·WIN rises in every reference cycle at N = 16 (4 GHz) and N = 24 (6 GHz), with the margins of WIN against NODE |
 | `loop` | the ring preset for 6.0 GHz and an injection fit on the transistor loop, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner (balance search by the net charge through the hold switch over 30-cycle trials, to 1 mV, then a 0.2 T phase step and 128 cycles), and ten cycles on transistors alone after the same step |
 | `offset` | pulse_gen, pfd, charge_pump and loop_filter with the bias at VCTRL = 0.20 and 0.45 V, nominal and over 20 fixed mismatch seeds: static offset, on-time difference and current mismatch of every seed, the worst offset and its spur, the transfer over one output period, and the pump currents |
+| `standby` | every analog block in standby at ff and 125 °C with the reference running, for 0.4 µs: the draw over the last 0.1 µs, and the VCTRL droop over the same stretch extrapolated to 10 µs |
 | `pump` | pulse_gen, pfd, charge_pump and loop_filter: pulse width, reset width, pump currents at the window ends and the static offset (outside CI) |
 | `loop_behavioural` | the whole loop on behavioural blocks, the fallback settling run (outside CI) |
 
