@@ -559,7 +559,7 @@ def mismatch_check(measured, expected, low=0.5, high=2.0):
 
 STATES = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1},
           "down": {"up": 0, "upb": 1, "dn": 1, "dnb": 0}}
-# The held pump has no pulse generator in it and settles within 1 ns at every corner.
+# The held pump has no pulse generator in it and settles to 0.1% within 1 ns at every corner.
 HELD_STOP = 1.5e-9
 HELD_AVERAGE = 0.5e-9
 HELD_MAX_STEP = 10e-12
