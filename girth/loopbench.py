@@ -1,14 +1,9 @@
-"""Closed-loop benches of girth-lock at one corner.
-
-The whole transistor loop costs about 13 s of CPU for each reference cycle, so the balance
-search and the 128-cycle step response (about 360 cycles) would take over an hour a corner.
-The loop bench therefore uses the two-run arrangement: a settling run with a behavioural ring
-and dividers fitted at the corner, and ten reference cycles on transistors alone after a phase
-step, started at the balance that the settling run found with the window on the injected edge.
-"""
+import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -22,40 +17,72 @@ FOUT = RATIO * FREF
 TOUT = 1 / FOUT
 
 # RUN LENGTHS IN REFERENCE CYCLES
-SETTLE_CYCLES = 6
-TRIAL_CYCLES = 30
-STEP_CYCLES = 128
-LOCK_COUNT_CYCLES = 64
+TRIAL_CYCLES = 16
+TRANSISTOR_TRIAL_CYCLES = 12
+STEP_CYCLES = 64
 LOCK_ERROR_CYCLES = 32
+SPUR_SPAN = 12
+SPUR_MIN_CYCLES = 8
 TRANSISTOR_CYCLES = 10
-INJECTION_CYCLES = 14
+INJECTION_CYCLES = 10
+
+# LIMITS AND RESOLUTIONS
 LOCK_ERROR_LIMIT = 10e-12
 BALANCE_RESOLUTION = 1e-3
+TRANSISTOR_RESOLUTION = 0.2e-3
+SETTLED_CORRECTION = 0.4e-12
 PHASE_STEP = 0.2 * TOUT
+FIT_REACH = 0.1 * TOUT
+FIT_START = 0.12 * TOUT
 DETUNE = 1e-3
+
+# Presets of the first two trials differ by this drift a cycle, and every secant estimate must
+# stay within BALANCE_REACH of drift from the guess.
+TRIAL_DRIFT = 2e-12
+BALANCE_REACH = 40e-12
+BALANCE_TRIALS = 6
+TRANSISTOR_TRIALS = 4
 
 # LOOP FILTER BEFORE CSCALE
 C1 = 70e-12
 C2 = 5e-12
 C1_NODE = "xcore.xfilter.zero"
 
+# STIMULUS TIMING
 FIRST_EDGE = 0.5e-9
 EDGE = 20e-12
-# Steps of 3 ps stall the transistor loop with "timestep too small", so it runs at 2 ps. The
-# settling run stalls at 4 ps too, even with backward-Euler damping, so it also runs at 2 ps.
-# A run that stalls is rerun at half the step.
+RELEASE_AT = 2.0e-9
+RSTN_LEAD = 1.0e-9
+EN_LEAD = 0.2e-9
+WIRE_LOAD = "{1f*cscale*wirescale}"
+
+# The transistor ring's period moves with the time step: at 2.5 ps a trial's charge is 0.23 fC
+# (0.4 mV of balance) away from a 2 ps run, and at 3 ps the loop stalls at ff. The settling
+# ring is pre-warped for its step, and there 2.5 ps stays within 0.04 mV of 2 ps. A run that
+# stalls is repeated once at half the step.
 MAX_STEP = 2e-12
-SETTLING_STEP = 2e-12
-SETTLING_OPTIONS = ""
-WORKERS = 3
+SETTLING_STEP = 2.5e-12
+RETRIES = 1
+
+# Simulations of one bench that may run at once, one ngspice thread each
+WORKERS = int(os.environ.get("GIRTH_WORKERS", "3"))
+SLOTS = threading.BoundedSemaphore(WORKERS)
 
 SETTLING_CELLS = {"ring_osc": "ring_osc_beh", "tspc_div2": "tspc_div2_beh",
                   "counter": "counter_beh"}
+LOGIC_INPUTS = ["divclk", "state0", "state1", "state2"]
 
 
-def controls(band, inj=1, track_at=None, rstn_at=0.0):
-    """Logic levels as the logic holds them during a run, each behind 1 kOhm."""
-    levels = {"EN": 1, "INJ": inj, "FAST": 0, "PRESET": 0, "PD": 0}
+# DECK TEXT
+
+def controls(band, inj=0, track=0):
+    """Logic levels as the logic drives them, each behind 1 kOhm onto a wire load.
+
+    EN rises at RELEASE_AT, once the bias has settled. RSTN rises RSTN_LEAD before it, while
+    the ring is still stopped, so the dynamic stages of the divider hold their reset state
+    for the same time in every run.
+    """
+    levels = {"INJ": inj, "TRACK": track, "FAST": 0, "PRESET": 0, "PD": 0}
     for bit in range(5):
         levels[f"BAND{bit}"] = (band >> bit) & 1
     for bit in range(3):
@@ -63,23 +90,21 @@ def controls(band, inj=1, track_at=None, rstn_at=0.0):
         levels[f"ICP{bit}"] = (NSEL >> bit) & 1
     lines = [f"v{name.lower()} {name.lower()}_drive 0 {{{level}*vdd}}"
              for name, level in levels.items()]
-    for name, at in (("TRACK", track_at), ("RSTN", rstn_at)):
-        if at is None:
-            lines.append(f"v{name.lower()} {name.lower()}_drive 0 0")
-        else:
-            lines.append(f"v{name.lower()} {name.lower()}_drive 0 "
-                         f"pwl(0 0 {at:.6e} 0 {at + EDGE:.6e} {{vdd}})")
+    for name, at in (("EN", RELEASE_AT), ("RSTN", RELEASE_AT - RSTN_LEAD)):
+        lines.append(f"v{name.lower()} {name.lower()}_drive 0 "
+                     f"pwl(0 0 {at:.6e} 0 {at + EDGE:.6e} {{vdd}})")
         levels[name] = None
     lines += [f"r{name.lower()} {name.lower()}_drive {name.lower()} 1k" for name in levels]
+    lines += [f"cw_{name.lower()} {name.lower()} 0 {WIRE_LOAD}" for name in levels]
     return "\n".join(lines)
 
 
-def reference(cycles, step_at_cycle=None):
-    """The 250 MHz reference as PWL edges, with an optional phase step."""
+def reference(first_edge, cycles, step_at_cycle=None):
+    """The 250 MHz reference as PWL edges from first_edge on, with an optional phase step."""
     points = ["0 0"]
     for k in range(cycles + 1):
         shift = PHASE_STEP if step_at_cycle is not None and k >= step_at_cycle else 0.0
-        rise = FIRST_EDGE + k * TREF + shift
+        rise = first_edge + k * TREF + shift
         fall = rise + TREF / 2
         points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}",
                    f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
@@ -93,19 +118,21 @@ def settling_core(ring):
     text = text.replace(".ends girth_core", ".ends girth_core_settling")
     ring_params = " ".join(f"{key}={value:.6g}" for key, value in ring.items())
     for cell, model in SETTLING_CELLS.items():
-        extra = f" {ring_params} hstep={SETTLING_STEP:.1e}" if cell == "ring_osc" else ""
+        extra = f" {ring_params} hstep={SETTLING_STEP:.2e}" if cell == "ring_osc" else ""
         text, count = re.subn(rf" {cell}$", f" {model}{extra}", text, flags=re.MULTILINE)
         if count != 1:
             raise spice.SimulationError(f"girth_core has {count} instances of {cell}")
     return text
 
 
-def deck(corner, title, band, vctrl, cycles, probes, ring=None, step_at_cycle=None, **options):
-    stop = FIRST_EDGE + (cycles + 0.5) * TREF
-    core, extra, step, damping = "girth_core", "", MAX_STEP, ""
+def deck(corner, title, band, vctrl, stop, probes, ring=None, first_edge=FIRST_EDGE,
+         step_at_cycle=None, **levels):
+    core, extra, step = "girth_core", "", MAX_STEP
     if ring is not None:
-        core, step, damping = "girth_core_settling", SETTLING_STEP, SETTLING_OPTIONS
+        core, step = "girth_core_settling", SETTLING_STEP
         extra = f".include {spice.ROOT / 'spice/behavioural.sp'}\n{settling_core(ring)}"
+    cycles = int(np.ceil((stop - first_edge) / TREF)) + 1
+    loads = "\n".join(f"cw_{net} {net} 0 {WIRE_LOAD}" for net in LOGIC_INPUTS)
     return f"""{title}
 {corner.preamble()}
 {extra}
@@ -119,22 +146,26 @@ vbench vdd_bench 0 {{vdd}}
 Nn y a vss vss nmos_rvt l=20n nfin=4
 Np y a vdd vdd pmos_rvt l=20n nfin=4
 .ends bench_inverter
-{reference(cycles + 1, step_at_cycle)}
+{reference(first_edge, cycles, step_at_cycle)}
 rref ref_drive ref_source 1k
 xref1 ref_source ref_inverted vdd_bench 0 bench_inverter
 xref2 ref_inverted ref vdd_bench 0 bench_inverter
+cw_ref_source ref_source 0 {WIRE_LOAD}
+cw_ref_inverted ref_inverted 0 {WIRE_LOAD}
+cw_ref ref 0 {WIRE_LOAD}
 
 * LOGIC LEVELS
-{controls(band, **options)}
+{controls(band, **levels)}
 
-* CORE AND CLOCK-TREE LOAD
+* CORE, CLOCK-TREE LOAD AND LOGIC INPUTS
 xcore ref en inj band0 band1 band2 band3 band4 nsel0 nsel1 nsel2 icp0 icp1 icp2 fast
 + track preset pd rstn clkout divclk state0 state1 state2 vdd 0 {core}
 cload clkout 0 {{50f*cscale}}
+{loads}
 
-.ic v(xcore.vctrl)={vctrl:.6f} v({C1_NODE})={vctrl:.6f}
-.options method=trap reltol=1e-3 {damping}
-.tran 1p {stop:.6e} 0 {step:.1e} uic
+.ic v(xcore.vctrl)={vctrl:.6f} v({C1_NODE})={vctrl:.6f} v(xcore.cpout)={vctrl:.6f}
+.options method=trap reltol=1e-3
+.tran 1p {stop:.6e} 0 {step:.2e} uic
 
 .control
 run
@@ -147,11 +178,12 @@ echo DONE
 """
 
 
-def simulate(corner, name, text, probes, retries=2):
-    """Run a deck, halving its maximum step each time the transient stalls."""
+def simulate(corner, name, text, probes, retries=RETRIES):
+    """Run a deck, halving its maximum step if the transient stalls."""
     for attempt in range(retries + 1):
         try:
-            folder, _ = spice.run_deck(corner.folder, name, text)
+            with SLOTS:
+                folder, _ = spice.run_deck(corner.folder, name, text)
             return measure.read_wrdata(folder / "waves.dat", probes)
         except spice.StepError:
             if attempt == retries:
@@ -170,6 +202,8 @@ def halve_step(text):
         raise spice.SimulationError("the deck has no .tran line to change")
     return re.sub(r"(hstep=)(\S+)", lambda m: f"{m.group(1)}{float(m.group(2)) / 2:.2e}", text)
 
+
+# EDGES
 
 def rises(waves, probe, vdd):
     return measure.crossings(waves["time"], waves[probe], vdd / 2, "rise")
@@ -191,29 +225,101 @@ def errors_from(waves, vdd, ref):
     counts = measure.counts_per_cycle(bounds, pref)
     if np.any(counts != 1):
         raise measure.MeasureError(f"PREF edges per reference cycle: {counts.tolist()}")
-    return measure.timing_error(windowed_rises(waves, vdd), pref[pref >= ref[0]])
+    pref = pref[(pref >= bounds[0]) & (pref < bounds[-1])]
+    return measure.timing_error(windowed_rises(waves, vdd), pref)
+
+
+def output_counts(waves, vdd, ref):
+    """CLKOUT rises between successive injected edges, one count for each cycle of ref.
+
+    A CLKOUT rise can fall within a few picoseconds of the REF input edge, so a count
+    between REF edges flips with the smallest phase move. The injected NODE edge that
+    passes WIN comes from the same ring and is never near a CLKOUT rise.
+    """
+    injected = windowed_rises(waves, vdd)
+    index = np.searchsorted(injected, ref - TREF / 2)
+    if index[-1] >= len(injected) or np.any(np.diff(index) != 1):
+        raise measure.MeasureError("a reference cycle has no injected edge of its own")
+    return measure.counts_per_cycle(injected[index], rises(waves, "v(clkout)", vdd))
+
+
+# START IN PHASE
+
+@dataclass
+class Calibration:
+    """Free-running ring after EN rises, with the counter already released."""
+
+    vctrl: float
+    frequency: float
+    vbn: float
+    window_delay: float  # from EN to the first NODE rise that passes WIN
+    pref_delay: float  # from the ideal REF edge to PREF
+
+
+CALIBRATION_PROBES = ["v(xcore.node)", "v(xcore.win)", "v(xcore.pref)", "v(xcore.vbn)"]
+
+
+def calibration_from(waves, vdd, vctrl, release_at=RELEASE_AT):
+    node = rises(waves, "v(xcore.node)", vdd)
+    node = node[node > release_at]
+    running = node[node > release_at + 0.5e-9]
+    if len(running) < 8:
+        raise measure.MeasureError(f"{len(running)} ring edges after EN")
+    frequency = (len(running) - 1) / (running[-1] - running[0])
+    windowed = windowed_rises(waves, vdd)
+    windowed = windowed[windowed > release_at]
+    if len(windowed) == 0:
+        raise measure.MeasureError("no NODE rise passed WIN after EN")
+    pref = rises(waves, "v(xcore.pref)", vdd)
+    pref = pref[pref > release_at]
+    if len(pref) == 0:
+        raise measure.MeasureError("no PREF edge after EN")
+    ideal = FIRST_EDGE + np.round((pref - FIRST_EDGE) / TREF) * TREF
+    vbn = float(np.interp(node[-1], waves["time"], waves["v(xcore.vbn)"]))
+    return Calibration(vctrl=vctrl, frequency=float(frequency), vbn=vbn,
+                       window_delay=float(windowed[0] - release_at),
+                       pref_delay=float(np.median(pref - ideal)))
+
+
+def first_edge(calibration, kvco, vctrl, error):
+    """Time of the first reference edge for a start with the given error against PREF.
+
+    REF starts with the edge of the first injection, and the ring starts when EN rises at
+    RELEASE_AT. RSTN rises while the ring is still stopped, so the windowed NODE rise is
+    always the same rise after EN, and the reference phase sets both the window and the
+    start error. The delay scales with the ring's period at this VCTRL.
+    """
+    frequency = calibration.frequency + kvco * (vctrl - calibration.vctrl)
+    if not frequency > 0:
+        raise measure.MeasureError(f"no ring frequency at {vctrl:.4f} V")
+    edge = (RELEASE_AT + calibration.window_delay * calibration.frequency / frequency
+            - calibration.pref_delay - error)
+    if edge < RELEASE_AT + EN_LEAD:
+        raise measure.MeasureError("the window opens too soon after EN for a start in phase")
+    return edge
 
 
 # RING AT THE CORNER
 
-def free_running(corner, band, vctrl, ring=None):
-    """Free-running frequency and VBN of the ring in the loop, injection off, filter held."""
-    probes = ["v(xcore.node)", "v(xcore.vbn)"]
+def free_running(corner, band, vctrl, ring=None, calibrate=False):
+    """Free-running frequency of the ring in the loop, injection off, filter held."""
     kind = "ring" if ring is None else "model"
-    waves = simulate(corner, f"{kind}_b{band:02d}_{vctrl * 1e3:.1f}mv",
-                     deck(corner, "girth-lock free-running ring", band, vctrl, 1, probes,
-                          ring=ring, inj=0, rstn_at=None), probes)
+    stop = FIRST_EDGE + 2.25 * TREF if calibrate else RELEASE_AT + 2.5e-9
+    name = f"{kind}{'_cal' if calibrate else ''}_b{band:02d}_{vctrl * 1e3:.2f}mv"
+    waves = simulate(corner, name, deck(corner, "girth-lock free-running ring", band, vctrl,
+                                        stop, CALIBRATION_PROBES, ring=ring), CALIBRATION_PROBES)
+    if calibrate:
+        return calibration_from(waves, corner.vdd, vctrl)
     edges = rises(waves, "v(xcore.node)", corner.vdd)
-    edges = edges[edges > FIRST_EDGE + 1e-9]
+    edges = edges[edges > RELEASE_AT + 0.5e-9]
     if len(edges) < 8:
         raise measure.MeasureError(f"band {band} at {vctrl:.3f} V: {len(edges)} ring edges")
     frequency = (len(edges) - 1) / (edges[-1] - edges[0])
-    vbn = float(np.interp(edges[-1], waves["time"], waves["v(xcore.vbn)"]))
-    return frequency, vbn
+    return frequency, float(np.interp(edges[-1], waves["time"], waves["v(xcore.vbn)"]))
 
 
-def ring_preset(corner, window=(0.20, 0.45)):
-    """Band and VCTRL for a free-running 6.0 GHz, and the ring's gain against VBN there."""
+def ring_preset(corner, window=(0.20, 0.45), steps=4):
+    """Band and VCTRL for a free-running 6.0 GHz, and the ring's gains there."""
     middle = sum(window) / 2
     low, high = 0, 31
     frequencies = {}
@@ -233,78 +339,104 @@ def ring_preset(corner, window=(0.20, 0.45)):
         if abs(frequencies[band - 1] - FOUT) < abs(frequencies[band] - FOUT):
             band -= 1
 
-    points = [(middle, *free_running(corner, band, middle))]
-    vctrl = middle
-    for _ in range(3):
-        other = vctrl + (0.02 if vctrl < middle + 0.05 else -0.02)
-        points.append((other, *free_running(corner, band, other)))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        points = [(v, *result) for v, result in zip(
+            (middle, middle + 0.02),
+            pool.map(lambda v: free_running(corner, band, v), (middle, middle + 0.02)))]
+    for _ in range(steps):
         (v1, f1, _), (v2, f2, _) = points[-2], points[-1]
         if f2 == f1:
             raise measure.MeasureError("the ring frequency does not move with VCTRL")
-        vctrl = v1 + (FOUT - f1) * (v2 - v1) / (f2 - f1)
+        vctrl = v2 + (FOUT - f2) * (v2 - v1) / (f2 - f1)
         if not window[0] - 0.05 <= vctrl <= window[1] + 0.05:
             raise measure.MeasureError(f"band {band} reaches 6.0 GHz only at {vctrl:.3f} V")
-        points.append((vctrl, *free_running(corner, band, vctrl)))
-        if abs(points[-1][1] - FOUT) < 2e-4 * FOUT:
+        if abs(f2 - FOUT) < 2e-4 * FOUT and abs(vctrl - v2) < 1e-3:
             break
-    (v1, f1, n1), (v2, f2, n2) = points[-2], points[-1]
-    return {"band": band, "vctrl": v2, "frequency": f2, "vbn": n2,
-            "kvco": (f2 - f1) / (v2 - v1), "kvbn": (f2 - f1) / (n2 - n1)}
+        points.append((vctrl, *free_running(corner, band, vctrl)))
+    else:
+        raise measure.MeasureError(f"band {band}: VCTRL for 6.0 GHz not found in {steps} runs")
+    vctrl, frequency, vbn = (np.array(column) for column in zip(*points))
+    calibration = free_running(corner, band, vctrl[-1], calibrate=True)
+    return {"band": band, "vctrl": float(vctrl[-1]),
+            "kvco": float(np.polyfit(vctrl, frequency, 1)[0]),
+            "kvbn": float(np.polyfit(vbn, frequency, 1)[0]), "calibration": calibration}
 
 
-def injection_fit(corner, preset):
-    """Correction per injection against timing error, on transistors.
+def injection_samples(error, drift):
+    """Samples (e, c(e)) from the errors of successive injected edges and the drift of the
+    free-running ring in each cycle between them."""
+    error = np.asarray(error, dtype=float)
+    drift = np.broadcast_to(np.asarray(drift, dtype=float), (max(error.size - 1, 0),))
+    return list(zip(error[:-1], drift - np.diff(error)))
 
-    The ring runs detuned by DETUNE each way with injection on and the filter held, so each
-    reference cycle moves the error by the drift d less the injector's correction c(e).
-    Both runs give samples of c(e) = d - (e(k+1) - e(k)). The zero of c is the injector's
-    balance against PREF, and its slope on each side is beta.
+
+def injection_shape(samples, reach=FIT_REACH, least=2):
+    """Zero e0 of the correction c(e) and its least-squares slope on each side of e0.
+
+    beta_late takes the samples with 0 < e - e0 <= reach and beta_early those with
+    -reach <= e - e0 < 0.
     """
-    probes = ["v(xcore.pref)", "v(xcore.node)", "v(xcore.pulse)"]
-
-    def detuned(sign):
-        vctrl = preset["vctrl"] - sign * DETUNE * FOUT / preset["kvco"]
-        return simulate(corner, f"inject{'_slow' if sign > 0 else '_fast'}",
-                        deck(corner, "girth-lock injection fit", preset["band"], vctrl,
-                             INJECTION_CYCLES, probes, rstn_at=None), probes)
-
-    samples = []
-    centres = []
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(detuned, (+1, -1)))
-    for sign, waves in zip((+1, -1), runs):
-        pref = rises(waves, "v(xcore.pref)", corner.vdd)
-        error = measure.timing_error(rises(waves, "v(xcore.node)", corner.vdd), pref)
-        drift = sign * DETUNE * TREF
-        samples += [(e, drift - step) for e, step in zip(error[1:-1], np.diff(error[1:]))]
-        opens = rises(waves, "v(xcore.pulse)", corner.vdd)
-        closes = measure.crossings(waves["time"], waves["v(xcore.pulse)"], corner.vdd / 2, "fall")
-        last = opens[-1]
-        centres.append((last + closes[closes > last][0]) / 2 - pref[pref <= last + TOUT][-1])
-    return injection_shape(samples) | {"pulse_centre": float(np.mean(centres))}
-
-
-def injection_shape(samples, reach=40e-12):
-    """Zero and the slope on each side of sampled corrections c(e)."""
     samples = sorted(samples)
     errors = np.array([e for e, _ in samples])
     corrections = np.array([c for _, c in samples])
-    crossing = np.nonzero(np.diff(np.sign(corrections)) > 0)[0]
+    if errors.size < 2 or not np.all(np.isfinite(errors)) or not np.all(np.isfinite(corrections)):
+        raise measure.MeasureError("too few finite samples of the correction")
+    crossing = np.nonzero((corrections[:-1] < 0) & (corrections[1:] >= 0))[0]
     if len(crossing) == 0:
         raise measure.MeasureError("the injector's correction never changes sign")
     k = crossing[0]
     zero = errors[k] - corrections[k] * (errors[k + 1] - errors[k]) / (
         corrections[k + 1] - corrections[k])
     slopes = {}
-    near = np.abs(errors - zero) < reach
-    for side, pick in (("late", near & (errors > zero)), ("early", near & (errors < zero))):
-        offsets = errors[pick] - zero
-        if len(offsets) == 0:
-            raise measure.MeasureError(f"no sample of the correction on the {side} side")
-        slopes[side] = float(np.sum(offsets * corrections[pick]) / np.sum(offsets * offsets))
+    offsets = errors - zero
+    for side, pick in (("late", (offsets > 0) & (offsets <= reach)),
+                       ("early", (offsets < 0) & (offsets >= -reach))):
+        if np.count_nonzero(pick) < least:
+            raise measure.MeasureError(
+                f"{np.count_nonzero(pick)} samples of the correction on the {side} side "
+                f"within {reach * 1e12:.1f} ps of its zero")
+        slopes[side] = float(np.sum(offsets[pick] * corrections[pick])
+                             / np.sum(offsets[pick] ** 2))
     if min(slopes.values()) <= 0:
         raise measure.MeasureError(f"the injector does not restore: slopes {slopes}")
     return {"beta_late": slopes["late"], "beta_early": slopes["early"], "zero": float(zero)}
+
+
+def injection_fit(corner, preset):
+    """Correction per injection against timing error, on transistors.
+
+    The ring runs detuned by DETUNE each way with injection on and the filter held. The slow
+    ring starts early of PREF and the fast one late, so each crosses the injector's zero and
+    leaves samples on both sides of it. The drift of each cycle is measured from its own NODE
+    rises, because the injection pulls the ring's mean frequency a little away from the
+    free-running value.
+    """
+    calibration, kvco = preset["calibration"], preset["kvco"]
+    probes = ["v(xcore.pref)", "v(xcore.node)", "v(xcore.pulse)"]
+
+    def detuned(sign):
+        vctrl = calibration.vctrl - sign * DETUNE * calibration.frequency / kvco
+        edge = first_edge(calibration, kvco, vctrl, -sign * FIT_START)
+        text = deck(corner, "girth-lock injection fit", preset["band"], vctrl,
+                    edge + (INJECTION_CYCLES + 0.25) * TREF, probes, first_edge=edge, inj=1)
+        waves = simulate(corner, f"inject_{'slow' if sign > 0 else 'fast'}", text, probes)
+        pref = rises(waves, "v(xcore.pref)", corner.vdd)
+        node = rises(waves, "v(xcore.node)", corner.vdd)
+        error = measure.timing_error(node, pref)
+        return injection_samples(error, free_drifts(node, pref + error)), waves, pref
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(detuned, (+1, -1)))
+    samples = runs[0][0] + runs[1][0]
+    centres = []
+    for _, waves, pref in runs:
+        opens = rises(waves, "v(xcore.pulse)", corner.vdd)
+        closes = measure.crossings(waves["time"], waves["v(xcore.pulse)"], corner.vdd / 2,
+                                   "fall")
+        last = opens[-1]
+        centres.append((last + closes[closes > last][0]) / 2 - pref[pref <= last + TOUT][-1])
+    return injection_shape(samples) | {"pulse_centre": float(np.mean(centres)),
+                                       "samples": len(samples)}
 
 
 def behavioural_ring(corner, preset, injection):
@@ -314,183 +446,226 @@ def behavioural_ring(corner, preset, injection):
     the behavioural ring's small load, so f0 is corrected by one free-running run of the
     settling deck at the preset VCTRL.
     """
-    ring = {"f0": preset["frequency"], "bandref": preset["band"], "bandstep": 0,
-            "kvco": preset["kvbn"], "vmid": preset["vbn"],
+    calibration = preset["calibration"]
+    ring = {"f0": calibration.frequency, "bandref": preset["band"], "bandstep": 0,
+            "kvco": preset["kvbn"], "vmid": calibration.vbn,
             "beta": injection["beta_late"],
             "early": injection["beta_early"] / injection["beta_late"],
             "zero": injection["zero"] - injection["pulse_centre"]}
-    frequency, _ = free_running(corner, preset["band"], preset["vctrl"], ring)
-    ring["f0"] -= frequency - preset["frequency"]
+    frequency, _ = free_running(corner, preset["band"], calibration.vctrl, ring)
+    ring["f0"] -= frequency - calibration.frequency
     return ring
+
+
+# BALANCE
+
+def secant_balance(charges_at, first, resolution, reach, trials):
+    """VCTRL at which the net charge is zero, by the secant on the charge.
+
+    charges_at(presets) runs trials side by side and returns their charges, which must fall
+    as VCTRL rises. The first two presets run together. Each estimate comes from the nearest
+    trial on each side of the zero once the trials bracket it, else from the two trials with
+    the least charge. The search ends when an estimate lies within resolution of a trial.
+    """
+    guess = sum(first) / 2
+    points = list(zip(first, charges_at(list(first))))
+    while True:
+        positive = [p for p in points if p[1] > 0]
+        negative = [p for p in points if p[1] <= 0]
+        if positive and negative:
+            pair = [min(positive, key=lambda p: p[1]), max(negative, key=lambda p: p[1])]
+        else:
+            pair = sorted(points, key=lambda p: abs(p[1]))[:2]
+        (v1, q1), (v2, q2) = pair
+        slope = (q2 - q1) / (v2 - v1)
+        if not slope < 0:
+            raise measure.MeasureError(
+                f"the net charge does not fall with VCTRL ({q1 * 1e15:+.3f} fC at "
+                f"{v1:.4f} V, {q2 * 1e15:+.3f} fC at {v2:.4f} V)")
+        estimate = v1 - q1 / slope
+        if abs(estimate - guess) > reach:
+            raise measure.MeasureError(
+                f"no sign change of the net charge within {reach * 1e3:.1f} mV of "
+                f"{guess:.4f} V (secant at {estimate:.4f} V)")
+        if min(abs(estimate - v) for v, _ in points) <= resolution:
+            return estimate, points
+        if len(points) >= trials:
+            raise measure.MeasureError(f"the balance did not converge in {trials} trials")
+        points += list(zip([estimate], charges_at([estimate])))
 
 
 # LOOP RUNS
 
-def align_window(corner, band, vctrl, ring=None, attempts=3):
-    """Release time of RSTN that puts WIN on the injected NODE edge."""
-    rstn_at = FIRST_EDGE + 1.25 * TREF
-    probes = ["v(xcore.pref)", "v(xcore.node)", "v(xcore.win)"]
-    name = "settling" if ring is not None else "transistor"
-    for attempt in range(attempts):
-        waves = simulate(corner, f"align_{name}{attempt}",
-                         deck(corner, "girth-lock window alignment", band, vctrl, 4, probes,
-                              ring=ring, rstn_at=rstn_at), probes)
-        pref = rises(waves, "v(xcore.pref)", corner.vdd)[-1]
-        node = rises(waves, "v(xcore.node)", corner.vdd)
-        windowed = windowed_rises(waves, corner.vdd)
-        windowed = windowed[windowed > pref - TREF / 2]
-        if len(windowed) == 0:
-            raise measure.MeasureError("no NODE edge passed WIN in the last reference cycle")
-        injected = node[np.argmin(np.abs(node - pref))]
-        period = np.median(np.diff(node[-RATIO:]))
-        shift = int(round((windowed[0] - injected) / period))
-        if shift == 0:
-            return rstn_at
-        rstn_at -= shift * period
-        while rstn_at < FIRST_EDGE + 0.75 * TREF:
-            rstn_at += TREF
-    raise measure.MeasureError("WIN could not be put on the injected edge")
-
-
-class Loop:
-    """The loop at N = 24 with injection on: settling (ring given) or transistors alone."""
-
-    def __init__(self, corner, band, ring=None):
-        self.corner = corner
-        self.band = band
-        self.ring = ring
-        self.name = "settling" if ring is not None else "transistor"
-        self.rstn_at = None
-        self.trials = []
-
-    def align(self, vctrl):
-        self.rstn_at = align_window(self.corner, self.band, vctrl, self.ring)
-
-    def run(self, label, vctrl, cycles, probes, step_at_cycle=None):
-        text = deck(self.corner, f"girth-lock {self.name} {label}", self.band, vctrl, cycles,
-                    probes, ring=self.ring, step_at_cycle=step_at_cycle,
-                    track_at=FIRST_EDGE + (SETTLE_CYCLES - 1.5) * TREF, rstn_at=self.rstn_at)
-        return simulate(self.corner, f"{self.name}_{label}", text, probes)
-
-    def trial(self, vctrl, index):
-        """Net charge into the filter through the hold switch over one trial."""
-        probes = ["v(xcore.vctrl)", f"v({C1_NODE})"]
-        waves = self.run(f"trial{index:02d}", vctrl, SETTLE_CYCLES + TRIAL_CYCLES, probes)
-        start = FIRST_EDGE + (SETTLE_CYCLES - 0.5) * TREF
-        window = [start, start + TRIAL_CYCLES * TREF]
-        charge = 0.0
-        for probe, capacitance in ((f"v({C1_NODE})", C1), ("v(xcore.vctrl)", C2)):
-            values = np.interp(window, waves["time"], waves[probe])
-            charge += capacitance * self.corner.cscale * (values[1] - values[0])
-        return charge
-
-    def trials_at(self, presets):
-        """Trials run side by side, one ngspice each."""
-        first = len(self.trials)
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            charges = list(pool.map(self.trial, presets, range(first, first + len(presets))))
-        self.trials += list(zip(presets, charges))
-        return charges
-
-    def find_balance(self, guess, half_width=8e-3):
-        """Bisect the VCTRL preset by the sign of the net charge, to BALANCE_RESOLUTION.
-
-        Each round tries three points inside the bracket at once, so the bracket shrinks by
-        four a round for the wall time of one trial.
-        """
-        low, high = guess - half_width, guess + half_width
-        low_charge, high_charge = self.trials_at([low, high])
-        widenings = 0
-        while (low_charge > 0) == (high_charge > 0):
-            widenings += 1
-            if widenings > 3:
-                raise measure.MeasureError("no sign change of the net charge near the preset")
-            width = high - low
-            if low_charge > 0:
-                low, low_charge = high, high_charge
-                high = low + 2 * width
-                (high_charge,) = self.trials_at([high])
-            else:
-                high, high_charge = low, low_charge
-                low = high - 2 * width
-                (low_charge,) = self.trials_at([low])
-        if not low_charge > 0 >= high_charge:
-            raise measure.MeasureError("the net charge rises with VCTRL: the loop sign is wrong")
-        while high - low > BALANCE_RESOLUTION * (1 + 1e-6):
-            points = [low + (high - low) * k / 4 for k in (1, 2, 3)]
-            charges = self.trials_at(points)
-            for point, charge in zip(points, charges):
-                if charge > 0:
-                    low = point
-            for point, charge in zip(reversed(points), reversed(charges)):
-                if charge <= 0:
-                    high = point
-            if high < low:
-                raise measure.MeasureError("the net charge changes sign more than once")
-        return (low + high) / 2
-
-
+TRIAL_PROBES = ["v(ref)", "v(xcore.pref)", "v(xcore.node)", "v(xcore.win)",
+                "v(xcore.vctrl)", f"v({C1_NODE})"]
 STEP_PROBES = ["v(ref)", "v(xcore.pref)", "v(xcore.node)", "v(xcore.win)", "v(clkout)",
                "v(xcore.vctrl)", f"v({C1_NODE})", "i(vcore)"]
 
 
-def output_counts(waves, vdd, ref):
-    """CLKOUT rises between successive injected edges, one count for each cycle of ref.
+def filter_charge(waves, cscale, start, stop):
+    """Charge into C1 and C2 between two instants."""
+    charge = 0.0
+    for probe, capacitance in ((f"v({C1_NODE})", C1), ("v(xcore.vctrl)", C2)):
+        values = np.interp([start, stop], waves["time"], waves[probe])
+        charge += capacitance * cscale * (values[1] - values[0])
+    return charge
 
-    A CLKOUT rise can fall within a few picoseconds of the REF input edge, so a count
-    between REF edges flips with the smallest phase move. The injected NODE edge that
-    passes WIN comes from the same ring and is never near a CLKOUT rise.
+
+class Loop:
+    """The loop at N = 24 with injection on: settling (ring given) or transistors alone.
+
+    Every run starts the ring in phase with the window on the injected edge, and the hold
+    switch is closed from the start with CPOUT preset to VCTRL.
     """
-    injected = windowed_rises(waves, vdd)
-    index = np.searchsorted(injected, ref - TREF / 2)
-    if index[-1] >= len(injected) or np.any(np.diff(index) != 1):
-        raise measure.MeasureError("a reference cycle has no injected edge of its own")
-    return measure.counts_per_cycle(injected[index], rises(waves, "v(clkout)", vdd))
 
+    def __init__(self, corner, band, calibration, kvco, ring=None, cycles=TRIAL_CYCLES):
+        self.corner = corner
+        self.band = band
+        self.calibration = calibration
+        self.kvco = kvco
+        self.ring = ring
+        self.cycles = cycles
+        self.name = "settling" if ring is not None else "transistor"
+        self.start_error = 0.0
+        self.trials = []
+
+    def run(self, label, vctrl, cycles, probes, step_at_cycle=None):
+        edge = first_edge(self.calibration, self.kvco, vctrl, self.start_error)
+        text = deck(self.corner, f"girth-lock {self.name} {label}", self.band, vctrl,
+                    edge + (cycles + 0.25) * TREF, probes, ring=self.ring, first_edge=edge,
+                    step_at_cycle=step_at_cycle, inj=1, track=1)
+        return simulate(self.corner, f"{self.name}_{label}", text, probes)
+
+    def trial(self, vctrl, index):
+        """Net charge through the hold switch over the trial, and the last timing error."""
+        waves = self.run(f"trial{index:02d}", vctrl, self.cycles - 0.4, TRIAL_PROBES)
+        ref = rises(waves, "v(ref)", self.corner.vdd)
+        start = ref[0] - TREF / 2
+        charge = filter_charge(waves, self.corner.cscale, start, start + self.cycles * TREF)
+        error = errors_from(waves, self.corner.vdd, ref)
+        return charge, float(np.mean(error[-3:]))
+
+    def trials_at(self, presets):
+        first = len(self.trials)
+        with ThreadPoolExecutor(max_workers=len(presets)) as pool:
+            results = list(pool.map(self.trial, presets, range(first, first + len(presets))))
+        self.trials += [(v, charge, error) for v, (charge, error) in zip(presets, results)]
+        return [charge for charge, _ in results]
+
+    def drift_step(self, drift):
+        """VCTRL change that moves the ring by the given drift a reference cycle."""
+        return drift * FOUT / (self.kvco * TREF)
+
+    def find_balance(self, first, resolution, trials):
+        reach = self.drift_step(BALANCE_REACH)
+        balance, _ = secant_balance(self.trials_at, first, resolution, reach, trials)
+        return balance
+
+    def error_at(self, vctrl):
+        """Settled error at a preset, interpolated between the two trials nearest to it."""
+        nearest = sorted(self.trials, key=lambda trial: abs(trial[0] - vctrl))[:2]
+        (v1, _, e1), (v2, _, e2) = nearest
+        return e1 + (e2 - e1) * (vctrl - v1) / (v2 - v1)
+
+
+# FIGURES
 
 def settling_figures(waves, corner):
-    """Lock, timing error, spur and drift over the end of the settling run."""
+    """Lock, timing error, spur and drift over the STEP_CYCLES after the phase step."""
     ref = rises(waves, "v(ref)", corner.vdd)
-    last = ref[-(LOCK_COUNT_CYCLES + 1):]
-    if len(last) < LOCK_COUNT_CYCLES + 1:
+    after = ref[-(STEP_CYCLES + 1):]
+    if len(ref) < STEP_CYCLES + 2:
         raise measure.MeasureError("the run has fewer reference cycles than the lock window")
     out = rises(waves, "v(clkout)", corner.vdd)
-    counts = output_counts(waves, corner.vdd, last)
-    error = errors_from(waves, corner.vdd, ref[SETTLE_CYCLES:])
+    counts = output_counts(waves, corner.vdd, after)
+    error = errors_from(waves, corner.vdd, after[:-1])
     late = error[-LOCK_ERROR_CYCLES:]
+    window = after[-(LOCK_ERROR_CYCLES + 1):]
     locked = int(np.all(counts == RATIO) and np.max(np.abs(late)) <= LOCK_ERROR_LIMIT)
-    c1 = np.interp([last[0], last[-1]], waves["time"], waves[f"v({C1_NODE})"])
+    c1 = np.interp([window[0], window[-1]], waves["time"], waves[f"v({C1_NODE})"])
     return {
         "locked": locked,
+        "counts": counts,
         "error_ps": float(np.max(np.abs(late)) * 1e12),
-        "spur_dbc": measure.spur_dbc(out[(out >= last[0]) & (out < last[-1])], FREF),
-        "drift_uv_per_cycle": (c1[1] - c1[0]) / LOCK_COUNT_CYCLES * 1e6,
+        "spur_dbc": measure.spur_dbc(out[(out >= window[0]) & (out < window[-1])], FREF),
+        "drift_uv_per_cycle": (c1[1] - c1[0]) / LOCK_ERROR_CYCLES * 1e6,
         "error": error,
     }
 
 
-def transistor_figures(waves, corner):
-    """Count, sign of the correction and power over the ten cycles after the phase step.
+def settled_from(error, limit=SETTLED_CORRECTION):
+    """First cycle from which every change of the error to the next cycle is within limit.
 
-    The step delays REF, so the first error after it must be negative (NODE early against
-    PREF) and must shrink back within the lock limit.
+    In lock the error changes by the injector's correction less the drift, which is
+    beta times the error still to be pulled in.
+    """
+    steps = np.abs(np.diff(np.asarray(error, dtype=float)))
+    if steps.size == 0 or not np.all(np.isfinite(steps)):
+        raise measure.MeasureError("too few timing errors to find the settled cycles")
+    unsettled = np.flatnonzero(steps > limit)
+    return 0 if unsettled.size == 0 else int(unsettled[-1] + 1)
+
+
+def free_drifts(node, injected, skip=2):
+    """Drift of the free-running ring in each reference cycle between injected rises.
+
+    The period comes from a line through the NODE rises of each cycle, leaving out the
+    injected rise and the next skip - 1, which still carry the injection's own disturbance.
+    Positive drift is a slow ring.
+    """
+    node = np.asarray(node, dtype=float)
+    periods = []
+    for start, stop in zip(injected[:-1], injected[1:]):
+        inside = node[(node >= start - TOUT / 4) & (node < stop - TOUT / 4)]
+        if inside.size != RATIO:
+            raise measure.MeasureError(f"{inside.size} NODE rises between injected edges")
+        periods.append(np.polyfit(np.arange(skip, RATIO), inside[skip:], 1)[0])
+    if not periods:
+        raise measure.MeasureError("no whole cycle between injected edges")
+    return RATIO * np.array(periods) - TREF
+
+
+def transistor_figures(waves, corner):
+    """Spur, drift and power in lock, then count and correction after the phase step.
+
+    The run injects from the first reference edge on, and REF steps at edge 1 + SPUR_SPAN.
+    Cycles are discarded until the injector's correction settles, and at least
+    SPUR_MIN_CYCLES whole cycles before the step must remain. The step delays REF, so the
+    first error after it must be negative (NODE early against PREF) and must shrink back
+    within the lock limit.
     """
     ref = rises(waves, "v(ref)", corner.vdd)
-    cycles = ref[-(TRANSISTOR_CYCLES + 1):]
-    if len(cycles) < TRANSISTOR_CYCLES + 1:
+    step = 1 + SPUR_SPAN
+    if len(ref) < step + TRANSISTOR_CYCLES + 1:
         raise measure.MeasureError("the transistor run has too few reference cycles")
+    error = errors_from(waves, corner.vdd, ref[:step + TRANSISTOR_CYCLES])
+    before, after = error[:step], error[step:]
+    settled = settled_from(before)
+    if step - settled < SPUR_MIN_CYCLES:
+        raise measure.MeasureError(
+            f"only {step - settled} settled cycles before the step, {SPUR_MIN_CYCLES} needed")
+    span = np.append(ref[settled:step], ref[step - 1] + TREF)
+    out = rises(waves, "v(clkout)", corner.vdd)
+    injected = windowed_rises(waves, corner.vdd)
+    injected = injected[(injected >= span[0] - TREF / 2) & (injected < span[-1] - TREF / 2)]
+    cycles = ref[step:step + TRANSISTOR_CYCLES + 1]
     counts = output_counts(waves, corner.vdd, cycles)
-    after = errors_from(waves, corner.vdd, cycles)
     right_sign = after[0] < -PHASE_STEP / 2
     settles = abs(after[-1]) < abs(after[0]) and abs(after[-1]) <= LOCK_ERROR_LIMIT
     return {
+        "spur_dbc": measure.spur_dbc(out[(out >= span[0]) & (out < span[-1])], FREF),
+        "spur_cycles": len(span) - 1,
+        "drift_ps": float(np.mean(free_drifts(rises(waves, "v(xcore.node)", corner.vdd),
+                                              injected))) * 1e12,
+        "power_mw": measure.average_power(waves["time"], waves["i(vcore)"], corner.vdd,
+                                          span[0], span[-1]) * 1e3,
+        "charge_fc_per_cycle": filter_charge(waves, corner.cscale, span[0], span[-1])
+        / (len(span) - 1) * 1e15,
         "counts": counts,
         "error": after,
         "count_ok": int(np.all(counts == RATIO)),
         "correction_ok": int(right_sign and settles),
         "error_ps": float(abs(after[-1]) * 1e12),
-        "power_mw": measure.average_power(waves["time"], waves["i(vcore)"], corner.vdd,
-                                          cycles[0], cycles[-1]) * 1e3,
     }
 
 
@@ -507,42 +682,64 @@ def main(argv):
     # RING AT THE CORNER, ON TRANSISTORS
     preset = ring_preset(corner)
     injection = injection_fit(corner, preset)
+    kvco = preset["kvco"]
     show("band_6g", preset["band"])
     show("vctrl_6g", preset["vctrl"])
-    show("kvco_ghz_per_v", preset["kvco"] / 1e9)
+    show("kvco_ghz_per_v", kvco / 1e9)
     show("beta_late", injection["beta_late"])
     show("beta_early", injection["beta_early"])
     show("inj_zero_ps", injection["zero"] * 1e12)
     if argv[1] == "model":
         raise spice.SimulationError("the behavioural model of the loop is not built yet")
 
-    # SETTLING RUN WITH BEHAVIOURAL RING AND DIVIDERS, TEN CYCLES ON TRANSISTORS
-    settling = Loop(corner, preset["band"], behavioural_ring(corner, preset, injection))
-    settling.align(preset["vctrl"])
-    balance = settling.find_balance(preset["vctrl"])
-    for index, (vctrl, charge) in enumerate(settling.trials):
-        print(f"settling trial {index}: {vctrl:.4f} V, {charge * 1e15:+.4f} fC")
+    # SETTLING RUN WITH BEHAVIOURAL RING AND DIVIDERS
+    ring = behavioural_ring(corner, preset, injection)
+    calibration = free_running(corner, preset["band"], preset["vctrl"], ring, calibrate=True)
+    settling = Loop(corner, preset["band"], calibration, kvco, ring)
+    settling.start_error = injection["zero"]
+    step = settling.drift_step(TRIAL_DRIFT)
+    balance = settling.find_balance((preset["vctrl"] - step / 2, preset["vctrl"] + step / 2),
+                                    BALANCE_RESOLUTION, BALANCE_TRIALS)
+    for index, (vctrl, charge, error) in enumerate(settling.trials):
+        print(f"settling trial {index}: {vctrl:.5f} V, {charge * 1e15:+.4f} fC, "
+              f"error {error * 1e12:+.2f} ps")
     show("vctrl_balance", balance)
-    transistor = Loop(corner, preset["band"])
+    settling.start_error = settling.error_at(balance)
+
+    # TRANSISTORS ALONE, STARTED IN THE SETTLING RUN'S PHASE
+    transistor = Loop(corner, preset["band"], preset["calibration"], kvco,
+                      cycles=TRANSISTOR_TRIAL_CYCLES)
+    transistor.start_error = settling.start_error
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling_step = pool.submit(settling.run, "step", balance, SETTLE_CYCLES + STEP_CYCLES,
-                                    STEP_PROBES, SETTLE_CYCLES)
-        transistor.align(balance)
-        checked = transistor_figures(
-            transistor.run("lock", balance, SETTLE_CYCLES + TRANSISTOR_CYCLES, STEP_PROBES,
-                           SETTLE_CYCLES), corner)
+        settling_step = pool.submit(settling.run, "step", balance, 2 + STEP_CYCLES, STEP_PROBES,
+                                    2)
+        refined = transistor.find_balance((balance, balance + step), TRANSISTOR_RESOLUTION,
+                                          TRANSISTOR_TRIALS)
+        transistor.start_error = transistor.error_at(refined)
+        waves = transistor.run("lock", refined, 1 + SPUR_SPAN + TRANSISTOR_CYCLES, STEP_PROBES,
+                               1 + SPUR_SPAN)
+        checked = transistor_figures(waves, corner)
         settled = settling_figures(settling_step.result(), corner)
+    for index, (vctrl, charge, error) in enumerate(transistor.trials):
+        print(f"transistor trial {index}: {vctrl:.5f} V, "
+              f"{charge / TRANSISTOR_TRIAL_CYCLES * 1e15:+.4f} fC per cycle, "
+              f"error {error * 1e12:+.2f} ps")
     print("transistor counts: " + " ".join(str(count) for count in checked["counts"]))
     print("transistor error ps: " + " ".join(f"{e * 1e12:.2f}" for e in checked["error"]))
 
     show("locked_settling", settled["locked"])
     show("error_settling_ps", settled["error_ps"])
+    show("spur_settling_dbc", settled["spur_dbc"])
     show("vctrl_drift_uv_per_cycle", settled["drift_uv_per_cycle"])
+    show("vctrl_transistor", refined)
     show("count_transistor", checked["count_ok"])
     show("correction_transistor", checked["correction_ok"])
     show("error_transistor_ps", checked["error_ps"])
     show("locked", int(settled["locked"] and checked["count_ok"] and checked["correction_ok"]))
-    show("spur_dbc", settled["spur_dbc"])
+    show("spur_cycles", checked["spur_cycles"])
+    show("drift_ps", checked["drift_ps"])
+    show("charge_fc_per_cycle", checked["charge_fc_per_cycle"])
+    show("spur_dbc", checked["spur_dbc"])
     show("power_mw", checked["power_mw"])
     show("cpu_s", spice.cpu_seconds(), 5)
     return 0

@@ -1,4 +1,3 @@
-"""Plots of the loop bench's runs for the datasheet."""
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from girth import loopbench, measure  # noqa: E402
+
 
 def latest(folder):
     """A run that stalled was repeated at half the step in a folder of its own."""
@@ -32,28 +32,28 @@ def lock_transient(run_folder, vdd, output, title):
     _, transistor_error = errors(run_folder / "transistor_lock", vdd)
     time = settling["time"]
     ref = measure.crossings(time, settling["v(ref)"], vdd / 2, "rise")
-    counts = measure.counts_per_cycle(ref, measure.crossings(time, settling["v(clkout)"],
-                                                             vdd / 2, "rise"))
+    counts = loopbench.output_counts(settling, vdd, ref[:-1])
 
+    settling_step = 2
+    transistor_step = 1 + loopbench.SPUR_SPAN
     figure, axes = plt.subplots(3, 1, figsize=(7, 7), sharex=True)
-    axes[0].plot(np.arange(len(settling_error)), settling_error * 1e12, ".-", ms=3,
-                 label="settling run (behavioural ring and dividers)")
-    axes[0].plot(np.arange(len(transistor_error)), transistor_error * 1e12, "s-", ms=3,
-                 label="transistors alone")
+    axes[0].plot(np.arange(len(settling_error)) - settling_step, settling_error * 1e12, ".-",
+                 ms=3, label="settling run (behavioural ring and dividers)")
+    axes[0].plot(np.arange(len(transistor_error)) - transistor_step, transistor_error * 1e12,
+                 "s-", ms=3, label="transistors alone")
     for limit in (-10, 10):
         axes[0].axhline(limit, color="grey", lw=0.8, ls="--")
     axes[0].set_ylabel("NODE·WIN − PREF (ps)")
-    # the window opens only after the counter is released, so the first cycles read far off
     axes[0].set_ylim(-50, 50)
     axes[0].legend(loc="lower right", fontsize=7)
-    axes[1].plot(np.arange(len(counts)), counts, ".", ms=3)
+    axes[1].plot(np.arange(len(counts)) - settling_step, counts, ".", ms=3)
     axes[1].set_ylim(20, 28)
     axes[1].set_ylabel("CLKOUT edges\nper cycle")
-    cycles = (time - ref[0]) / loopbench.TREF
+    cycles = (time - ref[0]) / loopbench.TREF - settling_step
     axes[2].plot(cycles, settling["v(xcore.vctrl)"] * 1e3, lw=0.6, label="VCTRL")
     axes[2].plot(cycles, settling[f"v({loopbench.C1_NODE})"] * 1e3, lw=0.8, label="C1")
     axes[2].set_ylabel("mV")
-    axes[2].set_xlabel("reference cycle")
+    axes[2].set_xlabel("reference cycles after the phase step")
     axes[2].legend(loc="best", fontsize=7)
     axes[0].set_title(title, fontsize=10)
     figure.tight_layout()

@@ -4,10 +4,13 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from girth.loopbench import (BALANCE_RESOLUTION, C1_NODE, EDGE, FIRST_EDGE, FREF, LOCK_COUNT_CYCLES,
-                             LOCK_ERROR_CYCLES, PHASE_STEP, RATIO, SETTLE_CYCLES, STEP_PROBES,
-                             TOUT, TRANSISTOR_CYCLES, TREF, Loop, controls, injection_shape,
-                             reference, settling_figures, transistor_figures)
+from girth.loopbench import (C1, C1_NODE, C2, EDGE, EN_LEAD, FIRST_EDGE, FIT_REACH, FREF,
+                             LOCK_ERROR_CYCLES, PHASE_STEP, RATIO, RELEASE_AT, RSTN_LEAD,
+                             SETTLED_CORRECTION, SPUR_MIN_CYCLES, SPUR_SPAN, STEP_CYCLES,
+                             STEP_PROBES, TOUT, TRANSISTOR_CYCLES, TREF, Calibration,
+                             calibration_from, controls, filter_charge, first_edge, free_drifts,
+                             injection_samples, injection_shape, reference, secant_balance,
+                             settled_from, settling_figures, transistor_figures)
 from girth.measure import MeasureError, crossings
 
 VDD = 0.7
@@ -15,8 +18,9 @@ CORNER = SimpleNamespace(vdd=VDD, cscale=1.0)
 RAMP = 2e-12
 PREF_DELAY = 60e-12
 CLKOUT_DELAY = 25e-12
-SETTLING_EDGES = LOCK_COUNT_CYCLES + 6
-TRANSISTOR_EDGES = SETTLE_CYCLES + TRANSISTOR_CYCLES + 1
+SETTLING_EDGES = STEP_CYCLES + 3
+STEP_EDGE = 1 + SPUR_SPAN
+TRANSISTOR_EDGES = STEP_EDGE + TRANSISTOR_CYCLES + 1
 
 
 # SYNTHETIC WAVEFORMS
@@ -48,21 +52,28 @@ def flat(level, stop):
     return np.array([0.0, stop]), np.array([level, level])
 
 
+def ring_edges(ref, error, period=TOUT):
+    """24 NODE rises a reference cycle, the first on each injected edge."""
+    injected = np.asarray(ref, dtype=float) + PREF_DELAY + np.asarray(error, dtype=float)
+    return (injected[:, None] + np.arange(RATIO) * period).ravel()
+
+
 def loop_waves(ref, error, win_shift=0, clkout=None, c1_slope=0.0, current=None,
-               pref_count=None):
+               pref_count=None, node=None):
     """REF, PREF, NODE, WIN and CLKOUT of a locked loop with a given error per reference edge.
 
-    Each reference cycle owns 24 NODE edges around its injected edge, and WIN opens and
-    closes while NODE is low around the edge win_shift ring periods from the injected one.
+    WIN opens and closes while NODE is low around the edge win_shift ring periods from the
+    injected one.
     """
     ref = np.asarray(ref, dtype=float)
     pref = ref + PREF_DELAY
     injected = pref + np.asarray(error, dtype=float)
-    node = (injected[:, None] + np.arange(-RATIO // 2, RATIO // 2) * TOUT).ravel()
+    if node is None:
+        node = ring_edges(ref, error)
     windowed = injected + win_shift * TOUT
     if clkout is None:
         clkout = node + CLKOUT_DELAY
-    stop = ref[-1] + TREF / 2
+    stop = ref[-1] + TREF
     if current is None:
         current = flat(-5e-3, stop)
     if pref_count is not None:
@@ -81,16 +92,14 @@ def loop_waves(ref, error, win_shift=0, clkout=None, c1_slope=0.0, current=None,
     return sample(signals, stop)
 
 
-def reference_edges(count, step_at=None):
+def reference_edges(count, step_at=None, start=FIRST_EDGE):
     k = np.arange(count)
     shift = PHASE_STEP * (k >= step_at) if step_at is not None else 0.0
-    return FIRST_EDGE + k * TREF + shift
+    return start + k * TREF + shift
 
 
 def clock_edges(ref, error):
-    ref = np.asarray(ref, dtype=float)
-    injected = ref + PREF_DELAY + np.asarray(error, dtype=float)
-    return (injected[:, None] + np.arange(-RATIO // 2, RATIO // 2) * TOUT).ravel() + CLKOUT_DELAY
+    return ring_edges(ref, error) + CLKOUT_DELAY
 
 
 def miscount(clkout, ref, cycle, extra):
@@ -104,24 +113,28 @@ def miscount(clkout, ref, cycle, extra):
 
 # INJECTION SHAPE
 
-def shape_samples(zero, late, early, low=-35e-12, high=35e-12, count=29):
+def correction(errors, zero, late, early):
+    offsets = np.asarray(errors, dtype=float) - zero
+    return np.where(offsets > 0, late, early) * offsets
+
+
+def shape_samples(zero, late, early, low=-15e-12, high=15e-12, count=29):
     errors = zero + np.linspace(low, high, count) + 0.05e-12
-    corrections = np.where(errors > zero, late, early) * (errors - zero)
-    return list(zip(errors, corrections))
+    return list(zip(errors, correction(errors, zero, late, early)))
 
 
 @pytest.mark.parametrize("zero, late, early", [(-5e-12, 0.23, 0.12), (-5e-12, 0.12, 0.23),
-                                               (7e-12, 0.30, 0.15)])
+                                               (7e-12, 0.30, 0.15), (0.0, 0.705, 0.12)])
 def test_injection_shape_recovers_zero_and_slopes(zero, late, early):
     shape = injection_shape(shape_samples(zero, late, early))
-    assert shape["zero"] == pytest.approx(zero, abs=0.1e-12)
+    assert shape["zero"] == pytest.approx(zero, abs=0.25e-12)
     assert shape["beta_late"] == pytest.approx(late, rel=0.03)
     assert shape["beta_early"] == pytest.approx(early, rel=0.03)
 
 
 def test_injection_shape_with_noise():
     rng = np.random.default_rng(7)
-    samples = [(e, c + rng.normal(0, 0.1e-12))
+    samples = [(e, c + rng.normal(0, 0.05e-12))
                for e, c in shape_samples(-5e-12, 0.23, 0.12, count=60)]
     shape = injection_shape(samples)
     assert shape["zero"] == pytest.approx(-5e-12, abs=1e-12)
@@ -138,36 +151,133 @@ def test_injection_shape_ignores_order():
 
 
 def test_injection_shape_zero_on_a_sample():
-    samples = [(e * 1e-12, 0.2 * (e + 5) * 1e-12) for e in range(-25, 16, 5)]
+    samples = [(e * 1e-12, 0.2 * (e + 5) * 1e-12) for e in range(-20, 11, 5)]
     shape = injection_shape(samples)
     assert shape["zero"] == pytest.approx(-5e-12, abs=1e-16)
     assert shape["beta_late"] == pytest.approx(0.2)
     assert shape["beta_early"] == pytest.approx(0.2)
 
 
-def test_injection_shape_early_reach():
-    samples = shape_samples(-5e-12, 0.23, 0.12)
-    samples += [(-80e-12, 20e-12), (-70e-12, 20e-12)]
-    assert injection_shape(samples)["beta_early"] == pytest.approx(0.12, rel=0.03)
+def test_injection_shape_reach_is_a_tenth_of_the_period():
+    assert FIT_REACH == pytest.approx(TOUT / 10)
+    zero = 2e-12
+    inside = shape_samples(zero, 0.25, 0.1, low=-0.99 * FIT_REACH, high=0.99 * FIT_REACH)
+    outside = [(zero + 1.01 * FIT_REACH, 0.5 * 1.01 * FIT_REACH),
+               (zero + 1.5 * FIT_REACH, 0.5 * 1.5 * FIT_REACH),
+               (zero - 1.01 * FIT_REACH, -0.4 * 1.01 * FIT_REACH),
+               (zero - 2.0 * FIT_REACH, -0.4 * 2.0 * FIT_REACH)]
+    shape = injection_shape(inside + outside)
+    assert shape["beta_late"] == pytest.approx(0.25, rel=0.02)
+    assert shape["beta_early"] == pytest.approx(0.1, rel=0.02)
+
+
+@pytest.mark.parametrize("side", ["late", "early"])
+def test_injection_shape_needs_both_sides_within_reach(side):
+    zero = 0.0
+    samples = shape_samples(zero, 0.2, 0.1)
+    sign = 1 if side == "late" else -1
+    samples = [(e, c) for e, c in samples if sign * (e - zero) <= 0]
+    samples.append((zero + sign * 3 * FIT_REACH, sign * 0.2 * 3 * FIT_REACH))
+    samples.append((zero + sign * 0.5 * FIT_REACH, 0.15 * sign * 0.5 * FIT_REACH))
+    with pytest.raises(MeasureError, match=side):
+        injection_shape(samples)
 
 
 @pytest.mark.parametrize("samples", [
     [(e * 1e-12, 3e-12) for e in range(-20, 21, 5)],
     [(e * 1e-12, -3e-12) for e in range(-20, 21, 5)],
     [(e * 1e-12, -0.2e-12 * e) for e in range(-20, 21, 5)],
-    [(-30e-12, 3e-12), (-20e-12, 2e-12), (-10e-12, -0.5e-12), (0.0, 1e-12), (10e-12, 2e-12)],
+    [(-15e-12, 3e-12), (-10e-12, 2e-12), (-5e-12, -0.5e-12), (0.0, 1e-12), (5e-12, 2e-12)],
     [(-60e-12, -10e-12), (-50e-12, -8e-12), (0.0, 1e-12), (10e-12, 2e-12)],
     [(-10e-12, 0.0), (0.0, 1e-12), (10e-12, 2e-12)],
+    [(0.0, float("nan")), (1e-12, 1e-12)],
+    [],
 ])
 def test_injection_shape_rejects(samples):
     with pytest.raises(MeasureError):
         injection_shape(samples)
 
 
+def injected_errors(start, drift, zero, late, early, cycles=10):
+    errors = [start]
+    for _ in range(cycles):
+        errors.append(errors[-1] + drift - correction(errors[-1], zero, late, early))
+    return np.array(errors)
+
+
+@pytest.mark.parametrize("late, early", [(0.23, 0.09), (0.09, 0.23)])
+def test_injection_samples_of_two_detuned_runs(late, early):
+    zero = 3e-12
+    slow = injected_errors(zero - 0.12 * TOUT, 2.4e-12, zero, late, early)
+    fast = injected_errors(zero + 0.12 * TOUT, -5.8e-12, zero, late, early)
+    samples = injection_samples(slow, 2.4e-12) + injection_samples(fast, np.full(10, -5.8e-12))
+    assert len(samples) == 20
+    for e, c in samples:
+        assert c == pytest.approx(correction(e, zero, late, early), abs=1e-18)
+    shape = injection_shape(samples)
+    assert shape["zero"] == pytest.approx(zero, abs=0.4e-12)
+    assert shape["beta_late"] == pytest.approx(late, rel=0.05)
+    assert shape["beta_early"] == pytest.approx(early, rel=0.05)
+
+
+def test_injection_samples_use_each_cycle_drift():
+    errors = np.array([0.0, 1e-12, 3e-12, 2e-12])
+    drift = np.array([2e-12, 2e-12, -1e-12])
+    corrections = [c for _, c in injection_samples(errors, drift)]
+    np.testing.assert_allclose(corrections, [1e-12, 0.0, 0.0], atol=1e-24)
+    with pytest.raises(ValueError):
+        injection_samples(errors, drift[:2])
+
+
+# FREE-RUNNING DRIFT
+
+@pytest.mark.parametrize("drift", [2.4e-12, -5.8e-12])
+def test_free_drifts(drift):
+    period = (TREF + drift) / RATIO
+    injected = FIRST_EDGE + np.arange(6) * TREF + PREF_DELAY
+    node = (injected[:, None] + np.arange(RATIO) * period).ravel()
+    node[RATIO + 1] += 3e-12
+    np.testing.assert_allclose(free_drifts(node, injected), drift, atol=1e-17)
+
+
+def test_free_drifts_rejects_missing_rise():
+    injected = FIRST_EDGE + np.arange(4) * TREF
+    node = (injected[:, None] + np.arange(RATIO) * TOUT).ravel()
+    with pytest.raises(MeasureError):
+        free_drifts(np.delete(node, 30), injected)
+    with pytest.raises(MeasureError):
+        free_drifts(node, injected[:1])
+
+
+# SETTLED CYCLES
+
+@pytest.mark.parametrize("error, first", [
+    ([30e-12, 20e-12, 12e-12, 11.7e-12, 11.5e-12, 11.4e-12], 2),
+    ([-30e-12, -20e-12, -12e-12, -11.7e-12, -11.5e-12, -11.4e-12], 2),
+    ([5e-12, 5.1e-12, 5.3e-12, 5.2e-12], 0),
+    ([5e-12, 5.1e-12, 5.3e-12, 6e-12], 3),
+    ([5e-12, 5.1e-12, 9e-12, 9.2e-12, 9.1e-12], 2),
+])
+def test_settled_from(error, first):
+    assert settled_from(error) == first
+
+
+def test_settled_from_limit():
+    assert SETTLED_CORRECTION == pytest.approx(0.4e-12)
+    assert settled_from([0.0, 0.39e-12, 0.78e-12]) == 0
+    assert settled_from([0.0, 0.41e-12, 0.82e-12]) == 2
+
+
+@pytest.mark.parametrize("error", [[1e-12], [], [1e-12, float("nan"), 1e-12]])
+def test_settled_from_rejects(error):
+    with pytest.raises(MeasureError):
+        settled_from(error)
+
+
 # SETTLING FIGURES
 
 def settling(error=0.0, **options):
-    ref = reference_edges(SETTLING_EDGES)
+    ref = reference_edges(SETTLING_EDGES, start=4e-9)
     error = np.broadcast_to(error, ref.shape)
     return loop_waves(ref, error, **options), ref
 
@@ -178,7 +288,8 @@ def test_settling_clean_lock():
     assert figures["locked"] == 1
     assert figures["error_ps"] == pytest.approx(3.0, abs=1e-3)
     np.testing.assert_allclose(figures["error"], 3e-12, atol=1e-16)
-    assert figures["error"].size == ref.size - SETTLE_CYCLES
+    assert figures["error"].size == STEP_CYCLES
+    assert figures["counts"].tolist() == [RATIO] * STEP_CYCLES
     assert figures["drift_uv_per_cycle"] == pytest.approx(0.0, abs=1e-9)
     assert figures["spur_dbc"] < -100
 
@@ -193,8 +304,8 @@ def test_settling_error_sign(error):
 def test_settling_error_per_cycle():
     error = 1e-12 * np.sin(np.arange(SETTLING_EDGES) * 0.7) * np.arange(SETTLING_EDGES) / 10
     figures = settling_figures(settling(error)[0], CORNER)
-    np.testing.assert_allclose(figures["error"], error[SETTLE_CYCLES:], atol=1e-16)
-    late = error[-LOCK_ERROR_CYCLES:]
+    np.testing.assert_allclose(figures["error"], error[-STEP_CYCLES - 1:-1], atol=1e-16)
+    late = error[-LOCK_ERROR_CYCLES - 1:-1]
     assert figures["error_ps"] == pytest.approx(np.max(np.abs(late)) * 1e12, abs=1e-4)
 
 
@@ -207,8 +318,8 @@ def test_settling_error_limit(size, locked):
     assert figures["error_ps"] == pytest.approx(abs(size) * 1e12, abs=1e-3)
 
 
-@pytest.mark.parametrize("cycle, locked", [(-LOCK_ERROR_CYCLES - 1, 1), (-LOCK_ERROR_CYCLES, 0),
-                                           (-1, 0)])
+@pytest.mark.parametrize("cycle, locked", [(-LOCK_ERROR_CYCLES - 2, 1),
+                                           (-LOCK_ERROR_CYCLES - 1, 0), (-2, 0), (-1, 1)])
 def test_settling_error_window(cycle, locked):
     error = np.zeros(SETTLING_EDGES)
     error[cycle] = -25e-12
@@ -217,14 +328,13 @@ def test_settling_error_window(cycle, locked):
 
 @pytest.mark.parametrize("extra", [True, False])
 @pytest.mark.parametrize("cycle, locked", [
-    (SETTLING_EDGES - LOCK_COUNT_CYCLES - 2, 1),
-    (SETTLING_EDGES - LOCK_COUNT_CYCLES - 1, 0),
+    (SETTLING_EDGES - STEP_CYCLES - 2, 1),
+    (SETTLING_EDGES - STEP_CYCLES - 1, 0),
     (SETTLING_EDGES - 10, 0),
     (SETTLING_EDGES - 2, 0),
-    (SETTLING_EDGES - 1, 1),
 ])
 def test_settling_count(extra, cycle, locked):
-    ref = reference_edges(SETTLING_EDGES)
+    ref = reference_edges(SETTLING_EDGES, start=4e-9)
     clkout = miscount(clock_edges(ref, np.zeros(ref.size)), ref, cycle, extra)
     figures = settling_figures(loop_waves(ref, np.zeros(ref.size), clkout=clkout), CORNER)
     assert figures["locked"] == locked
@@ -244,18 +354,22 @@ def test_settling_drift(uv_per_cycle):
     assert figures["drift_uv_per_cycle"] == pytest.approx(uv_per_cycle, rel=1e-6)
 
 
-def test_settling_spur_of_clkout():
+def test_settling_spur_of_last_cycles():
     amplitude = 1e-12
-    ref = reference_edges(SETTLING_EDGES)
+    ref = reference_edges(SETTLING_EDGES, start=4e-9)
     clkout = clock_edges(ref, np.zeros(ref.size))
-    clkout = clkout + amplitude * np.sin(2 * np.pi * FREF * clkout)
-    figures = settling_figures(loop_waves(ref, np.zeros(ref.size), clkout=clkout), CORNER)
+    late = clkout >= ref[-LOCK_ERROR_CYCLES - 1]
+    quiet = settling_figures(loop_waves(ref, np.zeros(ref.size), clkout=clkout), CORNER)
+    early_spur = clkout + ~late * 5e-12 * np.sin(2 * np.pi * FREF * clkout)
+    assert settling_figures(loop_waves(ref, np.zeros(ref.size), clkout=early_spur),
+                            CORNER)["spur_dbc"] == pytest.approx(quiet["spur_dbc"], abs=1e-6)
+    late_spur = clkout + late * amplitude * np.sin(2 * np.pi * FREF * clkout)
+    figures = settling_figures(loop_waves(ref, np.zeros(ref.size), clkout=late_spur), CORNER)
     assert figures["spur_dbc"] == pytest.approx(20 * np.log10(np.pi / TOUT * amplitude), abs=0.3)
-    assert figures["locked"] == 1
 
 
 def test_settling_rejects_short_run():
-    ref = reference_edges(LOCK_COUNT_CYCLES)
+    ref = reference_edges(STEP_CYCLES, start=4e-9)
     with pytest.raises(MeasureError):
         settling_figures(loop_waves(ref, np.zeros(ref.size)), CORNER)
 
@@ -290,95 +404,151 @@ def test_settling_rejects_pref_that_stops():
 
 # TRANSISTOR FIGURES
 
+def lock_then_step(settle_error, ratio=0.8, steady=2e-12, first=-30e-12, pull_in=0):
+    """Errors of the transistor run: pull-in over pull_in cycles, then the phase step."""
+    k = np.arange(TRANSISTOR_EDGES)
+    before = steady + settle_error * 0.5 ** k
+    before[pull_in:] = steady
+    after = first * ratio ** np.maximum(k - STEP_EDGE, 0)
+    return np.where(k >= STEP_EDGE, after, before)
+
+
 def transistor(error, **options):
-    ref = reference_edges(TRANSISTOR_EDGES, SETTLE_CYCLES)
+    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
     return loop_waves(ref, error, **options), ref
 
 
-def step_error(first, ratio):
-    """Zero before the step, first at the step edge, then shrinking by ratio each cycle."""
-    k = np.arange(TRANSISTOR_EDGES) - SETTLE_CYCLES
-    return np.where(k >= 0, first * ratio ** np.maximum(k, 0), 0.0)
-
-
 def test_transistor_step_edges():
-    ref = reference_edges(TRANSISTOR_EDGES, SETTLE_CYCLES)
+    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE)
     steps = np.diff(ref)
-    assert steps[SETTLE_CYCLES - 1] == pytest.approx(TREF + PHASE_STEP, abs=1e-16)
+    assert steps[STEP_EDGE - 1] == pytest.approx(TREF + PHASE_STEP, abs=1e-16)
     assert np.count_nonzero(np.abs(steps - TREF) > 1e-15) == 1
 
 
 def test_transistor_correction():
-    figures = transistor_figures(transistor(step_error(-30e-12, 0.8))[0], CORNER)
+    error = lock_then_step(0.0)
+    figures = transistor_figures(transistor(error)[0], CORNER)
     assert figures["correction_ok"] == 1
     assert figures["count_ok"] == 1
-    assert figures["error_ps"] == pytest.approx(30 * 0.8 ** 10, abs=1e-3)
-    np.testing.assert_allclose(figures["error"], step_error(-30e-12, 0.8)[SETTLE_CYCLES:],
-                               atol=1e-16)
+    assert figures["error_ps"] == pytest.approx(30 * 0.8 ** 9, abs=1e-3)
+    np.testing.assert_allclose(figures["error"], error[STEP_EDGE:-1], atol=1e-16)
     assert figures["counts"].tolist() == [RATIO] * TRANSISTOR_CYCLES
+    assert figures["spur_cycles"] == STEP_EDGE
+    assert figures["drift_ps"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["charge_fc_per_cycle"] == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("first, ratio", [(30e-12, 0.8), (-30e-12, 1.0), (-30e-12, 1.05),
-                                          (-30e-12, 0.91), (-10e-12, 0.8)])
+                                          (-30e-12, 0.8 ** 0.5), (-10e-12, 0.8)])
 def test_transistor_correction_fails(first, ratio):
-    figures = transistor_figures(transistor(step_error(first, ratio))[0], CORNER)
+    figures = transistor_figures(transistor(lock_then_step(0.0, ratio, first=first))[0],
+                                 CORNER)
     assert figures["correction_ok"] == 0
 
 
 def test_transistor_fast_correction():
-    figures = transistor_figures(transistor(step_error(-30e-12, 0.5))[0], CORNER)
+    figures = transistor_figures(transistor(lock_then_step(0.0, 0.5))[0], CORNER)
     assert figures["correction_ok"] == 1
 
 
+@pytest.mark.parametrize("settle_error, pull_in, spur_cycles", [
+    (8e-12, 13, 9), (-8e-12, 13, 9), (8e-12, 3, 10), (0.3e-12, 3, 13)])
+def test_transistor_discards_pull_in(settle_error, pull_in, spur_cycles):
+    error = lock_then_step(settle_error, pull_in=pull_in)
+    figures = transistor_figures(transistor(error)[0], CORNER)
+    assert figures["spur_cycles"] == spur_cycles
+
+
+def test_transistor_rejects_short_settled_span():
+    error = lock_then_step(8e-12, pull_in=STEP_EDGE)
+    error[STEP_EDGE - SPUR_MIN_CYCLES] += 1e-12
+    with pytest.raises(MeasureError, match="settled cycles"):
+        transistor_figures(transistor(error)[0], CORNER)
+
+
+def test_transistor_spur_window():
+    amplitude = 1e-12
+    error = lock_then_step(8e-12, pull_in=3)
+    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
+    clkout = clock_edges(ref, error)
+    inside = (clkout >= ref[3]) & (clkout < ref[STEP_EDGE])
+    modulated = clkout + inside * amplitude * np.sin(2 * np.pi * FREF * clkout)
+    modulated += ~inside * 10 * amplitude * np.cos(2 * np.pi * FREF * clkout)
+    figures = transistor_figures(loop_waves(ref, error, clkout=modulated), CORNER)
+    assert figures["spur_cycles"] == STEP_EDGE - 3
+    assert figures["spur_dbc"] == pytest.approx(20 * np.log10(np.pi / TOUT * amplitude), abs=0.3)
+
+
+@pytest.mark.parametrize("drift", [1.5e-12, -3e-12])
+def test_transistor_residual_drift(drift):
+    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
+    error = lock_then_step(0.0)
+    node = ring_edges(ref, error, period=(TREF + drift) / RATIO)
+    figures = transistor_figures(loop_waves(ref, error, node=node,
+                                            clkout=ring_edges(ref, error) + CLKOUT_DELAY),
+                                 CORNER)
+    assert figures["drift_ps"] == pytest.approx(drift * 1e12, abs=1e-4)
+
+
 @pytest.mark.parametrize("extra", [True, False])
-@pytest.mark.parametrize("cycle, ok", [(SETTLE_CYCLES - 1, 1), (SETTLE_CYCLES, 0),
+@pytest.mark.parametrize("cycle, ok", [(STEP_EDGE - 1, 1), (STEP_EDGE, 0),
                                        (TRANSISTOR_EDGES - 2, 0), (TRANSISTOR_EDGES - 1, 1)])
 def test_transistor_count(extra, cycle, ok):
-    ref = reference_edges(TRANSISTOR_EDGES, SETTLE_CYCLES)
-    error = step_error(-30e-12, 0.8)
+    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
+    error = lock_then_step(0.0)
     clkout = miscount(clock_edges(ref, error), ref, cycle, extra)
     figures = transistor_figures(loop_waves(ref, error, clkout=clkout), CORNER)
     assert figures["count_ok"] == ok
     assert figures["correction_ok"] == 1
     expected = [RATIO] * TRANSISTOR_CYCLES
     if not ok:
-        expected[cycle - SETTLE_CYCLES] += 1 if extra else -1
+        expected[cycle - STEP_EDGE] += 1 if extra else -1
     assert figures["counts"].tolist() == expected
 
 
-def test_transistor_power():
-    ref = reference_edges(TRANSISTOR_EDGES, SETTLE_CYCLES)
-    change = ref[SETTLE_CYCLES] - 1e-9
-    stop = ref[-1] + TREF / 2
-    current = (np.array([0.0, change, change + 1e-12, stop]),
-               np.array([-20e-3, -20e-3, -5e-3, -5e-3]))
-    figures = transistor_figures(loop_waves(ref, step_error(-30e-12, 0.8), current=current), CORNER)
+def test_transistor_power_of_spur_cycles():
+    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
+    error = lock_then_step(8e-12, pull_in=3)
+    change = ref[3] - 1e-9
+    after = ref[STEP_EDGE] + 1e-9
+    stop = ref[-1] + TREF
+    current = (np.array([0.0, change, change + 1e-12, after, after + 1e-12, stop]),
+               np.array([-20e-3, -20e-3, -5e-3, -5e-3, -30e-3, -30e-3]))
+    figures = transistor_figures(loop_waves(ref, error, current=current), CORNER)
     assert figures["power_mw"] == pytest.approx(3.5, rel=1e-9)
 
 
 def test_transistor_power_sign():
-    ref = reference_edges(TRANSISTOR_EDGES, SETTLE_CYCLES)
-    current = flat(5e-3, ref[-1] + TREF / 2)
-    figures = transistor_figures(loop_waves(ref, step_error(-30e-12, 0.8), current=current), CORNER)
+    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
+    current = flat(5e-3, ref[-1] + TREF)
+    figures = transistor_figures(loop_waves(ref, lock_then_step(0.0), current=current), CORNER)
     assert figures["power_mw"] == pytest.approx(-3.5, rel=1e-9)
 
 
+@pytest.mark.parametrize("uv_per_cycle", [1.0, -3.0])
+def test_transistor_charge_per_cycle(uv_per_cycle):
+    waves, _ = transistor(lock_then_step(0.0), c1_slope=uv_per_cycle * 1e-6 / TREF)
+    figures = transistor_figures(waves, CORNER)
+    assert figures["charge_fc_per_cycle"] == pytest.approx(C1 * uv_per_cycle * 1e-6 * 1e15,
+                                                           rel=1e-6)
+
+
 def test_transistor_rejects_short_run():
-    ref = reference_edges(TRANSISTOR_CYCLES)
+    ref = reference_edges(TRANSISTOR_EDGES - 1, STEP_EDGE)
     with pytest.raises(MeasureError):
-        transistor_figures(loop_waves(ref, np.zeros(ref.size)), CORNER)
+        transistor_figures(loop_waves(ref, lock_then_step(0.0)[:-1]), CORNER)
 
 
 @pytest.mark.parametrize("probe", ["v(xcore.node)", "v(xcore.win)", "v(xcore.pref)"])
 def test_transistor_rejects_dead_probe(probe):
-    waves, _ = transistor(step_error(-30e-12, 0.8))
+    waves, _ = transistor(lock_then_step(0.0))
     waves[probe] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError):
         transistor_figures(waves, CORNER)
 
 
 def test_transistor_rejects_garbled_current():
-    waves, _ = transistor(step_error(-30e-12, 0.8))
+    waves, _ = transistor(lock_then_step(0.0))
     waves["i(vcore)"] = waves["i(vcore)"][:-1]
     with pytest.raises(MeasureError):
         transistor_figures(waves, CORNER)
@@ -386,51 +556,156 @@ def test_transistor_rejects_garbled_current():
 
 # BALANCE SEARCH
 
-def balance_loop(charge):
-    loop = Loop(CORNER, band=16)
-    indices = []
+class Trials:
+    """A charge against VCTRL that records how the search calls it."""
 
-    def trial(vctrl, index):
-        indices.append(index)
-        return charge(vctrl)
+    def __init__(self, charge):
+        self.charge = charge
+        self.calls = []
 
-    loop.trial = trial
-    return loop, indices
+    def __call__(self, presets):
+        self.calls.append(list(presets))
+        return [self.charge(v) for v in presets]
 
 
 GUESS = 0.32
+STEP = 1e-3
+REACH = 20e-3
 
 
-@pytest.mark.parametrize("offset", [0.0, 3.3e-3, -7.9e-3, 7.99e-3, 8e-3, 20e-3, -20e-3, 0.1,
-                                    -0.1, 0.2, -0.2])
-def test_find_balance(offset):
-    balance = GUESS + offset
-    loop, indices = balance_loop(lambda v: 2e-12 * (balance - v))
-    found = loop.find_balance(GUESS)
-    assert abs(found - balance) <= BALANCE_RESOLUTION / 2 + 1e-12
-    assert sorted(indices) == list(range(len(loop.trials)))
-    assert all(charge == 2e-12 * (balance - v) for v, charge in loop.trials)
+def linear(balance, slope=-1.2e-12):
+    return lambda v: slope * (v - balance)
 
 
-@pytest.mark.parametrize("offset", [0.25, -0.25])
-def test_find_balance_out_of_reach(offset):
-    loop, _ = balance_loop(lambda v: 1e-12 * (GUESS + offset - v))
+def curved(balance, slope=-1.2e-12):
+    """Nearly linear near the balance, stiffer on one side, with a kink at the balance."""
+    def charge(v):
+        offset = v - balance
+        return slope * offset * (1 + 20 * offset) * (1.3 if offset > 0 else 1.0)
+    return charge
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.3e-3, -0.3e-3, 2.5e-3, -2.5e-3, 12e-3, -12e-3])
+def test_secant_linear(offset):
+    trials = Trials(linear(GUESS + offset))
+    found, points = secant_balance(trials, (GUESS - STEP / 2, GUESS + STEP / 2), 1e-3, REACH, 6)
+    assert found == pytest.approx(GUESS + offset, abs=1e-9)
+    assert trials.calls[0] == [GUESS - STEP / 2, GUESS + STEP / 2]
+    assert all(len(call) == 1 for call in trials.calls[1:])
+    assert 2 <= len(points) <= 3
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.7e-3, -0.7e-3, 3e-3, -3e-3, 8e-3, -8e-3])
+@pytest.mark.parametrize("resolution", [1e-3, 0.2e-3])
+def test_secant_nonlinear(offset, resolution):
+    trials = Trials(curved(GUESS + offset))
+    found, points = secant_balance(trials, (GUESS - STEP / 2, GUESS + STEP / 2), resolution,
+                                   REACH, 6)
+    assert abs(found - (GUESS + offset)) <= resolution / 2
+    assert len(points) <= (4 if abs(offset) <= 3e-3 else 5)
+
+
+def test_secant_first_pair_one_sided():
+    trials = Trials(linear(GUESS - 1e-3))
+    found, points = secant_balance(trials, (GUESS, GUESS + 1e-3), 0.2e-3, REACH, 4)
+    assert found == pytest.approx(GUESS - 1e-3, abs=1e-9)
+    assert trials.calls[0] == [GUESS, GUESS + 1e-3]
+
+
+@pytest.mark.parametrize("offset", [0.05, -0.05])
+def test_secant_no_bracket_within_reach(offset):
+    with pytest.raises(MeasureError, match="within"):
+        secant_balance(Trials(linear(GUESS + offset)), (GUESS - STEP / 2, GUESS + STEP / 2),
+                       1e-3, REACH, 6)
+
+
+@pytest.mark.parametrize("charge", [lambda v: 1e-15, lambda v: -1e-15,
+                                    lambda v: 1.2e-12 * (v - GUESS - 1e-3)])
+def test_secant_rejects_charge_that_does_not_fall(charge):
+    with pytest.raises(MeasureError, match="does not fall"):
+        secant_balance(Trials(charge), (GUESS - STEP / 2, GUESS + STEP / 2), 1e-3, REACH, 6)
+
+
+@pytest.mark.parametrize("charge, trials", [(linear(GUESS + 4e-3), 2),
+                                            (curved(GUESS + 8e-3), 4)])
+def test_secant_count_exhausted(charge, trials):
+    calls = Trials(charge)
+    with pytest.raises(MeasureError, match=f"did not converge in {trials}"):
+        secant_balance(calls, (GUESS - STEP / 2, GUESS + STEP / 2), 0.2e-3, REACH, trials)
+    assert sum(len(call) for call in calls.calls) == trials
+
+
+# START IN PHASE
+
+CALIBRATION = Calibration(vctrl=0.31, frequency=6.0e9, vbn=0.43, window_delay=4.07e-9,
+                          pref_delay=54e-12)
+
+
+@pytest.mark.parametrize("error", [0.0, 20e-12, -20e-12])
+def test_first_edge_puts_window_on_pref(error):
+    edge = first_edge(CALIBRATION, 3.5e9, CALIBRATION.vctrl, error)
+    assert edge + CALIBRATION.pref_delay + error == pytest.approx(
+        RELEASE_AT + CALIBRATION.window_delay, abs=1e-18)
+
+
+def test_first_edge_scales_with_frequency():
+    vctrl = CALIBRATION.vctrl + 6e-3 / 3.5
+    edge = first_edge(CALIBRATION, 3.5e9, vctrl, 0.0)
+    delay = CALIBRATION.window_delay * 6.0 / 6.006
+    assert edge == pytest.approx(RELEASE_AT + delay - CALIBRATION.pref_delay, abs=1e-16)
+
+
+def test_first_edge_rejects_early_window():
+    early = Calibration(vctrl=0.31, frequency=6.0e9, vbn=0.43, window_delay=EN_LEAD,
+                        pref_delay=54e-12)
     with pytest.raises(MeasureError):
-        loop.find_balance(GUESS)
-
-
-@pytest.mark.parametrize("charge", [1e-15, -1e-15, 0.0])
-def test_find_balance_no_sign_change(charge):
-    loop, _ = balance_loop(lambda v: charge)
+        first_edge(early, 3.5e9, 0.31, 0.0)
     with pytest.raises(MeasureError):
-        loop.find_balance(GUESS)
+        first_edge(CALIBRATION, 3.5e9, 0.31 - 6.0e9 / 3.5e9, 0.0)
 
 
-@pytest.mark.parametrize("offset", [0.0, 3e-3, -6e-3])
-def test_find_balance_rejects_reversed_sign(offset):
-    loop, _ = balance_loop(lambda v: 1e-12 * (v - GUESS - offset))
+def calibration_waves(start=0.4e-9, windowed=24, period=1 / 6.01e9, pref=54e-12):
+    node = RELEASE_AT + start + np.arange(60) * period
+    ref = FIRST_EDGE + np.arange(3) * TREF
+    prefs = ref[ref + pref > RELEASE_AT] + pref
+    stop = node[-1] + TOUT
+    signals = {
+        "v(xcore.node)": square(node, period),
+        "v(xcore.win)": pulses([node[windowed] - period / 4], period),
+        "v(xcore.pref)": square(prefs, TREF),
+        "v(xcore.vbn)": flat(0.43, stop),
+    }
+    return sample(signals, stop), node
+
+
+def test_calibration_from():
+    waves, node = calibration_waves()
+    calibration = calibration_from(waves, VDD, 0.31)
+    assert calibration.frequency == pytest.approx(6.01e9, rel=1e-9)
+    assert calibration.window_delay == pytest.approx(node[24] - RELEASE_AT, abs=1e-16)
+    assert calibration.pref_delay == pytest.approx(54e-12, abs=1e-16)
+    assert calibration.vbn == pytest.approx(0.43)
+    assert calibration.vctrl == 0.31
+
+
+@pytest.mark.parametrize("probe", ["v(xcore.win)", "v(xcore.pref)", "v(xcore.node)"])
+def test_calibration_rejects_dead_probe(probe):
+    waves, _ = calibration_waves()
+    waves[probe] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError):
-        loop.find_balance(GUESS)
+        calibration_from(waves, VDD, 0.31)
+
+
+# FILTER CHARGE
+
+def test_filter_charge():
+    time = np.array([0.0, 10e-9, 20e-9])
+    waves = {"time": time, f"v({C1_NODE})": np.array([0.30, 0.31, 0.33]),
+             "v(xcore.vctrl)": np.array([0.30, 0.32, 0.34])}
+    assert filter_charge(waves, 1.0, 5e-9, 15e-9) == pytest.approx(
+        C1 * 0.015 + C2 * 0.02, rel=1e-9)
+    assert filter_charge(waves, 1.2, 15e-9, 5e-9) == pytest.approx(
+        -1.2 * (C1 * 0.015 + C2 * 0.02), rel=1e-9)
 
 
 # DECK TEXT
@@ -443,13 +718,13 @@ def pwl(line):
     return times, np.array([VDD if level == "{vdd}" else 0.0 for level in levels])
 
 
-@pytest.mark.parametrize("cycles", [3, 14])
-def test_reference_without_step(cycles):
-    times, values = pwl(reference(cycles))
+@pytest.mark.parametrize("cycles, start", [(3, FIRST_EDGE), (14, 6.123e-9)])
+def test_reference_without_step(cycles, start):
+    times, values = pwl(reference(start, cycles))
     assert np.all(np.diff(times) > 0)
     rises = crossings(times, values, VDD / 2, "rise") - EDGE / 2
     falls = crossings(times, values, VDD / 2, "fall") - EDGE / 2
-    np.testing.assert_allclose(rises, FIRST_EDGE + np.arange(cycles + 1) * TREF, atol=1e-14)
+    np.testing.assert_allclose(rises, start + np.arange(cycles + 1) * TREF, atol=1e-14)
     np.testing.assert_allclose(falls - rises, TREF / 2, atol=1e-14)
     assert TREF == pytest.approx(4e-9)
 
@@ -457,7 +732,7 @@ def test_reference_without_step(cycles):
 @pytest.mark.parametrize("step_at_cycle", [0, 4, 9])
 def test_reference_phase_step(step_at_cycle):
     cycles = 14
-    times, values = pwl(reference(cycles, step_at_cycle))
+    times, values = pwl(reference(FIRST_EDGE, cycles, step_at_cycle))
     assert np.all(np.diff(times) > 0)
     rises = crossings(times, values, VDD / 2, "rise") - EDGE / 2
     assert rises.size == cycles + 1
@@ -472,17 +747,21 @@ def test_reference_phase_step(step_at_cycle):
 
 
 def sources(text):
-    drives, resistors = {}, {}
+    drives, resistors, loads = {}, {}, {}
     for line in text.splitlines():
         name, plus, minus, value = line.split(" ", 3)
         if name.startswith("v"):
             assert plus == f"{name[1:]}_drive" and minus == "0"
             drives[name[1:]] = value
-        else:
-            assert name.startswith("r") and plus == f"{name[1:]}_drive" and minus == name[1:]
+        elif name.startswith("r"):
+            assert plus == f"{name[1:]}_drive" and minus == name[1:]
             assert value == "1k"
             resistors[name[1:]] = value
-    assert drives.keys() == resistors.keys()
+        else:
+            assert name.startswith("cw_") and plus == name[3:] and minus == "0"
+            assert value == "{1f*cscale*wirescale}"
+            loads[plus] = value
+    assert drives.keys() == resistors.keys() == loads.keys()
     return drives
 
 
@@ -498,16 +777,17 @@ def test_controls_ratio_and_levels():
     drives = sources(controls(5))
     assert [drives[f"nsel{bit}"] for bit in range(3)] == ["{0*vdd}", "{0*vdd}", "{1*vdd}"]
     assert [drives[f"icp{bit}"] for bit in range(3)] == ["{0*vdd}", "{0*vdd}", "{1*vdd}"]
-    assert drives["en"] == "{1*vdd}" and drives["inj"] == "{1*vdd}"
+    assert drives["inj"] == drives["track"] == "{0*vdd}"
     assert drives["fast"] == drives["preset"] == drives["pd"] == "{0*vdd}"
-    assert drives["track"] == "0"
     assert len(drives) == 18
-    assert sources(controls(5, inj=0))["inj"] == "{0*vdd}"
+    on = sources(controls(5, inj=1, track=1))
+    assert on["inj"] == on["track"] == "{1*vdd}"
 
 
 def test_controls_release_times():
-    drives = sources(controls(5, track_at=10.5e-9, rstn_at=None))
-    assert drives["rstn"] == "0"
-    times, values = pwl(f"vtrack track_drive 0 {drives['track']}")
-    assert crossings(times, values, VDD / 2, "rise") == pytest.approx([10.5e-9 + EDGE / 2])
-    assert values[0] == 0.0 and values[-1] == VDD
+    drives = sources(controls(5))
+    for name, at in (("en", RELEASE_AT), ("rstn", RELEASE_AT - RSTN_LEAD)):
+        times, values = pwl(f"v{name} {name}_drive 0 {drives[name]}")
+        assert crossings(times, values, VDD / 2, "rise") == pytest.approx([at + EDGE / 2])
+        assert values[0] == 0.0 and values[-1] == VDD
+    assert 0 < RELEASE_AT - RSTN_LEAD
