@@ -51,6 +51,7 @@ C1_NODE = "xcore.xfilter.zero"
 # STIMULUS TIMING
 FIRST_EDGE = 0.5e-9
 EDGE = 20e-12
+PRERUN = 0.8e-9
 RELEASE_AT = 2.0e-9
 RSTN_LEAD = 1.0e-9
 EN_LEAD = 0.2e-9
@@ -80,7 +81,9 @@ def controls(band, inj=0, track=0):
 
     EN rises at RELEASE_AT, once the bias has settled. RSTN rises RSTN_LEAD before it, while
     the ring is still stopped, so the dynamic stages of the divider hold their reset state
-    for the same time in every run.
+    for the same time in every run. EN is also high for the first PRERUN, so that the ring
+    clocks every dynamic node of the divider into its reset state. A node left at its uic
+    value opened WIN as RSTN rose at ff and passed the first NODE rise after EN.
     """
     levels = {"INJ": inj, "TRACK": track, "FAST": 0, "PRESET": 0, "PD": 0}
     for bit in range(5):
@@ -90,10 +93,11 @@ def controls(band, inj=0, track=0):
         levels[f"ICP{bit}"] = (NSEL >> bit) & 1
     lines = [f"v{name.lower()} {name.lower()}_drive 0 {{{level}*vdd}}"
              for name, level in levels.items()]
-    for name, at in (("EN", RELEASE_AT), ("RSTN", RELEASE_AT - RSTN_LEAD)):
-        lines.append(f"v{name.lower()} {name.lower()}_drive 0 "
-                     f"pwl(0 0 {at:.6e} 0 {at + EDGE:.6e} {{vdd}})")
-        levels[name] = None
+    lines.append(f"ven en_drive 0 pwl(0 {{vdd}} {PRERUN:.6e} {{vdd}} {PRERUN + EDGE:.6e} 0 "
+                 f"{RELEASE_AT:.6e} 0 {RELEASE_AT + EDGE:.6e} {{vdd}})")
+    rstn = RELEASE_AT - RSTN_LEAD
+    lines.append(f"vrstn rstn_drive 0 pwl(0 0 {rstn:.6e} 0 {rstn + EDGE:.6e} {{vdd}})")
+    levels["EN"] = levels["RSTN"] = None
     lines += [f"r{name.lower()} {name.lower()}_drive {name.lower()} 1k" for name in levels]
     lines += [f"cw_{name.lower()} {name.lower()} 0 {WIRE_LOAD}" for name in levels]
     return "\n".join(lines)

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from girth.loopbench import (C1, C1_NODE, C2, EDGE, EN_LEAD, FIRST_EDGE, FIT_REACH, FREF,
-                             LOCK_ERROR_CYCLES, PHASE_STEP, RATIO, RELEASE_AT, RSTN_LEAD,
+                             LOCK_ERROR_CYCLES, PHASE_STEP, PRERUN, RATIO, RELEASE_AT, RSTN_LEAD,
                              SETTLED_CORRECTION, SPUR_MIN_CYCLES, SPUR_SPAN, STEP_CYCLES,
                              STEP_PROBES, TOUT, TRANSISTOR_CYCLES, TREF, Calibration,
                              calibration_from, controls, filter_charge, first_edge, free_drifts,
@@ -786,8 +786,13 @@ def test_controls_ratio_and_levels():
 
 def test_controls_release_times():
     drives = sources(controls(5))
-    for name, at in (("en", RELEASE_AT), ("rstn", RELEASE_AT - RSTN_LEAD)):
-        times, values = pwl(f"v{name} {name}_drive 0 {drives[name]}")
-        assert crossings(times, values, VDD / 2, "rise") == pytest.approx([at + EDGE / 2])
-        assert values[0] == 0.0 and values[-1] == VDD
-    assert 0 < RELEASE_AT - RSTN_LEAD
+    times, values = pwl(f"ven en_drive 0 {drives['en']}")
+    assert crossings(times, values, VDD / 2, "fall") == pytest.approx([PRERUN + EDGE / 2])
+    assert crossings(times, values, VDD / 2, "rise") == pytest.approx([RELEASE_AT + EDGE / 2])
+    assert values[0] == VDD and values[-1] == VDD
+    times, values = pwl(f"vrstn rstn_drive 0 {drives['rstn']}")
+    assert crossings(times, values, VDD / 2, "rise") == pytest.approx(
+        [RELEASE_AT - RSTN_LEAD + EDGE / 2])
+    assert crossings(times, values, VDD / 2, "fall").size == 0
+    assert values[0] == 0.0 and values[-1] == VDD
+    assert PRERUN + EDGE < RELEASE_AT - RSTN_LEAD
