@@ -17,6 +17,8 @@ FOUT = RATIO * FREF
 TOUT = 1 / FOUT
 
 # RUN LENGTHS IN REFERENCE CYCLES
+# Settling trials of 16 cycles still resolve the charge: 0.84 fC per mV of preset at tt,
+# against 0.035 fC between runs at 2 and 2.5 ps.
 TRIAL_CYCLES = 16
 TRANSISTOR_TRIAL_CYCLES = 12
 STEP_CYCLES = 64
@@ -55,6 +57,7 @@ PRERUN = 0.8e-9
 RELEASE_AT = 2.0e-9
 RSTN_LEAD = 1.0e-9
 EN_LEAD = 0.2e-9
+KICK_SPAN = 0.3e-9
 WIRE_LOAD = "{1f*cscale*wirescale}"
 
 # The transistor ring's period moves with the time step: at 2.5 ps a trial's charge is 0.23 fC
@@ -130,7 +133,7 @@ def settling_core(ring):
 
 
 def deck(corner, title, band, vctrl, stop, probes, ring=None, first_edge=FIRST_EDGE,
-         step_at_cycle=None, **levels):
+         step_at_cycle=None, kick=0.0, **levels):
     core, extra, step = "girth_core", "", MAX_STEP
     if ring is not None:
         core, step = "girth_core_settling", SETTLING_STEP
@@ -167,7 +170,7 @@ xcore ref en inj band0 band1 band2 band3 band4 nsel0 nsel1 nsel2 icp0 icp1 icp2 
 cload clkout 0 {{50f*cscale}}
 {loads}
 
-.ic v(xcore.vctrl)={vctrl:.6f} v({C1_NODE})={vctrl:.6f} v(xcore.cpout)={vctrl:.6f}
+.ic v(xcore.vctrl)={vctrl - kick:.7f} v({C1_NODE})={vctrl:.7f} v(xcore.cpout)={vctrl - kick:.7f}
 .options method=trap reltol=1e-3
 .tran 1p {stop:.6e} 0 {step:.2e} uic
 
@@ -285,7 +288,7 @@ def calibration_from(waves, vdd, vctrl, release_at=RELEASE_AT):
                        pref_delay=float(np.median(pref - ideal)))
 
 
-def first_edge(calibration, kvco, vctrl, error):
+def reference_start(calibration, kvco, vctrl, error):
     """Time of the first reference edge for a start with the given error against PREF.
 
     REF starts with the edge of the first injection, and the ring starts when EN rises at
@@ -322,31 +325,34 @@ def free_running(corner, band, vctrl, ring=None, calibrate=False):
     return frequency, float(np.interp(edges[-1], waves["time"], waves["v(xcore.vbn)"]))
 
 
-def ring_preset(corner, window=(0.20, 0.45), steps=4):
-    """Band and VCTRL for a free-running 6.0 GHz, and the ring's gains there."""
+def ring_preset(corner, window=(0.20, 0.45), steps=3, tolerance=3e-4):
+    """Band and VCTRL for a free-running 6.0 GHz, and the ring's gains there.
+
+    The band is searched at mid-window, and VCTRL then by the secant from a second point
+    20 mV towards 6.0 GHz. Each estimate is run as a calibration, which serves as the preset
+    once the ring is within tolerance of 6.0 GHz.
+    """
     middle = sum(window) / 2
     low, high = 0, 31
-    frequencies = {}
+    runs = {}
     while low < high:
         band = (low + high) // 2
-        frequencies[band] = free_running(corner, band, middle)[0]
-        if frequencies[band] < FOUT:
+        runs[band] = free_running(corner, band, middle)
+        if runs[band][0] < FOUT:
             low = band + 1
         else:
             high = band
     band = low
-    if band not in frequencies:
-        frequencies[band] = free_running(corner, band, middle)[0]
-    if band > 0 and frequencies[band] > FOUT:
-        if band - 1 not in frequencies:
-            frequencies[band - 1] = free_running(corner, band - 1, middle)[0]
-        if abs(frequencies[band - 1] - FOUT) < abs(frequencies[band] - FOUT):
+    if band not in runs:
+        runs[band] = free_running(corner, band, middle)
+    if band > 0 and runs[band][0] > FOUT:
+        if band - 1 not in runs:
+            runs[band - 1] = free_running(corner, band - 1, middle)
+        if abs(runs[band - 1][0] - FOUT) < abs(runs[band][0] - FOUT):
             band -= 1
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        points = [(v, *result) for v, result in zip(
-            (middle, middle + 0.02),
-            pool.map(lambda v: free_running(corner, band, v), (middle, middle + 0.02)))]
+    other = middle + (0.02 if runs[band][0] < FOUT else -0.02)
+    points = [(middle, *runs[band]), (other, *free_running(corner, band, other))]
     for _ in range(steps):
         (v1, f1, _), (v2, f2, _) = points[-2], points[-1]
         if f2 == f1:
@@ -354,14 +360,14 @@ def ring_preset(corner, window=(0.20, 0.45), steps=4):
         vctrl = v2 + (FOUT - f2) * (v2 - v1) / (f2 - f1)
         if not window[0] - 0.05 <= vctrl <= window[1] + 0.05:
             raise measure.MeasureError(f"band {band} reaches 6.0 GHz only at {vctrl:.3f} V")
-        if abs(f2 - FOUT) < 2e-4 * FOUT and abs(vctrl - v2) < 1e-3:
+        calibration = free_running(corner, band, vctrl, calibrate=True)
+        points.append((vctrl, calibration.frequency, calibration.vbn))
+        if abs(calibration.frequency - FOUT) < tolerance * FOUT:
             break
-        points.append((vctrl, *free_running(corner, band, vctrl)))
     else:
         raise measure.MeasureError(f"band {band}: VCTRL for 6.0 GHz not found in {steps} runs")
     vctrl, frequency, vbn = (np.array(column) for column in zip(*points))
-    calibration = free_running(corner, band, vctrl[-1], calibrate=True)
-    return {"band": band, "vctrl": float(vctrl[-1]),
+    return {"band": band, "vctrl": calibration.vctrl,
             "kvco": float(np.polyfit(vctrl, frequency, 1)[0]),
             "kvbn": float(np.polyfit(vbn, frequency, 1)[0]), "calibration": calibration}
 
@@ -420,7 +426,7 @@ def injection_fit(corner, preset):
 
     def detuned(sign):
         vctrl = calibration.vctrl - sign * DETUNE * calibration.frequency / kvco
-        edge = first_edge(calibration, kvco, vctrl, -sign * FIT_START)
+        edge = reference_start(calibration, kvco, vctrl, -sign * FIT_START)
         text = deck(corner, "girth-lock injection fit", preset["band"], vctrl,
                     edge + (INJECTION_CYCLES + 0.25) * TREF, probes, first_edge=edge, inj=1)
         waves = simulate(corner, f"inject_{'slow' if sign > 0 else 'fast'}", text, probes)
@@ -519,7 +525,7 @@ class Loop:
     """The loop at N = 24 with injection on: settling (ring given) or transistors alone.
 
     Every run starts the ring in phase with the window on the injected edge, and the hold
-    switch is closed from the start with CPOUT preset to VCTRL.
+    switch is closed from the start.
     """
 
     def __init__(self, corner, band, calibration, kvco, ring=None, cycles=TRIAL_CYCLES):
@@ -531,13 +537,29 @@ class Loop:
         self.cycles = cycles
         self.name = "settling" if ring is not None else "transistor"
         self.start_error = 0.0
+        self.kick = 0.0
         self.trials = []
 
+    def measure_kick(self, vctrl):
+        """Step of VCTRL as the deck starts with the hold switch closed.
+
+        The first time step of a uic start couples about 1.2 fC into C2 through the hold
+        switch (tt), and C2 would share it with C1 over about 13 reference cycles. Every run
+        therefore presets VCTRL and CPOUT lower by this step, so that VCTRL and C1 start
+        equal.
+        """
+        probes = ["v(xcore.vctrl)", f"v({C1_NODE})"]
+        text = deck(self.corner, f"girth-lock {self.name} start", self.band, vctrl, KICK_SPAN,
+                    probes, ring=self.ring, inj=1, track=1)
+        waves = simulate(self.corner, f"{self.name}_start", text, probes)
+        self.kick = float(waves["v(xcore.vctrl)"][-1] - waves[f"v({C1_NODE})"][-1])
+        return self.kick
+
     def run(self, label, vctrl, cycles, probes, step_at_cycle=None):
-        edge = first_edge(self.calibration, self.kvco, vctrl, self.start_error)
+        edge = reference_start(self.calibration, self.kvco, vctrl, self.start_error)
         text = deck(self.corner, f"girth-lock {self.name} {label}", self.band, vctrl,
                     edge + (cycles + 0.25) * TREF, probes, ring=self.ring, first_edge=edge,
-                    step_at_cycle=step_at_cycle, inj=1, track=1)
+                    step_at_cycle=step_at_cycle, kick=self.kick, inj=1, track=1)
         return simulate(self.corner, f"{self.name}_{label}", text, probes)
 
     def trial(self, vctrl, index):
@@ -688,7 +710,7 @@ def main(argv):
     injection = injection_fit(corner, preset)
     kvco = preset["kvco"]
     show("band_6g", preset["band"])
-    show("vctrl_6g", preset["vctrl"])
+    show("vctrl_6g", preset["vctrl"], 6)
     show("kvco_ghz_per_v", kvco / 1e9)
     show("beta_late", injection["beta_late"])
     show("beta_early", injection["beta_early"])
@@ -701,19 +723,22 @@ def main(argv):
     calibration = free_running(corner, preset["band"], preset["vctrl"], ring, calibrate=True)
     settling = Loop(corner, preset["band"], calibration, kvco, ring)
     settling.start_error = injection["zero"]
+    settling.measure_kick(preset["vctrl"])
     step = settling.drift_step(TRIAL_DRIFT)
     balance = settling.find_balance((preset["vctrl"] - step / 2, preset["vctrl"] + step / 2),
                                     BALANCE_RESOLUTION, BALANCE_TRIALS)
     for index, (vctrl, charge, error) in enumerate(settling.trials):
         print(f"settling trial {index}: {vctrl:.5f} V, {charge * 1e15:+.4f} fC, "
               f"error {error * 1e12:+.2f} ps")
-    show("vctrl_balance", balance)
+    show("vctrl_balance", balance, 6)
+    show("vctrl_start_step_uv", settling.kick * 1e6)
     settling.start_error = settling.error_at(balance)
 
     # TRANSISTORS ALONE, STARTED IN THE SETTLING RUN'S PHASE
     transistor = Loop(corner, preset["band"], preset["calibration"], kvco,
                       cycles=TRANSISTOR_TRIAL_CYCLES)
     transistor.start_error = settling.start_error
+    transistor.measure_kick(balance)
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling_step = pool.submit(settling.run, "step", balance, 2 + STEP_CYCLES, STEP_PROBES,
                                     2)
@@ -735,7 +760,7 @@ def main(argv):
     show("error_settling_ps", settled["error_ps"])
     show("spur_settling_dbc", settled["spur_dbc"])
     show("vctrl_drift_uv_per_cycle", settled["drift_uv_per_cycle"])
-    show("vctrl_transistor", refined)
+    show("vctrl_transistor", refined, 6)
     show("count_transistor", checked["count_ok"])
     show("correction_transistor", checked["correction_ok"])
     show("error_transistor_ps", checked["error_ps"])

@@ -60,10 +60,19 @@ def lock_transient(run_folder, vdd, output, title):
     figure.savefig(output, dpi=90)
 
 
+def finished(run_folder):
+    log = Path(run_folder) / "command.log"
+    if not log.is_file():
+        raise SystemExit(f"{log}: no log of the loop bench")
+    if not any(line.startswith("cpu_s = ") for line in log.read_text().splitlines()):
+        raise SystemExit(f"{log}: the loop bench did not finish")
+
+
 def main(argv):
     if len(argv) != 5:
         print("usage: python3 -m girth.plots RUN_FOLDER VDD OUTPUT.png TITLE", file=sys.stderr)
         return 2
+    finished(argv[1])
     lock_transient(argv[1], float(argv[2]), argv[3], argv[4])
     return 0
 

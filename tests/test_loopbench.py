@@ -8,9 +8,9 @@ from girth.loopbench import (C1, C1_NODE, C2, EDGE, EN_LEAD, FIRST_EDGE, FIT_REA
                              LOCK_ERROR_CYCLES, PHASE_STEP, PRERUN, RATIO, RELEASE_AT, RSTN_LEAD,
                              SETTLED_CORRECTION, SPUR_MIN_CYCLES, SPUR_SPAN, STEP_CYCLES,
                              STEP_PROBES, TOUT, TRANSISTOR_CYCLES, TREF, Calibration,
-                             calibration_from, controls, filter_charge, first_edge, free_drifts,
-                             injection_samples, injection_shape, reference, secant_balance,
-                             settled_from, settling_figures, transistor_figures)
+                             calibration_from, controls, filter_charge, free_drifts,
+                             injection_samples, injection_shape, reference, reference_start,
+                             secant_balance, settled_from, settling_figures, transistor_figures)
 from girth.measure import MeasureError, crossings
 
 VDD = 0.7
@@ -642,26 +642,26 @@ CALIBRATION = Calibration(vctrl=0.31, frequency=6.0e9, vbn=0.43, window_delay=4.
 
 
 @pytest.mark.parametrize("error", [0.0, 20e-12, -20e-12])
-def test_first_edge_puts_window_on_pref(error):
-    edge = first_edge(CALIBRATION, 3.5e9, CALIBRATION.vctrl, error)
+def test_reference_start_puts_window_on_pref(error):
+    edge = reference_start(CALIBRATION, 3.5e9, CALIBRATION.vctrl, error)
     assert edge + CALIBRATION.pref_delay + error == pytest.approx(
         RELEASE_AT + CALIBRATION.window_delay, abs=1e-18)
 
 
-def test_first_edge_scales_with_frequency():
+def test_reference_start_scales_with_frequency():
     vctrl = CALIBRATION.vctrl + 6e-3 / 3.5
-    edge = first_edge(CALIBRATION, 3.5e9, vctrl, 0.0)
+    edge = reference_start(CALIBRATION, 3.5e9, vctrl, 0.0)
     delay = CALIBRATION.window_delay * 6.0 / 6.006
     assert edge == pytest.approx(RELEASE_AT + delay - CALIBRATION.pref_delay, abs=1e-16)
 
 
-def test_first_edge_rejects_early_window():
+def test_reference_start_rejects_early_window():
     early = Calibration(vctrl=0.31, frequency=6.0e9, vbn=0.43, window_delay=EN_LEAD,
                         pref_delay=54e-12)
     with pytest.raises(MeasureError):
-        first_edge(early, 3.5e9, 0.31, 0.0)
+        reference_start(early, 3.5e9, 0.31, 0.0)
     with pytest.raises(MeasureError):
-        first_edge(CALIBRATION, 3.5e9, 0.31 - 6.0e9 / 3.5e9, 0.0)
+        reference_start(CALIBRATION, 3.5e9, 0.31 - 6.0e9 / 3.5e9, 0.0)
 
 
 def calibration_waves(start=0.4e-9, windowed=24, period=1 / 6.01e9, pref=54e-12):
