@@ -113,8 +113,8 @@ def reference(first_edge, cycles, step_at_cycle=None):
         shift = PHASE_STEP if step_at_cycle is not None and k >= step_at_cycle else 0.0
         rise = first_edge + k * TREF + shift
         fall = rise + TREF / 2
-        points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {{vdd}}",
-                   f"{fall:.6e} {{vdd}}", f"{fall + EDGE:.6e} 0"]
+        points += [f"{rise:.9e} 0", f"{rise + EDGE:.9e} {{vdd}}",
+                   f"{fall:.9e} {{vdd}}", f"{fall + EDGE:.9e} 0"]
     return "vref ref_drive 0 pwl(" + " ".join(points) + ")"
 
 

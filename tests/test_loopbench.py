@@ -8,7 +8,7 @@ from girth.loopbench import (C1, C1_NODE, C2, EDGE, EN_LEAD, FIRST_EDGE, FIT_REA
                              LOCK_ERROR_CYCLES, PHASE_STEP, PRERUN, RATIO, RELEASE_AT, RSTN_LEAD,
                              SETTLED_CORRECTION, SPUR_MIN_CYCLES, SPUR_SPAN, STEP_CYCLES,
                              STEP_PROBES, TOUT, TRANSISTOR_CYCLES, TREF, Calibration,
-                             calibration_from, controls, filter_charge, free_drifts,
+                             calibration_from, controls, deck, filter_charge, free_drifts,
                              injection_samples, injection_shape, reference, reference_start,
                              secant_balance, settled_from, settling_figures, transistor_figures)
 from girth.measure import MeasureError, crossings
@@ -796,3 +796,42 @@ def test_controls_release_times():
     assert crossings(times, values, VDD / 2, "fall").size == 0
     assert values[0] == 0.0 and values[-1] == VDD
     assert PRERUN + EDGE < RELEASE_AT - RSTN_LEAD
+
+
+DECK_CORNER = SimpleNamespace(vdd=VDD, cscale=1.0, preamble=lambda: "* corner files")
+
+
+def test_deck_loads_every_driven_net():
+    text = deck(DECK_CORNER, "girth-lock test deck", 5, 0.31, 20e-9, ["v(xcore.node)"])
+    lines = text.splitlines()
+    loads = {line.split()[1] for line in lines if line.startswith("cw_")}
+    driven = {line.split()[2] for line in lines if re.match(r"r\w+ \w+_drive ", line)}
+    assert driven == {"ref_source", "en", "inj", "track", "fast", "preset", "pd", "rstn",
+                      "band0", "band1", "band2", "band3", "band4", "nsel0", "nsel1", "nsel2",
+                      "icp0", "icp1", "icp2"}
+    assert driven | {"ref_inverted", "ref", "divclk", "state0", "state1", "state2"} == loads
+    assert all(line.endswith("{1f*cscale*wirescale}") for line in lines
+               if line.startswith("cw_"))
+
+
+@pytest.mark.parametrize("kick", [0.0, 246e-6, -450e-6])
+def test_deck_presets_below_c1_by_the_start_step(kick):
+    text = deck(DECK_CORNER, "girth-lock test deck", 5, 0.31, 20e-9, ["v(xcore.node)"],
+                kick=kick)
+    (line,) = [line for line in text.splitlines() if line.startswith(".ic ")]
+    values = dict(re.findall(r"v\(([\w.]+)\)=(\S+)", line))
+    assert float(values["xcore.vctrl"]) == pytest.approx(0.31 - kick, abs=1e-7)
+    assert float(values["xcore.cpout"]) == pytest.approx(0.31 - kick, abs=1e-7)
+    assert float(values[C1_NODE]) == pytest.approx(0.31, abs=1e-7)
+
+
+def test_deck_reference_and_stop():
+    text = deck(DECK_CORNER, "girth-lock test deck", 5, 0.31, 30.3e-9, ["v(xcore.node)"],
+                first_edge=6.2e-9, step_at_cycle=3)
+    (line,) = [line for line in text.splitlines() if line.startswith("vref ")]
+    times, values = pwl(line)
+    rises = crossings(times, values, VDD / 2, "rise") - EDGE / 2
+    assert rises[0] == pytest.approx(6.2e-9, abs=1e-15)
+    assert rises[3] - rises[2] == pytest.approx(TREF + PHASE_STEP, abs=1e-15)
+    assert rises[-1] > 30.3e-9
+    assert re.search(r"^\.tran 1p 3\.030000e-08 0 2\.00e-12 uic$", text, re.MULTILINE)
