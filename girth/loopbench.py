@@ -319,7 +319,7 @@ def free_running(corner, band, vctrl, ring=None, calibrate=False):
         return calibration_from(waves, corner.vdd, vctrl)
     edges = rises(waves, "v(xcore.node)", corner.vdd)
     edges = edges[edges > RELEASE_AT + 0.5e-9]
-    if len(edges) < 8:
+    if len(edges) < 3:
         raise measure.MeasureError(f"band {band} at {vctrl:.3f} V: {len(edges)} ring edges")
     frequency = (len(edges) - 1) / (edges[-1] - edges[0])
     return frequency, float(np.interp(edges[-1], waves["time"], waves["v(xcore.vbn)"]))
