@@ -62,10 +62,10 @@ WIRE_LOAD = "{1f*cscale*wirescale}"
 
 # The transistor ring's period moves with the time step: at 2.5 ps a trial's charge is 0.23 fC
 # (0.4 mV of balance) away from a 2 ps run, and at 3 ps the loop stalls at ff. The settling
-# ring is pre-warped for its step, and there 2.5 ps stays within 0.04 mV of 2 ps. A run that
-# stalls is repeated once at half the step.
+# ring is pre-warped for its step, and there 2.5 ps stays within 0.04 mV of 2 ps, but it
+# stalled at ff. A run that stalls is repeated once at half the step.
 MAX_STEP = 2e-12
-SETTLING_STEP = 2.5e-12
+SETTLING_STEP = 2e-12
 RETRIES = 1
 
 # Simulations of one bench that may run at once, one ngspice thread each
