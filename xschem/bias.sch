@@ -4,251 +4,363 @@ K {}
 V {}
 S {}
 E {}
-C {ipin.sym} -400 -400 0 0 {name=p1 lab=VCTRL}
-C {ipin.sym} -400 -380 0 0 {name=p2 lab=PD}
-C {ipin.sym} -400 -360 0 0 {name=p3 lab=FAST}
-C {ipin.sym} -400 -340 0 0 {name=p4 lab=ICP0}
-C {ipin.sym} -400 -320 0 0 {name=p5 lab=ICP1}
-C {ipin.sym} -400 -300 0 0 {name=p6 lab=ICP2}
-C {opin.sym} -400 -280 0 0 {name=p7 lab=VBN}
-C {opin.sym} -400 -260 0 0 {name=p8 lab=VBP}
-C {opin.sym} -400 -240 0 0 {name=p9 lab=IREF}
-C {opin.sym} -400 -220 0 0 {name=p10 lab=VPRE}
-C {iopin.sym} -400 -200 0 0 {name=p11 lab=VDD}
-C {iopin.sym} -400 -180 0 0 {name=p12 lab=VSS}
-C {asap7/pfet.sym} 0 0 0 0 {name=N1 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=PD}
-C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=PDB}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {kit-size inverters: static control lines} 45 -15 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 160 0 0 {name=N2 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -20 160 0 0 {name=l5 lab=PD}
-C {lab_pin.sym} 20 130 0 1 {name=l6 lab=PDB}
-C {lab_pin.sym} 20 190 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 20 160 0 1 {name=l8 lab=VSS}
-C {asap7/pfet.sym} 0 320 0 0 {name=N3 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -20 320 0 0 {name=l9 lab=FAST}
-C {lab_pin.sym} 20 290 0 1 {name=l10 lab=FASTB}
-C {lab_pin.sym} 20 350 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} 20 320 0 1 {name=l12 lab=VDD}
-C {asap7/nfet.sym} 0 480 0 0 {name=N4 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -20 480 0 0 {name=l13 lab=FAST}
-C {lab_pin.sym} 20 450 0 1 {name=l14 lab=FASTB}
-C {lab_pin.sym} 20 510 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 20 480 0 1 {name=l16 lab=VSS}
-C {asap7/pfet.sym} 0 640 0 0 {name=N5 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -20 640 0 0 {name=l17 lab=ICP0}
-C {lab_pin.sym} 20 610 0 1 {name=l18 lab=ICP0B}
-C {lab_pin.sym} 20 670 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 20 640 0 1 {name=l20 lab=VDD}
-C {asap7/nfet.sym} 0 800 0 0 {name=N6 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -20 800 0 0 {name=l21 lab=ICP0}
-C {lab_pin.sym} 20 770 0 1 {name=l22 lab=ICP0B}
-C {lab_pin.sym} 20 830 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 20 800 0 1 {name=l24 lab=VSS}
-C {asap7/pfet.sym} 0 960 0 0 {name=N7 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -20 960 0 0 {name=l25 lab=ICP1}
-C {lab_pin.sym} 20 930 0 1 {name=l26 lab=ICP1B}
-C {lab_pin.sym} 20 990 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 20 960 0 1 {name=l28 lab=VDD}
-C {asap7/nfet.sym} 0 1120 0 0 {name=N8 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} -20 1120 0 0 {name=l29 lab=ICP1}
-C {lab_pin.sym} 20 1090 0 1 {name=l30 lab=ICP1B}
-C {lab_pin.sym} 20 1150 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 20 1120 0 1 {name=l32 lab=VSS}
-C {asap7/pfet.sym} 260 0 0 0 {name=N9 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 240 0 0 0 {name=l33 lab=ICP2}
-C {lab_pin.sym} 280 -30 0 1 {name=l34 lab=ICP2B}
-C {lab_pin.sym} 280 30 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 280 0 0 1 {name=l36 lab=VDD}
-C {asap7/nfet.sym} 260 160 0 0 {name=N10 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 240 160 0 0 {name=l37 lab=ICP2}
-C {lab_pin.sym} 280 130 0 1 {name=l38 lab=ICP2B}
-C {lab_pin.sym} 280 190 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 280 160 0 1 {name=l40 lab=VSS}
-C {asap7/nfet.sym} 260 320 0 0 {name=N11 model=nmos_slvt l=40n nfin=4}
-C {lab_pin.sym} 240 320 0 0 {name=l41 lab=VCTRL}
-C {lab_pin.sym} 280 290 0 1 {name=l42 lab=PM}
-C {lab_pin.sym} 280 350 0 1 {name=l43 lab=SV}
-C {lab_pin.sym} 280 320 0 1 {name=l44 lab=VSS}
-T {SLVT nfin=4 l=40n: still conducting at VCTRL 0.2 V} 305 305 0 0 0.15 0.15 {}
-C {res.sym} 260 480 0 0 {name=R1 value="\{18k*rscale\}"}
-C {lab_pin.sym} 260 450 0 1 {name=l45 lab=SV}
-C {lab_pin.sym} 260 510 0 1 {name=l46 lab=SW}
-T {sets the VCTRL share of the ring current, fine range at least 6.1% at ss} 290 465 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 260 640 0 0 {name=N12 model=nmos_rvt l=20n nfin=4}
-C {lab_pin.sym} 240 640 0 0 {name=l47 lab=PDB}
-C {lab_pin.sym} 280 610 0 1 {name=l48 lab=SW}
-C {lab_pin.sym} 280 670 0 1 {name=l49 lab=VSS}
-C {lab_pin.sym} 280 640 0 1 {name=l50 lab=VSS}
-T {PD high opens every current path} 305 625 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 260 800 0 0 {name=N13 model=nmos_rvt l=40n nfin=2}
-C {lab_pin.sym} 240 800 0 0 {name=l51 lab=PDB}
-C {lab_pin.sym} 280 770 0 1 {name=l52 lab=PM}
-C {lab_pin.sym} 280 830 0 1 {name=l53 lab=SF}
-C {lab_pin.sym} 280 800 0 1 {name=l54 lab=VSS}
-T {fixed share of the ring current through R2} 305 785 0 0 0.15 0.15 {}
-C {res.sym} 260 960 0 0 {name=R2 value="\{12.5k*rscale\}"}
-C {lab_pin.sym} 260 930 0 1 {name=l55 lab=SF}
-C {lab_pin.sym} 260 990 0 1 {name=l56 lab=VSS}
-T {fixed share, about 14 uA at tt} 290 945 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 260 1120 0 0 {name=N14 model=pmos_rvt l=60n nfin=8}
-C {lab_pin.sym} 240 1120 0 0 {name=l57 lab=PM}
-C {lab_pin.sym} 280 1090 0 1 {name=l58 lab=PM}
-C {lab_pin.sym} 280 1150 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 280 1120 0 1 {name=l60 lab=VDD}
-T {nfin=8 l=60n: PM stays above 0.25 V so the VCTRL device stays saturated} 305 1105 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 520 0 0 0 {name=N15 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 500 0 0 0 {name=l61 lab=PDB}
-C {lab_pin.sym} 540 -30 0 1 {name=l62 lab=PM}
-C {lab_pin.sym} 540 30 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} 540 0 0 1 {name=l64 lab=VDD}
-T {PD high pulls the PMOS gates to VDD} 565 -15 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 520 160 0 0 {name=N16 model=pmos_rvt l=60n nfin=24}
-C {lab_pin.sym} 500 160 0 0 {name=l65 lab=PM}
-C {lab_pin.sym} 540 130 0 1 {name=l66 lab=VBN}
-C {lab_pin.sym} 540 190 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 540 160 0 1 {name=l68 lab=VDD}
-C {asap7/nfet.sym} 520 320 0 0 {name=N17 model=nmos_rvt l=60n nfin=15}
-C {lab_pin.sym} 500 320 0 0 {name=l69 lab=VBN}
-C {lab_pin.sym} 540 290 0 1 {name=l70 lab=VBN}
-C {lab_pin.sym} 540 350 0 1 {name=l71 lab=VSS}
-C {lab_pin.sym} 540 320 0 1 {name=l72 lab=VSS}
-T {nfin=15: stiff VBN, ring frequency settled within 0.1% by cycle 2} 565 305 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 520 480 0 0 {name=N18 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 500 480 0 0 {name=l73 lab=PD}
-C {lab_pin.sym} 540 450 0 1 {name=l74 lab=VBN}
-C {lab_pin.sym} 540 510 0 1 {name=l75 lab=VSS}
-C {lab_pin.sym} 540 480 0 1 {name=l76 lab=VSS}
-T {PD high pulls VBN to VSS} 565 465 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 520 640 0 0 {name=N19 model=nmos_rvt l=60n nfin=15}
-C {lab_pin.sym} 500 640 0 0 {name=l77 lab=VBN}
-C {lab_pin.sym} 540 610 0 1 {name=l78 lab=VBP}
-C {lab_pin.sym} 540 670 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 540 640 0 1 {name=l80 lab=VSS}
-C {asap7/pfet.sym} 520 800 0 0 {name=N20 model=pmos_rvt l=60n nfin=15}
-C {lab_pin.sym} 500 800 0 0 {name=l81 lab=VBP}
-C {lab_pin.sym} 540 770 0 1 {name=l82 lab=VBP}
-C {lab_pin.sym} 540 830 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 540 800 0 1 {name=l84 lab=VDD}
-T {nfin=15: stiff VBP, same current as the VBN diode} 565 785 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 520 960 0 0 {name=N21 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 500 960 0 0 {name=l85 lab=PDB}
-C {lab_pin.sym} 540 930 0 1 {name=l86 lab=VBP}
-C {lab_pin.sym} 540 990 0 1 {name=l87 lab=VDD}
-C {lab_pin.sym} 540 960 0 1 {name=l88 lab=VDD}
-C {asap7/pfet.sym} 520 1120 0 0 {name=N22 model=pmos_rvt l=80n nfin=8}
-C {lab_pin.sym} 500 1120 0 0 {name=l89 lab=PR}
-C {lab_pin.sym} 540 1090 0 1 {name=l90 lab=PR}
-C {lab_pin.sym} 540 1150 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 540 1120 0 1 {name=l92 lab=VDD}
-T {nfin=8 l=80n: low current density for matching} 565 1105 0 0 0.15 0.15 {}
-C {res.sym} 780 0 0 0 {name=R3 value="\{110k*rscale\}"}
-C {lab_pin.sym} 780 -30 0 1 {name=l93 lab=PR}
-C {lab_pin.sym} 780 30 0 1 {name=l94 lab=SR}
-T {sets 3.33 uA at ICP code 0} 810 -15 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 780 160 0 0 {name=N23 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 760 160 0 0 {name=l95 lab=PDB}
-C {lab_pin.sym} 800 130 0 1 {name=l96 lab=SR}
-C {lab_pin.sym} 800 190 0 1 {name=l97 lab=VSS}
-C {lab_pin.sym} 800 160 0 1 {name=l98 lab=VSS}
-C {asap7/pfet.sym} 780 320 0 0 {name=N24 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 760 320 0 0 {name=l99 lab=PDB}
-C {lab_pin.sym} 800 290 0 1 {name=l100 lab=PR}
-C {lab_pin.sym} 800 350 0 1 {name=l101 lab=VDD}
-C {lab_pin.sym} 800 320 0 1 {name=l102 lab=VDD}
-C {asap7/pfet.sym} 780 480 0 0 {name=N25 model=pmos_rvt l=80n nfin=8}
-C {lab_pin.sym} 760 480 0 0 {name=l103 lab=PR}
-C {lab_pin.sym} 800 450 0 1 {name=l104 lab=IREF}
-C {lab_pin.sym} 800 510 0 1 {name=l105 lab=VDD}
-C {lab_pin.sym} 800 480 0 1 {name=l106 lab=VDD}
-T {16 units of 5/24 uA always on} 825 465 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 780 640 0 0 {name=N26 model=pmos_rvt l=80n nfin=1}
-C {lab_pin.sym} 760 640 0 0 {name=l107 lab=PR}
-C {lab_pin.sym} 800 610 0 1 {name=l108 lab=IREF}
-C {lab_pin.sym} 800 670 0 1 {name=l109 lab=SI0}
-C {lab_pin.sym} 800 640 0 1 {name=l110 lab=VDD}
-T {binary 2, 4 and 8 units switched by ICP0..2} 825 625 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 780 800 0 0 {name=N27 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 760 800 0 0 {name=l111 lab=ICP0B}
-C {lab_pin.sym} 800 770 0 1 {name=l112 lab=SI0}
-C {lab_pin.sym} 800 830 0 1 {name=l113 lab=VDD}
-C {lab_pin.sym} 800 800 0 1 {name=l114 lab=VDD}
-T {switches at VDD, off when ICPk is low} 825 785 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 780 960 0 0 {name=N28 model=pmos_rvt l=80n nfin=2}
-C {lab_pin.sym} 760 960 0 0 {name=l115 lab=PR}
-C {lab_pin.sym} 800 930 0 1 {name=l116 lab=IREF}
-C {lab_pin.sym} 800 990 0 1 {name=l117 lab=SI1}
-C {lab_pin.sym} 800 960 0 1 {name=l118 lab=VDD}
-C {asap7/pfet.sym} 780 1120 0 0 {name=N29 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 760 1120 0 0 {name=l119 lab=ICP1B}
-C {lab_pin.sym} 800 1090 0 1 {name=l120 lab=SI1}
-C {lab_pin.sym} 800 1150 0 1 {name=l121 lab=VDD}
-C {lab_pin.sym} 800 1120 0 1 {name=l122 lab=VDD}
-C {asap7/pfet.sym} 1040 0 0 0 {name=N30 model=pmos_rvt l=80n nfin=4}
-C {lab_pin.sym} 1020 0 0 0 {name=l123 lab=PR}
-C {lab_pin.sym} 1060 -30 0 1 {name=l124 lab=IREF}
-C {lab_pin.sym} 1060 30 0 1 {name=l125 lab=SI2}
-C {lab_pin.sym} 1060 0 0 1 {name=l126 lab=VDD}
-C {asap7/pfet.sym} 1040 160 0 0 {name=N31 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 1020 160 0 0 {name=l127 lab=ICP2B}
-C {lab_pin.sym} 1060 130 0 1 {name=l128 lab=SI2}
-C {lab_pin.sym} 1060 190 0 1 {name=l129 lab=VDD}
-C {lab_pin.sym} 1060 160 0 1 {name=l130 lab=VDD}
-C {asap7/pfet.sym} 1040 320 0 0 {name=N32 model=pmos_rvt l=20n nfin=16}
-C {lab_pin.sym} 1020 320 0 0 {name=l131 lab=FASTB}
-C {lab_pin.sym} 1060 290 0 1 {name=l132 lab=VF}
-C {lab_pin.sym} 1060 350 0 1 {name=l133 lab=VDD}
-C {lab_pin.sym} 1060 320 0 1 {name=l134 lab=VDD}
-T {nfin=16: header for the three extra copies while FAST is high} 1085 305 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1040 480 0 0 {name=N33 model=pmos_rvt l=80n nfin=24}
-C {lab_pin.sym} 1020 480 0 0 {name=l135 lab=PR}
-C {lab_pin.sym} 1060 450 0 1 {name=l136 lab=IREF}
-C {lab_pin.sym} 1060 510 0 1 {name=l137 lab=VF}
-C {lab_pin.sym} 1060 480 0 1 {name=l138 lab=VDD}
-T {three times the normal set, so FAST gives four times the current} 1085 465 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1040 640 0 0 {name=N34 model=pmos_rvt l=80n nfin=3}
-C {lab_pin.sym} 1020 640 0 0 {name=l139 lab=PR}
-C {lab_pin.sym} 1060 610 0 1 {name=l140 lab=IREF}
-C {lab_pin.sym} 1060 670 0 1 {name=l141 lab=SF0}
-C {lab_pin.sym} 1060 640 0 1 {name=l142 lab=VDD}
-C {asap7/pfet.sym} 1040 800 0 0 {name=N35 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 1020 800 0 0 {name=l143 lab=ICP0B}
-C {lab_pin.sym} 1060 770 0 1 {name=l144 lab=SF0}
-C {lab_pin.sym} 1060 830 0 1 {name=l145 lab=VF}
-C {lab_pin.sym} 1060 800 0 1 {name=l146 lab=VDD}
-C {asap7/pfet.sym} 1040 960 0 0 {name=N36 model=pmos_rvt l=80n nfin=6}
-C {lab_pin.sym} 1020 960 0 0 {name=l147 lab=PR}
-C {lab_pin.sym} 1060 930 0 1 {name=l148 lab=IREF}
-C {lab_pin.sym} 1060 990 0 1 {name=l149 lab=SF1}
-C {lab_pin.sym} 1060 960 0 1 {name=l150 lab=VDD}
-C {asap7/pfet.sym} 1040 1120 0 0 {name=N37 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 1020 1120 0 0 {name=l151 lab=ICP1B}
-C {lab_pin.sym} 1060 1090 0 1 {name=l152 lab=SF1}
-C {lab_pin.sym} 1060 1150 0 1 {name=l153 lab=VF}
-C {lab_pin.sym} 1060 1120 0 1 {name=l154 lab=VDD}
-C {asap7/pfet.sym} 1300 0 0 0 {name=N38 model=pmos_rvt l=80n nfin=12}
-C {lab_pin.sym} 1280 0 0 0 {name=l155 lab=PR}
-C {lab_pin.sym} 1320 -30 0 1 {name=l156 lab=IREF}
-C {lab_pin.sym} 1320 30 0 1 {name=l157 lab=SF2}
-C {lab_pin.sym} 1320 0 0 1 {name=l158 lab=VDD}
-C {asap7/pfet.sym} 1300 160 0 0 {name=N39 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 1280 160 0 0 {name=l159 lab=ICP2B}
-C {lab_pin.sym} 1320 130 0 1 {name=l160 lab=SF2}
-C {lab_pin.sym} 1320 190 0 1 {name=l161 lab=VF}
-C {lab_pin.sym} 1320 160 0 1 {name=l162 lab=VDD}
-C {asap7/pfet.sym} 1300 320 0 0 {name=N40 model=pmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1280 320 0 0 {name=l163 lab=PD}
-C {lab_pin.sym} 1320 290 0 1 {name=l164 lab=VT}
-C {lab_pin.sym} 1320 350 0 1 {name=l165 lab=VDD}
-C {lab_pin.sym} 1320 320 0 1 {name=l166 lab=VDD}
-T {PD high lets VPRE collapse with no static current} 1345 305 0 0 0.15 0.15 {}
-C {res.sym} 1300 480 0 0 {name=R4 value="\{10.7k*rscale\}"}
-C {lab_pin.sym} 1300 450 0 1 {name=l167 lab=VT}
-C {lab_pin.sym} 1300 510 0 1 {name=l168 lab=VPRE}
-T {divider ratio 0.465 for mid-window VPRE} 1330 465 0 0 0.15 0.15 {}
-C {res.sym} 1300 640 0 0 {name=R5 value="\{9.3k*rscale\}"}
-C {lab_pin.sym} 1300 610 0 1 {name=l169 lab=VPRE}
-C {lab_pin.sym} 1300 670 0 1 {name=l170 lab=VSS}
-T {Generated by tools/schematics/vco_cells.py from vco_cells.json} -400 -800 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -600 0 0 {name=p1 lab=VCTRL}
+C {ipin.sym} -400 -580 0 0 {name=p2 lab=PD}
+C {ipin.sym} -400 -560 0 0 {name=p3 lab=FAST}
+C {ipin.sym} -400 -540 0 0 {name=p4 lab=ICP0}
+C {ipin.sym} -400 -520 0 0 {name=p5 lab=ICP1}
+C {ipin.sym} -400 -500 0 0 {name=p6 lab=ICP2}
+C {opin.sym} -400 -480 0 0 {name=p7 lab=VBN}
+C {opin.sym} -400 -460 0 0 {name=p8 lab=VBP}
+C {opin.sym} -400 -440 0 0 {name=p9 lab=IREF}
+C {opin.sym} -400 -420 0 0 {name=p10 lab=VPRE}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=VDD}
+C {iopin.sym} -400 -380 0 0 {name=p12 lab=VSS}
+T {The ring current is summed in the VBP diode from three sinks: a PTAT beta multiplier, a device with its gate at the supply, and the VCTRL converter. A threshold-referenced core sets VPRE and IREF. PD high opens every branch.} 100 -660 0 0 0.25 0.25 {}
+T {REFERENCE CORE} 120 -420 0 0 0.3 0.3 {}
+C {asap7/pfet.sym} 220 -300 2 0 {name=N1 model=pmos_slvt l=60n nfin=16}
+C {lab_pin.sym} 200 -330 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 200 -300 0 0 {name=l2 lab=VDD}
+N 240 -300 240 -270 {lab=PI}
+N 240 -270 200 -270 {lab=PI}
+N 240 -300 400 -300 {lab=PI}
+C {asap7/pfet.sym} 420 -300 2 1 {name=N2 model=pmos_slvt l=60n nfin=24}
+C {lab_pin.sym} 440 -330 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 440 -300 0 1 {name=l4 lab=VDD}
+N 200 -270 200 -200 {lab=PI}
+C {lab_pin.sym} 200 -240 0 0 {name=l5 lab=PI}
+C {asap7/nfet.sym} 220 -170 0 1 {name=N3 model=nmos_slvt l=60n nfin=16}
+C {lab_pin.sym} 200 -170 0 0 {name=l6 lab=VSS}
+N 440 -270 440 -220 {lab=B}
+N 440 -220 440 -170 {lab=B}
+N 440 -170 440 -140 {lab=B}
+N 240 -170 440 -170 {lab=B}
+C {lab_pin.sym} 340 -170 0 1 {name=l7 lab=B}
+C {asap7/nfet.sym} 420 -110 0 0 {name=N4 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 440 -80 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 440 -110 0 1 {name=l9 lab=VSS}
+N 200 -140 200 -110 {lab=A}
+N 200 -110 200 -90 {lab=A}
+N 200 -110 400 -110 {lab=A}
+C {lab_pin.sym} 300 -110 0 1 {name=l10 lab=A}
+C {res.sym} 200 -60 0 0 {name=R1 value="\{95k*rscale\}"}
+C {asap7/nfet.sym} 180 0 0 0 {name=N5 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 160 0 0 0 {name=l11 lab=PDB}
+C {lab_pin.sym} 200 30 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 200 0 0 1 {name=l13 lab=VSS}
+T {N4 one SLVT fin at about 5 uA sits near its zero-temperature point: A = VPRE is 0.329 V at tt and 0.321 to 0.348 V over corner, supply and temperature} 60 60 0 0 0.15 0.15 {}
+T {R1 95k: IREF at ICP code 4 is 2.56 uA at tt (2.5 uA aimed)} 60 80 0 0 0.15 0.15 {}
+T {N2 24 fins: B sits at 0.50 V, so N2 keeps 0.17 V across it at 0.665 V} 60 100 0 0 0.15 0.15 {}
+T {N3 16 SLVT fins: the follower that puts A across R1} 60 120 0 0 0.15 0.15 {}
+T {START-UP AND POWER-DOWN} 560 -420 0 0 0.3 0.3 {}
+N 440 -220 560 -220 {lab=B}
+N 560 -220 560 -200 {lab=B}
+N 560 -200 600 -200 {lab=B}
+C {asap7/pfet.sym} 620 -300 2 1 {name=N6 model=pmos_rvt l=200n nfin=1}
+C {lab_pin.sym} 640 -330 0 1 {name=l14 lab=VDD}
+C {lab_pin.sym} 600 -300 0 0 {name=l15 lab=PD}
+C {lab_pin.sym} 640 -300 0 1 {name=l16 lab=VDD}
+N 640 -270 640 -250 {lab=SU}
+N 640 -250 640 -230 {lab=SU}
+N 640 -250 720 -250 {lab=SU}
+N 720 -250 720 -230 {lab=SU}
+N 720 -250 760 -250 {lab=SU}
+N 760 -250 760 -110 {lab=SU}
+C {lab_pin.sym} 680 -250 0 1 {name=l17 lab=SU}
+C {asap7/nfet.sym} 620 -200 0 0 {name=N7 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 640 -170 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} 640 -200 0 1 {name=l19 lab=VSS}
+C {asap7/nfet.sym} 700 -200 0 0 {name=N8 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 680 -200 0 0 {name=l20 lab=PD}
+C {lab_pin.sym} 720 -170 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 720 -200 0 1 {name=l22 lab=VSS}
+C {asap7/nfet.sym} 780 -110 0 0 {name=N9 model=nmos_rvt l=60n nfin=1}
+C {lab_pin.sym} 800 -140 0 1 {name=l23 lab=PI}
+C {lab_pin.sym} 800 -80 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 800 -110 0 1 {name=l25 lab=VSS}
+T {N6 one fin at l=200n: pulls SU up while PD is low; N7 holds SU down once B has risen, and N9 pulls PI down until then} 560 60 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 880 -110 0 0 {name=N10 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 900 -140 0 1 {name=l26 lab=B}
+C {lab_pin.sym} 860 -110 0 0 {name=l27 lab=PD}
+C {lab_pin.sym} 900 -80 0 1 {name=l28 lab=VSS}
+C {lab_pin.sym} 900 -110 0 1 {name=l29 lab=VSS}
+C {asap7/pfet.sym} 880 -300 2 1 {name=N11 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 900 -330 0 1 {name=l30 lab=VDD}
+C {lab_pin.sym} 860 -300 0 0 {name=l31 lab=PDB}
+C {lab_pin.sym} 900 -300 0 1 {name=l32 lab=VDD}
+C {lab_pin.sym} 900 -270 0 1 {name=l33 lab=PI}
+T {PD high: N10 pulls B low and N11 pulls PI high, so the core, VPRE and IREF carry no current} 560 80 0 0 0.15 0.15 {}
+T {VPRE} 1000 -420 0 0 0.3 0.3 {}
+C {asap7/nfet.sym} 1020 -200 0 0 {name=N12 model=nmos_slvt l=60n nfin=154}
+C {lab_pin.sym} 1040 -230 0 1 {name=l34 lab=VDD}
+C {lab_pin.sym} 1000 -200 0 0 {name=l35 lab=B}
+C {lab_pin.sym} 1040 -200 0 1 {name=l36 lab=VSS}
+N 1040 -170 1040 -140 {lab=VPRE}
+N 1040 -140 1040 -110 {lab=VPRE}
+N 1040 -140 1100 -140 {lab=VPRE}
+C {lab_pin.sym} 1100 -140 0 1 {name=l37 lab=VPRE}
+C {res.sym} 1040 -80 0 0 {name=R2 value="\{10k*rscale\}"}
+C {asap7/nfet.sym} 1020 -20 0 0 {name=N13 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 1000 -20 0 0 {name=l38 lab=PDB}
+C {lab_pin.sym} 1040 10 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1040 -20 0 1 {name=l40 lab=VSS}
+T {N12 154 fins, the density of N3 at ten times its current, so VPRE follows A; R2 10k sinks 33 uA, and VPRE floats while PD is high} 960 60 0 0 0.15 0.15 {}
+T {RING CURRENT} 1200 -520 0 0 0.3 0.3 {}
+C {asap7/pfet.sym} 1080 -300 2 1 {name=N14 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1100 -330 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 1060 -300 0 0 {name=l42 lab=PDB}
+C {lab_pin.sym} 1100 -300 0 1 {name=l43 lab=VDD}
+N 1100 -270 1220 -270 {lab=VBP}
+C {asap7/pfet.sym} 1240 -300 2 0 {name=N15 model=pmos_slvt l=60n nfin=15}
+C {lab_pin.sym} 1220 -330 0 0 {name=l44 lab=VDD}
+C {lab_pin.sym} 1220 -300 0 0 {name=l45 lab=VDD}
+N 1260 -300 1260 -270 {lab=VBP}
+N 1260 -270 1220 -270 {lab=VBP}
+N 1260 -300 1420 -300 {lab=VBP}
+N 1420 -300 1420 -250 {lab=VBP}
+N 1420 -250 1600 -250 {lab=VBP}
+N 1600 -250 1600 -300 {lab=VBP}
+N 1600 -300 1620 -300 {lab=VBP}
+C {lab_pin.sym} 1340 -300 0 1 {name=l46 lab=VBP}
+C {asap7/pfet.sym} 1440 -300 2 1 {name=N16 model=pmos_slvt l=60n nfin=15}
+C {lab_pin.sym} 1460 -330 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 1460 -300 0 1 {name=l48 lab=VDD}
+C {asap7/pfet.sym} 1640 -300 2 1 {name=N17 model=pmos_slvt l=60n nfin=4}
+C {lab_pin.sym} 1660 -330 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 1660 -300 0 1 {name=l50 lab=VDD}
+N 1220 -270 1220 -230 {lab=VBP}
+N 1220 -230 1220 -170 {lab=VBP}
+N 1220 -230 1340 -230 {lab=VBP}
+N 1340 -230 1900 -230 {lab=VBP}
+N 1340 -230 1340 -170 {lab=VBP}
+N 1900 -230 1900 -170 {lab=VBP}
+C {asap7/nfet.sym} 1200 -140 0 0 {name=N18 model=nmos_rvt l=300n nfin=1}
+C {lab_pin.sym} 1180 -140 0 0 {name=l51 lab=PDB}
+C {lab_pin.sym} 1220 -110 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 1220 -140 0 1 {name=l53 lab=VSS}
+C {asap7/nfet.sym} 1320 -140 0 0 {name=N19 model=nmos_slvt l=60n nfin=16}
+C {lab_pin.sym} 1300 -140 0 0 {name=l54 lab=VCTRL}
+C {lab_pin.sym} 1340 -140 0 1 {name=l55 lab=VSS}
+C {res.sym} 1340 -80 0 0 {name=R3 value="\{46k*rscale\}"}
+C {asap7/nfet.sym} 1320 -20 0 0 {name=N20 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 1300 -20 0 0 {name=l56 lab=PDB}
+C {lab_pin.sym} 1340 10 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 1340 -20 0 1 {name=l58 lab=VSS}
+N 1460 -270 1460 -220 {lab=VBN}
+N 1460 -220 1460 -170 {lab=VBN}
+N 1460 -220 1520 -220 {lab=VBN}
+C {lab_pin.sym} 1520 -220 0 1 {name=l59 lab=VBN}
+C {asap7/nfet.sym} 1440 -140 0 0 {name=N21 model=nmos_rvt l=60n nfin=15}
+N 1420 -140 1420 -170 {lab=VBN}
+N 1420 -170 1460 -170 {lab=VBN}
+C {lab_pin.sym} 1460 -110 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 1460 -140 0 1 {name=l61 lab=VSS}
+N 1460 -170 1560 -170 {lab=VBN}
+C {asap7/nfet.sym} 1540 -140 0 0 {name=N22 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1520 -140 0 0 {name=l62 lab=PD}
+C {lab_pin.sym} 1560 -110 0 1 {name=l63 lab=VSS}
+C {lab_pin.sym} 1560 -140 0 1 {name=l64 lab=VSS}
+N 1660 -270 1660 -170 {lab=G1}
+C {lab_pin.sym} 1660 -250 0 0 {name=l65 lab=G1}
+C {asap7/nfet.sym} 1680 -140 0 1 {name=N23 model=nmos_slvt l=60n nfin=4}
+N 1700 -140 1700 -170 {lab=G1}
+N 1700 -170 1660 -170 {lab=G1}
+N 1700 -140 1860 -140 {lab=G1}
+C {lab_pin.sym} 1660 -140 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 1660 -110 0 0 {name=l67 lab=VSS}
+C {asap7/nfet.sym} 1880 -140 0 0 {name=N24 model=nmos_slvt l=60n nfin=64}
+C {lab_pin.sym} 1900 -140 0 1 {name=l68 lab=VSS}
+C {res.sym} 1900 -80 0 0 {name=R4 value="\{6.8k*rscale\}"}
+C {asap7/nfet.sym} 1880 -20 0 0 {name=N25 model=nmos_rvt l=20n nfin=4}
+C {lab_pin.sym} 1860 -20 0 0 {name=l69 lab=PDB}
+C {lab_pin.sym} 1900 10 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 1900 -20 0 1 {name=l71 lab=VSS}
+C {asap7/nfet.sym} 1760 -50 0 0 {name=N26 model=nmos_rvt l=20n nfin=1}
+C {lab_pin.sym} 1780 -80 0 1 {name=l72 lab=G1}
+C {lab_pin.sym} 1740 -50 0 0 {name=l73 lab=PD}
+C {lab_pin.sym} 1780 -20 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 1780 -50 0 1 {name=l75 lab=VSS}
+T {N15 SLVT 15 fins l=60n: the header diode, 1/12.8 of a ring header; VBP is 0.39 V or more at 0.665 V, so every sink below keeps 0.25 V or more} 1080 60 0 0 0.15 0.15 {}
+T {N16 and N21 15 fins: the same current into the footer diode, 1/8.5 of a ring footer} 1080 80 0 0 0.15 0.15 {}
+T {N17 4, N23 4 and N24 64 fins with R4 6.8k: a PTAT beta multiplier fed from VBP, about 40% of the ring current; the ring at a frozen band moves 3.2% (tt), 2.2% (ss) and 3.5% (ff) over -40 to 125 C} 1080 100 0 0 0.15 0.15 {}
+T {N18 one RVT fin at l=300n with its gate at PDB: the supply-tracking share; the ring pushes -89, -55 and -115 %/V at a fixed current (tt, ss, ff) and +0.9, +11 and +3.8 %/V with it} 1080 120 0 0 0.15 0.15 {}
+T {N19 16 SLVT fins with R3 46k: the VCTRL converter, fine range 17 to 22% over 0.20 to 0.45 V} 1080 140 0 0 0.15 0.15 {}
+T {N14, N22, N26 and the switches below R1 to R4 open every branch while PD is high: 10 nA at -40 C and 0.8 uA at ff and 125 C} 1080 160 0 0 0.15 0.15 {}
+T {PUMP REFERENCE} 2200 -560 0 0 0.3 0.3 {}
+C {lab_pin.sym} 2120 -150 0 0 {name=l76 lab=PI}
+N 2120 -150 2160 -150 {lab=PI}
+N 2160 -150 2320 -150 {lab=PI}
+N 2320 -150 2480 -150 {lab=PI}
+N 2480 -150 2640 -150 {lab=PI}
+N 2640 -150 2860 -150 {lab=PI}
+N 2860 -150 3020 -150 {lab=PI}
+N 3020 -150 3180 -150 {lab=PI}
+N 3180 -150 3340 -150 {lab=PI}
+C {lab_pin.sym} 2140 -180 0 0 {name=l77 lab=IREF}
+N 2140 -180 2200 -180 {lab=IREF}
+N 2200 -180 2360 -180 {lab=IREF}
+N 2360 -180 2520 -180 {lab=IREF}
+N 2520 -180 2680 -180 {lab=IREF}
+N 2680 -180 2900 -180 {lab=IREF}
+N 2900 -180 3060 -180 {lab=IREF}
+N 3060 -180 3220 -180 {lab=IREF}
+N 3220 -180 3380 -180 {lab=IREF}
+C {asap7/pfet.sym} 2180 -250 2 1 {name=N27 model=pmos_slvt l=60n nfin=8}
+C {lab_pin.sym} 2200 -280 0 1 {name=l78 lab=VDD}
+C {lab_pin.sym} 2200 -250 0 1 {name=l79 lab=VDD}
+N 2200 -220 2200 -180 {lab=IREF}
+N 2160 -250 2160 -150 {lab=PI}
+C {asap7/pfet.sym} 2340 -340 2 1 {name=N28 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 2360 -370 0 1 {name=l80 lab=VDD}
+C {lab_pin.sym} 2320 -340 0 0 {name=l81 lab=ICPB0}
+C {lab_pin.sym} 2360 -340 0 1 {name=l82 lab=VDD}
+N 2360 -310 2360 -280 {lab=SC0}
+C {asap7/pfet.sym} 2340 -250 2 1 {name=N29 model=pmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 2360 -250 0 1 {name=l83 lab=VDD}
+N 2360 -220 2360 -180 {lab=IREF}
+N 2320 -250 2320 -150 {lab=PI}
+C {asap7/pfet.sym} 2500 -340 2 1 {name=N30 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 2520 -370 0 1 {name=l84 lab=VDD}
+C {lab_pin.sym} 2480 -340 0 0 {name=l85 lab=ICPB1}
+C {lab_pin.sym} 2520 -340 0 1 {name=l86 lab=VDD}
+N 2520 -310 2520 -280 {lab=SC1}
+C {asap7/pfet.sym} 2500 -250 2 1 {name=N31 model=pmos_slvt l=60n nfin=2}
+C {lab_pin.sym} 2520 -250 0 1 {name=l87 lab=VDD}
+N 2520 -220 2520 -180 {lab=IREF}
+N 2480 -250 2480 -150 {lab=PI}
+C {asap7/pfet.sym} 2660 -340 2 1 {name=N32 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 2680 -370 0 1 {name=l88 lab=VDD}
+C {lab_pin.sym} 2640 -340 0 0 {name=l89 lab=ICPB2}
+C {lab_pin.sym} 2680 -340 0 1 {name=l90 lab=VDD}
+N 2680 -310 2680 -280 {lab=SC2}
+C {asap7/pfet.sym} 2660 -250 2 1 {name=N33 model=pmos_slvt l=60n nfin=4}
+C {lab_pin.sym} 2680 -250 0 1 {name=l91 lab=VDD}
+N 2680 -220 2680 -180 {lab=IREF}
+N 2640 -250 2640 -150 {lab=PI}
+C {asap7/pfet.sym} 2880 -460 2 1 {name=N34 model=pmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 2900 -490 0 1 {name=l92 lab=VDD}
+C {lab_pin.sym} 2860 -460 0 0 {name=l93 lab=FASTB}
+C {lab_pin.sym} 2900 -460 0 1 {name=l94 lab=VDD}
+N 2900 -430 2900 -400 {lab=SF}
+N 2900 -400 3060 -400 {lab=SF}
+N 3060 -400 3220 -400 {lab=SF}
+N 3220 -400 3380 -400 {lab=SF}
+N 2900 -400 2900 -280 {lab=SF}
+C {lab_pin.sym} 2980 -400 0 1 {name=l95 lab=SF}
+C {asap7/pfet.sym} 2880 -250 2 1 {name=N35 model=pmos_slvt l=60n nfin=28}
+C {lab_pin.sym} 2900 -250 0 1 {name=l96 lab=VDD}
+N 2900 -220 2900 -180 {lab=IREF}
+N 2860 -250 2860 -150 {lab=PI}
+C {asap7/pfet.sym} 3040 -340 2 1 {name=N36 model=pmos_rvt l=20n nfin=2}
+N 3060 -400 3060 -370 {lab=SF}
+C {lab_pin.sym} 3020 -340 0 0 {name=l97 lab=ICPB0}
+C {lab_pin.sym} 3060 -340 0 1 {name=l98 lab=VDD}
+N 3060 -310 3060 -280 {lab=SFC0}
+C {asap7/pfet.sym} 3040 -250 2 1 {name=N37 model=pmos_slvt l=60n nfin=3}
+C {lab_pin.sym} 3060 -250 0 1 {name=l99 lab=VDD}
+N 3060 -220 3060 -180 {lab=IREF}
+N 3020 -250 3020 -150 {lab=PI}
+C {asap7/pfet.sym} 3200 -340 2 1 {name=N38 model=pmos_rvt l=20n nfin=2}
+N 3220 -400 3220 -370 {lab=SF}
+C {lab_pin.sym} 3180 -340 0 0 {name=l100 lab=ICPB1}
+C {lab_pin.sym} 3220 -340 0 1 {name=l101 lab=VDD}
+N 3220 -310 3220 -280 {lab=SFC1}
+C {asap7/pfet.sym} 3200 -250 2 1 {name=N39 model=pmos_slvt l=60n nfin=7}
+C {lab_pin.sym} 3220 -250 0 1 {name=l102 lab=VDD}
+N 3220 -220 3220 -180 {lab=IREF}
+N 3180 -250 3180 -150 {lab=PI}
+C {asap7/pfet.sym} 3360 -340 2 1 {name=N40 model=pmos_rvt l=20n nfin=2}
+N 3380 -400 3380 -370 {lab=SF}
+C {lab_pin.sym} 3340 -340 0 0 {name=l103 lab=ICPB2}
+C {lab_pin.sym} 3380 -340 0 1 {name=l104 lab=VDD}
+N 3380 -310 3380 -280 {lab=SFC2}
+C {asap7/pfet.sym} 3360 -250 2 1 {name=N41 model=pmos_slvt l=60n nfin=14}
+C {lab_pin.sym} 3380 -250 0 1 {name=l105 lab=VDD}
+N 3380 -220 3380 -180 {lab=IREF}
+N 3340 -250 3340 -150 {lab=PI}
+T {one fin of the PI mirror is 0.21 uA at tt: 8 fins always on and 1, 2 and 4 fins by ICP give 1.76, 1.97, 2.17, 2.39 and 2.56 uA for codes 0 to 4 (2.5 uA times N/24 aimed)} 2120 -100 0 0 0.15 0.15 {}
+T {FAST: an 8-fin switch and 28 plus 3, 7 and 14 fins add three times as much again, 3.97 times at code 0 and 3.71 times at code 4 in all, into the pump's diode} 2120 -80 0 0 0.15 0.15 {}
+T {CONTROL INVERTERS} 120 240 0 0 0.3 0.3 {}
+C {asap7/pfet.sym} 180 330 2 1 {name=N42 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 200 300 0 1 {name=lc0a lab=VDD}
+C {lab_pin.sym} 200 330 0 1 {name=lc0b lab=VDD}
+C {asap7/nfet.sym} 180 430 0 0 {name=N43 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 200 460 0 1 {name=lc0c lab=VSS}
+C {lab_pin.sym} 200 430 0 1 {name=lc0d lab=VSS}
+N 200 360 200 380 {lab=PDB}
+N 200 380 200 400 {lab=PDB}
+N 200 380 260 380 {lab=PDB}
+C {lab_pin.sym} 260 380 0 1 {name=lc0e lab=PDB}
+N 160 330 160 380 {lab=PD}
+N 160 380 160 430 {lab=PD}
+N 120 380 160 380 {lab=PD}
+C {lab_pin.sym} 120 380 0 0 {name=lc0f lab=PD}
+C {asap7/pfet.sym} 360 330 2 1 {name=N44 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 380 300 0 1 {name=lc1a lab=VDD}
+C {lab_pin.sym} 380 330 0 1 {name=lc1b lab=VDD}
+C {asap7/nfet.sym} 360 430 0 0 {name=N45 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 380 460 0 1 {name=lc1c lab=VSS}
+C {lab_pin.sym} 380 430 0 1 {name=lc1d lab=VSS}
+N 380 360 380 380 {lab=FASTB}
+N 380 380 380 400 {lab=FASTB}
+N 380 380 440 380 {lab=FASTB}
+C {lab_pin.sym} 440 380 0 1 {name=lc1e lab=FASTB}
+N 340 330 340 380 {lab=FAST}
+N 340 380 340 430 {lab=FAST}
+N 300 380 340 380 {lab=FAST}
+C {lab_pin.sym} 300 380 0 0 {name=lc1f lab=FAST}
+C {asap7/pfet.sym} 540 330 2 1 {name=N46 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 560 300 0 1 {name=lc2a lab=VDD}
+C {lab_pin.sym} 560 330 0 1 {name=lc2b lab=VDD}
+C {asap7/nfet.sym} 540 430 0 0 {name=N47 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 560 460 0 1 {name=lc2c lab=VSS}
+C {lab_pin.sym} 560 430 0 1 {name=lc2d lab=VSS}
+N 560 360 560 380 {lab=ICPB0}
+N 560 380 560 400 {lab=ICPB0}
+N 560 380 620 380 {lab=ICPB0}
+C {lab_pin.sym} 620 380 0 1 {name=lc2e lab=ICPB0}
+N 520 330 520 380 {lab=ICP0}
+N 520 380 520 430 {lab=ICP0}
+N 480 380 520 380 {lab=ICP0}
+C {lab_pin.sym} 480 380 0 0 {name=lc2f lab=ICP0}
+C {asap7/pfet.sym} 720 330 2 1 {name=N48 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 740 300 0 1 {name=lc3a lab=VDD}
+C {lab_pin.sym} 740 330 0 1 {name=lc3b lab=VDD}
+C {asap7/nfet.sym} 720 430 0 0 {name=N49 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 740 460 0 1 {name=lc3c lab=VSS}
+C {lab_pin.sym} 740 430 0 1 {name=lc3d lab=VSS}
+N 740 360 740 380 {lab=ICPB1}
+N 740 380 740 400 {lab=ICPB1}
+N 740 380 800 380 {lab=ICPB1}
+C {lab_pin.sym} 800 380 0 1 {name=lc3e lab=ICPB1}
+N 700 330 700 380 {lab=ICP1}
+N 700 380 700 430 {lab=ICP1}
+N 660 380 700 380 {lab=ICP1}
+C {lab_pin.sym} 660 380 0 0 {name=lc3f lab=ICP1}
+C {asap7/pfet.sym} 900 330 2 1 {name=N50 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 920 300 0 1 {name=lc4a lab=VDD}
+C {lab_pin.sym} 920 330 0 1 {name=lc4b lab=VDD}
+C {asap7/nfet.sym} 900 430 0 0 {name=N51 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 920 460 0 1 {name=lc4c lab=VSS}
+C {lab_pin.sym} 920 430 0 1 {name=lc4d lab=VSS}
+N 920 360 920 380 {lab=ICPB2}
+N 920 380 920 400 {lab=ICPB2}
+N 920 380 980 380 {lab=ICPB2}
+C {lab_pin.sym} 980 380 0 1 {name=lc4e lab=ICPB2}
+N 880 330 880 380 {lab=ICP2}
+N 880 380 880 430 {lab=ICP2}
+N 840 380 880 380 {lab=ICP2}
+C {lab_pin.sym} 840 380 0 0 {name=lc4f lab=ICP2}
+C {lab_pin.sym} 1900 -200 0 1 {name=l106 lab=VBP}
+C {lab_pin.sym} 1340 -110 0 1 {name=l107 lab=SV}
+C {lab_pin.sym} 1900 -110 0 1 {name=l108 lab=SQ}
+C {lab_pin.sym} 200 -30 0 1 {name=l109 lab=RS}
+C {lab_pin.sym} 1040 -50 0 1 {name=l110 lab=SPR}
+C {lab_pin.sym} 1340 -50 0 1 {name=l111 lab=SW}
+C {lab_pin.sym} 1900 -50 0 1 {name=l112 lab=SQW}
+C {lab_pin.sym} 2360 -295 0 1 {name=l113 lab=SC0}
+C {lab_pin.sym} 2520 -295 0 1 {name=l114 lab=SC1}
+C {lab_pin.sym} 2680 -295 0 1 {name=l115 lab=SC2}
+C {lab_pin.sym} 3060 -295 0 1 {name=l116 lab=SFC0}
+C {lab_pin.sym} 3220 -295 0 1 {name=l117 lab=SFC1}
+C {lab_pin.sym} 3380 -295 0 1 {name=l118 lab=SFC2}
