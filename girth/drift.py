@@ -1,0 +1,293 @@
+import math
+import os
+import re
+import sys
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
+
+import numpy as np
+
+from girth import measure, spice
+
+TARGET = 6.0e9
+WINDOW = (0.20, 0.45)
+MIDDLE = 0.325
+SUPPLY_LOW = 0.665
+SUPPLY_HIGH = 0.735
+HOT = 125.0
+COLD = -40.0
+BANDS = 32
+
+# RUN TIMING
+# The bias and the band capacitor plates settle within about 2 ns of the supply ramp, and
+# the window that follows holds at least three periods of the slowest band.
+SETTLE = 2.5e-9
+MEASURE = 1.6e-9
+STEP = 2e-12
+WORKERS = 2
+
+
+# MEASUREMENTS
+
+def ring_frequency(time, node, supply, start=SETTLE, minimum_edges=4):
+    """Mean frequency (Hz) of the NODE rises after start, at half the supply."""
+    edges = measure.crossings(time, node, supply / 2, "rise")
+    edges = edges[edges >= start]
+    if edges.size < minimum_edges:
+        raise measure.MeasureError(
+            f"{edges.size} NODE rises after {start:.3e} s, at least {minimum_edges} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def choose_band(frequency_of, target=TARGET, bands=BANDS):
+    """Band that the band search picks for target: successive approximation, then the
+    neighbour across the target, the nearer of the two winning.
+
+    frequency_of(band) gives the ring frequency at mid-window and must rise with the band.
+    """
+    bits = int(math.log2(bands))
+    if 2 ** bits != bands:
+        raise measure.MeasureError(f"{bands} bands is not a power of two")
+    seen = {}
+
+    def measured(band):
+        if band not in seen:
+            value = float(frequency_of(band))
+            if not (math.isfinite(value) and value > 0):
+                raise measure.MeasureError(f"band {band}: frequency {value!r}")
+            seen[band] = value
+        return seen[band]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | (1 << bit)
+        if measured(trial) <= target:
+            code = trial
+    neighbour = code + 1 if measured(code) <= target else code - 1
+    if 0 <= neighbour < bands:
+        if abs(measured(neighbour) - target) < abs(measured(code) - target):
+            code = neighbour
+    ordered = sorted(seen)
+    values = [seen[band] for band in ordered]
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise measure.MeasureError(f"frequency does not rise with the band: {seen}")
+    return code, seen
+
+
+def vctrl_for(points, target=TARGET):
+    """VCTRL (V) at which the frequency reaches target, from (vctrl, frequency) points.
+
+    Linear between the two points that bracket the target, and linear from the nearest
+    end pair outside them.
+    """
+    points = sorted((float(v), float(f)) for v, f in points)
+    if len(points) < 2:
+        raise measure.MeasureError(f"{len(points)} points, at least 2 needed")
+    vctrl = np.array([v for v, _ in points])
+    frequency = np.array([f for _, f in points])
+    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
+        raise measure.MeasureError("a point is not finite")
+    if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasureError(f"frequency must rise with VCTRL: {points}")
+    index = int(np.searchsorted(frequency, target))
+    index = min(max(index, 1), len(points) - 1)
+    v1, v2 = vctrl[index - 1], vctrl[index]
+    f1, f2 = frequency[index - 1], frequency[index]
+    return float(v1 + (target - f1) * (v2 - v1) / (f2 - f1))
+
+
+def margin_mv(vctrls, window=WINDOW):
+    """Least distance (mV) of the VCTRLs inside the window, negative outside it."""
+    vctrls = [float(v) for v in vctrls]
+    if not vctrls or not all(math.isfinite(v) for v in vctrls):
+        raise measure.MeasureError(f"VCTRLs {vctrls!r}")
+    low, high = window
+    if not high > low:
+        raise measure.MeasureError(f"window {window!r}")
+    return 1e3 * min(min(v - low, high - v) for v in vctrls)
+
+
+def pushing_pct_per_v(frequency_low, frequency_high, supply_low=SUPPLY_LOW,
+                      supply_high=SUPPLY_HIGH, reference=TARGET):
+    """Frequency change per volt of supply, in % of the reference frequency."""
+    values = [frequency_low, frequency_high, supply_low, supply_high, reference]
+    if not all(math.isfinite(v) for v in values) or frequency_low <= 0 or frequency_high <= 0:
+        raise measure.MeasureError(f"pushing from {values!r}")
+    if not supply_high > supply_low:
+        raise measure.MeasureError(f"supplies {supply_low} and {supply_high} V")
+    return 100 * (frequency_high - frequency_low) / reference / (supply_high - supply_low)
+
+
+# RING DECK
+
+def deck(corner, band, vctrl, supply, temp):
+    """The ring with its bias, buffer and loads at a supply and temperature of its own.
+
+    The header's .temp is overridden by the later .temp line, and the supply comes from the
+    parameter supply, not from the header's vdd.
+    """
+    bits = [(band >> bit) & 1 for bit in range(5)]
+    stop = SETTLE + MEASURE
+    ramp = "0 0 100p {supply}"
+    bands = "\n".join(f"vband{bit} band{bit} 0 pwl(0 0 100p {{supply*{level}}})"
+                      for bit, level in enumerate(bits))
+    return f"""girth-lock ring, band {band}, VCTRL {vctrl:.4f} V, {supply} V, {temp:g} C
+{corner.preamble()}
+.temp {temp:g}
+.param supply={supply}
+
+* SUPPLIES
+vring vddr 0 pwl({ramp})
+vbias vddb 0 pwl({ramp})
+vbuffer vddo 0 pwl({ramp})
+vdrivers vdda 0 pwl({ramp})
+vloads vddd 0 pwl({ramp})
+
+* CONTROLS
+vctrl vctrl_source 0 {vctrl:.6f}
+rctrl vctrl_source vctrl 1k
+vpd pd 0 0
+vfast fast 0 0
+vicp0 icp0 0 0
+vicp1 icp1 0 0
+vicp2 icp2 0 0
+{bands}
+
+* DRIVERS
+.subckt drift_inverter a y vdd vss nn=3 np=3
+Nn y a vss vss nmos_rvt l=20n nfin={{nn}}
+Np y a vdd vdd pmos_rvt l=20n nfin={{np}}
+C1 y vss {{0.5f*cscale*wirescale}}
+.ends drift_inverter
+ven en_source 0 pwl(0 0 150p 0 165p {{supply}})
+xen1 en_source en_inverted vdda 0 drift_inverter nn=2 np=2
+xen2 en_inverted en vdda 0 drift_inverter nn=4 np=6
+vpulse pulse_source 0 0
+xpulse1 pulse_source pulse_inverted vdda 0 drift_inverter nn=2 np=3
+xpulse2 pulse_inverted pulse vdda 0 drift_inverter nn=4 np=6
+
+* RING, BIAS AND BUFFER
+xbias vctrl pd fast icp0 icp1 icp2 vbn vbp iref vpre vddb 0 bias
+xring vbn vbp band0 band1 band2 band3 band4 pulse en node clk vddr 0 ring_osc
+xbuffer clk en out vddo 0 out_buffer
+Niref iref iref iref_switch 0 nmos_rvt l=80n nfin=12
+Niref_switch iref_switch vdda 0 0 nmos_rvt l=20n nfin=4
+ctree out 0 {{50f*cscale}}
+
+* LOADS
+* The divider and the counter are held in reset, as in the ring bench.
+vrstn rstn 0 0
+vnsel0 nsel0 0 0
+vnsel1 nsel1 0 0
+vnsel2 nsel2 0 pwl({ramp})
+vpref pref 0 0
+xdivider clk rstn half half_b vddd 0 tspc_div2
+xcounter half nsel0 nsel1 nsel2 rstn node win divclk state0 state1 state2 vddd 0 counter
+xpfd pref node win en up up_b dn dn_b vddd 0 pfd
+
+* WIRES BETWEEN BLOCKS
+{wires()}
+
+.options method=trap
+.tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e} uic
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata node.dat v(node)
+echo DONE
+.endc
+.end
+"""
+
+
+def wires():
+    nets = ["vctrl", "vbn", "vbp", "iref", "vpre", "pulse", "en", "node", "clk", "out", "half",
+            "half_b", "win", "divclk", "up", "up_b", "dn", "dn_b"]
+    return "\n".join(f"cwire_{net} {net} 0 {{1f*cscale*wirescale}}" for net in nets)
+
+
+class Ring:
+    """Ring runs at one corner, each simulated once however many searches ask for it."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.runs = {}
+        self.lock = threading.Lock()
+
+    def frequency(self, band, vctrl, supply, temp):
+        key = (band, round(vctrl, 6), supply, temp)
+        with self.lock:
+            future = self.runs.get(key)
+            owner = future is None
+            if owner:
+                future = self.runs[key] = Future()
+        if owner:
+            try:
+                future.set_result(self.simulate(*key))
+            except BaseException as error:
+                future.set_exception(error)
+        return future.result()
+
+    def simulate(self, band, vctrl, supply, temp):
+        name = f"b{band:02d}_{vctrl * 1e3:.1f}mv_{supply * 1e3:.0f}mv_{temp:+.0f}c"
+        text = deck(self.corner, band, vctrl, supply, temp)
+        folder, log = spice.run_deck(self.corner.folder, name, text)
+        temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+        if temps != {float(temp)}:
+            raise spice.SimulationError(f"{name}: ran at {sorted(temps)} C, not at {temp:g} C")
+        waves = measure.read_wrdata(folder / "node.dat", ["v(node)"])
+        return ring_frequency(waves["time"], waves["v(node)"], supply)
+
+
+# SEARCHES
+
+def calibrate_and_check(ring, calibration, check):
+    """Band chosen at one supply and temperature, VCTRL for the target at the other."""
+    band, _ = choose_band(lambda trial: ring.frequency(trial, MIDDLE, *calibration))
+    points = {v: ring.frequency(band, v, *check) for v in (WINDOW[0], MIDDLE, WINDOW[1])}
+    estimate = vctrl_for(points.items())
+    refine = min(max(estimate, WINDOW[0] - 0.1), WINDOW[1] + 0.1)
+    if all(abs(refine - v) > 2e-3 for v in points):
+        points[refine] = ring.frequency(band, refine, *check)
+    return band, vctrl_for(points.items())
+
+
+def pushing(ring):
+    """Pushing at the 6 GHz point of the corner's own supply and temperature."""
+    nominal = (ring.corner.vdd, ring.corner.temp)
+    band, vctrl = calibrate_and_check(ring, nominal, nominal)
+    low = ring.frequency(band, vctrl, SUPPLY_LOW, ring.corner.temp)
+    high = ring.frequency(band, vctrl, SUPPLY_HIGH, ring.corner.temp)
+    return band, vctrl, pushing_pct_per_v(low, high)
+
+
+def main():
+    try:
+        ring = Ring(spice.Corner())
+        low_hot = (SUPPLY_LOW, HOT)
+        high_cold = (SUPPLY_HIGH, COLD)
+        with ThreadPoolExecutor(WORKERS) as pool:
+            hot_first = pool.submit(calibrate_and_check, ring, low_hot, high_cold)
+            cold_first = pool.submit(calibrate_and_check, ring, high_cold, low_hot)
+            nominal = pool.submit(pushing, ring)
+            band_hot, vctrl_cold = hot_first.result()
+            band_cold, vctrl_hot = cold_first.result()
+            band_6g, vctrl_6g, push = nominal.result()
+    except (spice.SimulationError, measure.MeasureError) as error:
+        print(f"drift bench at {os.environ.get('SIGNOFF_CORNER', '?')}: {error}")
+        return 1
+    print(f"band_low_hot = {band_hot}")
+    print(f"vctrl_high_cold = {vctrl_cold:.4f}")
+    print(f"band_high_cold = {band_cold}")
+    print(f"vctrl_low_hot = {vctrl_hot:.4f}")
+    print(f"band_6g = {band_6g}")
+    print(f"vctrl_6g = {vctrl_6g:.4f}")
+    print(f"margin_mv = {margin_mv([vctrl_cold, vctrl_hot]):.2f}")
+    print(f"pushing_pct_per_v = {push:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

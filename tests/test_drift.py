@@ -1,0 +1,155 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from girth.drift import choose_band, margin_mv, pushing_pct_per_v, ring_frequency, vctrl_for
+from girth.measure import MeasureError, read_wrdata
+
+CASES = Path(__file__).parent / "cases"
+
+
+def table(start=3.0e9, ratio=1.04, bands=32):
+    return {band: start * ratio ** band for band in range(bands)}
+
+
+# RING FREQUENCY
+
+def test_ring_frequency_of_square_wave():
+    time = np.linspace(0, 4e-9, 8001)
+    node = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 5.2e9 * time + 0.3))
+    assert ring_frequency(time, node, 0.7, start=1e-9) == pytest.approx(5.2e9, rel=2e-3)
+
+
+def test_ring_frequency_ignores_the_start_up():
+    time = np.linspace(0, 4e-9, 8001)
+    fast = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 9e9 * time))
+    slow = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 4e9 * time))
+    node = np.where(time < 1.5e-9, fast, slow)
+    assert ring_frequency(time, node, 0.7, start=1.6e-9) == pytest.approx(4e9, rel=5e-3)
+
+
+def test_ring_frequency_from_file():
+    data = read_wrdata(CASES / "drift_node.txt", ["v(node)"])
+    assert ring_frequency(data["time"], data["v(node)"], 0.7, start=0.5e-9) == pytest.approx(
+        6.0e9, rel=1e-3)
+
+
+def test_ring_frequency_needs_edges():
+    time = np.linspace(0, 4e-9, 4001)
+    node = 0.35 + 0.35 * np.sign(np.sin(2 * np.pi * 1e9 * time))
+    with pytest.raises(MeasureError):
+        ring_frequency(time, node, 0.7, start=2.5e-9)
+
+
+def test_ring_frequency_rejects_garbled_time():
+    time = np.array([0, 1e-10, 0.5e-10, 2e-10])
+    with pytest.raises(MeasureError):
+        ring_frequency(time, np.zeros(4), 0.7, start=0)
+
+
+# BAND CHOICE
+
+def test_choose_band_nearer_from_below():
+    frequencies = table()
+    target = frequencies[20] * 1.01
+    band, seen = choose_band(frequencies.__getitem__, target)
+    assert band == 20
+    assert 21 in seen
+
+
+def test_choose_band_nearer_from_above():
+    frequencies = table()
+    target = frequencies[21] / 1.01
+    band, _ = choose_band(frequencies.__getitem__, target)
+    assert band == 21
+
+
+def test_choose_band_at_the_ends():
+    frequencies = table()
+    assert choose_band(frequencies.__getitem__, 1e9)[0] == 0
+    assert choose_band(frequencies.__getitem__, 50e9)[0] == 31
+
+
+def test_choose_band_uses_few_runs():
+    calls = []
+
+    def frequency_of(band):
+        calls.append(band)
+        return table()[band]
+
+    choose_band(frequency_of, table()[13] * 1.005)
+    assert len(calls) == len(set(calls)) <= 7
+
+
+def test_choose_band_rejects_falling_frequency():
+    frequencies = table()
+    with pytest.raises(MeasureError):
+        choose_band(lambda band: frequencies[31 - band], frequencies[15])
+
+
+def test_choose_band_rejects_garbled_frequency():
+    with pytest.raises(MeasureError):
+        choose_band(lambda band: math.nan, 6e9)
+
+
+# VCTRL FOR THE TARGET
+
+def test_vctrl_for_inside():
+    points = [(0.2, 5.5e9), (0.325, 5.875e9), (0.45, 6.5e9)]
+    assert vctrl_for(points, 6.0e9) == pytest.approx(0.35, abs=1e-9)
+    assert vctrl_for(points, 5.6e9) == pytest.approx(0.2 + 0.125 * 0.1 / 0.375, abs=1e-9)
+
+
+def test_vctrl_for_either_order():
+    points = [(0.2, 5.6e9), (0.325, 5.9e9), (0.45, 6.3e9)]
+    assert vctrl_for(points) == pytest.approx(vctrl_for(points[::-1]))
+    assert vctrl_for(points) == pytest.approx(0.325 + 0.125 * 0.1 / 0.4)
+
+
+def test_vctrl_for_outside_extrapolates():
+    points = [(0.2, 5.0e9), (0.325, 5.25e9), (0.45, 5.5e9)]
+    assert vctrl_for(points, 6.0e9) == pytest.approx(0.70)
+    assert vctrl_for(points, 4.5e9) == pytest.approx(-0.05)
+
+
+def test_vctrl_for_rejects_falling_or_short():
+    with pytest.raises(MeasureError):
+        vctrl_for([(0.2, 6.5e9), (0.45, 5.5e9)])
+    with pytest.raises(MeasureError):
+        vctrl_for([(0.2, 6.5e9)])
+    with pytest.raises(MeasureError):
+        vctrl_for([(0.2, 5.5e9), (0.45, math.inf)])
+
+
+# MARGIN AND PUSHING
+
+def test_margin_takes_the_worst_in_either_order():
+    assert margin_mv([0.25, 0.43]) == pytest.approx(20.0)
+    assert margin_mv([0.43, 0.25]) == pytest.approx(20.0)
+    assert margin_mv([0.30, 0.21]) == pytest.approx(10.0)
+
+
+def test_margin_is_negative_outside():
+    assert margin_mv([0.30, 0.47]) == pytest.approx(-20.0)
+    assert margin_mv([0.18, 0.30]) == pytest.approx(-20.0)
+
+
+def test_margin_rejects_garbled():
+    with pytest.raises(MeasureError):
+        margin_mv([])
+    with pytest.raises(MeasureError):
+        margin_mv([0.3, math.nan])
+
+
+def test_pushing_sign_and_size():
+    assert pushing_pct_per_v(5.9e9, 6.1e9) == pytest.approx(100 * 0.2 / 6.0 / 0.07)
+    assert pushing_pct_per_v(6.1e9, 5.9e9) == pytest.approx(-100 * 0.2 / 6.0 / 0.07)
+
+
+def test_pushing_rejects_garbled():
+    with pytest.raises(MeasureError):
+        pushing_pct_per_v(math.nan, 6e9)
+    with pytest.raises(MeasureError):
+        pushing_pct_per_v(5.9e9, 6.1e9, 0.735, 0.665)
