@@ -1,7 +1,7 @@
 girth-lock ring oscillator with its bias and real loads: bands, fine range and injection
 .include $ROOT/spice/globals.sp
 
-.param band=0 vc=0.325 tp=100n rnudge=1e15
+.param band=0 vc=0.325 vc2=0.325 tswitch=100n tp=100n
 .param b0={band-2*floor(band/2)}
 .param b1={floor(band/2)-2*floor(band/4)}
 .param b2={floor(band/4)-2*floor(band/8)}
@@ -17,30 +17,29 @@ C1 Y VSS {0.5f*cscale*wirescale}
 .ends
 
 * SUPPLIES
-Vring vddr 0 {vdd}
-Vbias vddb 0 {vdd}
-Vbuf vddo 0 {vdd}
-Vaux vdda 0 {vdd}
+* Every supply ramps up from zero and every transient starts with uic. At -40 C the operating
+* point fails on nodes held only by off devices.
+Vring vddr 0 pwl(0 0 100p {vdd})
+Vbias vddb 0 pwl(0 0 100p {vdd})
+Vbuf vddo 0 pwl(0 0 100p {vdd})
+Vaux vdda 0 pwl(0 0 100p {vdd})
 
 * CONTROLS
-Vctrl vctrl_src 0 {vc}
+Vctrl vctrl_src 0 pwl(0 {vc} {tswitch} {vc} {tswitch+50p} {vc2})
 Rctrl vctrl_src vctrl 1k
-* The kit models at -40 C sometimes reach NaN in the operating point. A failed run is repeated with
-* this shunt lowered, which moves VCTRL by microvolts at most but changes the Newton path.
-Rnudge vctrl 0 {rnudge}
 Vpd pd 0 0
 Vfast fast 0 0
 Vicp0 icp0 0 0
 Vicp1 icp1 0 0
 Vicp2 icp2 0 0
-Vband0 band0 0 {vdd*b0}
-Vband1 band1 0 {vdd*b1}
-Vband2 band2 0 {vdd*b2}
-Vband3 band3 0 {vdd*b3}
-Vband4 band4 0 {vdd*b4}
+Vband0 band0 0 pwl(0 0 100p {vdd*b0})
+Vband1 band1 0 pwl(0 0 100p {vdd*b1})
+Vband2 band2 0 pwl(0 0 100p {vdd*b2})
+Vband3 band3 0 pwl(0 0 100p {vdd*b3})
+Vband4 band4 0 pwl(0 0 100p {vdd*b4})
 
 * ENABLE AND PULSE DRIVERS
-Ven en_src 0 pwl(0 0 10p 0 25p {vdd})
+Ven en_src 0 pwl(0 0 150p 0 165p {vdd})
 Xen1 en_src en_b vdda 0 load_inv nn=2 np=2
 Xen2 en_b en vdda 0 load_inv nn=4 np=6
 Vpulse pulse_src 0 pwl(0 0 {tp} 0 {tp+15p} {vdd} {tp+25p} {vdd} {tp+40p} 0)
@@ -54,13 +53,15 @@ Xbuf clk en out vddo 0 out_buffer
 Niref iref iref 0 0 nmos_rvt l=40n nfin=2
 
 * LOADS
-* The divider, the counter and the PFD run as in the loop. PREF is held low, so the PFD only
-* loads NODE through its gate.
-Vdiv vddd 0 {vdd}
-Vrstn rstn 0 {vdd}
+* The divider, the counter and the PFD load the taps as in the loop. RSTN holds the divider and
+* the counter in reset: a running counter moves the ring by less than 0.02% at ff and -40 C but
+* triples the time of every run and stalls trap there. PREF is held low, so the PFD only loads
+* NODE through its gate.
+Vdiv vddd 0 pwl(0 0 100p {vdd})
+Vrstn rstn 0 0
 Vnsel0 nsel0 0 0
 Vnsel1 nsel1 0 0
-Vnsel2 nsel2 0 {vdd}
+Vnsel2 nsel2 0 pwl(0 0 100p {vdd})
 Vpref pref 0 0
 Xdiv clk rstn half halfb vddd 0 tspc_div2
 Xcount half nsel0 nsel1 nsel2 rstn node win divclk state0 state1 state2 vddd 0 counter
@@ -87,9 +88,7 @@ Cw_upb upb 0 {1f*cscale*wirescale}
 Cw_dn dn 0 {1f*cscale*wirescale}
 Cw_dnb dnb 0 {1f*cscale*wirescale}
 
-* At -40 C the kit models reach NaN in the operating point on nodes held only by off devices
-* (series switches, band capacitor plates), so every node gets a 10 GOhm shunt.
-.options klu rshunt=1e10
+.options method=trap
 
 .control
 set noaskquit
@@ -99,26 +98,16 @@ set noaskquit
 let failed = 0
 let vhalf = 0
 let b = 0
-let s = 0
-let vcs = 0
 let tstop = 0
-let step = 0
-let done = 0
-let needed = 0
-let tlast = 0
-let attempt = 0
-let rn = 0
-let nudges = vector(4)
-let nudges[0] = 1e15
-let nudges[1] = 1e12
-let nudges[2] = 3e11
-let nudges[3] = 1e11
-let overlap = 1e9
-let fine = 1e9
+let tswitch = 0
+let thigh = 0
 let band6 = -1
 let vbest = 0
-let best = 1e9
-let kvco = 0
+let step = 2e-12
+let needed = 0
+let tlast = 0
+let overlap = 1e9
+let fine = 1e9
 let tref0 = 0
 let tref1 = 0
 let tref5 = 0
@@ -138,77 +127,93 @@ let tsrc = 0
 let flo = vector(32)
 let fmid = vector(32)
 let fhi = vector(32)
+let targets = vector(2)
+let targets[0] = 6
+let targets[1] = 4
+let found_band = vector(2) - 1
+let found_vctrl = vector(2)
+let found_kvco = vector(2)
+let found_fine = vector(2)
+
+* The bias and the band capacitor plates settle within about 2 ns of the supply ramp, and the
+* ring within 1 ns of a step on VCTRL, so NODE is timed from those points on.
+let tsettle = 2.5e-9
+let tsweep = 2.0e-9
+let tstep = 1.0e-9
 
 * BAND SWEEP
-* Each run is cut to about five periods, estimated from the band below. The mid-window point is
-* run only where a band reaches 6 GHz, elsewhere the mean of the window ends stands in for it.
-let vgrid = vector(3)
-let vgrid[0] = 0.2
-let vgrid[1] = 0.45
-let vgrid[2] = 0.325
-let festimate = vector(3) * 0 + 1.2
+* One run a band holds VCTRL at the bottom of the window for four periods after settling,
+* then steps it to the top. Each stretch is cut to about four periods, estimated from the
+* band below. The mid-window point is run only where a band reaches 4 or 6 GHz, elsewhere
+* the mean of the window ends stands in for it.
+let festimate = vector(3) * 0 + 1.5
 let b = 0
 while b < 32
   alterparam band = $&b
-  let s = 0
-  while s < 3
+  let tswitch = tsweep + 3.6 / (festimate[0] * 1e9)
+  let tstop = tswitch + tstep + 3.6 / (festimate[1] * 1e9)
+  alterparam vc = 0.2
+  alterparam vc2 = 0.45
+  alterparam tswitch = $&tswitch
+  let tlast = 0
+  reset
+  tran $&step $&tstop 0 $&step uic
+  let tlast = time[length(time) - 1]
+  if tlast < 0.999 * tstop
+    echo "band $&b: transient stopped at $&tlast"
+    quit 1
+  end
+  let vhalf = v(vddr)[length(time) - 1] / 2
+  let thigh = tswitch + tstep
+  let ta = -1
+  let tb = -1
+  let tc = -1
+  let tdd = -1
+  meas tran ta when v(node)=$&vhalf rise=1 td=$&tsweep
+  meas tran tb when v(node)=$&vhalf rise=4 td=$&tsweep
+  meas tran tc when v(node)=$&vhalf rise=1 td=$&thigh
+  meas tran tdd when v(node)=$&vhalf rise=4 td=$&thigh
+  if ta < 0 or tb < 0 or tc < 0 or tdd < 0 or tb > tswitch
+    echo "band $&b: no clean NODE periods"
+    let failed = 1
+  else
+    let flo[b] = 3 / (tb - ta) / 1e9
+    let fhi[b] = 3 / (tdd - tc) / 1e9
+    let festimate[0] = 0.9 * flo[b]
+    let festimate[1] = 0.9 * fhi[b]
+  end
+  let needed = 0
+  if flo[b] < 6.5 and fhi[b] > 5.5
     let needed = 1
-    if s = 2
-      let needed = 0
-      if flo[b] < 6.5 and fhi[b] > 5.5
-        let needed = 1
-      end
+  end
+  if flo[b] < 4.4 and fhi[b] > 3.6
+    let needed = 1
+  end
+  if needed > 0
+    alterparam vc = 0.325
+    alterparam vc2 = 0.325
+    alterparam tswitch = 100n
+    let tstop = tsweep + 4.8 / (festimate[0] * 1e9)
+    let tlast = 0
+    reset
+    tran $&step $&tstop 0 $&step uic
+    let tlast = time[length(time) - 1]
+    if tlast < 0.999 * tstop
+      echo "band $&b: mid-window transient stopped at $&tlast"
+      quit 1
     end
-    if needed > 0
-      let vcs = vgrid[s]
-      alterparam vc = $&vcs
-      let tstop = 0.1e-9 + 4.8 / (festimate[s] * 1e9)
-      let step = 2e-12
-      let attempt = 0
-      let done = 0
-      while done < 1
-        let rn = nudges[attempt]
-        alterparam rnudge = $&rn
-        let tlast = 0
-        reset
-        tran $&step $&tstop 0 $&step
-        let tlast = time[length(time) - 1]
-        if tlast > 0.999 * tstop
-          let done = 1
-        else
-          let attempt = attempt + 1
-          if attempt > 3
-            echo "band $&b vctrl $&vcs: transient failed"
-            quit 1
-          end
-          let step = step * 2 / 3
-        end
-      end
-      let vhalf = v(vddr)[0] / 2
-      let ta = -1
-      let tb = -1
-      meas tran ta when v(node)=$&vhalf rise=2
-      meas tran tb when v(node)=$&vhalf rise=4
-      if ta < 0 or tb < 0
-        echo "band $&b vctrl $&vcs: no clean NODE period"
-        let failed = 1
-      else
-        let f = 2 / (tb - ta) / 1e9
-        let festimate[s] = 0.9 * f
-        if s = 0
-          let flo[b] = f
-        end
-        if s = 1
-          let fhi[b] = f
-        end
-        if s = 2
-          let fmid[b] = f
-        end
-      end
+    let ta = -1
+    let tb = -1
+    meas tran ta when v(node)=$&vhalf rise=1 td=$&tsweep
+    meas tran tb when v(node)=$&vhalf rise=4 td=$&tsweep
+    if ta < 0 or tb < 0
+      echo "band $&b: no clean NODE period at mid-window"
+      let failed = 1
     else
-      let fmid[b] = (flo[b] + fhi[b]) / 2
+      let fmid[b] = 3 / (tb - ta) / 1e9
     end
-    let s = s + 1
+  else
+    let fmid[b] = (flo[b] + fhi[b]) / 2
   end
   let fa = flo[b]
   let fb = fmid[b]
@@ -245,62 +250,64 @@ while b < 32
   let b = b + 1
 end
 
-* BAND AT 6 GHZ
-let b = 0
-while b < 32
-  if flo[b] <= 6 and fhi[b] >= 6
-    if fmid[b] >= 6
-      let slope = (fmid[b] - flo[b]) / 0.125
-      let vtry = 0.2 + (6 - flo[b]) / slope
-    else
-      let slope = (fhi[b] - fmid[b]) / 0.125
-      let vtry = 0.325 + (6 - fmid[b]) / slope
+* BANDS AT 6 AND 4 GHZ
+* The band whose VCTRL for the target lies nearest mid-window, as the band search picks it.
+let tg = 0
+while tg < 2
+  let goal = targets[tg]
+  let best = 1e9
+  let b = 0
+  while b < 32
+    if flo[b] <= goal and fhi[b] >= goal
+      if fmid[b] >= goal
+        let slope = (fmid[b] - flo[b]) / 0.125
+        let vtry = 0.2 + (goal - flo[b]) / slope
+      else
+        let slope = (fhi[b] - fmid[b]) / 0.125
+        let vtry = 0.325 + (goal - fmid[b]) / slope
+      end
+      let distance = abs(vtry - 0.325)
+      if distance < best
+        let best = distance
+        let found_band[tg] = b
+        let found_vctrl[tg] = vtry
+        let found_kvco[tg] = slope
+        let found_fine[tg] = 100 * (fhi[b] - flo[b]) / fmid[b]
+      end
     end
-    let distance = abs(vtry - 0.325)
-    if distance < best
-      let best = distance
-      let band6 = b
-      let vbest = vtry
-      let kvco = slope
-    end
+    let b = b + 1
   end
-  let b = b + 1
+  if found_band[tg] < 0
+    echo "ring bench: no band contains $&goal GHz"
+    quit 1
+  end
+  let tg = tg + 1
 end
-if band6 < 0
-  echo "ring bench: no band contains 6.0 GHz"
-  quit 1
-end
+let band6 = found_band[0]
+let vbest = found_vctrl[0]
 
 * FREE RUN AT 6 GHZ
 alterparam band = $&band6
 alterparam vc = $&vbest
+alterparam vc2 = $&vbest
+alterparam tswitch = 100n
 alterparam tp = 100n
-let attempt = 0
-let done = 0
-while done < 1
-  let rn = nudges[attempt]
-  alterparam rnudge = $&rn
-  let tlast = 0
-  reset
-  tran 1.5p 1.3n 0 1.5p
-  let tlast = time[length(time) - 1]
-  if tlast > 1.299e-9
-    let done = 1
-  else
-    let attempt = attempt + 1
-    if attempt > 3
-      echo "ring bench: free run at 6 GHz failed"
-      quit 1
-    end
-  end
+let tstop = tsettle + 1.3e-9
+let tlast = 0
+reset
+tran 1.5p $&tstop 0 1.5p uic
+let tlast = time[length(time) - 1]
+if tlast < 0.999 * tstop
+  echo "ring bench: free run at 6 GHz stopped at $&tlast"
+  quit 1
 end
-let vhalf = v(vddr)[0] / 2
+let vhalf = v(vddr)[length(time) - 1] / 2
 let t0 = -1
 let t1 = -1
 let t5 = -1
-meas tran t0 when v(node)=$&vhalf rise=3
-meas tran t1 when v(node)=$&vhalf rise=4
-meas tran t5 when v(node)=$&vhalf rise=7
+meas tran t0 when v(node)=$&vhalf rise=1 td=$&tsettle
+meas tran t1 when v(node)=$&vhalf rise=2 td=$&tsettle
+meas tran t5 when v(node)=$&vhalf rise=5 td=$&tsettle
 let iring = 1
 let ibias = 1
 let ibuf = 1
@@ -331,31 +338,21 @@ while k < nstep
   let target = tref1 + period * (k / 16 - 0.5)
   let tsrc = target - delay - 7.5e-12
   alterparam tp = $&tsrc
-  let attempt = 0
-  let done = 0
-  while done < 1
-    let rn = nudges[attempt]
-    alterparam rnudge = $&rn
-    let tlast = 0
-    reset
-    tran 1.5p 1.3n 0 1.5p
-    let tlast = time[length(time) - 1]
-    if tlast > 1.299e-9
-      let done = 1
-    else
-      let attempt = attempt + 1
-      if attempt > 3
-        echo "ring bench: injection run $&k did not finish"
-        quit 1
-      end
-    end
+  let tstop = tsettle + 1.3e-9
+  let tlast = 0
+  reset
+  tran 1.5p $&tstop 0 1.5p uic
+  let tlast = time[length(time) - 1]
+  if tlast < 0.999 * tstop
+    echo "ring bench: injection run $&k did not finish"
+    quit 1
   end
   let p0 = -1
   let e0 = -1
   let e5 = -1
   meas tran p0 when v(pulse)=$&vhalf rise=1
-  meas tran e0 when v(node)=$&vhalf rise=3
-  meas tran e5 when v(node)=$&vhalf rise=7
+  meas tran e0 when v(node)=$&vhalf rise=1 td=$&tsettle
+  meas tran e5 when v(node)=$&vhalf rise=5 td=$&tsettle
   if p0 < 0 or e0 < 0 or e5 < 0
     echo "ring bench: injection run $&k failed"
     quit 1
@@ -424,13 +421,24 @@ end
 * FIGURES
 let fa = flo[0]
 let fc = fhi[31]
+let band4 = found_band[1]
+let v4 = found_vctrl[1]
+let k6 = found_kvco[0]
+let k4 = found_kvco[1]
+let r6 = found_fine[0]
+let r4 = found_fine[1]
 echo "fmin_ghz = $&fa"
 echo "fmax_ghz = $&fc"
 echo "overlap_pct = $&overlap"
 echo "fine_min_pct = $&fine"
-echo "kvco_ghz_per_v = $&kvco"
+echo "kvco_ghz_per_v = $&k6"
+echo "kvco_4g_ghz_per_v = $&k4"
+echo "fine_6g_pct = $&r6"
+echo "fine_4g_pct = $&r4"
 echo "band_6g = $&band6"
 echo "vctrl_6g = $&vbest"
+echo "band_4g = $&band4"
+echo "vctrl_4g = $&v4"
 echo "f_free_ghz = $&ffree"
 echo "ring_power_mw = $&pring"
 echo "bias_power_mw = $&pbias"

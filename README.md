@@ -47,8 +47,9 @@ The sign-off report of a run is `build/signoff/girth/report.json`. The whole lis
 
 | Bench | What it runs |
 |---|---|
-| `ring` | bias, ring_osc and out_buffer with the real divider, counter and PFD on its taps: every band at VCTRL = 0.20, 0.325 and 0.45 V, and a single-pulse injection sweep at the 6 GHz point |
+| `ring` | bias, ring_osc and out_buffer with the real divider, counter and PFD on its taps, started from a supply ramp: every band at VCTRL = 0.20 and 0.45 V in one run, 0.325 V where a band reaches 4 or 6 GHz, the bands and VCTRL for 4 and 6 GHz, and a single-pulse injection sweep at the 6 GHz point |
 | `window` | tspc_div2 and counter driven by pulse sources with the ring's tap phases: NODE·WIN rises in every reference cycle at N = 16 (4 GHz) and N = 24 (6 GHz), with the margins of WIN against NODE |
+| `drift` | the ring deck at the corner's process with its own supply and temperature: the band chosen at 0.665 V and 125 °C and the VCTRL for 6.0 GHz at 0.735 V and −40 °C, then the other way round, and the pushing at the corner's own 6 GHz point |
 | `loop` | the ring preset for 6.0 GHz and an injection fit on the transistor loop, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner (balance search by the net charge through the hold switch over 30-cycle trials, to 1 mV, then a 0.2 T phase step and 128 cycles), and ten cycles on transistors alone after the same step |
 | `pump` | pulse_gen, pfd, charge_pump and loop_filter: pulse width, reset width, pump currents at the window ends and the static offset (outside CI) |
 | `loop_behavioural` | the whole loop on behavioural blocks, the fallback settling run (outside CI) |
@@ -74,7 +75,7 @@ make test           # netlists from the schematics, then the unit tests
 
 | Path | Contents |
 |---|---|
-| `xschem/` | The nine leaf cells as xschem schematics, and symbols for the kit's FinFETs |
+| `xschem/` | The nine leaf cells as xschem schematics, the ring's band bank and tap cells, and symbols for the kit's FinFETs |
 | `spice/girth_core.sp` | The loop that wires the nine cells, with the wire load of every net between blocks |
 | `spice/behavioural.sp` | Behavioural models of the nine cells, with the same ports |
 | `benches/` | ngspice decks: `ring`, `window`, `pump`, and the behavioural loop |
