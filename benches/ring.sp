@@ -103,6 +103,7 @@ let tswitch = 0
 let thigh = 0
 let band6 = -1
 let vbest = 0
+* Every run uses the same 2 ps step. At 1.5 ps the free run at tt stalled after a whole band sweep.
 let step = 2e-12
 let needed = 0
 let tlast = 0
@@ -295,7 +296,7 @@ alterparam tp = 100n
 let tstop = tsettle + 1.3e-9
 let tlast = 0
 reset
-tran 1.5p $&tstop 0 1.5p uic
+tran $&step $&tstop 0 $&step uic
 let tlast = time[length(time) - 1]
 if tlast < 0.999 * tstop
   echo "ring bench: free run at 6 GHz stopped at $&tlast"
@@ -341,7 +342,7 @@ while k < nstep
   let tstop = tsettle + 1.3e-9
   let tlast = 0
   reset
-  tran 1.5p $&tstop 0 1.5p uic
+  tran $&step $&tstop 0 $&step uic
   let tlast = time[length(time) - 1]
   if tlast < 0.999 * tstop
     echo "ring bench: injection run $&k did not finish"

@@ -28,7 +28,7 @@ C {capa.sym} 60 60 0 0 {name=C0 value="\{5.5f*cscale\}"}
 N 60 0 60 30 {lab=NODE}
 C {lab_pin.sym} 60 90 0 0 {name=l2 lab=VSS}
 T {fixed 5.5 fF: ff band 31 falls from 14.6 to 10.7 GHz, where the fine range is 6.7% instead of 3.0%; ss band 31 still reaches 6.86 GHz} -40 280 0 0 0.15 0.15 {}
-C {capa.sym} 200 60 0 0 {name=C1 value="\{0.72f*cscale\}"}
+C {capa.sym} 200 60 0 0 {name=C1 value="\{0.82f*cscale\}"}
 N 200 0 200 30 {lab=NODE}
 N 200 90 200 120 {lab=PLATE0}
 N 200 90 260 90 {lab=PLATE0}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 200 180 0 1 {name=l4 lab=VSS}
 C {lab_pin.sym} 200 150 0 1 {name=l5 lab=VSS}
 C {res.sym} 260 120 0 0 {name=R1 value="\{250k*rscale\}"}
 C {lab_pin.sym} 260 150 0 1 {name=l6 lab=BAND0}
-C {capa.sym} 360 60 0 0 {name=C2 value="\{1.44f*cscale\}"}
+C {capa.sym} 360 60 0 0 {name=C2 value="\{1.64f*cscale\}"}
 N 360 0 360 30 {lab=NODE}
 N 360 90 360 120 {lab=PLATE1}
 N 360 90 420 90 {lab=PLATE1}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 360 180 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} 360 150 0 1 {name=l9 lab=VSS}
 C {res.sym} 420 120 0 0 {name=R2 value="\{125k*rscale\}"}
 C {lab_pin.sym} 420 150 0 1 {name=l10 lab=BAND1}
-C {capa.sym} 520 60 0 0 {name=C3 value="\{2.88f*cscale\}"}
+C {capa.sym} 520 60 0 0 {name=C3 value="\{3.28f*cscale\}"}
 N 520 0 520 30 {lab=NODE}
 N 520 90 520 120 {lab=PLATE2}
 N 520 90 580 90 {lab=PLATE2}
@@ -61,7 +61,7 @@ C {lab_pin.sym} 520 180 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 520 150 0 1 {name=l13 lab=VSS}
 C {res.sym} 580 120 0 0 {name=R3 value="\{62.5k*rscale\}"}
 C {lab_pin.sym} 580 150 0 1 {name=l14 lab=BAND2}
-C {capa.sym} 680 60 0 0 {name=C4 value="\{5.76f*cscale\}"}
+C {capa.sym} 680 60 0 0 {name=C4 value="\{6.56f*cscale\}"}
 N 680 0 680 30 {lab=NODE}
 N 680 90 680 120 {lab=PLATE3}
 N 680 90 740 90 {lab=PLATE3}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 680 180 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} 680 150 0 1 {name=l17 lab=VSS}
 C {res.sym} 740 120 0 0 {name=R4 value="\{31.25k*rscale\}"}
 C {lab_pin.sym} 740 150 0 1 {name=l18 lab=BAND3}
-C {capa.sym} 840 60 0 0 {name=C5 value="\{11.52f*cscale\}"}
+C {capa.sym} 840 60 0 0 {name=C5 value="\{13.12f*cscale\}"}
 N 840 0 840 30 {lab=NODE}
 N 840 90 840 120 {lab=PLATE4}
 N 840 90 900 90 {lab=PLATE4}
@@ -83,6 +83,6 @@ C {lab_pin.sym} 840 180 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} 840 150 0 1 {name=l21 lab=VSS}
 C {res.sym} 900 120 0 0 {name=R5 value="\{15.625k*rscale\}"}
 C {lab_pin.sym} 900 150 0 1 {name=l22 lab=BAND4}
-T {unit 0.72 fF, binary: ff band 0 at 0.20 V runs 3.61 GHz (under 3.8) and ss band 31 at 0.45 V runs 6.86 GHz (over 6.3)} -40 300 0 0 0.15 0.15 {}
+T {unit 0.82 fF, binary: ff band 0 at 0.20 V runs 3.53 GHz, ss band 31 at 0.45 V 6.86 GHz, and 4 GHz stays reachable at ff, 0.665 V and 125 C (VCTRL 0.243 V, against 0.18 V with a 0.72 fF unit)} -40 300 0 0 0.15 0.15 {}
 T {switches 2 fins a unit at l=20n: on-resistance times capacitance about 4 ps; 4 fins a unit moved the temperature drift of band 10 by 0.3% only} -40 320 0 0 0.15 0.15 {}
 T {plate resistors 250k over the weight: an open plate is held at its BAND bit against switch leakage and settles within 2 ns of the supply ramp} -40 340 0 0 0.15 0.15 {}
