@@ -1,7 +1,7 @@
 girth-lock ring oscillator with its bias and real loads: bands, fine range and injection
 .include $ROOT/spice/globals.sp
 
-.param band=0 vc=0.325 tp=100n rnudge=1e15
+.param band=0 vc=0.325 tr=100n rnudge=1e15
 .param b0={band-2*floor(band/2)}
 .param b1={floor(band/2)-2*floor(band/4)}
 .param b2={floor(band/4)-2*floor(band/8)}
@@ -17,10 +17,13 @@ C1 Y VSS {0.5f*cscale*wirescale}
 .ends
 
 * SUPPLIES
-Vring vddr 0 {vdd}
-Vbias vddb 0 {vdd}
-Vbuf vddo 0 {vdd}
-Vaux vdda 0 {vdd}
+* Every supply ramps from zero, so each transient starts from the same state with uic and
+* no node held only by off devices has to be solved in an operating point at -40 C.
+Vring vddr 0 pwl(0 0 20p {vdd})
+Vbias vddb 0 pwl(0 0 20p {vdd})
+Vbuf vddo 0 pwl(0 0 20p {vdd})
+Vaux vdda 0 pwl(0 0 20p {vdd})
+Vgen vddg 0 pwl(0 0 20p {vdd})
 
 * CONTROLS
 Vctrl vctrl_src 0 {vc}
@@ -39,29 +42,31 @@ Vband2 band2 0 {vdd*b2}
 Vband3 band3 0 {vdd*b3}
 Vband4 band4 0 {vdd*b4}
 
-* ENABLE AND PULSE DRIVERS
-Ven en_src 0 pwl(0 0 10p 0 25p {vdd})
+* ENABLE AND REFERENCE DRIVERS
+Ven en_src 0 pwl(0 0 30p 0 45p {vdd})
 Xen1 en_src en_b vdda 0 load_inv nn=2 np=2
 Xen2 en_b en vdda 0 load_inv nn=4 np=6
-Vpulse pulse_src 0 pwl(0 0 {tp} 0 {tp+15p} {vdd} {tp+25p} {vdd} {tp+40p} 0)
-Xpl1 pulse_src pulse_b vdda 0 load_inv nn=2 np=3
-Xpl2 pulse_b pulse vdda 0 load_inv nn=4 np=6
+Vref ref_src 0 pwl(0 0 {tr} 0 {tr+20p} {vdd})
+Rref ref_src ref_r 1k
+Xref1 ref_r ref_b vdda 0 load_inv nn=4 np=4
+Xref2 ref_b ref vdda 0 load_inv nn=4 np=4
+Vinj inj_src 0 pwl(0 0 20p {vdd})
+Rinj inj_src inj 1k
 
 * DEVICE UNDER TEST
 Xbias vctrl pd fast icp0 icp1 icp2 vbn vbp iref vpre vddb 0 bias
+Xpulse ref en inj vbn vbp band0 band1 band2 band3 band4 pulse pref vddg 0 pulse_gen
 Xring vbn vbp band0 band1 band2 band3 band4 pulse en node clk vddr 0 ring_osc
 Xbuf clk en out vddo 0 out_buffer
 Niref iref iref 0 0 nmos_rvt l=40n nfin=2
 
 * LOADS
-* The divider, the counter and the PFD run as in the loop. PREF is held low, so the PFD only
-* loads NODE through its gate.
-Vdiv vddd 0 {vdd}
-Vrstn rstn 0 {vdd}
+* The divider, the counter and the PFD run as in the loop, with PREF from the pulse generator.
+Vdiv vddd 0 pwl(0 0 20p {vdd})
+Vrstn rstn 0 pwl(0 0 20p {vdd})
 Vnsel0 nsel0 0 0
 Vnsel1 nsel1 0 0
 Vnsel2 nsel2 0 {vdd}
-Vpref pref 0 0
 Xdiv clk rstn half halfb vddd 0 tspc_div2
 Xcount half nsel0 nsel1 nsel2 rstn node win divclk state0 state1 state2 vddd 0 counter
 Xpfd pref node win en up upb dn dnb vddd 0 pfd
@@ -73,7 +78,12 @@ Cw_vbn vbn 0 {1f*cscale*wirescale}
 Cw_vbp vbp 0 {1f*cscale*wirescale}
 Cw_iref iref 0 {1f*cscale*wirescale}
 Cw_vpre vpre 0 {1f*cscale*wirescale}
+Cw_ref_r ref_r 0 {1f*cscale*wirescale}
+Cw_ref_b ref_b 0 {1f*cscale*wirescale}
+Cw_ref ref 0 {1f*cscale*wirescale}
+Cw_inj inj 0 {1f*cscale*wirescale}
 Cw_pulse pulse 0 {1f*cscale*wirescale}
+Cw_pref pref 0 {1f*cscale*wirescale}
 Cw_en en 0 {1f*cscale*wirescale}
 Cw_node node 0 {1f*cscale*wirescale}
 Cw_clk clk 0 {1f*cscale*wirescale}
@@ -128,20 +138,37 @@ let ffree = 0
 let pring = 0
 let pbias = 0
 let pbuf = 0
-let nstep = 17
-let offset = vector(17)
-let advance = vector(17)
-let delay = 12e-12
+let band4g = -1
+let vctrl4g = 0
+let best4g = 1e9
+let npoint = 13
+let offsets = vector(13)
+let errors = vector(13)
+let corrections = vector(13)
+let widths = vector(13)
+let free = vector(6)
 let k = 0
-let target = 0
+let m = 0
+let which = 0
+let fsel = 0
+let bsel = 0
+let vsel = 0
+let tperiod = 0
+let anchor = 0
+let dpref = 0
 let tsrc = 0
+let zero = 0
+let zero_found = 0
+let late = 0
+let early = 0
+let frac = 0
 let flo = vector(32)
 let fmid = vector(32)
 let fhi = vector(32)
 
 * BAND SWEEP
 * Each run is cut to about five periods, estimated from the band below. The mid-window point is
-* run only where a band reaches 6 GHz, elsewhere the mean of the window ends stands in for it.
+* run only where a band reaches 4 or 6 GHz, elsewhere the mean of the window ends stands in for it.
 let vgrid = vector(3)
 let vgrid[0] = 0.2
 let vgrid[1] = 0.45
@@ -156,6 +183,9 @@ while b < 32
     if s = 2
       let needed = 0
       if flo[b] < 6.5 and fhi[b] > 5.5
+        let needed = 1
+      end
+      if flo[b] < 4.4 and fhi[b] > 3.6
         let needed = 1
       end
     end
@@ -184,7 +214,7 @@ while b < 32
           let step = step * 2 / 3
         end
       end
-      let vhalf = v(vddr)[0] / 2
+      let vhalf = v(vddr)[length(time) - 1] / 2
       let ta = -1
       let tb = -1
       meas tran ta when v(node)=$&vhalf rise=2
@@ -271,10 +301,35 @@ if band6 < 0
   quit 1
 end
 
+* BAND AT 4 GHZ
+let b = 0
+while b < 32
+  if flo[b] <= 4 and fhi[b] >= 4
+    if fmid[b] >= 4
+      let slope = (fmid[b] - flo[b]) / 0.125
+      let vtry = 0.2 + (4 - flo[b]) / slope
+    else
+      let slope = (fhi[b] - fmid[b]) / 0.125
+      let vtry = 0.325 + (4 - fmid[b]) / slope
+    end
+    let distance = abs(vtry - 0.325)
+    if distance < best4g
+      let best4g = distance
+      let band4g = b
+      let vctrl4g = vtry
+    end
+  end
+  let b = b + 1
+end
+if band4g < 0
+  echo "ring bench: no band contains 4.0 GHz"
+  quit 1
+end
+
 * FREE RUN AT 6 GHZ
 alterparam band = $&band6
 alterparam vc = $&vbest
-alterparam tp = 100n
+alterparam tr = 100n
 let attempt = 0
 let done = 0
 while done < 1
@@ -294,7 +349,7 @@ while done < 1
     end
   end
 end
-let vhalf = v(vddr)[0] / 2
+let vhalf = v(vddr)[length(time) - 1] / 2
 let t0 = -1
 let t1 = -1
 let t5 = -1
@@ -326,99 +381,158 @@ let pbias = -ibias * 2 * vhalf * 1e3
 let pbuf = -ibuf * 2 * vhalf * 1e3
 
 * INJECTION SWEEP
-let k = 0
-while k < nstep
-  let target = tref1 + period * (k / 16 - 0.5)
-  let tsrc = target - delay - 7.5e-12
-  alterparam tp = $&tsrc
-  let attempt = 0
-  let done = 0
-  while done < 1
-    let rn = nudges[attempt]
-    alterparam rnudge = $&rn
-    let tlast = 0
-    reset
-    tran 1.5p 1.3n 0 1.5p
-    let tlast = time[length(time) - 1]
-    if tlast > 1.299e-9
-      let done = 1
-    else
-      let attempt = attempt + 1
-      if attempt > 3
-        echo "ring bench: injection run $&k did not finish"
-        quit 1
-      end
-    end
+* Each point moves the REF edge so that PREF falls from 0.1 T before to 0.2 T after the free
+* running NODE rise near 1.3 ns. The late points reach further because the injector pulls a
+* late edge about halfway in. The error e is taken on the injected NODE rise as the PFD sees it,
+* and the correction c on the third and fourth rises after it against the free run, so the
+* figures agree with the loop bench. Every run starts from the supply ramp with uic.
+let offsets[0] = -0.1
+let k = 1
+while k < npoint
+  let offsets[k] = offsets[k - 1] + 0.025
+  let k = k + 1
+end
+let fsel = 0
+while fsel < 2
+  if fsel = 0
+    let bsel = band6
+    let vsel = vbest
+    let tperiod = 1 / 6e9
+  else
+    let bsel = band4g
+    let vsel = vctrl4g
+    let tperiod = 1 / 4e9
   end
-  let p0 = -1
-  let e0 = -1
-  let e5 = -1
-  meas tran p0 when v(pulse)=$&vhalf rise=1
-  meas tran e0 when v(node)=$&vhalf rise=3
-  meas tran e5 when v(node)=$&vhalf rise=7
-  if p0 < 0 or e0 < 0 or e5 < 0
-    echo "ring bench: injection run $&k failed"
+  alterparam band = $&bsel
+  alterparam vc = $&vsel
+  let tstop = 1.3e-9 + 5.5 * tperiod
+  let anchor = 1.3e-9 - 1.5 * tperiod
+
+  * free run
+  alterparam tr = 100n
+  reset
+  tran 1.5p $&tstop 0 1.5p uic
+  let tlast = time[length(time) - 1]
+  if tlast < 0.999 * tstop
+    echo "ring bench: free run before the injection sweep stopped at $&tlast s"
     quit 1
   end
-  let delay = p0 - tsrc - 7.5e-12
-  let offset[k] = (p0 - tref1) * 1e12
-  let advance[k] = (span_ref - (e5 - e0)) * 1e12
-  let oa = offset[k]
-  let ob = advance[k]
-  echo "injection offset $&oa ps advance $&ob ps"
-  let k = k + 1
-end
+  let vhalf = v(vddr)[length(time) - 1] / 2
+  let m = 0
+  while m < 6
+    let nrise = m + 1
+    meas tran tfree when v(node)=$&vhalf rise=$&nrise td=$&anchor
+    let free[m] = tfree
+    let m = m + 1
+  end
+  let tperiod = (free[5] - free[1]) / 4
 
-* INJECTOR ZERO AND SLOPE
-* The restoring flank runs from the largest advance down towards zero as the pulse moves later.
-* A straight line through its points between 10% and 90% of the peak gives beta and the zero.
-let peak = 0
-let ipeak = -1
-let k = 0
-while k < nstep
-  if advance[k] > peak
-    let peak = advance[k]
-    let ipeak = k
-  end
-  let k = k + 1
-end
-if ipeak < 0 or peak < 1
-  echo "ring bench: injection gives no advance"
-  quit 1
-end
-let sx = 0
-let sy = 0
-let sxx = 0
-let sxy = 0
-let count = 0
-let k = ipeak
-let inflank = 1
-while k < nstep
-  if inflank > 0
-    if advance[k] <= 0.9 * peak and advance[k] >= 0.1 * peak
-      let sx = sx + offset[k]
-      let sy = sy + advance[k]
-      let sxx = sxx + offset[k] * offset[k]
-      let sxy = sxy + offset[k] * advance[k]
-      let count = count + 1
+  * injection runs
+  * The first run places PREF with a rough delay from the REF source, and every run then
+  * measures that delay again, so only the first point lands off its offset.
+  let dpref = 0.2 * tperiod + 95e-12
+  let k = 0
+  while k < npoint
+    let tsrc = free[1] - offsets[k] * tperiod - dpref
+    alterparam tr = $&tsrc
+    reset
+    tran 1.5p $&tstop 0 1.5p uic
+    let tlast = time[length(time) - 1]
+    if tlast < 0.999 * tstop
+      echo "ring bench: injection run $&k stopped at $&tlast s"
+      quit 1
     end
-    if advance[k] < 0.1 * peak
-      let inflank = 0
+    meas tran tpref when v(pref)=$&vhalf rise=1 td=$&tsrc
+    let dpref = tpref - tsrc
+    let which = 0
+    let m = 1
+    while m < 6
+      if abs(free[m] - tpref) < abs(free[which] - tpref)
+        let which = m
+      end
+      let m = m + 1
     end
+    if which > 2
+      echo "ring bench: injection run $&k put PREF beyond the stored free-running edges"
+      quit 1
+    end
+    let look = tpref - tperiod / 2
+    meas tran tinj when v(node)=$&vhalf rise=1 td=$&look
+    meas tran tthird when v(node)=$&vhalf rise=3 td=$&look
+    meas tran tfourth when v(node)=$&vhalf rise=4 td=$&look
+    meas tran ton when v(pulse)=$&vhalf rise=1 td=$&tsrc
+    meas tran toff when v(pulse)=$&vhalf fall=1 td=$&ton
+    let errors[k] = tinj - tpref
+    let corrections[k] = (free[which + 2] - tthird + free[which + 3] - tfourth) / 2
+    let widths[k] = toff - ton
+    let ea = errors[k] * 1e12
+    let ca = corrections[k] * 1e12
+    let wa = widths[k] * 1e12
+    echo "injection point $&k: e $&ea ps, c $&ca ps, pulse $&wa ps"
+    let k = k + 1
   end
-  let k = k + 1
-end
-if count < 2
-  echo "ring bench: too few points on the restoring flank"
-  quit 1
-end
-let slope = (count * sxy - sx * sy) / (count * sxx - sx * sx)
-let intercept = (sy - slope * sx) / count
-let beta = -slope
-let zero = -intercept / slope
-if beta <= 0
-  echo "ring bench: injection slope is not restoring"
-  quit 1
+
+  * zero and slopes
+  * The zero is the first crossing of c from negative to positive along the sweep. Each slope is
+  * a least-squares line through the zero over 0.1 T on its side.
+  let zero_found = 0
+  let k = 0
+  while k < npoint - 1
+    if zero_found = 0 and corrections[k] < 0 and corrections[k + 1] >= 0
+      let zero = errors[k] - corrections[k] * (errors[k + 1] - errors[k]) / (corrections[k + 1] - corrections[k])
+      let zero_found = 1
+    end
+    let k = k + 1
+  end
+  if zero_found = 0
+    echo "ring bench: the injector's correction never turns from negative to positive"
+    quit 1
+  end
+  let sxx_late = 0
+  let sxy_late = 0
+  let n_late = 0
+  let sxx_early = 0
+  let sxy_early = 0
+  let n_early = 0
+  let nearest = 0
+  let k = 0
+  while k < npoint
+    let x = errors[k] - zero
+    if x > 0 and x <= 0.1 * tperiod
+      let sxx_late = sxx_late + x * x
+      let sxy_late = sxy_late + x * corrections[k]
+      let n_late = n_late + 1
+    end
+    if x < 0 and x >= -0.1 * tperiod
+      let sxx_early = sxx_early + x * x
+      let sxy_early = sxy_early + x * corrections[k]
+      let n_early = n_early + 1
+    end
+    if abs(x) < abs(errors[nearest] - zero)
+      let nearest = k
+    end
+    let k = k + 1
+  end
+  if n_late < 2 or n_early < 2
+    echo "ring bench: too few injection points within 0.1 T of the zero"
+    quit 1
+  end
+  let late = sxy_late / sxx_late
+  let early = sxy_early / sxx_early
+  let frac = widths[nearest] / tperiod
+  let zps = zero * 1e12
+  if fsel = 0
+    echo "beta_late_6g = $&late"
+    echo "beta_early_6g = $&early"
+    echo "inj_zero_ps_6g = $&zps"
+    echo "pulse_frac_6g = $&frac"
+  else
+    echo "beta_late_4g = $&late"
+    echo "beta_early_4g = $&early"
+    echo "inj_zero_ps_4g = $&zps"
+    echo "pulse_frac_4g = $&frac"
+  end
+  let fsel = fsel + 1
 end
 
 * FIGURES
@@ -431,12 +545,12 @@ echo "fine_min_pct = $&fine"
 echo "kvco_ghz_per_v = $&kvco"
 echo "band_6g = $&band6"
 echo "vctrl_6g = $&vbest"
+echo "band_4g = $&band4g"
+echo "vctrl_4g = $&vctrl4g"
 echo "f_free_ghz = $&ffree"
 echo "ring_power_mw = $&pring"
 echo "bias_power_mw = $&pbias"
 echo "buffer_power_mw = $&pbuf"
-echo "inj_zero_ps = $&zero"
-echo "beta = $&beta"
 quit 0
 .endc
 .end
