@@ -5,8 +5,8 @@ girth-lock closed loop on behavioural blocks, N = 24, 6.0 GHz from 250 MHz
 * CELL MAP
 * Each wrapper maps a cell name onto its behavioural model. To run a block on transistors,
 * delete its wrapper and include its netlist from build/ instead.
-.subckt pulse_gen REF EN INJ PULSE PREF VDD VSS
-X1 REF EN INJ PULSE PREF VDD VSS pulse_gen_beh
+.subckt pulse_gen REF EN INJ VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS
+X1 REF EN INJ VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS pulse_gen_beh
 .ends pulse_gen
 .subckt pfd PREF NODE WIN EN UP UPB DN DNB VDD VSS
 X1 PREF NODE WIN EN UP UPB DN DNB VDD VSS pfd_beh
@@ -37,7 +37,7 @@ X1 IN EN OUT VDD VSS out_buffer_beh
 .subckt girth_core REF CLKOUT EN INJ TRACK PRESET PD FAST ICP0 ICP1 ICP2
 + BAND0 BAND1 BAND2 BAND3 BAND4 NSEL0 NSEL1 NSEL2 RSTN DIVCLK STATE0 STATE1 STATE2 VDD VSS
 
-Xpulse_gen REF EN INJ PULSE PREF VDD VSS pulse_gen
+Xpulse_gen REF EN INJ VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS pulse_gen
 Xpfd PREF NODE WIN EN UP UPB DN DNB VDD VSS pfd
 Xcharge_pump UP UPB DN DNB IREF CPOUT VDD VSS charge_pump
 Xloop_filter CPOUT VCTRL TRACK PRESET VPRE VSS loop_filter

@@ -12,6 +12,7 @@ Nn y a vss vss nmos_rvt l=20n nfin=3
 .param tnode=0.5n
 .param window=0.35n
 .param hold=0.325
+.param band=24
 
 * SUPPLY AND CONTROLS
 vdd vdd 0 {vdd}
@@ -27,6 +28,24 @@ vrefsrc refsrc 0 pulse(0 {vdd} 0.2n {tedge} {tedge} {tref/2-tedge} {tref})
 xrefa refsrc refmid vdd 0 stim_inv
 xrefb refmid ref vdd 0 stim_inv
 
+* BIAS FOR THE PULSE GENERATOR'S REPLICA
+* The replica stages take VBN and VBP from a bias cell at the mid-window VCTRL and the band
+* code of the 6 GHz point at tt, so PULSE has the width that it has in the loop there.
+vctrl_bias vctrl_src 0 0.325
+rctrl_bias vctrl_src vctrl_bias 1k
+vpd pd 0 0
+vfast fast 0 0
+vicp0 icp0 0 0
+vicp1 icp1 0 0
+vicp2 icp2 0 0
+xbias vctrl_bias pd fast icp0 icp1 icp2 vbn vbp iref_bias vpre_bias vdd 0 bias
+niref_bias iref_bias iref_bias 0 0 nmos_rvt l=40n nfin=2
+vband0 band0 0 {vdd*(band-2*floor(band/2))}
+vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
+vband2 band2 0 {vdd*(floor(band/4)-2*floor(band/8))}
+vband3 band3 0 {vdd*(floor(band/8)-2*floor(band/16))}
+vband4 band4 0 {vdd*floor(band/16)}
+
 * RING NODE AND WINDOW STAND-INS
 * NODE is a single half-period pulse of the 6 GHz ring, delayed from the reference edge by tnode.
 vnodesrc nodesrc 0 pulse(0 {vdd} {0.2n+tnode} {tedge} {tedge} {83p-tedge} {tref})
@@ -37,7 +56,7 @@ xwina winsrc winmid vdd 0 stim_inv
 xwinb winmid win vdd 0 stim_inv
 
 * CHAIN
-xpulse ref en inj pulse pref vdd 0 pulse_gen
+xpulse ref en inj vbn vbp band0 band1 band2 band3 band4 pulse pref vdd 0 pulse_gen
 xpfd pref node win en up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb iref cpout vdd 0 charge_pump
 vsense cpout cpin 0
@@ -45,8 +64,9 @@ xfilter cpin vctrl track preset vpre 0 loop_filter
 .ic v(vctrl)=0.325 v(xfilter.zero)=0.325
 
 * INJECTOR LOAD
-Ninjector vdd pulse 0 0 nmos_rvt l=20n nfin=8
-cinjector pulse 0 1f
+* The gates of the two injector switches, on nodes A and B of the ring.
+Ninjector_a vdd pulse 0 0 nmos_rvt l=20n nfin=24
+Ninjector_b vdd pulse 0 0 nmos_rvt l=20n nfin=20
 
 * WIRE LOADS BETWEEN BLOCKS
 cw_ref ref 0 {1f*cscale*wirescale}
@@ -66,6 +86,11 @@ cw_vctrl vctrl 0 {1f*cscale*wirescale}
 cw_track track 0 {1f*cscale*wirescale}
 cw_preset preset 0 {1f*cscale*wirescale}
 cw_vpre vpre 0 {1f*cscale*wirescale}
+cw_vctrl_bias vctrl_bias 0 {1f*cscale*wirescale}
+cw_vbn vbn 0 {1f*cscale*wirescale}
+cw_vbp vbp 0 {1f*cscale*wirescale}
+cw_iref_bias iref_bias 0 {1f*cscale*wirescale}
+cw_vpre_bias vpre_bias 0 {1f*cscale*wirescale}
 
 * PUMP CURRENTS INTO A HELD OUTPUT
 * Two more pumps with static switch levels, one sourcing and one sinking, held at one window

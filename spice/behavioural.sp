@@ -46,13 +46,21 @@ Rclk clkint CLK 100
 * Ideal lines terminated in Z0 give exact delays, so PREF sits at the pulse centre by
 * construction when tdpref = tdpulse + tpulse/2. The edges are shaped from the REF slope, never
 * by an RC at the output, because an RC pulse is not symmetric and moves the injection centroid.
-.subckt pulse_gen_beh REF EN INJ PULSE PREF VDD VSS
+.subckt pulse_gen_beh REF EN INJ VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS
 + tdpulse=10p tpulse=25p tdpref=22.5p vsoft=0.08 cin=1f
 
 * inputs
+* The width is a parameter here, so VBN, VBP and BAND only see their gate load.
 Cref REF VSS {cin}
 Cen EN VSS {cin}
 Cinj INJ VSS {cin}
+Cvbn VBN VSS {cin}
+Cvbp VBP VSS {cin}
+Cband0 BAND0 VSS {cin}
+Cband1 BAND1 VSS {cin}
+Cband2 BAND2 VSS {cin}
+Cband3 BAND3 VSS {cin}
+Cband4 BAND4 VSS {cin}
 Bref refsrc VSS V = V(VDD,VSS)*(0.5 + 0.5*tanh((V(REF,VSS) - V(VDD,VSS)/2)/vsoft))
 
 * delay lines

@@ -5,7 +5,7 @@
 + ICP0 ICP1 ICP2 FAST TRACK PRESET PD RSTN CLKOUT DIVCLK STATE0 STATE1 STATE2 VDD VSS
 
 * REFERENCE SIDE
-xpulse REF EN INJ PULSE PREF VDD VSS pulse_gen
+xpulse REF EN INJ VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS pulse_gen
 xpfd PREF NODE WIN EN UP UPB DN DNB VDD VSS pfd
 xpump UP UPB DN DNB IREF CPOUT VDD VSS charge_pump
 xfilter CPOUT VCTRL TRACK PRESET VPRE VSS loop_filter

@@ -47,7 +47,7 @@ The sign-off report of a run is `build/signoff/girth/report.json`. The whole lis
 
 | Bench | What it runs |
 |---|---|
-| `ring` | bias, ring_osc and out_buffer with the real divider, counter and PFD on its taps: every band at VCTRL = 0.20, 0.325 and 0.45 V, and a single-pulse injection sweep at the 6 GHz point |
+| `ring` | bias, ring_osc and out_buffer with the real divider, counter and PFD on its taps: every band at VCTRL = 0.20, 0.325 and 0.45 V, then single injections from pulse_gen, driven from REF, at the 4 and 6 GHz points |
 | `window` | tspc_div2 and counter driven by pulse sources with the ring's tap phases: NODE·WIN rises in every reference cycle at N = 16 (4 GHz) and N = 24 (6 GHz), with the margins of WIN against NODE |
 | `loop` | the ring preset for 6.0 GHz and an injection fit on the transistor loop, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner (balance search by the net charge through the hold switch over 30-cycle trials, to 1 mV, then a 0.2 T phase step and 128 cycles), and ten cycles on transistors alone after the same step |
 | `pump` | pulse_gen, pfd, charge_pump and loop_filter: pulse width, reset width, pump currents at the window ends and the static offset (outside CI) |
