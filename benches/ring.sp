@@ -1,7 +1,7 @@
 girth-lock ring oscillator with its bias and real loads: bands, fine range and injection
 .include $ROOT/spice/globals.sp
 
-.param band=0 vc=0.325 tr=100n rnudge=1e15
+.param band=0 vc=0.325 tr=100n rnudge=1e15 vs=1
 .param b0={band-2*floor(band/2)}
 .param b1={floor(band/2)-2*floor(band/4)}
 .param b2={floor(band/4)-2*floor(band/8)}
@@ -17,13 +17,13 @@ C1 Y VSS {0.5f*cscale*wirescale}
 .ends
 
 * SUPPLIES
-* Every supply ramps from zero, so each transient starts from the same state with uic and
-* no node held only by off devices has to be solved in an operating point at -40 C.
-Vring vddr 0 pwl(0 0 20p {vdd})
-Vbias vddb 0 pwl(0 0 20p {vdd})
-Vbuf vddo 0 pwl(0 0 20p {vdd})
-Vaux vdda 0 pwl(0 0 20p {vdd})
-Vgen vddg 0 pwl(0 0 20p {vdd})
+* With vs = 0 every supply ramps from zero, so the injection runs start from one state with uic
+* and no operating point is solved on nodes held only by off devices at -40 C.
+Vring vddr 0 pwl(0 {vs*vdd} 20p {vdd})
+Vbias vddb 0 pwl(0 {vs*vdd} 20p {vdd})
+Vbuf vddo 0 pwl(0 {vs*vdd} 20p {vdd})
+Vaux vdda 0 pwl(0 {vs*vdd} 20p {vdd})
+Vgen vddg 0 pwl(0 {vs*vdd} 20p {vdd})
 
 * CONTROLS
 Vctrl vctrl_src 0 {vc}
@@ -43,7 +43,7 @@ Vband3 band3 0 {vdd*b3}
 Vband4 band4 0 {vdd*b4}
 
 * ENABLE AND REFERENCE DRIVERS
-Ven en_src 0 pwl(0 0 30p 0 45p {vdd})
+Ven en_src 0 pwl(0 0 10p 0 25p {vdd})
 Xen1 en_src en_b vdda 0 load_inv nn=2 np=2
 Xen2 en_b en vdda 0 load_inv nn=4 np=6
 Vref ref_src 0 pwl(0 0 {tr} 0 {tr+20p} {vdd})
@@ -62,8 +62,8 @@ Niref iref iref 0 0 nmos_rvt l=40n nfin=2
 
 * LOADS
 * The divider, the counter and the PFD run as in the loop, with PREF from the pulse generator.
-Vdiv vddd 0 pwl(0 0 20p {vdd})
-Vrstn rstn 0 pwl(0 0 20p {vdd})
+Vdiv vddd 0 pwl(0 {vs*vdd} 20p {vdd})
+Vrstn rstn 0 pwl(0 {vs*vdd} 20p {vdd})
 Vnsel0 nsel0 0 0
 Vnsel1 nsel1 0 0
 Vnsel2 nsel2 0 {vdd}
@@ -141,11 +141,11 @@ let pbuf = 0
 let band4g = -1
 let vctrl4g = 0
 let best4g = 1e9
-let npoint = 13
-let offsets = vector(13)
-let errors = vector(13)
-let corrections = vector(13)
-let widths = vector(13)
+let npoint = 14
+let offsets = vector(14)
+let errors = vector(14)
+let corrections = vector(14)
+let widths = vector(14)
 let free = vector(6)
 let k = 0
 let m = 0
@@ -214,7 +214,7 @@ while b < 32
           let step = step * 2 / 3
         end
       end
-      let vhalf = v(vddr)[length(time) - 1] / 2
+      let vhalf = v(vddr)[0] / 2
       let ta = -1
       let tb = -1
       meas tran ta when v(node)=$&vhalf rise=2
@@ -349,7 +349,7 @@ while done < 1
     end
   end
 end
-let vhalf = v(vddr)[length(time) - 1] / 2
+let vhalf = v(vddr)[0] / 2
 let t0 = -1
 let t1 = -1
 let t5 = -1
@@ -381,17 +381,21 @@ let pbias = -ibias * 2 * vhalf * 1e3
 let pbuf = -ibuf * 2 * vhalf * 1e3
 
 * INJECTION SWEEP
-* Each point moves the REF edge so that PREF falls from 0.1 T before to 0.2 T after the free
-* running NODE rise near 1.3 ns. The late points reach further because the injector pulls a
-* late edge about halfway in. The error e is taken on the injected NODE rise as the PFD sees it,
+* Each point moves the REF edge so that PREF falls from 0.11 T before to 0.21 T after the free
+* running NODE rise near 1.3 ns, in steps of 0.02 T up to 0.03 T and of 0.03 T beyond. The late
+* points reach further because the injector pulls a late edge about halfway in. The error e is taken on the injected NODE rise as the PFD sees it,
 * and the correction c on the third and fourth rises after it against the free run, so the
 * figures agree with the loop bench. Every run starts from the supply ramp with uic.
-let offsets[0] = -0.1
-let k = 1
+let k = 0
 while k < npoint
-  let offsets[k] = offsets[k - 1] + 0.025
+  if k < 8
+    let offsets[k] = -0.11 + 0.02 * k
+  else
+    let offsets[k] = 0.03 + 0.03 * (k - 7)
+  end
   let k = k + 1
 end
+alterparam vs = 0
 let fsel = 0
 while fsel < 2
   if fsel = 0
