@@ -162,6 +162,15 @@ let zero_found = 0
 let late = 0
 let early = 0
 let frac = 0
+let phase = 0
+let coarse = 0
+let direction = 0
+let ncoarse = 0
+let cprev = 0
+let oprev = 0
+let centre = 0
+let offset = 0
+let correction = 0
 let flo = vector(32)
 let fmid = vector(32)
 let fhi = vector(32)
@@ -381,17 +390,17 @@ let pbias = -ibias * 2 * vhalf * 1e3
 let pbuf = -ibuf * 2 * vhalf * 1e3
 
 * INJECTION SWEEP
-* Each point moves the REF edge so that PREF falls from 0.11 T before to 0.21 T after the free
-* running NODE rise near 1.3 ns, in steps of 0.02 T up to 0.03 T and of 0.03 T beyond. The late
-* points reach further because the injector pulls a late edge about halfway in. The error e is taken on the injected NODE rise as the PFD sees it,
+* Each point moves the REF edge against the free-running NODE rise near 1.3 ns. The fine points
+* run from 0.13 T early to 0.19 T late of the zero, in steps of 0.02 T up to 0.01 T and of 0.03 T
+* beyond. The late points reach further because the injector pulls a late edge about halfway in. The error e is taken on the injected NODE rise as the PFD sees it,
 * and the correction c on the third and fourth rises after it against the free run, so the
 * figures agree with the loop bench. Every run starts from the supply ramp with uic.
 let k = 0
 while k < npoint
   if k < 8
-    let offsets[k] = -0.11 + 0.02 * k
+    let offsets[k] = -0.13 + 0.02 * k
   else
-    let offsets[k] = 0.03 + 0.03 * (k - 7)
+    let offsets[k] = 0.01 + 0.03 * (k - 7)
   end
   let k = k + 1
 end
@@ -432,18 +441,32 @@ while fsel < 2
   let tperiod = (free[5] - free[1]) / 4
 
   * injection runs
+  * A coarse search in steps of 0.1 T from PREF brackets the zero first, so an injector whose
+  * zero lies far from PREF still gives its figures. The fine points are then placed around it.
   * The first run places PREF with a rough delay from the REF source, and every run then
   * measures that delay again, so only the first point lands off its offset.
   let dpref = 0.2 * tperiod + 95e-12
+  let phase = 0
+  let coarse = 0
+  let direction = 0
+  let ncoarse = 0
+  let cprev = 0
+  let oprev = 0
+  let centre = 0
   let k = 0
-  while k < npoint
-    let tsrc = free[1] - offsets[k] * tperiod - dpref
+  while phase < 2
+    if phase = 0
+      let offset = coarse
+    else
+      let offset = centre + offsets[k]
+    end
+    let tsrc = free[1] - offset * tperiod - dpref
     alterparam tr = $&tsrc
     reset
     tran 1.5p $&tstop 0 1.5p uic
     let tlast = time[length(time) - 1]
     if tlast < 0.999 * tstop
-      echo "ring bench: injection run $&k stopped at $&tlast s"
+      echo "ring bench: injection run at offset $&offset T stopped at $&tlast s"
       quit 1
     end
     meas tran tpref when v(pref)=$&vhalf rise=1 td=$&tsrc
@@ -457,7 +480,7 @@ while fsel < 2
       let m = m + 1
     end
     if which > 2
-      echo "ring bench: injection run $&k put PREF beyond the stored free-running edges"
+      echo "ring bench: injection run at offset $&offset T put PREF beyond the stored free-running edges"
       quit 1
     end
     let look = tpref - tperiod / 2
@@ -466,14 +489,40 @@ while fsel < 2
     meas tran tfourth when v(node)=$&vhalf rise=4 td=$&look
     meas tran ton when v(pulse)=$&vhalf rise=1 td=$&tsrc
     meas tran toff when v(pulse)=$&vhalf fall=1 td=$&ton
-    let errors[k] = tinj - tpref
-    let corrections[k] = (free[which + 2] - tthird + free[which + 3] - tfourth) / 2
-    let widths[k] = toff - ton
-    let ea = errors[k] * 1e12
-    let ca = corrections[k] * 1e12
-    let wa = widths[k] * 1e12
-    echo "injection point $&k: e $&ea ps, c $&ca ps, pulse $&wa ps"
-    let k = k + 1
+    let correction = (free[which + 2] - tthird + free[which + 3] - tfourth) / 2
+    let ea = (tinj - tpref) * 1e12
+    let ca = correction * 1e12
+    let wa = (toff - ton) * 1e12
+    echo "injection at offset $&offset T: e $&ea ps, c $&ca ps, pulse $&wa ps"
+    if phase = 0
+      if ncoarse > 0 and cprev * correction <= 0
+        let centre = oprev + (offset - oprev) * cprev / (cprev - correction)
+        let phase = 1
+      else
+        if ncoarse = 0
+          let direction = 1
+          if correction > 0
+            let direction = -1
+          end
+        end
+        let oprev = offset
+        let cprev = correction
+        let ncoarse = ncoarse + 1
+        let coarse = coarse + 0.1 * direction
+        if ncoarse > 5
+          echo "ring bench: no zero of the injector's correction within 0.5 T of PREF"
+          quit 1
+        end
+      end
+    else
+      let errors[k] = tinj - tpref
+      let corrections[k] = correction
+      let widths[k] = toff - ton
+      let k = k + 1
+      if k = npoint
+        let phase = 2
+      end
+    end
   end
 
   * zero and slopes
