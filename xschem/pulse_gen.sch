@@ -180,7 +180,7 @@ N 980 0 980 100 {lab=RA}
 N 1020 0 1200 0 {lab=RW}
 C {lab_pin.sym} 1200 0 3 1 {name=l52 lab=RW}
 T {Same stage as the lead replica, driven by RA so that its input edge is a ring edge.} 720 360 0 0 0.2 0.2 {}
-T {RW rises 0.16 T after RA falls. Pulse 0.154 T at tt, 0.152 at ss, 0.140 at ff, 6 GHz.} 720 380 0 0 0.2 0.2 {}
+T {RW rises 0.16 T after RA falls. Pulse 0.153 T at tt, 0.151 at ss, 0.140 at ff, 6 GHz.} 720 380 0 0 0.2 0.2 {}
 
 N 1200 0 1380 0 {lab=RW}
 C {asap7/pfet.sym} 1400 -60 2 1 {name=Nlp model=pmos_rvt l=60n nfin=34}
