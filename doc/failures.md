@@ -15,6 +15,17 @@ Each entry is a design attempt that missed its target, with the run that showed 
 - **Step response stalls after the trim.** In the clean-clone CI run after the PREF and UPB trim, the settling run's 134-cycle step response stopped with "timestep too small" at 480.5 ns with a 2 ps step, at 238.9 ns with 1 ps and again at 0.5 ps, at tt and ff alike (trouble reported on the bench's REF inverter supply). The same times at two corners point at the stimulus, not the loop. The ss corner ran through and locked. Outside CI, 1 fF wire loads on the three nets of the bench's REF driver (the resistor output, the first inverter's output and REF) let the stalled step responses run through at 2 ps at tt and ff, each rerun from the whole run's own deck. The ff transistor run still stalled with them (10.4 ns at 2 ps), and its rerun at 1 ps was not made. With them the tt settling run locked (4.4 ps, spur −47.0 dBc), the tt transistor run counted 24 in every cycle and came back to 9.6 ps after the step (0.61 mW), and the ff settling run locked (0.2 ps, spur −41.4 dBc). This fix is not in the loop bench yet, because it has not been through a whole run, so lock_typical and power stay open.
 - **Output count against REF.** The transistor run counted 23 CLKOUT rises in one cycle after the phase step (tt), because a CLKOUT rise falls within a few picoseconds of the REF input edge in this design, so the count between REF edges flips with any phase move. The count is now taken between successive injected NODE edges, which come from the same ring.
 - **Injection fit from a geometric settling.** The first fit of the injector took the ratio of successive error steps in two detuned runs as 1 − β. The slow run did not settle geometrically, because a pull-down injector hardly moves an early edge, and the fit returned β = 0.35 on the early side where the corrections showed about 0.12. The fit now samples the correction c(e) = d − Δe at every cycle of both runs and takes the zero and the slope on each side from those samples (tt: zero −5.3 ps against PREF, β 0.23 late and 0.12 early).
+- **Transistor run stalls at ff.** With the 1 fF loads on the REF driver nets, the ten-cycle transistor run still stopped with "timestep too small" at ff and 2 ps (10.4 ns in the whole run; 15.3 ns in a 16-cycle deck of the same run here, trouble reported on the REF driver's resistor output). Adding 1 fF to every control net (EN, INJ, FAST, TRACK, PRESET, PD, RSTN, BAND0..4, NSEL0..2, ICP0..2) alone did not cure it (11.9 ns). Adding 1 fF to STATE0..2 and DIVCLK alone did (ff, 16-cycle deck, 2 ps, run through). The counter's STATE outputs leave `girth_core` with no wire load and the bench connected nothing to them, so one-fin inverters drove nets with almost no capacitance. The reported trouble node is only the first node in ngspice's list that fails to converge, so it pointed at the bench stimulus both times. The loop bench now loads every control net and every logic input (STATE0..2, DIVCLK) with 1 fF·cscale·wirescale, and `girth_core` itself still has no load on STATE0..2.
+- **Larger step on transistors.** With the cure above, the whole transistor loop stalled at 3 ps at ff (2.55 ns) and at 4 ps at tt (2.57 ns), each on a REF edge. The pulse generator alone, driven by an ideal REF, stalled at 4 ps (tt and ff) and 6 ps (ff), and a chain of its SLVT delay stages with their 0.15 fF local loads stalled at 6 ps at tt, while the same chain with 0.5 fF nodes ran at 10 ps. Gear, xmu = 0.4 and 0.45, trtol 1 and 20, reltol 1e-4 and vntol did not cure it. The step limit therefore sits in the small SLVT nodes of the pulse generator, not in the bench.
+- **Accuracy of a larger step.** A 12-cycle transistor trial at the same preset and start (tt) gave −0.210 fC at 2 ps, +0.017 fC at 2.5 ps and +0.202 fC at 3 ps, with settled errors of 2.5, 7.5 and 11.2 ps. At 0.54 fC per mV that is 0.4 mV of balance between 2 and 2.5 ps, against the 0.2 mV that the refinement must reach, because the transistor ring's period moves with the step. Transistor runs stay at 2 ps. A 16-cycle settling trial gave +0.150, +0.116 and +0.058 fC at 2, 2.5 and 3 ps (0.84 fC per mV), and its error sequence turned noisy by ±0.3 ps at 3 ps, so the settling run first took 2.5 ps (0.04 mV and 0.5 ps from 2 ps).
+- **Charge dump when the hold switch closes.** With TRACK closed half a cycle after the first injection, CPOUT had floated near VDD and dumped 3.1 fC into C2 (tt, settling trial). That is a 0.6 mV step of VCTRL that relaxes into C1 over about 13 cycles, so it disturbed every trial in the same way. The runs now close the hold switch from the start with CPOUT preset to VCTRL.
+- **A PREF before the first windowed edge.** The ring needs about 4.07 ns from EN to the first NODE rise that passes WIN (tt), a little more than one reference cycle, so EN always rose before the previous REF edge and the PFD saw one PREF with no NODE edge, which held UP for a whole cycle. REF now starts with the edge of the first injection, and the reference phase is chosen so that the windowed rise lands at the wanted error (−20.2 ps for −20 ps asked, tt).
+- **Injection fit against a nominal drift.** With the drift of each detuned run taken from the preset's Kvco, the late-side slope read 0.28 to 0.32 in the slow run and 0.10 to 0.15 in the fast run at the same errors (tt). That Kvco came from two VCTRL points 0.4 mV apart. The fit now measures the drift of every cycle from the NODE rises between injections (2.42 and −5.80 ps against 2.78 and −5.22 ps nominal), and the preset's Kvco is a line through all its VCTRL points. The two runs then agree within about 0.3 ps of correction, and the fit gives a zero 3.7 ps late of PREF with β 0.115 late and 0.095 early (tt, within 0.1 T of the zero).
+- **WIN open after reset at ff.** With RSTN released while the ring was stopped from the start, WIN rose with RSTN at ff (−40 °C) and passed the first NODE rise after EN, 60 ps after it, while at tt the first window came 24 rises later (calibration runs, ring free-running). The counter's dynamic window nodes had never been clocked and sat at their uic value of 0 V. No reference phase can put PREF on a rise 60 ps after EN, and aligning the next window left a DN pulse of about 4 ns with no PREF. The bench now runs the ring for the first 0.8 ns with RSTN low, so every dynamic node is clocked into its reset state before the ring stops, and the first window then comes 4.06 ns after EN at both corners. A counter released with a stopped clock after power-up could open the same spurious window.
+- **VCTRL step at the start of every run.** With the hold switch closed from the start, VCTRL rose by about 245 µV in the first 20 ps of every run (tt, settling and transistor trials alike), about 1.2 fC into C2 as the uic start brought TRACK and the pump up. C2 shares it with C1 over about 13 reference cycles, which put a decaying drift of about 0.5 ps a cycle into every trial and into the spur cycles. A VDD ramp did not change it, and starting TRACK at VDD by `.ic` turned it into a 450 µV step down. The bench now measures the step once for each loop in a 0.3 ns run and presets VCTRL and CPOUT lower by it, so that VCTRL and C1 start equal.
+- **Band search at ss.** The first signoff run of the new bench at ss stopped in the band search, because band 15 ran near 2.5 GHz and its 2 ns measuring window held only five NODE rises against the eight required. The short band-search runs now need three rises, and the calibration run that becomes the preset still needs eight.
+- **Settling run at 2.5 ps.** In the signoff run at ff both first settling trials stopped with "timestep too small" (19.7 and 35.7 ns, cause unrecorded) and were rerun at 1.25 ps. The same two decks run through at 2 ps, with charges within 0.06 fC of the reruns (−0.574 against −0.513 fC, −1.534 against −1.488 fC), so the settling run is back at 2 ps.
+- **Lock at ff.** With the settling run and the spur cycles in order (locked_settling 1, spur −47.9 dBc on transistors), the transistor run's error after the 0.2 T phase step was −28.8 ps and came back by only about 2.0 ps a cycle, to −10.6 ps at the tenth cycle against the 10 ps lock limit, so locked read 0 (signoff sim, ff, settling at 2.5 ps). With the settling run at 2 ps it read −11.1 ps (signoff sim, ff, spur −49.0 dBc, 0.81 mW), and an earlier run of the bench before the start-step preset reached −7.0 ps (2.3 ps a cycle). The step delays REF, so NODE is early and the pull-down injector's correction is saturated near 1.3 to 1.5 ps a cycle on that side (fitted β_early 0.065 within 0.1 T at ff, against 0.25 to 0.5 planned), with the residual drift of about 0.7 ps a cycle adding to it. The cause is the injector's weak early side, not the bench.
 
 ## Ring, bias and output buffer
 
@@ -28,8 +39,22 @@ Each entry is a design attempt that missed its target, with the run that showed 
 - **Injection strength at ss.** One injector size gives β = 0.41 at tt, 0.47 at ff and 0.17 at ss against 0.25 to 0.5, a spread of about 2.9 times. An LVT injector or a pulse width that tracks the corner was not tried yet.
 - **Operating point at ff and −40 °C.** The kit models reach NaN in the operating point on nodes held only by off devices. A 10 GΩ shunt on every node helps, and the ring bench's own retry with a lower shunt on VCTRL made ff run in plain ngspice. Under the sign-off command any ngspice error voids the run, so the retried points void the ff run and the band rows at ff have no figure yet.
 - **Ring bench time.** The ring bench takes 242, 274 and 521 s at tt, ss and ff, because steps of 3 ps and more fail and each device step costs about 3 ms. With the real divider, counter and PFD as loads it takes longer.
+All figures are from the schematic transistors in plain ngspice decks in a scratch folder, unless an entry names a bench run.
 
-## Divider and counter
+- **Ring pushing at a fixed current.** Fed from ideal currents into the bias diodes, the first ring (RVT inverter pair 96/64 fins at l=60n, RVT header 192 and footer 128 fins) pushed +116 %/V at tt, 25 C, band 24 and 51 uA in the diode, +123 %/V at ss and 125 C and +64 %/V at ff and -40 C, and slowed 9.6% from -40 to 125 C. The ring was never in the rail-limited regime that gives about -1/VDD: the inverter pair conducts only partly on the slow input ramps and the charge on XP, XN and XE adds a supply-proportional step, so a bias made of VDD-tracking current could only make it worse. More starving, smaller starving devices, larger or shorter inverters and LVT inverters all left +20 to +250 %/V at 6 GHz. An SLVT inverter pair pushes -53 to -115 %/V at a fixed current, nearly independent of temperature, and the bias now adds a small supply-tracking share.
+- **LVT inverter pair.** With LVT inverters the ring's own pushing swung with temperature (+83 %/V at -40 C, +6 %/V at 125 C, ss, band 29), so the diagonal extremes (0.735 V and -40 C against 0.665 V and 125 C) differed by 6.2% at ss while the pushing row read only +6 %/V. SLVT inverters fixed it.
+- **Threshold-referenced floor from a mirror.** A floor current V/R copied through PMOS and NMOS mirrors into the ring diodes moved 52 to 120 %/V with the supply (tt). The kit's output conductance is about 33 %/V at 10 uA whatever the length from 60 to 250 nm, and at 0.665 V the core's PMOS (VSD 0.12 to 0.17 V) came close to triode. The ring current is now summed in the VBP diode from sinks whose current does not depend on their drain voltage: a PTAT beta multiplier, one long RVT device with its gate at the supply and the VCTRL converter. The threshold-referenced core only sets VPRE and IREF.
+- **Supply-tracking device alone.** The gate-at-supply device is CTAT (-22% from -40 to 125 C at every corner), so with the supply-tracking share at about 25% the ring drifted -7% over temperature (tt). A larger PTAT share fixed it.
+- **Unsettled frequencies.** The first tuning runs timed NODE from its 4th to 8th rise, about 1 ns after the supply ramp, before the band plates and the bias had settled (up to 6% off at ff and -40 C). The temperature tuning was about 5% off and the drift bench showed it (tt band 24 ran 5.1% faster at 0.665 V and 125 C than at 0.735 V and -40 C). Every bench now times NODE after 2.5 ns (2.0 ns in the ring bench's band sweep, 1.0 ns after a VCTRL step), and the bias was retuned on settled runs.
+- **Fine range at the top bands.** Without a fixed capacitor the ring reached 14.6 GHz at ff in band 31, where it no longer tuned: fine range 3.0% and band overlap -45% (ff, light loads). A fixed 5.5 fF on every node brings band 31 to 10.7 GHz at ff (fine range 6.7%) and keeps 6.86 GHz at ss.
+- **Trap stalls from the running counter.** With the divider and counter running as loads, band transients at ff and -40 C stopped with "timestep too small" (trouble at vctrl or en_b) at a 2 ps step, 0.9 to 1.8 ns into the run. A 10 GOhm shunt, KLU, gear, xmu and a larger VCTRL capacitor did not help. A 1 ps step or chgtol=1e-17 ran through at two to three times the time. Holding the divider and counter in reset also runs through, moves the ring by 0.016% (ff, band 22) and cuts the time of a run by three, so the ring and drift benches hold RSTN low.
+- **Ring bench time.** With one transient for each VCTRL point and the supply ramp, the ring bench took 19 min at ff, and it stopped at the free run because band6 and vbest were first assigned after a transient and vanished with it. Both are now declared before the first run, and the band sweep steps VCTRL from the bottom to the top of the window within one transient.
+- **Drawn against simulated ring.** The first drawing put the header and footer at l=60n, while every scratch run had them at 40 nm. A device-by-device comparison of the netlist against the simulated ring found it before any bench ran on it, and the drawing was corrected.
+- **4 GHz at ff, hot and low supply.** With a 0.72 fF band unit, band 0 at ff ran above 4.0 GHz at 0.665 V and 125 C, so a band chosen at 0.735 V and -40 C needed VCTRL 0.180 V there (margin -19.9 mV; drift procedure at a 4 GHz target, scratch run). The low bands drift about 10% over temperature because their node is mostly ideal band capacitance, where the bias's PTAT share is not cancelled by the inverters. A 0.82 fF unit gives +42.9 mV at ff, +39.9 mV at tt and +40.3 mV at ss (the last two with 0.72 fF).
+- **Free run after the band sweep at tt.** The ring bench at tt (0.82 fF unit) stopped with "timestep too small" (trouble at vpref#branch) 2.72 ns into the free run at 6 GHz, after the whole band sweep had passed, with a 1.5 ps step. The same run alone, after one band run, and at ten nearby VCTRLs ran through, so the stall depends on the run's history and is rare.
+- **Temperature target.** At a frozen band and VCTRL at the 6 GHz point, each corner at its own supply, the final ring moves 3.13% (tt), 2.33% (ss) and 3.66% (ff) over -40 to 125 C (drift deck, scratch run), against the 3% target. The curve is bowed (lowest near 25 C), so a larger or smaller PTAT share trades the cold end against the hot end. The drift rows hold with 87 to 90 mV of margin, so the bias was left there.
+
+## Divider, counter and the drawn gates
 
 - **Net-name clash.** Internal nets `fb` and `FB` are one node in ngspice, which does not tell case apart. The feedback was shorted and the counter stuck. The nets got distinct lower-case names.
 - **Operating point at ff and −40 °C.** The counter alone failed with "trouble with node x2.rst", and only `rshunt=1e9` cured it. The window bench ramps VDD from zero instead.
@@ -37,6 +62,9 @@ Each entry is a design attempt that missed its target, with the run that showed 
 - **Two NODE rises per cycle at ff.** At N = 16 and 4 GHz the window passed two rises with 0.011 T of margin. Charge sharing in the first stage of the NODE-clocked flip-flops, with the data device next to the dynamic node, pulled `window_x` from 0.74 to 0.33 V when the feedback rose while NODE was low. The NODE-clocked device now sits next to the output in both stacks.
 - **Wire loads.** With the 0.15 fF loads at ss and 6.3 GHz, WIN came 33 ps after the NODE fall with 25 ps of setup on the feedback. Retiming from a registered, buffered Q1, with reset to state 1, and LVT in the window flip-flop gave 25 ps and 57 ps.
 - **Window bench count.** The bench stored the WIN level instead of the comparison, so `win_rises` read 0.73. It now stores the comparison.
+- **Gate cells shared between blocks.** We tried one inverter cell in the netlists of tspc_div2, counter and pfd (netlists edited by hand in `build/`, not committed). ngspice printed "Warning: redefinition of .subckt inv, ignored" once in the window bench and twice in the ring bench at tt. `signoff sim` voided neither run, and the figures did not move (window: one NODE rise per cycle at N = 16 and 24, margin 0.3984 T; ring: 2.3691 to 9.2356 GHz, overlap 44.47 %). ngspice keeps the first definition and drops the others, so a change or a planted fault in one block's copy can be lost without an error. Each block now carries only cells named after it (`pfd_and`, `pfd_flop`, `counter_flop`, `counter_inv`, `counter_nor2`), and no deck defines a subcircuit twice.
+- **Wires that cross instead of joining.** Two drafts of the counter ran a wire straight through the middle of another wire that it was meant to join (the q1_b riser through the chain wire, and sel6_b through the drain column of the select gate). xschem joins a wire end that lands on another wire, but two wires that cross are separate nets. A drawing check caught both before netlisting, and the wires were split at the junction. The netlist comparison would also have caught them.
+- **Stale number in a reason.** The old reason for the counter's clocked pull-up said that Q of tspc_div2 carries 24 fins of counter gates. With the first flip-flop at 2 fins it carries 28 (four clocked devices in each of six flip-flops), and the drawing says 28.
 
 ## Pulse generator, PFD, charge pump and loop filter
 
@@ -48,6 +76,38 @@ Each entry is a design attempt that missed its target, with the run that showed 
 - **Pump dummy loads.** Dummy gate loads on the unused UP and DNB inputs made the operating point singular at ff. They were removed.
 - **Loop filter hold switch at 72 fins.** Ron was 712 Ω at 0.45 V at ss and −40 °C, above R1/20. It was raised to 100 fins (513 Ω).
 - **Switch leakage.** No NMOS meets both the Ron rule at ss and the leakage budgets at ff. The SLVT switches leak 2.66 µA at ff and 125 °C with 0.45 V across them, so the droop budget holds only if VPRE floats while PD is high. The preset switch leaks 7 nA while tracking at ff and 125 °C, against a 0.6 nA budget. Both stay open with the standby and offset benches.
+All runs below are plain ngspice decks on the schematic transistors of the ring, bias, buffer, divider, counter and PFD, with a local ring variant that carries the injector under test, REF driven through a PWL source, 1 kOhm and two kit inverters, and every transient started from a VDD ramp with `uic`. The 6 GHz points use band 24 at tt, 29 at ss and 15 at ff, the 4 GHz points band 16, 23 and 1, all at VCTRL 0.325 V. Here e is the injected NODE rise against PREF and c the advance of the edges three and four periods later.
+
+- **Replica fed by a sharp edge, sensed by a NAND3.** A replica stage with half the ring's starving devices, a quarter of its inverter pair and half its band bank gave a pulse of 0.130 to 0.164 T over the six points. Its share of T rose with the band code (0.120 T at band 0, 0.179 T at band 31, tt), so the replica carried too much fixed capacitance against its bank, and the corners used different bands for the same frequency. The bank was raised to three quarters of the ring's and the starving devices to 180 and 120 fins, which flattened the share to 0.147 to 0.158 T over bands 0 to 31 at tt.
+- **Uniformly scaled replica.** Three quarters of every ring device with 0.6 of the bank did not cut the spread between ss and ff (0.165 against 0.138 T at 4 GHz) and made the band dependence worse (0.135 T at band 0, 0.180 T at band 31). Not kept.
+- **Heavier dummy load on the width replica.** A next-stage load of 60/40 fins widened the pulse to 0.180 T at tt and 0.192 T at ss, 4 GHz. The 34/22 load was kept.
+- **Single starved pull-down on node A.** A PULSE switch of 64 fins and a VBN current source of 88 fins gave beta 0.60 to 0.71 late and 0.16 to 0.19 early on the injected edge at 6 GHz (0.30 to 0.36 and 0.15 to 0.18 against the free-running edge). The starving works (the late side moved only from 0.30 to 0.39 over tt, ss, ff and 4 GHz, against 0.17 to 0.47 for the first injector), but c(e) has a shoulder on the early side, because the pull-down does no work once node A is low. Stronger injection (72/96 fins: 0.43 late, 0.21 early against the free-running edge) and a wider pulse (0.154 against 0.145 T: early 0.177 against 0.168) kept early near half of late. This injector misses the early side of 0.25 to 0.5.
+- **Complementary pull-up on node A.** A VBP-starved PMOS pull-up beside the pull-down (64/96 fins, local inverter on PULSE) moved the restoring zero to 0.28 T before PREF, where the pull-up lobe dominates. Not kept.
+- **PREF from REFI through a tap copy.** The injector's zero lay 15 to 28 ps late of PREF and moved by 10 ps between ss and ff, because the tap copy saw a sharp edge while the ring's tap sees node A. Driving the tap copy from the first replica's output, which falls like node A, brought the three corners within 1.3 ps of each other at each frequency.
+- **Low-threshold NOR and tap trims for the 4 against 6 GHz offset.** With one injector on node A the zero sat about 6 ps further from PREF at 4 GHz than at 6 GHz. A low-threshold NOR narrowed the pulse to 0.057 T, and a high-threshold first tap inverter moved the offset by about 1 ps. The two-node injector below removed most of this.
+- **PREF trim with an ideal capacitor.** A 4 fF load on the tap copy put the zero at +0.4 ps at tt but at -8.2 ps at ss, because the capacitor follows cscale while the ring's tap load is gates. Two extra RVT or SLVT stages (l = 40 nm) left the zero 3.4 and 4.2 ps apart between tt and ss, and a starved first tap stage 2.6 ps apart. The trim is now made by the first tap inverter (2 P, 10 N fins) against a 5-fin PREF output stage, and by the share of the second injector.
+- **Wider NOR and high-threshold sense inverters.** Both widened the pulse to 0.18 to 0.26 T and left the zero near +7 ps. Not kept.
+- **Second pull-down on node B.** The same starved injector on node B delays B's rise near the balance, which is nearly constant over the window, so the zero moves onto the steep part of node A's correction and both sides restore. With B at half of A (48/64 and 24/32 fins) the injected-edge figures were 0.80 late and 0.41 early at tt, 6 GHz, and with B equal to A (32/44 each) 0.62 and 0.46. Equal strength put the zero 5 to 8 ps late of PREF at every corner, and the trims of PREF that could move it by a constant time (ideal capacitor, extra RVT or SLVT stages, starved first tap stage) all moved it more at ss than at tt. B at 0.83 of A (24/33 and 20/28 fins) keeps the early side at 0.29 or more at 6 GHz and the zero within 1.7 ps of PREF after the tap trim. This is the injector that was kept.
+- **Injection sweep placement.** With the first run placed by a rough delay from REF, its point landed 34 ps off at tt and either fell outside the window or at its edge, which moved beta_early at tt from 0.356 to 0.317 between two runs of the same circuit. The sweep now steps 0.02 T on the early side, where c(e) flattens, and 0.03 T on the late side, which gives beta_early 0.327 at tt, 6 GHz.
+- **Supply ramp for the whole ring bench.** Ramping every supply from zero in all runs made the free run at 6 GHz miss its seventh NODE rise within 1.3 ns at tt (signoff sim ring, tt), because the bias now starts from zero. The ramp is now selected by a parameter that only the injection sweep sets, so the band sweep and the free run keep their operating point.
+- **Both ends of the beta range at 4 GHz.** With the kept design, the ring bench's injection section (coarse search, then fourteen fine points), run on the local ring variant at VCTRL 0.325 V, gives beta_early 0.237 at ff, 4 GHz (band 1), against 0.25, and beta_late 0.526 at ss, 4 GHz (band 23), against 0.5. The ratio of the two (2.22) is above the range's ratio of 2, so no injector scale meets both. The spread follows the pulse width (0.135 T at ff, 0.167 T at ss, 4 GHz), because the replica runs relatively slower against the ring at ss. Moving sample points by 0.01 T also moved these figures by up to 0.03 (0.496 and 0.526 late at ss, 4 GHz, in two placements), so both ends sit on their limits. These two points stay open.
+- **Held pump currents from an operating point.** The first held-current deck (bias and charge_pump, switches held by DC levels) failed its operating point at ff and −40 °C ("Transient op failed, timestep too small", plain ngspice, scratch deck). The bench now takes each held current from a 3 ns transient that starts from a VDD ramp with `uic`, one switch state a run, averaged over the last 0.5 ns.
+- **Held transients at a 20 ps step.** With a 20 ps maximum step every held transient stopped at 70 ps with "timestep too small, trouble with node pd" (tt, offset bench). A 2 ps maximum step, as in the chain runs, runs through at every corner.
+- **Chain step size.** A 10 ps maximum step stopped the chain deck with "timestep too small" (tt). A 3 ps step moved the raw phase error of each cycle by about 1 ps. A 2 ps step put the balance within 0.05 ps of a 0.5 ps run (1.018 against 0.968 ps, tt, 0.20 V) at a third of its time, so the bench runs at 2 ps.
+- **Transfer reach check.** The first whole run stopped after every seed because the measured end points of the transfer (+83.3 ps) fell 0.03 ps short of half the output period (tt). The check now accepts the ends within 2% of the period.
+- **Pump mirrors at 12 fins for 2.5 µA.** The mirrors sized for 5 µA (12 fins at l = 80 nm) run in weak inversion at 2.5 µA, with gm/I of 30 to 39 /V. The spread of Δi/I over the 20 seeds was 24% and the worst offset 19.3 ps at tt (offset bench, scratch bias at 2.57 µA, pulse_gen behind a port wrapper), and the held-current estimate of σ(Δi/I) at ff is 31%. Larger mirrors were tried next.
+- **Equal mirrors at 48 fins.** 48 NMOS and 48 PMOS fins cut the spread of Δi/I to 14.3%, but moved the nominal offset from +1.1 and +4.2 ps to +4.5 and +8.1 ps at 0.20 and 0.45 V (tt), and the worst offset stayed at 18.6 ps. The NMOS source node of the larger mirror leaves a sinking tail of about −21 aC per cycle after the DN switch opens. Sweeping the ratio (nominal balance only, tt) showed that PMOS fins of 1.5 times the NMOS centre the nominal offset, so the mirrors are now 32 NMOS and 48 PMOS fins: −1.9 and +1.5 ps nominal, 16.1% spread and a worst offset of 12.4 ps at tt.
+- **Two-fin switches.** Halving the switches to cut the source-node capacitance did not reduce the offset (ss, nominal: window spread 11.0 ps against 9.8 ps with four fins). The switches stay at four fins.
+- **Mirror flavours at ss.** RVT and LVT PMOS mirrors gave −10.5 and −11.1 ps at 0.20 V against −8.1 ps for SRAM (ss, nominal, two-fin tap stand-ins), and an LVT NMOS mirror changed nothing, so the flavours stay as they were.
+- **Spur at the worst mismatch seed (stretch row spur_mismatch).** Three mirror sizes were run through the whole bench at tt: 12/12 fins gave −18.7 dBc, 48/48 gave −19.0 dBc and 32/48 gave −22.6 dBc, against −32 dBc (offset bench, scratch bias at 2.57 µA). With 32/48 the sign-off runs give −22.6, −18.6 and −22.5 dBc at tt, ss and ff (worst offsets 12.4, 19.6 and 12.6 ps). A regression of Δ on Δi/I over the seeds leaves a spread of 3.1 ps at tt and 4.6 ps at ss from the PFD and pulse generator alone, so the worst of 20 seeds cannot come within 4.2 ps by the pump. The target is out of reach for the pump and is left at its best figure.
+- **Tap stand-in edges.** Two-fin stand-in inverters for NODE and WIN gave 10 to 90% edges of 15 to 17 ps at tt, 26 to 31 ps at ss and 9 to 10 ps at ff (offset bench, nominal), against the 12 to 25 ps of a locked ring, whose edges hardly move with the corner. A fixed inverter's edge spreads about 2.2 times from ff to ss, so the stand-ins now take 2, 3 and 1 fins at tt, ss and ff, and the bench prints the NODE edge times it ran with.
+- **Hold switch size.** The hold switch has 0.215 V of gate drive at the top of the window at ss and −40 °C, so it conducts in weak inversion there. At 50 mV across it an RVT fin passes 1.3 nA and an LVT fin 34 nA (l = 20 nm), so RVT would need about 7600 fins. LVT at 280 fins let CPOUT rise 65 mV at the 10 µA FAST current (single-device deck, ss, −40 °C) and 300 fins 48.6 mV (filter bench, ss, −40 °C), so the switch is 300 LVT fins. The excursion is steep near the limit (75 mV at 11 µA, single-device deck), because the switch current saturates after a few kT/q. With CPOUT at 0 and VCTRL at 0.45 V the open switch leaks 1.38 µA at ff and 125 °C, so in standby only the stopped pump in series with it limits that path.
+- **VCTRL preset time.** With the planned 3 kΩ (24 RVT fins, 2.9 kΩ) VCTRL came within 1% of VPRE 0.79 µs after PRESET from 0.45 V at ss and −40 °C, and 0.31 µs at ss and 125 °C, against 0.1 µs (filter bench, VPRE from a bench source through 100 Ω). VCTRL is tied to the C1 node through R1, so it stays off VPRE by Ron/(Ron + R1) of the C1 error until C1 has settled. The 5·Ron·C2 estimate leaves that out. 96 fins gave 0.46 µs and 240 fins 0.22 µs (ss, −40 °C), with 0.29 and 0.63 nA of preset leakage into VCTRL and C1 while tracking at ff and 125 °C against 0.2 nA. 480 fins on VCTRL with 100 on C1 gave 0.20 µs and 1.37 nA. No size meets both rows, so the switch stays at 24 fins and preset_time_vctrl stays unmet at 0.79 µs. C1 itself settles in 1.12 µs (25 fins), inside its 1.2 µs.
+- **Preset through the present bias.** The bias derives VPRE from a 10.7 kΩ and 9.3 kΩ divider, about 5 kΩ of source resistance. With that resistance in place of the bench's 100 Ω the preset took 2.8 µs at ss and 125 °C, and at ss and −40 °C the falling preset had not settled within the 3 µs run (filter bench, scratch copy). VPRE needs a source well below 1 kΩ while PRESET is high.
+- **Standby droop with VPRE collapsed.** With PD high the bias pulls VPRE to VSS, so both preset switches hold 0.45 V with their gates at 0. At ff and 125 °C they leak 32 nA (RVT, 24 and 25 fins at l = 20 nm), and the standby bench gives a droop of 541 V/s, 5.4 mV in 10 µs, against 1.5 mV. RVT at l = 40 nm (41 and 43 fins for the same Ron) leaked 21.8 nA and LVT at the fewest fins (7 and 7) 63 nA (filter bench, ff, 125 °C), so no switch size meets the budget while VPRE is held at VSS. With an NMOS on PDB added under the bias divider, so that VPRE floats while PD is high, the standby bench gave 11 V/s, 0.11 mV in 10 µs (scratch copy of the bias, REF held). That change belongs to the bias.
+- **Preset leakage while tracking.** The first reading, taken at the VPRE source, gave 0.03 nA at ff and 125 °C. Most of the leakage is gate-induced drain leakage into the bulk at the VCTRL side (about 2.4 pA a fin at 0.45 V), which never reaches VPRE. The bench now reads each switch at its own VCTRL or C1 terminal, which gives 0.116 nA.
+- **Filter bench start-up.** The first deck stopped with "timestep too small" during the supply ramp at tt with a 1 ns maximum step. A 100 ps maximum step runs through at every corner. The held instances also read microamperes at first, because C1 started from zero and charged through R1, so every C1 node now starts charged.
+- **Standby bench tolerances.** The whole core stopped with "timestep too small" in the first nanoseconds at ff and 125 °C with the default tolerances, with or without the supply ramp, gear, xmu or itl4. reltol = 1e-4 with chgtol = 1e-17 runs through, and 0.8 µs with the reference running takes 7.3 minutes.
 
 ## Behavioural blocks
 
@@ -56,3 +116,11 @@ Each entry is a design attempt that missed its target, with the run that showed 
 - **Behavioural PFD.** Internal nodes named `up` and `dn` were the same nets as the UP and DN ports in ngspice, and the latch also came up set in the operating point, so VCTRL ramped 6 mV in 7 ns. The nodes were renamed and a term holds both states at zero in the operating point.
 - **Behavioural output buffer.** An ideal delay line fed by a free-running clock filled the step control with breakpoints and stopped the run at 7.7 ns. It was replaced by an RC and a threshold.
 - **Counter window in the behavioural loop.** With RSTN released at 0.9 ns the window held a NODE rise three ring periods before PREF. The release time is now found by a short alignment run.
+
+## Bench run time
+
+- **Offset bench, maximum step above 2 ps.** With the default charge tolerance the chain deck (seed 0, VCTRL 0.45 V, three cycles) stopped with "timestep too small" at ff at 3, 4, 5, 10 and 20 ps, always within a few picoseconds of a REF edge (1.5, 3.5 or 11.5 ns). At tt it ran at 3 and 5 ps and stopped at 10 and 20 ps. Backward-Euler damping (xmu 0.4, 0.2 and 0), trtol = 1, itl4 = 100, reltol = 1e-4 and gear did not cure it at 5 or 10 ps (ff). A scratch deck of the pulse generator alone, driven straight from ideal sources, stopped the same way at 10 ps, and the node named in the message moved with the order of the deck's lines (EN, then the REF driver, then REFB), so it is only the first node in ngspice's list that fails to converge. The default charge tolerance of 1e-14 C is far above the charge of the pulse generator's 0.15 fF SLVT nodes, so the step control never sees their edges. chgtol = 1e-17 ran at 10, 20 and 50 ps at ff, and chgtol = 1e-16 ran at 10 ps but stopped at 20 ps. The bench now runs at 10 ps with chgtol = 1e-17.
+- **Offset bench, first round of a seed as a pair on the nominal balance.** With two cycles 4 ps either side of the nominal shift, 14 of the 40 seed balances at tt needed a second round, and the bench took 398 s of CPU (tt, signoff sim). Placing the pair at a guess from the held pump currents (nominal shift less the pump on-time times the change in (Iup − Idn)/I) left 6 second rounds at tt and 4 at ff, and 359 s at tt.
+- **Several seeds in one ngspice run.** Parsing the kit models and setting up the chain takes 0.1 s of CPU a deck (ff, chain deck run to 20 ps), so running the seeds of one level in one ngspice process would save about 10 s a corner. An alter of delvtrand in a paused transient did take effect (the second cycle after the change matched a fresh run of that seed within 0.01 aC at tt), but the first cycle after it was 0.19 aC off, so each seed would still need a settling cycle, and ngspice reports the pause in words that the run check treats as a failure. Not kept.
+- **Standby bench, looser tolerances.** With reltol = 1e-3 and chgtol = 1e-16 the core stopped with "timestep too small" at 0.54 ns (ff, 125 °C, trouble reported on a logic driver node). reltol = 1e-3 with chgtol = 1e-17 ran the whole 0.8 µs in 237 s of CPU against 556 s at reltol = 1e-4, with the draw 0.19% higher and the droop the same to five digits.
+- **Standby bench, longer maximum step.** With chgtol = 1e-17 at the default reltol, a 400 ps maximum step stopped with "timestep too small" at 22 ns (ff, 125 °C, trouble reported on a logic driver node), so the bench keeps 100 ps. Each REF edge costs about 65 time points either way, so the longer step would have saved under a fifth of the time.
