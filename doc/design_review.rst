@@ -150,3 +150,152 @@ yet, so their rule is kept here and the case stands in the pending list.
      - Add a transistor run of about 60 cycles with INJ low and FAST high after a phase step,
        and report the worse of the two disagreements as step_error_pct.
      - Not built yet: the model. Pending row ``case_pump_step``.
+
+Review of the first loop
+------------------------
+
+The first transistor loop was read as a design review: the netlists, ``girth_core``, the
+benches, the loop bench script and the lock transient at ss, with the ring rerun at a frozen band
+(tt, band 24, VCTRL 0.309 V). Each repair below names the run that shows it. The figures are in
+the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - 15
+     - The ring follows the supply. At a frozen band it ran 5.48, 5.99 and 6.47 GHz at 0.665,
+       0.70 and 0.735 V (236 %/V) and 6.22, 5.99 and 5.83 GHz at −40, 25 and 125 °C, a 25%
+       span from 0.665 V and 125 °C to 0.735 V and −40 °C against a fine range of about 10%.
+       The bias's floor branch referred most of the starving current to VDD through a resistor.
+     - blocker
+     - The ring current is summed in the VBP diode from sinks that do not follow their drain
+       voltage: a PTAT β-multiplier, one long RVT device with its gate at the supply, and the
+       VCTRL converter. A threshold-referenced core sets only VPRE and IREF. The ring stages
+       use SLVT inverters, which slow with the supply at a fixed current and so cancel the
+       small supply-tracking share. The fine range is about 15%, from 0.82 fF binary plates
+       over 5.5 fF fixed on every node.
+     - ``drift`` bench, own rows ``drift_margin`` (margin_mv ≥ 0) and ``supply_pushing``
+       (pushing_pct_per_v ≤ 30) at tt, ss and ff; ``ring`` bench fine range and Kvco.
+   * - 16
+     - Hold and preset switches sized for Ron below R1/20 became 100-fin SLVT devices that leak
+       2.66 µA at ff and 125 °C, and 7 nA from the preset switch while tracking (5.6 ps of static
+       offset). The hold switch is in series with a current source, so its Ron never enters the
+       loop.
+     - major
+     - Hold switch of 300 LVT fins, sized for 48.6 mV of CPOUT excursion at the 10 µA FAST
+       current at the top of the window (ss, −40 °C). Two RVT preset switches, 24 fins to VCTRL
+       and 25 fins to the C1 node, sized for leakage while tracking. VPRE comes from a
+       154-fin SLVT follower that floats while PD is high, so the switches hold no voltage in
+       standby.
+     - ``filter`` bench, own rows ``hold_excursion``, ``preset_time_c1``,
+       ``preset_leak_tracking`` and ``preset_time_vctrl`` (unmet, three attempts in
+       ``doc/failures.md``); ``standby`` bench droop.
+   * - 17
+     - The spur row was taken from the settling run, whose ring and dividers are behavioural.
+     - major
+     - The loop bench refines the balance on the transistors (secant on the per-cycle
+       hold-switch charge in 12-cycle trials), starts the ring in the settling run's phase,
+       discards cycles until β·e is below 0.4 ps and takes the spur and the power from at least
+       eight whole reference cycles with no step. The settling run's spur is printed as
+       ``spur_settling_dbc``.
+     - ``loop`` bench, rows ``ref_spur`` and ``power``.
+   * - 18
+     - The schematics were grids of devices joined by labels, written by scripts from private
+       size files.
+     - major
+     - Every ``.sch`` is drawn by hand and is its own source, with wires along the signal
+       paths, stacks as stacks, the ring as a ring and the reason for each size beside its
+       device. The PFD and counter are drawn from small gate cells named after their block. The
+       generators and their make target are gone.
+     - ``make netlists`` on every build; a read of each schematic at the next review.
+   * - 19
+     - The ff band rows had no figure, because the ring bench retried a failed transient with a
+       different shunt on VCTRL and the sign-off voids a run with any ngspice error.
+     - major
+     - Every ring transient starts from a VDD ramp with ``uic``, with no retry.
+     - ``ring`` bench rows ``band_low``, ``band_high`` and ``band_overlap`` at ff.
+   * - 20
+     - The pulse was 34.5, 25.1 and 19.3 ps and β 0.17, 0.41 and 0.47 at ss, tt and ff, so β fell
+       where the pulse was widest and its spread came from the injector's drive.
+     - major
+     - PULSE_REPAIR
+     - ``ring`` bench figures ``pulse_frac``, ``beta_late`` and ``beta_early`` at 4 and 6 GHz at
+       tt, ss and ff; ``loop`` bench injection fit with the same definition of β.
+   * - 21
+     - CI took 44 minutes against its 30-minute aim before the model, logic, offset and standby
+       benches existed.
+     - major
+     - Secant balance search in three to four trials, shorter settling and step runs, and
+       cheaper offset and standby benches. ``.ci/run`` prints every bench run's wall and CPU
+       time.
+     - CI log.
+   * - 22
+     - ``make lock-typical`` failed in a fresh clone, because the loop bench stopped with
+       "timestep too small".
+     - major
+     - 1 fF wire loads on every bench driver net and every logic input of the core, including
+       the counter's STATE outputs, which had none and stalled the transistor run at ff.
+     - ``make lock-typical`` in a fresh clone with an empty HOME; ``loop`` bench at every corner.
+
+Review of the changed plan
+--------------------------
+
+The repairs changed the architecture, so the changed parts were worked through again by
+arithmetic on the plan's numbers. The plan carries each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - Half a band step plus the drift is not enough fine range. Calibrated at 0.665 V and
+       125 °C and run at 0.735 V and −40 °C, the supply moves the ring 2.1% at 30 %/V,
+       temperature another 6.3%, and the nearer band can sit 2.7% from mid-window, so the fine
+       range needs about 22% and Kvco about 5.3 GHz/V, which takes the N = 24 bandwidth to about
+       2.7 MHz.
+     - blocker
+     - Fine range of at least one band step plus twice the remaining drift, with the bias
+       compensating temperature as well as supply, and Icp re-derived from the measured Kvco
+       (pump reference 2.5 µA·N/24). The drift bench checks both directions at every process
+       corner.
+     - ``drift`` bench and its rows; model row ``tracking_bw`` (next step).
+   * - 24
+     - A preset through VCTRL alone charges C1 through R1 (5·R1·C1 is 5.5 µs at ss), so cold
+       lock comes to 3.9 to 4.6 µs.
+     - major
+     - PRESET closes a switch to VCTRL and one to the C1 node, each sized for leakage too, with
+       a preset-leakage line in the offset budget.
+     - ``filter`` bench rows; model row ``cold_lock`` (next step).
+   * - 25
+     - A replica-width pulse alone moves β the wrong way (0.14 at ss, 0.68 at ff), and a fixed
+       replica load gives about 0.11 T at 4 GHz.
+     - major
+     - The injector is starved from VBN, and the replica stage carries a copy of the band bank,
+       so pulse_gen takes VBN, VBP and BAND0..4.
+     - ``ring`` bench β and pulse width at every corner, at 4 and 6 GHz.
+   * - 26
+     - Every standby exit would end in reacquisition (32 in-window cycles end near cycle 35,
+       after a 24-cycle timeout), and reacquisition on a band out of reach could loop for ever.
+     - blocker
+     - Post-standby timeout of 48 cycles, no 8-cycle gate after standby, relock judged by the
+       output's criterion, band search again after two failed reacquisitions, then calibration
+       failure.
+     - Next step: logic bench cases for standby exit and for a band out of reach after drift.
+   * - 27
+     - A short transistor spur run reads the balance error: 1 mV is 2.3 ps of drift a cycle, and
+       a 0.1% error in the behavioural fit is 4 ps.
+     - major
+     - Secant steps on the transistors to within 0.2 mV, the ring started in the settling run's
+       phase, cycles discarded until β·e is below 0.4 ps.
+     - ``loop`` bench, row ``ref_spur``.
