@@ -53,6 +53,8 @@ The sign-off report of a run is `build/signoff/girth/report.json`. The whole lis
 | `loop` | the ring preset for 6.0 GHz and an injection fit on the transistor loop, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner (balance search by the net charge through the hold switch over 30-cycle trials, to 1 mV, then a 0.2 T phase step and 128 cycles), and ten cycles on transistors alone after the same step |
 | `offset` | pulse_gen, pfd, charge_pump and loop_filter with the bias at VCTRL = 0.20 and 0.45 V, nominal and over 20 fixed mismatch seeds: static offset, on-time difference and current mismatch of every seed, the worst offset and its spur, the transfer over one output period, and the pump currents |
 | `standby` | every analog block in standby at ff and 125 °C with the reference running, for 0.4 µs: the draw over the last 0.1 µs, and the VCTRL droop over the same stretch extrapolated to 10 µs |
+| `filter` | loop_filter with a held pump current source: the CPOUT excursion of the hold switch at the FAST current, the preset times of VCTRL and C1, and the leakage of every switch while tracking at ff and 125 °C |
+| `restart` | bias and ring: the ring frequency three reference cycles after PD falls, and the bias draw while PD is high |
 | `pump` | pulse_gen, pfd, charge_pump and loop_filter: pulse width, reset width, pump currents at the window ends and the static offset (outside CI) |
 | `loop_behavioural` | the whole loop on behavioural blocks, the fallback settling run (outside CI) |
 
@@ -77,13 +79,13 @@ make test           # netlists from the schematics, then the unit tests
 
 | Path | Contents |
 |---|---|
-| `xschem/` | The nine leaf cells as xschem schematics, the ring's band bank and tap cells, and symbols for the kit's FinFETs |
+| `xschem/` | The nine leaf cells as drawn xschem schematics, which are the sources of their netlists, the small cells they are drawn from (the ring's band bank and tap, the PFD's and counter's gates), and symbols for the kit's FinFETs |
 | `spice/girth_core.sp` | The loop that wires the nine cells, with the wire load of every net between blocks |
 | `spice/behavioural.sp` | Behavioural models of the nine cells, with the same ports |
-| `benches/` | ngspice decks: `ring`, `window`, `pump`, and the behavioural loop |
-| `girth/` | The loop bench (`loopbench.py`), the offset bench (`offset.py`), their ngspice runner and the measurements |
+| `benches/` | ngspice decks: `ring`, `window`, `filter`, `standby`, `bias_restart`, `pump`, and the behavioural loop |
+| `girth/` | The loop, offset and drift benches (`loopbench.py`, `offset.py`, `drift.py`), their ngspice runner and the measurements |
 | `tools/wireload.py` | Adds the estimated local wire load to every internal net of a netlist |
-| `tools/schematics/` | The generators that write the other schematics from their size files (`make schematics`); `xschem/charge_pump.sch` is drawn and is its own source |
+| `tools/bench_times.py` | Prints the wall and CPU time of every bench run after a sign-off run, as CI does |
 | `tests/` | Unit tests of the measurements, with their input files in `tests/cases/` |
 | `doc/` | Design review, design failures and plots |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
