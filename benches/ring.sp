@@ -144,6 +144,8 @@ let vsel = 0
 let tperiod = 0
 let anchor = 0
 let dpref = 0
+let dmiss = 0
+let placed = 0
 let tsrc = 0
 let zero = 0
 let zero_found = 0
@@ -425,9 +427,12 @@ while fsel < 2
   * injection runs
   * A coarse search in steps of 0.1 T from PREF brackets the zero first, so an injector whose
   * zero lies far from PREF still gives its figures. The fine points are then placed around it.
-  * The first run places PREF with a rough delay from the REF source, and every run then
-  * measures that delay again, so only the first point lands off its offset.
-  let dpref = 0.2 * tperiod + 95e-12
+  * The first run places PREF with a rough delay from the REF source and measures it. Where
+  * PREF lands more than 0.02 T off, that run is placed again with the measured delay, because a
+  * first point far on the early side gives no clear sign for the coarse search. Every later run
+  * measures the delay again.
+  let dpref = 0.25 * tperiod + 110e-12
+  let placed = 0
   let phase = 0
   let coarse = 0
   let direction = 0
@@ -452,57 +457,65 @@ while fsel < 2
       quit 1
     end
     meas tran tpref when v(pref)=$&vhalf rise=1 td=$&tsrc
+    let dmiss = tpref - tsrc - dpref
     let dpref = tpref - tsrc
-    let which = 0
-    let m = 1
-    while m < 6
-      if abs(free[m] - tpref) < abs(free[which] - tpref)
-        let which = m
+    if placed = 0 and abs(dmiss) > 0.02 * tperiod
+      let placed = 1
+      let mps = dmiss * 1e12
+      echo "injection at offset $&offset T: PREF $&mps ps off, placed again"
+    else
+      let placed = 1
+      let which = 0
+      let m = 1
+      while m < 6
+        if abs(free[m] - tpref) < abs(free[which] - tpref)
+          let which = m
+        end
+        let m = m + 1
       end
-      let m = m + 1
-    end
-    if which > 2
-      echo "ring bench: injection run at offset $&offset T put PREF beyond the stored free-running edges"
-      quit 1
-    end
-    let look = tpref - tperiod / 2
-    meas tran tinj when v(node)=$&vhalf rise=1 td=$&look
-    meas tran tthird when v(node)=$&vhalf rise=3 td=$&look
-    meas tran tfourth when v(node)=$&vhalf rise=4 td=$&look
-    meas tran ton when v(pulse)=$&vhalf rise=1 td=$&tsrc
-    meas tran toff when v(pulse)=$&vhalf fall=1 td=$&ton
-    let correction = (free[which + 2] - tthird + free[which + 3] - tfourth) / 2
-    let ea = (tinj - tpref) * 1e12
-    let ca = correction * 1e12
-    let wa = (toff - ton) * 1e12
-    echo "injection at offset $&offset T: e $&ea ps, c $&ca ps, pulse $&wa ps"
-    if phase = 0
-      if ncoarse > 0 and cprev * correction <= 0
-        let centre = oprev + (offset - oprev) * cprev / (cprev - correction)
-        let phase = 1
-      else
-        if ncoarse = 0
-          let direction = 1
-          if correction > 0
-            let direction = -1
+      if which > 2
+        echo "ring bench: injection run at offset $&offset T put PREF beyond the stored free-running edges"
+        quit 1
+      end
+      let look = tpref - tperiod / 2
+      meas tran tinj when v(node)=$&vhalf rise=1 td=$&look
+      meas tran tthird when v(node)=$&vhalf rise=3 td=$&look
+      meas tran tfourth when v(node)=$&vhalf rise=4 td=$&look
+      meas tran ton when v(pulse)=$&vhalf rise=1 td=$&tsrc
+      meas tran toff when v(pulse)=$&vhalf fall=1 td=$&ton
+      let correction = (free[which + 2] - tthird + free[which + 3] - tfourth) / 2
+      let ea = (tinj - tpref) * 1e12
+      let ca = correction * 1e12
+      let wa = (toff - ton) * 1e12
+      echo "injection at offset $&offset T: e $&ea ps, c $&ca ps, pulse $&wa ps"
+      if phase = 0
+        if ncoarse > 0 and cprev * correction <= 0
+          let centre = oprev + (offset - oprev) * cprev / (cprev - correction)
+          let phase = 1
+        else
+          if ncoarse = 0
+            let direction = 1
+            if correction > 0
+              let direction = -1
+            end
+          end
+          let oprev = offset
+          let cprev = correction
+          let ncoarse = ncoarse + 1
+          let coarse = coarse + 0.1 * direction
+          if ncoarse > 5
+            echo "ring bench: no zero of the injector's correction within 0.5 T of PREF"
+            quit 1
           end
         end
-        let oprev = offset
-        let cprev = correction
-        let ncoarse = ncoarse + 1
-        let coarse = coarse + 0.1 * direction
-        if ncoarse > 5
-          echo "ring bench: no zero of the injector's correction within 0.5 T of PREF"
-          quit 1
+      else
+        let errors[k] = tinj - tpref
+        let corrections[k] = correction
+        let widths[k] = toff - ton
+        let k = k + 1
+        if k = npoint
+          let phase = 2
         end
-      end
-    else
-      let errors[k] = tinj - tpref
-      let corrections[k] = correction
-      let widths[k] = toff - ton
-      let k = k + 1
-      if k = npoint
-        let phase = 2
       end
     end
   end

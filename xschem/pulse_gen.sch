@@ -8,7 +8,7 @@ T {INPUT BUFFER} -860 -180 0 0 0.4 0.4 {}
 T {LEAD REPLICA} -300 -330 0 0 0.4 0.4 {}
 T {WIDTH REPLICA} 900 -330 0 0 0.4 0.4 {}
 T {PULSE GATE} 1460 -1000 0 0 0.4 0.4 {}
-T {REFERENCE PATH, TAP COPY FROM RA} 20 820 0 0 0.4 0.4 {}
+T {REFERENCE PATH, TAP COPY FROM RW} 20 820 0 0 0.4 0.4 {}
 T {BAND INVERTERS} 20 1300 0 0 0.4 0.4 {}
 C {ipin.sym} -820 0 0 0 {name=p1 lab=REF}
 C {ipin.sym} 560 1250 0 0 {name=p2 lab=EN}
@@ -56,23 +56,23 @@ N -340 0 -220 0 {lab=REFI}
 C {lab_pin.sym} -340 0 3 0 {name=l10 lab=REFI}
 T {4 fins into the lead replica's 100 fins: REFI rises in 25 ps at tt, about a ring edge} -560 130 0 0 0.2 0.2 {}
 
-C {asap7/pfet.sym} -200 -200 2 1 {name=Nah model=pmos_rvt l=60n nfin=180}
+C {asap7/pfet.sym} -200 -200 2 1 {name=Nah model=pmos_slvt l=40n nfin=96}
 C {lab_pin.sym} -180 -230 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} -180 -200 0 1 {name=l12 lab=VDD}
 C {lab_pin.sym} -220 -200 0 0 {name=l13 lab=VBP}
 N -180 -170 -180 -130 {}
-C {asap7/pfet.sym} -200 -100 2 1 {name=Nap model=pmos_rvt l=60n nfin=60}
+C {asap7/pfet.sym} -200 -100 2 1 {name=Nap model=pmos_slvt l=40n nfin=48}
 C {lab_pin.sym} -180 -100 0 1 {name=l14 lab=VDD}
 N -180 -70 -180 0 {lab=RA}
 N -180 0 -180 70 {lab=RA}
-C {asap7/nfet.sym} -200 100 0 0 {name=Nan model=nmos_rvt l=60n nfin=40}
+C {asap7/nfet.sym} -200 100 0 0 {name=Nan model=nmos_slvt l=40n nfin=32}
 C {lab_pin.sym} -180 100 0 1 {name=l15 lab=VSS}
 N -180 130 -180 170 {}
-C {asap7/nfet.sym} -200 200 0 0 {name=Nas model=nmos_rvt l=20n nfin=120}
+C {asap7/nfet.sym} -200 200 0 0 {name=Nas model=nmos_slvt l=20n nfin=64}
 C {lab_pin.sym} -180 200 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} -220 200 0 0 {name=l17 lab=VDD}
 N -180 230 -180 270 {}
-C {asap7/nfet.sym} -200 300 0 0 {name=Naf model=nmos_rvt l=60n nfin=120}
+C {asap7/nfet.sym} -200 300 0 0 {name=Naf model=nmos_rvt l=40n nfin=64}
 C {lab_pin.sym} -180 300 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -180 330 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} -220 300 0 0 {name=l20 lab=VBN}
@@ -86,66 +86,70 @@ T {is 0.134 to 0.154 T over bands 0 to 31 at tt. RA falls like node A: 30.0 ps} 
 T {against 31.3 ps at 6 GHz, tt. l=60n as the ring, so the delay tracks VBN, VBP.} -480 420 0 0 0.2 0.2 {}
 
 N 0 0 0 450 {lab=RA}
-N 0 450 100 450 {lab=RA}
+N 0 450 50 450 {lab=RA}
+N 50 450 100 450 {lab=RA}
+N 50 450 50 470 {lab=RA}
+C {capa.sym} 50 500 0 0 {name=Caf value="\{0.5*5.5f*cscale\}"}
+C {lab_pin.sym} 50 530 0 0 {name=l151 lab=VSS}
 N 100 450 250 450 {lab=RA}
 N 250 450 400 450 {lab=RA}
 N 400 450 550 450 {lab=RA}
 N 550 450 700 450 {lab=RA}
 N 100 450 100 470 {lab=RA}
-C {capa.sym} 100 500 0 0 {name=Ca0 value="\{0.75*1.35f*cscale\}"}
+C {capa.sym} 100 500 0 0 {name=Ca0 value="\{0.5*0.82f*cscale\}"}
 N 100 530 100 545 {}
 N 100 545 100 560 {}
 N 100 545 160 545 {}
 N 160 545 160 560 {}
-C {asap7/nfet.sym} 80 590 0 0 {name=Na0 model=nmos_rvt l=20n nfin=2}
+C {asap7/nfet.sym} 80 590 0 0 {name=Na0 model=nmos_rvt l=20n nfin=1}
 C {res.sym} 160 590 0 0 {name=Ra0 value="\{250k*rscale\}"}
 C {lab_pin.sym} 60 590 0 0 {name=l22 lab=BB0}
 C {lab_pin.sym} 100 620 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 100 590 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 160 620 0 1 {name=l25 lab=BAND0}
 N 250 450 250 470 {lab=RA}
-C {capa.sym} 250 500 0 0 {name=Ca1 value="\{0.75*2.7f*cscale\}"}
+C {capa.sym} 250 500 0 0 {name=Ca1 value="\{0.5*1.64f*cscale\}"}
 N 250 530 250 545 {}
 N 250 545 250 560 {}
 N 250 545 310 545 {}
 N 310 545 310 560 {}
-C {asap7/nfet.sym} 230 590 0 0 {name=Na1 model=nmos_rvt l=20n nfin=3}
+C {asap7/nfet.sym} 230 590 0 0 {name=Na1 model=nmos_rvt l=20n nfin=2}
 C {res.sym} 310 590 0 0 {name=Ra1 value="\{125k*rscale\}"}
 C {lab_pin.sym} 210 590 0 0 {name=l26 lab=BB1}
 C {lab_pin.sym} 250 620 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 250 590 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} 310 620 0 1 {name=l29 lab=BAND1}
 N 400 450 400 470 {lab=RA}
-C {capa.sym} 400 500 0 0 {name=Ca2 value="\{0.75*5.4f*cscale\}"}
+C {capa.sym} 400 500 0 0 {name=Ca2 value="\{0.5*3.28f*cscale\}"}
 N 400 530 400 545 {}
 N 400 545 400 560 {}
 N 400 545 460 545 {}
 N 460 545 460 560 {}
-C {asap7/nfet.sym} 380 590 0 0 {name=Na2 model=nmos_rvt l=20n nfin=6}
+C {asap7/nfet.sym} 380 590 0 0 {name=Na2 model=nmos_rvt l=20n nfin=4}
 C {res.sym} 460 590 0 0 {name=Ra2 value="\{62.5k*rscale\}"}
 C {lab_pin.sym} 360 590 0 0 {name=l30 lab=BB2}
 C {lab_pin.sym} 400 620 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 400 590 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 460 620 0 1 {name=l33 lab=BAND2}
 N 550 450 550 470 {lab=RA}
-C {capa.sym} 550 500 0 0 {name=Ca3 value="\{0.75*10.8f*cscale\}"}
+C {capa.sym} 550 500 0 0 {name=Ca3 value="\{0.5*6.56f*cscale\}"}
 N 550 530 550 545 {}
 N 550 545 550 560 {}
 N 550 545 610 545 {}
 N 610 545 610 560 {}
-C {asap7/nfet.sym} 530 590 0 0 {name=Na3 model=nmos_rvt l=20n nfin=12}
+C {asap7/nfet.sym} 530 590 0 0 {name=Na3 model=nmos_rvt l=20n nfin=8}
 C {res.sym} 610 590 0 0 {name=Ra3 value="\{31.25k*rscale\}"}
 C {lab_pin.sym} 510 590 0 0 {name=l34 lab=BB3}
 C {lab_pin.sym} 550 620 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 550 590 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 610 620 0 1 {name=l37 lab=BAND3}
 N 700 450 700 470 {lab=RA}
-C {capa.sym} 700 500 0 0 {name=Ca4 value="\{0.75*21.6f*cscale\}"}
+C {capa.sym} 700 500 0 0 {name=Ca4 value="\{0.5*13.12f*cscale\}"}
 N 700 530 700 545 {}
 N 700 545 700 560 {}
 N 700 545 760 545 {}
 N 760 545 760 560 {}
-C {asap7/nfet.sym} 680 590 0 0 {name=Na4 model=nmos_rvt l=20n nfin=24}
+C {asap7/nfet.sym} 680 590 0 0 {name=Na4 model=nmos_rvt l=20n nfin=16}
 C {res.sym} 760 590 0 0 {name=Ra4 value="\{15.625k*rscale\}"}
 C {lab_pin.sym} 660 590 0 0 {name=l38 lab=BB4}
 C {lab_pin.sym} 700 620 0 0 {name=l39 lab=VSS}
@@ -155,23 +159,23 @@ T {Switches 2, 3, 6, 12 and 24 fins: the ring's on-resistance times capacitance 
 T {Plate resistors as in the ring, so a switched-off plate sits at VDD} 100 680 0 0 0.2 0.2 {}
 
 N 0 0 980 0 {lab=RA}
-C {asap7/pfet.sym} 1000 -200 2 1 {name=Nbh model=pmos_rvt l=60n nfin=180}
+C {asap7/pfet.sym} 1000 -200 2 1 {name=Nbh model=pmos_slvt l=40n nfin=144}
 C {lab_pin.sym} 1020 -230 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 1020 -200 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 980 -200 0 0 {name=l44 lab=VBP}
 N 1020 -170 1020 -130 {}
-C {asap7/pfet.sym} 1000 -100 2 1 {name=Nbp model=pmos_rvt l=60n nfin=60}
+C {asap7/pfet.sym} 1000 -100 2 1 {name=Nbp model=pmos_slvt l=40n nfin=72}
 C {lab_pin.sym} 1020 -100 0 1 {name=l45 lab=VDD}
 N 1020 -70 1020 0 {lab=RW}
 N 1020 0 1020 70 {lab=RW}
-C {asap7/nfet.sym} 1000 100 0 0 {name=Nbn model=nmos_rvt l=60n nfin=40}
+C {asap7/nfet.sym} 1000 100 0 0 {name=Nbn model=nmos_slvt l=40n nfin=48}
 C {lab_pin.sym} 1020 100 0 1 {name=l46 lab=VSS}
 N 1020 130 1020 170 {}
-C {asap7/nfet.sym} 1000 200 0 0 {name=Nbs model=nmos_rvt l=20n nfin=120}
+C {asap7/nfet.sym} 1000 200 0 0 {name=Nbs model=nmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 1020 200 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 980 200 0 0 {name=l48 lab=VDD}
 N 1020 230 1020 270 {}
-C {asap7/nfet.sym} 1000 300 0 0 {name=Nbf model=nmos_rvt l=60n nfin=120}
+C {asap7/nfet.sym} 1000 300 0 0 {name=Nbf model=nmos_rvt l=40n nfin=96}
 C {lab_pin.sym} 1020 300 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1020 330 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 980 300 0 0 {name=l51 lab=VBN}
@@ -183,8 +187,8 @@ T {Same stage as the lead replica, driven by RA so that its input edge is a ring
 T {RW rises 0.16 T after RA falls. Pulse 0.153 T at tt, 0.151 at ss, 0.140 at ff, 6 GHz.} 720 380 0 0 0.2 0.2 {}
 
 N 1200 0 1380 0 {lab=RW}
-C {asap7/pfet.sym} 1400 -60 2 1 {name=Nlp model=pmos_rvt l=60n nfin=34}
-C {asap7/nfet.sym} 1400 60 0 0 {name=Nln model=nmos_rvt l=60n nfin=22}
+C {asap7/pfet.sym} 1400 -60 2 1 {name=Nlp model=pmos_slvt l=40n nfin=8}
+C {asap7/nfet.sym} 1400 60 0 0 {name=Nln model=nmos_slvt l=40n nfin=6}
 C {lab_pin.sym} 1420 -90 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 1420 -60 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 1420 90 0 1 {name=l55 lab=VSS}
@@ -200,13 +204,17 @@ C {lab_pin.sym} 1500 0 3 1 {name=l58 lab=RL}
 T {Next-stage load 34/22 fins: 60/40 widened the pulse to 0.180 T at tt and 0.192 T at ss, 4 GHz} 1240 110 0 0 0.2 0.2 {}
 
 N 1200 0 1200 450 {lab=RW}
-N 1200 450 1300 450 {lab=RW}
+N 1200 450 1250 450 {lab=RW}
+N 1250 450 1300 450 {lab=RW}
+N 1250 450 1250 470 {lab=RW}
+C {capa.sym} 1250 500 0 0 {name=Cbf value="\{5.5f*cscale\}"}
+C {lab_pin.sym} 1250 530 0 0 {name=l152 lab=VSS}
 N 1300 450 1450 450 {lab=RW}
 N 1450 450 1600 450 {lab=RW}
 N 1600 450 1750 450 {lab=RW}
 N 1750 450 1900 450 {lab=RW}
 N 1300 450 1300 470 {lab=RW}
-C {capa.sym} 1300 500 0 0 {name=Cb0 value="\{0.75*1.35f*cscale\}"}
+C {capa.sym} 1300 500 0 0 {name=Cb0 value="\{0.82f*cscale\}"}
 N 1300 530 1300 545 {}
 N 1300 545 1300 560 {}
 N 1300 545 1360 545 {}
@@ -218,48 +226,48 @@ C {lab_pin.sym} 1300 620 0 0 {name=l60 lab=VSS}
 C {lab_pin.sym} 1300 590 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 1360 620 0 1 {name=l62 lab=BAND0}
 N 1450 450 1450 470 {lab=RW}
-C {capa.sym} 1450 500 0 0 {name=Cb1 value="\{0.75*2.7f*cscale\}"}
+C {capa.sym} 1450 500 0 0 {name=Cb1 value="\{1.64f*cscale\}"}
 N 1450 530 1450 545 {}
 N 1450 545 1450 560 {}
 N 1450 545 1510 545 {}
 N 1510 545 1510 560 {}
-C {asap7/nfet.sym} 1430 590 0 0 {name=Nb1 model=nmos_rvt l=20n nfin=3}
+C {asap7/nfet.sym} 1430 590 0 0 {name=Nb1 model=nmos_rvt l=20n nfin=4}
 C {res.sym} 1510 590 0 0 {name=Rb1 value="\{125k*rscale\}"}
 C {lab_pin.sym} 1410 590 0 0 {name=l63 lab=BB1}
 C {lab_pin.sym} 1450 620 0 0 {name=l64 lab=VSS}
 C {lab_pin.sym} 1450 590 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 1510 620 0 1 {name=l66 lab=BAND1}
 N 1600 450 1600 470 {lab=RW}
-C {capa.sym} 1600 500 0 0 {name=Cb2 value="\{0.75*5.4f*cscale\}"}
+C {capa.sym} 1600 500 0 0 {name=Cb2 value="\{3.28f*cscale\}"}
 N 1600 530 1600 545 {}
 N 1600 545 1600 560 {}
 N 1600 545 1660 545 {}
 N 1660 545 1660 560 {}
-C {asap7/nfet.sym} 1580 590 0 0 {name=Nb2 model=nmos_rvt l=20n nfin=6}
+C {asap7/nfet.sym} 1580 590 0 0 {name=Nb2 model=nmos_rvt l=20n nfin=8}
 C {res.sym} 1660 590 0 0 {name=Rb2 value="\{62.5k*rscale\}"}
 C {lab_pin.sym} 1560 590 0 0 {name=l67 lab=BB2}
 C {lab_pin.sym} 1600 620 0 0 {name=l68 lab=VSS}
 C {lab_pin.sym} 1600 590 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 1660 620 0 1 {name=l70 lab=BAND2}
 N 1750 450 1750 470 {lab=RW}
-C {capa.sym} 1750 500 0 0 {name=Cb3 value="\{0.75*10.8f*cscale\}"}
+C {capa.sym} 1750 500 0 0 {name=Cb3 value="\{6.56f*cscale\}"}
 N 1750 530 1750 545 {}
 N 1750 545 1750 560 {}
 N 1750 545 1810 545 {}
 N 1810 545 1810 560 {}
-C {asap7/nfet.sym} 1730 590 0 0 {name=Nb3 model=nmos_rvt l=20n nfin=12}
+C {asap7/nfet.sym} 1730 590 0 0 {name=Nb3 model=nmos_rvt l=20n nfin=16}
 C {res.sym} 1810 590 0 0 {name=Rb3 value="\{31.25k*rscale\}"}
 C {lab_pin.sym} 1710 590 0 0 {name=l71 lab=BB3}
 C {lab_pin.sym} 1750 620 0 0 {name=l72 lab=VSS}
 C {lab_pin.sym} 1750 590 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1810 620 0 1 {name=l74 lab=BAND3}
 N 1900 450 1900 470 {lab=RW}
-C {capa.sym} 1900 500 0 0 {name=Cb4 value="\{0.75*21.6f*cscale\}"}
+C {capa.sym} 1900 500 0 0 {name=Cb4 value="\{13.12f*cscale\}"}
 N 1900 530 1900 545 {}
 N 1900 545 1900 560 {}
 N 1900 545 1960 545 {}
 N 1960 545 1960 560 {}
-C {asap7/nfet.sym} 1880 590 0 0 {name=Nb4 model=nmos_rvt l=20n nfin=24}
+C {asap7/nfet.sym} 1880 590 0 0 {name=Nb4 model=nmos_rvt l=20n nfin=32}
 C {res.sym} 1960 590 0 0 {name=Rb4 value="\{15.625k*rscale\}"}
 C {lab_pin.sym} 1860 590 0 0 {name=l75 lab=BB4}
 C {lab_pin.sym} 1900 620 0 0 {name=l76 lab=VSS}
@@ -346,16 +354,17 @@ N 2220 -600 2320 -600 {lab=PULSE}
 T {10 fins into two injector gates (44 fins) and 1 fF: PULSE rises in 4.8 ps, falls} 2100 -480 0 0 0.2 0.2 {}
 T {in 3.8 ps at tt and peaks at 0.681 V at ss, 6 GHz} 2100 -460 0 0 0.2 0.2 {}
 
-N 0 450 0 1000 {lab=RA}
-N 0 1000 80 1000 {lab=RA}
-C {asap7/pfet.sym} 100 940 2 1 {name=Nt1p model=pmos_rvt l=20n nfin=2}
-C {asap7/nfet.sym} 100 1060 0 0 {name=Nt1n model=nmos_rvt l=20n nfin=24}
+N 1200 450 1200 800 {lab=RW}
+N 1200 800 80 800 {lab=RW}
+N 80 800 80 940 {lab=RW}
+C {asap7/pfet.sym} 100 940 2 1 {name=Nt1p model=pmos_rvt l=20n nfin=4}
+C {asap7/nfet.sym} 100 1060 0 0 {name=Nt1n model=nmos_rvt l=20n nfin=8}
 C {lab_pin.sym} 120 910 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 120 940 0 1 {name=l100 lab=VDD}
 C {lab_pin.sym} 120 1090 0 1 {name=l101 lab=VSS}
 C {lab_pin.sym} 120 1060 0 1 {name=l102 lab=VSS}
-N 80 940 80 1000 {lab=RA}
-N 80 1000 80 1060 {lab=RA}
+N 80 940 80 1000 {lab=RW}
+N 80 1000 80 1060 {lab=RW}
 N 120 970 120 1000 {lab=D1}
 N 120 1000 120 1030 {lab=D1}
 N 120 1000 200 1000 {lab=D1}
@@ -377,26 +386,16 @@ N 320 970 320 1000 {lab=D2}
 N 320 1000 320 1030 {lab=D2}
 N 320 1000 400 1000 {lab=D2}
 N 400 1000 480 1000 {lab=D2}
+N 480 1000 620 1000 {lab=D2}
 C {lab_pin.sym} 400 1000 3 0 {name=l108 lab=D2}
 
-C {asap7/pfet.sym} 500 940 2 1 {name=Nt3p model=pmos_rvt l=20n nfin=12}
-C {asap7/nfet.sym} 500 1060 0 0 {name=Nt3n model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 520 910 0 1 {name=l109 lab=VDD}
-C {lab_pin.sym} 520 940 0 1 {name=l110 lab=VDD}
-C {lab_pin.sym} 520 1090 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 520 1060 0 1 {name=l112 lab=VSS}
-N 480 940 480 1000 {lab=D2}
-N 480 1000 480 1060 {lab=D2}
-N 520 970 520 1000 {lab=D3}
-N 520 1000 520 1030 {lab=D3}
-N 520 1000 620 1000 {lab=D3}
-C {lab_pin.sym} 620 1000 3 0 {name=l113 lab=D3}
+C {lab_pin.sym} 620 1000 3 0 {name=l113 lab=D2}
 T {6/4 and 12/8: half of the ring's NODE tap, so PREF follows its RVT delay over corners} 260 1110 0 0 0.2 0.2 {}
 
-N 620 1000 620 900 {lab=D3}
-N 620 900 680 900 {lab=D3}
-N 620 1000 620 1060 {lab=D3}
-N 620 1060 680 1060 {lab=D3}
+N 620 1000 620 900 {lab=D2}
+N 620 900 680 900 {lab=D2}
+N 620 1000 620 1060 {lab=D2}
+N 620 1060 680 1060 {lab=D2}
 N 560 1250 660 1250 {lab=EN}
 N 660 1250 660 1160 {lab=EN}
 N 660 1160 680 1160 {lab=EN}

@@ -93,7 +93,17 @@ N 1360 -150 1360 -100 {lab=C}
 T {stage C to A, sized as stage A to B; EN low opens its series device and the pull-up holds A high} 1320 -360 0 0 0.2 0.2 {}
 N 200 -150 420 -150 {lab=B}
 N 420 -150 560 -150 {lab=B}
-N 560 -150 760 -150 {lab=B}
+N 560 -150 720 -150 {lab=B}
+N 720 -150 760 -150 {lab=B}
+C {asap7/nfet.sym} 700 -120 0 0 {name=N29 model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 680 -120 0 0 {name=l82 lab=PULSE}
+C {lab_pin.sym} 720 -120 0 1 {name=l83 lab=VSS}
+N 720 -90 720 -50 {lab=XJ}
+C {asap7/nfet.sym} 700 -20 0 0 {name=N30 model=nmos_rvt l=40n nfin=23}
+C {lab_pin.sym} 680 -20 0 0 {name=l84 lab=VBN}
+C {lab_pin.sym} 720 -20 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 720 10 0 1 {name=l86 lab=VSS}
+T {TEXT_B} 600 60 0 0 0.15 0.15 {}
 N 420 -150 420 -260 {lab=B}
 N 560 -150 560 -90 {lab=B}
 C {ring_tap.sym} 480 -260 0 0 {name=X1}
@@ -165,11 +175,6 @@ C {lab_pin.sym} 1880 -210 0 1 {name=l74 lab=VDD}
 C {lab_pin.sym} 1840 -180 0 0 {name=l75 lab=EN}
 C {lab_pin.sym} 1880 -180 0 1 {name=l76 lab=VDD}
 T {EN pull-up 4 fins: holds A high while EN is low, so NODE rises first after release} 1900 -240 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1900 -120 0 0 {name=N17 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1880 -120 0 0 {name=l77 lab=PULSE}
-C {lab_pin.sym} 1920 -120 0 1 {name=l78 lab=VSS}
-C {lab_pin.sym} 1920 -90 0 1 {name=l79 lab=VSS}
-T {injector 8 fins, PULSE from the pulse generator} 1940 -110 0 0 0.15 0.15 {}
 N 1960 -150 1960 -420 {lab=A}
 N 1960 -420 100 -420 {lab=A}
 N 100 -420 100 -150 {lab=A}
@@ -258,3 +263,16 @@ C {lab_pin.sym} 800 50 0 1 {name=ln9 lab=XE2}
 C {lab_pin.sym} 1400 -250 0 1 {name=ln10 lab=XP3}
 C {lab_pin.sym} 1400 -50 0 1 {name=ln11 lab=XN3}
 C {lab_pin.sym} 1400 50 0 1 {name=ln12 lab=XE3}
+N 1960 -150 2080 -150 {lab=A}
+C {asap7/nfet.sym} 2060 -120 0 0 {name=N17 model=nmos_slvt l=20n nfin=20}
+C {lab_pin.sym} 2040 -120 0 0 {name=l77 lab=PULSE}
+C {lab_pin.sym} 2080 -120 0 1 {name=l78 lab=VSS}
+N 2080 -90 2080 -50 {lab=XI}
+C {asap7/nfet.sym} 2060 -20 0 0 {name=N28 model=nmos_rvt l=40n nfin=27}
+C {lab_pin.sym} 2040 -20 0 0 {name=l80 lab=VBN}
+C {lab_pin.sym} 2080 -20 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 2080 10 0 1 {name=l79 lab=VSS}
+T {INJECTOR ON A} 2020 -210 0 0 0.2 0.2 {}
+T {TEXT_A} 2110 -110 0 0 0.15 0.15 {}
+C {lab_pin.sym} 2080 -70 0 1 {name=ln13 lab=XI}
+C {lab_pin.sym} 720 -70 0 1 {name=ln14 lab=XJ}
