@@ -58,6 +58,8 @@ RELEASE_AT = 2.0e-9
 RSTN_LEAD = 1.0e-9
 EN_LEAD = 0.2e-9
 KICK_SPAN = 0.3e-9
+SETTLE = 1.0e-9  # ring and bias after EN
+BAND_SPAN = 2.0e-9
 WIRE_LOAD = "{1f*cscale*wirescale}"
 
 # The transistor ring's period moves with the time step: at 2.5 ps a trial's charge is 0.23 fC
@@ -133,13 +135,14 @@ def settling_core(ring):
 
 
 def deck(corner, title, band, vctrl, stop, probes, ring=None, first_edge=FIRST_EDGE,
-         step_at_cycle=None, kick=0.0, **levels):
+         step_at_cycle=None, kick=0.0, clocked=True, **levels):
     core, extra, step = "girth_core", "", MAX_STEP
     if ring is not None:
         core, step = "girth_core_settling", SETTLING_STEP
         extra = f".include {spice.ROOT / 'spice/behavioural.sp'}\n{settling_core(ring)}"
     cycles = int(np.ceil((stop - first_edge) / TREF)) + 1
     loads = "\n".join(f"cw_{net} {net} 0 {WIRE_LOAD}" for net in LOGIC_INPUTS)
+    source = reference(first_edge, cycles, step_at_cycle) if clocked else "vref ref_drive 0 0"
     return f"""{title}
 {corner.preamble()}
 {extra}
@@ -153,7 +156,7 @@ vbench vdd_bench 0 {{vdd}}
 Nn y a vss vss nmos_rvt l=20n nfin=4
 Np y a vdd vdd pmos_rvt l=20n nfin=4
 .ends bench_inverter
-{reference(first_edge, cycles, step_at_cycle)}
+{source}
 rref ref_drive ref_source 1k
 xref1 ref_source ref_inverted vdd_bench 0 bench_inverter
 xref2 ref_inverted ref vdd_bench 0 bench_inverter
@@ -237,17 +240,25 @@ def errors_from(waves, vdd, ref):
 
 
 def output_counts(waves, vdd, ref):
-    """CLKOUT rises between successive injected edges, one count for each cycle of ref.
+    """CLKOUT rises in each cycle of ref, between boundaries half a period from every rise.
 
-    A CLKOUT rise can fall within a few picoseconds of the REF input edge, so a count
-    between REF edges flips with the smallest phase move. The injected NODE edge that
-    passes WIN comes from the same ring and is never near a CLKOUT rise.
+    A CLKOUT rise can fall within a few picoseconds of the REF input edge or of the injected
+    NODE edge (1.4 ps after it at tt), so a count between either flips with the smallest
+    phase move. The boundaries follow the injected edges, moved by the mean phase of CLKOUT
+    against them plus half an output period.
     """
     injected = windowed_rises(waves, vdd)
     index = np.searchsorted(injected, ref - TREF / 2)
     if index[-1] >= len(injected) or np.any(np.diff(index) != 1):
         raise measure.MeasureError("a reference cycle has no injected edge of its own")
-    return measure.counts_per_cycle(injected[index], rises(waves, "v(clkout)", vdd))
+    injected = injected[index]
+    out = rises(waves, "v(clkout)", vdd)
+    inside = out[(out >= injected[0]) & (out < injected[-1])]
+    if inside.size == 0:
+        raise measure.MeasureError("no CLKOUT rise between the injected edges")
+    owner = injected[np.searchsorted(injected, inside, side="right") - 1]
+    phase = np.angle(np.mean(np.exp(2j * np.pi * (inside - owner) / TOUT)))
+    return measure.counts_per_cycle(injected + (phase / (2 * np.pi) + 0.5) * TOUT, out)
 
 
 # START IN PHASE
@@ -267,12 +278,19 @@ CALIBRATION_PROBES = ["v(xcore.node)", "v(xcore.win)", "v(xcore.pref)", "v(xcore
 
 
 def calibration_from(waves, vdd, vctrl, release_at=RELEASE_AT):
+    """Calibration from a free-running run with REF on.
+
+    The pulse generator's replica stages switch on every REF edge and kick the bias lines,
+    so the ring's frequency moves within each reference cycle. The frequency and VBN are
+    therefore averaged over the last whole reference cycle of the run.
+    """
     node = rises(waves, "v(xcore.node)", vdd)
     node = node[node > release_at]
-    running = node[node > release_at + 0.5e-9]
-    if len(running) < 8:
-        raise measure.MeasureError(f"{len(running)} ring edges after EN")
-    frequency = (len(running) - 1) / (running[-1] - running[0])
+    if len(node) < 2 or node[-1] - TREF < release_at + SETTLE:
+        raise measure.MeasureError(
+            f"{len(node)} ring edges after EN, no whole reference cycle after the ring settles")
+    start, stop = node[-1] - TREF, node[-1]
+    frequency = measure.mean_frequency(node, start, stop)
     windowed = windowed_rises(waves, vdd)
     windowed = windowed[windowed > release_at]
     if len(windowed) == 0:
@@ -282,10 +300,22 @@ def calibration_from(waves, vdd, vctrl, release_at=RELEASE_AT):
     if len(pref) == 0:
         raise measure.MeasureError("no PREF edge after EN")
     ideal = FIRST_EDGE + np.round((pref - FIRST_EDGE) / TREF) * TREF
-    vbn = float(np.interp(node[-1], waves["time"], waves["v(xcore.vbn)"]))
-    return Calibration(vctrl=vctrl, frequency=float(frequency), vbn=vbn,
+    vbn = measure.time_average(waves["time"], waves["v(xcore.vbn)"], start, stop)
+    return Calibration(vctrl=vctrl, frequency=frequency, vbn=vbn,
                        window_delay=float(windowed[0] - release_at),
                        pref_delay=float(np.median(pref - ideal)))
+
+
+def ring_frequency(calibration, kvco, vctrl):
+    frequency = calibration.frequency + kvco * (vctrl - calibration.vctrl)
+    if not frequency > 0:
+        raise measure.MeasureError(f"no ring frequency at {vctrl:.4f} V")
+    return frequency
+
+
+def nominal_drift(calibration, kvco, vctrl):
+    """Drift of the free-running ring in one reference cycle at vctrl, positive when slow."""
+    return RATIO / ring_frequency(calibration, kvco, vctrl) - TREF
 
 
 def reference_start(calibration, kvco, vctrl, error):
@@ -296,9 +326,7 @@ def reference_start(calibration, kvco, vctrl, error):
     always the same rise after EN, and the reference phase sets both the window and the
     start error. The delay scales with the ring's period at this VCTRL.
     """
-    frequency = calibration.frequency + kvco * (vctrl - calibration.vctrl)
-    if not frequency > 0:
-        raise measure.MeasureError(f"no ring frequency at {vctrl:.4f} V")
+    frequency = ring_frequency(calibration, kvco, vctrl)
     edge = (RELEASE_AT + calibration.window_delay * calibration.frequency / frequency
             - calibration.pref_delay - error)
     if edge < RELEASE_AT + EN_LEAD:
@@ -309,28 +337,39 @@ def reference_start(calibration, kvco, vctrl, error):
 # RING AT THE CORNER
 
 def free_running(corner, band, vctrl, ring=None, calibrate=False):
-    """Free-running frequency of the ring in the loop, injection off, filter held."""
+    """Free-running ring in the loop, injection off, filter held.
+
+    A calibration runs REF and returns a Calibration. The band search holds REF still, so
+    its short runs see no kick from the pulse generator, and returns the frequency alone.
+    """
     kind = "ring" if ring is None else "model"
-    stop = FIRST_EDGE + 2.25 * TREF if calibrate else RELEASE_AT + 2.5e-9
+    stop = FIRST_EDGE + 2.25 * TREF if calibrate else RELEASE_AT + SETTLE + BAND_SPAN
     name = f"{kind}{'_cal' if calibrate else ''}_b{band:02d}_{vctrl * 1e3:.2f}mv"
-    waves = simulate(corner, name, deck(corner, "girth-lock free-running ring", band, vctrl,
-                                        stop, CALIBRATION_PROBES, ring=ring), CALIBRATION_PROBES)
+    text = deck(corner, "girth-lock free-running ring", band, vctrl, stop, CALIBRATION_PROBES,
+                ring=ring, clocked=calibrate)
+    waves = simulate(corner, name, text, CALIBRATION_PROBES)
     if calibrate:
         return calibration_from(waves, corner.vdd, vctrl)
     edges = rises(waves, "v(xcore.node)", corner.vdd)
-    edges = edges[edges > RELEASE_AT + 0.5e-9]
+    edges = edges[edges > RELEASE_AT + SETTLE]
     if len(edges) < 3:
         raise measure.MeasureError(f"band {band} at {vctrl:.3f} V: {len(edges)} ring edges")
-    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
-    return frequency, float(np.interp(edges[-1], waves["time"], waves["v(xcore.vbn)"]))
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def calibrations(corner, band, presets):
+    with ThreadPoolExecutor(max_workers=len(presets)) as pool:
+        return list(pool.map(lambda vctrl: free_running(corner, band, vctrl, calibrate=True),
+                             presets))
 
 
 def ring_preset(corner, window=(0.20, 0.45), steps=3, tolerance=3e-4):
     """Band and VCTRL for a free-running 6.0 GHz, and the ring's gains there.
 
-    The band is searched at mid-window, and VCTRL then by the secant from a second point
-    20 mV towards 6.0 GHz. Each estimate is run as a calibration, which serves as the preset
-    once the ring is within tolerance of 6.0 GHz.
+    The band is searched at mid-window with REF held still. VCTRL is then found by the
+    secant from mid-window and a second point 20 mV towards 6.0 GHz, every point a
+    calibration with REF on, and the last serves as the preset once the ring is within
+    tolerance of 6.0 GHz.
     """
     middle = sum(window) / 2
     low, high = 0, 31
@@ -338,38 +377,39 @@ def ring_preset(corner, window=(0.20, 0.45), steps=3, tolerance=3e-4):
     while low < high:
         band = (low + high) // 2
         runs[band] = free_running(corner, band, middle)
-        if runs[band][0] < FOUT:
+        if runs[band] < FOUT:
             low = band + 1
         else:
             high = band
     band = low
     if band not in runs:
         runs[band] = free_running(corner, band, middle)
-    if band > 0 and runs[band][0] > FOUT:
+    if band > 0 and runs[band] > FOUT:
         if band - 1 not in runs:
             runs[band - 1] = free_running(corner, band - 1, middle)
-        if abs(runs[band - 1][0] - FOUT) < abs(runs[band][0] - FOUT):
+        if abs(runs[band - 1] - FOUT) < abs(runs[band] - FOUT):
             band -= 1
 
-    other = middle + (0.02 if runs[band][0] < FOUT else -0.02)
-    points = [(middle, *runs[band]), (other, *free_running(corner, band, other))]
+    other = middle + (0.02 if runs[band] < FOUT else -0.02)
+    points = calibrations(corner, band, [middle, other])
     for _ in range(steps):
-        (v1, f1, _), (v2, f2, _) = points[-2], points[-1]
-        if f2 == f1:
+        first, second = points[-2], points[-1]
+        if second.frequency == first.frequency:
             raise measure.MeasureError("the ring frequency does not move with VCTRL")
-        vctrl = v2 + (FOUT - f2) * (v2 - v1) / (f2 - f1)
+        vctrl = second.vctrl + (FOUT - second.frequency) * (second.vctrl - first.vctrl) / (
+            second.frequency - first.frequency)
         if not window[0] - 0.05 <= vctrl <= window[1] + 0.05:
             raise measure.MeasureError(f"band {band} reaches 6.0 GHz only at {vctrl:.3f} V")
-        calibration = free_running(corner, band, vctrl, calibrate=True)
-        points.append((vctrl, calibration.frequency, calibration.vbn))
-        if abs(calibration.frequency - FOUT) < tolerance * FOUT:
+        points += calibrations(corner, band, [vctrl])
+        if abs(points[-1].frequency - FOUT) < tolerance * FOUT:
             break
     else:
         raise measure.MeasureError(f"band {band}: VCTRL for 6.0 GHz not found in {steps} runs")
-    vctrl, frequency, vbn = (np.array(column) for column in zip(*points))
-    return {"band": band, "vctrl": calibration.vctrl,
+    vctrl, frequency, vbn = (np.array([getattr(point, key) for point in points])
+                             for key in ("vctrl", "frequency", "vbn"))
+    return {"band": band, "vctrl": points[-1].vctrl,
             "kvco": float(np.polyfit(vctrl, frequency, 1)[0]),
-            "kvbn": float(np.polyfit(vbn, frequency, 1)[0]), "calibration": calibration}
+            "kvbn": float(np.polyfit(vbn, frequency, 1)[0]), "calibration": points[-1]}
 
 
 def injection_samples(error, drift):
@@ -417,9 +457,9 @@ def injection_fit(corner, preset):
 
     The ring runs detuned by DETUNE each way with injection on and the filter held. The slow
     ring starts early of PREF and the fast one late, so each crosses the injector's zero and
-    leaves samples on both sides of it. The drift of each cycle is measured from its own NODE
-    rises, because the injection pulls the ring's mean frequency a little away from the
-    free-running value.
+    leaves samples on both sides of it. The drift of each cycle is the free-running ring's
+    at that VCTRL, from the calibration and Kvco. NODE rises between injections cannot give
+    it, because the ring's period moves within each reference cycle.
     """
     calibration, kvco = preset["calibration"], preset["kvco"]
     probes = ["v(xcore.pref)", "v(xcore.node)", "v(xcore.pulse)"]
@@ -433,7 +473,7 @@ def injection_fit(corner, preset):
         pref = rises(waves, "v(xcore.pref)", corner.vdd)
         node = rises(waves, "v(xcore.node)", corner.vdd)
         error = measure.timing_error(node, pref)
-        return injection_samples(error, free_drifts(node, pref + error)), waves, pref
+        return injection_samples(error, nominal_drift(calibration, kvco, vctrl)), waves, pref
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(detuned, (+1, -1)))
@@ -462,8 +502,8 @@ def behavioural_ring(corner, preset, injection):
             "beta": injection["beta_late"],
             "early": injection["beta_early"] / injection["beta_late"],
             "zero": injection["zero"] - injection["pulse_centre"]}
-    frequency, _ = free_running(corner, preset["band"], calibration.vctrl, ring)
-    ring["f0"] -= frequency - calibration.frequency
+    model = free_running(corner, preset["band"], calibration.vctrl, ring, calibrate=True)
+    ring["f0"] -= model.frequency - calibration.frequency
     return ring
 
 
@@ -632,33 +672,15 @@ def settled_from(error, limit=SETTLED_CORRECTION):
     return 0 if unsettled.size == 0 else int(unsettled[-1] + 1)
 
 
-def free_drifts(node, injected, skip=2):
-    """Drift of the free-running ring in each reference cycle between injected rises.
-
-    The period comes from a line through the NODE rises of each cycle, leaving out the
-    injected rise and the next skip - 1, which still carry the injection's own disturbance.
-    Positive drift is a slow ring.
-    """
-    node = np.asarray(node, dtype=float)
-    periods = []
-    for start, stop in zip(injected[:-1], injected[1:]):
-        inside = node[(node >= start - TOUT / 4) & (node < stop - TOUT / 4)]
-        if inside.size != RATIO:
-            raise measure.MeasureError(f"{inside.size} NODE rises between injected edges")
-        periods.append(np.polyfit(np.arange(skip, RATIO), inside[skip:], 1)[0])
-    if not periods:
-        raise measure.MeasureError("no whole cycle between injected edges")
-    return RATIO * np.array(periods) - TREF
-
-
-def transistor_figures(waves, corner):
+def transistor_figures(waves, corner, calibration, kvco):
     """Spur, drift and power in lock, then count and correction after the phase step.
 
     The run injects from the first reference edge on, and REF steps at edge 1 + SPUR_SPAN.
     Cycles are discarded until the injector's correction settles, and at least
     SPUR_MIN_CYCLES whole cycles before the step must remain. The step delays REF, so the
     first error after it must be negative (NODE early against PREF) and must shrink back
-    within the lock limit.
+    within the lock limit. The drift is the free-running ring's at the mean VCTRL of the
+    spur cycles, which the injector removes in every cycle.
     """
     ref = rises(waves, "v(ref)", corner.vdd)
     step = 1 + SPUR_SPAN
@@ -672,8 +694,7 @@ def transistor_figures(waves, corner):
             f"only {step - settled} settled cycles before the step, {SPUR_MIN_CYCLES} needed")
     span = np.append(ref[settled:step], ref[step - 1] + TREF)
     out = rises(waves, "v(clkout)", corner.vdd)
-    injected = windowed_rises(waves, corner.vdd)
-    injected = injected[(injected >= span[0] - TREF / 2) & (injected < span[-1] - TREF / 2)]
+    vctrl = measure.time_average(waves["time"], waves["v(xcore.vctrl)"], span[0], span[-1])
     cycles = ref[step:step + TRANSISTOR_CYCLES + 1]
     counts = output_counts(waves, corner.vdd, cycles)
     right_sign = after[0] < -PHASE_STEP / 2
@@ -681,8 +702,7 @@ def transistor_figures(waves, corner):
     return {
         "spur_dbc": measure.spur_dbc(out[(out >= span[0]) & (out < span[-1])], FREF),
         "spur_cycles": len(span) - 1,
-        "drift_ps": float(np.mean(free_drifts(rises(waves, "v(xcore.node)", corner.vdd),
-                                              injected))) * 1e12,
+        "drift_ps": nominal_drift(calibration, kvco, vctrl) * 1e12,
         "power_mw": measure.average_power(waves["time"], waves["i(vcore)"], corner.vdd,
                                           span[0], span[-1]) * 1e3,
         "charge_fc_per_cycle": filter_charge(waves, corner.cscale, span[0], span[-1])
@@ -747,7 +767,7 @@ def main(argv):
         transistor.start_error = transistor.error_at(refined)
         waves = transistor.run("lock", refined, 1 + SPUR_SPAN + TRANSISTOR_CYCLES, STEP_PROBES,
                                1 + SPUR_SPAN)
-        checked = transistor_figures(waves, corner)
+        checked = transistor_figures(waves, corner, preset["calibration"], kvco)
         settled = settling_figures(settling_step.result(), corner)
     for index, (vctrl, charge, error) in enumerate(transistor.trials):
         print(f"transistor trial {index}: {vctrl:.5f} V, "

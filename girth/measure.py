@@ -112,6 +112,24 @@ def counts_per_cycle(ref_edges, edges):
     return np.diff(position)
 
 
+def mean_frequency(edges, start, stop):
+    """Mean frequency (Hz) of a clock from its rising-edge times over [start, stop] (s).
+
+    The phase between edges is interpolated, so a window of whole reference cycles gives the
+    exact mean of a frequency that the reference modulates.
+    """
+    edges = _increasing("edges", edges)
+    if not stop > start:
+        raise MeasureError(f"empty window: start {start:.6e} s, stop {stop:.6e} s")
+    if start < edges[0] or stop > edges[-1]:
+        raise MeasureError(
+            f"window {start:.6e} to {stop:.6e} s is outside the edges "
+            f"({edges[0]:.6e} to {edges[-1]:.6e} s)")
+    count = np.arange(edges.size, dtype=float)
+    return float((np.interp(stop, edges, count) - np.interp(start, edges, count))
+                 / (stop - start))
+
+
 def timing_error(edges, ref_edges):
     """Signed timing error (s, positive is late) of the edge that belongs to each reference edge.
 
@@ -161,15 +179,11 @@ def spur_dbc(edge_times, fref):
     return 20.0 * math.log10(phase / 2.0)
 
 
-# POWER
+# AVERAGES
 
-def average_power(time, current, vdd, t_start, t_stop):
-    """Mean power (W) delivered by a supply over [t_start, t_stop] (s).
-
-    The current is an ngspice source current (into the + terminal), so a supply that delivers
-    power shows a negative current and gives a positive result.
-    """
-    time, current = _pair(time, current)
+def time_average(time, value, t_start, t_stop):
+    """Mean of a waveform over [t_start, t_stop] (s), trapezoidal between samples."""
+    time, value = _pair(time, value)
     if not t_stop > t_start:
         raise MeasureError(f"empty window: t_start {t_start:.6e} s, t_stop {t_stop:.6e} s")
     if t_start < time[0] or t_stop > time[-1]:
@@ -178,7 +192,15 @@ def average_power(time, current, vdd, t_start, t_stop):
             f"({time[0]:.6e} to {time[-1]:.6e} s)")
     inside = (time > t_start) & (time < t_stop)
     t = np.concatenate(([t_start], time[inside], [t_stop]))
-    i = np.concatenate(([np.interp(t_start, time, current)], current[inside],
-                        [np.interp(t_stop, time, current)]))
-    charge = float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
-    return -vdd * charge / (t_stop - t_start)
+    v = np.concatenate(([np.interp(t_start, time, value)], value[inside],
+                        [np.interp(t_stop, time, value)]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t))) / (t_stop - t_start)
+
+
+def average_power(time, current, vdd, t_start, t_stop):
+    """Mean power (W) delivered by a supply over [t_start, t_stop] (s).
+
+    The current is an ngspice source current (into the + terminal), so a supply that delivers
+    power shows a negative current and gives a positive result.
+    """
+    return -vdd * time_average(time, current, t_start, t_stop)

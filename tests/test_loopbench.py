@@ -4,12 +4,12 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from girth.loopbench import (C1, C1_NODE, C2, EDGE, EN_LEAD, FIRST_EDGE, FIT_REACH, FREF,
+from girth.loopbench import (C1, C1_NODE, C2, EDGE, EN_LEAD, FIRST_EDGE, FIT_REACH, FOUT, FREF,
                              LOCK_ERROR_CYCLES, PHASE_STEP, PRERUN, RATIO, RELEASE_AT, RSTN_LEAD,
-                             SETTLED_CORRECTION, SPUR_MIN_CYCLES, SPUR_SPAN, STEP_CYCLES,
+                             SETTLE, SETTLED_CORRECTION, SPUR_MIN_CYCLES, SPUR_SPAN, STEP_CYCLES,
                              STEP_PROBES, TOUT, TRANSISTOR_CYCLES, TREF, Calibration,
-                             calibration_from, controls, deck, filter_charge, free_drifts,
-                             injection_samples, injection_shape, reference, reference_start,
+                             calibration_from, controls, deck, filter_charge, injection_samples,
+                             injection_shape, nominal_drift, reference, reference_start,
                              secant_balance, settled_from, settling_figures, transistor_figures)
 from girth.measure import MeasureError, crossings
 
@@ -231,22 +231,23 @@ def test_injection_samples_use_each_cycle_drift():
 
 # FREE-RUNNING DRIFT
 
-@pytest.mark.parametrize("drift", [2.4e-12, -5.8e-12])
-def test_free_drifts(drift):
-    period = (TREF + drift) / RATIO
-    injected = FIRST_EDGE + np.arange(6) * TREF + PREF_DELAY
-    node = (injected[:, None] + np.arange(RATIO) * period).ravel()
-    node[RATIO + 1] += 3e-12
-    np.testing.assert_allclose(free_drifts(node, injected), drift, atol=1e-17)
+@pytest.mark.parametrize("offset, drift", [(0.0, 0.0), (-1e-3, 4.004004e-12),
+                                           (1e-3, -3.996004e-12)])
+def test_nominal_drift(offset, drift):
+    vctrl = CALIBRATION.vctrl + offset * CALIBRATION.frequency / 3.5e9
+    assert nominal_drift(CALIBRATION, 3.5e9, vctrl) == pytest.approx(drift, abs=1e-17)
 
 
-def test_free_drifts_rejects_missing_rise():
-    injected = FIRST_EDGE + np.arange(4) * TREF
-    node = (injected[:, None] + np.arange(RATIO) * TOUT).ravel()
+def test_nominal_drift_of_calibration_off_target():
+    calibration = Calibration(vctrl=0.31, frequency=6.006e9, vbn=0.43, window_delay=4.07e-9,
+                              pref_delay=54e-12)
+    assert nominal_drift(calibration, 3.5e9, 0.31) == pytest.approx(-3.996004e-12, abs=1e-17)
+    assert nominal_drift(calibration, -3.5e9, 0.31) == pytest.approx(-3.996004e-12, abs=1e-17)
+
+
+def test_nominal_drift_rejects_stopped_ring():
     with pytest.raises(MeasureError):
-        free_drifts(np.delete(node, 30), injected)
-    with pytest.raises(MeasureError):
-        free_drifts(node, injected[:1])
+        nominal_drift(CALIBRATION, 3.5e9, CALIBRATION.vctrl - 2.0)
 
 
 # SETTLED CYCLES
@@ -413,6 +414,10 @@ def lock_then_step(settle_error, ratio=0.8, steady=2e-12, first=-30e-12, pull_in
     return np.where(k >= STEP_EDGE, after, before)
 
 
+FREE_RUN = (Calibration(vctrl=0.32, frequency=FOUT, vbn=0.43, window_delay=4.07e-9,
+                        pref_delay=54e-12), 3.5e9)
+
+
 def transistor(error, **options):
     ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
     return loop_waves(ref, error, **options), ref
@@ -427,7 +432,7 @@ def test_transistor_step_edges():
 
 def test_transistor_correction():
     error = lock_then_step(0.0)
-    figures = transistor_figures(transistor(error)[0], CORNER)
+    figures = transistor_figures(transistor(error)[0], CORNER, *FREE_RUN)
     assert figures["correction_ok"] == 1
     assert figures["count_ok"] == 1
     assert figures["error_ps"] == pytest.approx(30 * 0.8 ** 9, abs=1e-3)
@@ -442,12 +447,12 @@ def test_transistor_correction():
                                           (-30e-12, 0.8 ** 0.5), (-10e-12, 0.8)])
 def test_transistor_correction_fails(first, ratio):
     figures = transistor_figures(transistor(lock_then_step(0.0, ratio, first=first))[0],
-                                 CORNER)
+                                 CORNER, *FREE_RUN)
     assert figures["correction_ok"] == 0
 
 
 def test_transistor_fast_correction():
-    figures = transistor_figures(transistor(lock_then_step(0.0, 0.5))[0], CORNER)
+    figures = transistor_figures(transistor(lock_then_step(0.0, 0.5))[0], CORNER, *FREE_RUN)
     assert figures["correction_ok"] == 1
 
 
@@ -455,7 +460,7 @@ def test_transistor_fast_correction():
     (8e-12, 13, 9), (-8e-12, 13, 9), (8e-12, 3, 10), (0.3e-12, 3, 13)])
 def test_transistor_discards_pull_in(settle_error, pull_in, spur_cycles):
     error = lock_then_step(settle_error, pull_in=pull_in)
-    figures = transistor_figures(transistor(error)[0], CORNER)
+    figures = transistor_figures(transistor(error)[0], CORNER, *FREE_RUN)
     assert figures["spur_cycles"] == spur_cycles
 
 
@@ -463,7 +468,7 @@ def test_transistor_rejects_short_settled_span():
     error = lock_then_step(8e-12, pull_in=STEP_EDGE)
     error[STEP_EDGE - SPUR_MIN_CYCLES] += 1e-12
     with pytest.raises(MeasureError, match="settled cycles"):
-        transistor_figures(transistor(error)[0], CORNER)
+        transistor_figures(transistor(error)[0], CORNER, *FREE_RUN)
 
 
 def test_transistor_spur_window():
@@ -474,20 +479,30 @@ def test_transistor_spur_window():
     inside = (clkout >= ref[3]) & (clkout < ref[STEP_EDGE])
     modulated = clkout + inside * amplitude * np.sin(2 * np.pi * FREF * clkout)
     modulated += ~inside * 10 * amplitude * np.cos(2 * np.pi * FREF * clkout)
-    figures = transistor_figures(loop_waves(ref, error, clkout=modulated), CORNER)
+    figures = transistor_figures(loop_waves(ref, error, clkout=modulated), CORNER, *FREE_RUN)
     assert figures["spur_cycles"] == STEP_EDGE - 3
     assert figures["spur_dbc"] == pytest.approx(20 * np.log10(np.pi / TOUT * amplitude), abs=0.3)
 
 
 @pytest.mark.parametrize("drift", [1.5e-12, -3e-12])
 def test_transistor_residual_drift(drift):
-    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
-    error = lock_then_step(0.0)
-    node = ring_edges(ref, error, period=(TREF + drift) / RATIO)
-    figures = transistor_figures(loop_waves(ref, error, node=node,
-                                            clkout=ring_edges(ref, error) + CLKOUT_DELAY),
-                                 CORNER)
-    assert figures["drift_ps"] == pytest.approx(drift * 1e12, abs=1e-4)
+    """VCTRL of the synthetic run is 0.32 V, and the calibration is off by the drift."""
+    calibration, kvco = FREE_RUN
+    slow = Calibration(vctrl=0.30, frequency=RATIO / (TREF + drift) - kvco * 0.02,
+                       vbn=0.43, window_delay=4.07e-9, pref_delay=54e-12)
+    figures = transistor_figures(transistor(lock_then_step(0.0))[0], CORNER, slow, kvco)
+    assert figures["drift_ps"] == pytest.approx(drift * 1e12, abs=1e-6)
+
+
+@pytest.mark.parametrize("step", [1.5e-3, -1.5e-3])
+def test_transistor_drift_at_mean_vctrl(step):
+    waves, ref = transistor(lock_then_step(0.0))
+    waves["v(xcore.vctrl)"] = np.where(waves["time"] < ref[STEP_EDGE], 0.32 + step,
+                                       0.32 + 5 * step)
+    figures = transistor_figures(waves, CORNER, *FREE_RUN)
+    frequency = FOUT + FREE_RUN[1] * step
+    assert figures["drift_ps"] == pytest.approx((RATIO / frequency - TREF) * 1e12, abs=1e-6)
+    assert np.sign(figures["drift_ps"]) == -np.sign(step)
 
 
 @pytest.mark.parametrize("extra", [True, False])
@@ -497,12 +512,37 @@ def test_transistor_count(extra, cycle, ok):
     ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
     error = lock_then_step(0.0)
     clkout = miscount(clock_edges(ref, error), ref, cycle, extra)
-    figures = transistor_figures(loop_waves(ref, error, clkout=clkout), CORNER)
+    figures = transistor_figures(loop_waves(ref, error, clkout=clkout), CORNER, *FREE_RUN)
     assert figures["count_ok"] == ok
     assert figures["correction_ok"] == 1
     expected = [RATIO] * TRANSISTOR_CYCLES
     if not ok:
         expected[cycle - STEP_EDGE] += 1 if extra else -1
+    assert figures["counts"].tolist() == expected
+
+
+@pytest.mark.parametrize("offset, move", [(1.4e-12, -15e-12), (-1.4e-12, 15e-12)])
+def test_transistor_count_with_clkout_on_the_injected_edge(offset, move):
+    """One cycle's CLKOUT rises cross the injected edge, as after a phase step."""
+    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
+    error = lock_then_step(0.0)
+    moved = error.copy()
+    moved[STEP_EDGE + 2] += move
+    clkout = ring_edges(ref, moved) + offset
+    figures = transistor_figures(loop_waves(ref, error, clkout=clkout), CORNER, *FREE_RUN)
+    assert figures["counts"].tolist() == [RATIO] * TRANSISTOR_CYCLES
+    assert figures["count_ok"] == 1
+
+
+@pytest.mark.parametrize("extra", [True, False])
+def test_transistor_miscount_with_clkout_on_the_injected_edge(extra):
+    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
+    error = lock_then_step(0.0)
+    clkout = miscount(ring_edges(ref, error) + 1.4e-12, ref, STEP_EDGE + 4, extra)
+    figures = transistor_figures(loop_waves(ref, error, clkout=clkout), CORNER, *FREE_RUN)
+    assert figures["count_ok"] == 0
+    expected = [RATIO] * TRANSISTOR_CYCLES
+    expected[4] += 1 if extra else -1
     assert figures["counts"].tolist() == expected
 
 
@@ -514,21 +554,21 @@ def test_transistor_power_of_spur_cycles():
     stop = ref[-1] + TREF
     current = (np.array([0.0, change, change + 1e-12, after, after + 1e-12, stop]),
                np.array([-20e-3, -20e-3, -5e-3, -5e-3, -30e-3, -30e-3]))
-    figures = transistor_figures(loop_waves(ref, error, current=current), CORNER)
+    figures = transistor_figures(loop_waves(ref, error, current=current), CORNER, *FREE_RUN)
     assert figures["power_mw"] == pytest.approx(3.5, rel=1e-9)
 
 
 def test_transistor_power_sign():
     ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
     current = flat(5e-3, ref[-1] + TREF)
-    figures = transistor_figures(loop_waves(ref, lock_then_step(0.0), current=current), CORNER)
+    figures = transistor_figures(loop_waves(ref, lock_then_step(0.0), current=current), CORNER, *FREE_RUN)
     assert figures["power_mw"] == pytest.approx(-3.5, rel=1e-9)
 
 
 @pytest.mark.parametrize("uv_per_cycle", [1.0, -3.0])
 def test_transistor_charge_per_cycle(uv_per_cycle):
     waves, _ = transistor(lock_then_step(0.0), c1_slope=uv_per_cycle * 1e-6 / TREF)
-    figures = transistor_figures(waves, CORNER)
+    figures = transistor_figures(waves, CORNER, *FREE_RUN)
     assert figures["charge_fc_per_cycle"] == pytest.approx(C1 * uv_per_cycle * 1e-6 * 1e15,
                                                            rel=1e-6)
 
@@ -536,7 +576,7 @@ def test_transistor_charge_per_cycle(uv_per_cycle):
 def test_transistor_rejects_short_run():
     ref = reference_edges(TRANSISTOR_EDGES - 1, STEP_EDGE)
     with pytest.raises(MeasureError):
-        transistor_figures(loop_waves(ref, lock_then_step(0.0)[:-1]), CORNER)
+        transistor_figures(loop_waves(ref, lock_then_step(0.0)[:-1]), CORNER, *FREE_RUN)
 
 
 @pytest.mark.parametrize("probe", ["v(xcore.node)", "v(xcore.win)", "v(xcore.pref)"])
@@ -544,14 +584,14 @@ def test_transistor_rejects_dead_probe(probe):
     waves, _ = transistor(lock_then_step(0.0))
     waves[probe] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError):
-        transistor_figures(waves, CORNER)
+        transistor_figures(waves, CORNER, *FREE_RUN)
 
 
 def test_transistor_rejects_garbled_current():
     waves, _ = transistor(lock_then_step(0.0))
     waves["i(vcore)"] = waves["i(vcore)"][:-1]
     with pytest.raises(MeasureError):
-        transistor_figures(waves, CORNER)
+        transistor_figures(waves, CORNER, *FREE_RUN)
 
 
 # BALANCE SEARCH
@@ -664,16 +704,25 @@ def test_reference_start_rejects_early_window():
         reference_start(CALIBRATION, 3.5e9, 0.31 - 6.0e9 / 3.5e9, 0.0)
 
 
-def calibration_waves(start=0.4e-9, windowed=24, period=1 / 6.01e9, pref=54e-12):
-    node = RELEASE_AT + start + np.arange(60) * period
-    ref = FIRST_EDGE + np.arange(3) * TREF
+def calibration_waves(start=0.4e-9, windowed=24, period=1 / 6.01e9, pref=54e-12, count=60,
+                      kick=0.0):
+    """Free-running NODE edges after EN, each reference cycle fast or slow at its start.
+
+    VBN follows the kick, so its mean over a whole reference cycle is 0.43 V.
+    """
+    node = RELEASE_AT + start + np.arange(count) * period
+    phase = ((node - FIRST_EDGE) / TREF) % 1
+    node = node - kick * np.where(phase < 0.25, phase / 0.25, (1 - phase) / 0.75)
+    ref = FIRST_EDGE + np.arange(4) * TREF
     prefs = ref[ref + pref > RELEASE_AT] + pref
     stop = node[-1] + TOUT
+    time = np.linspace(0.0, stop, 20001)
+    vbn = 0.43 + 0.01 * np.cos(2 * np.pi * (time - FIRST_EDGE) / TREF)
     signals = {
         "v(xcore.node)": square(node, period),
         "v(xcore.win)": pulses([node[windowed] - period / 4], period),
         "v(xcore.pref)": square(prefs, TREF),
-        "v(xcore.vbn)": flat(0.43, stop),
+        "v(xcore.vbn)": (time, vbn),
     }
     return sample(signals, stop), node
 
@@ -684,8 +733,25 @@ def test_calibration_from():
     assert calibration.frequency == pytest.approx(6.01e9, rel=1e-9)
     assert calibration.window_delay == pytest.approx(node[24] - RELEASE_AT, abs=1e-16)
     assert calibration.pref_delay == pytest.approx(54e-12, abs=1e-16)
-    assert calibration.vbn == pytest.approx(0.43)
+    assert calibration.vbn == pytest.approx(0.43, abs=1e-5)
     assert calibration.vctrl == 0.31
+
+
+@pytest.mark.parametrize("kick", [12e-12, -12e-12])
+def test_calibration_averages_a_whole_reference_cycle(kick):
+    waves, node = calibration_waves(kick=kick)
+    calibration = calibration_from(waves, VDD, 0.31)
+    assert calibration.frequency == pytest.approx(6.01e9, rel=2e-5)
+    late = node[node > node[-1] - TREF / 2]
+    partial = (late.size - 1) / (late[-1] - late[0])
+    assert abs(partial / 6.01e9 - 1) > 1e-3
+
+
+def test_calibration_rejects_run_without_a_settled_cycle():
+    waves, node = calibration_waves(windowed=10, count=24)
+    assert node[-1] - TREF < RELEASE_AT + SETTLE
+    with pytest.raises(MeasureError, match="whole reference cycle"):
+        calibration_from(waves, VDD, 0.31)
 
 
 @pytest.mark.parametrize("probe", ["v(xcore.win)", "v(xcore.pref)", "v(xcore.node)"])
@@ -823,6 +889,14 @@ def test_deck_presets_below_c1_by_the_start_step(kick):
     assert float(values["xcore.vctrl"]) == pytest.approx(0.31 - kick, abs=1e-7)
     assert float(values["xcore.cpout"]) == pytest.approx(0.31 - kick, abs=1e-7)
     assert float(values[C1_NODE]) == pytest.approx(0.31, abs=1e-7)
+
+
+def test_deck_without_reference_edges():
+    text = deck(DECK_CORNER, "girth-lock test deck", 5, 0.31, 5e-9, ["v(xcore.node)"],
+                clocked=False)
+    (line,) = [line for line in text.splitlines() if line.startswith("vref ")]
+    assert line == "vref ref_drive 0 0"
+    assert "rref ref_drive ref_source 1k" in text
 
 
 def test_deck_reference_and_stop():

@@ -5,7 +5,8 @@ import numpy as np
 import pytest
 
 from girth.measure import (MeasureError, average_power, counts_per_cycle, crossings,
-                           read_wrdata, spur_dbc, timing_error)
+                           mean_frequency, read_wrdata, spur_dbc, time_average,
+                           timing_error)
 
 CASES = Path(__file__).parent / "cases"
 FOUT = 6.0e9
@@ -109,6 +110,42 @@ def test_counts_per_cycle_rejects():
         counts_per_cycle([4e-9, 0.0], [0.5e-9])
 
 
+def test_mean_frequency_of_a_steady_clock():
+    edges = grid_edges(3, fout=5.9e9)
+    assert mean_frequency(edges, 0.3e-9, 0.3e-9 + 2 / FREF) == pytest.approx(5.9e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("depth", [0.06, -0.06])
+def test_mean_frequency_over_whole_reference_cycles(depth):
+    """A ring kicked at every reference edge: the first part of each cycle fast or slow."""
+    def kick(k, t):
+        phase = (t * FREF) % 1
+        return -depth / FOUT * np.where(phase < 0.25, phase / 0.25, 1 - (phase - 0.25) / 0.75)
+
+    edges = grid_edges(4, kick)
+    whole = mean_frequency(edges, 1.3e-9, 1.3e-9 + 2 / FREF)
+    assert whole == pytest.approx(FOUT, rel=2e-5)
+    part = mean_frequency(edges, 1 / FREF, 1.25 / FREF)
+    assert np.sign(part - FOUT) == np.sign(depth)
+    assert abs(part / FOUT - 1) > 0.1 * abs(depth)
+
+
+def test_mean_frequency_rejects():
+    edges = grid_edges(2)
+    with pytest.raises(MeasureError):
+        mean_frequency(edges, 1e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        mean_frequency(edges, 2e-9, 1e-9)
+    with pytest.raises(MeasureError):
+        mean_frequency(edges, edges[0] - 1e-12, 1e-9)
+    with pytest.raises(MeasureError):
+        mean_frequency(edges, 1e-9, edges[-1] + 1e-12)
+    with pytest.raises(MeasureError):
+        mean_frequency(edges[::-1], 1e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        mean_frequency([1e-9], 1e-9, 2e-9)
+
+
 def test_timing_error_sign_and_size():
     shift = {N: 3e-12, 2 * N: -2e-12}
     edges = grid_edges(4, lambda k, t: np.array([shift.get(int(i), 0.0) for i in k]), start=0.0)
@@ -163,6 +200,20 @@ def test_spur_rejects_short_record():
 
 
 # POWER
+
+def test_time_average_of_a_ramp():
+    time = np.array([0, 1, 3, 4, 10]) * 1e-9
+    value = 0.3 + 0.01 * time / 1e-9
+    assert time_average(time, value, 0.5e-9, 7.5e-9) == pytest.approx(0.34, rel=1e-12)
+    assert time_average(time, -value, 2e-9, 3e-9) == pytest.approx(-0.325, rel=1e-12)
+
+
+@pytest.mark.parametrize("t_start, t_stop", [(-1e-9, 5e-9), (1e-9, 11e-9), (3e-9, 3e-9),
+                                             (5e-9, 4e-9)])
+def test_time_average_rejects_window(t_start, t_stop):
+    with pytest.raises(MeasureError):
+        time_average(np.arange(11) * 1e-9, np.ones(11), t_start, t_stop)
+
 
 def test_average_power_of_sine_ripple():
     time = np.arange(0, 10001) * 1e-12
