@@ -57,7 +57,7 @@ PRERUN = 0.8e-9
 RELEASE_AT = 2.0e-9
 RSTN_LEAD = 1.0e-9
 EN_LEAD = 0.2e-9
-KICK_SPAN = 0.3e-9
+KICK_SPAN = 1.5e-9
 SETTLE = 1.0e-9  # ring and bias after EN
 BAND_SPAN = 2.0e-9
 WIRE_LOAD = "{1f*cscale*wirescale}"
@@ -583,10 +583,10 @@ class Loop:
     def measure_kick(self, vctrl):
         """Step of VCTRL as the deck starts with the hold switch closed.
 
-        The first time step of a uic start couples about 1.2 fC into C2 through the hold
-        switch (tt), and C2 would share it with C1 over about 13 reference cycles. Every run
-        therefore presets VCTRL and CPOUT lower by this step, so that VCTRL and C1 start
-        equal.
+        A uic start with the hold switch closed lifts VCTRL above C1 while the bias and the
+        pump come up, by about 1.2 mV within the first nanosecond (tt), and C2 would share
+        it with C1 over many reference cycles. Every run therefore presets VCTRL and CPOUT
+        lower by this step, so that VCTRL and C1 start equal.
         """
         probes = ["v(xcore.vctrl)", f"v({C1_NODE})"]
         text = deck(self.corner, f"girth-lock {self.name} start", self.band, vctrl, KICK_SPAN,
@@ -679,8 +679,10 @@ def transistor_figures(waves, corner, calibration, kvco):
     Cycles are discarded until the injector's correction settles, and at least
     SPUR_MIN_CYCLES whole cycles before the step must remain. The step delays REF, so the
     first error after it must be negative (NODE early against PREF) and must shrink back
-    within the lock limit. The drift is the free-running ring's at the mean VCTRL of the
-    spur cycles, which the injector removes in every cycle.
+    within the lock limit. The first error after the step already carries one injection,
+    which takes back beta of the step, so the step must move the error by at least a quarter
+    of its size (beta up to 0.75). The drift is the free-running ring's at the mean VCTRL of
+    the spur cycles, which the injector removes in every cycle.
     """
     ref = rises(waves, "v(ref)", corner.vdd)
     step = 1 + SPUR_SPAN
@@ -697,7 +699,7 @@ def transistor_figures(waves, corner, calibration, kvco):
     vctrl = measure.time_average(waves["time"], waves["v(xcore.vctrl)"], span[0], span[-1])
     cycles = ref[step:step + TRANSISTOR_CYCLES + 1]
     counts = output_counts(waves, corner.vdd, cycles)
-    right_sign = after[0] < -PHASE_STEP / 2
+    right_sign = after[0] < 0 and after[0] - before[-1] < -PHASE_STEP / 4
     settles = abs(after[-1]) < abs(after[0]) and abs(after[-1]) <= LOCK_ERROR_LIMIT
     return {
         "spur_dbc": measure.spur_dbc(out[(out >= span[0]) & (out < span[-1])], FREF),

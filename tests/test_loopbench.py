@@ -444,11 +444,22 @@ def test_transistor_correction():
 
 
 @pytest.mark.parametrize("first, ratio", [(30e-12, 0.8), (-30e-12, 1.0), (-30e-12, 1.05),
-                                          (-30e-12, 0.8 ** 0.5), (-10e-12, 0.8)])
+                                          (-30e-12, 0.8 ** 0.5), (-5e-12, 0.8)])
 def test_transistor_correction_fails(first, ratio):
     figures = transistor_figures(transistor(lock_then_step(0.0, ratio, first=first))[0],
                                  CORNER, *FREE_RUN)
     assert figures["correction_ok"] == 0
+
+
+@pytest.mark.parametrize("steady, first, ok", [
+    (2e-12, -17e-12, 1), (2e-12, -6.0e-12, 0), (2e-12, -6.7e-12, 1),
+    (-2e-12, -10.0e-12, 0), (-2e-12, -10.7e-12, 1), (-5e-12, -10e-12, 0), (6e-12, -1e-12, 0)])
+def test_transistor_step_seen_through_the_first_injection(steady, first, ok):
+    """The step is 33.3 ps, and the first error after it must lie at least 8.3 ps below the
+    last error before it, and below zero."""
+    error = lock_then_step(0.0, 0.5, steady=steady, first=first)
+    figures = transistor_figures(transistor(error)[0], CORNER, *FREE_RUN)
+    assert figures["correction_ok"] == ok
 
 
 def test_transistor_fast_correction():
