@@ -743,8 +743,9 @@ def main(argv):
     # SETTLING RUN WITH BEHAVIOURAL RING AND DIVIDERS
     ring = behavioural_ring(corner, preset, injection)
     calibration = free_running(corner, preset["band"], preset["vctrl"], ring, calibrate=True)
+    # The loop holds the windowed edge where the PFD balances, near PREF, wherever the
+    # injector's zero lies, so the trials start there.
     settling = Loop(corner, preset["band"], calibration, kvco, ring)
-    settling.start_error = injection["zero"]
     settling.measure_kick(preset["vctrl"])
     step = settling.drift_step(TRIAL_DRIFT)
     balance = settling.find_balance((preset["vctrl"] - step / 2, preset["vctrl"] + step / 2),
