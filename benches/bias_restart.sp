@@ -82,43 +82,18 @@ Cw_dn dn 0 {1f*cscale*wirescale}
 
 .control
 set noaskquit
-tran 2p 42n 0 2p uic
+tran 2p 46n 0 2p uic
 let tlast = time[length(time) - 1]
-if tlast < 41.9e-9
+if tlast < 45.9e-9
   echo "restart bench: transient stopped at $&tlast"
   quit 1
 end
-let vhalf = v(vddr)[length(time) - 1] / 2
 
-* STANDBY
-* The bias draw while PD is high, after the supply ramp has settled.
-meas tran istandby avg i(vbias) from=6n to=9.5n
-
-* FREQUENCY AFTER RESTART
-* Three reference cycles after PD falls the ring must run within 0.06% of its final
-* frequency, which is taken 30 ns after PD falls.
-let tcheck = 12e-9 + 10e-9
-let tfinal = 30e-9 + 10e-9
-let ta = -1
-let tb = -1
-let tc = -1
-let tdd = -1
-meas tran ta when v(node)=$&vhalf rise=1 td=$&tcheck
-meas tran tb when v(node)=$&vhalf rise=5 td=$&tcheck
-meas tran tc when v(node)=$&vhalf rise=1 td=$&tfinal
-meas tran tdd when v(node)=$&vhalf rise=5 td=$&tfinal
-if ta < 0 or tb < 0 or tc < 0 or tdd < 0
-  echo "restart bench: no clean NODE periods"
-  quit 1
-end
-let fcheck = 4 / (tb - ta)
-let ffinal = 4 / (tdd - tc)
-let error = 100 * (fcheck / ffinal - 1)
-let standby = -istandby * 1e6
-let fghz = ffinal / 1e9
-echo "restart_error_pct = $&error"
-echo "restart_f_ghz = $&fghz"
-echo "standby_bias_ua = $&standby"
+* WAVEFORMS
+* The restart error and the draw while PD is high are taken from these by the post script.
+set wr_singlescale
+set wr_vecnames
+wrdata restart.txt v(node) v(pd) i(vbias)
 quit 0
 .endc
 .end
