@@ -2,7 +2,7 @@ girth-lock loop filter switches: hold excursion, preset settling and leakage
 .include $ROOT/spice/globals.sp
 
 .param vpre=0.325 top=0.45 bottom=0.2
-.param ifast=10u rsource=100 tpreset=20n
+.param ifast=10u tpreset=50n
 
 * LOGIC DRIVER
 .subckt logic_driver input output vdd vss
@@ -27,19 +27,44 @@ XTRACK_ON high_level track_on vdd 0 logic_driver
 XTRACK_OFF low_level track_off vdd 0 logic_driver
 XPRESET_OFF low_level preset_off vdd 0 logic_driver
 XPRESET_ON preset_step preset_on vdd 0 logic_driver
+XPD_OFF low_level pd_off vdd 0 logic_driver
+XPD_ON high_level pd_on vdd 0 logic_driver
+XFAST_OFF low_level fast_off vdd 0 logic_driver
+XICP_OFF low_level icp_off vdd 0 logic_driver
+XICP_ON high_level icp_on vdd 0 logic_driver
+
+* TOLERANCES
+* With the bias instances in the deck, the default charge tolerance stops the run with
+* "timestep too small" on a logic driver node during the supply ramp at tt and -40 C.
+.option chgtol=1e-17
+
+* BIAS
+* VPRE comes from the bias, one for each preset run and one for the held instances. IREF
+* goes into a copy of the pump's input diode.
+.subckt vpre_source vctrl pd fast icp_off icp_on vpre vdd vss
+XBIAS vctrl pd fast icp_off icp_off icp_on vbn vbp iref vpre vdd vss bias
+NIREF iref iref vss vss nmos_rvt l=80n nfin=32
+CVBN vbn vss {1f*cscale*wirescale}
+CVBP vbp vss {1f*cscale*wirescale}
+CIREF iref vss {1f*cscale*wirescale}
+CVPRE vpre vss {1f*cscale*wirescale}
+.ends
+VHELD_VCTRL held_vctrl_source 0 {vpre}
+RHELD_VCTRL held_vctrl_source held_vctrl {1k*rscale}
+CHELD_VCTRL held_vctrl 0 {1f*cscale*wirescale}
+XHELD_BIAS held_vctrl pd_off fast_off icp_off icp_on held_vpre vdd 0 vpre_source
 
 * HOLD SWITCH AT THE FAST CURRENT
 * VCTRL is held at the top of the window and the FAST pump current is pushed in both ways.
 * The current starts after TRACK is high, because it would pull the open CPOUT off the rails.
-VEXC_VPRE exc_vpre 0 {vpre}
 VEXC_SOURCE exc_source_vctrl 0 {top}
 VEXC_SINK exc_sink_vctrl 0 {top}
 IEXC_SOURCE 0 exc_source_cpout pwl(0 0 5n 0 6n {ifast})
 IEXC_SINK exc_sink_cpout 0 pwl(0 0 5n 0 6n {ifast})
 CEXC_SOURCE exc_source_cpout 0 {1f*cscale*wirescale}
 CEXC_SINK exc_sink_cpout 0 {1f*cscale*wirescale}
-XEXC_SOURCE exc_source_cpout exc_source_vctrl track_on preset_off exc_vpre 0 loop_filter
-XEXC_SINK exc_sink_cpout exc_sink_vctrl track_on preset_off exc_vpre 0 loop_filter
+XEXC_SOURCE exc_source_cpout exc_source_vctrl track_on preset_off held_vpre 0 loop_filter
+XEXC_SINK exc_sink_cpout exc_sink_vctrl track_on preset_off held_vpre 0 loop_filter
 
 * LEAKAGE READINGS
 * Each switch is read at its own terminal on VCTRL or on the C1 node, the drain of NHOLD and the
@@ -47,34 +72,29 @@ XEXC_SINK exc_sink_cpout exc_sink_vctrl track_on preset_off exc_vpre 0 loop_filt
 * large as the channel current and never reaches the far terminal.
 
 * HOLD SWITCH OPEN
-VHOLD_VPRE hold_vpre 0 {vpre}
 VHOLD_LOW hold_low_vctrl 0 {top}
 VHOLD_HIGH hold_high_vctrl 0 {top}
-XHOLD_LOW 0 hold_low_vctrl track_off preset_off hold_vpre 0 loop_filter
-XHOLD_HIGH vdd hold_high_vctrl track_off preset_off hold_vpre 0 loop_filter
+XHOLD_LOW 0 hold_low_vctrl track_off preset_off held_vpre 0 loop_filter
+XHOLD_HIGH vdd hold_high_vctrl track_off preset_off held_vpre 0 loop_filter
 
 * PRESET SWITCHES WHILE TRACKING
-VTRACK_VPRE track_vpre 0 {vpre}
 VTRACK_TOP track_top_vctrl 0 {top}
 VTRACK_BOTTOM track_bottom_vctrl 0 {bottom}
-XTRACK_TOP track_top_vctrl track_top_vctrl track_on preset_off track_vpre 0 loop_filter
-XTRACK_BOTTOM track_bottom_vctrl track_bottom_vctrl track_on preset_off track_vpre 0 loop_filter
+XTRACK_TOP track_top_vctrl track_top_vctrl track_on preset_off held_vpre 0 loop_filter
+XTRACK_BOTTOM track_bottom_vctrl track_bottom_vctrl track_on preset_off held_vpre 0 loop_filter
 
 * PRESET SWITCHES IN STANDBY
-* With PD high the bias lets VPRE collapse to VSS through its divider, taken here as 10 kOhm.
+* With PD high the bias leaves VPRE floating, so it settles where the switch and bias
+* leakages balance.
 VSTANDBY standby_vctrl 0 {top}
-RSTANDBY standby_vpre 0 {10k*rscale}
-CSTANDBY standby_vpre 0 {1f*cscale*wirescale}
+XSTANDBY_BIAS standby_vctrl pd_on fast_off icp_off icp_on standby_vpre vdd 0 vpre_source
 XSTANDBY standby_vctrl standby_vctrl track_off preset_off standby_vpre 0 loop_filter
 
 * PRESET SETTLING
-* VPRE comes from a bench source through rsource, which stands for a buffered VPRE. Both
-* filter nodes start at 0 in one run and at the top of the window in the other.
-VPRESET_SOURCE preset_source 0 {vpre}
-RPRESET_RISE preset_source rise_vpre {rsource}
-RPRESET_FALL preset_source fall_vpre {rsource}
-CPRESET_RISE rise_vpre 0 {1f*cscale*wirescale}
-CPRESET_FALL fall_vpre 0 {1f*cscale*wirescale}
+* Each preset run has its own bias, whose VCTRL input is the filter's VCTRL as in the loop.
+* Both filter nodes start at 0 in one run and at the top of the window in the other.
+XRISE_BIAS rise_vctrl pd_off fast_off icp_off icp_on rise_vpre vdd 0 vpre_source
+XFALL_BIAS fall_vctrl pd_off fast_off icp_off icp_on fall_vpre vdd 0 vpre_source
 CRISE_CPOUT rise_cpout 0 {1f*cscale*wirescale}
 CFALL_CPOUT fall_cpout 0 {1f*cscale*wirescale}
 XRISE rise_cpout rise_vctrl track_off preset_on rise_vpre 0 loop_filter
@@ -102,11 +122,14 @@ end
 
 * LEVELS
 meas tran supply find v(vdd) at=2.9u
-meas tran level find v(preset_source) at=2.9u
+meas tran rise_level find v(rise_vpre) at=2.95u
+meas tran fall_level find v(fall_vpre) at=2.95u
+meas tran held_level find v(held_vpre) at=2.95u
+meas tran standby_level find v(standby_vpre) at=2.95u
 meas tran window_top find v(exc_source_vctrl) at=2.9u
 let half_supply = 0.5*supply
-let lower = 0.99*level
-let upper = 1.01*level
+let lower = 0.99*rise_level
+let upper = 1.01*fall_level
 
 * HOLD EXCURSION
 meas tran cpout_source avg v(exc_source_cpout) from=2.5u to=2.9u
@@ -171,6 +194,8 @@ end
 let standby_leak = abs(standby_vctrl[last] + standby_c1[last])*1e9
 
 * FIGURES
+echo "vpre_v = $&held_level"
+echo "vpre_standby_v = $&standby_level"
 echo "cpout_rise_mv = $&cpout_rise"
 echo "cpout_fall_mv = $&cpout_fall"
 echo "cpout_excursion_mv = $&cpout_excursion"

@@ -89,6 +89,7 @@ CSTATE2 state2 0 {1f*cscale*wirescale}
 
 .control
 set noaskquit
+save all @n.xcore.xfilter.nhold[ideff] @n.xcore.xfilter.npreset_vctrl[iseff] @n.xcore.xfilter.npreset_c1[iseff]
 tran 10p 0.4u 0 100p uic
 rusage time
 let stop = time[length(time) - 1]
@@ -97,30 +98,14 @@ if stop < 0.399u
   quit 1
 end
 
-* STANDBY DRAW
-* VCTRL settles through R1 and C2 for about 0.3 us after the start, so the draw and the droop
-* are taken over the last 0.1 us, which holds 25 whole reference cycles.
-meas tran supply find v(vdd) at=0.35u
-meas tran core_current avg i(vcore) from=0.3u to=0.4u
-meas tran early_current avg i(vcore) from=0.3u to=0.35u
-meas tran late_current avg i(vcore) from=0.35u to=0.4u
-let standby_power = -supply*core_current*1e3
-
-* DROOP
-* Both filter nodes are read, because C1 holds most of the charge and VCTRL follows it through R1.
-* The slope over the last 0.1 us is extrapolated to 10 us of standby.
-meas tran vctrl_start avg v(xcore.vctrl) from=0.3u to=0.32u
-meas tran vctrl_end avg v(xcore.vctrl) from=0.38u to=0.4u
-meas tran c1_start avg v(xcore.xfilter.zero) from=0.3u to=0.32u
-meas tran c1_end avg v(xcore.xfilter.zero) from=0.38u to=0.4u
-let vctrl_slope = (vctrl_end - vctrl_start)/0.08u
-let c1_slope = (c1_end - c1_start)/0.08u
-let droop = abs(vctrl_slope)*10u*1e3
-
-* FIGURES
-echo "standby_mw = $&standby_power"
-echo "vctrl_slope_v_per_s = $&vctrl_slope"
-echo "c1_slope_v_per_s = $&c1_slope"
-echo "droop_mv_10us = $&droop"
+* WAVEFORMS
+* The draw, the droop and the leakage of each switch into the held filter are taken from
+* these by the post script. Each switch is read at its own terminal on VCTRL or on the C1 node.
+let hold_leak = @n.xcore.xfilter.nhold[ideff]
+let preset_vctrl_leak = @n.xcore.xfilter.npreset_vctrl[iseff]
+let preset_c1_leak = @n.xcore.xfilter.npreset_c1[iseff]
+set wr_singlescale
+set wr_vecnames
+wrdata standby.txt v(vdd) i(vcore) v(xcore.vctrl) v(xcore.xfilter.zero) v(xcore.vpre) v(xcore.cpout) hold_leak preset_vctrl_leak preset_c1_leak
 .endc
 .end
