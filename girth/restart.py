@@ -74,10 +74,10 @@ def main(folder=None, supply=None):
     if not all(math.isfinite(value) for value in (error, final, draw)):
         print("restart bench: a figure is not finite")
         return 1
-    print(f"restart_shift_pct = {error:.5f}")
-    print(f"restart_error_pct = {abs(error):.5f}")
+    print(f"restart_shift_pct = {error:.6g}")
+    print(f"restart_error_pct = {abs(error):.6g}")
     print(f"restart_f_ghz = {final / 1e9:.5f}")
-    print(f"bias_pd_uw = {draw * 1e6:.5f}")
+    print(f"bias_pd_uw = {draw * 1e6:.6g}")
     return 0
 
 
