@@ -32,9 +32,10 @@ EDGE = 20e-12
 BURST = (-2, -1, 0, 1)
 # With the default charge tolerance a step above 2 ps lands on the edges of the pulse
 # generator's small SLVT nodes and stops the run with "timestep too small" at ff. At 1e-17 C
-# the step control follows those edges, so the quiet part of each cycle runs at 10 ps. The seed
-# balances moved by 0.1 ps rms at tt and 0.2 ps rms at ff against 2 ps steps.
-MAX_STEP = 10e-12
+# the step control follows those edges, so the quiet part of each cycle can run longer steps.
+# With the replica stages in the pulse generator 10 ps stalls again at tt and ss, and 5 ps
+# runs through.
+MAX_STEP = 5e-12
 CHARGE_TOLERANCE = 1e-17
 WORKERS = 2
 
