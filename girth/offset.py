@@ -676,6 +676,15 @@ class Chain:
             lambda shifts: self.run(f"{label}_{level * 1e3:.0f}mv_round{next(rounds)}",
                                     level, shifts, offsets), guess, first_round=first_round)
 
+    def placement(self, level, offsets):
+        """Shift at which the balance search starts, from one cycle at no shift.
+
+        The PREF delay of the pulse generator moves with its design and the corner, so the
+        search starts where the windowed NODE rise meets PREF rather than at the reference edge.
+        """
+        cycles = self.run(f"placement_{level * 1e3:.0f}mv", level, [0.0], offsets, on_times=False)
+        return aligned_shift(0.0, cycles[-1])
+
     def transfer(self, level, offsets, nominal):
         """One run that sweeps the phase error over a whole output period around zero."""
         start = nominal.shift - nominal.delta
@@ -686,6 +695,14 @@ class Chain:
 
 def relative_difference(up, down):
     return (up - down) / ((up + down) / 2)
+
+
+def aligned_shift(shift, cycle):
+    """NODE shift that puts the windowed NODE rise on the PREF rise, from a cycle run at shift."""
+    aligned = shift - cycle.delta
+    if not math.isfinite(aligned):
+        raise measure.MeasureError(f"no aligned NODE shift from a phase error of {cycle.delta!r}")
+    return aligned
 
 
 def seed_guess(nominal, mismatch, nominal_mismatch):
@@ -719,7 +736,8 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         currents = pool.submit(held_currents, corner, "held", requests)
         nominal = dict(zip(LEVELS, pool.map(
-            lambda level: chain.balance("nominal", level, offsets[0], 0.0), LEVELS)))
+            lambda level: chain.balance("nominal", level, offsets[0],
+                                        chain.placement(level, offsets[0])), LEVELS)))
         currents = currents.result()
 
         # TRANSFER AND SEEDS

@@ -564,6 +564,18 @@ def test_seed_guess_rejects_a_missing_current():
         seed_guess(nominal_balance(), math.nan, 0.05)
 
 
+@pytest.mark.parametrize("shift, delta, aligned", [(0.0, -90e-12, 90e-12), (0.0, 35e-12, -35e-12),
+                                                    (10e-12, 4e-12, 6e-12)])
+def test_aligned_shift_puts_node_on_pref(shift, delta, aligned):
+    cycle = Cycle(delta, 0.0, math.nan, math.nan)
+    assert offset.aligned_shift(shift, cycle) == pytest.approx(aligned, abs=1e-18)
+
+
+def test_aligned_shift_rejects_a_missing_phase_error():
+    with pytest.raises(MeasureError):
+        offset.aligned_shift(0.0, Cycle(math.nan, 0.0, math.nan, math.nan))
+
+
 def test_relative_difference():
     assert relative_difference(5.5e-6, 4.5e-6) == pytest.approx(0.2)
     assert relative_difference(4.5e-6, 5.5e-6) == pytest.approx(-0.2)
