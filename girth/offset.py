@@ -30,6 +30,11 @@ RAMP = 100e-12
 FIRST_EDGE = 1.5e-9
 EDGE = 20e-12
 BURST = (-2, -1, 0, 1)
+# The first PREF comes up to 42 ps late while the pulse generator's replica settles (tt). A
+# warm-up NODE placed at the balance then falls before it, UP stays set for the whole next
+# cycle, and the next PREF is lost in the PFD reset. Half an output period late, the warm-up
+# NODE always follows the first PREF and leaves the PFD reset.
+WARM_UP_LAG = TOUT / 2
 # With the default charge tolerance a step above 2 ps lands on the edges of the pulse
 # generator's small SLVT nodes and stops the run with "timestep too small" at ff. At 1e-17 C
 # the step control follows those edges, so the quiet part of each cycle can run longer steps.
@@ -193,8 +198,8 @@ def reference_rises(cycles):
 
 
 def node_rises(shifts):
-    """Target NODE rise of each cycle, the first cycle being a warm-up at the first shift."""
-    shifts = [shifts[0], *shifts]
+    """Target NODE rise of each cycle, the first cycle being a warm-up that lags the first shift."""
+    shifts = [shifts[0] + WARM_UP_LAG, *shifts]
     return reference_rises(len(shifts)) + np.array(shifts)
 
 

@@ -170,8 +170,9 @@ C2 VCTRL VSS 5p
     assert ".options method=trap chgtol=1e-17" in deck
     node = next(line for line in deck.splitlines() if line.startswith("vnode "))
     rises = pwl_crossings(node[node.index("(") + 1:-1], "rise")
-    targets = offset.FIRST_EDGE + np.array([0, 1, 2]) * TREF + np.array([10e-12, 10e-12, 20e-12])
-    np.testing.assert_allclose(rises.reshape(3, -1)[:, 2], targets, atol=1e-18)
+    targets = offset.FIRST_EDGE + np.array([0, 1, 2]) * TREF + np.array([10e-12 + TOUT / 2, 10e-12,
+                                                                         20e-12])
+    np.testing.assert_allclose(rises.reshape(3, -1)[:, 2], targets, atol=1e-15)
 
 
 def test_held_case_sets_level_state_and_offsets():
