@@ -30,11 +30,17 @@ RAMP = 100e-12
 FIRST_EDGE = 1.5e-9
 EDGE = 20e-12
 BURST = (-2, -1, 0, 1)
+# The first PREF comes up to 42 ps late while the pulse generator's replica settles (tt). A
+# warm-up NODE placed at the balance then falls before it, UP stays set for the whole next
+# cycle, and the next PREF is lost in the PFD reset. Half an output period late, the warm-up
+# NODE always follows the first PREF and leaves the PFD reset.
+WARM_UP_LAG = TOUT / 2
 # With the default charge tolerance a step above 2 ps lands on the edges of the pulse
 # generator's small SLVT nodes and stops the run with "timestep too small" at ff. At 1e-17 C
-# the step control follows those edges, so the quiet part of each cycle runs at 10 ps. The seed
-# balances moved by 0.1 ps rms at tt and 0.2 ps rms at ff against 2 ps steps.
-MAX_STEP = 10e-12
+# the step control follows those edges, so the quiet part of each cycle can run longer steps.
+# With the replica stages in the pulse generator 10 ps stalls again at tt and ss, and 5 ps
+# runs through.
+MAX_STEP = 5e-12
 CHARGE_TOLERANCE = 1e-17
 WORKERS = 2
 
@@ -192,8 +198,8 @@ def reference_rises(cycles):
 
 
 def node_rises(shifts):
-    """Target NODE rise of each cycle, the first cycle being a warm-up at the first shift."""
-    shifts = [shifts[0], *shifts]
+    """Target NODE rise of each cycle, the first cycle being a warm-up that lags the first shift."""
+    shifts = [shifts[0] + WARM_UP_LAG, *shifts]
     return reference_rises(len(shifts)) + np.array(shifts)
 
 
@@ -675,6 +681,15 @@ class Chain:
             lambda shifts: self.run(f"{label}_{level * 1e3:.0f}mv_round{next(rounds)}",
                                     level, shifts, offsets), guess, first_round=first_round)
 
+    def placement(self, level, offsets):
+        """Shift at which the balance search starts, from one cycle at no shift.
+
+        The PREF delay of the pulse generator moves with its design and the corner, so the
+        search starts where the windowed NODE rise meets PREF rather than at the reference edge.
+        """
+        cycles = self.run(f"placement_{level * 1e3:.0f}mv", level, [0.0], offsets, on_times=False)
+        return aligned_shift(0.0, cycles[-1])
+
     def transfer(self, level, offsets, nominal):
         """One run that sweeps the phase error over a whole output period around zero."""
         start = nominal.shift - nominal.delta
@@ -685,6 +700,14 @@ class Chain:
 
 def relative_difference(up, down):
     return (up - down) / ((up + down) / 2)
+
+
+def aligned_shift(shift, cycle):
+    """NODE shift that puts the windowed NODE rise on the PREF rise, from a cycle run at shift."""
+    aligned = shift - cycle.delta
+    if not math.isfinite(aligned):
+        raise measure.MeasureError(f"no aligned NODE shift from a phase error of {cycle.delta!r}")
+    return aligned
 
 
 def seed_guess(nominal, mismatch, nominal_mismatch):
@@ -718,7 +741,8 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         currents = pool.submit(held_currents, corner, "held", requests)
         nominal = dict(zip(LEVELS, pool.map(
-            lambda level: chain.balance("nominal", level, offsets[0], 0.0), LEVELS)))
+            lambda level: chain.balance("nominal", level, offsets[0],
+                                        chain.placement(level, offsets[0])), LEVELS)))
         currents = currents.result()
 
         # TRANSFER AND SEEDS

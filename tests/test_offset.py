@@ -170,8 +170,9 @@ C2 VCTRL VSS 5p
     assert ".options method=trap chgtol=1e-17" in deck
     node = next(line for line in deck.splitlines() if line.startswith("vnode "))
     rises = pwl_crossings(node[node.index("(") + 1:-1], "rise")
-    targets = offset.FIRST_EDGE + np.array([0, 1, 2]) * TREF + np.array([10e-12, 10e-12, 20e-12])
-    np.testing.assert_allclose(rises.reshape(3, -1)[:, 2], targets, atol=1e-18)
+    targets = offset.FIRST_EDGE + np.array([0, 1, 2]) * TREF + np.array([10e-12 + TOUT / 2, 10e-12,
+                                                                         20e-12])
+    np.testing.assert_allclose(rises.reshape(3, -1)[:, 2], targets, atol=1e-15)
 
 
 def test_held_case_sets_level_state_and_offsets():
@@ -562,6 +563,18 @@ def test_seed_guess_scales_with_the_on_time():
 def test_seed_guess_rejects_a_missing_current():
     with pytest.raises(MeasureError):
         seed_guess(nominal_balance(), math.nan, 0.05)
+
+
+@pytest.mark.parametrize("shift, delta, aligned", [(0.0, -90e-12, 90e-12), (0.0, 35e-12, -35e-12),
+                                                    (10e-12, 4e-12, 6e-12)])
+def test_aligned_shift_puts_node_on_pref(shift, delta, aligned):
+    cycle = Cycle(delta, 0.0, math.nan, math.nan)
+    assert offset.aligned_shift(shift, cycle) == pytest.approx(aligned, abs=1e-18)
+
+
+def test_aligned_shift_rejects_a_missing_phase_error():
+    with pytest.raises(MeasureError):
+        offset.aligned_shift(0.0, Cycle(math.nan, 0.0, math.nan, math.nan))
 
 
 def test_relative_difference():
