@@ -103,7 +103,7 @@ C {asap7/nfet.sym} 700 -20 0 0 {name=N30 model=nmos_rvt l=40n nfin=23}
 C {lab_pin.sym} 680 -20 0 0 {name=l84 lab=VBN}
 C {lab_pin.sym} 720 -20 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 720 10 0 1 {name=l86 lab=VSS}
-T {TEXT_B} 600 60 0 0 0.15 0.15 {}
+T {injector on B: SLVT 16 fins, RVT 23 fins l=40n on VBN, 0.85 of A. It holds B back when NODE is early, which gives the early side; B equal to A lowered beta_early at ss, 4 GHz, from 0.296 to 0.278} 600 60 0 0 0.15 0.15 {}
 N 420 -150 420 -260 {lab=B}
 N 560 -150 560 -90 {lab=B}
 C {ring_tap.sym} 480 -260 0 0 {name=X1}
@@ -273,6 +273,8 @@ C {lab_pin.sym} 2040 -20 0 0 {name=l80 lab=VBN}
 C {lab_pin.sym} 2080 -20 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 2080 10 0 1 {name=l79 lab=VSS}
 T {INJECTOR ON A} 2020 -210 0 0 0.2 0.2 {}
-T {TEXT_A} 2110 -110 0 0 0.15 0.15 {}
+T {switch SLVT 20 fins l=20n, source RVT 27 fins l=40n on VBN: 0.21 of the footer, so the injected charge follows the ring current} 2110 -110 0 0 0.15 0.15 {}
+T {RVT switches lost most at ss and left beta_early at 0.18 there, 6 GHz; 24/33 with B at 20/28 gave beta_late 0.53 at ff and ss, 4 GHz} 2110 -90 0 0 0.15 0.15 {}
+T {loop bench fit: beta_late 0.345 and 0.609, beta_early 0.524 and 0.442 at tt and ff, 6 GHz} 2110 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2080 -70 0 1 {name=ln13 lab=XI}
 C {lab_pin.sym} 720 -70 0 1 {name=ln14 lab=XJ}
