@@ -27,8 +27,8 @@ Plan findings
      - WIN is one ring period wide and opens and closes while NODE is low, retimed by NODE, so
        exactly one NODE rise passes, with T/4 margin at both ends.
      - ``window`` bench (NODE·WIN rises per reference cycle at N = 16 and 24, margin), run at
-       every corner in CI; the ``loop`` bench, whose lock test counts the output edges. The
-       window row itself is pending until the corners close.
+       every corner in CI, own rows ``window_rises_least``, ``window_rises_most`` and
+       ``window_margin``; the ``loop`` bench, whose lock test counts the output edges.
    * - 2
      - Successive approximation at VPRE ends on one side of the target, so at tt and N = 18 the
        ring can be left 1.1% fast, outside the injection range, and acquisition never ends.
@@ -224,7 +224,15 @@ the README's results table.
      - The pulse was 34.5, 25.1 and 19.3 ps and β 0.17, 0.41 and 0.47 at ss, tt and ff, so β fell
        where the pulse was widest and its spread came from the injector's drive.
      - major
-     - PULSE_REPAIR
+     - Both injector pull-downs (node A, and node B a stage later) are starved from VBN, so
+       their charge follows the ring's own node charge: an SLVT switch of 20 fins over an RVT
+       source of 27 fins at 40 nm on node A, 16 over 23 on node B. pulse_gen sets the pulse
+       from a replica of one ring stage on VBN and VBP, loaded with a copy of the band bank
+       (BAND0..4); PREF comes from the replica that sets the width. β has one definition in
+       both benches: the slope of the per-cycle correction against the timing error, on each
+       side of the injector's zero, printed as ``beta_late`` and ``beta_early``. The late side
+       at ff (0.61 in the loop bench) and the early side at ff and 4 GHz (0.24 in the ring
+       bench) stay outside 0.25 to 0.5, pending as ``injection_beta``.
      - ``ring`` bench figures ``pulse_frac``, ``beta_late`` and ``beta_early`` at 4 and 6 GHz at
        tt, ss and ff; ``loop`` bench injection fit with the same definition of β.
    * - 21
