@@ -16,7 +16,7 @@ C {opin.sym} -400 -440 0 0 {name=p9 lab=IREF}
 C {opin.sym} -400 -420 0 0 {name=p10 lab=VPRE}
 C {iopin.sym} -400 -400 0 0 {name=p11 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=p12 lab=VSS}
-T {The ring current is summed in the VBP diode from three sinks: a PTAT beta multiplier, a device with its gate at the supply, and the VCTRL converter. A threshold-referenced core sets VPRE and IREF. PD high opens every branch.} 100 -660 0 0 0.25 0.25 {}
+T {The ring current is summed in the VBP diode from three sinks: a PTAT beta multiplier, a device with its gate at the supply, and the VCTRL converter. A threshold-referenced core sets IREF, and VPRE is a buffered fraction of the supply. PD high opens every branch.} 100 -660 0 0 0.25 0.25 {}
 T {REFERENCE CORE} 120 -420 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 220 -300 2 0 {name=N1 model=pmos_slvt l=60n nfin=16}
 C {lab_pin.sym} 200 -330 0 0 {name=l1 lab=VDD}
@@ -48,7 +48,7 @@ C {asap7/nfet.sym} 180 0 0 0 {name=N5 model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 160 0 0 0 {name=l11 lab=PDB}
 C {lab_pin.sym} 200 30 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 200 0 0 1 {name=l13 lab=VSS}
-T {N4 one SLVT fin at about 5 uA sits near its zero-temperature point: A = VPRE is 0.329 V at tt and 0.321 to 0.348 V over corner, supply and temperature} 60 60 0 0 0.15 0.15 {}
+T {N4 one SLVT fin at about 5 uA sits near its zero-temperature point: A is 0.329 V at tt and 0.321 to 0.348 V over corner, supply and temperature} 60 60 0 0 0.15 0.15 {}
 T {R1 95k: IREF at ICP code 4 is 2.56 uA at tt (2.5 uA aimed)} 60 80 0 0 0.15 0.15 {}
 T {N2 24 fins: B sits at 0.50 V, so N2 keeps 0.17 V across it at 0.665 V} 60 100 0 0 0.15 0.15 {}
 T {N3 16 SLVT fins: the follower that puts A across R1} 60 120 0 0 0.15 0.15 {}
@@ -89,22 +89,103 @@ C {lab_pin.sym} 900 -330 0 1 {name=l30 lab=VDD}
 C {lab_pin.sym} 860 -300 0 0 {name=l31 lab=PDB}
 C {lab_pin.sym} 900 -300 0 1 {name=l32 lab=VDD}
 C {lab_pin.sym} 900 -270 0 1 {name=l33 lab=PI}
-T {PD high: N10 pulls B low and N11 pulls PI high, so the core, VPRE and IREF carry no current} 560 80 0 0 0.15 0.15 {}
-T {VPRE} 1000 -420 0 0 0.3 0.3 {}
-C {asap7/nfet.sym} 1020 -200 0 0 {name=N12 model=nmos_slvt l=60n nfin=154}
-C {lab_pin.sym} 1040 -230 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} 1000 -200 0 0 {name=l35 lab=B}
-C {lab_pin.sym} 1040 -200 0 1 {name=l36 lab=VSS}
-N 1040 -170 1040 -140 {lab=VPRE}
-N 1040 -140 1040 -110 {lab=VPRE}
-N 1040 -140 1100 -140 {lab=VPRE}
-C {lab_pin.sym} 1100 -140 0 1 {name=l37 lab=VPRE}
-C {res.sym} 1040 -80 0 0 {name=R2 value="\{10k*rscale\}"}
-C {asap7/nfet.sym} 1020 -20 0 0 {name=N13 model=nmos_rvt l=20n nfin=8}
-C {lab_pin.sym} 1000 -20 0 0 {name=l38 lab=PDB}
-C {lab_pin.sym} 1040 10 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 1040 -20 0 1 {name=l40 lab=VSS}
-T {N12 154 fins, the density of N3 at ten times its current, so VPRE follows A; R2 10k sinks 33 uA, and VPRE floats while PD is high} 960 60 0 0 0.15 0.15 {}
+T {PD high: N10 pulls B low and N11 pulls PI high, so the core and IREF carry no current} 560 80 0 0 0.15 0.15 {}
+T {VPRE BUFFER} 1160 220 0 0 0.3 0.3 {}
+T {R2 369k and R5 331k: VPRE is 0.473 of the supply, 0.329 V at tt as the core gave it, and 0.311 V at ss where the preset switches have least gate drive; the core's own 0.341 V there left C1 1.55 us from an ideal source. The divider draws 1.0 uA} 1160 660 0 0 0.15 0.15 {}
+T {N53 to N56 two SLVT fins each, R6 80k for 1.6 uA at tt: the amplifier that holds VPRE on TAP, within -1.5 to +3.0 mV over corner and temperature} 1160 680 0 0 0.15 0.15 {}
+T {C1 20 fF: GATE settles within 20 ns of the supply ramp and VPRE does not ring at ff -40 C} 1160 700 0 0 0.15 0.15 {}
+T {N12 64 SLVT fins at 15 uA (tt): sources the preset current. N59 and N60 one fin each at 0.21 uA fold the follower onto N61, two RVT fins, which sinks the charge PRESET brings back: C1 within 1% in 0.80 us at ss -40 C} 1160 720 0 0 0.15 0.15 {}
+T {PD high: N52 and N57 open the divider and the amplifier, N58 pulls GATE low and N62 pulls SINK low, so VPRE floats} 1160 740 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1220 320 2 1 {name=N52 model=pmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1200 320 0 0 {name=l34 lab=PD}
+C {lab_pin.sym} 1240 290 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 1240 320 0 1 {name=l36 lab=VDD}
+N 1240 350 1240 370 {lab=HEAD}
+C {res.sym} 1240 400 0 0 {name=R2 value="\{369k*rscale\}"}
+N 1240 430 1240 450 {lab=TAP}
+N 1240 450 1240 470 {lab=TAP}
+C {res.sym} 1240 500 0 0 {name=R5 value="\{331k*rscale\}"}
+C {lab_pin.sym} 1240 530 0 1 {name=l37 lab=VSS}
+N 1240 450 1320 450 {lab=TAP}
+N 1320 450 1320 430 {lab=TAP}
+N 1320 430 1360 430 {lab=TAP}
+C {asap7/pfet.sym} 1420 320 2 0 {name=N53 model=pmos_slvt l=60n nfin=2}
+C {lab_pin.sym} 1400 290 0 0 {name=l38 lab=VDD}
+C {lab_pin.sym} 1400 320 0 0 {name=l39 lab=VDD}
+C {asap7/pfet.sym} 1480 320 2 1 {name=N54 model=pmos_slvt l=60n nfin=2}
+C {lab_pin.sym} 1500 290 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 1500 320 0 1 {name=l119 lab=VDD}
+N 1440 320 1460 320 {lab=MIRROR}
+N 1440 320 1440 370 {lab=MIRROR}
+N 1400 350 1400 370 {lab=MIRROR}
+N 1400 370 1440 370 {lab=MIRROR}
+N 1400 370 1400 400 {lab=MIRROR}
+C {asap7/nfet.sym} 1380 430 0 0 {name=N55 model=nmos_slvt l=60n nfin=2}
+C {lab_pin.sym} 1400 430 0 1 {name=l120 lab=VSS}
+C {asap7/nfet.sym} 1520 430 0 1 {name=N56 model=nmos_slvt l=60n nfin=2}
+C {lab_pin.sym} 1500 430 0 0 {name=l121 lab=VSS}
+C {lab_pin.sym} 1540 430 0 1 {name=l122 lab=VPRE}
+N 1500 350 1500 375 {lab=GATE}
+N 1500 375 1500 400 {lab=GATE}
+N 1500 375 1600 375 {lab=GATE}
+N 1400 460 1400 480 {lab=TAIL}
+N 1400 480 1450 480 {lab=TAIL}
+N 1450 480 1500 480 {lab=TAIL}
+N 1500 460 1500 480 {lab=TAIL}
+N 1450 480 1450 500 {lab=TAIL}
+C {res.sym} 1450 530 0 0 {name=R6 value="\{80k*rscale\}"}
+C {asap7/nfet.sym} 1430 590 0 0 {name=N57 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1410 590 0 0 {name=l123 lab=PDB}
+C {lab_pin.sym} 1450 620 0 1 {name=l124 lab=VSS}
+C {lab_pin.sym} 1450 590 0 1 {name=l125 lab=VSS}
+N 1600 375 1600 390 {lab=GATE}
+C {capa.sym} 1600 420 0 0 {name=C1 value="\{20f*cscale\}"}
+C {lab_pin.sym} 1600 450 0 0 {name=l126 lab=VSS}
+N 1600 375 1680 375 {lab=GATE}
+N 1680 375 1680 390 {lab=GATE}
+C {asap7/nfet.sym} 1660 420 0 0 {name=N58 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 1640 420 0 0 {name=l127 lab=PD}
+C {lab_pin.sym} 1680 450 0 1 {name=l128 lab=VSS}
+C {lab_pin.sym} 1680 420 0 1 {name=l129 lab=VSS}
+N 1680 375 1780 375 {lab=GATE}
+N 1780 375 1780 430 {lab=GATE}
+N 1780 375 1900 375 {lab=GATE}
+N 1900 375 1900 430 {lab=GATE}
+C {asap7/nfet.sym} 1800 430 0 0 {name=N12 model=nmos_slvt l=60n nfin=64}
+C {lab_pin.sym} 1820 400 0 1 {name=l130 lab=VDD}
+C {lab_pin.sym} 1820 430 0 1 {name=l131 lab=VSS}
+C {asap7/nfet.sym} 1920 430 0 0 {name=N59 model=nmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 1940 430 0 1 {name=l132 lab=VSS}
+C {asap7/pfet.sym} 1920 330 2 1 {name=N60 model=pmos_slvt l=60n nfin=1}
+C {lab_pin.sym} 1900 330 0 0 {name=l133 lab=PI}
+C {lab_pin.sym} 1940 300 0 1 {name=l134 lab=VDD}
+C {lab_pin.sym} 1940 330 0 1 {name=l135 lab=VDD}
+N 1940 360 1940 380 {lab=SINK}
+N 1940 380 1940 400 {lab=SINK}
+N 1940 380 2040 380 {lab=SINK}
+N 2040 380 2160 380 {lab=SINK}
+N 2160 380 2160 390 {lab=SINK}
+N 2040 380 2040 520 {lab=SINK}
+N 1760 490 1820 490 {lab=VPRE}
+N 1820 460 1820 490 {lab=VPRE}
+N 1820 490 1940 490 {lab=VPRE}
+N 1940 460 1940 490 {lab=VPRE}
+N 1940 490 2000 490 {lab=VPRE}
+C {lab_pin.sym} 1760 490 0 0 {name=l136 lab=VPRE}
+C {asap7/nfet.sym} 2020 520 0 1 {name=N61 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 2000 520 0 0 {name=l137 lab=VSS}
+C {lab_pin.sym} 2000 550 0 0 {name=l138 lab=VSS}
+C {asap7/nfet.sym} 2140 420 0 0 {name=N62 model=nmos_rvt l=20n nfin=2}
+C {lab_pin.sym} 2120 420 0 0 {name=l139 lab=PD}
+C {lab_pin.sym} 2160 450 0 1 {name=l140 lab=VSS}
+C {lab_pin.sym} 2160 420 0 1 {name=l141 lab=VSS}
+C {lab_pin.sym} 1240 360 0 0 {name=l142 lab=HEAD}
+C {lab_pin.sym} 1280 450 0 1 {name=l143 lab=TAP}
+C {lab_pin.sym} 1420 370 0 1 {name=l144 lab=MIRROR}
+C {lab_pin.sym} 1560 375 0 1 {name=l145 lab=GATE}
+C {lab_pin.sym} 1450 490 0 1 {name=l146 lab=TAIL}
+C {lab_pin.sym} 1450 560 0 1 {name=l147 lab=FOOT}
+C {lab_pin.sym} 2100 380 0 1 {name=l148 lab=SINK}
 T {RING CURRENT} 1200 -520 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 1080 -300 2 1 {name=N14 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1100 -330 0 1 {name=l41 lab=VDD}
@@ -355,7 +436,6 @@ C {lab_pin.sym} 1900 -200 0 1 {name=l106 lab=VBP}
 C {lab_pin.sym} 1340 -110 0 1 {name=l107 lab=SV}
 C {lab_pin.sym} 1900 -110 0 1 {name=l108 lab=SQ}
 C {lab_pin.sym} 200 -30 0 1 {name=l109 lab=RS}
-C {lab_pin.sym} 1040 -50 0 1 {name=l110 lab=SPR}
 C {lab_pin.sym} 1340 -50 0 1 {name=l111 lab=SW}
 C {lab_pin.sym} 1900 -50 0 1 {name=l112 lab=SQW}
 C {lab_pin.sym} 2360 -295 0 1 {name=l113 lab=SC0}
