@@ -91,20 +91,20 @@ C {lab_pin.sym} 900 -300 0 1 {name=l32 lab=VDD}
 C {lab_pin.sym} 900 -270 0 1 {name=l33 lab=PI}
 T {PD high: N10 pulls B low and N11 pulls PI high, so the core and IREF carry no current} 560 80 0 0 0.15 0.15 {}
 T {VPRE BUFFER} 1160 220 0 0 0.3 0.3 {}
-T {R2 369k and R5 331k: VPRE is 0.473 of the supply, 0.329 V at tt as the core gave it, and 0.311 V at ss where the preset switches have least gate drive; the core's own 0.341 V there left C1 1.55 us from an ideal source. The divider draws 1.0 uA} 1160 660 0 0 0.15 0.15 {}
-T {N53 to N56 two SLVT fins each, R6 80k for 1.6 uA at tt: the amplifier that holds VPRE on TAP, within -1.5 to +3.0 mV over corner and temperature} 1160 680 0 0 0.15 0.15 {}
+T {R2 370k and R5 330k: VPRE is 0.471 of the supply, 0.328 V at tt as the core gave it, and 0.311 V at ss where the preset switches have least gate drive; the core's own 0.341 V there left C1 1.55 us from an ideal source. The divider draws 1.0 uA} 1160 660 0 0 0.15 0.15 {}
+T {N53 to N56 two SLVT fins each, R6 80k for 1.6 uA at tt: the amplifier that holds VPRE on TAP, within -1.1 to +3.9 mV over corner and temperature} 1160 680 0 0 0.15 0.15 {}
 T {C1 20 fF: GATE settles within 20 ns of the supply ramp and VPRE does not ring at ff -40 C} 1160 700 0 0 0.15 0.15 {}
-T {N12 64 SLVT fins at 15 uA (tt): sources the preset current. N59 and N60 one fin each at 0.21 uA fold the follower onto N61, two RVT fins, which sinks the charge PRESET brings back: C1 within 1% in 0.80 us at ss -40 C} 1160 720 0 0 0.15 0.15 {}
-T {PD high: N52 and N57 open the divider and the amplifier, N58 pulls GATE low and N62 pulls SINK low, so VPRE floats} 1160 740 0 0 0.15 0.15 {}
+T {N12 154 SLVT fins at 18 uA (tt), half the density of N59: sources the preset current, and its leakage while PD is high holds VPRE at 0.196 V at ff 125 C as before. N59 two fins and N60 one fin at 0.21 uA fold the follower onto N61, two RVT fins, which sinks the charge PRESET brings back: C1 within 1% in 0.80 us at ss -40 C} 1160 720 0 0 0.15 0.15 {}
+T {PD high: N52 and N57 open the divider and the amplifier, N58 pulls GATE low and N63, eight fins below N61, opens the sink, so VPRE floats} 1160 740 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 1220 320 2 1 {name=N52 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1200 320 0 0 {name=l34 lab=PD}
 C {lab_pin.sym} 1240 290 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 1240 320 0 1 {name=l36 lab=VDD}
 N 1240 350 1240 370 {lab=HEAD}
-C {res.sym} 1240 400 0 0 {name=R2 value="\{369k*rscale\}"}
+C {res.sym} 1240 400 0 0 {name=R2 value="\{370k*rscale\}"}
 N 1240 430 1240 450 {lab=TAP}
 N 1240 450 1240 470 {lab=TAP}
-C {res.sym} 1240 500 0 0 {name=R5 value="\{331k*rscale\}"}
+C {res.sym} 1240 500 0 0 {name=R5 value="\{330k*rscale\}"}
 C {lab_pin.sym} 1240 530 0 1 {name=l37 lab=VSS}
 N 1240 450 1320 450 {lab=TAP}
 N 1320 450 1320 430 {lab=TAP}
@@ -151,10 +151,10 @@ N 1680 375 1780 375 {lab=GATE}
 N 1780 375 1780 430 {lab=GATE}
 N 1780 375 1900 375 {lab=GATE}
 N 1900 375 1900 430 {lab=GATE}
-C {asap7/nfet.sym} 1800 430 0 0 {name=N12 model=nmos_slvt l=60n nfin=64}
+C {asap7/nfet.sym} 1800 430 0 0 {name=N12 model=nmos_slvt l=60n nfin=154}
 C {lab_pin.sym} 1820 400 0 1 {name=l130 lab=VDD}
 C {lab_pin.sym} 1820 430 0 1 {name=l131 lab=VSS}
-C {asap7/nfet.sym} 1920 430 0 0 {name=N59 model=nmos_slvt l=60n nfin=1}
+C {asap7/nfet.sym} 1920 430 0 0 {name=N59 model=nmos_slvt l=60n nfin=2}
 C {lab_pin.sym} 1940 430 0 1 {name=l132 lab=VSS}
 C {asap7/pfet.sym} 1920 330 2 1 {name=N60 model=pmos_slvt l=60n nfin=1}
 C {lab_pin.sym} 1900 330 0 0 {name=l133 lab=PI}
@@ -163,8 +163,6 @@ C {lab_pin.sym} 1940 330 0 1 {name=l135 lab=VDD}
 N 1940 360 1940 380 {lab=SINK}
 N 1940 380 1940 400 {lab=SINK}
 N 1940 380 2040 380 {lab=SINK}
-N 2040 380 2160 380 {lab=SINK}
-N 2160 380 2160 390 {lab=SINK}
 N 2040 380 2040 520 {lab=SINK}
 N 1760 490 1820 490 {lab=VPRE}
 N 1820 460 1820 490 {lab=VPRE}
@@ -174,18 +172,19 @@ N 1940 490 2000 490 {lab=VPRE}
 C {lab_pin.sym} 1760 490 0 0 {name=l136 lab=VPRE}
 C {asap7/nfet.sym} 2020 520 0 1 {name=N61 model=nmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 2000 520 0 0 {name=l137 lab=VSS}
-C {lab_pin.sym} 2000 550 0 0 {name=l138 lab=VSS}
-C {asap7/nfet.sym} 2140 420 0 0 {name=N62 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 2120 420 0 0 {name=l139 lab=PD}
-C {lab_pin.sym} 2160 450 0 1 {name=l140 lab=VSS}
-C {lab_pin.sym} 2160 420 0 1 {name=l141 lab=VSS}
+N 2000 550 2000 580 {lab=RETURN}
+C {lab_pin.sym} 2000 565 0 0 {name=l138 lab=RETURN}
+C {asap7/nfet.sym} 2020 610 0 1 {name=N63 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 2040 610 0 1 {name=l139 lab=PDB}
+C {lab_pin.sym} 2000 640 0 0 {name=l140 lab=VSS}
+C {lab_pin.sym} 2000 610 0 0 {name=l141 lab=VSS}
 C {lab_pin.sym} 1240 360 0 0 {name=l142 lab=HEAD}
 C {lab_pin.sym} 1280 450 0 1 {name=l143 lab=TAP}
 C {lab_pin.sym} 1420 370 0 1 {name=l144 lab=MIRROR}
 C {lab_pin.sym} 1560 375 0 1 {name=l145 lab=GATE}
 C {lab_pin.sym} 1450 490 0 1 {name=l146 lab=TAIL}
 C {lab_pin.sym} 1450 560 0 1 {name=l147 lab=FOOT}
-C {lab_pin.sym} 2100 380 0 1 {name=l148 lab=SINK}
+C {lab_pin.sym} 2040 450 0 1 {name=l148 lab=SINK}
 T {RING CURRENT} 1200 -520 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 1080 -300 2 1 {name=N14 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1100 -330 0 1 {name=l41 lab=VDD}
