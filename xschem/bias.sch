@@ -94,7 +94,7 @@ T {VPRE BUFFER} 1160 220 0 0 0.3 0.3 {}
 T {R2 370k and R5 330k: VPRE is 0.471 of the supply, 0.328 V at tt as the core gave it, and 0.311 V at ss where the preset switches have least gate drive; the core's own 0.341 V there left C1 1.55 us from an ideal source. The divider draws 1.0 uA} 1160 660 0 0 0.15 0.15 {}
 T {N53 to N56 two SLVT fins each, R6 80k for 1.6 uA at tt: the amplifier that holds VPRE on TAP, within -1.1 to +3.9 mV over corner and temperature} 1160 680 0 0 0.15 0.15 {}
 T {C1 20 fF: GATE settles within 20 ns of the supply ramp and VPRE does not ring at ff -40 C} 1160 700 0 0 0.15 0.15 {}
-T {N12 160 SLVT fins at 18 uA (tt), half the density of N59: sources the preset current, and its leakage while PD is high holds VPRE at 0.196 V at ff 125 C as before. N59 two fins and N60 one fin at 0.21 uA fold the follower onto N61, two RVT fins, which sinks the charge PRESET brings back: C1 within 1% in 0.80 us at ss -40 C} 1160 720 0 0 0.15 0.15 {}
+T {N12 160 SLVT fins at 18 uA (tt), half the density of N59: sources the preset current, and its leakage while PD is high holds VPRE at 0.197 V at ff 125 C as before. N59 two fins and N60 one fin at 0.21 uA fold the follower onto N61, two RVT fins, which sinks the charge PRESET brings back: C1 within 1% in 0.80 us at ss -40 C} 1160 720 0 0 0.15 0.15 {}
 T {PD high: N52 and N57 open the divider and the amplifier, N58 pulls GATE low and N63, eight fins below N61, opens the sink, so VPRE floats} 1160 740 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 1220 320 2 1 {name=N52 model=pmos_rvt l=20n nfin=2}
 C {lab_pin.sym} 1200 320 0 0 {name=l34 lab=PD}
