@@ -53,6 +53,9 @@ All figures are from the schematic transistors in plain ngspice decks in a scrat
 - **4 GHz at ff, hot and low supply.** With a 0.72 fF band unit, band 0 at ff ran above 4.0 GHz at 0.665 V and 125 C, so a band chosen at 0.735 V and -40 C needed VCTRL 0.180 V there (margin -19.9 mV; drift procedure at a 4 GHz target, scratch run). The low bands drift about 10% over temperature because their node is mostly ideal band capacitance, where the bias's PTAT share is not cancelled by the inverters. A 0.82 fF unit gives +42.9 mV at ff, +39.9 mV at tt and +40.3 mV at ss (the last two with 0.72 fF).
 - **Free run after the band sweep at tt.** The ring bench at tt (0.82 fF unit) stopped with "timestep too small" (trouble at vpref#branch) 2.72 ns into the free run at 6 GHz, after the whole band sweep had passed, with a 1.5 ps step. The same run alone, after one band run, and at ten nearby VCTRLs ran through, so the stall depends on the run's history and is rare.
 - **Temperature target.** At a frozen band and VCTRL at the 6 GHz point, each corner at its own supply, the final ring moves 3.13% (tt), 2.33% (ss) and 3.66% (ff) over -40 to 125 C (drift deck, scratch run), against the 3% target. The curve is bowed (lowest near 25 C), so a larger or smaller PTAT share trades the cold end against the hot end. The drift rows hold with 87 to 90 mV of margin, so the bias was left there.
+- **VPRE from the core's follower at ss.** The preset of C1 took 2.00 µs at ss and −40 °C against 1.2 µs (filter bench, ss, d0cc0a5). The 154-fin follower sank only the 33 µA of its 10 kΩ load, and VPRE sat 16 mV higher at ss (0.341 V). A sink alone would not do: from an ideal source the C1 preset took 1.55 µs at 0.341 V, 1.06 µs at 0.325 V and 0.86 µs at 0.315 V (scratch deck, ss, −40 °C), because the RVT preset switch works in weak inversion. VPRE now comes from a supply divider at 0.471 of VDD through a small amplifier, a 160-fin follower that sources and an RVT device that sinks, which gives 0.795 µs for C1 and 0.496 µs for VCTRL at ss and −40 °C (filter bench, ss, 17d3787).
+- **First VPRE buffer in standby.** The first buffer met both preset rows, but with PD high VPRE floated to 0.145 V instead of 0.197 V, and the preset switches leaked 0.29 and 0.30 nA, about 2.7 times as much (standby bench, ff, 125 °C, e64e7ec). The follower went back to the core's density and PD now opens the sink device's source rather than pulling its gate.
+- **VPRE follower at 154 fins.** The filter bench gave no figure at ff and −40 °C: "timestep too small" 0.52 ns into the supply ramp, on a logic driver node of the bench (bc9049b). 96, 128, 150 and 160 fins ran through the same deck, so the follower has 160 fins.
 
 ## Divider, counter and the drawn gates
 
@@ -108,6 +111,9 @@ All runs below are plain ngspice decks on the schematic transistors of the ring,
 - **Preset leakage while tracking.** The first reading, taken at the VPRE source, gave 0.03 nA at ff and 125 °C. Most of the leakage is gate-induced drain leakage into the bulk at the VCTRL side (about 2.4 pA a fin at 0.45 V), which never reaches VPRE. The bench now reads each switch at its own VCTRL or C1 terminal, which gives 0.116 nA.
 - **Filter bench start-up.** The first deck stopped with "timestep too small" during the supply ramp at tt with a 1 ns maximum step. A 100 ps maximum step runs through at every corner. The held instances also read microamperes at first, because C1 started from zero and charged through R1, so every C1 node now starts charged.
 - **Standby bench tolerances.** The whole core stopped with "timestep too small" in the first nanoseconds at ff and 125 °C with the default tolerances, with or without the supply ramp, gear, xmu or itl4. reltol = 1e-4 with chgtol = 1e-17 runs through, and 0.8 µs with the reference running takes 7.3 minutes.
+- **PREF stops at ff and −40 °C.** With RVT replica stages at l = 60 nm starved from a VBP made by an SLVT diode, the PMOS had only 0.28 V of gate drive at ff and −40 °C. The replica nodes rose at 0.1 to 0.16 V/ns and finished no swing within half a reference period, so PREF rose once and stopped ("0 PREF edges from 7.5 to 11.5 ns", offset bench, ff, ac2b617). The replica stages are now copies of the SLVT ring stage at l = 40 nm, which swing in about 30 ps there (offset bench, ff, d0cc0a5: 15.3 ps).
+- **Isolating the replica's bias.** The replica stages kick VBN and VBP on every REF edge, so the ring's period moved from 155.6 to 167.7 ps within one reference cycle (scratch deck, tt, band 24, 0.39 V, INJ low). 50 kΩ and about 100 fF of SLVT MOS capacitor (1700 NMOS and 1950 PMOS fins) on each replica bias line cut that to 162.7 to 163.0 ps and widened the pulse by 4 to 7%. From power-up the replica lines then took about 30 ns to settle, with no PULSE at the first two REF edges at tt, which would cost standby relock cycles and every bench's start. It is not in the product yet.
+- **Offset bench at 10 and 20 ps steps at ff.** A chain deck stopped with "timestep too small" at 0.385 ns (10 ps) and 0.372 ns (20 ps) at ff, where the tap copy and PREF stages first switch after the supply ramp. Breakpoints every 5 ps did not move the stop, and a 1 ns supply ramp fixed ff but stopped tt. ff keeps 5 ps, tt and ss run at 10 ps, where every seed's offset stays within 0.04 ps of the 5 ps run (offset bench, ss, db9b32f).
 
 ## Behavioural blocks
 
