@@ -182,6 +182,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata waves.dat {' '.join(probes)}
+rusage trantime tranpoints
 echo DONE
 .endc
 .end
@@ -193,7 +194,8 @@ def simulate(corner, name, text, probes, retries=RETRIES):
     for attempt in range(retries + 1):
         try:
             with SLOTS:
-                folder, _ = spice.run_deck(corner.folder, name, text)
+                folder, log = spice.run_deck(corner.folder, name, text)
+            print(run_profile(name, text, log), flush=True)
             return measure.read_wrdata(folder / "waves.dat", probes)
         except spice.StepError:
             if attempt == retries:
@@ -201,6 +203,18 @@ def simulate(corner, name, text, probes, retries=RETRIES):
             print(f"{name}: the transient stalled, rerun at half the step")
             text = halve_step(text)
             name = f"{name}_half"
+
+
+def run_profile(name, text, log):
+    """One line for a finished run: simulated time, maximum step, time points and CPU."""
+    tran = re.search(r"^\.tran 1p (\S+) 0 (\S+) uic$", text, re.MULTILINE)
+    cpu = re.search(r"^Transient analysis time\s*=\s*(\S+)", log, re.MULTILINE)
+    points = re.search(r"^Transient timepoints\s*=\s*(\S+)", log, re.MULTILINE)
+    if tran is None or cpu is None or points is None:
+        raise spice.SimulationError(f"{name}: no transient time in the log")
+    stop, step = (float(value) for value in tran.groups())
+    return (f"run {name}: {stop * 1e9:.1f} ns at {step * 1e12:.2f} ps, "
+            f"{int(points.group(1))} points, {float(cpu.group(1)):.1f} s CPU")
 
 
 def halve_step(text):
@@ -490,11 +504,13 @@ def injection_fit(corner, preset):
 
 
 def behavioural_ring(corner, preset, injection):
-    """Parameters of ring_osc_beh fitted to the transistor ring at this corner.
+    """Parameters of ring_osc_beh fitted to the transistor ring at this corner, and the
+    calibration of the settling deck with them.
 
     The transistor ring pulls VBN a few millivolts below the value that the bias gives into
     the behavioural ring's small load, so f0 is corrected by one free-running run of the
-    settling deck at the preset VCTRL.
+    settling deck at the preset VCTRL. The model's frequency is linear in f0, so that run
+    also gives the corrected deck's calibration, its window delay scaled to the new period.
     """
     calibration = preset["calibration"]
     ring = {"f0": calibration.frequency, "bandref": preset["band"], "bandstep": 0,
@@ -503,8 +519,13 @@ def behavioural_ring(corner, preset, injection):
             "early": injection["beta_early"] / injection["beta_late"],
             "zero": injection["zero"] - injection["pulse_centre"]}
     model = free_running(corner, preset["band"], calibration.vctrl, ring, calibrate=True)
-    ring["f0"] -= model.frequency - calibration.frequency
-    return ring
+    shift = model.frequency - calibration.frequency
+    ring["f0"] -= shift
+    settling = Calibration(vctrl=model.vctrl, frequency=model.frequency - shift, vbn=model.vbn,
+                           window_delay=model.window_delay * model.frequency
+                           / (model.frequency - shift),
+                           pref_delay=model.pref_delay)
+    return ring, settling
 
 
 # BALANCE
@@ -741,8 +762,7 @@ def main(argv):
         raise spice.SimulationError("the behavioural model of the loop is not built yet")
 
     # SETTLING RUN WITH BEHAVIOURAL RING AND DIVIDERS
-    ring = behavioural_ring(corner, preset, injection)
-    calibration = free_running(corner, preset["band"], preset["vctrl"], ring, calibrate=True)
+    ring, calibration = behavioural_ring(corner, preset, injection)
     # The loop holds the windowed edge where the PFD balances, near PREF, wherever the
     # injector's zero lies, so the trials start there.
     settling = Loop(corner, preset["band"], calibration, kvco, ring)

@@ -8,10 +8,12 @@ from girth.loopbench import (C1, C1_NODE, C2, EDGE, EN_LEAD, FIRST_EDGE, FIT_REA
                              LOCK_ERROR_CYCLES, PHASE_STEP, PRERUN, RATIO, RELEASE_AT, RSTN_LEAD,
                              SETTLE, SETTLED_CORRECTION, SPUR_MIN_CYCLES, SPUR_SPAN, STEP_CYCLES,
                              STEP_PROBES, TOUT, TRANSISTOR_CYCLES, TREF, Calibration,
-                             calibration_from, controls, deck, filter_charge, injection_samples,
-                             injection_shape, nominal_drift, reference, reference_start,
+                             behavioural_ring, calibration_from, controls,
+                             deck, filter_charge, injection_samples, injection_shape,
+                             nominal_drift, reference, reference_start, run_profile,
                              secant_balance, settled_from, settling_figures, transistor_figures)
 from girth.measure import MeasureError, crossings
+from girth.spice import SimulationError
 
 VDD = 0.7
 CORNER = SimpleNamespace(vdd=VDD, cscale=1.0)
@@ -920,3 +922,41 @@ def test_deck_reference_and_stop():
     assert rises[3] - rises[2] == pytest.approx(TREF + PHASE_STEP, abs=1e-15)
     assert rises[-1] > 30.3e-9
     assert re.search(r"^\.tran 1p 3\.030000e-08 0 2\.00e-12 uic$", text, re.MULTILINE)
+
+
+# RUN PROFILE
+
+PROFILE_DECK = ".title x\n.tran 1p 5.320000e-08 0 2.00e-12 uic\n"
+PROFILE_LOG = "Transient timepoints = 26604\nTransient analysis time = 71.25\nDONE\n"
+
+
+def test_run_profile_reads_stop_step_and_cpu():
+    line = run_profile("transistor_trial00", PROFILE_DECK, PROFILE_LOG)
+    assert line == ("run transistor_trial00: 53.2 ns at 2.00 ps, 26604 points, 71.2 s CPU")
+
+
+@pytest.mark.parametrize("text, log", [
+    (PROFILE_DECK, "Transient timepoints = 26604\nDONE\n"),
+    (PROFILE_DECK, "DONE\n"),
+    (".title x\n", PROFILE_LOG),
+])
+def test_run_profile_rejects_missing_figures(text, log):
+    with pytest.raises(SimulationError):
+        run_profile("trial", text, log)
+
+
+# BEHAVIOURAL RING
+
+def test_behavioural_ring_shifts_f0_and_calibration(monkeypatch):
+    model = Calibration(vctrl=0.31, frequency=6.012e9, vbn=0.425, window_delay=4.0e-9,
+                        pref_delay=50e-12)
+    monkeypatch.setattr("girth.loopbench.free_running", lambda *args, **kwargs: model)
+    preset = {"band": 7, "kvbn": 9e9, "calibration": CALIBRATION}
+    injection = {"beta_late": 0.4, "beta_early": 0.5, "zero": 12e-12, "pulse_centre": 2e-12}
+    ring, settling = behavioural_ring(CORNER, preset, injection)
+    assert ring["f0"] == pytest.approx(CALIBRATION.frequency - 12e6, rel=1e-12)
+    assert ring["early"] == pytest.approx(1.25)
+    assert ring["zero"] == pytest.approx(10e-12)
+    assert settling.frequency == pytest.approx(CALIBRATION.frequency, rel=1e-12)
+    assert settling.window_delay == pytest.approx(4.0e-9 * 6.012 / 6.0, rel=1e-12)
+    assert (settling.vctrl, settling.vbn, settling.pref_delay) == (0.31, 0.425, 50e-12)
