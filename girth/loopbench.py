@@ -17,11 +17,13 @@ FOUT = RATIO * FREF
 TOUT = 1 / FOUT
 
 # RUN LENGTHS IN REFERENCE CYCLES
-# Settling trials of 16 cycles still resolve the charge: 0.84 fC per mV of preset at tt,
-# against 0.035 fC between runs at 2 and 2.5 ps.
-TRIAL_CYCLES = 16
+# Settling trials of 12 cycles resolve the charge to the settling run's 1 mV: 0.13 fC per mV at
+# ss, and the same three trials balance 0.07 mV from where 16 cycles put them.
+TRIAL_CYCLES = 12
 TRANSISTOR_TRIAL_CYCLES = 12
-STEP_CYCLES = 64
+# The settling run's error comes within 0.1 ps of its final value 16 cycles after the phase
+# step at tt and ss, so the lock window follows the step by 16 cycles.
+STEP_CYCLES = 48
 LOCK_ERROR_CYCLES = 32
 SPUR_SPAN = 12
 SPUR_MIN_CYCLES = 8
@@ -69,6 +71,11 @@ WIRE_LOAD = "{1f*cscale*wirescale}"
 MAX_STEP = 2e-12
 SETTLING_STEP = 2e-12
 RETRIES = 1
+
+# The band search holds REF still and runs at 4 ps. The trapezoidal rule slows a ring by
+# (w*h)^2/12 at step h, 0.15% at 4 ps against 2 ps (ss, band 30), so its frequencies are
+# brought to the 2 ps step by that factor.
+BAND_STEP = 4e-12
 
 # Simulations of one bench that may run at once, one ngspice thread each
 WORKERS = int(os.environ.get("GIRTH_WORKERS", "3"))
@@ -135,10 +142,10 @@ def settling_core(ring):
 
 
 def deck(corner, title, band, vctrl, stop, probes, ring=None, first_edge=FIRST_EDGE,
-         step_at_cycle=None, kick=0.0, clocked=True, **levels):
-    core, extra, step = "girth_core", "", MAX_STEP
+         step_at_cycle=None, kick=0.0, clocked=True, step=None, **levels):
+    core, extra, default = "girth_core", "", MAX_STEP
     if ring is not None:
-        core, step = "girth_core_settling", SETTLING_STEP
+        core, default = "girth_core_settling", SETTLING_STEP
         extra = f".include {spice.ROOT / 'spice/behavioural.sp'}\n{settling_core(ring)}"
     cycles = int(np.ceil((stop - first_edge) / TREF)) + 1
     loads = "\n".join(f"cw_{net} {net} 0 {WIRE_LOAD}" for net in LOGIC_INPUTS)
@@ -175,7 +182,7 @@ cload clkout 0 {{50f*cscale}}
 
 .ic v(xcore.vctrl)={vctrl - kick:.7f} v({C1_NODE})={vctrl:.7f} v(xcore.cpout)={vctrl - kick:.7f}
 .options method=trap reltol=1e-3
-.tran 1p {stop:.6e} 0 {step:.2e} uic
+.tran 1p {stop:.6e} 0 {step or default:.2e} uic
 
 .control
 run
@@ -189,14 +196,15 @@ echo DONE
 """
 
 
-def simulate(corner, name, text, probes, retries=RETRIES):
+def simulate(corner, name, text, probes, retries=RETRIES, with_step=False):
     """Run a deck, halving its maximum step if the transient stalls."""
     for attempt in range(retries + 1):
         try:
             with SLOTS:
                 folder, log = spice.run_deck(corner.folder, name, text)
             print(run_profile(name, text, log), flush=True)
-            return measure.read_wrdata(folder / "waves.dat", probes)
+            waves = measure.read_wrdata(folder / "waves.dat", probes)
+            return (waves, transient(text)[1]) if with_step else waves
         except spice.StepError:
             if attempt == retries:
                 raise
@@ -205,14 +213,21 @@ def simulate(corner, name, text, probes, retries=RETRIES):
             name = f"{name}_half"
 
 
+def transient(text):
+    """Stop time and maximum step of a deck's .tran line."""
+    tran = re.search(r"^\.tran 1p (\S+) 0 (\S+) uic$", text, re.MULTILINE)
+    if tran is None:
+        raise spice.SimulationError("the deck has no .tran line")
+    return tuple(float(value) for value in tran.groups())
+
+
 def run_profile(name, text, log):
     """One line for a finished run: simulated time, maximum step, time points and CPU."""
-    tran = re.search(r"^\.tran 1p (\S+) 0 (\S+) uic$", text, re.MULTILINE)
+    stop, step = transient(text)
     cpu = re.search(r"^Transient analysis time\s*=\s*(\S+)", log, re.MULTILINE)
     points = re.search(r"^Transient timepoints\s*=\s*(\S+)", log, re.MULTILINE)
-    if tran is None or cpu is None or points is None:
+    if cpu is None or points is None:
         raise spice.SimulationError(f"{name}: no transient time in the log")
-    stop, step = (float(value) for value in tran.groups())
     return (f"run {name}: {stop * 1e9:.1f} ns at {step * 1e12:.2f} ps, "
             f"{int(points.group(1))} points, {float(cpu.group(1)):.1f} s CPU")
 
@@ -360,15 +375,23 @@ def free_running(corner, band, vctrl, ring=None, calibrate=False):
     stop = FIRST_EDGE + 2.25 * TREF if calibrate else RELEASE_AT + SETTLE + BAND_SPAN
     name = f"{kind}{'_cal' if calibrate else ''}_b{band:02d}_{vctrl * 1e3:.2f}mv"
     text = deck(corner, "girth-lock free-running ring", band, vctrl, stop, CALIBRATION_PROBES,
-                ring=ring, clocked=calibrate)
-    waves = simulate(corner, name, text, CALIBRATION_PROBES)
+                ring=ring, clocked=calibrate, step=None if calibrate else BAND_STEP)
+    waves, step = simulate(corner, name, text, CALIBRATION_PROBES, with_step=True)
     if calibrate:
         return calibration_from(waves, corner.vdd, vctrl)
     edges = rises(waves, "v(xcore.node)", corner.vdd)
     edges = edges[edges > RELEASE_AT + SETTLE]
     if len(edges) < 3:
         raise measure.MeasureError(f"band {band} at {vctrl:.3f} V: {len(edges)} ring edges")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    return at_loop_step((len(edges) - 1) / (edges[-1] - edges[0]), step)
+
+
+def at_loop_step(frequency, step):
+    """A ring frequency run at one maximum step, as a run at MAX_STEP would give it."""
+    def warp(h):
+        return 1 + (2 * np.pi * frequency * h) ** 2 / 12
+
+    return frequency * warp(step) / warp(MAX_STEP)
 
 
 def calibrations(corner, band, presets):
@@ -529,6 +552,19 @@ def behavioural_ring(corner, preset, injection):
 
 
 # BALANCE
+
+def injection_balance(calibration, kvco, injection):
+    """VCTRL at which the injector, with NODE on PREF, takes out the free-running drift.
+
+    The PFD balances with the windowed NODE edge near PREF, where the injector corrects by
+    beta times the distance to its zero, so the ring must drift by that much a cycle. This
+    lands within 0.5 mV below the settling balance at tt and ss.
+    """
+    zero = injection["zero"]
+    beta = injection["beta_early"] if zero > 0 else injection["beta_late"]
+    frequency = RATIO / (TREF - beta * zero)
+    return calibration.vctrl + (frequency - calibration.frequency) / kvco
+
 
 def secant_balance(charges_at, first, resolution, reach, trials):
     """VCTRL at which the net charge is zero, by the secant on the charge.
@@ -768,8 +804,10 @@ def main(argv):
     settling = Loop(corner, preset["band"], calibration, kvco, ring)
     settling.measure_kick(preset["vctrl"])
     step = settling.drift_step(TRIAL_DRIFT)
-    balance = settling.find_balance((preset["vctrl"] - step / 2, preset["vctrl"] + step / 2),
-                                    BALANCE_RESOLUTION, BALANCE_TRIALS)
+    guess = injection_balance(preset["calibration"], kvco, injection)
+    show("vctrl_guess", guess, 6)
+    balance = settling.find_balance((guess - step / 2, guess + step / 2), BALANCE_RESOLUTION,
+                                    BALANCE_TRIALS)
     for index, (vctrl, charge, error) in enumerate(settling.trials):
         print(f"settling trial {index}: {vctrl:.5f} V, {charge * 1e15:+.4f} fC, "
               f"error {error * 1e12:+.2f} ps")
@@ -785,8 +823,8 @@ def main(argv):
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling_step = pool.submit(settling.run, "step", balance, 2 + STEP_CYCLES, STEP_PROBES,
                                     2)
-        refined = transistor.find_balance((balance, balance + step), TRANSISTOR_RESOLUTION,
-                                          TRANSISTOR_TRIALS)
+        refined = transistor.find_balance((balance - step / 2, balance + step / 2),
+                                          TRANSISTOR_RESOLUTION, TRANSISTOR_TRIALS)
         transistor.start_error = transistor.error_at(refined)
         waves = transistor.run("lock", refined, 1 + SPUR_SPAN + TRANSISTOR_CYCLES, STEP_PROBES,
                                1 + SPUR_SPAN)

@@ -7,11 +7,12 @@ import pytest
 from girth.loopbench import (C1, C1_NODE, C2, EDGE, EN_LEAD, FIRST_EDGE, FIT_REACH, FOUT, FREF,
                              LOCK_ERROR_CYCLES, PHASE_STEP, PRERUN, RATIO, RELEASE_AT, RSTN_LEAD,
                              SETTLE, SETTLED_CORRECTION, SPUR_MIN_CYCLES, SPUR_SPAN, STEP_CYCLES,
-                             STEP_PROBES, TOUT, TRANSISTOR_CYCLES, TREF, Calibration,
-                             behavioural_ring, calibration_from, controls,
-                             deck, filter_charge, injection_samples, injection_shape,
-                             nominal_drift, reference, reference_start, run_profile,
-                             secant_balance, settled_from, settling_figures, transistor_figures)
+                             STEP_PROBES, TOUT, TRANSISTOR_CYCLES, TREF, BAND_STEP, MAX_STEP,
+                             Calibration, at_loop_step, behavioural_ring, calibration_from,
+                             controls, deck, filter_charge, injection_balance,
+                             injection_samples, injection_shape, nominal_drift, reference,
+                             reference_start, run_profile, secant_balance, settled_from,
+                             settling_figures, transient, transistor_figures)
 from girth.measure import MeasureError, crossings
 from girth.spice import SimulationError
 
@@ -960,3 +961,54 @@ def test_behavioural_ring_shifts_f0_and_calibration(monkeypatch):
     assert settling.frequency == pytest.approx(CALIBRATION.frequency, rel=1e-12)
     assert settling.window_delay == pytest.approx(4.0e-9 * 6.012 / 6.0, rel=1e-12)
     assert (settling.vctrl, settling.vbn, settling.pref_delay) == (0.31, 0.425, 50e-12)
+
+
+# BAND SEARCH STEP
+
+def test_band_frequency_at_loop_step():
+    assert at_loop_step(6.0e9, MAX_STEP) == 6.0e9
+    warp = (1 + (2 * np.pi * 6.0e9 * 4e-12) ** 2 / 12) / (1 + (2 * np.pi * 6.0e9 * 2e-12) ** 2 / 12)
+    assert at_loop_step(6.0e9, 4e-12) == pytest.approx(6.0e9 * warp, rel=1e-12)
+    assert at_loop_step(6.0e9, 4e-12) / 6.0e9 - 1 == pytest.approx(1.42e-3, abs=0.01e-3)
+    assert at_loop_step(6.0e9, 1e-12) < 6.0e9
+
+
+def test_band_frequency_matches_a_two_picosecond_run():
+    # ring alone in the loop deck, ss, band 30 at 0.325 V: 6.13276 GHz at 2 ps, 6.12334 at 4 ps
+    assert at_loop_step(6.123342e9, 4e-12) == pytest.approx(6.132755e9, rel=1e-4)
+
+
+def test_deck_takes_its_own_step():
+    text = deck(DECK_CORNER, "girth-lock test deck", 5, 0.31, 5e-9, ["v(xcore.node)"],
+                clocked=False, step=BAND_STEP)
+    assert re.search(r"^\.tran 1p 5\.000000e-09 0 4\.00e-12 uic$", text, re.MULTILINE)
+    assert transient(text) == (5e-9, 4e-12)
+    with pytest.raises(SimulationError):
+        transient(".title x\n.end\n")
+
+
+# SETTLING START
+
+INJECTION = {"beta_late": 0.3, "beta_early": 0.5, "zero": 10e-12}
+
+
+def test_injection_balance_above_a_late_zero():
+    calibration = Calibration(vctrl=0.3, frequency=6.0e9, vbn=0.4, window_delay=4e-9,
+                              pref_delay=50e-12)
+    vctrl = injection_balance(calibration, 5e9, INJECTION)
+    assert vctrl - 0.3 == pytest.approx((24 / (TREF - 5e-12) - 6.0e9) / 5e9, rel=1e-9)
+    assert vctrl - 0.3 == pytest.approx(1.502e-3, abs=0.001e-3)
+
+
+def test_injection_balance_below_an_early_zero():
+    calibration = Calibration(vctrl=0.3, frequency=6.0e9, vbn=0.4, window_delay=4e-9,
+                              pref_delay=50e-12)
+    vctrl = injection_balance(calibration, 5e9, INJECTION | {"zero": -10e-12})
+    assert vctrl - 0.3 == pytest.approx(-0.8994e-3, abs=0.001e-3)
+
+
+def test_injection_balance_from_an_off_target_calibration():
+    calibration = Calibration(vctrl=0.3, frequency=6.003e9, vbn=0.4, window_delay=4e-9,
+                              pref_delay=50e-12)
+    vctrl = injection_balance(calibration, 5e9, INJECTION | {"zero": 0.0})
+    assert vctrl == pytest.approx(0.3 - 0.6e-3, abs=1e-9)
