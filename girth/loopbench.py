@@ -72,10 +72,11 @@ MAX_STEP = 2e-12
 SETTLING_STEP = 2e-12
 RETRIES = 1
 
-# The band search holds REF still and runs at 4 ps. The trapezoidal rule slows a ring by
-# (w*h)^2/12 at step h, 0.15% at 4 ps against 2 ps (ss, band 30), so its frequencies are
-# brought to the 2 ps step by that factor.
-BAND_STEP = 4e-12
+# The band search holds REF still and runs at 3 ps, since at 4 ps it stalls on the EN edges
+# at ff. The trapezoidal rule slows a ring by (w*h)^2/12 at step h, 0.07 to 0.12% at 3 ps
+# against 2 ps (ff, bands 15 to 23), so its frequencies are brought to the 2 ps step by that
+# factor, which leaves them within 0.03% of a 2 ps run.
+BAND_STEP = 3e-12
 
 # Simulations of one bench that may run at once, one ngspice thread each
 WORKERS = int(os.environ.get("GIRTH_WORKERS", "3"))

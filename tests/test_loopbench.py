@@ -974,15 +974,17 @@ def test_band_frequency_at_loop_step():
 
 
 def test_band_frequency_matches_a_two_picosecond_run():
-    # ring alone in the loop deck, ss, band 30 at 0.325 V: 6.13276 GHz at 2 ps, 6.12334 at 4 ps
+    # band runs of the loop bench at 0.325 V: ss band 30 at 2 and 4 ps, ff band 19 at 2 and 3 ps
     assert at_loop_step(6.123342e9, 4e-12) == pytest.approx(6.132755e9, rel=1e-4)
+    assert at_loop_step(6.272105e9, 3e-12) == pytest.approx(6.277239e9, rel=3e-4)
+    assert at_loop_step(6.272105e9, 3e-12) / 6.277239e9 - 1 > -3e-4
 
 
 def test_deck_takes_its_own_step():
     text = deck(DECK_CORNER, "girth-lock test deck", 5, 0.31, 5e-9, ["v(xcore.node)"],
                 clocked=False, step=BAND_STEP)
-    assert re.search(r"^\.tran 1p 5\.000000e-09 0 4\.00e-12 uic$", text, re.MULTILINE)
-    assert transient(text) == (5e-9, 4e-12)
+    assert re.search(r"^\.tran 1p 5\.000000e-09 0 3\.00e-12 uic$", text, re.MULTILINE)
+    assert transient(text) == (5e-9, 3e-12)
     with pytest.raises(SimulationError):
         transient(".title x\n.end\n")
 
