@@ -17,11 +17,13 @@ FOUT = RATIO * FREF
 TOUT = 1 / FOUT
 
 # RUN LENGTHS IN REFERENCE CYCLES
-# Settling trials of 16 cycles still resolve the charge: 0.84 fC per mV of preset at tt,
-# against 0.035 fC between runs at 2 and 2.5 ps.
-TRIAL_CYCLES = 16
+# Settling trials of 12 cycles resolve the charge to the settling run's 1 mV: 0.13 fC per mV at
+# ss, and the same three trials balance 0.07 mV from where 16 cycles put them.
+TRIAL_CYCLES = 12
 TRANSISTOR_TRIAL_CYCLES = 12
-STEP_CYCLES = 64
+# The settling run's error comes within 0.1 ps of its final value 16 cycles after the phase
+# step at tt and ss, so the lock window follows the step by 16 cycles.
+STEP_CYCLES = 48
 LOCK_ERROR_CYCLES = 32
 SPUR_SPAN = 12
 SPUR_MIN_CYCLES = 8
@@ -69,6 +71,12 @@ WIRE_LOAD = "{1f*cscale*wirescale}"
 MAX_STEP = 2e-12
 SETTLING_STEP = 2e-12
 RETRIES = 1
+
+# The band search holds REF still and runs at 3 ps, since at 4 ps it stalls on the EN edges
+# at ff. The trapezoidal rule slows a ring by (w*h)^2/12 at step h, 0.07 to 0.12% at 3 ps
+# against 2 ps (ff, bands 15 to 23), so its frequencies are brought to the 2 ps step by that
+# factor, which leaves them within 0.03% of a 2 ps run.
+BAND_STEP = 3e-12
 
 # Simulations of one bench that may run at once, one ngspice thread each
 WORKERS = int(os.environ.get("GIRTH_WORKERS", "3"))
@@ -135,10 +143,10 @@ def settling_core(ring):
 
 
 def deck(corner, title, band, vctrl, stop, probes, ring=None, first_edge=FIRST_EDGE,
-         step_at_cycle=None, kick=0.0, clocked=True, **levels):
-    core, extra, step = "girth_core", "", MAX_STEP
+         step_at_cycle=None, kick=0.0, clocked=True, step=None, **levels):
+    core, extra, default = "girth_core", "", MAX_STEP
     if ring is not None:
-        core, step = "girth_core_settling", SETTLING_STEP
+        core, default = "girth_core_settling", SETTLING_STEP
         extra = f".include {spice.ROOT / 'spice/behavioural.sp'}\n{settling_core(ring)}"
     cycles = int(np.ceil((stop - first_edge) / TREF)) + 1
     loads = "\n".join(f"cw_{net} {net} 0 {WIRE_LOAD}" for net in LOGIC_INPUTS)
@@ -175,32 +183,54 @@ cload clkout 0 {{50f*cscale}}
 
 .ic v(xcore.vctrl)={vctrl - kick:.7f} v({C1_NODE})={vctrl:.7f} v(xcore.cpout)={vctrl - kick:.7f}
 .options method=trap reltol=1e-3
-.tran 1p {stop:.6e} 0 {step:.2e} uic
+.tran 1p {stop:.6e} 0 {step or default:.2e} uic
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 wrdata waves.dat {' '.join(probes)}
+rusage trantime tranpoints
 echo DONE
 .endc
 .end
 """
 
 
-def simulate(corner, name, text, probes, retries=RETRIES):
+def simulate(corner, name, text, probes, retries=RETRIES, with_step=False):
     """Run a deck, halving its maximum step if the transient stalls."""
     for attempt in range(retries + 1):
         try:
             with SLOTS:
-                folder, _ = spice.run_deck(corner.folder, name, text)
-            return measure.read_wrdata(folder / "waves.dat", probes)
+                folder, log = spice.run_deck(corner.folder, name, text)
+            print(run_profile(name, text, log), flush=True)
+            waves = measure.read_wrdata(folder / "waves.dat", probes)
+            return (waves, transient(text)[1]) if with_step else waves
         except spice.StepError:
             if attempt == retries:
                 raise
             print(f"{name}: the transient stalled, rerun at half the step")
             text = halve_step(text)
             name = f"{name}_half"
+
+
+def transient(text):
+    """Stop time and maximum step of a deck's .tran line."""
+    tran = re.search(r"^\.tran 1p (\S+) 0 (\S+) uic$", text, re.MULTILINE)
+    if tran is None:
+        raise spice.SimulationError("the deck has no .tran line")
+    return tuple(float(value) for value in tran.groups())
+
+
+def run_profile(name, text, log):
+    """One line for a finished run: simulated time, maximum step, time points and CPU."""
+    stop, step = transient(text)
+    cpu = re.search(r"^Transient analysis time\s*=\s*(\S+)", log, re.MULTILINE)
+    points = re.search(r"^Transient timepoints\s*=\s*(\S+)", log, re.MULTILINE)
+    if cpu is None or points is None:
+        raise spice.SimulationError(f"{name}: no transient time in the log")
+    return (f"run {name}: {stop * 1e9:.1f} ns at {step * 1e12:.2f} ps, "
+            f"{int(points.group(1))} points, {float(cpu.group(1)):.1f} s CPU")
 
 
 def halve_step(text):
@@ -346,15 +376,23 @@ def free_running(corner, band, vctrl, ring=None, calibrate=False):
     stop = FIRST_EDGE + 2.25 * TREF if calibrate else RELEASE_AT + SETTLE + BAND_SPAN
     name = f"{kind}{'_cal' if calibrate else ''}_b{band:02d}_{vctrl * 1e3:.2f}mv"
     text = deck(corner, "girth-lock free-running ring", band, vctrl, stop, CALIBRATION_PROBES,
-                ring=ring, clocked=calibrate)
-    waves = simulate(corner, name, text, CALIBRATION_PROBES)
+                ring=ring, clocked=calibrate, step=None if calibrate else BAND_STEP)
+    waves, step = simulate(corner, name, text, CALIBRATION_PROBES, with_step=True)
     if calibrate:
         return calibration_from(waves, corner.vdd, vctrl)
     edges = rises(waves, "v(xcore.node)", corner.vdd)
     edges = edges[edges > RELEASE_AT + SETTLE]
     if len(edges) < 3:
         raise measure.MeasureError(f"band {band} at {vctrl:.3f} V: {len(edges)} ring edges")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
+    return at_loop_step((len(edges) - 1) / (edges[-1] - edges[0]), step)
+
+
+def at_loop_step(frequency, step):
+    """A ring frequency run at one maximum step, as a run at MAX_STEP would give it."""
+    def warp(h):
+        return 1 + (2 * np.pi * frequency * h) ** 2 / 12
+
+    return frequency * warp(step) / warp(MAX_STEP)
 
 
 def calibrations(corner, band, presets):
@@ -490,11 +528,13 @@ def injection_fit(corner, preset):
 
 
 def behavioural_ring(corner, preset, injection):
-    """Parameters of ring_osc_beh fitted to the transistor ring at this corner.
+    """Parameters of ring_osc_beh fitted to the transistor ring at this corner, and the
+    calibration of the settling deck with them.
 
     The transistor ring pulls VBN a few millivolts below the value that the bias gives into
     the behavioural ring's small load, so f0 is corrected by one free-running run of the
-    settling deck at the preset VCTRL.
+    settling deck at the preset VCTRL. The model's frequency is linear in f0, so that run
+    also gives the corrected deck's calibration, its window delay scaled to the new period.
     """
     calibration = preset["calibration"]
     ring = {"f0": calibration.frequency, "bandref": preset["band"], "bandstep": 0,
@@ -503,11 +543,29 @@ def behavioural_ring(corner, preset, injection):
             "early": injection["beta_early"] / injection["beta_late"],
             "zero": injection["zero"] - injection["pulse_centre"]}
     model = free_running(corner, preset["band"], calibration.vctrl, ring, calibrate=True)
-    ring["f0"] -= model.frequency - calibration.frequency
-    return ring
+    shift = model.frequency - calibration.frequency
+    ring["f0"] -= shift
+    settling = Calibration(vctrl=model.vctrl, frequency=model.frequency - shift, vbn=model.vbn,
+                           window_delay=model.window_delay * model.frequency
+                           / (model.frequency - shift),
+                           pref_delay=model.pref_delay)
+    return ring, settling
 
 
 # BALANCE
+
+def injection_balance(calibration, kvco, injection):
+    """VCTRL at which the injector, with NODE on PREF, takes out the free-running drift.
+
+    The PFD balances with the windowed NODE edge near PREF, where the injector corrects by
+    beta times the distance to its zero, so the ring must drift by that much a cycle. This
+    lands within 0.5 mV below the settling balance at tt and ss.
+    """
+    zero = injection["zero"]
+    beta = injection["beta_early"] if zero > 0 else injection["beta_late"]
+    frequency = RATIO / (TREF - beta * zero)
+    return calibration.vctrl + (frequency - calibration.frequency) / kvco
+
 
 def secant_balance(charges_at, first, resolution, reach, trials):
     """VCTRL at which the net charge is zero, by the secant on the charge.
@@ -741,15 +799,16 @@ def main(argv):
         raise spice.SimulationError("the behavioural model of the loop is not built yet")
 
     # SETTLING RUN WITH BEHAVIOURAL RING AND DIVIDERS
-    ring = behavioural_ring(corner, preset, injection)
-    calibration = free_running(corner, preset["band"], preset["vctrl"], ring, calibrate=True)
+    ring, calibration = behavioural_ring(corner, preset, injection)
     # The loop holds the windowed edge where the PFD balances, near PREF, wherever the
     # injector's zero lies, so the trials start there.
     settling = Loop(corner, preset["band"], calibration, kvco, ring)
     settling.measure_kick(preset["vctrl"])
     step = settling.drift_step(TRIAL_DRIFT)
-    balance = settling.find_balance((preset["vctrl"] - step / 2, preset["vctrl"] + step / 2),
-                                    BALANCE_RESOLUTION, BALANCE_TRIALS)
+    guess = injection_balance(preset["calibration"], kvco, injection)
+    show("vctrl_guess", guess, 6)
+    balance = settling.find_balance((guess - step / 2, guess + step / 2), BALANCE_RESOLUTION,
+                                    BALANCE_TRIALS)
     for index, (vctrl, charge, error) in enumerate(settling.trials):
         print(f"settling trial {index}: {vctrl:.5f} V, {charge * 1e15:+.4f} fC, "
               f"error {error * 1e12:+.2f} ps")
@@ -765,8 +824,8 @@ def main(argv):
     with ThreadPoolExecutor(max_workers=2) as pool:
         settling_step = pool.submit(settling.run, "step", balance, 2 + STEP_CYCLES, STEP_PROBES,
                                     2)
-        refined = transistor.find_balance((balance, balance + step), TRANSISTOR_RESOLUTION,
-                                          TRANSISTOR_TRIALS)
+        refined = transistor.find_balance((balance - step / 2, balance + step / 2),
+                                          TRANSISTOR_RESOLUTION, TRANSISTOR_TRIALS)
         transistor.start_error = transistor.error_at(refined)
         waves = transistor.run("lock", refined, 1 + SPUR_SPAN + TRANSISTOR_CYCLES, STEP_PROBES,
                                1 + SPUR_SPAN)

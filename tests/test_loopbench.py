@@ -7,11 +7,14 @@ import pytest
 from girth.loopbench import (C1, C1_NODE, C2, EDGE, EN_LEAD, FIRST_EDGE, FIT_REACH, FOUT, FREF,
                              LOCK_ERROR_CYCLES, PHASE_STEP, PRERUN, RATIO, RELEASE_AT, RSTN_LEAD,
                              SETTLE, SETTLED_CORRECTION, SPUR_MIN_CYCLES, SPUR_SPAN, STEP_CYCLES,
-                             STEP_PROBES, TOUT, TRANSISTOR_CYCLES, TREF, Calibration,
-                             calibration_from, controls, deck, filter_charge, injection_samples,
-                             injection_shape, nominal_drift, reference, reference_start,
-                             secant_balance, settled_from, settling_figures, transistor_figures)
+                             STEP_PROBES, TOUT, TRANSISTOR_CYCLES, TREF, BAND_STEP, MAX_STEP,
+                             Calibration, at_loop_step, behavioural_ring, calibration_from,
+                             controls, deck, filter_charge, injection_balance,
+                             injection_samples, injection_shape, nominal_drift, reference,
+                             reference_start, run_profile, secant_balance, settled_from,
+                             settling_figures, transient, transistor_figures)
 from girth.measure import MeasureError, crossings
+from girth.spice import SimulationError
 
 VDD = 0.7
 CORNER = SimpleNamespace(vdd=VDD, cscale=1.0)
@@ -920,3 +923,94 @@ def test_deck_reference_and_stop():
     assert rises[3] - rises[2] == pytest.approx(TREF + PHASE_STEP, abs=1e-15)
     assert rises[-1] > 30.3e-9
     assert re.search(r"^\.tran 1p 3\.030000e-08 0 2\.00e-12 uic$", text, re.MULTILINE)
+
+
+# RUN PROFILE
+
+PROFILE_DECK = ".title x\n.tran 1p 5.320000e-08 0 2.00e-12 uic\n"
+PROFILE_LOG = "Transient timepoints = 26604\nTransient analysis time = 71.25\nDONE\n"
+
+
+def test_run_profile_reads_stop_step_and_cpu():
+    line = run_profile("transistor_trial00", PROFILE_DECK, PROFILE_LOG)
+    assert line == ("run transistor_trial00: 53.2 ns at 2.00 ps, 26604 points, 71.2 s CPU")
+
+
+@pytest.mark.parametrize("text, log", [
+    (PROFILE_DECK, "Transient timepoints = 26604\nDONE\n"),
+    (PROFILE_DECK, "DONE\n"),
+    (".title x\n", PROFILE_LOG),
+])
+def test_run_profile_rejects_missing_figures(text, log):
+    with pytest.raises(SimulationError):
+        run_profile("trial", text, log)
+
+
+# BEHAVIOURAL RING
+
+def test_behavioural_ring_shifts_f0_and_calibration(monkeypatch):
+    model = Calibration(vctrl=0.31, frequency=6.012e9, vbn=0.425, window_delay=4.0e-9,
+                        pref_delay=50e-12)
+    monkeypatch.setattr("girth.loopbench.free_running", lambda *args, **kwargs: model)
+    preset = {"band": 7, "kvbn": 9e9, "calibration": CALIBRATION}
+    injection = {"beta_late": 0.4, "beta_early": 0.5, "zero": 12e-12, "pulse_centre": 2e-12}
+    ring, settling = behavioural_ring(CORNER, preset, injection)
+    assert ring["f0"] == pytest.approx(CALIBRATION.frequency - 12e6, rel=1e-12)
+    assert ring["early"] == pytest.approx(1.25)
+    assert ring["zero"] == pytest.approx(10e-12)
+    assert settling.frequency == pytest.approx(CALIBRATION.frequency, rel=1e-12)
+    assert settling.window_delay == pytest.approx(4.0e-9 * 6.012 / 6.0, rel=1e-12)
+    assert (settling.vctrl, settling.vbn, settling.pref_delay) == (0.31, 0.425, 50e-12)
+
+
+# BAND SEARCH STEP
+
+def test_band_frequency_at_loop_step():
+    assert at_loop_step(6.0e9, MAX_STEP) == 6.0e9
+    warp = (1 + (2 * np.pi * 6.0e9 * 4e-12) ** 2 / 12) / (1 + (2 * np.pi * 6.0e9 * 2e-12) ** 2 / 12)
+    assert at_loop_step(6.0e9, 4e-12) == pytest.approx(6.0e9 * warp, rel=1e-12)
+    assert at_loop_step(6.0e9, 4e-12) / 6.0e9 - 1 == pytest.approx(1.42e-3, abs=0.01e-3)
+    assert at_loop_step(6.0e9, 1e-12) < 6.0e9
+
+
+def test_band_frequency_matches_a_two_picosecond_run():
+    # band runs of the loop bench at 0.325 V: ss band 30 at 2 and 4 ps, ff band 19 at 2 and 3 ps
+    assert at_loop_step(6.123342e9, 4e-12) == pytest.approx(6.132755e9, rel=1e-4)
+    assert at_loop_step(6.272105e9, 3e-12) == pytest.approx(6.277239e9, rel=3e-4)
+    assert at_loop_step(6.272105e9, 3e-12) / 6.277239e9 - 1 > -3e-4
+
+
+def test_deck_takes_its_own_step():
+    text = deck(DECK_CORNER, "girth-lock test deck", 5, 0.31, 5e-9, ["v(xcore.node)"],
+                clocked=False, step=BAND_STEP)
+    assert re.search(r"^\.tran 1p 5\.000000e-09 0 3\.00e-12 uic$", text, re.MULTILINE)
+    assert transient(text) == (5e-9, 3e-12)
+    with pytest.raises(SimulationError):
+        transient(".title x\n.end\n")
+
+
+# SETTLING START
+
+INJECTION = {"beta_late": 0.3, "beta_early": 0.5, "zero": 10e-12}
+
+
+def test_injection_balance_above_a_late_zero():
+    calibration = Calibration(vctrl=0.3, frequency=6.0e9, vbn=0.4, window_delay=4e-9,
+                              pref_delay=50e-12)
+    vctrl = injection_balance(calibration, 5e9, INJECTION)
+    assert vctrl - 0.3 == pytest.approx((24 / (TREF - 5e-12) - 6.0e9) / 5e9, rel=1e-9)
+    assert vctrl - 0.3 == pytest.approx(1.502e-3, abs=0.001e-3)
+
+
+def test_injection_balance_below_an_early_zero():
+    calibration = Calibration(vctrl=0.3, frequency=6.0e9, vbn=0.4, window_delay=4e-9,
+                              pref_delay=50e-12)
+    vctrl = injection_balance(calibration, 5e9, INJECTION | {"zero": -10e-12})
+    assert vctrl - 0.3 == pytest.approx(-0.8994e-3, abs=0.001e-3)
+
+
+def test_injection_balance_from_an_off_target_calibration():
+    calibration = Calibration(vctrl=0.3, frequency=6.003e9, vbn=0.4, window_delay=4e-9,
+                              pref_delay=50e-12)
+    vctrl = injection_balance(calibration, 5e9, INJECTION | {"zero": 0.0})
+    assert vctrl == pytest.approx(0.3 - 0.6e-3, abs=1e-9)
