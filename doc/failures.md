@@ -130,3 +130,8 @@ All runs below are plain ngspice decks on the schematic transistors of the ring,
 - **Several seeds in one ngspice run.** Parsing the kit models and setting up the chain takes 0.1 s of CPU a deck (ff, chain deck run to 20 ps), so running the seeds of one level in one ngspice process would save about 10 s a corner. An alter of delvtrand in a paused transient did take effect (the second cycle after the change matched a fresh run of that seed within 0.01 aC at tt), but the first cycle after it was 0.19 aC off, so each seed would still need a settling cycle, and ngspice reports the pause in words that the run check treats as a failure. Not kept.
 - **Standby bench, looser tolerances.** With reltol = 1e-3 and chgtol = 1e-16 the core stopped with "timestep too small" at 0.54 ns (ff, 125 °C, trouble reported on a logic driver node). reltol = 1e-3 with chgtol = 1e-17 ran the whole 0.8 µs in 237 s of CPU against 556 s at reltol = 1e-4, with the draw 0.19% higher and the droop the same to five digits.
 - **Standby bench, longer maximum step.** With chgtol = 1e-17 at the default reltol, a 400 ps maximum step stopped with "timestep too small" at 22 ns (ff, 125 °C, trouble reported on a logic driver node), so the bench keeps 100 ps. Each REF edge costs about 65 time points either way, so the longer step would have saved under a fifth of the time.
+- **Loop bench with looser Newton tolerances.** A 12-cycle transistor trial with `vntol=1e-5 abstol=1e-10` took 127.4 s of CPU against 131.8 s, at 3.19 Newton iterations a time point either way (loop bench trial deck, ss). Device evaluation is 90% of the transient time and every point sits at the 2 ps maximum step, so the tolerances stay at their defaults.
+- **Shorter injection fit.** Cutting the two detuned runs from 10 cycles to 9 and 8 moved beta_late at tt from 0.395 to 0.415 and 0.453, because the slow ring is still approaching its equilibrium at the end of the run (offline on the loop bench's tt and ss waveforms). The runs keep 10 cycles.
+- **A trial that runs on as the lock run.** The first error of every loop run lands about 6 ps early of the phase it is started for, so a transistor trial needs 6 to 7 cycles to settle below 0.4 ps a cycle (ss). Running the last trial on into the spur cycles would leave 7 settled cycles at ss, one short of the eight the spur needs, and the trials and the lock run cannot share a start phase without moving the trial charge by about 0.3 mV of balance. Not made.
+- **Loop bench CPU.** After the cuts the loop bench took 1616, 1610 and 1762 s of CPU (15.5, 15.3 and 15.6 min wall) at tt, ss and ff, against an aim of 1500 s a corner (signoff sim, 3 workers, wp-loop 604eaf4 and 880cdd8). Before them it took 2051 s at tt and 1835 s at ss. What remains is the injection fit (270 to 330 s), two or three transistor trials (320 to 480 s), the lock run (280 to 370 s) and the settling step (290 to 360 s). The lock run at ss keeps exactly the eight settled spur cycles, with no margin.
+- **Band search at 4 ps.** At 4 ps the band search runs stalled on the EN edges at ff and every band run was repeated at 2 ps. The search runs at 3 ps, with the trapezoidal rule's frequency error (0.07 to 0.12% slow against 2 ps) taken out (loop bench, ff, 880cdd8).
