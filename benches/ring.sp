@@ -1,7 +1,7 @@
 girth-lock ring oscillator with its bias and real loads: bands, fine range and injection
 .include $ROOT/spice/globals.sp
 
-.param band=0 vc=0.325 vc2=0.325 tswitch=100n tr=100n
+.param band=0 vc=0.325 vc2=0.325 tswitch=100n tr=100n tend=100n
 .param b0={band-2*floor(band/2)}
 .param b1={floor(band/2)-2*floor(band/4)}
 .param b2={floor(band/4)-2*floor(band/8)}
@@ -47,7 +47,11 @@ Vref ref_src 0 pwl(0 0 {tr} 0 {tr+20p} {vdd})
 Rref ref_src ref_r 1k
 Xref1 ref_r ref_b vdda 0 load_inv nn=4 np=4
 Xref2 ref_b ref vdda 0 load_inv nn=4 np=4
-Vinj inj_src 0 pwl(0 0 20p {vdd})
+* Times pass from the control script with six significant digits, so stop times and REF edges
+* lie on a 10 fs grid with the 2 ps steps. A run whose steps met its stop time on that grid ended
+* 0.09 fs short of it, and ngspice stalled on the sliver left. The flat corner 1.005 ps before
+* the stop time restarts the steps off that grid, so the last step is cut to end on the stop time.
+Vinj inj_src 0 pwl(0 0 20p {vdd} {tend-1.005p} {vdd})
 Rinj inj_src inj 1k
 
 * DEVICE UNDER TEST
@@ -193,6 +197,7 @@ while b < 32
   alterparam vc2 = 0.45
   alterparam tswitch = $&tswitch
   let tlast = 0
+  alterparam tend = $&tstop
   reset
   tran $&step $&tstop 0 $&step uic
   let tlast = time[length(time) - 1]
@@ -232,6 +237,7 @@ while b < 32
     alterparam tswitch = 100n
     let tstop = tsweep + 4.8 / (festimate[0] * 1e9)
     let tlast = 0
+    alterparam tend = $&tstop
     reset
     tran $&step $&tstop 0 $&step uic
     let tlast = time[length(time) - 1]
@@ -334,6 +340,7 @@ alterparam tswitch = 100n
 alterparam tr = 100n
 let tstop = tsettle + 1.3e-9
 let tlast = 0
+alterparam tend = $&tstop
 reset
 tran $&step $&tstop 0 $&step uic
 let tlast = time[length(time) - 1]
@@ -407,6 +414,7 @@ while fsel < 2
 
   * free run
   alterparam tr = 100n
+  alterparam tend = $&tstop
   reset
   tran $&step $&tstop 0 $&step uic
   let tlast = time[length(time) - 1]
@@ -449,6 +457,7 @@ while fsel < 2
     end
     let tsrc = free[1] - offset * tperiod - dpref
     alterparam tr = $&tsrc
+    alterparam tend = $&tstop
     reset
     tran $&step $&tstop 0 $&step uic
     let tlast = time[length(time) - 1]
