@@ -47,7 +47,7 @@ The sign-off report of a run is `build/signoff/girth/report.json`. The whole lis
 
 | Bench | What it runs |
 |---|---|
-| `ring` | bias, ring_osc and out_buffer with the real divider, counter and PFD on its taps, started from a supply ramp: every band at VCTRL = 0.20 and 0.45 V in one run, 0.325 V where a band reaches 4 or 6 GHz, the bands and VCTRL for 4 and 6 GHz, then single injections from pulse_gen, driven from REF, at the 4 and 6 GHz points |
+| `ring` | bias, ring_osc and out_buffer with the real divider, counter and PFD on its taps, every run started from a supply ramp: every band at VCTRL = 0.20 and 0.45 V, 0.325 V for the bands that the search can pick, the bands and VCTRL for 4 and 6 GHz, then single injections from pulse_gen, driven from REF, at the 4 and 6 GHz points: pulse width as a fraction of the period, and beta on each side of the injector's zero |
 | `window` | tspc_div2 and counter driven by pulse sources with the ring's tap phases: NODE·WIN rises in every reference cycle at N = 16 (4 GHz) and N = 24 (6 GHz), with the margins of WIN against NODE |
 | `drift` | the ring deck at the corner's process with its own supply and temperature: the band chosen at 0.665 V and 125 °C and the VCTRL for 6.0 GHz at 0.735 V and −40 °C, then the other way round, and the pushing at the corner's own 6 GHz point |
 | `loop` | the ring preset for 6.0 GHz and an injection fit on the transistor loop, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner (balance by secant steps on the net charge through the hold switch over 12-cycle trials, to 1 mV, then a 0.2 T phase step and 48 cycles), the balance refined on the transistors by 12-cycle trials to 0.2 mV, and a transistor run started in the settling run's phase: the spur and power from at least eight settled cycles with no step, then ten cycles after the same step |

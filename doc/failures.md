@@ -56,6 +56,10 @@ All figures are from the schematic transistors in plain ngspice decks in a scrat
 - **VPRE from the core's follower at ss.** The preset of C1 took 2.00 µs at ss and −40 °C against 1.2 µs (filter bench, ss, d0cc0a5). The 154-fin follower sank only the 33 µA of its 10 kΩ load, and VPRE sat 16 mV higher at ss (0.341 V). A sink alone would not do: from an ideal source the C1 preset took 1.55 µs at 0.341 V, 1.06 µs at 0.325 V and 0.86 µs at 0.315 V (scratch deck, ss, −40 °C), because the RVT preset switch works in weak inversion. VPRE now comes from a supply divider at 0.471 of VDD through a small amplifier, a 160-fin follower that sources and an RVT device that sinks, which gives 0.795 µs for C1 and 0.496 µs for VCTRL at ss and −40 °C (filter bench, ss, 17d3787).
 - **First VPRE buffer in standby.** The first buffer met both preset rows, but with PD high VPRE floated to 0.145 V instead of 0.197 V, and the preset switches leaked 0.29 and 0.30 nA, about 2.7 times as much (standby bench, ff, 125 °C, e64e7ec). The follower went back to the core's density and PD now opens the sink device's source rather than pulling its gate.
 - **VPRE follower at 154 fins.** The filter bench gave no figure at ff and −40 °C: "timestep too small" 0.52 ns into the supply ramp, on a logic driver node of the bench (bc9049b). 96, 128, 150 and 160 fins ran through the same deck, so the follower has 160 fins.
+- **Ring bench at ff, stop-time sliver.** The ring bench stopped at ff with "timestep too small, trouble with node vnsel2#branch" in its injection sweep, after about 1355 s, so the band rows had no figure at ff (signoff sim, ff, d0cc0a5). The control script hands times to ngspice with six significant digits, so every stop time and REF edge lies on a 10 fs grid, and so do the 2 ps steps after them. When the steps met the stop time on that grid, ngspice ended the last step 0.09 fs short and tried the sliver as a step, where the branch current of an ideal gate source cannot converge. Five standalone decks on that grid all stalled, about one run in 200 does, and a corner has about 90 runs. A flat PWL corner 1.005 ps before every stop time, off the grid, ends every run on its stop time (ring bench at tt, ss and ff, 38ad4ae). The earlier stall of the free run at tt (vpref#branch, 2.72 ns) probably had the same cause; it was not rerun.
+- **Ring bench run time.** After running the mid-window point only for bands within 15 mV of the best VCTRL for 4 or 6 GHz, dropping the separate free run and starting injections sooner, the bench took 859, 865 and 868 s of CPU at tt, ss and ff (signoff sim, 38ad4ae), against 1057 and 1122 s before at tt and ff, and against an aim of 600 s. The 32 band runs are half of it, mostly the 2 ns of settling after the supply ramp and the 1 ns after the VCTRL step. Several bands in one run would save about 60 ns a corner, but would move the band figures by up to 0.5%, because they include that settling. Not made.
+- **Fewer injection points.** Taking every other early or late point out of the fourteen fine points moved beta by 0.01 to 0.03, in one direction on the late side (tt, 6 GHz, late 0.438 to 0.417, offline on the ring bench's tt and ff logs). Not kept.
+- **beta_early at 6 GHz on its window edge.** The outermost early injection point lies within 0.1 ps of 0.1 T from the zero, so beta_early_6g takes one of two values as it falls in or out (0.448 or 0.406 at tt, 0.539 or 0.497 at ff). It now runs after its neighbour and sits on the line through them (ring bench, tt and ff, 38ad4ae).
 
 ## Divider, counter and the drawn gates
 
