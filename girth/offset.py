@@ -38,11 +38,9 @@ WARM_UP_LAG = TOUT / 2
 # With the default charge tolerance a step above 2 ps lands on the edges of the pulse
 # generator's small SLVT nodes and stops the run with "timestep too small" at ff. At 1e-17 C
 # the step control follows those edges, so the quiet part of each cycle can run longer steps.
-# The SLVT replica stages run at 10 ps at tt and ss, within 0.04 ps of a 5 ps run on every
-# seed at ss. At ff and -40 C the pulse generator's first settling after the supply ramp (near
-# 0.38 ns) stalls at 10 and 20 ps, so ff keeps 5 ps.
+# With the replica stages in the pulse generator 10 ps stalls again at tt and ss, and 5 ps
+# runs through.
 MAX_STEP = 5e-12
-MAX_STEPS = {"tt": 10e-12, "ss": 10e-12, "ff": 5e-12}
 CHARGE_TOLERANCE = 1e-17
 WORKERS = 2
 
@@ -661,16 +659,15 @@ def expected_spread(currents, index, count):
 class Chain:
     """The PFD and pump chain at one corner, run with a cycle at each NODE shift."""
 
-    def __init__(self, corner, netlist, tap_fins, step=MAX_STEP):
+    def __init__(self, corner, netlist, tap_fins):
         self.corner = corner
         self.netlist = netlist
         self.tap_fins = tap_fins
-        self.step = step
         self.devices = devices(netlist, CHAIN_CELLS)
         self.folders = {}
 
     def run(self, name, level, shifts, offsets, on_times=True):
-        text = chain_deck(self.corner, self.netlist, level, shifts, offsets, step=self.step,
+        text = chain_deck(self.corner, self.netlist, level, shifts, offsets,
                           tap_fins=self.tap_fins)
         folder, _ = spice.run_deck(self.corner.folder, name, text)
         self.folders[name] = folder
@@ -728,10 +725,10 @@ def seed_guess(nominal, mismatch, nominal_mismatch):
 def main():
     corner = spice.Corner()
     process = os.environ.get("SIGNOFF_PROCESS", corner.name)
-    if process not in TAP_FINS or process not in MAX_STEPS:
-        raise spice.SimulationError(f"no tap stand-in or step for process {process}")
+    if process not in TAP_FINS:
+        raise spice.SimulationError(f"no tap stand-in for process {process}")
     netlist = corner.netlist.read_text()
-    chain = Chain(corner, netlist, TAP_FINS[process], MAX_STEPS[process])
+    chain = Chain(corner, netlist, TAP_FINS[process])
     pump = devices(netlist, (("xpump", "charge_pump"),))
     held = devices(netlist, HELD_CELLS)
     seeds = (0, *SEEDS)

@@ -168,9 +168,6 @@ C2 VCTRL VSS 5p
     assert "efast fast_drive 0 vdd 0 0" in deck
     assert "Nn y a vss vss nmos_rvt l=20n nfin=3" in deck
     assert ".options method=trap chgtol=1e-17" in deck
-    assert "tran 1p " in deck and " 0 5.0e-12 uic" in deck
-    longer = chain_deck(corner, text, 0.45, [10e-12, 20e-12], offsets, step=10e-12, tap_fins=3)
-    assert " 0 1.0e-11 uic" in longer
     node = next(line for line in deck.splitlines() if line.startswith("vnode "))
     rises = pwl_crossings(node[node.index("(") + 1:-1], "rise")
     targets = offset.FIRST_EDGE + np.array([0, 1, 2]) * TREF + np.array([10e-12 + TOUT / 2, 10e-12,
@@ -606,8 +603,3 @@ def test_mismatch_check_catches_a_mismatch_that_does_not_act(values, expected):
 def test_chain_cells_name_the_ip_blocks():
     assert [cell for _, cell in CHAIN_CELLS] == ["pulse_gen", "pfd", "charge_pump",
                                                  "loop_filter", "bias"]
-
-
-def test_every_process_has_a_tap_stand_in_and_a_step():
-    assert set(offset.MAX_STEPS) == set(offset.TAP_FINS) == {"tt", "ss", "ff"}
-    assert offset.MAX_STEPS["ff"] < offset.MAX_STEPS["tt"]
