@@ -117,7 +117,7 @@ All runs below are plain ngspice decks on the schematic transistors of the ring,
 - **Standby bench tolerances.** The whole core stopped with "timestep too small" in the first nanoseconds at ff and 125 °C with the default tolerances, with or without the supply ramp, gear, xmu or itl4. reltol = 1e-4 with chgtol = 1e-17 runs through, and 0.8 µs with the reference running takes 7.3 minutes.
 - **PREF stops at ff and −40 °C.** With RVT replica stages at l = 60 nm starved from a VBP made by an SLVT diode, the PMOS had only 0.28 V of gate drive at ff and −40 °C. The replica nodes rose at 0.1 to 0.16 V/ns and finished no swing within half a reference period, so PREF rose once and stopped ("0 PREF edges from 7.5 to 11.5 ns", offset bench, ff, ac2b617). The replica stages are now copies of the SLVT ring stage at l = 40 nm, which swing in about 30 ps there (offset bench, ff, d0cc0a5: 15.3 ps).
 - **Isolating the replica's bias.** The replica stages kick VBN and VBP on every REF edge, so the ring's period moved from 155.6 to 167.7 ps within one reference cycle (scratch deck, tt, band 24, 0.39 V, INJ low). 50 kΩ and about 100 fF of SLVT MOS capacitor (1700 NMOS and 1950 PMOS fins) on each replica bias line cut that to 162.7 to 163.0 ps and widened the pulse by 4 to 7%. From power-up the replica lines then took about 30 ns to settle, with no PULSE at the first two REF edges at tt, which would cost standby relock cycles and every bench's start. It is not in the product yet.
-- **Offset bench at 10 and 20 ps steps at ff.** A chain deck stopped with "timestep too small" at 0.385 ns (10 ps) and 0.372 ns (20 ps) at ff, where the tap copy and PREF stages first switch after the supply ramp. Breakpoints every 5 ps did not move the stop, and a 1 ns supply ramp fixed ff but stopped tt. ff keeps 5 ps, tt and ss run at 10 ps, where every seed's offset stays within 0.04 ps of the 5 ps run (offset bench, ss, db9b32f).
+- **Offset bench at 10 and 20 ps steps at ff.** A chain deck stopped with "timestep too small" at 0.385 ns (10 ps) and 0.372 ns (20 ps) at ff, where the tap copy and PREF stages first switch after the supply ramp. Breakpoints every 5 ps did not move the stop, and a 1 ns supply ramp fixed ff but stopped tt. tt and ss ran at 10 ps, where every seed's offset stayed within 0.04 ps of the 5 ps run (offset bench, ss, db9b32f), but with the VPRE buffer in the bias the whole sign-off run stopped the tt chain deck of seed 4 at 0.434 ns with "timestep too small, trouble with node en" (signoff run, tt, e60f950). The bench is back at 5 ps at every corner (offset bench at tt, ss and ff: 16.93, 28.59 and 15.16 ps, signoff sim, 1b7b399).
 
 ## Behavioural blocks
 
