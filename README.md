@@ -18,28 +18,47 @@ REF ─► pulse_gen ─ PULSE ────────────────�
 
 ## Results
 
-All figures come from the schematic transistors, with the estimated wire loads, unless a row says otherwise. "CI run" is the clean-clone run of `.ci/run` on this revision (`signoff run signoff/girth.toml` whole). "First whole run" is the whole sign-off run of the previous revision, before the PREF and UPB trim, and "signoff sim" is a single bench at one corner.
+All figures come from the schematic transistors, with the estimated wire loads, at 0.7 V and 25 °C unless the row gives another supply or temperature. The "sign-off run" is the whole `signoff run signoff/girth.toml` of revision e60f950. The offset rows come from `signoff sim signoff/girth.toml offset` of revision 1b7b399, because in the sign-off run the offset bench at tt stopped with "timestep too small" at a 10 ps step, and the bench has gone back to 5 ps. None of these figures comes from the model, which is not built yet.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest band, lowest frequency (GHz) | 2.37 | 1.57 | no figure | at most 4.0 | ring, CI run |
-| Highest band, highest frequency (GHz) | 9.24 | 7.17 | no figure | at least 6.0 | ring, CI run |
-| Least band overlap (%) | 44.5 | **5.1** | no figure | at least 10 | ring, CI run |
-| Least fine range (%) | 10.2 | 7.1 | 12.0 (voided) | 6.1 planned | ring, CI run |
-| Kvco near 6 GHz (GHz/V) | 3.45 | 2.25 | 4.26 (voided) | 1.3 to 1.9 planned | ring, CI run |
-| Ring, bias and buffer power (mW) | 0.29, 0.11, 0.18 | 0.20, 0.08, 0.18 | | | ring, CI run |
-| NODE·WIN rises per reference cycle, N = 16 and 24 | 1 and 1 | | | exactly 1 | window, signoff sim |
-| Least WIN margin against NODE (T) | 0.398 | | | at least 0.25 | window, signoff sim |
-| Locked at N = 24 | no figure (run stopped) | **1** | no figure (run stopped) | 1 | loop, CI run |
-| Locked at N = 24 | 0 (12.2 ps) | | | 1 | loop, first whole run |
-| Reference spur (dBc) | −29.9 | −36.4 | | at most −32 | loop settling run; tt from the first whole run, ss from the CI run |
-| Power of all analog blocks (mW) | 0.61 | 0.48 | | at most 6.5 at tt | loop, ten cycles on transistors; tt from the first whole run, ss from the CI run |
+| Lowest band, lowest frequency (GHz) | 2.50 | 2.00 | 3.48 | at most 4.0 | ring, sign-off run |
+| Highest band, highest frequency (GHz) | 8.39 | 6.77 | 10.82 | at least 6.0 | ring, sign-off run |
+| Least band overlap (%) | 70.9 | 69.4 | 62.5 | at least 10 | ring, sign-off run |
+| Least fine range (%) | 15.9 | 16.0 | 11.9 | | ring, sign-off run |
+| Band and VCTRL for 6 GHz | 25, 0.336 V | 30, 0.317 V | 17, 0.336 V | VCTRL 0.20 to 0.45 V | ring, sign-off run |
+| Band and VCTRL for 4 GHz | 14, 0.323 V | 20, 0.330 V | 1, 0.318 V | VCTRL 0.20 to 0.45 V | ring, sign-off run |
+| Kvco at 6 and 4 GHz (GHz/V) | 4.97, 3.96 | 3.98, 3.47 | 5.47, 3.86 | | ring, sign-off run |
+| Pulse width at 6 and 4 GHz (share of the period) | 0.158, 0.154 | 0.136, 0.160 | 0.146, 0.137 | 0.12 to 0.18 | ring, sign-off run |
+| β late and early at 6 GHz, single injections | 0.439, 0.406 | 0.462, 0.264 | 0.415, 0.495 | 0.25 to 0.5 | ring, sign-off run |
+| β late and early at 4 GHz, single injections | 0.479, 0.388 | 0.466, 0.314 | 0.432, 0.403 | 0.25 to 0.5 | ring, sign-off run |
+| β late and early at 6 GHz, loop fit | 0.345, **0.524** | 0.387, 0.498 | **0.610**, 0.442 | 0.25 to 0.5 | loop, sign-off run |
+| Drift margin inside the VCTRL window (mV) | 85.6 | 99.7 | 91.4 | at least 0 | drift, sign-off run |
+| Supply pushing at 6 GHz, frozen band (%/V) | 0.78 | 11.07 | 3.94 | at most 30 (236 before the compensated bias) | drift, sign-off run |
+| NODE·WIN rises per reference cycle, N = 16 and 24 | 1 and 1 | 1 and 1 | 1 and 1 | exactly 1 | window, sign-off run |
+| Least WIN margin against NODE (T) | 0.398 | 0.362 | 0.426 | at least 0.25 | window, sign-off run |
+| Locked at N = 24, ten transistor cycles after a 0.2 T step | 1 | 1 | 1 | 1 | loop, sign-off run |
+| Error of the injected edge in the last transistor cycle (ps) | 3.58 | 2.44 | 1.72 | within 10 | loop, sign-off run |
+| Reference spur, transistors, no step (dBc) | −35.65 | −34.08 | −36.02 | at most −32 | loop, sign-off run |
+| Reference spur of the settling run (dBc) | −29.2 | −28.7 | −36.9 | printed only | loop, sign-off run |
+| Power of all analog blocks (mW) | 0.614 | 0.543 | 0.740 | at most 6.5 at tt | loop, sign-off run |
+| Ring, bias and buffer power at 6 GHz (mW) | 0.343, 0.058, 0.183 | 0.285, 0.043, 0.180 | 0.451, 0.081, 0.175 | | ring, sign-off run |
+| Static phase offset, worst of 20 mismatch seeds (ps) | 16.9 | 28.6 | 15.2 | at most 30 | offset, 1b7b399 |
+| Spur from the worst seed's offset (dBc) | −19.9 | −15.3 | −20.8 | at most −32 (stretch) | offset, 1b7b399 |
+| CPOUT excursion of the hold switch at the FAST current (mV) | | 48.6 at −40 °C | | at most 50 | filter, sign-off run |
+| Preset of VCTRL (µs) | | **0.496** at −40 °C, 0.241 at 125 °C | | at most 0.1 | filter, sign-off run |
+| Preset of C1 (µs) | | 0.795 at −40 °C, 0.513 at 125 °C | | at most 1.2 | filter, sign-off run |
+| Preset switch leakage while tracking (nA) | | | 0.115 at 125 °C | at most 0.2 | filter, sign-off run |
+| Standby draw of all analog blocks (mW) | | | 0.0039 at 125 °C | at most 0.15 | standby, sign-off run |
+| VCTRL droop in standby, over 10 µs (mV) | | | 0.142 at 125 °C | 1.5 planned | standby, sign-off run |
+| Ring frequency error 12 ns after PD falls (%), worst of −40 and 125 °C | 0.0032 | 0.0034 | 0.0109 | at most 0.06 | restart, sign-off run |
+| Bias draw while PD is high (µW), worst of −40 and 125 °C | 0.51 | 0.39 | 0.65 | at most 5 | restart, sign-off run |
 
-The ff ring runs are voided by the sign-off command because some band transients at −40 °C stop with "timestep too small", so the ff band rows have no figure, and the figures marked "voided" are from the log of that run. The loop at tt and ff stops the same way in the settling run's step response. `signoff/pending` lists each of these with its reason, and `doc/failures.md` keeps the record.
+Figures in bold miss their limit and stand in `signoff/pending` with their attempts in `doc/failures.md`. The loop bench fits β from the corrections of two detuned runs of the whole loop, and the ring bench from single injections into the free-running ring, both as the slope of the correction against the timing error on each side of the injector's zero. The two benches do not agree yet, and the loop fit is outside its range at tt (early) and ff (late).
 
-![Lock transient at ss](doc/lock_transient.png)
+![Lock transient at tt](doc/lock_transient.png)
 
-The plot shows the CI run's loop bench at ss: the timing error of the injected edge against PREF after a phase step of 0.2 of the output period, in the settling run and in the ten cycles on transistors alone, the output count per reference cycle and the loop filter voltages.
+The plot was written by `girth/plots.py`, the generator that `make lock-typical` calls, from the sign-off run's loop bench at tt: the timing error of the injected edge against PREF after a phase step of 0.2 of the output period, in the settling run and in the cycles on transistors alone, the output count per reference cycle and the loop filter voltages.
 
 The sign-off report of a run is `build/signoff/girth/report.json`. The whole list of what is not met yet is `signoff/pending`, which CI prints.
 
