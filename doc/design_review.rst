@@ -218,7 +218,9 @@ the README's results table.
      - The ff band rows had no figure, because the ring bench retried a failed transient with a
        different shunt on VCTRL and the sign-off voids a run with any ngspice error.
      - major
-     - Every ring transient starts from a VDD ramp with ``uic``, with no retry.
+     - Every ring transient starts from a VDD ramp with ``uic``, with no retry. The remaining
+       ff stall came from stop times on a 10 fs grid, where ngspice tried a sliver of a step;
+       every run now ends through a flat source corner placed off that grid.
      - ``ring`` bench rows ``band_low``, ``band_high`` and ``band_overlap`` at ff.
    * - 20
      - The pulse was 34.5, 25.1 and 19.3 ps and β 0.17, 0.41 and 0.47 at ss, tt and ff, so β fell
