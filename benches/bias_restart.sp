@@ -82,9 +82,9 @@ Cw_dn dn 0 {1f*cscale*wirescale}
 
 .control
 set noaskquit
-tran 2p 46n 0 2p uic
+tran 2p 36n 0 2p uic
 let tlast = time[length(time) - 1]
-if tlast < 45.9e-9
+if tlast < 35.9e-9
   echo "restart bench: transient stopped at $&tlast"
   quit 1
 end
@@ -94,6 +94,15 @@ end
 set wr_singlescale
 set wr_vecnames
 wrdata restart.txt v(node) v(pd) i(vbias)
+
+* CPU TIME
+* ngspice keeps no CPU time in a vector, so the process time is read back from ps
+echo cpu time > cpu_time.ctl
+echo .control >> cpu_time.ctl
+shell grep PPid /proc/self/status | cut -f2 | xargs -I% grep PPid /proc/%/status | cut -f2 | xargs -I% ps h -o times -p % | xargs echo let cpu_time = | dd of=cpu_time.ctl oflag=append conv=notrunc status=none
+echo .endc >> cpu_time.ctl
+source cpu_time.ctl
+echo "cpu_s = $&cpu_time"
 quit 0
 .endc
 .end

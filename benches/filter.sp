@@ -211,5 +211,14 @@ echo "preset_leak_top_na = $&top_leak"
 echo "preset_leak_bottom_na = $&bottom_leak"
 echo "preset_leak_tracking_na = $&tracking_leak"
 echo "preset_leak_standby_na = $&standby_leak"
+
+* CPU TIME
+* ngspice keeps no CPU time in a vector, so the process time is read back from ps
+echo cpu time > cpu_time.ctl
+echo .control >> cpu_time.ctl
+shell grep PPid /proc/self/status | cut -f2 | xargs -I% grep PPid /proc/%/status | cut -f2 | xargs -I% ps h -o times -p % | xargs echo let cpu_time = | dd of=cpu_time.ctl oflag=append conv=notrunc status=none
+echo .endc >> cpu_time.ctl
+source cpu_time.ctl
+echo "cpu_s = $&cpu_time"
 .endc
 .end

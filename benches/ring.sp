@@ -117,8 +117,14 @@ let tswitch = 0
 let thigh = 0
 let band6 = -1
 let vbest = 0
-* Every run uses the same 2 ps step. At 1.5 ps the free run at tt stalled after a whole band sweep.
+* The injection runs use a 2 ps step. At 1.5 ps the free run at tt stalled after a whole band sweep.
 let step = 2e-12
+* The band sweep and the mid-window points run at 2.5 ps. The trapezoidal rule slows a ring by
+* (w*h)^2/12 at step h, so each of their frequencies is brought to the 2 ps step by that factor
+* (0.005% at 2.5 GHz to 0.05% at 8.4 GHz). At 3 ps band 20 stopped at ff with "timestep too small".
+let bandstep = 2.5e-12
+let w2 = 0
+let wb = 0
 let tlast = 0
 let overlap = 1e9
 let fine = 1e9
@@ -198,6 +204,9 @@ let tinject = tsettle + 0.4e-9
 * One run a band holds VCTRL at the bottom of the window for four periods after settling,
 * then steps it to the top. Each stretch is cut to about four periods, estimated from the
 * band below. The mean of the window ends stands in for the mid-window point until it is run.
+* Every frequency is timed over two periods, from the second to the fourth NODE rise after the
+* settling point. ngspice's meas returned 1.676 ns for the first rise after td = 2 ns where that
+* rise fell within one step of td (2.003 ns, ff, band 18, 3 ps step), so the first is never used.
 let festimate = vector(3) * 0 + 1.5
 let b = 0
 while b < 32
@@ -210,7 +219,7 @@ while b < 32
   alterparam tend = $&tstop
   let tlast = 0
   reset
-  tran $&step $&tstop 0 $&step uic
+  tran $&bandstep $&tstop 0 $&bandstep uic
   let tlast = time[length(time) - 1]
   if tlast < 0.999 * tstop
     echo "band $&b: transient stopped at $&tlast"
@@ -222,16 +231,22 @@ while b < 32
   let tb = -1
   let tc = -1
   let tdd = -1
-  meas tran ta when v(node)=$&vhalf rise=1 td=$&tsweep
+  meas tran ta when v(node)=$&vhalf rise=2 td=$&tsweep
   meas tran tb when v(node)=$&vhalf rise=4 td=$&tsweep
-  meas tran tc when v(node)=$&vhalf rise=1 td=$&thigh
+  meas tran tc when v(node)=$&vhalf rise=2 td=$&thigh
   meas tran tdd when v(node)=$&vhalf rise=4 td=$&thigh
   if ta < 0 or tb < 0 or tc < 0 or tdd < 0 or tb > tswitch
     echo "band $&b: no clean NODE periods"
     let failed = 1
   else
-    let flo[b] = 3 / (tb - ta) / 1e9
-    let fhi[b] = 3 / (tdd - tc) / 1e9
+    let flo[b] = 2 / (tb - ta) / 1e9
+    let wb = 2 * pi * flo[b] * 1e9 * bandstep
+    let w2 = 2 * pi * flo[b] * 1e9 * step
+    let flo[b] = flo[b] * (1 + wb * wb / 12) / (1 + w2 * w2 / 12)
+    let fhi[b] = 2 / (tdd - tc) / 1e9
+    let wb = 2 * pi * fhi[b] * 1e9 * bandstep
+    let w2 = 2 * pi * fhi[b] * 1e9 * step
+    let fhi[b] = fhi[b] * (1 + wb * wb / 12) / (1 + w2 * w2 / 12)
     let festimate[0] = 0.9 * flo[b]
     let festimate[1] = 0.9 * fhi[b]
   end
@@ -284,7 +299,7 @@ while tg < 2
         alterparam tend = $&tstop
         let tlast = 0
         reset
-        tran $&step $&tstop 0 $&step uic
+        tran $&bandstep $&tstop 0 $&bandstep uic
         let tlast = time[length(time) - 1]
         if tlast < 0.999 * tstop
           echo "band $&b: mid-window transient stopped at $&tlast"
@@ -293,13 +308,16 @@ while tg < 2
         let vhalf = v(vddr)[length(time) - 1] / 2
         let ta = -1
         let tb = -1
-        meas tran ta when v(node)=$&vhalf rise=1 td=$&tsweep
+        meas tran ta when v(node)=$&vhalf rise=2 td=$&tsweep
         meas tran tb when v(node)=$&vhalf rise=4 td=$&tsweep
         if ta < 0 or tb < 0
           echo "band $&b: no clean NODE period at mid-window"
           quit 1
         end
-        let fmid[b] = 3 / (tb - ta) / 1e9
+        let fmid[b] = 2 / (tb - ta) / 1e9
+        let wb = 2 * pi * fmid[b] * 1e9 * bandstep
+        let w2 = 2 * pi * fmid[b] * 1e9 * step
+        let fmid[b] = fmid[b] * (1 + wb * wb / 12) / (1 + w2 * w2 / 12)
         let measured[b] = 1
         let more = 1
         let fb = fmid[b]

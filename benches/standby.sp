@@ -107,5 +107,14 @@ let preset_c1_leak = @n.xcore.xfilter.npreset_c1[iseff]
 set wr_singlescale
 set wr_vecnames
 wrdata standby.txt v(vdd) i(vcore) v(xcore.vctrl) v(xcore.xfilter.zero) v(xcore.vpre) v(xcore.cpout) hold_leak preset_vctrl_leak preset_c1_leak
+
+* CPU TIME
+* ngspice keeps no CPU time in a vector, so the process time is read back from ps
+echo cpu time > cpu_time.ctl
+echo .control >> cpu_time.ctl
+shell grep PPid /proc/self/status | cut -f2 | xargs -I% grep PPid /proc/%/status | cut -f2 | xargs -I% ps h -o times -p % | xargs echo let cpu_time = | dd of=cpu_time.ctl oflag=append conv=notrunc status=none
+echo .endc >> cpu_time.ctl
+source cpu_time.ctl
+echo "cpu_s = $&cpu_time"
 .endc
 .end

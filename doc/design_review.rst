@@ -242,8 +242,13 @@ the README's results table.
        benches existed.
      - major
      - Secant balance search in three to four trials, shorter settling and step runs, and
-       cheaper offset and standby benches. ``.ci/run`` prints every bench run's wall and CPU
-       time.
+       cheaper offset and standby benches. Two simulations at a time in the loop bench and one
+       in the offset and drift benches, so that the sign-off's eight benches at once do not
+       crowd the eight cores; the drift bench at 3 ps and the ring bench's band sweep at 2.5 ps,
+       each frequency brought to the 2 ps step by the trapezoidal rule's warp; the offset bench
+       at 10 ps at tt and ss, with a 5 ps rerun of a deck that stalls; the settling run's lock
+       window 8 cycles after the step; a shorter restart run. ``.ci/run`` prints every bench
+       run's wall and CPU time, deck benches included.
      - CI log.
    * - 22
      - ``make lock-typical`` failed in a fresh clone, because the loop bench stopped with

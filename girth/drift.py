@@ -23,8 +23,14 @@ BANDS = 32
 # the window that follows holds at least three periods of the slowest band.
 SETTLE = 2.5e-9
 MEASURE = 1.6e-9
-STEP = 2e-12
-WORKERS = 2
+# The runs take 3 ps steps, as the loop bench's band search does, and each frequency is brought
+# to a run at the loop's 2 ps step by the trapezoidal rule's warp (0.06% at 6 GHz). That leaves
+# it within 0.03% of a 2 ps run (loop bench, ff, bands 15 to 23), 0.4 mV of VCTRL at 6 GHz.
+STEP = 3e-12
+REFERENCE_STEP = 2e-12
+# One simulation at a time: the sign-off runs eight benches at once on eight cores, and more
+# simulations than cores cost each of them CPU time (44% more each with sixteen on eight).
+WORKERS = 1
 
 
 # MEASUREMENTS
@@ -238,7 +244,8 @@ class Ring:
         if temps != {float(temp)}:
             raise spice.SimulationError(f"{name}: ran at {sorted(temps)} C, not at {temp:g} C")
         waves = measure.read_wrdata(folder / "node.dat", ["v(node)"])
-        return ring_frequency(waves["time"], waves["v(node)"], supply)
+        return measure.at_step(ring_frequency(waves["time"], waves["v(node)"], supply), STEP,
+                               REFERENCE_STEP)
 
 
 # SEARCHES
@@ -286,6 +293,7 @@ def main():
     print(f"vctrl_6g = {vctrl_6g:.4f}")
     print(f"margin_mv = {margin_mv([vctrl_cold, vctrl_hot]):.2f}")
     print(f"pushing_pct_per_v = {push:.2f}")
+    print(f"cpu_s = {spice.cpu_seconds():.5g}")
     return 0
 
 

@@ -21,9 +21,10 @@ TOUT = 1 / FOUT
 # ss, and the same three trials balance 0.07 mV from where 16 cycles put them.
 TRIAL_CYCLES = 12
 TRANSISTOR_TRIAL_CYCLES = 12
-# The settling run's error comes within 0.1 ps of its final value 16 cycles after the phase
-# step at tt and ss, so the lock window follows the step by 16 cycles.
-STEP_CYCLES = 48
+# The settling run's error comes within 2.5 ps of its final value 8 cycles after the phase
+# step at every corner, and within 0.1 ps 16 cycles after it at tt and ss, so the lock window
+# follows the step by 8 cycles and its spur carries that last settling.
+STEP_CYCLES = 40
 LOCK_ERROR_CYCLES = 32
 SPUR_SPAN = 12
 SPUR_MIN_CYCLES = 8
@@ -78,8 +79,12 @@ RETRIES = 1
 # factor, which leaves them within 0.03% of a 2 ps run.
 BAND_STEP = 3e-12
 
-# Simulations of one bench that may run at once, one ngspice thread each
-WORKERS = int(os.environ.get("GIRTH_WORKERS", "3"))
+# Simulations of one bench that may run at once, one ngspice thread each. The sign-off runs
+# eight benches at once on eight cores, and each simulation beyond one a bench takes CPU time
+# from the others: sixteen copies of a 9.5 ns loop run on eight cores took 41 s of CPU each,
+# against 28.5 s alone and 31 s for eight copies. Two let the settling run go beside the
+# transistor trials, which sets the bench's wall time.
+WORKERS = int(os.environ.get("GIRTH_WORKERS", "2"))
 SLOTS = threading.BoundedSemaphore(WORKERS)
 
 SETTLING_CELLS = {"ring_osc": "ring_osc_beh", "tspc_div2": "tspc_div2_beh",
@@ -389,10 +394,7 @@ def free_running(corner, band, vctrl, ring=None, calibrate=False):
 
 def at_loop_step(frequency, step):
     """A ring frequency run at one maximum step, as a run at MAX_STEP would give it."""
-    def warp(h):
-        return 1 + (2 * np.pi * frequency * h) ** 2 / 12
-
-    return frequency * warp(step) / warp(MAX_STEP)
+    return measure.at_step(frequency, step, MAX_STEP)
 
 
 def calibrations(corner, band, presets):

@@ -204,3 +204,14 @@ def average_power(time, current, vdd, t_start, t_stop):
     power shows a negative current and gives a positive result.
     """
     return -vdd * time_average(time, current, t_start, t_stop)
+
+
+def at_step(frequency, run_step, reference_step):
+    """A ring frequency run at one maximum step, as a run at the reference step would give it.
+
+    The trapezoidal rule slows an oscillation at angular frequency w by (w*h)^2/12 at step h.
+    """
+    def warp(h):
+        return 1 + (2 * np.pi * frequency * h) ** 2 / 12
+
+    return frequency * warp(run_step) / warp(reference_step)

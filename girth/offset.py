@@ -38,11 +38,16 @@ WARM_UP_LAG = TOUT / 2
 # With the default charge tolerance a step above 2 ps lands on the edges of the pulse
 # generator's small SLVT nodes and stops the run with "timestep too small" at ff. At 1e-17 C
 # the step control follows those edges, so the quiet part of each cycle can run longer steps.
-# With the replica stages in the pulse generator 10 ps stalls again at tt and ss, and 5 ps
-# runs through.
+# With the replica stages in the pulse generator 10 ps stalls at ff within 0.4 ns of the start,
+# where the tap copy and PREF stages first switch, so ff runs at 5 ps. At tt and ss 10 ps
+# gives every seed's offset within 0.04 ps of a 5 ps run in 35% less CPU, but one tt deck of
+# 40 stalled at 0.43 ns, so a deck that stalls runs again at 5 ps.
 MAX_STEP = 5e-12
+CHAIN_STEPS = {"tt": 10e-12, "ss": 10e-12, "ff": 5e-12}
 CHARGE_TOLERANCE = 1e-17
-WORKERS = 2
+# One simulation at a time: the sign-off runs eight benches at once on eight cores, and more
+# simulations than cores cost each of them CPU time (44% more each with sixteen on eight).
+WORKERS = 1
 
 # SEARCH
 BRACKET = 8e-12
@@ -659,18 +664,32 @@ def expected_spread(currents, index, count):
 class Chain:
     """The PFD and pump chain at one corner, run with a cycle at each NODE shift."""
 
-    def __init__(self, corner, netlist, tap_fins):
+    def __init__(self, corner, netlist, tap_fins, step=MAX_STEP):
         self.corner = corner
         self.netlist = netlist
         self.tap_fins = tap_fins
+        self.step = step
         self.devices = devices(netlist, CHAIN_CELLS)
         self.folders = {}
+        self.reruns = []
 
     def run(self, name, level, shifts, offsets, on_times=True):
-        text = chain_deck(self.corner, self.netlist, level, shifts, offsets,
+        text = chain_deck(self.corner, self.netlist, level, shifts, offsets, step=self.step,
                           tap_fins=self.tap_fins)
-        folder, _ = spice.run_deck(self.corner.folder, name, text)
-        self.folders[name] = folder
+        key = name
+        try:
+            folder, _ = spice.run_deck(self.corner.folder, name, text)
+        except spice.StepError:
+            if self.step <= MAX_STEP:
+                raise
+            print(f"{name}: stalled at {self.step * 1e12:.0f} ps, run again at "
+                  f"{MAX_STEP * 1e12:.0f} ps", flush=True)
+            self.reruns.append(name)
+            text = chain_deck(self.corner, self.netlist, level, shifts, offsets,
+                              step=MAX_STEP, tap_fins=self.tap_fins)
+            name = f"{name}_{MAX_STEP * 1e12:.0f}ps"
+            folder, _ = spice.run_deck(self.corner.folder, name, text)
+        self.folders[key] = folder
         waves = measure.read_wrdata(folder / "waves.dat", CHAIN_PROBES)
         return cycle_figures(waves, self.corner.vdd, reference_rises(len(shifts) + 1)[1:],
                              on_times)
@@ -725,16 +744,18 @@ def seed_guess(nominal, mismatch, nominal_mismatch):
 def main():
     corner = spice.Corner()
     process = os.environ.get("SIGNOFF_PROCESS", corner.name)
-    if process not in TAP_FINS:
-        raise spice.SimulationError(f"no tap stand-in for process {process}")
+    if process not in TAP_FINS or process not in CHAIN_STEPS:
+        raise spice.SimulationError(f"no tap stand-in or chain step for process {process}")
     netlist = corner.netlist.read_text()
-    chain = Chain(corner, netlist, TAP_FINS[process])
+    chain = Chain(corner, netlist, TAP_FINS[process], CHAIN_STEPS[process])
     pump = devices(netlist, (("xpump", "charge_pump"),))
     held = devices(netlist, HELD_CELLS)
     seeds = (0, *SEEDS)
     offsets = {seed: threshold_offsets(chain.devices, seed) for seed in seeds}
     print(f"mismatch: delvtrand on {len(chain.devices)} FinFETs, sigma 30 mV/sqrt(nfin*L/20 nm), "
           f"seeds {SEEDS[0]} to {SEEDS[-1]}")
+    print(f"chain decks at {chain.step * 1e12:.0f} ps, again at {MAX_STEP * 1e12:.0f} ps "
+          f"where one stalls")
 
     # HELD CURRENTS, SENSITIVITIES AND NOMINAL BALANCE
     requests = held_requests(offsets, held, pump)
@@ -822,6 +843,7 @@ def main():
     show("worst_vctrl_v", highest["level"])
     show("offset_ps", abs(highest["delta"]) * 1e12)
     show("spur_dbc", spur_dbc(highest["delta"]))
+    show("chain_reruns", len(chain.reruns))
     show("cpu_s", spice.cpu_seconds(), 5)
     return 0
 

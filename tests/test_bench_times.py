@@ -41,3 +41,24 @@ def test_run_without_log(tmp_path):
 
 def test_missing_folder(tmp_path, capsys):
     assert bench_times.main(["bench_times.py", str(tmp_path / "none")]) == 1
+
+
+def make_command_run(folder, start, end, log):
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 -m girth.drift\n")
+    (folder / "command.log").write_text(log)
+    os.utime(folder / "command.log.cmd", (start, start))
+    os.utime(folder / "command.log", (end, end))
+
+
+def test_command_bench_files(tmp_path):
+    make_command_run(tmp_path / "offset" / "ff", 100, 700, "offset_ps = 15\ncpu_s = 633.9\n")
+    make_command_run(tmp_path / "drift" / "tt", 100, 250, "margin_mv = 85\n")
+    assert bench_times.table(tmp_path) == [("drift", "tt", 150, None),
+                                           ("offset", "ff", 600, 633.9)]
+
+
+def test_deck_log_cpu_before_control_file(tmp_path):
+    make_run(tmp_path / "filter" / "ss_temp_-40", 0, 90, ctl="let cpu_time = 40\n",
+             log="preset_time_c1_us = 0.8\ncpu_s = 88\n")
+    assert bench_times.table(tmp_path) == [("filter", "ss_temp_-40", 90, 88.0)]

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from girth import measure
 from girth.measure import (MeasureError, average_power, counts_per_cycle, crossings,
                            mean_frequency, read_wrdata, spur_dbc, time_average,
                            timing_error)
@@ -250,3 +251,11 @@ def test_read_wrdata_repeated_time_keeps_last():
     repeated = read_wrdata(CASES / "wrdata_repeated_time.txt", ["v(a)"])
     np.testing.assert_array_equal(repeated["time"], plain["time"])
     np.testing.assert_array_equal(repeated["v(a)"], plain["v(a)"])
+
+
+def test_frequency_at_another_step():
+    # 6 GHz at 3 ps: (w*h)^2/12 is 1.066e-3, at 2 ps 0.474e-3, so the run reads 0.059% slow
+    assert measure.at_step(6.0e9, 3e-12, 2e-12) == pytest.approx(6.0e9 * 1.0005918, rel=2e-7)
+    assert measure.at_step(6.0e9, 2e-12, 3e-12) == pytest.approx(6.0e9 / 1.0005918, rel=2e-7)
+    assert measure.at_step(6.0e9, 2e-12, 2e-12) == 6.0e9
+    assert measure.at_step(2.5e9, 3e-12, 2e-12) / 2.5e9 - 1 == pytest.approx(1.03e-4, rel=0.01)

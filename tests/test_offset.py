@@ -603,3 +603,55 @@ def test_mismatch_check_catches_a_mismatch_that_does_not_act(values, expected):
 def test_chain_cells_name_the_ip_blocks():
     assert [cell for _, cell in CHAIN_CELLS] == ["pulse_gen", "pfd", "charge_pump",
                                                  "loop_filter", "bias"]
+
+
+# CHAIN STEP
+
+def stalling_chain(monkeypatch, tmp_path, step, stall_at):
+    """A Chain whose simulator stalls at every step in stall_at, and the runs it was given."""
+    calls = []
+
+    def run_deck(folder, name, text):
+        calls.append((name, text))
+        if text in stall_at:
+            raise offset.spice.StepError(f"{name}: timestep too small")
+        return tmp_path / name, "DONE"
+
+    monkeypatch.setattr(offset.spice, "run_deck", run_deck)
+    monkeypatch.setattr(offset, "chain_deck", lambda *args, step, **kw: f"step {step:.0e}")
+    monkeypatch.setattr(offset.measure, "read_wrdata", lambda path, probes: path)
+    monkeypatch.setattr(offset, "cycle_figures", lambda waves, *args: waves)
+    chain = offset.Chain.__new__(offset.Chain)
+    chain.corner = SimpleNamespace(folder=tmp_path, vdd=0.7)
+    chain.netlist, chain.tap_fins, chain.step = "", 2, step
+    chain.folders, chain.reruns = {}, []
+    return chain, calls
+
+
+def test_chain_runs_again_at_5_ps_where_10_ps_stalls(monkeypatch, tmp_path):
+    chain, calls = stalling_chain(monkeypatch, tmp_path, 10e-12, {"step 1e-11"})
+    assert chain.run("seed04_200mv_round0", 0.2, [0.0, 1e-12], {}) == \
+        tmp_path / "seed04_200mv_round0_5ps" / "waves.dat"
+    assert calls == [("seed04_200mv_round0", "step 1e-11"),
+                     ("seed04_200mv_round0_5ps", "step 5e-12")]
+    assert chain.reruns == ["seed04_200mv_round0"]
+    assert chain.folders == {"seed04_200mv_round0": tmp_path / "seed04_200mv_round0_5ps"}
+
+
+def test_chain_that_runs_through_is_run_once(monkeypatch, tmp_path):
+    chain, calls = stalling_chain(monkeypatch, tmp_path, 10e-12, set())
+    assert chain.run("seed01_450mv_round0", 0.45, [0.0, 1e-12], {}) == \
+        tmp_path / "seed01_450mv_round0" / "waves.dat"
+    assert calls == [("seed01_450mv_round0", "step 1e-11")] and chain.reruns == []
+
+
+def test_chain_stall_at_5_ps_fails(monkeypatch, tmp_path):
+    chain, calls = stalling_chain(monkeypatch, tmp_path, 5e-12, {"step 5e-12"})
+    with pytest.raises(offset.spice.StepError):
+        chain.run("seed02_200mv_round0", 0.2, [0.0, 1e-12], {})
+    assert len(calls) == 1
+
+
+def test_chain_steps_for_every_process():
+    assert set(offset.CHAIN_STEPS) == set(offset.TAP_FINS)
+    assert offset.CHAIN_STEPS["ff"] == offset.MAX_STEP

@@ -28,7 +28,7 @@ def power_down(time, release=RELEASE):
     return np.where(time < release, SUPPLY, 0.0) * np.clip((time - 0.1e-9) / 0.1e-9 + 1, 0, 1)
 
 
-TIME = np.linspace(0, 46e-9, 92001)
+TIME = np.linspace(0, 36e-9, 72001)
 
 
 # RELEASE EDGE
@@ -62,7 +62,7 @@ def test_settled_ring_has_no_error():
 
 @pytest.mark.parametrize("offset", [+0.01, -0.004])
 def test_unsettled_ring_error_and_sign(offset):
-    node = ring(TIME, early=FINAL * (1 + offset), settled_after=20e-9)
+    node = ring(TIME, early=FINAL * (1 + offset), settled_after=15e-9)
     error, final = restart.restart_error_pct(TIME, node, SUPPLY, RELEASE)
     assert error == pytest.approx(100 * offset, rel=0.02)
     assert final == pytest.approx(FINAL, rel=1e-5)
@@ -76,13 +76,13 @@ def test_error_is_taken_before_the_check_time():
 
 
 def test_stopped_ring_fails():
-    node = ring(TIME, release=40e-9)
+    node = ring(TIME, release=30e-9)
     with pytest.raises(MeasureError):
         restart.restart_error_pct(TIME, node, SUPPLY, RELEASE)
 
 
 def test_short_run_fails():
-    time = TIME[TIME < 35e-9]
+    time = TIME[TIME < 25e-9]
     with pytest.raises(MeasureError):
         restart.restart_error_pct(time, ring(time), SUPPLY, RELEASE)
 
@@ -109,7 +109,7 @@ def write_waves(path, node, pd, current):
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    node = ring(TIME, early=FINAL * 0.995, settled_after=20e-9)
+    node = ring(TIME, early=FINAL * 0.995, settled_after=15e-9)
     current = np.where(TIME < RELEASE, -3e-6, -40e-6)
     write_waves(tmp_path / restart.DATA, node, power_down(TIME), current)
     assert restart.main(tmp_path, SUPPLY) == 0

@@ -8,13 +8,21 @@ CPU_LINE = re.compile(r"^\s*(?:let\s+)?cpu_(?:s|time)\s*=\s*([0-9.eE+-]+)", re.M
 
 
 def run_times(run):
-    """Wall seconds from the command file to the last log write, and CPU seconds if recorded."""
-    command, log = run / "run.log.cmd", run / "run.log"
-    if not command.is_file() or not log.is_file():
+    """Wall seconds from the command file to the last log write, and CPU seconds if recorded.
+
+    A deck bench leaves run.log and run.log.cmd, a command bench command.log and
+    command.log.cmd. A deck prints its CPU time as cpu_s from its cpu_time.ctl; a command
+    bench prints cpu_s, the CPU time of all its simulator runs, as its last figure.
+    """
+    for stem in ("run.log", "command.log"):
+        command, log = run / f"{stem}.cmd", run / stem
+        if command.is_file() and log.is_file():
+            break
+    else:
         return None, None
     wall = log.stat().st_mtime - command.stat().st_mtime
     cpu = None
-    for source in (run / "cpu_time.ctl", log):
+    for source in (log, run / "cpu_time.ctl"):
         if source.is_file():
             found = CPU_LINE.findall(source.read_text(errors="replace"))
             if found:

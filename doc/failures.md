@@ -138,4 +138,11 @@ All runs below are plain ngspice decks on the schematic transistors of the ring,
 - **Shorter injection fit.** Cutting the two detuned runs from 10 cycles to 9 and 8 moved beta_late at tt from 0.395 to 0.415 and 0.453, because the slow ring is still approaching its equilibrium at the end of the run (offline on the loop bench's tt and ss waveforms). The runs keep 10 cycles.
 - **A trial that runs on as the lock run.** The first error of every loop run lands about 6 ps early of the phase it is started for, so a transistor trial needs 6 to 7 cycles to settle below 0.4 ps a cycle (ss). Running the last trial on into the spur cycles would leave 7 settled cycles at ss, one short of the eight the spur needs, and the trials and the lock run cannot share a start phase without moving the trial charge by about 0.3 mV of balance. Not made.
 - **Loop bench CPU.** After the cuts the loop bench took 1616, 1610 and 1762 s of CPU (15.5, 15.3 and 15.6 min wall) at tt, ss and ff, against an aim of 1500 s a corner (signoff sim, 3 workers, wp-loop 604eaf4 and 880cdd8). Before them it took 2051 s at tt and 1835 s at ss. What remains is the injection fit (270 to 330 s), two or three transistor trials (320 to 480 s), the lock run (280 to 370 s) and the settling step (290 to 360 s). The lock run at ss keeps exactly the eight settled spur cycles, with no margin.
+- **Ring bench band sweep at 3 and 2.5 ps.** At 3 ps, with each frequency brought to the 2 ps step by the trapezoidal rule's warp, the ring bench took 669 and 679 s of CPU at tt and ss against 920 and 896 s (signoff sim, uncommitted copy of 58ef20d), with every band within 0.02% of the 2 ps sweep. At ff, 0.735 V and −40 °C, band 20 stopped at 1.08 ns with "timestep too small, trouble with node vctrl", and band 18 read 3.43 GHz at the bottom of the window against 5.47 GHz; at 2.5 ps band 18 read 5.445 GHz. The waveform of band 18 was right at every step: ngspice's `meas ... rise=1 td=2n` returned 1.676 ns for a rise at 2.003 ns, when that rise fell within one step after td (scratch deck, ff, band 18, 3 ps; at 2 ps it returned 2.002 ns). Every band frequency is now timed over two periods from the second rise after the settling point, and the sweep runs at 2.5 ps, since 3 ps stops at ff. Timing three periods from the second rise needed a period more in each stretch, and at 2.5 ps the bench then took 841, 815 and 845 s of CPU, no less than at 2 ps (signoff sim, uncommitted).
+- **Drift bench at 3 ps.** The drift bench's runs take 3 ps steps with the same warp correction as the loop bench's band search. At tt the bench took 181 s of CPU against 261 s at 2 ps; the margin moved from 85.6 to 85.1 mV at tt, 99.7 to 100.1 at ss and 91.4 to 91.1 at ff, and the pushing from 0.78 to 0.59, 11.07 to 11.03 and 3.94 to 4.14 %/V (signoff sim, uncommitted copy of 58ef20d). Kept.
+- **Restart bench length.** The settled frequency is now taken from 20 ns after PD falls instead of 30 ns, and the run ends at 36 ns instead of 46 ns. At tt the bench took 84 and 77 s of CPU at −40 and 125 °C, with errors of 0.0022 and 0.0041% (signoff sim, uncommitted copy of 58ef20d). Kept. Ending the run at 32 ns stopped every one of the six runs at 32 ns with "timestep too small, trouble with node vpref#branch", a stop time that falls on the 2 ps step grid, so the run ends at 36 ns.
+- **Sign-off CPU time after the first cuts.** With the drift bench at 3 ps, the restart run 10 ns shorter, two simulations at a time in the loop bench and one in the offset and drift benches, and the offset bench at 10 ps at tt and ss, a whole sign-off run took 1394 s of wall time and 179.4 min of CPU against 180 (signoff run, uncommitted copy of 58ef20d). The loop bench took 1742, 1644 and 1607 s, the ring bench 813, 793 and 835 s and the offset bench 508, 440 and 628 s. So the settling run's lock window now follows the step by 8 cycles instead of 16 (40 cycles after the step, 32 ns less), where its error is already within 2.5 ps of its final value at every corner (−2.5 ps at ss), and the ring bench's band sweep runs at 2.5 ps over two periods.
+- **Window bench at a longer step.** With the maximum step at a thirtieth of the ring period instead of a fiftieth the window bench took 165, 133 and 185 s of CPU at tt, ss and ff against 137, 112 and 162 s, with the same margins (signoff sim), so it stays at a fiftieth.
+- **Offset bench at 10 ps.** A chain deck of one seed took 5.6 s of CPU at 10 ps against 7.9 s at 5 ps (tt, alone), while the transfer run over 30 cycles took 74 s either way. With 10 ps at tt and ss and a 5 ps rerun of any deck that stalls, four tt decks of 62 stalled at 0.38 to 0.43 ns and ran again, and the worst offsets stayed at 16.90, 28.61 and 15.16 ps (signoff sim, uncommitted copy of 58ef20d). ff stays at 5 ps.
+- **Simulations running side by side.** Sixteen copies of a 9.5 ns loop deck on the eight cores took 41 s of CPU each, eight copies 31 s and one alone 28.5 s. The sign-off runs eight benches at once, and the loop bench ran up to three simulations and the offset and drift benches two each, so up to sixteen ran at once. The loop bench alone at tt with one simulation at a time took 1771 s of CPU against 1836 s in CI. The loop bench now runs two at a time, and the offset and drift benches one.
 - **Band search at 4 ps.** At 4 ps the band search runs stalled on the EN edges at ff and every band run was repeated at 2 ps. The search runs at 3 ps, with the trapezoidal rule's frequency error (0.07 to 0.12% slow against 2 ps) taken out (loop bench, ff, 880cdd8).
