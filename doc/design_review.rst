@@ -232,9 +232,10 @@ the README's results table.
        from a replica of one ring stage on VBN and VBP, loaded with a copy of the band bank
        (BAND0..4); PREF comes from the replica that sets the width. β has one definition in
        both benches: the slope of the per-cycle correction against the timing error, on each
-       side of the injector's zero, printed as ``beta_late`` and ``beta_early``. The late side
-       at ff (0.61 in the loop bench) and the early side at ff and 4 GHz (0.24 in the ring
-       bench) stay outside 0.25 to 0.5, pending as ``injection_beta``.
+       side of the injector's zero, printed as ``beta_late`` and ``beta_early``. The loop
+       bench's fit stays outside 0.25 to 0.5 on the early side at tt (0.524) and the late
+       side at ff (0.610), pending as ``injection_beta``; the ring bench's single injections
+       are inside at every corner at 4 and 6 GHz (CI run of 7ba877f).
      - ``ring`` bench figures ``pulse_frac``, ``beta_late`` and ``beta_early`` at 4 and 6 GHz at
        tt, ss and ff; ``loop`` bench injection fit with the same definition of β.
    * - 21

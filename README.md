@@ -18,47 +18,47 @@ REF ─► pulse_gen ─ PULSE ────────────────�
 
 ## Results
 
-All figures come from the schematic transistors, with the estimated wire loads, at 0.7 V and 25 °C unless the row gives another supply or temperature. The "sign-off run" is the whole `signoff run signoff/girth.toml` of revision e60f950. The offset rows come from `signoff sim signoff/girth.toml offset` of revision 1b7b399, because in the sign-off run the offset bench at tt stopped with "timestep too small" at a 10 ps step, and the bench has gone back to 5 ps. None of these figures comes from the model, which is not built yet.
+All figures come from the schematic transistors, with the estimated wire loads, at the corner's own supply and temperature (tt 0.70 V and 25 °C, ss 0.665 V and 125 °C, ff 0.735 V and −40 °C) unless the row gives another temperature. The "CI run" is the clean-clone `.ci/run` of revision 7ba877f, with an empty HOME, whose `signoff run signoff/girth.toml` ran every bench at every corner. None of these figures comes from the model, which is not built yet.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest band, lowest frequency (GHz) | 2.50 | 2.00 | 3.48 | at most 4.0 | ring, sign-off run |
-| Highest band, highest frequency (GHz) | 8.39 | 6.77 | 10.82 | at least 6.0 | ring, sign-off run |
-| Least band overlap (%) | 70.9 | 69.4 | 62.5 | at least 10 | ring, sign-off run |
-| Least fine range (%) | 15.9 | 16.0 | 11.9 | | ring, sign-off run |
-| Band and VCTRL for 6 GHz | 25, 0.336 V | 30, 0.317 V | 17, 0.336 V | VCTRL 0.20 to 0.45 V | ring, sign-off run |
-| Band and VCTRL for 4 GHz | 14, 0.323 V | 20, 0.330 V | 1, 0.318 V | VCTRL 0.20 to 0.45 V | ring, sign-off run |
-| Kvco at 6 and 4 GHz (GHz/V) | 4.97, 3.96 | 3.98, 3.47 | 5.47, 3.86 | | ring, sign-off run |
-| Pulse width at 6 and 4 GHz (share of the period) | 0.158, 0.154 | 0.136, 0.160 | 0.146, 0.137 | 0.12 to 0.18 | ring, sign-off run |
-| β late and early at 6 GHz, single injections | 0.439, 0.406 | 0.462, 0.264 | 0.415, 0.495 | 0.25 to 0.5 | ring, sign-off run |
-| β late and early at 4 GHz, single injections | 0.479, 0.388 | 0.466, 0.314 | 0.432, 0.403 | 0.25 to 0.5 | ring, sign-off run |
-| β late and early at 6 GHz, loop fit | 0.345, **0.524** | 0.387, 0.498 | **0.610**, 0.442 | 0.25 to 0.5 | loop, sign-off run |
-| Drift margin inside the VCTRL window (mV) | 85.6 | 99.7 | 91.4 | at least 0 | drift, sign-off run |
-| Supply pushing at 6 GHz, frozen band (%/V) | 0.78 | 11.07 | 3.94 | at most 30 (236 before the compensated bias) | drift, sign-off run |
-| NODE·WIN rises per reference cycle, N = 16 and 24 | 1 and 1 | 1 and 1 | 1 and 1 | exactly 1 | window, sign-off run |
-| Least WIN margin against NODE (T) | 0.398 | 0.362 | 0.426 | at least 0.25 | window, sign-off run |
-| Locked at N = 24, ten transistor cycles after a 0.2 T step | 1 | 1 | 1 | 1 | loop, sign-off run |
-| Error of the injected edge in the last transistor cycle (ps) | 3.58 | 2.44 | 1.72 | within 10 | loop, sign-off run |
-| Reference spur, transistors, no step (dBc) | −35.65 | −34.08 | −36.02 | at most −32 | loop, sign-off run |
-| Reference spur of the settling run (dBc) | −29.2 | −28.7 | −36.9 | printed only | loop, sign-off run |
-| Power of all analog blocks (mW) | 0.614 | 0.543 | 0.740 | at most 6.5 at tt | loop, sign-off run |
-| Ring, bias and buffer power at 6 GHz (mW) | 0.343, 0.058, 0.183 | 0.285, 0.043, 0.180 | 0.451, 0.081, 0.175 | | ring, sign-off run |
-| Static phase offset, worst of 20 mismatch seeds (ps) | 16.9 | 28.6 | 15.2 | at most 30 | offset, 1b7b399 |
-| Spur from the worst seed's offset (dBc) | −19.9 | −15.3 | −20.8 | at most −32 (stretch) | offset, 1b7b399 |
-| CPOUT excursion of the hold switch at the FAST current (mV) | | 48.6 at −40 °C | | at most 50 | filter, sign-off run |
-| Preset of VCTRL (µs) | | **0.496** at −40 °C, 0.241 at 125 °C | | at most 0.1 | filter, sign-off run |
-| Preset of C1 (µs) | | 0.795 at −40 °C, 0.513 at 125 °C | | at most 1.2 | filter, sign-off run |
-| Preset switch leakage while tracking (nA) | | | 0.115 at 125 °C | at most 0.2 | filter, sign-off run |
-| Standby draw of all analog blocks (mW) | | | 0.0039 at 125 °C | at most 0.15 | standby, sign-off run |
-| VCTRL droop in standby, over 10 µs (mV) | | | 0.142 at 125 °C | 1.5 planned | standby, sign-off run |
-| Ring frequency error 12 ns after PD falls (%), worst of −40 and 125 °C | 0.0032 | 0.0034 | 0.0109 | at most 0.06 | restart, sign-off run |
-| Bias draw while PD is high (µW), worst of −40 and 125 °C | 0.51 | 0.39 | 0.65 | at most 5 | restart, sign-off run |
+| Lowest band, lowest frequency (GHz) | 2.50 | 2.01 | 3.48 | at most 4.0 | ring, CI run |
+| Highest band, highest frequency (GHz) | 8.39 | 6.78 | 10.81 | at least 6.0 | ring, CI run |
+| Least band overlap (%) | 71.3 | 70.1 | 63.7 | at least 10 | ring, CI run |
+| Least fine range (%) | 16.1 | 16.2 | 11.8 | | ring, CI run |
+| Band and VCTRL for 6 GHz | 25, 0.336 V | 30, 0.317 V | 17, 0.337 V | VCTRL 0.20 to 0.45 V | ring, CI run |
+| Band and VCTRL for 4 GHz | 14, 0.322 V | 20, 0.327 V | 1, 0.319 V | VCTRL 0.20 to 0.45 V | ring, CI run |
+| Kvco at 6 and 4 GHz (GHz/V) | 5.01, 3.97 | 4.11, 3.47 | 5.47, 3.86 | | ring, CI run |
+| Pulse width at 6 and 4 GHz (share of the period) | 0.158, 0.154 | 0.136, 0.160 | 0.146, 0.137 | 0.12 to 0.18 | ring, CI run |
+| β late and early at 6 GHz, single injections | 0.438, 0.408 | 0.462, 0.264 | 0.413, 0.494 | 0.25 to 0.5 | ring, CI run |
+| β late and early at 4 GHz, single injections | 0.478, 0.388 | 0.464, 0.315 | 0.433, 0.360 | 0.25 to 0.5 | ring, CI run |
+| β late and early at 6 GHz, loop fit | 0.345, **0.524** | 0.387, 0.498 | **0.610**, 0.442 | 0.25 to 0.5 | loop, CI run |
+| Drift margin inside the VCTRL window (mV) | 85.1 | 100.1 | 91.1 | at least 0 | drift, CI run |
+| Supply pushing at 6 GHz, frozen band (%/V) | 0.59 | 11.03 | 4.14 | at most 30 (236 before the compensated bias) | drift, CI run |
+| NODE·WIN rises per reference cycle, N = 16 and 24 | 1 and 1 | 1 and 1 | 1 and 1 | exactly 1 | window, CI run |
+| Least WIN margin against NODE (T) | 0.398 | 0.362 | 0.426 | at least 0.25 | window, CI run |
+| Locked at N = 24, ten transistor cycles after a 0.2 T step | 1 | 1 | 1 | 1 | loop, CI run |
+| Error of the injected edge in the last transistor cycle (ps) | 3.58 | 2.44 | 1.72 | within 10 | loop, CI run |
+| Reference spur, transistors, no step (dBc) | −35.65 | −34.08 | −36.02 | at most −32 | loop, CI run |
+| Reference spur of the settling run (dBc) | −29.2 | −28.7 | −36.9 | printed only | loop, CI run |
+| Power of all analog blocks (mW) | 0.614 | 0.543 | 0.740 | at most 6.5 at tt | loop, CI run |
+| Ring, bias and buffer power at 6 GHz (mW) | 0.342, 0.058, 0.183 | 0.284, 0.043, 0.180 | 0.451, 0.081, 0.175 | | ring, CI run |
+| Static phase offset, worst of 20 mismatch seeds (ps) | 16.9 | 28.6 | 15.2 | at most 30 | offset, CI run |
+| Spur from the worst seed's offset (dBc) | −19.9 | −15.3 | −20.8 | at most −32 (stretch) | offset, CI run |
+| CPOUT excursion of the hold switch at the FAST current (mV) | | 48.6 at −40 °C | | at most 50 | filter, CI run |
+| Preset of VCTRL (µs) | | **0.496** at −40 °C, 0.241 at 125 °C | | at most 0.1 | filter, CI run |
+| Preset of C1 (µs) | | 0.795 at −40 °C, 0.513 at 125 °C | | at most 1.2 | filter, CI run |
+| Preset switch leakage while tracking (nA) | | | 0.115 at 125 °C | at most 0.2 | filter, CI run |
+| Standby draw of all analog blocks (mW) | | | 0.0039 at 125 °C | at most 0.15 | standby, CI run |
+| VCTRL droop in standby, over 10 µs (mV) | | | 0.142 at 125 °C | 1.5 planned | standby, CI run |
+| Ring frequency error 12 ns after PD falls (%), worst of −40 and 125 °C | 0.0041 | 0.0024 | 0.0117 | at most 0.06 | restart, CI run |
+| Bias draw while PD is high (µW), worst of −40 and 125 °C | 0.51 | 0.39 | 0.65 | at most 5 | restart, CI run |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their attempts in `doc/failures.md`. The loop bench fits β from the corrections of two detuned runs of the whole loop, and the ring bench from single injections into the free-running ring, both as the slope of the correction against the timing error on each side of the injector's zero. The two benches do not agree yet, and the loop fit is outside its range at tt (early) and ff (late).
 
 ![Lock transient at tt](doc/lock_transient.png)
 
-The plot was written by `girth/plots.py`, the generator that `make lock-typical` calls, from the sign-off run's loop bench at tt: the timing error of the injected edge against PREF after a phase step of 0.2 of the output period, in the settling run and in the cycles on transistors alone, the output count per reference cycle and the loop filter voltages.
+The plot was written by `girth/plots.py`, the generator that `make lock-typical` calls, from the loop bench at tt in the CI run of 7ba877f: the timing error of the injected edge against PREF after a phase step of 0.2 of the output period, in the settling run and in the cycles on transistors alone, the output count per reference cycle and the loop filter voltages.
 
 The sign-off report of a run is `build/signoff/girth/report.json`. The whole list of what is not met yet is `signoff/pending`, which CI prints.
 
@@ -69,7 +69,7 @@ The sign-off report of a run is `build/signoff/girth/report.json`. The whole lis
 | `ring` | bias, ring_osc and out_buffer with the real divider, counter and PFD on its taps, every run started from a supply ramp: every band at VCTRL = 0.20 and 0.45 V, 0.325 V for the bands that the search can pick, the bands and VCTRL for 4 and 6 GHz, then single injections from pulse_gen, driven from REF, at the 4 and 6 GHz points: pulse width as a fraction of the period, and beta on each side of the injector's zero |
 | `window` | tspc_div2 and counter driven by pulse sources with the ring's tap phases: NODE·WIN rises in every reference cycle at N = 16 (4 GHz) and N = 24 (6 GHz), with the margins of WIN against NODE |
 | `drift` | the ring deck at the corner's process with its own supply and temperature: the band chosen at 0.665 V and 125 °C and the VCTRL for 6.0 GHz at 0.735 V and −40 °C, then the other way round, and the pushing at the corner's own 6 GHz point |
-| `loop` | the ring preset for 6.0 GHz and an injection fit on the transistor loop, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner (balance by secant steps on the net charge through the hold switch over 12-cycle trials, to 1 mV, then a 0.2 T phase step and 48 cycles), the balance refined on the transistors by 12-cycle trials to 0.2 mV, and a transistor run started in the settling run's phase: the spur and power from at least eight settled cycles with no step, then ten cycles after the same step |
+| `loop` | the ring preset for 6.0 GHz and an injection fit on the transistor loop, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner (balance by secant steps on the net charge through the hold switch over 12-cycle trials, to 1 mV, then a 0.2 T phase step and 40 cycles, the last 32 judged for lock), the balance refined on the transistors by 12-cycle trials to 0.2 mV, and a transistor run started in the settling run's phase: the spur and power from at least eight settled cycles with no step, then ten cycles after the same step |
 | `offset` | pulse_gen, pfd, charge_pump and loop_filter with the bias at VCTRL = 0.20 and 0.45 V, nominal and over 20 fixed mismatch seeds: static offset, on-time difference and current mismatch of every seed, the worst offset and its spur, the transfer over one output period, and the pump currents |
 | `standby` | every analog block in standby at ff and 125 °C with the reference running, for 0.4 µs: the draw over the last 0.1 µs, and the VCTRL droop over the same stretch extrapolated to 10 µs |
 | `filter` | loop_filter with a held pump current source: the CPOUT excursion of the hold switch at the FAST current, the preset times of VCTRL and C1, and the leakage of every switch while tracking at ff and 125 °C |
@@ -92,7 +92,9 @@ make lock-typical   # the loop bench at tt, and its lock transient plot in doc/l
 make test           # netlists from the schematics, then the unit tests
 ```
 
-`.ci/run` installs what the project uses, builds every netlist, runs `make test`, then `signoff run signoff/girth.toml` whole, and prints `signoff/pending`.
+`.ci/run` installs what the project uses, builds every netlist, runs `make test`, then `signoff run signoff/girth.toml` whole, prints the wall and CPU time of every bench run, and prints `signoff/pending`.
+
+The clean-clone `.ci/run` of 7ba877f took 1414 s of wall time on 8 cores, 1409 s of it in the sign-off, and 177.9 min of CPU (177 min 8 s user, 45 s system), against aims of 30 min and 180 min. The CPU of each bench run, at tt, ss and ff: loop 1722, 1602 and 1588 s; ring 781, 767 and 807 s; offset 506, 453 and 636 s; drift 204, 132 and 184 s; window 144, 109 and 173 s; restart 75 to 92 s for each of its six runs; filter 77 to 83 s for each of its three; standby 76 s. The CPU margin is about 2 minutes, and the sign-off runs eight benches at once, so the loop bench runs at most two simulations at a time and the offset and drift benches one (see `doc/failures.md`, "Bench run time").
 
 ## Layout
 
