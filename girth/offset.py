@@ -39,9 +39,9 @@ WARM_UP_LAG = TOUT / 2
 # generator's small SLVT nodes and stops the run with "timestep too small" at ff. At 1e-17 C
 # the step control follows those edges, so the quiet part of each cycle can run longer steps.
 # With the replica stages in the pulse generator 10 ps stalls at ff within 0.4 ns of the start,
-# where the tap copy and PREF stages first switch, so ff runs at 5 ps. At tt and ss 10 ps
-# gives every seed's offset within 0.04 ps of a 5 ps run in 35% less CPU, but one tt deck of
-# 40 stalled at 0.43 ns, so a deck that stalls runs again at 5 ps.
+# where the tap copy and PREF stages first switch, so ff runs at 5 ps. At 10 ps every seed's
+# offset stayed within 0.04 ps of a 5 ps run (ss) and a seed's deck took 29% less CPU (tt),
+# but four tt decks of 62 stalled at 0.38 to 0.43 ns, so a deck that stalls runs again at 5 ps.
 MAX_STEP = 5e-12
 CHAIN_STEPS = {"tt": 10e-12, "ss": 10e-12, "ff": 5e-12}
 CHARGE_TOLERANCE = 1e-17
