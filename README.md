@@ -94,7 +94,7 @@ make test           # netlists from the schematics, then the unit tests
 
 `.ci/run` installs what the project uses, builds every netlist, runs `make test`, then `signoff run signoff/girth.toml` whole, prints the wall and CPU time of every bench run, and prints `signoff/pending`.
 
-The clean-clone `.ci/run` of 7ba877f took 1414 s of wall time on 8 cores, 1409 s of it in the sign-off, and 177.9 min of CPU (177 min 8 s user, 45 s system), against aims of 30 min and 180 min. The CPU of each bench run, at tt, ss and ff: loop 1722, 1602 and 1588 s; ring 781, 767 and 807 s; offset 506, 453 and 636 s; drift 204, 132 and 184 s; window 144, 109 and 173 s; restart 75 to 92 s for each of its six runs; filter 77 to 83 s for each of its three; standby 76 s. A second clean-clone run, of 39e1ea1, whose code is the same, took 1510 s of wall time and 196.0 min of CPU (195 min 7 s user, 50 s system), with every bench about 10% slower than in the first (loop 1940, 1793 and 1786 s; ring 891, 866 and 905 s). The machine's speed moves the CPU time by that much, so the 180 min aim is not met with margin, and it stays open in `signoff/pending` as `ci_time`. The sign-off runs eight benches at once, so the loop bench runs at most two simulations at a time and the offset and drift benches one (see `doc/failures.md`, "Bench run time").
+The clean-clone `.ci/run` of 7ba877f took 1414 s of wall time on 8 cores, 1409 s of it in the sign-off, and 177.9 min of CPU (177 min 8 s user, 45 s system), against aims of 30 min and 180 min. The CPU of each bench run, at tt, ss and ff: loop 1722, 1602 and 1588 s; ring 781, 767 and 807 s; offset 506, 453 and 636 s; drift 204, 132 and 184 s; window 144, 109 and 173 s; restart 75 to 92 s for each of its six runs; filter 77 to 83 s for each of its three; standby 76 s. A second clean-clone run, of 39e1ea1, whose code is the same, took 1510 s of wall time and 196.0 min of CPU (195 min 7 s user, 50 s system), with every bench about 10% slower than in the first (loop 1940, 1793 and 1786 s; ring 891, 866 and 905 s). A third, of a795a02, took 1578 s and 197.6 min. The machine's speed moves the CPU time by that much, and two of the three runs are over, so the 180 min aim is not met, and it stays open in `signoff/pending` as `ci_time`. The sign-off runs eight benches at once, so the loop bench runs at most two simulations at a time and the offset and drift benches one (see `doc/failures.md`, "Bench run time").
 
 ## Layout
 

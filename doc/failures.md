@@ -141,7 +141,7 @@ All runs below are plain ngspice decks on the schematic transistors of the ring,
 - **Ring bench band sweep at 3 and 2.5 ps.** At 3 ps, with each frequency brought to the 2 ps step by the trapezoidal rule's warp, the ring bench took 669 and 679 s of CPU at tt and ss against 920 and 896 s (signoff sim, uncommitted copy of 58ef20d), with every band within 0.02% of the 2 ps sweep. At ff, 0.735 V and −40 °C, band 20 stopped at 1.08 ns with "timestep too small, trouble with node vctrl", and band 18 read 3.43 GHz at the bottom of the window against 5.47 GHz; at 2.5 ps band 18 read 5.445 GHz. The waveform of band 18 was right at every step: ngspice's `meas ... rise=1 td=2n` returned 1.676 ns for a rise at 2.003 ns, when that rise fell within one step after td (scratch deck, ff, band 18, 3 ps; at 2 ps it returned 2.002 ns). Every band frequency is now timed over two periods from the second rise after the settling point, and the sweep runs at 2.5 ps, since 3 ps stops at ff. Timing three periods from the second rise needed a period more in each stretch, and at 2.5 ps the bench then took 841, 815 and 845 s of CPU, no less than at 2 ps (signoff sim, uncommitted).
 - **Drift bench at 3 ps.** The drift bench's runs take 3 ps steps with the same warp correction as the loop bench's band search. At tt the bench took 181 s of CPU against 261 s at 2 ps; the margin moved from 85.6 to 85.1 mV at tt, 99.7 to 100.1 at ss and 91.4 to 91.1 at ff, and the pushing from 0.78 to 0.59, 11.07 to 11.03 and 3.94 to 4.14 %/V (signoff sim, uncommitted copy of 58ef20d). Kept.
 - **Restart bench length.** The settled frequency is now taken from 20 ns after PD falls instead of 30 ns, and the run ends at 36 ns instead of 46 ns. At tt the bench took 84 and 77 s of CPU at −40 and 125 °C, with errors of 0.0022 and 0.0041% (signoff sim, uncommitted copy of 58ef20d). Kept. Ending the run at 32 ns stopped every one of the six runs at 32 ns with "timestep too small, trouble with node vpref#branch", a stop time that falls on the 2 ps step grid, so the run ends at 36 ns.
-- **Sign-off CPU time after the first cuts.** With the drift bench at 3 ps, the restart run 10 ns shorter, two simulations at a time in the loop bench and one in the offset and drift benches, and the offset bench at 10 ps at tt and ss, a whole sign-off run took 1394 s of wall time and 179.4 min of CPU against 180 (signoff run, uncommitted copy of 58ef20d). The loop bench took 1742, 1644 and 1607 s, the ring bench 813, 793 and 835 s and the offset bench 508, 440 and 628 s. So the settling run's lock window now follows the step by 8 cycles instead of 16 (40 cycles after the step, 32 ns less), where its error is already within 2.5 ps of its final value at every corner (−2.5 ps at ss), and the ring bench's band sweep runs at 2.5 ps over two periods. The clean-clone `.ci/run` of 7ba877f then took 177.9 min of CPU and 1414 s of wall time, and a second one of 39e1ea1, with the same code, 196.0 min and 1510 s, every bench about 10% slower. The CPU time moves with the machine's speed by more than the margin, so `ci_time` stays open.
+- **Sign-off CPU time after the first cuts.** With the drift bench at 3 ps, the restart run 10 ns shorter, two simulations at a time in the loop bench and one in the offset and drift benches, and the offset bench at 10 ps at tt and ss, a whole sign-off run took 1394 s of wall time and 179.4 min of CPU against 180 (signoff run, uncommitted copy of 58ef20d). The loop bench took 1742, 1644 and 1607 s, the ring bench 813, 793 and 835 s and the offset bench 508, 440 and 628 s. So the settling run's lock window now follows the step by 8 cycles instead of 16 (40 cycles after the step, 32 ns less), where its error is already within 2.5 ps of its final value at every corner (−2.5 ps at ss), and the ring bench's band sweep runs at 2.5 ps over two periods. The clean-clone `.ci/run` of 7ba877f then took 177.9 min of CPU and 1414 s of wall time, and two more with the same code, of 39e1ea1 and a795a02, 196.0 and 197.6 min and 1510 and 1578 s, every bench about 10% slower. The CPU time moves with the machine's speed by more than the margin, so `ci_time` stays open.
 - **Window bench at a longer step.** With the maximum step at a thirtieth of the ring period instead of a fiftieth the window bench took 165, 133 and 185 s of CPU at tt, ss and ff against 137, 112 and 162 s, with the same margins (signoff sim), so it stays at a fiftieth.
 - **Offset bench at 10 ps.** A chain deck of one seed took 5.6 s of CPU at 10 ps against 7.9 s at 5 ps (tt, alone), while the transfer run over 30 cycles took 74 s either way. With 10 ps at tt and ss and a 5 ps rerun of any deck that stalls, four tt decks of 62 stalled at 0.38 to 0.43 ns and ran again, and the worst offsets stayed at 16.90, 28.61 and 15.16 ps (signoff sim, uncommitted copy of 58ef20d). ff stays at 5 ps.
 - **Simulations running side by side.** Sixteen copies of a 9.5 ns loop deck on the eight cores took 41 s of CPU each, eight copies 31 s and one alone 28.5 s. The sign-off runs eight benches at once, and the loop bench ran up to three simulations and the offset and drift benches two each, so up to sixteen ran at once. The loop bench alone at tt with one simulation at a time took 1771 s of CPU against 1836 s in CI. The loop bench now runs two at a time, and the offset and drift benches one.
