@@ -676,7 +676,6 @@ class Chain:
     def run(self, name, level, shifts, offsets, on_times=True):
         text = chain_deck(self.corner, self.netlist, level, shifts, offsets, step=self.step,
                           tap_fins=self.tap_fins)
-        key = name
         try:
             folder, _ = spice.run_deck(self.corner.folder, name, text)
         except spice.StepError:
@@ -687,9 +686,9 @@ class Chain:
             self.reruns.append(name)
             text = chain_deck(self.corner, self.netlist, level, shifts, offsets,
                               step=MAX_STEP, tap_fins=self.tap_fins)
-            name = f"{name}_{MAX_STEP * 1e12:.0f}ps"
-            folder, _ = spice.run_deck(self.corner.folder, name, text)
-        self.folders[key] = folder
+            folder, _ = spice.run_deck(self.corner.folder, f"{name}_{MAX_STEP * 1e12:.0f}ps",
+                                       text)
+        self.folders[name] = folder
         waves = measure.read_wrdata(folder / "waves.dat", CHAIN_PROBES)
         return cycle_figures(waves, self.corner.vdd, reference_rises(len(shifts) + 1)[1:],
                              on_times)
