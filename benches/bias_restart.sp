@@ -82,9 +82,11 @@ Cw_dn dn 0 {1f*cscale*wirescale}
 
 .control
 set noaskquit
-tran 2p 36n 0 2p uic
+* The run ends 16 ns after PD falls. Its stop time is 1 ps off the 2 ps step grid, because at
+* 32 ns, on the grid, every run stalled on the sliver left before the stop time.
+tran 2p 26.101n 0 2p uic
 let tlast = time[length(time) - 1]
-if tlast < 35.9e-9
+if tlast < 26.1e-9
   echo "restart bench: transient stopped at $&tlast"
   quit 1
 end

@@ -9,10 +9,13 @@ from girth import measure
 
 # RESTART TIMING
 # The ring frequency is checked three reference cycles after PD falls and compared with the
-# frequency it settles to, which is taken from 20 ns after the fall to the end of the run. The
-# ring is within 0.011% of that frequency 12 ns after the fall at every corner.
+# frequency it settles to, fitted to every NODE rise from the check to the end of the run, which
+# leaves at least SPAN of rises. Fits over 3 ns stretches from 7 to 26 ns after the fall stay
+# within 0.003% of a fit over 12 to 26 ns at every corner, and the fit over 12 to 16 ns within
+# 0.001%, so the run ends 16 ns after the fall.
 CHECK = 12e-9
-FINAL = 20e-9
+FINAL = 12e-9
+SPAN = 3e-9
 PERIODS = 4
 SETTLE = 5e-9
 MARGIN = 0.5e-9
@@ -30,8 +33,9 @@ def release_time(time, pd, supply):
     return float(falls[0])
 
 
-def restart_error_pct(time, node, supply, release, check=CHECK, final=FINAL, periods=PERIODS):
-    """Signed frequency error (%) of the ring check after release, against its final frequency.
+def restart_error_pct(time, node, supply, release, check=CHECK, final=FINAL, periods=PERIODS,
+                      span=SPAN):
+    """Signed frequency error (%) of the ring check after release, against its settled frequency.
 
     The error is taken over the last whole periods that end at or before release + check, so
     a ring that is still settling is never judged on the later, better cycles.
@@ -44,12 +48,24 @@ def restart_error_pct(time, node, supply, release, check=CHECK, final=FINAL, per
             f"at least {periods + 1} needed")
     early = early[-(periods + 1):]
     late = edges[edges >= release + final]
-    if late.size < periods + 1:
+    if late.size < 2 or late[-1] - late[0] < span:
         raise measure.MeasureError(
-            f"{late.size} NODE rises from {final:.3e} s after PD falls, at least {periods + 1} needed")
+            f"NODE rises from {final:.3e} s after PD falls span less than {span:.3e} s")
     early_frequency = periods / (early[-1] - early[0])
-    final_frequency = (late.size - 1) / (late[-1] - late[0])
+    final_frequency = settled_frequency(late)
     return 100.0 * (early_frequency / final_frequency - 1.0), final_frequency
+
+
+def settled_frequency(edges):
+    """Frequency (Hz) of a least-squares line through the rise times against their count.
+
+    Unlike the span from the first rise to the last, the fit is not thrown by the interpolation
+    error of the two end rises on the fixed step grid.
+    """
+    period = np.polyfit(np.arange(edges.size, dtype=float), edges, 1)[0]
+    if not period > 0:
+        raise measure.MeasureError(f"NODE rises give a period of {period:.3e} s")
+    return 1.0 / period
 
 
 def power_down_draw(time, current, supply, release, settle=SETTLE, margin=MARGIN):

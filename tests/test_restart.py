@@ -28,7 +28,7 @@ def power_down(time, release=RELEASE):
     return np.where(time < release, SUPPLY, 0.0) * np.clip((time - 0.1e-9) / 0.1e-9 + 1, 0, 1)
 
 
-TIME = np.linspace(0, 36e-9, 72001)
+TIME = np.linspace(0, 26.1e-9, 52201)
 
 
 # RELEASE EDGE
@@ -62,14 +62,14 @@ def test_settled_ring_has_no_error():
 
 @pytest.mark.parametrize("offset", [+0.01, -0.004])
 def test_unsettled_ring_error_and_sign(offset):
-    node = ring(TIME, early=FINAL * (1 + offset), settled_after=15e-9)
+    node = ring(TIME, early=FINAL * (1 + offset), settled_after=12e-9)
     error, final = restart.restart_error_pct(TIME, node, SUPPLY, RELEASE)
     assert error == pytest.approx(100 * offset, rel=0.02)
     assert final == pytest.approx(FINAL, rel=1e-5)
 
 
 def test_error_is_taken_before_the_check_time():
-    late = ring(TIME, early=FINAL * 1.01, settled_after=12.5e-9)
+    late = ring(TIME, early=FINAL * 1.01, settled_after=12e-9)
     early = ring(TIME, early=FINAL * 1.01, settled_after=11e-9)
     assert restart.restart_error_pct(TIME, late, SUPPLY, RELEASE)[0] == pytest.approx(1.0, rel=0.02)
     assert restart.restart_error_pct(TIME, early, SUPPLY, RELEASE)[0] == pytest.approx(0.0, abs=2e-3)
@@ -82,9 +82,30 @@ def test_stopped_ring_fails():
 
 
 def test_short_run_fails():
-    time = TIME[TIME < 25e-9]
+    time = TIME[TIME < 24.5e-9]
     with pytest.raises(MeasureError):
         restart.restart_error_pct(time, ring(time), SUPPLY, RELEASE)
+
+
+# SETTLED FREQUENCY
+
+def test_settled_frequency_of_even_rises():
+    edges = 1e-9 + np.arange(30) / FINAL
+    assert restart.settled_frequency(edges) == pytest.approx(FINAL, rel=1e-9)
+
+
+def test_settled_frequency_is_not_thrown_by_the_end_rises():
+    edges = 1e-9 + np.arange(25) / FINAL
+    edges[0] += 20e-15
+    edges[-1] -= 20e-15
+    span = (edges.size - 1) / (edges[-1] - edges[0])
+    assert span / FINAL - 1 > 9e-6
+    assert restart.settled_frequency(edges) / FINAL - 1 == pytest.approx(0, abs=4e-6)
+
+
+def test_settled_frequency_rejects_falling_times():
+    with pytest.raises(MeasureError):
+        restart.settled_frequency(1e-9 - np.arange(10) / FINAL)
 
 
 # DRAW WHILE POWERED DOWN
@@ -109,7 +130,7 @@ def write_waves(path, node, pd, current):
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    node = ring(TIME, early=FINAL * 0.995, settled_after=15e-9)
+    node = ring(TIME, early=FINAL * 0.995, settled_after=12e-9)
     current = np.where(TIME < RELEASE, -3e-6, -40e-6)
     write_waves(tmp_path / restart.DATA, node, power_down(TIME), current)
     assert restart.main(tmp_path, SUPPLY) == 0
