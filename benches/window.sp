@@ -80,8 +80,10 @@ CNSEL2 NSEL2 VSS {1f*cscale*wirescale}
 compose case_freq values 4e9 6e9
 compose case_ratio values 16 24
 let cases = length(case_freq)
+* The taps are ideal and strictly periodic, so every reference cycle after the first repeats the
+* one before. The WIN margins of four cycles agreed to 0.0001 T at tt, so two are judged.
 let settle = 1
-let windows = 4
+let windows = 2
 
 let rises_min_16 = 1e3
 let rises_max_16 = -1
