@@ -251,9 +251,15 @@ class Ring:
 # SEARCHES
 
 def calibrate_and_check(ring, calibration, check):
-    """Band chosen at one supply and temperature, VCTRL for the target at the other."""
+    """Band chosen at one supply and temperature, VCTRL for the target at the other.
+
+    Only the window end on the target's side of mid-window is run, because the interpolation
+    never reaches past the pair of points on either side of the target.
+    """
     band, _ = choose_band(lambda trial: ring.frequency(trial, MIDDLE, *calibration))
-    points = {v: ring.frequency(band, v, *check) for v in (WINDOW[0], MIDDLE, WINDOW[1])}
+    points = {MIDDLE: ring.frequency(band, MIDDLE, *check)}
+    end = WINDOW[1] if points[MIDDLE] < TARGET else WINDOW[0]
+    points[end] = ring.frequency(band, end, *check)
     estimate = vctrl_for(points.items())
     refine = min(max(estimate, WINDOW[0] - 0.1), WINDOW[1] + 0.1)
     if all(abs(refine - v) > 2e-3 for v in points):

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from girth.drift import choose_band, margin_mv, pushing_pct_per_v, ring_frequency, vctrl_for
+from girth.drift import (calibrate_and_check, choose_band, margin_mv, pushing_pct_per_v,
+                         ring_frequency, vctrl_for)
 from girth.measure import MeasureError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -121,6 +122,34 @@ def test_vctrl_for_rejects_falling_or_short():
         vctrl_for([(0.2, 6.5e9)])
     with pytest.raises(MeasureError):
         vctrl_for([(0.2, 5.5e9), (0.45, math.inf)])
+
+
+# SEARCH AT TWO CONDITIONS
+
+class Model:
+    """Ring frequencies that rise with band and VCTRL and bend over the window."""
+
+    def __init__(self, scale):
+        self.scale = scale
+        self.runs = []
+
+    def frequency(self, band, vctrl, supply, temp):
+        self.runs.append((band, vctrl, supply, temp))
+        return self.scale[(supply, temp)] * table()[band] * (1 + 1.2 * vctrl - 0.9 * vctrl ** 2)
+
+
+@pytest.mark.parametrize("check_scale, end", [(0.985, 0.45), (1.03, 0.2)])
+def test_calibrate_and_check_runs_the_end_on_the_target_side(check_scale, end):
+    calibration, check = (0.665, 125.0), (0.735, -40.0)
+    model = Model({calibration: 1.0, check: check_scale})
+    band, vctrl = calibrate_and_check(model, calibration, check)
+    checked = [v for b, v, *condition in model.runs if tuple(condition) == check]
+    other = 0.2 if end == 0.45 else 0.45
+    assert band == 11
+    assert len(checked) == 3 and checked[:2] == [0.325, end] and other not in checked
+    everywhere = [(v, model.frequency(band, v, *check)) for v in (0.2, 0.325, 0.45, checked[2])]
+    assert vctrl == vctrl_for(everywhere)
+    assert model.frequency(band, vctrl, *check) == pytest.approx(6.0e9, rel=5e-4)
 
 
 # MARGIN AND PUSHING
