@@ -112,7 +112,9 @@ save all @n.xhold_low.nhold[ideff] @n.xhold_high.nhold[ideff]
 save @n.xtrack_top.npreset_vctrl[iseff] @n.xtrack_top.npreset_c1[iseff]
 save @n.xtrack_bottom.npreset_vctrl[iseff] @n.xtrack_bottom.npreset_c1[iseff]
 save @n.xstandby.npreset_vctrl[iseff] @n.xstandby.npreset_c1[iseff]
-tran 1n 3u 0 100p uic
+* Every figure settles over tens to hundreds of nanoseconds, and a 1 ns maximum step gives the
+* preset times within 0.04 ns, and every other figure within 0.03%, of a 100 ps step at ss and ff.
+tran 1n 3u 0 1n uic
 rusage time
 let stop = time[length(time) - 1]
 if stop < 2.99u
