@@ -66,8 +66,11 @@ XICP1 nsel1_level icp1 vdd_logic 0 logic_driver
 XICP2 nsel2_level icp2 vdd_logic 0 logic_driver
 
 * REFERENCE
-* The reference keeps running in standby, because the logic runs on it.
-VREF ref_level 0 pulse(0 {vdd} {tref/2} {tedge} {tedge} {tref/2-tedge} {tref})
+* The reference keeps running in standby, because the logic runs on it. It starts 18 ns before
+* the last 0.1 us that the figures are taken from, because each of its edges costs about 65 time
+* points. Run from the start, it gave the same draw and droop to five digits.
+.param tstart=282n
+VREF ref_level 0 pulse(0 {vdd} {tstart} {tedge} {tedge} {tref/2-tedge} {tref})
 XREF ref_level ref vdd_logic 0 logic_driver
 
 * CORE AND ITS LOADS
