@@ -13,6 +13,8 @@ FATAL = re.compile(
     r"simulation interrupted|no such vector|cannot open|doAnalyses)",
     re.IGNORECASE | re.MULTILINE,
 )
+# and these, word for word, when a deck's own stop command pauses it
+PAUSE = {"doAnalyses: pause requested", "run simulation interrupted"}
 
 
 class SimulationError(RuntimeError):
@@ -57,8 +59,11 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def run_deck(folder, name, text):
-    """Run one deck in its own folder and return the log; fail on any sign of a short run."""
+def run_deck(folder, name, text, pauses=False):
+    """Run one deck in its own folder and return the log; fail on any sign of a short run.
+
+    A deck that pauses itself with a stop command may print the pause lines.
+    """
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
@@ -73,7 +78,9 @@ def run_deck(folder, name, text):
         raise StepError(f"{name}: timestep too small, see {folder}/{name}.log")
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {folder}/{name}.log")
-    bad = [line for line in log.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
+    allowed = PAUSE if pauses else set()
+    bad = [line for line in log.splitlines()
+           if FATAL.search(line) and "warning" not in line.lower() and line.strip() not in allowed]
     if bad:
         raise SimulationError(f"{name}: {bad[0].strip()} (see {folder}/{name}.log)")
     if "DONE" not in log:
