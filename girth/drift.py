@@ -173,7 +173,7 @@ xpulse1 pulse_source pulse_inverted vdda 0 drift_inverter nn=2 np=3
 xpulse2 pulse_inverted pulse vdda 0 drift_inverter nn=4 np=6
 
 * RING, BIAS AND BUFFER
-xbias vctrl pd fast icp0 icp1 icp2 vbn vbp iref vpre vddb 0 bias
+xbias vctrl pd fast icp0 icp1 icp2 vbn vbp vbnr vbpr iref vpre vddb 0 bias
 xring vbn vbp band0 band1 band2 band3 band4 pulse en node clk vddr 0 ring_osc
 xbuffer clk en out vddo 0 out_buffer
 Niref iref iref iref_switch 0 nmos_rvt l=80n nfin=12
@@ -209,8 +209,8 @@ echo DONE
 
 
 def wires():
-    nets = ["vctrl", "vbn", "vbp", "iref", "vpre", "pulse", "en", "node", "clk", "out", "half",
-            "half_b", "win", "divclk", "up", "up_b", "dn", "dn_b"]
+    nets = ["vctrl", "vbn", "vbp", "vbnr", "vbpr", "iref", "vpre", "pulse", "en", "node", "clk",
+            "out", "half", "half_b", "win", "divclk", "up", "up_b", "dn", "dn_b"]
     return "\n".join(f"cwire_{net} {net} 0 {{1f*cscale*wirescale}}" for net in nets)
 
 

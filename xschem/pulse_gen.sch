@@ -13,8 +13,8 @@ T {BAND INVERTERS} 20 1300 0 0 0.4 0.4 {}
 C {ipin.sym} -820 0 0 0 {name=p1 lab=REF}
 C {ipin.sym} 560 1250 0 0 {name=p2 lab=EN}
 C {ipin.sym} 1800 -300 0 0 {name=p3 lab=INJ}
-C {ipin.sym} -820 -400 0 0 {name=p4 lab=VBN}
-C {ipin.sym} -820 -360 0 0 {name=p5 lab=VBP}
+C {ipin.sym} -820 -400 0 0 {name=p4 lab=VBNR}
+C {ipin.sym} -820 -360 0 0 {name=p5 lab=VBPR}
 C {ipin.sym} 20 1400 0 0 {name=p6 lab=BAND0}
 C {ipin.sym} 220 1400 0 0 {name=p7 lab=BAND1}
 C {ipin.sym} 420 1400 0 0 {name=p8 lab=BAND2}
@@ -59,7 +59,7 @@ T {4 fins into the lead replica's 100 fins: REFI rises in 25 ps at tt, about a r
 C {asap7/pfet.sym} -200 -200 2 1 {name=Nah model=pmos_slvt l=40n nfin=96}
 C {lab_pin.sym} -180 -230 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} -180 -200 0 1 {name=l12 lab=VDD}
-C {lab_pin.sym} -220 -200 0 0 {name=l13 lab=VBP}
+C {lab_pin.sym} -220 -200 0 0 {name=l13 lab=VBPR}
 N -180 -170 -180 -130 {}
 C {asap7/pfet.sym} -200 -100 2 1 {name=Nap model=pmos_slvt l=40n nfin=48}
 C {lab_pin.sym} -180 -100 0 1 {name=l14 lab=VDD}
@@ -75,7 +75,7 @@ N -180 230 -180 270 {}
 C {asap7/nfet.sym} -200 300 0 0 {name=Naf model=nmos_rvt l=40n nfin=64}
 C {lab_pin.sym} -180 300 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -180 330 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} -220 300 0 0 {name=l20 lab=VBN}
+C {lab_pin.sym} -220 300 0 0 {name=l20 lab=VBNR}
 N -220 -100 -220 0 {lab=REFI}
 N -220 0 -220 100 {lab=REFI}
 N -180 0 0 0 {lab=RA}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 0 0 3 1 {name=l21 lab=RA}
 T {One ring stage scaled for a pulse of 0.15 T: starving devices 180 and 120 fins} -480 360 0 0 0.2 0.2 {}
 T {(0.94 of the ring's), inverter pair 60/40 (0.63), bank copy at 0.75. The pulse} -480 380 0 0 0.2 0.2 {}
 T {is 0.134 to 0.154 T over bands 0 to 31 at tt. RA falls like node A: 30.0 ps} -480 400 0 0 0.2 0.2 {}
-T {against 31.3 ps at 6 GHz, tt. l=60n as the ring, so the delay tracks VBN, VBP.} -480 420 0 0 0.2 0.2 {}
+T {against 31.3 ps at 6 GHz, tt. l=40n as the ring, so the delay tracks VBNR, VBPR.} -480 420 0 0 0.2 0.2 {}
 
 N 0 0 0 450 {lab=RA}
 N 0 450 50 450 {lab=RA}
@@ -162,7 +162,7 @@ N 0 0 980 0 {lab=RA}
 C {asap7/pfet.sym} 1000 -200 2 1 {name=Nbh model=pmos_slvt l=40n nfin=144}
 C {lab_pin.sym} 1020 -230 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 1020 -200 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 980 -200 0 0 {name=l44 lab=VBP}
+C {lab_pin.sym} 980 -200 0 0 {name=l44 lab=VBPR}
 N 1020 -170 1020 -130 {}
 C {asap7/pfet.sym} 1000 -100 2 1 {name=Nbp model=pmos_slvt l=40n nfin=72}
 C {lab_pin.sym} 1020 -100 0 1 {name=l45 lab=VDD}
@@ -178,7 +178,7 @@ N 1020 230 1020 270 {}
 C {asap7/nfet.sym} 1000 300 0 0 {name=Nbf model=nmos_rvt l=40n nfin=96}
 C {lab_pin.sym} 1020 300 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1020 330 0 1 {name=l50 lab=VSS}
-C {lab_pin.sym} 980 300 0 0 {name=l51 lab=VBN}
+C {lab_pin.sym} 980 300 0 0 {name=l51 lab=VBNR}
 N 980 -100 980 0 {lab=RA}
 N 980 0 980 100 {lab=RA}
 N 1020 0 1200 0 {lab=RW}
