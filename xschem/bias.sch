@@ -466,7 +466,7 @@ C {lab_pin.sym} 1300 -770 0 1 {name=l157 lab=VSS}
 N 1300 -820 1340 -820 {lab=VBNR}
 N 1340 -820 1420 -820 {lab=VBNR}
 N 1340 -820 1340 -800 {lab=VBNR}
-C {capa.sym} 1340 -770 0 0 {name=C2 value="\{100f*cscale\}"}
+C {capa.sym} 1340 -770 0 0 {name=C2 value="\{50f*cscale\}"}
 C {lab_pin.sym} 1340 -740 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 1380 -820 3 1 {name=l158 lab=VBNR}
 N 1420 -820 1420 -770 {lab=VBNR}
@@ -489,11 +489,11 @@ C {lab_pin.sym} 1580 -900 0 1 {name=l165 lab=VDD}
 N 1580 -850 1620 -850 {lab=VBPR}
 N 1620 -850 1660 -850 {lab=VBPR}
 N 1620 -850 1620 -830 {lab=VBPR}
-C {capa.sym} 1620 -800 0 0 {name=C3 value="\{100f*cscale\}"}
+C {capa.sym} 1620 -800 0 0 {name=C3 value="\{50f*cscale\}"}
 C {lab_pin.sym} 1620 -770 0 0 {name=l168 lab=VSS}
 C {lab_pin.sym} 1660 -850 0 1 {name=l166 lab=VBPR}
-T {The replica stages switch on both REF edges. On VBN and VBP they moved the ring's period by 12.6 ps within a reference cycle (tt, INJ low), so they get lines of their own, copied from VBP itself so that the fixed share of the ring current is in them too} 1100 -1180 0 0 0.15 0.15 {}
-T {N64 and N65 30 fins, twice N16 and N21: VBNR sits at VBN. At the ring's density (15 fins) and with no capacitor the replica's own kick on its lines narrowed the pulse from 0.155 to 0.122 T (tt, 6 GHz)} 1100 -680 0 0 0.15 0.15 {}
-T {N66 and N67 30 fins: the same current into a copy of N15, so VBPR sits 1.8, 4.0 and 1.4 mV below VBP (tt, ss, ff) from the drain voltages of N16 and N66} 1100 -660 0 0 0.15 0.15 {}
-T {C2 and C3 100 fF: the lines hold within 4 to 7 mV at the REF edges and the pulse is 0.158, 0.125 and 0.144 T (tt, ss, ff, 6 GHz). They settle by the first REF edge 2.4 ns after the supply ramp at tt and ff; 1 pF was still at 0.17 V after 10 ns} 1100 -640 0 0 0.15 0.15 {}
-T {N68 and N69 two fins: clamps like N22 and N14, so the legs draw nothing while PD is high} 1100 -620 0 0 0.15 0.15 {}
+T {The replica stages switch on both REF edges. On VBN and VBP they moved the ring's period by 12.6 ps within a reference cycle (tt, INJ low), so they get lines of their own, copied from VBP itself so that the fixed share of the ring current is in them too} 1740 -990 0 0 0.15 0.15 {}
+T {N64 and N65 30 fins, twice N16 and N21: VBNR sits at VBN. At the ring's density (15 fins) and with no capacitor the replica's own kick on its lines narrowed the pulse from 0.155 to 0.122 T (tt, 6 GHz)} 1740 -960 0 0 0.15 0.15 {}
+T {N66 and N67 30 fins: the same current into a copy of N15, so VBPR sits 1.8, 4.0 and 1.4 mV below VBP (tt, ss, ff) from the drain voltages of N16 and N66} 1740 -940 0 0 0.15 0.15 {}
+T {C2 and C3 50 fF: the lines hold within 5 to 8 mV at the REF edges and settle by the first REF edge 2.4 ns after the supply ramp at tt and ss. With 100 fF the pulse at ss was still 52% wide there, and 1 pF left VBNR at 0.17 V after 10 ns} 1740 -920 0 0 0.15 0.15 {}
+T {N68 and N69 two fins: clamps like N22 and N14, so the legs draw nothing while PD is high} 1740 -900 0 0 0.15 0.15 {}

@@ -24,6 +24,7 @@ C {opin.sym} 2320 -600 0 0 {name=p11 lab=PULSE}
 C {opin.sym} 1120 1000 0 0 {name=p12 lab=PREF}
 C {iopin.sym} -820 -480 0 1 {name=p13 lab=VDD}
 C {iopin.sym} -820 -440 0 1 {name=p14 lab=VSS}
+T {VBNR and VBPR are the bias cell's replica lines. The replica stages switch on both REF edges, and on the ring's VBN and VBP they moved its period by 12.6 ps within a reference cycle (tt, INJ low)} -820 -560 0 0 0.2 0.2 {}
 
 N -820 0 -720 0 {lab=REF}
 C {asap7/pfet.sym} -700 -60 2 1 {name=N1p model=pmos_slvt l=20n nfin=8}
@@ -159,7 +160,7 @@ T {Switches 2, 3, 6, 12 and 24 fins: the ring's on-resistance times capacitance 
 T {Plate resistors as in the ring, so a switched-off plate sits at VDD} 100 680 0 0 0.2 0.2 {}
 
 N 0 0 980 0 {lab=RA}
-C {asap7/pfet.sym} 1000 -200 2 1 {name=Nbh model=pmos_slvt l=40n nfin=144}
+C {asap7/pfet.sym} 1000 -200 2 1 {name=Nbh model=pmos_slvt l=40n nfin=134}
 C {lab_pin.sym} 1020 -230 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 1020 -200 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 980 -200 0 0 {name=l44 lab=VBPR}
@@ -175,7 +176,7 @@ C {asap7/nfet.sym} 1000 200 0 0 {name=Nbs model=nmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 1020 200 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 980 200 0 0 {name=l48 lab=VDD}
 N 1020 230 1020 270 {}
-C {asap7/nfet.sym} 1000 300 0 0 {name=Nbf model=nmos_rvt l=40n nfin=96}
+C {asap7/nfet.sym} 1000 300 0 0 {name=Nbf model=nmos_rvt l=40n nfin=89}
 C {lab_pin.sym} 1020 300 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1020 330 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 980 300 0 0 {name=l51 lab=VBNR}
@@ -184,7 +185,8 @@ N 980 0 980 100 {lab=RA}
 N 1020 0 1200 0 {lab=RW}
 C {lab_pin.sym} 1200 0 3 1 {name=l52 lab=RW}
 T {Same stage as the lead replica, driven by RA so that its input edge is a ring edge.} 720 360 0 0 0.2 0.2 {}
-T {RW rises 0.16 T after RA falls. Pulse 0.153 T at tt, 0.151 at ss, 0.140 at ff, 6 GHz.} 720 380 0 0 0.2 0.2 {}
+T {RW rises 0.16 T after RA falls. Starving devices 134 and 89 fins, 0.93 of the lead's scale:} 720 380 0 0 0.2 0.2 {}
+T {on lines of its own the pulse was 0.151 T at tt and 0.120 at ss, 6 GHz, against 0.155 and 0.133 on the ring's.} 720 400 0 0 0.2 0.2 {}
 
 N 1200 0 1380 0 {lab=RW}
 C {asap7/pfet.sym} 1400 -60 2 1 {name=Nlp model=pmos_slvt l=40n nfin=8}
