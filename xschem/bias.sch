@@ -267,7 +267,7 @@ T {N16 and N21 15 fins: the same current into the footer diode, 1/8.5 of a ring 
 T {N17 4, N23 4 and N24 64 fins with R4 6.8k: a PTAT beta multiplier fed from VBP, about 40% of the ring current; the ring at a frozen band moves 3.2% (tt), 2.2% (ss) and 3.5% (ff) over -40 to 125 C} 1080 100 0 0 0.15 0.15 {}
 T {N18 one RVT fin at l=300n with its gate at PDB: the supply-tracking share; the ring pushes -89, -55 and -115 %/V at a fixed current (tt, ss, ff) and +0.9, +11 and +3.8 %/V with it} 1080 120 0 0 0.15 0.15 {}
 T {N19 16 SLVT fins with R3 46k: the VCTRL converter, fine range 17 to 22% over 0.20 to 0.45 V} 1080 140 0 0 0.15 0.15 {}
-T {N14, N22, N26, N52, N63 and the switches below R1, R3, R4 and R6 open every branch while PD is high: the bias draws 18 nA at tt -40 C and 0.87 uA at ff 125 C} 1080 160 0 0 0.15 0.15 {}
+T {N14, N22, N26, N52, N63 and the switches below R1, R3, R4 and R6 open every branch while PD is high, with N68 and N69 on the replica lines: the bias draws 19 nA at tt -40 C and 1.31 uA at ff 125 C} 1080 160 0 0 0.15 0.15 {}
 T {PUMP REFERENCE} 2200 -560 0 0 0.3 0.3 {}
 C {lab_pin.sym} 2120 -150 0 0 {name=l76 lab=PI}
 N 2120 -150 2160 -150 {lab=PI}

@@ -185,8 +185,9 @@ N 980 0 980 100 {lab=RA}
 N 1020 0 1200 0 {lab=RW}
 C {lab_pin.sym} 1200 0 3 1 {name=l52 lab=RW}
 T {Same stage as the lead replica, driven by RA so that its input edge is a ring edge.} 720 360 0 0 0.2 0.2 {}
-T {RW rises 0.16 T after RA falls. Starving devices 134 and 89 fins, 0.93 of the lead's scale:} 720 380 0 0 0.2 0.2 {}
+T {RW rises 0.16 T after RA falls. Starving devices 134 and 89 fins, 0.93 of the former 144 and 96:} 720 380 0 0 0.2 0.2 {}
 T {on lines of its own the pulse was 0.151 T at tt and 0.120 at ss, 6 GHz, against 0.155 and 0.133 on the ring's.} 720 400 0 0 0.2 0.2 {}
+T {The pulse is now 0.166, 0.140 and 0.149 T at 6 GHz and 0.162, 0.167 and 0.142 T at 4 GHz (ring bench, tt, ss, ff).} 720 420 0 0 0.2 0.2 {}
 
 N 1200 0 1380 0 {lab=RW}
 C {asap7/pfet.sym} 1400 -60 2 1 {name=Nlp model=pmos_slvt l=40n nfin=8}
