@@ -24,11 +24,13 @@ TRIAL_CYCLES = 12
 TRANSISTOR_TRIAL_CYCLES = 12
 # The settling run's error comes within 2.5 ps of its final value 8 cycles after the phase
 # step at every corner, and within 0.1 ps 16 cycles after it at tt and ss, so the lock window
-# follows the step by 8 cycles and its spur carries that last settling.
-STEP_CYCLES = 40
-LOCK_ERROR_CYCLES = 32
+# follows the step by 8 cycles and its spur carries that last settling. A 16-cycle window
+# reads the same error and a spur within 0.15 dB of a 32-cycle one (tt and ss).
+STEP_CYCLES = 24
+LOCK_ERROR_CYCLES = 16
 SPUR_SPAN = 12
 SPUR_MIN_CYCLES = 8
+SPUR_HARMONICS = RATIO // 2
 TRANSISTOR_CYCLES = 10
 INJECTION_CYCLES = 10
 
@@ -66,6 +68,12 @@ SETTLE = 1.0e-9  # ring and bias after EN
 BAND_SPAN = 2.0e-9
 WIRE_LOAD = "{1f*cscale*wirescale}"
 
+# The replica stages kick about 4.3 fC into BAND4 on every REF edge, so BAND sees the
+# logic's own buffer: the two 3-fin RVT devices of BUFx2_ASAP7_75t_R at the rail read
+# 1.34 kOhm pulling up and 0.97 kOhm pulling down (tt, 0.7 V, 25 C).
+BAND_DRIVE = "1.34k"
+LEVEL_DRIVE = "1k"
+
 # The transistor ring's period moves with the time step: at 2.5 ps a trial's charge is 0.23 fC
 # (0.4 mV of balance) away from a 2 ps run, and at 3 ps the loop stalls at ff. The settling
 # ring is pre-warped for its step. At 3 ps the pulse generator and the pump move a settling
@@ -99,7 +107,10 @@ LOGIC_INPUTS = ["divclk", "state0", "state1", "state2"]
 # DECK TEXT
 
 def controls(band, inj=0, track=0):
-    """Logic levels as the logic drives them, each behind 1 kOhm onto a wire load.
+    """Logic levels as the logic drives them, onto a wire load.
+
+    BAND comes through the pull-up of the logic's buffer, and every other level through
+    1 kOhm.
 
     EN rises at RELEASE_AT, once the bias has settled. RSTN rises RSTN_LEAD before it, while
     the ring is still stopped, so the dynamic stages of the divider hold their reset state
@@ -120,7 +131,8 @@ def controls(band, inj=0, track=0):
     rstn = RELEASE_AT - RSTN_LEAD
     lines.append(f"vrstn rstn_drive 0 pwl(0 0 {rstn:.6e} 0 {rstn + EDGE:.6e} {{vdd}})")
     levels["EN"] = levels["RSTN"] = None
-    lines += [f"r{name.lower()} {name.lower()}_drive {name.lower()} 1k" for name in levels]
+    lines += [f"r{name.lower()} {name.lower()}_drive {name.lower()} "
+              f"{BAND_DRIVE if name.startswith('BAND') else LEVEL_DRIVE}" for name in levels]
     lines += [f"cw_{name.lower()} {name.lower()} 0 {WIRE_LOAD}" for name in levels]
     return "\n".join(lines)
 
@@ -722,7 +734,8 @@ def settling_figures(waves, corner):
         "locked": locked,
         "counts": counts,
         "error_ps": float(np.max(np.abs(late)) * 1e12),
-        "spur_dbc": measure.spur_dbc(out[(out >= window[0]) & (out < window[-1])], FREF),
+        "spur_dbc": measure.spur_dbc(out[(out >= window[0]) & (out < window[-1])], FREF,
+                                     SPUR_HARMONICS),
         "drift_uv_per_cycle": (c1[1] - c1[0]) / LOCK_ERROR_CYCLES * 1e6,
         "error": error,
     }
@@ -742,7 +755,8 @@ def settled_from(error, limit=SETTLED_CORRECTION):
 
 
 def transistor_figures(waves, corner, calibration, kvco):
-    """Spur, drift and power in lock, then count and correction after the phase step.
+    """Spur, period spread, drift and power in lock, then count and correction after the
+    phase step.
 
     The run injects from the first reference edge on, and REF steps at edge 1 + SPUR_SPAN.
     Cycles are discarded until the injector's correction settles, and at least
@@ -768,10 +782,13 @@ def transistor_figures(waves, corner, calibration, kvco):
     vctrl = measure.time_average(waves["time"], waves["v(xcore.vctrl)"], span[0], span[-1])
     cycles = ref[step:step + TRANSISTOR_CYCLES + 1]
     counts = output_counts(waves, corner.vdd, cycles)
+    lines = measure.spur_lines(out[(out >= span[0]) & (out < span[-1])], FREF, SPUR_HARMONICS)
     right_sign = after[0] < 0 and after[0] - before[-1] < -PHASE_STEP / 4
     settles = abs(after[-1]) < abs(after[0]) and abs(after[-1]) <= LOCK_ERROR_LIMIT
     return {
-        "spur_dbc": measure.spur_dbc(out[(out >= span[0]) & (out < span[-1])], FREF),
+        "spur_dbc": max(lines),
+        "spur_lines": lines,
+        "period_spread_ps": measure.period_spread(out, span, RATIO) * 1e12,
         "spur_cycles": len(span) - 1,
         "drift_ps": nominal_drift(calibration, kvco, vctrl) * 1e12,
         "power_mw": measure.average_power(waves["time"], waves["i(vcore)"], corner.vdd,
@@ -861,7 +878,10 @@ def main(argv):
     show("spur_cycles", checked["spur_cycles"])
     show("drift_ps", checked["drift_ps"])
     show("charge_fc_per_cycle", checked["charge_fc_per_cycle"])
+    for harmonic, line in enumerate(checked["spur_lines"], start=1):
+        show(f"spur_k{harmonic}_dbc", line)
     show("spur_dbc", checked["spur_dbc"])
+    show("period_spread_ps", checked["period_spread_ps"])
     show("power_mw", checked["power_mw"])
     show("cpu_s", spice.cpu_seconds(), 5)
     return 0
