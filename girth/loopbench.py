@@ -68,9 +68,10 @@ SETTLE = 1.0e-9  # ring and bias after EN
 BAND_SPAN = 2.0e-9
 WIRE_LOAD = "{1f*cscale*wirescale}"
 
-# The replica stages kick about 4.3 fC into BAND4 on every REF edge, so BAND sees the
-# logic's own buffer: the two 3-fin RVT devices of BUFx2_ASAP7_75t_R at the rail read
-# 1.34 kOhm pulling up and 0.97 kOhm pulling down (tt, 0.7 V, 25 C).
+# The replica stages kick about 4.3 fC into BAND4 on every REF edge, so BAND is driven
+# through the logic's buffer. The output pair of BUFx2_ASAP7_75t_R (two 3-fin RVT devices
+# each way) reads 1.34 kOhm pulling up and 0.97 kOhm pulling down at the rail (tt, 0.7 V,
+# 25 C), and every bit takes the larger.
 BAND_DRIVE = "1.34k"
 LEVEL_DRIVE = "1k"
 
