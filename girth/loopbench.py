@@ -24,10 +24,9 @@ TRIAL_CYCLES = 12
 TRANSISTOR_TRIAL_CYCLES = 12
 # The settling run's error comes within 2.5 ps of its final value 8 cycles after the phase
 # step at every corner, and within 0.1 ps 16 cycles after it at tt and ss, so the lock window
-# follows the step by 8 cycles and its spur carries that last settling. A 16-cycle window
-# reads the same error and a spur within 0.15 dB of a 32-cycle one (tt and ss).
-STEP_CYCLES = 24
-LOCK_ERROR_CYCLES = 16
+# follows the step by 8 cycles and its spur carries that last settling.
+STEP_CYCLES = 40
+LOCK_ERROR_CYCLES = 32
 SPUR_SPAN = 12
 SPUR_MIN_CYCLES = 8
 SPUR_HARMONICS = RATIO // 2
