@@ -333,9 +333,8 @@ CALIBRATION_PROBES = ["v(xcore.node)", "v(xcore.win)", "v(xcore.pref)", "v(xcore
 def calibration_from(waves, vdd, vctrl, release_at=RELEASE_AT):
     """Calibration from a free-running run with REF on.
 
-    The pulse generator's replica stages switch on every REF edge and kick the bias lines,
-    so the ring's frequency moves within each reference cycle. The frequency and VBN are
-    therefore averaged over the last whole reference cycle of the run.
+    The frequency and VBN are averaged over the last whole reference cycle of the run, so
+    that any movement of the period within a reference cycle averages out.
     """
     node = rises(waves, "v(xcore.node)", vdd)
     node = node[node > release_at]
