@@ -361,7 +361,7 @@ N 1200 450 1200 800 {lab=RW}
 N 1200 800 80 800 {lab=RW}
 N 80 800 80 940 {lab=RW}
 C {asap7/pfet.sym} 100 940 2 1 {name=Nt1p model=pmos_rvt l=20n nfin=4}
-C {asap7/nfet.sym} 100 1060 0 0 {name=Nt1n model=nmos_rvt l=20n nfin=8}
+C {asap7/nfet.sym} 100 1060 0 0 {name=Nt1n model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 120 910 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 120 940 0 1 {name=l100 lab=VDD}
 C {lab_pin.sym} 120 1090 0 1 {name=l101 lab=VSS}
@@ -373,11 +373,12 @@ N 120 1000 120 1030 {lab=D1}
 N 120 1000 200 1000 {lab=D1}
 N 200 1000 280 1000 {lab=D1}
 C {lab_pin.sym} 200 1000 3 0 {name=l103 lab=D1}
-T {2 P / 24 N: switches low on RA, so PREF lands} -20 1110 0 0 0.2 0.2 {}
-T {on the injector's zero: +0.7, -1.6, +1.7 ps at} -20 1130 0 0 0.2 0.2 {}
-T {tt, ss, ff, 6 GHz. 10 N left it 4.2 ps early at tt} -20 1150 0 0 0.2 0.2 {}
+T {4 P / 4 N: its falling edge sets PREF. With 8 N} -20 1110 0 0 0.2 0.2 {}
+T {PREF came 9.1, 11.0 and 7.0 ps before the injector's zero (tt, ss, ff, 6 GHz) once the replica lines widened} -20 1130 0 0 0.2 0.2 {}
+T {the pulse; with 4 N and Nt2 at 3 P it comes 4.3, 3.8 and 3.7 ps before it (ring bench, scratch runs), as the pump} -20 1150 0 0 0.2 0.2 {}
+T {balances 3 to 4 ps late, so the loop holds little drift. 2 N and 2 P overshot to -2.4, -5.8 and -1.4 ps} -20 1170 0 0 0.2 0.2 {}
 
-C {asap7/pfet.sym} 300 940 2 1 {name=Nt2p model=pmos_rvt l=20n nfin=6}
+C {asap7/pfet.sym} 300 940 2 1 {name=Nt2p model=pmos_rvt l=20n nfin=3}
 C {asap7/nfet.sym} 300 1060 0 0 {name=Nt2n model=nmos_rvt l=20n nfin=4}
 C {lab_pin.sym} 320 910 0 1 {name=l104 lab=VDD}
 C {lab_pin.sym} 320 940 0 1 {name=l105 lab=VDD}
@@ -393,7 +394,7 @@ N 480 1000 620 1000 {lab=D2}
 C {lab_pin.sym} 400 1000 3 0 {name=l108 lab=D2}
 
 C {lab_pin.sym} 620 1000 3 0 {name=l113 lab=D2}
-T {6/4 and 12/8: half of the ring's NODE tap, so PREF follows its RVT delay over corners} 260 1110 0 0 0.2 0.2 {}
+T {3 P / 4 N: RVT like the ring's NODE tap, so PREF follows its delay over corners; the weak rise delays PREF with Nt1} 260 1210 0 0 0.2 0.2 {}
 
 N 620 1000 620 900 {lab=D2}
 N 620 900 680 900 {lab=D2}

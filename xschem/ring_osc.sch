@@ -95,15 +95,15 @@ N 200 -150 420 -150 {lab=B}
 N 420 -150 560 -150 {lab=B}
 N 560 -150 720 -150 {lab=B}
 N 720 -150 760 -150 {lab=B}
-C {asap7/nfet.sym} 700 -120 0 0 {name=N29 model=nmos_slvt l=20n nfin=16}
+C {asap7/nfet.sym} 700 -120 0 0 {name=N29 model=nmos_slvt l=20n nfin=12}
 C {lab_pin.sym} 680 -120 0 0 {name=l82 lab=PULSE}
 C {lab_pin.sym} 720 -120 0 1 {name=l83 lab=VSS}
 N 720 -90 720 -50 {lab=XJ}
-C {asap7/nfet.sym} 700 -20 0 0 {name=N30 model=nmos_rvt l=40n nfin=23}
+C {asap7/nfet.sym} 700 -20 0 0 {name=N30 model=nmos_rvt l=40n nfin=17}
 C {lab_pin.sym} 680 -20 0 0 {name=l84 lab=VBN}
 C {lab_pin.sym} 720 -20 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 720 10 0 1 {name=l86 lab=VSS}
-T {injector on B: SLVT 16 fins, RVT 23 fins l=40n on VBN, 0.85 of A. It holds B back when NODE is early, which gives the early side; B equal to A lowered beta_early at ss, 4 GHz, from 0.296 to 0.278} 600 60 0 0 0.15 0.15 {}
+T {injector on B: SLVT 12 fins, RVT 17 fins l=40n on VBN, 0.8 and 0.85 of A. It holds B back when NODE is early, which gives the early side; B equal to A lowered beta_early at ss, 4 GHz, from 0.296 to 0.278} 600 60 0 0 0.15 0.15 {}
 N 420 -150 420 -260 {lab=B}
 N 560 -150 560 -90 {lab=B}
 C {ring_tap.sym} 480 -260 0 0 {name=X1}
@@ -264,17 +264,17 @@ C {lab_pin.sym} 1400 -250 0 1 {name=ln10 lab=XP3}
 C {lab_pin.sym} 1400 -50 0 1 {name=ln11 lab=XN3}
 C {lab_pin.sym} 1400 50 0 1 {name=ln12 lab=XE3}
 N 1960 -150 2080 -150 {lab=A}
-C {asap7/nfet.sym} 2060 -120 0 0 {name=N17 model=nmos_slvt l=20n nfin=20}
+C {asap7/nfet.sym} 2060 -120 0 0 {name=N17 model=nmos_slvt l=20n nfin=15}
 C {lab_pin.sym} 2040 -120 0 0 {name=l77 lab=PULSE}
 C {lab_pin.sym} 2080 -120 0 1 {name=l78 lab=VSS}
 N 2080 -90 2080 -50 {lab=XI}
-C {asap7/nfet.sym} 2060 -20 0 0 {name=N28 model=nmos_rvt l=40n nfin=27}
+C {asap7/nfet.sym} 2060 -20 0 0 {name=N28 model=nmos_rvt l=40n nfin=20}
 C {lab_pin.sym} 2040 -20 0 0 {name=l80 lab=VBN}
 C {lab_pin.sym} 2080 -20 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 2080 10 0 1 {name=l79 lab=VSS}
 T {INJECTOR ON A} 2020 -210 0 0 0.2 0.2 {}
-T {switch SLVT 20 fins l=20n, source RVT 27 fins l=40n on VBN: 0.21 of the footer, so the injected charge follows the ring current} 2110 -110 0 0 0.15 0.15 {}
+T {switch SLVT 15 fins l=20n, source RVT 20 fins l=40n on VBN: 0.16 of the footer, so the injected charge follows the ring current} 2110 -110 0 0 0.15 0.15 {}
 T {RVT switches lost most at ss and left beta_early at 0.18 there, 6 GHz; 24/33 with B at 20/28 gave beta_late 0.53 at ff and ss, 4 GHz} 2110 -90 0 0 0.15 0.15 {}
-T {loop bench fit: beta_late 0.345 and 0.609, beta_early 0.524 and 0.442 at tt and ff, 6 GHz} 2110 -70 0 0 0.15 0.15 {}
+T {0.75 of 20/27 (B 16/23), which gave beta_early 0.597 (ring bench) and 0.672 (loop fit) at tt, 6 GHz, on the replica lines. Now beta_late/early 0.257/0.433 tt, 0.291/0.300 ss, 0.318/0.453 ff (loop bench fit, 6 GHz), and 4 GHz late 0.255 at tt (ring bench); scratch runs. 0.8 gave 0.474 early at tt, 6 GHz (ring bench)} 2110 -70 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2080 -70 0 1 {name=ln13 lab=XI}
 C {lab_pin.sym} 720 -70 0 1 {name=ln14 lab=XJ}
