@@ -663,6 +663,45 @@ def mismatch_check(measured, expected, low=0.5, high=2.0):
     return ratio
 
 
+# WORST SEED BY DEVICE GROUP
+# The worst seed runs again at its level with its own offsets on one group of devices at a
+# time and none on the others. Every device outside the named groups falls in the last group.
+GROUPS = (("mirrors", r"n\.xpump\.n(1|3|5|7|9)"),
+          ("switches", r"n\.xpump\.n(2|4|6|8|10)"),
+          ("gate_pair", r"n\.xpfd\.x(up|dn)_and\.\w+"),
+          ("flops", r"n\.xpfd\.x(up|dn)\.\w+"),
+          ("iref", r"n\.xbias\.n(1|2|2[7-9]|3\d|4[01])"))
+REST = "rest"
+
+
+def device_groups(found, groups=GROUPS):
+    """Flattened device names of each group, and every other device in REST.
+
+    A group that matches no device, or a device that two groups claim, fails.
+    """
+    chosen = {}
+    for name, pattern in groups:
+        chosen[name] = [device.path for device in found if re.fullmatch(pattern, device.path)]
+        if not chosen[name]:
+            raise measure.MeasureError(f"no device in the group {name}")
+    claimed = [path for paths in chosen.values() for path in paths]
+    if len(claimed) != len(set(claimed)):
+        raise measure.MeasureError("a device falls in two groups")
+    chosen[REST] = [device.path for device in found if device.path not in claimed]
+    if not chosen[REST]:
+        raise measure.MeasureError(f"no device in the group {REST}")
+    return chosen
+
+
+def group_offsets(drawn, members):
+    """A seed's offsets on the members only, zero on every other device."""
+    missing = set(members) - set(drawn)
+    if missing:
+        raise measure.MeasureError(f"no offset drawn for {sorted(missing)[0]}")
+    chosen = set(members)
+    return {path: value if path in chosen else 0.0 for path, value in drawn.items()}
+
+
 # HELD PUMP CURRENTS
 
 STATES = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1},
@@ -673,16 +712,35 @@ HELD_AVERAGE = 0.5e-9
 HELD_MAX_STEP = 10e-12
 
 
-def held_case(name, level, state, fast, offsets):
-    """Control lines of one held run; its current is printed as name."""
+def held_case(name, level, state, fast, offsets, output=None, probes=None):
+    """Control lines of one held run; its current is printed as name.
+
+    The output is held at output, or at the level when none is given, and each probe (name to
+    expression) is averaged over the same stretch as the current.
+    """
     lines = [alter_lines(offsets)] if offsets else []
-    lines += [f"alter vhold dc={level:.4f}", f"alter vctrl dc={level:.4f}",
-              f"alter efast gain={fast}"]
+    lines += [f"alter vhold dc={level if output is None else output:.4f}",
+              f"alter vctrl dc={level:.4f}", f"alter efast gain={fast}"]
     lines += [f"alter e{pin} gain={value}" for pin, value in STATES[state].items()]
-    lines += [f"tran 1p {HELD_STOP:.3e} 0 {HELD_MAX_STEP:.1e} uic",
-              f"meas tran {name} avg i(vhold) from={HELD_STOP - HELD_AVERAGE:.3e} "
-              f"to={HELD_STOP:.3e}"]
+    lines += [f"tran 1p {HELD_STOP:.3e} 0 {HELD_MAX_STEP:.1e} uic"]
+    # meas takes vector names only, so every probe becomes a vector of its own first
+    waves = {name: "i(vhold)"}
+    for label, expression in (probes or {}).items():
+        lines.append(f"let {label}_wave = {expression}")
+        waves[label] = f"{label}_wave"
+    for label, wave in waves.items():
+        lines.append(f"meas tran {label} avg {wave} from={HELD_STOP - HELD_AVERAGE:.3e} "
+                     f"to={HELD_STOP:.3e}")
     return "\n".join(lines)
+
+
+def saved_vectors(cases):
+    """Save line that keeps every device quantity the cases read, with all nodes and currents.
+
+    A transient keeps no device quantity unless it is named before the run.
+    """
+    found = sorted(set(re.findall(r"@[\w.]+\[\w+\]", "\n".join(cases))))
+    return "save all " + " ".join(found) if found else ""
 
 
 def held_deck(corner, cases):
@@ -711,6 +769,7 @@ cw_vpre vpre 0 {{1f*cscale*wirescale}}
 
 .options method=trap
 .control
+{saved_vectors(cases)}
 {chr(10).join(cases)}
 echo DONE
 .endc
@@ -726,7 +785,9 @@ def held_currents(corner, folder_name, requests):
     """
     cases = [held_case(name, *request) for name, request in requests.items()]
     _, log = spice.run_deck(corner.folder, folder_name, held_deck(corner, cases))
-    return {name: spice.echoed(log, name) for name in requests}
+    names = [name for name, request in requests.items()
+             for name in (name, *(request[5] if len(request) > 5 else {}))]
+    return {name: spice.echoed(log, name) for name in names}
 
 
 def held_requests(offsets, held, pump):
@@ -746,6 +807,45 @@ def held_requests(offsets, held, pump):
             for state in STATES:
                 requests[f"i_{state}_d{number}_l{index}"] = (level, state, 0, chosen)
     return requests
+
+
+# Output mirror of each pump state: device, and the nets above and below it
+OUTPUT_MIRRORS = {"up": ("n.xpump.n7", "xpump.psource", "cpout"),
+                  "down": ("n.xpump.n9", "cpout", "xpump.nsource")}
+# Output resistance from the held current with the output this far either side of the level
+RESISTANCE_STEP = 10e-3
+
+
+def operating_requests(held):
+    """Held runs at the nominal seed for each output mirror's saturation margin at each window
+    end, in tracking and in FAST, and for its output resistance in tracking."""
+    zero = {device.path: 0.0 for device in held}
+    requests = {}
+    for index, level in enumerate(LEVELS):
+        for state, (device, high, low) in OUTPUT_MIRRORS.items():
+            for fast, tag in ((0, ""), (1, "fast_")):
+                probes = {f"vds_{state}_{tag}l{index}": f"v({high})-v({low})",
+                          f"vdsat_{state}_{tag}l{index}": f"abs(@{device}[vdssat])"}
+                requests[f"i_{state}_op_{tag}l{index}"] = (level, state, fast, zero, None, probes)
+            for side, sign in (("below", -1), ("above", 1)):
+                requests[f"i_{state}_{side}_l{index}"] = (
+                    level, state, 0, zero, level + sign * RESISTANCE_STEP)
+    return requests
+
+
+def saturation_margin(values, state, index, fast=False):
+    """Vds less Vdsat of a state's output mirror (V)."""
+    tag = "fast_" if fast else ""
+    return values[f"vds_{state}_{tag}l{index}"] - values[f"vdsat_{state}_{tag}l{index}"]
+
+
+def output_resistance(values, state, index, step=RESISTANCE_STEP):
+    """Output resistance of a state's mirror from the held current either side of the level."""
+    change = values[f"i_{state}_above_l{index}"] - values[f"i_{state}_below_l{index}"]
+    if not change < 0:
+        raise measure.MeasureError(f"the {state} current does not fall as the output rises: "
+                                   f"{change:.3e} A over {2 * step * 1e3:.0f} mV")
+    return 2 * step / -change
 
 
 def expected_spread(currents, index, count):
@@ -931,7 +1031,8 @@ def main():
     # more simulations than cores cost each of them CPU time.
 
     # HELD CURRENTS, STATE AND NOMINAL BALANCE
-    currents = held_currents(corner, "held", held_requests(offsets, held, pump))
+    currents = held_currents(corner, "held",
+                             held_requests(offsets, held, pump) | operating_requests(held))
     nominal = {level: chain.balance("nominal", level, offsets[0],
                                     chain.placement(level, offsets[0])) for level in LEVELS}
 
@@ -986,6 +1087,12 @@ def main():
         show(f"idn_{tag}_ua", -currents[f"i_down_s0_l{index}"] * 1e6)
         show(f"iup_fast_{tag}_ua", currents[f"i_up_fast_l{index}"] * 1e6)
         show(f"idn_fast_{tag}_ua", -currents[f"i_down_fast_l{index}"] * 1e6)
+        for state in OUTPUT_MIRRORS:
+            show(f"margin_{state}_{tag}_mv", saturation_margin(currents, state, index) * 1e3)
+            show(f"margin_{state}_fast_{tag}_mv",
+                 saturation_margin(currents, state, index, fast=True) * 1e3)
+            show(f"ro_{state}_{tag}_mohm", output_resistance(currents, state, index) * 1e-6)
+        show(f"di_nominal_{tag}_pct", mismatch[(0, index)] * 100)
         show(f"offset_nominal_{tag}_ps", nominal[level].delta * 1e12)
         show(f"dton_nominal_{tag}_ps", nominal[level].on_difference * 1e12)
         show(f"charge_slope_{tag}_ua", nominal[level].slope * 1e6)
@@ -1020,6 +1127,30 @@ def main():
     show("worst_vctrl_v", highest["level"])
     show("offset_ps", abs(highest["delta"]) * 1e12)
     show("spur_dbc", spur_dbc(highest["delta"]))
+
+    # WORST SEED BY GROUP
+    level = highest["level"]
+    index = LEVELS.index(level)
+    drawn = offsets[highest["seed"]]
+    alone = {name: group_offsets(drawn, members)
+             for name, members in device_groups(chain.devices).items()}
+    held_paths = {device.path for device in held}
+    group_currents = held_currents(corner, "held_groups", {
+        f"i_{state}_{name}": (level, state, 0, {path: value for path, value in chosen.items()
+                                                 if path in held_paths})
+        for name, chosen in alone.items() for state in STATES})
+    nominal_sum = currents[f"i_up_s0_l{index}"] - currents[f"i_down_s0_l{index}"]
+    print(f"worst seed {highest['seed']} at {level:.2f} V, mismatch on one group alone")
+    print("group  delta_ps  di_pct  i_pct")
+    for name, chosen in alone.items():
+        up, down = group_currents[f"i_up_{name}"], -group_currents[f"i_down_{name}"]
+        found = chain.balance(f"worst_{name}", level, chosen,
+                              seed_guess(nominal[level], relative_difference(up, down),
+                                         mismatch[(0, index)]), 2)
+        print(f"{name}  {found.delta * 1e12:.2f}  {relative_difference(up, down) * 100:.2f}  "
+              f"{((up + down) / nominal_sum - 1) * 100:.2f}")
+        show(f"worst_{name}_ps", found.delta * 1e12)
+    show("worst_delta_ps", highest["delta"] * 1e12)
     show("chain_reruns", len(chain.reruns))
     show_cpu(spice.RUNS)
     show("cpu_s", spice.cpu_seconds(), 5)
@@ -1028,12 +1159,13 @@ def main():
 
 # CPU OF THE RUNS
 
-RUN_KINDS = (("held currents", r"held"),
+RUN_KINDS = (("held currents", r"held(_groups)?"),
              ("placement", r"placement_\d+mv"),
              ("nominal balance", r"nominal_\d+mv_round\d+"),
              ("seed first round", r"seed\d+_\d+mv_round0"),
              ("seed later rounds", r"seed\d+_\d+mv_round[1-9]\d*"),
-             ("transfer", r"transfer_\d+mv"))
+             ("transfer", r"transfer_\d+mv"),
+             ("worst seed by group", r"worst_[a-z_]+_\d+mv_round\d+"))
 
 
 def run_kind(name):

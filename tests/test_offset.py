@@ -281,6 +281,57 @@ def test_held_requests_cover_seeds_fast_and_each_pump_device():
     assert chosen == {"n.xpump.n1": pytest.approx(30e-3 / math.sqrt(128)), "n.xbias.n1": 0.0}
 
 
+def test_held_case_holds_the_output_apart_and_averages_probes():
+    lines = held_case("i_up_above", 0.45, "up", 0, {}, 0.46,
+                      {"vds_up": "v(xpump.psource)-v(cpout)"}).splitlines()
+    assert "alter vhold dc=0.4600" in lines and "alter vctrl dc=0.4500" in lines
+    assert lines[-3] == "let vds_up_wave = v(xpump.psource)-v(cpout)"
+    assert lines[-2].startswith("meas tran i_up_above avg i(vhold) from=")
+    assert lines[-1].startswith("meas tran vds_up avg vds_up_wave from=")
+
+
+def test_saved_vectors_name_each_device_quantity_once():
+    cases = ["let a_wave = abs(@n.xpump.n9[vdssat])", "let b_wave = @n.xpump.n7[vdssat]",
+             "let c_wave = abs(@n.xpump.n9[vdssat])", "meas tran i avg i(vhold)"]
+    assert offset.saved_vectors(cases) == "save all @n.xpump.n7[vdssat] @n.xpump.n9[vdssat]"
+    assert offset.saved_vectors(["meas tran i avg i(vhold)"]) == ""
+
+
+def test_operating_requests_cover_both_mirrors_and_ends():
+    held = [Device("n.xpump.n9", 32, 80e-9), Device("n.xbias.n1", 16, 60e-9)]
+    requests = offset.operating_requests(held)
+    assert len(requests) == 2 * 2 * 4
+    level, state, fast, chosen, output, probes = requests["i_down_op_fast_l0"]
+    assert (level, state, fast, output) == (0.20, "down", 1, None)
+    assert chosen == {"n.xpump.n9": 0.0, "n.xbias.n1": 0.0}
+    assert probes == {"vds_down_fast_l0": "v(cpout)-v(xpump.nsource)",
+                      "vdsat_down_fast_l0": "abs(@n.xpump.n9[vdssat])"}
+    assert requests["i_up_above_l1"][4] == pytest.approx(0.46)
+    assert requests["i_up_below_l1"][4] == pytest.approx(0.44)
+
+
+def test_saturation_margin_known_answer():
+    values = {"vds_up_l1": 0.21, "vdsat_up_l1": 0.06, "vds_up_fast_l1": 0.20,
+              "vdsat_up_fast_l1": 0.12}
+    assert offset.saturation_margin(values, "up", 1) == pytest.approx(0.15)
+    assert offset.saturation_margin(values, "up", 1, fast=True) == pytest.approx(0.08)
+    with pytest.raises(KeyError):
+        offset.saturation_margin(values, "down", 1)
+
+
+@pytest.mark.parametrize("state, below, above", [("up", 2.51e-6, 2.49e-6),
+                                                 ("down", -2.49e-6, -2.51e-6)])
+def test_output_resistance_known_answer(state, below, above):
+    values = {f"i_{state}_below_l0": below, f"i_{state}_above_l0": above}
+    assert offset.output_resistance(values, state, 0) == pytest.approx(1e6)
+
+
+@pytest.mark.parametrize("below, above", [(2.49e-6, 2.51e-6), (2.5e-6, 2.5e-6)])
+def test_output_resistance_rejects_a_current_that_does_not_fall(below, above):
+    with pytest.raises(MeasureError):
+        offset.output_resistance({"i_up_below_l0": below, "i_up_above_l0": above}, "up", 0)
+
+
 def test_expected_spread_sums_in_power():
     currents = {"i_up_s0_l0": 5e-6, "i_down_s0_l0": -5e-6,
                 "i_up_d0_l0": 5.3e-6, "i_down_d0_l0": -5e-6,
@@ -818,20 +869,69 @@ def test_ramp_steps_for_every_process():
     assert offset.STATE_STEP > max(offset.RAMP_STEPS.values())
 
 
+# WORST SEED BY GROUP
+
+def group_devices():
+    return [Device(path, 4, 20e-9) for path in (
+        "n.xpump.n1", "n.xpump.n10", "n.xpump.n9", "n.xpump.n11", "n.xpfd.xup_and.nn1",
+        "n.xpfd.xdn_and.np3", "n.xpfd.xup.nn1", "n.xbias.n1", "n.xbias.n3", "n.xbias.n41",
+        "n.xbias.n27", "n.xpulse.n1")]
+
+
+def test_device_groups_known_answer():
+    groups = offset.device_groups(group_devices())
+    assert groups == {"mirrors": ["n.xpump.n1", "n.xpump.n9"],
+                      "switches": ["n.xpump.n10"],
+                      "gate_pair": ["n.xpfd.xup_and.nn1", "n.xpfd.xdn_and.np3"],
+                      "flops": ["n.xpfd.xup.nn1"],
+                      "iref": ["n.xbias.n1", "n.xbias.n41", "n.xbias.n27"],
+                      "rest": ["n.xpump.n11", "n.xbias.n3", "n.xpulse.n1"]}
+
+
+def test_device_groups_reject_an_empty_group():
+    found = [device for device in group_devices() if "_and" not in device.path]
+    with pytest.raises(MeasureError):
+        offset.device_groups(found)
+
+
+def test_device_groups_reject_an_empty_rest():
+    with pytest.raises(MeasureError):
+        offset.device_groups(group_devices(), (("all", r"n\..+"),))
+
+
+def test_device_groups_reject_a_device_in_two_groups():
+    with pytest.raises(MeasureError):
+        offset.device_groups(group_devices(), (("pump", r"n\.xpump\..+"),
+                                               ("mirrors", r"n\.xpump\.n1")))
+
+
+def test_group_offsets_keep_the_members_only():
+    drawn = {"n.xpump.n1": 2e-3, "n.xpump.n9": -1e-3, "n.xbias.n1": 3e-3}
+    assert offset.group_offsets(drawn, ["n.xpump.n9", "n.xbias.n1"]) == {
+        "n.xpump.n1": 0.0, "n.xpump.n9": -1e-3, "n.xbias.n1": 3e-3}
+    assert offset.group_offsets(drawn, ["n.xpump.n1"]) == {
+        "n.xpump.n1": 2e-3, "n.xpump.n9": 0.0, "n.xbias.n1": 0.0}
+    with pytest.raises(MeasureError):
+        offset.group_offsets(drawn, ["n.xpump.n3"])
+
+
 # RUN CPU
 
 def test_runs_are_counted_by_kind():
     runs = [("held", 10.0), ("placement_200mv", 3.0), ("nominal_200mv_round0", 4.0),
             ("transfer_450mv", 40.0), ("seed01_450mv_round0", 5.0),
             ("seed01_450mv_round1", 5.5), ("seed01_200mv_round0", 4.5),
-            ("seed12_200mv_round0_5ps", 8.0), ("transfer_200mv", 41.0)]
+            ("seed12_200mv_round0_5ps", 8.0), ("transfer_200mv", 41.0),
+            ("held_groups", 1.0), ("worst_gate_pair_200mv_round0", 3.5),
+            ("worst_rest_200mv_round1", 3.0)]
     assert offset.cpu_by_kind(runs) == {
-        "held currents": (1, 10.0), "placement": (1, 3.0), "nominal balance": (1, 4.0),
+        "held currents": (2, 11.0), "placement": (1, 3.0), "nominal balance": (1, 4.0),
         "transfer": (2, 81.0), "seed first round": (2, 9.5), "seed later rounds": (1, 5.5),
-        "stall rerun": (1, 8.0)}
+        "stall rerun": (1, 8.0), "worst seed by group": (2, 6.5)}
 
 
-@pytest.mark.parametrize("name", ["seed1_200mv", "drift_run", "transfer", ""])
+@pytest.mark.parametrize("name", ["seed1_200mv", "drift_run", "transfer", "",
+                                  "worst_200mv_round0", "held_seeds"])
 def test_a_run_of_no_known_kind_fails(name):
     with pytest.raises(MeasureError):
         offset.run_kind(name)
