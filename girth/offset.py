@@ -785,8 +785,10 @@ def held_currents(corner, folder_name, requests):
     """
     cases = [held_case(name, *request) for name, request in requests.items()]
     _, log = spice.run_deck(corner.folder, folder_name, held_deck(corner, cases))
-    names = [name for name, request in requests.items()
-             for name in (name, *(request[5] if len(request) > 5 else {}))]
+    names = list(requests)
+    for request in requests.values():
+        if len(request) > 5:
+            names += list(request[5])
     return {name: spice.echoed(log, name) for name in names}
 
 

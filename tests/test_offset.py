@@ -310,6 +310,24 @@ def test_operating_requests_cover_both_mirrors_and_ends():
     assert requests["i_up_below_l1"][4] == pytest.approx(0.44)
 
 
+def test_held_currents_read_every_current_and_probe(monkeypatch, tmp_path):
+    log = ("i_down_op_l0 = -2.2e-06\nvds_down_l0 = 1.95e-01\nvdsat_down_l0 = 1.2e-01\n"
+           "i_up_s0_l0 = 2.5e-06\nDONE\n")
+    monkeypatch.setattr(offset.spice, "run_deck", lambda folder, name, text: (tmp_path, log))
+    corner = SimpleNamespace(folder=tmp_path, header="header.spice", netlist="cells.spice")
+    requests = {"i_up_s0_l0": (0.2, "up", 0, {}),
+                "i_down_op_l0": (0.2, "down", 0, {}, None,
+                                 {"vds_down_l0": "v(cpout)-v(xpump.nsource)",
+                                  "vdsat_down_l0": "abs(@n.xpump.n9[vdssat])"})}
+    assert offset.held_currents(corner, "held", requests) == {
+        "i_up_s0_l0": 2.5e-6, "i_down_op_l0": -2.2e-6, "vds_down_l0": 0.195,
+        "vdsat_down_l0": 0.12}
+    monkeypatch.setattr(offset.spice, "run_deck",
+                        lambda folder, name, text: (tmp_path, log.replace("vdsat", "vsat")))
+    with pytest.raises(offset.spice.SimulationError):
+        offset.held_currents(corner, "held", requests)
+
+
 def test_saturation_margin_known_answer():
     values = {"vds_up_l1": 0.21, "vdsat_up_l1": 0.06, "vds_up_fast_l1": 0.20,
               "vdsat_up_fast_l1": 0.12}
