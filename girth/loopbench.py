@@ -658,6 +658,7 @@ class Loop:
         self.start_error = 0.0
         self.kick = 0.0
         self.trials = []
+        self.locks = {}
 
     def measure_kick(self, vctrl):
         """Step of VCTRL as the deck starts with the hold switch closed.
@@ -685,18 +686,48 @@ class Loop:
     def trial(self, vctrl, index):
         """Net charge through the hold switch over the trial, and the last timing error."""
         waves = self.run(f"trial{index:02d}", vctrl, self.cycles - 0.4, TRIAL_PROBES)
-        ref = rises(waves, "v(ref)", self.corner.vdd)
+        return self.trial_figures(waves)
+
+    def trial_figures(self, waves, last=None):
+        ref = rises(waves, "v(ref)", self.corner.vdd)[:last]
         start = ref[0] - TREF / 2
         charge = filter_charge(waves, self.corner.cscale, start, start + self.cycles * TREF)
         error = errors_from(waves, self.corner.vdd, ref)
         return charge, float(np.mean(error[-3:]))
 
+    def lock(self, vctrl):
+        """Run with no step for the spur, then the phase step, from the trials' phase."""
+        self.start_error = self.error_at(vctrl)
+        return self.run("lock", vctrl, 1 + SPUR_SPAN + TRANSISTOR_CYCLES, STEP_PROBES,
+                        1 + SPUR_SPAN)
+
+    def lock_trial(self, vctrl, index):
+        """A secant step on the transistors that is run on as the lock run.
+
+        The step comes after the trial's cycles, so the cycles before it are a trial from the
+        phase that the earlier trials give for this preset.
+        """
+        waves = self.lock(vctrl)
+        self.locks[vctrl] = waves
+        return self.trial_figures(waves, self.cycles)
+
     def trials_at(self, presets):
         first = len(self.trials)
+        run = self.trial
+        if self.ring is None and first >= 2 and len(presets) == 1:
+            run = self.lock_trial
         with ThreadPoolExecutor(max_workers=len(presets)) as pool:
-            results = list(pool.map(self.trial, presets, range(first, first + len(presets))))
+            results = list(pool.map(run, presets, range(first, first + len(presets))))
         self.trials += [(v, charge, error) for v, (charge, error) in zip(presets, results)]
         return [charge for charge, _ in results]
+
+    def lock_at(self, balance, resolution):
+        """The lock run nearest the balance, run again there if none lies within resolution."""
+        near = [v for v in self.locks if abs(v - balance) <= resolution]
+        if near:
+            vctrl = min(near, key=lambda v: abs(v - balance))
+            return vctrl, self.locks[vctrl]
+        return balance, self.lock(balance)
 
     def drift_step(self, drift):
         """VCTRL change that moves the ring by the given drift a reference cycle."""
@@ -853,9 +884,7 @@ def main(argv):
                                     2, slotted=False)
         refined = transistor.find_balance((balance - step / 2, balance + step / 2),
                                           TRANSISTOR_RESOLUTION, TRANSISTOR_TRIALS)
-        transistor.start_error = transistor.error_at(refined)
-        waves = transistor.run("lock", refined, 1 + SPUR_SPAN + TRANSISTOR_CYCLES, STEP_PROBES,
-                               1 + SPUR_SPAN)
+        locked_at, waves = transistor.lock_at(refined, TRANSISTOR_RESOLUTION)
         checked = transistor_figures(waves, corner, preset["calibration"], kvco)
         settled = settling_figures(settling_step.result(), corner)
     for index, (vctrl, charge, error) in enumerate(transistor.trials):
@@ -869,7 +898,8 @@ def main(argv):
     show("error_settling_ps", settled["error_ps"])
     show("spur_settling_dbc", settled["spur_dbc"])
     show("vctrl_drift_uv_per_cycle", settled["drift_uv_per_cycle"])
-    show("vctrl_transistor", refined, 6)
+    show("vctrl_balance_transistor", refined, 6)
+    show("vctrl_transistor", locked_at, 6)
     show("count_transistor", checked["count_ok"])
     show("correction_transistor", checked["correction_ok"])
     show("error_transistor_ps", checked["error_ps"])

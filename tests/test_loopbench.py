@@ -7,7 +7,8 @@ import pytest
 from girth.loopbench import (C1, C1_NODE, C2, EDGE, EN_LEAD, FIRST_EDGE, FIT_REACH, FOUT, FREF,
                              LOCK_ERROR_CYCLES, PHASE_STEP, PRERUN, RATIO, RELEASE_AT, RSTN_LEAD,
                              SETTLE, SETTLED_CORRECTION, SPUR_MIN_CYCLES, SPUR_SPAN, STEP_CYCLES,
-                             STEP_PROBES, TOUT, TRANSISTOR_CYCLES, TREF, BAND_STEP, MAX_STEP,
+                             STEP_PROBES, TOUT, TRANSISTOR_CYCLES, TRANSISTOR_TRIAL_CYCLES, TREF,
+                             BAND_STEP, MAX_STEP, Loop,
                              Calibration, at_loop_step, behavioural_ring, calibration_from,
                              controls, deck, filter_charge, injection_balance,
                              injection_samples, injection_shape, nominal_drift, reference,
@@ -1092,3 +1093,67 @@ def test_injection_balance_from_an_off_target_calibration():
                               pref_delay=50e-12)
     vctrl = injection_balance(calibration, 5e9, INJECTION | {"zero": 0.0})
     assert vctrl == pytest.approx(0.3 - 0.6e-3, abs=1e-9)
+
+
+# LOCK RUNS AS SECANT STEPS
+
+class Stand(Loop):
+    """The transistor loop with its runs replaced by a linear charge and a record of calls."""
+
+    def __init__(self, balance, cycles=TRANSISTOR_TRIAL_CYCLES):
+        corner = SimpleNamespace(vdd=0.7, cscale=1.0)
+        super().__init__(corner, 25, CALIBRATION, 5.2e9, cycles=cycles, slotted=False)
+        self.balance = balance
+        self.calls = []
+
+    def charge(self, vctrl):
+        return -1.5e-17 * self.cycles * (vctrl - self.balance) / 1e-3
+
+    def trial(self, vctrl, index):
+        self.calls.append(("trial", vctrl))
+        return self.charge(vctrl), 1e-12 * (self.balance - vctrl) / 1e-3
+
+    def lock(self, vctrl):
+        self.calls.append(("lock", vctrl))
+        return {"vctrl": vctrl}
+
+    def trial_figures(self, waves, last=None):
+        assert last == self.cycles
+        return self.charge(waves["vctrl"]), 0.0
+
+
+@pytest.mark.parametrize("offset", [0.9e-3, -0.9e-3, 0.05e-3])
+def test_lock_run_is_the_third_secant_step(offset):
+    loop = Stand(GUESS + offset)
+    found = loop.find_balance((GUESS - STEP / 2, GUESS + STEP / 2), 0.2e-3, 5)
+    assert [kind for kind, _ in loop.calls[:2]] == ["trial", "trial"]
+    assert all(kind == "lock" for kind, _ in loop.calls[2:])
+    locked_at, waves = loop.lock_at(found, 0.2e-3)
+    assert abs(locked_at - (GUESS + offset)) <= 0.2e-3
+    assert waves["vctrl"] == locked_at
+    assert sum(kind == "lock" for kind, _ in loop.calls) == len(loop.calls) - 2
+
+
+def test_lock_run_again_when_no_lock_lies_near():
+    loop = Stand(GUESS)
+    loop.trials = [(GUESS - 0.5e-3, 1e-17, 1e-12), (GUESS + 0.5e-3, -1e-17, -1e-12)]
+    loop.locks = {GUESS + 0.5e-3: {"vctrl": GUESS + 0.5e-3}}
+    locked_at, waves = loop.lock_at(GUESS, 0.2e-3)
+    assert locked_at == GUESS
+    assert loop.calls == [("lock", GUESS)]
+
+
+def test_lock_run_nearest_of_two():
+    loop = Stand(GUESS)
+    loop.locks = {GUESS + 0.15e-3: {"vctrl": GUESS + 0.15e-3},
+                  GUESS - 0.05e-3: {"vctrl": GUESS - 0.05e-3}}
+    locked_at, _ = loop.lock_at(GUESS, 0.2e-3)
+    assert locked_at == GUESS - 0.05e-3
+    assert loop.calls == []
+
+
+def test_settling_trials_are_never_lock_runs():
+    loop = Stand(GUESS + 0.9e-3)
+    loop.ring = "ring_beh"
+    loop.find_balance((GUESS - STEP / 2, GUESS + STEP / 2), 0.2e-3, 5)
+    assert all(kind == "trial" for kind, _ in loop.calls)
