@@ -319,3 +319,107 @@ arithmetic on the plan's numbers. The plan carries each fix.
      - Secant steps on the transistors to within 0.2 mV, the ring started in the settling run's
        phase, cycles discarded until β·e is below 0.4 ps.
      - ``loop`` bench, row ``ref_spur``.
+
+Review of the corners
+---------------------
+
+The loop that first locked at tt, ss and ff on transistors was read as a design review, from
+the leaf netlists, ``girth_core``, the loop bench's transistor decks and logs, and the offset,
+drift and filter logs of a clean-clone CI run. The transistor waves of the run with no step
+were read again at every harmonic of the reference. Two readings of the changed plan followed,
+by arithmetic and from the same logs. Rows 28 to 31 are the review's findings and rows 32 to 38
+the readings' points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - 28
+     - The line at 2·fref missed the spur limit while the bench read only fref: 1.84 ps of
+       timing residual at 2·fref, −29.2, −30.5 and −31.0 dBc at tt, ss and ff. The pulse
+       generator's replica stages switched on both REF edges on the ring's own VBN and VBP, so
+       the mean output period ran 163.1 to 169.8 ps next to the REF edges against 166 to 168 ps
+       elsewhere.
+     - blocker
+     - The replica stages hang on VBNR and VBPR, which legs of their own in the bias cell
+       mirror from VBP and VBN, with power-down clamps and 50 fF each. The spur row takes the
+       largest line at k·fref for k = 1 to 12. The wider pulse on the quiet lines moved the
+       injector's zero 4 to 6 ps away from PREF, so PREF's RVT pair was weakened to put the
+       zero where the pump balances.
+     - ``loop`` bench, row ``ref_spur`` with ``spur_k1_dbc`` to ``spur_k12_dbc`` and
+       ``period_spread_ps``; ``ring`` bench ``period_spread_inj_low_ps``.
+   * - 29
+     - The static offset met its limit with 1.4 ps to spare: 28.61 ps at ss (seed 4,
+       0.20 V) against 30 ps, with the pump mirrors in weak inversion (σ(Δi/I) 12%, nominal
+       Δi/I 10.3% at 0.20 V).
+     - major
+     - The worst seed is rerun with mismatch on one device group at a time, and the mirrors'
+       saturation margins and output resistance are printed at both window ends. The PFD
+       flip-flops, not the mirrors, make seed 4. The attempts at the mirrors, the DN switch
+       and the flip-flops are in ``doc/failures.md``; the aim of 20 ps and 3% stays open in
+       ``signoff/pending``.
+     - ``offset`` bench at every corner, ``worst_<group>_ps``, ``di_sigma_*``,
+       ``di_nominal_*``; pending row ``offset_margin``.
+   * - 30
+     - CI had no room for the model, the flow and the faults: 183 min of CPU, with the loop
+       bench at 1650 to 1780 s a corner.
+     - major
+     - Every transistor trial after the first pair runs on as the lock run. The band sweep
+       moves into the model bench with the model. The aims of 1200 s a corner and 150 min
+       stand in ``signoff/pending`` until they are met.
+     - CI log, bench times; pending rows ``loop_cpu`` and ``ci_cpu_150``.
+   * - 31
+     - The ring bench's and the loop bench's β disagree, and the model needs one.
+     - minor
+     - One definition in the model bench, with the loop fit printed beside it.
+     - Next step: model bench, row ``model_agreement``.
+   * - 32
+     - A replica leg driven from VCTRL alone would miss the ring's fixed share (N24) and
+       bleed (N18), so the pulse width would drift from the ring's over the corners.
+     - major
+     - The legs mirror VBP and VBN, so they copy the ring's whole current.
+     - ``ring`` bench pulse width and β at 4 and 6 GHz; ``restart`` rows.
+   * - 33
+     - Strong inversion does not fit the pump's headroom (Vdsat about 0.23 V at 125 °C at an
+       inversion coefficient of 3), and more current breaks the 2 MHz bandwidth.
+     - major
+     - Icp stays at 2.5 µA·N/24, and R1 and C1 are unchanged. Mirrors in moderate inversion
+       at equal or larger area were tried and recorded.
+     - ``offset`` bench margins; next step: model row ``tracking_bw``.
+   * - 34
+     - A 20 ps offset still gives −18.4 to −28.0 dBc of mismatch spur.
+     - major
+     - The mismatch spur stays a printed stretch row.
+     - ``offset`` bench, stretch row ``spur_mismatch``.
+   * - 35
+     - Seed 4 lies 16.5 ps off the fit of offset against Δi/I, so the mirrors are not what
+       makes it the worst.
+     - major
+     - The group study above: with mismatch on the flip-flops alone seed 4 reads about
+       −19 ps at ss against −9 ps nominal.
+     - ``offset`` bench, ``worst_<group>_ps``.
+   * - 36
+     - The loop fit gave β_late 0.610 at ff and β_early 0.524 at tt, and the spur budget fails
+       above 0.545 at Δ = 3.5 ps.
+     - major
+     - Both injectors at 0.75 of their fins, and PREF on the pump's balance, so Δ is near
+       zero at 6 GHz.
+     - ``loop`` bench ``beta_late`` and ``beta_early``; ``ring`` bench β at 4 and 6 GHz.
+   * - 37
+     - The loop bench's run lines added up to more than its ``cpu_s``.
+     - minor
+     - ``cpu_s`` counts the reaped children and was right. The run lines now print each
+       run's CPU and elapsed time apart.
+     - CI bench times.
+   * - 38
+     - The replica's plates return to BAND4 through 15.6 kΩ and push about 4.3 fC into it at
+       each REF edge.
+     - minor
+     - The loop bench drives BAND through the logic buffer's 1.34 kΩ. The period spread over
+       a reference cycle shows no need for a local copy of BAND.
+     - ``loop`` bench ``period_spread_ps``.
