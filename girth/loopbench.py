@@ -27,7 +27,10 @@ TRANSISTOR_TRIAL_CYCLES = 12
 # follows the step by 8 cycles and its spur carries that last settling.
 STEP_CYCLES = 40
 LOCK_ERROR_CYCLES = 32
-SPUR_SPAN = 12
+# A lock run that is also a secant step starts from the trials' phase, whose first error lands
+# about 5 ps early of the settled one, and needs up to 7 cycles to settle, so 15 cycles come
+# before the step.
+SPUR_SPAN = 14
 SPUR_MIN_CYCLES = 8
 SPUR_HARMONICS = RATIO // 2
 TRANSISTOR_CYCLES = 10
@@ -697,15 +700,14 @@ class Loop:
 
     def lock(self, vctrl):
         """Run with no step for the spur, then the phase step, from the trials' phase."""
-        self.start_error = self.error_at(vctrl)
         return self.run("lock", vctrl, 1 + SPUR_SPAN + TRANSISTOR_CYCLES, STEP_PROBES,
                         1 + SPUR_SPAN)
 
     def lock_trial(self, vctrl, index):
         """A secant step on the transistors that is run on as the lock run.
 
-        The step comes after the trial's cycles, so the cycles before it are a trial from the
-        phase that the earlier trials give for this preset.
+        The step comes after the trial's cycles, and every trial starts from the same phase,
+        so the cycles before the step are a trial like the others.
         """
         waves = self.lock(vctrl)
         self.locks[vctrl] = waves

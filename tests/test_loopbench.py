@@ -482,12 +482,12 @@ def test_transistor_fast_correction():
     assert figures["correction_ok"] == 1
 
 
-@pytest.mark.parametrize("settle_error, pull_in, spur_cycles", [
-    (8e-12, 13, 9), (-8e-12, 13, 9), (8e-12, 3, 10), (0.3e-12, 3, 13)])
-def test_transistor_discards_pull_in(settle_error, pull_in, spur_cycles):
+@pytest.mark.parametrize("settle_error, pull_in, settled", [
+    (8e-12, 13, 4), (-8e-12, 13, 4), (8e-12, 3, 3), (0.3e-12, 3, 0)])
+def test_transistor_discards_pull_in(settle_error, pull_in, settled):
     error = lock_then_step(settle_error, pull_in=pull_in)
     figures = transistor_figures(transistor(error)[0], CORNER, *FREE_RUN)
-    assert figures["spur_cycles"] == spur_cycles
+    assert figures["spur_cycles"] == STEP_EDGE - settled
 
 
 def test_transistor_rejects_short_settled_span():
@@ -1157,3 +1157,15 @@ def test_settling_trials_are_never_lock_runs():
     loop.ring = "ring_beh"
     loop.find_balance((GUESS - STEP / 2, GUESS + STEP / 2), 0.2e-3, 5)
     assert all(kind == "trial" for kind, _ in loop.calls)
+
+
+def test_lock_run_keeps_the_trials_phase():
+    loop = Stand(GUESS)
+    loop.start_error = 1.5e-12
+    loop.trials = [(GUESS - 0.5e-3, 1e-17, -4e-12), (GUESS + 0.5e-3, -1e-17, 6e-12)]
+    seen = []
+    loop.run = lambda label, vctrl, cycles, probes, step_at_cycle=None, slotted=None: seen.append(
+        (label, cycles, step_at_cycle, loop.start_error))
+    Loop.lock(loop, GUESS)
+    assert seen == [("lock", 1 + SPUR_SPAN + TRANSISTOR_CYCLES, 1 + SPUR_SPAN, 1.5e-12)]
+    assert SPUR_SPAN + 1 > TRANSISTOR_TRIAL_CYCLES

@@ -69,7 +69,7 @@ The sign-off report of a run is `build/signoff/girth/report.json`. The whole lis
 | `ring` | bias, ring_osc and out_buffer with the real divider, counter and PFD on its taps, every run started from a supply ramp: every band at VCTRL = 0.20 and 0.45 V, 0.325 V for the bands that the search can pick, the bands and VCTRL for 4 and 6 GHz, then single injections from pulse_gen, driven from REF, at the 4 and 6 GHz points: pulse width as a fraction of the period, and beta on each side of the injector's zero |
 | `window` | tspc_div2 and counter driven by pulse sources with the ring's tap phases: NODE·WIN rises in every reference cycle at N = 16 (4 GHz) and N = 24 (6 GHz), with the margins of WIN against NODE |
 | `drift` | the ring deck at the corner's process with its own supply and temperature: the band chosen at 0.665 V and 125 °C and the VCTRL for 6.0 GHz at 0.735 V and −40 °C, then the other way round, and the pushing at the corner's own 6 GHz point |
-| `loop` | the ring preset for 6.0 GHz and an injection fit on the transistor loop, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner, at 3 ps steps (balance by secant steps on the net charge through the hold switch over 12-cycle trials, to 1 mV, then a 0.2 T phase step and 40 cycles, the last 32 judged for lock), the balance refined on the transistors by 12-cycle trials to 0.2 mV, and a transistor run started in the settling run's phase: the spur and power from at least eight settled cycles with no step, then ten cycles after the same step. One simulation runs at a time, except the settling step, which runs beside the transistor trials |
+| `loop` | the ring preset for 6.0 GHz and an injection fit on the transistor loop, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner, at 3 ps steps (balance by secant steps on the net charge through the hold switch over 12-cycle trials, to 1 mV, then a 0.2 T phase step and 40 cycles, the last 32 judged for lock), the balance refined on the transistors by 12-cycle trials to 0.2 mV, every trial after the first pair run on as the lock run and kept when the balance lies within 0.2 mV of it: the spur at every harmonic, the period spread and the power from at least eight settled cycles with no step, then ten cycles after the same step. One simulation runs at a time, except the settling step, which runs beside the transistor trials |
 | `offset` | pulse_gen, pfd, charge_pump and loop_filter with the bias at VCTRL = 0.20 and 0.45 V, nominal and over 20 fixed mismatch seeds, every chain deck after the first at each level started from that deck's recorded state: static offset, on-time difference and current mismatch of every seed, the worst offset and its spur, the transfer over one output period, and the pump currents |
 | `standby` | every analog block in standby at ff and 125 °C for 0.4 µs, with the reference running from 18 ns before the last 0.1 µs: the draw over that 0.1 µs, and the VCTRL droop over the same stretch extrapolated to 10 µs |
 | `filter` | loop_filter with a held pump current source: the CPOUT excursion of the hold switch at the FAST current, the preset times of VCTRL and C1, and the leakage of every switch while tracking at ff and 125 °C |
