@@ -125,6 +125,7 @@ All runs below are plain ngspice decks on the schematic transistors of the ring,
 - **Pump mirrors in moderate inversion.** The worst seed at ss (seed 4, 0.20 V, −28.63 ps) was rerun with mismatch on one device group at a time: the PFD flip-flops gave −18.97 ps alone against a nominal −8.99 ps, the mirrors −11.49, the switches −11.48, the bias IREF leg −11.21 (its 23 to 34% low pump current moved the offset only 0.8 to 2.6 ps) and the gate pair −9.67 (offset bench of wp-pump-match 869edbf, ss). So the mirrors do not make the worst seed. Mirrors of 24 fins at 240 nm gave a nominal −11.50 / +0.53 ps and seed 4 −29.35 ps, 32 and 48 fins at 160 nm −13.84 / −3.08 ps and −34.19 ps, 16 and 24 fins at 160 nm −11.33 / −0.19 ps and −31.51 ps, and 24 and 36 fins at 160 nm with the changes below a worst of 19.99 ps, no better than the switch alone (scratch chain decks, ss). The longer source-node tails of the larger gates outweigh their matching.
 - **Nominal Δi/I within 3%.** Single mirror pairs from 32 fins at 80 nm to 48 fins at 640 nm spread 5.6 to 7.5% (NMOS) and 5.7 to 6.4% (PMOS) over the 0.20 to 0.45 V window at ss and 125 °C, with 0.75 to 1.2 MΩ of output resistance, so UP less DN spreads at least 11% while 3% at both ends needs about 3.3 MΩ a side (scratch). A cascode does not fit the 0.20 V of headroom. Plain two-device mirrors cannot meet this aim.
 - **PFD flip-flops at twice the fins.** The worst seed at ss went to −25.38 ps with all flip-flops and the output inverter doubled, and to −16.45 / +20.30 ps at the two window ends with the 6-fin DN switch (scratch, all 20 seeds). It trades one window end against the other.
+- **PFD flip-flops sized by their offset per sigma.** A +1σ threshold shift on one device of the UP flip-flop at a time moved the nominal balance by −1.23 ps (NP5), −0.98 (NN2), +0.96 (NP3), +0.89 (NN1), +0.59 (NN5) and −0.37 ps (NN3) at ss and 0.20 V (scratch script on the bench's chain decks). With NP5 at 8 fins, NN2, NN3, NP3 and NN1 doubled, NN5 at 5 and the reset NOR's PMOS at 3 fins, the flip-flops' share of seed 4 at ss fell from −10.0 to −4.9 ps and the worst seed went to 12.60, 24.98 and 11.71 ps at tt, ss and ff against 16.58, 28.57 and 14.84 (signoff sim offset, wp-pfd-match a34cb75 against 110bbe2). But the pump's charge slope at balance fell by 19 to 24% (2.50 to 1.91 µA at ss, 0.20 V), so the offset's σ over the seeds rose at every corner (6.16 to 6.53 ps at ss, 0.20 V), and the nominal offset moved by −1.82 and +2.41 ps at the two window ends at ss. Smaller NN5 or NOR devices put the reset pulse outside 20 to 40 ps at ss or ff. Not kept: it helps the one seed that the flip-flops make and costs loop gain and spread for the rest, and the cause of the slope loss is not understood yet.
 - **Source clamps on the pump.** Clamping PSOURCE to PBIAS and NSOURCE to IREF gave a nominal −4.73 ps and seed 4 −13.49 ps at 0.20 V, but +30.32 ps at 0.45 V, because the output PMOS conducts backwards once CPOUT is above PBIAS (scratch, ss).
 - **6-fin DN switch.** A 6-fin DN switch and replicas, with a 49-fin PMOS diode, brought the worst seed to 13.73, 18.32 and 10.87 ps and the nominal Δi/I at 0.20 V to 7.6, 8.8 and 8.0% at tt, ss and ff (offset bench, wp-pump-match 8133649), and the mismatch spur to −21.7, −19.2 and −23.7 dBc. In the loop it moved the settled timing error at the balance from +3.45 to +9.25 ps at tt (trials of the loop bench with the replica lines, wp-merge13), and the error in the last transistor cycle to 9.35 ps at tt and 8.16 ps at ss against the 10 ps lock limit (without the replica lines at ss). The nominal offset moved about +6 ps, so the pump stays as it was, and the 20 ps and 3% aims are not met.
 
