@@ -41,7 +41,7 @@ Xpl1 pulse_src pulse_b vdda 0 load_inv nn=2 np=3
 Xpl2 pulse_b pulse vdda 0 load_inv nn=4 np=6
 
 * DEVICE UNDER TEST
-Xbias vctrl pd fast icp0 icp1 icp2 vbn vbp vbnr vbpr iref vpre vddb 0 bias
+Xbias vctrl pd fast icp0 icp1 icp2 vbn vbp iref vpre vddb 0 bias
 Xring vbn vbp band0 band1 band2 band3 band4 pulse en node clk vddr 0 ring_osc
 Xbuf clk en out vddo 0 out_buffer
 Niref iref iref iref_switch 0 nmos_rvt l=80n nfin=12
@@ -65,8 +65,6 @@ Cw_vctrl vctrl 0 {1f*cscale*wirescale}
 Cw_pd pd 0 {1f*cscale*wirescale}
 Cw_vbn vbn 0 {1f*cscale*wirescale}
 Cw_vbp vbp 0 {1f*cscale*wirescale}
-Cw_vbnr vbnr 0 {1f*cscale*wirescale}
-Cw_vbpr vbpr 0 {1f*cscale*wirescale}
 Cw_iref iref 0 {1f*cscale*wirescale}
 Cw_vpre vpre 0 {1f*cscale*wirescale}
 Cw_pulse pulse 0 {1f*cscale*wirescale}

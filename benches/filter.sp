@@ -42,12 +42,10 @@ XICP_ON high_level icp_on vdd 0 logic_driver
 * VPRE comes from the bias, one for each preset run and one for the held instances. IREF
 * goes into a copy of the pump's input diode.
 .subckt vpre_source vctrl pd fast icp_off icp_on vpre vdd vss
-XBIAS vctrl pd fast icp_off icp_off icp_on vbn vbp vbnr vbpr iref vpre vdd vss bias
+XBIAS vctrl pd fast icp_off icp_off icp_on vbn vbp iref vpre vdd vss bias
 NIREF iref iref vss vss nmos_rvt l=80n nfin=32
 CVBN vbn vss {1f*cscale*wirescale}
 CVBP vbp vss {1f*cscale*wirescale}
-CVBNR vbnr vss {1f*cscale*wirescale}
-CVBPR vbpr vss {1f*cscale*wirescale}
 CIREF iref vss {1f*cscale*wirescale}
 CVPRE vpre vss {1f*cscale*wirescale}
 .ends

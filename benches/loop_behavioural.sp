@@ -5,8 +5,8 @@ girth-lock closed loop on behavioural blocks, N = 24, 6.0 GHz from 250 MHz
 * CELL MAP
 * Each wrapper maps a cell name onto its behavioural model. To run a block on transistors,
 * delete its wrapper and include its netlist from build/ instead.
-.subckt pulse_gen REF EN INJ VBNR VBPR BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS
-X1 REF EN INJ VBNR VBPR BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS pulse_gen_beh
+.subckt pulse_gen REF EN INJ VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS
+X1 REF EN INJ VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS pulse_gen_beh
 .ends pulse_gen
 .subckt pfd PREF NODE WIN EN UP UPB DN DNB VDD VSS
 X1 PREF NODE WIN EN UP UPB DN DNB VDD VSS pfd_beh
@@ -17,8 +17,8 @@ X1 UP UPB DN DNB IREF CPOUT VDD VSS charge_pump_beh
 .subckt loop_filter CPOUT VCTRL TRACK PRESET VPRE VSS
 X1 CPOUT VCTRL TRACK PRESET VPRE VSS loop_filter_beh
 .ends loop_filter
-.subckt bias VCTRL PD FAST ICP0 ICP1 ICP2 VBN VBP VBNR VBPR IREF VPRE VDD VSS
-X1 VCTRL PD FAST ICP0 ICP1 ICP2 VBN VBP VBNR VBPR IREF VPRE VDD VSS bias_beh
+.subckt bias VCTRL PD FAST ICP0 ICP1 ICP2 VBN VBP IREF VPRE VDD VSS
+X1 VCTRL PD FAST ICP0 ICP1 ICP2 VBN VBP IREF VPRE VDD VSS bias_beh
 .ends bias
 .subckt ring_osc VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE EN NODE CLK VDD VSS
 X1 VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE EN NODE CLK VDD VSS ring_osc_beh hstep={tmax}
@@ -37,11 +37,11 @@ X1 IN EN OUT VDD VSS out_buffer_beh
 .subckt girth_core REF CLKOUT EN INJ TRACK PRESET PD FAST ICP0 ICP1 ICP2
 + BAND0 BAND1 BAND2 BAND3 BAND4 NSEL0 NSEL1 NSEL2 RSTN DIVCLK STATE0 STATE1 STATE2 VDD VSS
 
-Xpulse_gen REF EN INJ VBNR VBPR BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS pulse_gen
+Xpulse_gen REF EN INJ VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS pulse_gen
 Xpfd PREF NODE WIN EN UP UPB DN DNB VDD VSS pfd
 Xcharge_pump UP UPB DN DNB IREF CPOUT VDD VSS charge_pump
 Xloop_filter CPOUT VCTRL TRACK PRESET VPRE VSS loop_filter
-Xbias VCTRL PD FAST ICP0 ICP1 ICP2 VBN VBP VBNR VBPR IREF VPRE VDD VSS bias
+Xbias VCTRL PD FAST ICP0 ICP1 ICP2 VBN VBP IREF VPRE VDD VSS bias
 Xring_osc VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE EN NODE CLK VDD VSS ring_osc
 Xtspc_div2 CLK RSTN Q QB VDD VSS tspc_div2
 Xcounter Q NSEL0 NSEL1 NSEL2 RSTN NODE WIN DIVCLK STATE0 STATE1 STATE2 VDD VSS counter
@@ -64,8 +64,6 @@ Cw_cpout CPOUT VSS {1f*cscale*wirescale}
 Cw_vctrl VCTRL VSS {1f*cscale*wirescale}
 Cw_vbn VBN VSS {1f*cscale*wirescale}
 Cw_vbp VBP VSS {1f*cscale*wirescale}
-Cw_vbnr VBNR VSS {1f*cscale*wirescale}
-Cw_vbpr VBPR VSS {1f*cscale*wirescale}
 Cw_iref IREF VSS {1f*cscale*wirescale}
 Cw_vpre VPRE VSS {1f*cscale*wirescale}
 Cw_clkout CLKOUT VSS {1f*cscale*wirescale}

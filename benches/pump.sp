@@ -29,7 +29,7 @@ xrefa refsrc refmid vdd 0 stim_inv
 xrefb refmid ref vdd 0 stim_inv
 
 * BIAS FOR THE PULSE GENERATOR'S REPLICA
-* The replica stages take VBNR and VBPR from a bias cell at the mid-window VCTRL and the band
+* The replica stages take VBN and VBP from a bias cell at the mid-window VCTRL and the band
 * code of the 6 GHz point at tt, so PULSE has the width that it has in the loop there.
 vctrl_bias vctrl_src 0 0.325
 rctrl_bias vctrl_src vctrl_bias 1k
@@ -38,7 +38,7 @@ vfast fast 0 0
 vicp0 icp0 0 0
 vicp1 icp1 0 0
 vicp2 icp2 0 0
-xbias vctrl_bias pd fast icp0 icp1 icp2 vbn vbp vbnr vbpr iref_bias vpre_bias vdd 0 bias
+xbias vctrl_bias pd fast icp0 icp1 icp2 vbn vbp iref_bias vpre_bias vdd 0 bias
 niref_bias iref_bias iref_bias 0 0 nmos_rvt l=40n nfin=2
 vband0 band0 0 {vdd*(band-2*floor(band/2))}
 vband1 band1 0 {vdd*(floor(band/2)-2*floor(band/4))}
@@ -56,7 +56,7 @@ xwina winsrc winmid vdd 0 stim_inv
 xwinb winmid win vdd 0 stim_inv
 
 * CHAIN
-xpulse ref en inj vbnr vbpr band0 band1 band2 band3 band4 pulse pref vdd 0 pulse_gen
+xpulse ref en inj vbn vbp band0 band1 band2 band3 band4 pulse pref vdd 0 pulse_gen
 xpfd pref node win en up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb iref cpout vdd 0 charge_pump
 vsense cpout cpin 0
@@ -89,8 +89,6 @@ cw_vpre vpre 0 {1f*cscale*wirescale}
 cw_vctrl_bias vctrl_bias 0 {1f*cscale*wirescale}
 cw_vbn vbn 0 {1f*cscale*wirescale}
 cw_vbp vbp 0 {1f*cscale*wirescale}
-cw_vbnr vbnr 0 {1f*cscale*wirescale}
-cw_vbpr vbpr 0 {1f*cscale*wirescale}
 cw_iref_bias iref_bias 0 {1f*cscale*wirescale}
 cw_vpre_bias vpre_bias 0 {1f*cscale*wirescale}
 

@@ -1,7 +1,7 @@
 girth-lock ring oscillator with its bias and real loads: bands, fine range and injection
 .include $ROOT/spice/globals.sp
 
-.param band=0 vc=0.325 vc2=0.325 tswitch=100n tr=100n tend=100n inj=1
+.param band=0 vc=0.325 vc2=0.325 tswitch=100n tr=100n tend=100n
 .param b0={band-2*floor(band/2)}
 .param b1={floor(band/2)-2*floor(band/4)}
 .param b2={floor(band/4)-2*floor(band/8)}
@@ -43,9 +43,7 @@ Vband4 band4 0 pwl(0 0 100p {vdd*b4})
 Ven en_src 0 pwl(0 0 150p 0 165p {vdd})
 Xen1 en_src en_b vdda 0 load_inv nn=2 np=2
 Xen2 en_b en vdda 0 load_inv nn=4 np=6
-* REF rises at tr and toggles at 250 MHz from then on. Every single-injection run ends before
-* its first falling edge.
-Vref ref_src 0 pulse(0 {vdd} {tr} 20p 20p 1.98n 4n)
+Vref ref_src 0 pwl(0 0 {tr} 0 {tr+20p} {vdd})
 Rref ref_src ref_r 1k
 Xref1 ref_r ref_b vdda 0 load_inv nn=4 np=4
 Xref2 ref_b ref vdda 0 load_inv nn=4 np=4
@@ -53,12 +51,12 @@ Xref2 ref_b ref vdda 0 load_inv nn=4 np=4
 * lie on a 10 fs grid with the 2 ps steps. A run whose steps met its stop time on that grid ended
 * 0.09 fs short of it, and ngspice stalled on the sliver left. The flat corner 1.005 ps before
 * the stop time restarts the steps off that grid, so the last step is cut to end on the stop time.
-Vinj inj_src 0 pwl(0 0 20p {vdd*inj} {tend-1.005p} {vdd*inj})
+Vinj inj_src 0 pwl(0 0 20p {vdd} {tend-1.005p} {vdd})
 Rinj inj_src inj 1k
 
 * DEVICE UNDER TEST
-Xbias vctrl pd fast icp0 icp1 icp2 vbn vbp vbnr vbpr iref vpre vddb 0 bias
-Xpulse ref en inj vbnr vbpr band0 band1 band2 band3 band4 pulse pref vddg 0 pulse_gen
+Xbias vctrl pd fast icp0 icp1 icp2 vbn vbp iref vpre vddb 0 bias
+Xpulse ref en inj vbn vbp band0 band1 band2 band3 band4 pulse pref vddg 0 pulse_gen
 Xring vbn vbp band0 band1 band2 band3 band4 pulse en node clk vddr 0 ring_osc
 Xbuf clk en out vddo 0 out_buffer
 Niref iref iref 0 0 nmos_rvt l=40n nfin=2
@@ -82,8 +80,6 @@ Ctree out 0 {50f*cscale}
 Cw_vctrl vctrl 0 {1f*cscale*wirescale}
 Cw_vbn vbn 0 {1f*cscale*wirescale}
 Cw_vbp vbp 0 {1f*cscale*wirescale}
-Cw_vbnr vbnr 0 {1f*cscale*wirescale}
-Cw_vbpr vbpr 0 {1f*cscale*wirescale}
 Cw_iref iref 0 {1f*cscale*wirescale}
 Cw_vpre vpre 0 {1f*cscale*wirescale}
 Cw_ref_r ref_r 0 {1f*cscale*wirescale}
@@ -745,31 +741,6 @@ while fsel < 2
   end
   let fsel = fsel + 1
 end
-
-* PERIOD SPREAD WITH INJ LOW
-* The free-running ring at the 6 GHz point with REF toggling and no injection. Anything that
-* switches on a REF edge and reaches the ring shows as a period that moves within the reference
-* cycle. The first reference cycle settles, and the post script takes the mean NODE period at
-* each of the 24 positions over the next three.
-alterparam band = $&band6
-alterparam vc = $&vbest
-alterparam vc2 = $&vbest
-alterparam tr = $&tsettle
-alterparam inj = 0
-let tstop = tsettle + 4 * 4e-9 + 0.4e-9
-alterparam tend = $&tstop
-reset
-tran $&step $&tstop 0 $&step uic
-let tlast = time[length(time) - 1]
-let points[2] = points[2] + length(time)
-let runs[2] = runs[2] + 1
-if tlast < 0.999 * tstop
-  echo "ring bench: free run with REF toggling stopped at $&tlast s"
-  quit 1
-end
-set wr_singlescale
-set wr_vecnames
-wrdata spread.txt v(node) v(ref)
 
 * FIGURES
 let fa = flo[0]

@@ -31,16 +31,6 @@ REFERENCE_STEP = 2e-12
 # One simulation at a time: the sign-off runs eight benches at once on eight cores, and more
 # simulations than cores cost each of them CPU time (44% more each with sixteen on eight).
 WORKERS = 1
-# ROUGH READINGS
-# A band search trial pauses after ROUGH_POINTS time points (2.31 ns) and reads the rises from
-# ROUGH_START on. That reading was within 1.1% of the whole run at mid-window at every corner, so
-# a trial more than ROUGH_EXIT from the target stops there, and a search decision within
-# ROUGH_SPREAD of turning is made again on whole runs. A trial that resumes gives the whole run's
-# waveform exactly.
-ROUGH_POINTS = 790
-ROUGH_START = 1.4e-9
-ROUGH_EXIT = 0.03
-ROUGH_SPREAD = 0.015
 
 
 # MEASUREMENTS
@@ -55,52 +45,34 @@ def ring_frequency(time, node, supply, start=SETTLE, minimum_edges=4):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def choose_band(frequency_of, target=TARGET, bands=BANDS, spread=0.0):
+def choose_band(frequency_of, target=TARGET, bands=BANDS):
     """Band that the band search picks for target: successive approximation, then the
     neighbour across the target, the nearer of the two winning.
 
     frequency_of(band) gives the ring frequency at mid-window and must rise with the band.
-    With a spread, it may give a rough reading within spread of the whole run that
-    frequency_of(band, exact=True) gives, and every decision that the spread could turn is
-    made on whole runs.
     """
     bits = int(math.log2(bands))
     if 2 ** bits != bands:
         raise measure.MeasureError(f"{bands} bands is not a power of two")
     seen = {}
-    exact = set()
 
-    def measured(band, whole=False):
-        if band not in seen or (whole and band not in exact):
-            value = float(frequency_of(band, exact=True) if whole else frequency_of(band))
+    def measured(band):
+        if band not in seen:
+            value = float(frequency_of(band))
             if not (math.isfinite(value) and value > 0):
                 raise measure.MeasureError(f"band {band}: frequency {value!r}")
             seen[band] = value
-            if whole or not spread:
-                exact.add(band)
         return seen[band]
-
-    def below(band):
-        if abs(measured(band) - target) <= spread * target:
-            measured(band, whole=True)
-        return measured(band) <= target
-
-    def nearer(band, other):
-        rough = [trial for trial in (band, other) if trial not in exact]
-        gap = abs(abs(measured(band) - target) - abs(measured(other) - target))
-        if gap <= spread * sum(measured(trial) for trial in rough):
-            for trial in rough:
-                measured(trial, whole=True)
-        return abs(measured(band) - target) < abs(measured(other) - target)
 
     code = 0
     for bit in reversed(range(bits)):
         trial = code | (1 << bit)
-        if below(trial):
+        if measured(trial) <= target:
             code = trial
-    neighbour = code + 1 if below(code) else code - 1
-    if 0 <= neighbour < bands and nearer(neighbour, code):
-        code = neighbour
+    neighbour = code + 1 if measured(code) <= target else code - 1
+    if 0 <= neighbour < bands:
+        if abs(measured(neighbour) - target) < abs(measured(code) - target):
+            code = neighbour
     ordered = sorted(seen)
     values = [seen[band] for band in ordered]
     if any(later <= earlier for earlier, later in zip(values, values[1:])):
@@ -154,12 +126,11 @@ def pushing_pct_per_v(frequency_low, frequency_high, supply_low=SUPPLY_LOW,
 
 # RING DECK
 
-def deck(corner, band, vctrl, supply, temp, rough=False):
+def deck(corner, band, vctrl, supply, temp):
     """The ring with its bias, buffer and loads at a supply and temperature of its own.
 
     The header's .temp is overridden by the later .temp line, and the supply comes from the
-    parameter supply, not from the header's vdd. A rough deck stops at its rough reading when
-    that is more than ROUGH_EXIT from the target, and otherwise runs on as the whole deck does.
+    parameter supply, not from the header's vdd.
     """
     bits = [(band >> bit) & 1 for bit in range(5)]
     stop = SETTLE + MEASURE
@@ -202,7 +173,7 @@ xpulse1 pulse_source pulse_inverted vdda 0 drift_inverter nn=2 np=3
 xpulse2 pulse_inverted pulse vdda 0 drift_inverter nn=4 np=6
 
 * RING, BIAS AND BUFFER
-xbias vctrl pd fast icp0 icp1 icp2 vbn vbp vbnr vbpr iref vpre vddb 0 bias
+xbias vctrl pd fast icp0 icp1 icp2 vbn vbp iref vpre vddb 0 bias
 xring vbn vbp band0 band1 band2 band3 band4 pulse en node clk vddr 0 ring_osc
 xbuffer clk en out vddo 0 out_buffer
 Niref iref iref iref_switch 0 nmos_rvt l=80n nfin=12
@@ -227,7 +198,7 @@ xpfd pref node win en up up_b dn dn_b vddd 0 pfd
 .tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e} uic
 
 .control
-{rough_reading(supply) if rough else "run"}
+run
 set wr_singlescale
 set wr_vecnames
 wrdata node.dat v(node)
@@ -237,87 +208,44 @@ echo DONE
 """
 
 
-def rough_reading(supply):
-    """Control lines that pause the run for its rough reading and stop it there if far off."""
-    rise = f"when v(node)={supply / 2:.4f} td={ROUGH_START:.2e}"
-    return f"""stop after {ROUGH_POINTS}
-run
-meas tran rough_first {rise} rise=1
-meas tran rough_second {rise} rise=2
-meas tran rough_last {rise} rise=last
-let rough_span = rough_last - rough_first
-let rough_periods = floor(rough_span / (rough_second - rough_first) + 0.5)
-if abs(rough_periods / rough_span / {TARGET:.3e} - 1) > {ROUGH_EXIT}
-  set wr_singlescale
-  set wr_vecnames
-  wrdata node.dat v(node)
-  echo "rough = 1"
-  echo DONE
-  quit
-end
-resume"""
-
-
 def wires():
-    nets = ["vctrl", "vbn", "vbp", "vbnr", "vbpr", "iref", "vpre", "pulse", "en", "node", "clk",
-            "out", "half", "half_b", "win", "divclk", "up", "up_b", "dn", "dn_b"]
+    nets = ["vctrl", "vbn", "vbp", "iref", "vpre", "pulse", "en", "node", "clk", "out", "half",
+            "half_b", "win", "divclk", "up", "up_b", "dn", "dn_b"]
     return "\n".join(f"cwire_{net} {net} 0 {{1f*cscale*wirescale}}" for net in nets)
 
 
 class Ring:
-    """Ring runs at one corner, each simulated once however many searches ask for it.
-
-    A rough request takes a whole run if one is there, and a rough deck that runs on to its end
-    stands as the whole run.
-    """
+    """Ring runs at one corner, each simulated once however many searches ask for it."""
 
     def __init__(self, corner):
         self.corner = corner
         self.runs = {}
         self.lock = threading.Lock()
 
-    def frequency(self, band, vctrl, supply, temp, rough=False):
+    def frequency(self, band, vctrl, supply, temp):
         key = (band, round(vctrl, 6), supply, temp)
         with self.lock:
-            whole = self.runs.get(("whole", key))
-        if rough and whole is None:
-            value, exact = self.once(("rough", key), lambda: self.simulate(*key, rough=True))
-            if not exact:
-                return value
-            with self.lock:
-                self.runs.setdefault(("whole", key), self.runs[("rough", key)])
-        return self.once(("whole", key), lambda: self.simulate(*key))[0]
-
-    def once(self, name, run):
-        with self.lock:
-            future = self.runs.get(name)
+            future = self.runs.get(key)
             owner = future is None
             if owner:
-                future = self.runs[name] = Future()
+                future = self.runs[key] = Future()
         if owner:
             try:
-                future.set_result(run())
+                future.set_result(self.simulate(*key))
             except BaseException as error:
                 future.set_exception(error)
         return future.result()
 
-    def simulate(self, band, vctrl, supply, temp, rough=False):
-        """Frequency (Hz) at the loop's step, and whether it comes from the whole run."""
+    def simulate(self, band, vctrl, supply, temp):
         name = f"b{band:02d}_{vctrl * 1e3:.1f}mv_{supply * 1e3:.0f}mv_{temp:+.0f}c"
-        if rough:
-            name += "_rough"
-        text = deck(self.corner, band, vctrl, supply, temp, rough)
-        folder, log = spice.run_deck(self.corner.folder, name, text, pauses=rough)
+        text = deck(self.corner, band, vctrl, supply, temp)
+        folder, log = spice.run_deck(self.corner.folder, name, text)
         temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
         if temps != {float(temp)}:
             raise spice.SimulationError(f"{name}: ran at {sorted(temps)} C, not at {temp:g} C")
         waves = measure.read_wrdata(folder / "node.dat", ["v(node)"])
-        stopped = re.search(r"^rough = 1$", log, re.MULTILINE) is not None
-        if stopped:
-            frequency = ring_frequency(waves["time"], waves["v(node)"], supply, ROUGH_START, 3)
-        else:
-            frequency = ring_frequency(waves["time"], waves["v(node)"], supply)
-        return measure.at_step(frequency, STEP, REFERENCE_STEP), not stopped
+        return measure.at_step(ring_frequency(waves["time"], waves["v(node)"], supply), STEP,
+                               REFERENCE_STEP)
 
 
 # SEARCHES
@@ -328,10 +256,7 @@ def calibrate_and_check(ring, calibration, check):
     Only the window end on the target's side of mid-window is run, because the interpolation
     never reaches past the pair of points on either side of the target.
     """
-    def trial_frequency(trial, exact=False):
-        return ring.frequency(trial, MIDDLE, *calibration, rough=not exact)
-
-    band, _ = choose_band(trial_frequency, spread=ROUGH_SPREAD)
+    band, _ = choose_band(lambda trial: ring.frequency(trial, MIDDLE, *calibration))
     points = {MIDDLE: ring.frequency(band, MIDDLE, *check)}
     end = WINDOW[1] if points[MIDDLE] < TARGET else WINDOW[0]
     points[end] = ring.frequency(band, end, *check)

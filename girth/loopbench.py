@@ -29,7 +29,6 @@ STEP_CYCLES = 40
 LOCK_ERROR_CYCLES = 32
 SPUR_SPAN = 12
 SPUR_MIN_CYCLES = 8
-SPUR_HARMONICS = RATIO // 2
 TRANSISTOR_CYCLES = 10
 INJECTION_CYCLES = 10
 
@@ -67,13 +66,6 @@ SETTLE = 1.0e-9  # ring and bias after EN
 BAND_SPAN = 2.0e-9
 WIRE_LOAD = "{1f*cscale*wirescale}"
 
-# The replica stages kick about 4.3 fC into BAND4 on every REF edge, so BAND is driven
-# through the logic's buffer. The output pair of BUFx2_ASAP7_75t_R (two 3-fin RVT devices
-# each way) reads 1.34 kOhm pulling up and 0.97 kOhm pulling down at the rail (tt, 0.7 V,
-# 25 C), and every bit takes the larger.
-BAND_DRIVE = "1.34k"
-LEVEL_DRIVE = "1k"
-
 # The transistor ring's period moves with the time step: at 2.5 ps a trial's charge is 0.23 fC
 # (0.4 mV of balance) away from a 2 ps run, and at 3 ps the loop stalls at ff. The settling
 # ring is pre-warped for its step. At 3 ps the pulse generator and the pump move a settling
@@ -107,10 +99,7 @@ LOGIC_INPUTS = ["divclk", "state0", "state1", "state2"]
 # DECK TEXT
 
 def controls(band, inj=0, track=0):
-    """Logic levels as the logic drives them, onto a wire load.
-
-    BAND comes through the pull-up of the logic's buffer, and every other level through
-    1 kOhm.
+    """Logic levels as the logic drives them, each behind 1 kOhm onto a wire load.
 
     EN rises at RELEASE_AT, once the bias has settled. RSTN rises RSTN_LEAD before it, while
     the ring is still stopped, so the dynamic stages of the divider hold their reset state
@@ -131,8 +120,7 @@ def controls(band, inj=0, track=0):
     rstn = RELEASE_AT - RSTN_LEAD
     lines.append(f"vrstn rstn_drive 0 pwl(0 0 {rstn:.6e} 0 {rstn + EDGE:.6e} {{vdd}})")
     levels["EN"] = levels["RSTN"] = None
-    lines += [f"r{name.lower()} {name.lower()}_drive {name.lower()} "
-              f"{BAND_DRIVE if name.startswith('BAND') else LEVEL_DRIVE}" for name in levels]
+    lines += [f"r{name.lower()} {name.lower()}_drive {name.lower()} 1k" for name in levels]
     lines += [f"cw_{name.lower()} {name.lower()} 0 {WIRE_LOAD}" for name in levels]
     return "\n".join(lines)
 
@@ -333,8 +321,9 @@ CALIBRATION_PROBES = ["v(xcore.node)", "v(xcore.win)", "v(xcore.pref)", "v(xcore
 def calibration_from(waves, vdd, vctrl, release_at=RELEASE_AT):
     """Calibration from a free-running run with REF on.
 
-    The frequency and VBN are averaged over the last whole reference cycle of the run, so
-    that any movement of the period within a reference cycle averages out.
+    The pulse generator's replica stages switch on every REF edge and kick the bias lines,
+    so the ring's frequency moves within each reference cycle. The frequency and VBN are
+    therefore averaged over the last whole reference cycle of the run.
     """
     node = rises(waves, "v(xcore.node)", vdd)
     node = node[node > release_at]
@@ -733,8 +722,7 @@ def settling_figures(waves, corner):
         "locked": locked,
         "counts": counts,
         "error_ps": float(np.max(np.abs(late)) * 1e12),
-        "spur_dbc": measure.spur_dbc(out[(out >= window[0]) & (out < window[-1])], FREF,
-                                     SPUR_HARMONICS),
+        "spur_dbc": measure.spur_dbc(out[(out >= window[0]) & (out < window[-1])], FREF),
         "drift_uv_per_cycle": (c1[1] - c1[0]) / LOCK_ERROR_CYCLES * 1e6,
         "error": error,
     }
@@ -754,8 +742,7 @@ def settled_from(error, limit=SETTLED_CORRECTION):
 
 
 def transistor_figures(waves, corner, calibration, kvco):
-    """Spur, period spread, drift and power in lock, then count and correction after the
-    phase step.
+    """Spur, drift and power in lock, then count and correction after the phase step.
 
     The run injects from the first reference edge on, and REF steps at edge 1 + SPUR_SPAN.
     Cycles are discarded until the injector's correction settles, and at least
@@ -781,13 +768,10 @@ def transistor_figures(waves, corner, calibration, kvco):
     vctrl = measure.time_average(waves["time"], waves["v(xcore.vctrl)"], span[0], span[-1])
     cycles = ref[step:step + TRANSISTOR_CYCLES + 1]
     counts = output_counts(waves, corner.vdd, cycles)
-    lines = measure.spur_lines(out[(out >= span[0]) & (out < span[-1])], FREF, SPUR_HARMONICS)
     right_sign = after[0] < 0 and after[0] - before[-1] < -PHASE_STEP / 4
     settles = abs(after[-1]) < abs(after[0]) and abs(after[-1]) <= LOCK_ERROR_LIMIT
     return {
-        "spur_dbc": max(lines),
-        "spur_lines": lines,
-        "period_spread_ps": measure.period_spread(out, span, RATIO) * 1e12,
+        "spur_dbc": measure.spur_dbc(out[(out >= span[0]) & (out < span[-1])], FREF),
         "spur_cycles": len(span) - 1,
         "drift_ps": nominal_drift(calibration, kvco, vctrl) * 1e12,
         "power_mw": measure.average_power(waves["time"], waves["i(vcore)"], corner.vdd,
@@ -877,10 +861,7 @@ def main(argv):
     show("spur_cycles", checked["spur_cycles"])
     show("drift_ps", checked["drift_ps"])
     show("charge_fc_per_cycle", checked["charge_fc_per_cycle"])
-    for harmonic, line in enumerate(checked["spur_lines"], start=1):
-        show(f"spur_k{harmonic}_dbc", line)
     show("spur_dbc", checked["spur_dbc"])
-    show("period_spread_ps", checked["period_spread_ps"])
     show("power_mw", checked["power_mw"])
     show("cpu_s", spice.cpu_seconds(), 5)
     return 0

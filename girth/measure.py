@@ -150,20 +150,15 @@ def timing_error(edges, ref_edges):
 
 # SPECTRUM
 
-NYQUIST_REACH = 0.01  # share of half the clock's rate read as its Nyquist point
+def spur_dbc(edge_times, fref):
+    """Reference spur (dBc) of a clock from its rising-edge times (s) and fref (Hz).
 
-
-def spur_lines(edge_times, fref, harmonics):
-    """Sidebands (dBc) of a clock at k*fref for k = 1 to harmonics, from its rising-edge times.
-
-    The edges are fitted to an ideal grid, and the timing error is taken at each k*fref over a
+    The edges are fitted to an ideal grid, and the timing error is taken at fref over a
     whole number of reference cycles.
     """
     edges = _increasing("edge_times", edge_times, minimum=3)
     if not (fref > 0 and math.isfinite(fref)):
         raise MeasureError(f"fref must be a positive frequency, got {fref!r}")
-    if isinstance(harmonics, bool) or not isinstance(harmonics, int) or harmonics < 1:
-        raise MeasureError(f"harmonics must be a positive whole number, got {harmonics!r}")
     tref = 1.0 / fref
     rough_period = float(np.mean(np.diff(edges)))
     cycles = math.floor((edges[-1] - edges[0] + 0.5 * rough_period) / tref)
@@ -176,48 +171,12 @@ def spur_lines(edge_times, fref, harmonics):
     period, start = np.polyfit(k, window, 1)
     ideal = start + k * period
     error = window - ideal
-    lines = []
-    for harmonic in range(1, harmonics + 1):
-        # One sample an edge puts the Nyquist point at half the output rate. A line there is
-        # real, so its sum holds the whole amplitude and is not doubled. A clock that lost or
-        # gained an edge in the record still has its line there read, so that the run's lock
-        # figures can be printed.
-        beyond = 2.0 * harmonic * fref * period - 1.0
-        if beyond > NYQUIST_REACH:
-            raise MeasureError(
-                f"{harmonic} x fref lies above half the clock's rate of {1e-9 / period:.4g} GHz")
-        share = 1.0 if abs(beyond) <= NYQUIST_REACH else 2.0
-        rotation = np.exp(-2j * np.pi * harmonic * fref * (ideal - ideal[0]))
-        amplitude = share / window.size * abs(np.sum(error * rotation))
-        phase = 2.0 * np.pi / period * amplitude
-        lines.append(20.0 * math.log10(phase / 2.0) if phase > 0 else -math.inf)
-    return lines
-
-
-def spur_dbc(edge_times, fref, harmonics):
-    """Largest sideband (dBc) of a clock at k*fref for k = 1 to harmonics."""
-    return max(spur_lines(edge_times, fref, harmonics))
-
-
-def period_spread(edges, ref_edges, ratio):
-    """Largest less smallest mean clock period (s) over the positions of a reference cycle.
-
-    Position 0 is the first clock edge after each reference edge, and each cycle of ref_edges
-    must hold exactly ratio clock edges counted that way.
-    """
-    edges = _increasing("edges", edges)
-    ref_edges = _increasing("ref_edges", ref_edges, minimum=3)
-    if isinstance(ratio, bool) or not isinstance(ratio, int) or ratio < 2:
-        raise MeasureError(f"ratio must be a whole number of at least 2, got {ratio!r}")
-    first = np.searchsorted(edges, ref_edges, side="right")
-    if first[-1] >= edges.size:
-        raise MeasureError("no clock edge after the last reference edge")
-    counts = np.diff(first)
-    if np.any(counts != ratio):
-        raise MeasureError(f"clock edges per reference cycle: {counts.tolist()}, {ratio} needed")
-    periods = np.diff(edges[first[:-1, None] + np.arange(ratio + 1)], axis=1)
-    means = periods.mean(axis=0)
-    return float(means.max() - means.min())
+    component = 2.0 / window.size * np.sum(error * np.exp(-2j * np.pi * fref * ideal))
+    amplitude = abs(component)
+    phase = 2.0 * np.pi / period * amplitude
+    if phase <= 0:
+        return -math.inf
+    return 20.0 * math.log10(phase / 2.0)
 
 
 # AVERAGES

@@ -387,12 +387,12 @@ cw_win_source win_source 0 {{1f*cscale*wirescale}}
 cw_win_inverted win_inverted 0 {{1f*cscale*wirescale}}
 
 * CHAIN
-xpulse ref en inj vbnr vbpr band0 band1 band2 band3 band4 pulse pref vdd 0 pulse_gen
+xpulse ref en inj vbn vbp band0 band1 band2 band3 band4 pulse pref vdd 0 pulse_gen
 xpfd pref node win en up upb dn dnb vdd 0 pfd
 xpump up upb dn dnb iref cpout vdd 0 charge_pump
 vsense cpout cpin 0
 xfilter cpin vctrl track preset vpre 0 loop_filter
-xbias vctrl pd fast icp0 icp1 icp2 vbn vbp vbnr vbpr iref vpre vdd 0 bias
+xbias vctrl pd fast icp0 icp1 icp2 vbn vbp iref vpre vdd 0 bias
 .ic {initial}
 
 * INJECTOR LOAD
@@ -401,7 +401,7 @@ Ninjector vdd pulse 0 0 nmos_rvt l=20n nfin=8
 * WIRE LOADS BETWEEN BLOCKS
 {chr(10).join(f"cw_{net} {net} 0 {{1f*cscale*wirescale}}" for net in
               ("pulse", "pref", "node", "win", "up", "upb", "dn", "dnb", "iref", "cpout", "vctrl",
-               "vpre", "vbn", "vbp", "vbnr", "vbpr"))}
+               "vpre", "vbn", "vbp"))}
 
 .options method=trap chgtol={CHARGE_TOLERANCE:.0e}
 .control
@@ -701,12 +701,10 @@ vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})
 vctrl vctrl 0 0
 vhold cpout 0 0
 xpump up upb dn dnb iref cpout vdd 0 charge_pump
-xbias vctrl pd fast icp0 icp1 icp2 vbn vbp vbnr vbpr iref vpre vdd 0 bias
+xbias vctrl pd fast icp0 icp1 icp2 vbn vbp iref vpre vdd 0 bias
 cw_iref iref 0 {{1f*cscale*wirescale}}
 cw_vbn vbn 0 {{1f*cscale*wirescale}}
 cw_vbp vbp 0 {{1f*cscale*wirescale}}
-cw_vbnr vbnr 0 {{1f*cscale*wirescale}}
-cw_vbpr vbpr 0 {{1f*cscale*wirescale}}
 cw_vpre vpre 0 {{1f*cscale*wirescale}}
 
 .options method=trap

@@ -14,8 +14,6 @@ FATAL = re.compile(
     r"simulation interrupted|no such vector|cannot open|doAnalyses)",
     re.IGNORECASE | re.MULTILINE,
 )
-# and these, word for word, when a deck's own stop command pauses it
-PAUSE = {"doAnalyses: pause requested", "run simulation interrupted"}
 
 
 class SimulationError(RuntimeError):
@@ -93,11 +91,8 @@ def timed_run(command, folder):
         return out.read() + err.read(), process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def run_deck(folder, name, text, pauses=False):
-    """Run one deck in its own folder and return the log; fail on any sign of a short run.
-
-    A deck that pauses itself with a stop command may print the pause lines.
-    """
+def run_deck(folder, name, text):
+    """Run one deck in its own folder and return the log; fail on any sign of a short run."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
@@ -111,9 +106,7 @@ def run_deck(folder, name, text, pauses=False):
         raise StepError(f"{name}: timestep too small, see {folder}/{name}.log")
     if status != 0:
         raise SimulationError(f"{name}: ngspice exit {status}, see {folder}/{name}.log")
-    allowed = PAUSE if pauses else set()
-    bad = [line for line in log.splitlines()
-           if FATAL.search(line) and "warning" not in line.lower() and line.strip() not in allowed]
+    bad = [line for line in log.splitlines() if FATAL.search(line) and "warning" not in line.lower()]
     if bad:
         raise SimulationError(f"{name}: {bad[0].strip()} (see {folder}/{name}.log)")
     if "DONE" not in log:

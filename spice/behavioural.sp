@@ -46,16 +46,16 @@ Rclk clkint CLK 100
 * Ideal lines terminated in Z0 give exact delays, so PREF sits at the pulse centre by
 * construction when tdpref = tdpulse + tpulse/2. The edges are shaped from the REF slope, never
 * by an RC at the output, because an RC pulse is not symmetric and moves the injection centroid.
-.subckt pulse_gen_beh REF EN INJ VBNR VBPR BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS
+.subckt pulse_gen_beh REF EN INJ VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS
 + tdpulse=10p tpulse=25p tdpref=22.5p vsoft=0.08 cin=1f
 
 * inputs
-* The width is a parameter here, so VBNR, VBPR and BAND only see their gate load.
+* The width is a parameter here, so VBN, VBP and BAND only see their gate load.
 Cref REF VSS {cin}
 Cen EN VSS {cin}
 Cinj INJ VSS {cin}
-Cvbnr VBNR VSS {cin}
-Cvbpr VBPR VSS {cin}
+Cvbn VBN VSS {cin}
+Cvbp VBP VSS {cin}
 Cband0 BAND0 VSS {cin}
 Cband1 BAND1 VSS {cin}
 Cband2 BAND2 VSS {cin}
@@ -159,9 +159,9 @@ C2 VCTRL VSS {c2*cscale}
 .ends loop_filter_beh
 
 * BIAS
-* VBN follows VCTRL and VBP mirrors it from VDD, and VBNR and VBPR copy them. Pump current is
-* 5 uA at N = 24 by ICP code, four times that while FAST is high.
-.subckt bias_beh VCTRL PD FAST ICP0 ICP1 ICP2 VBN VBP VBNR VBPR IREF VPRE VDD VSS
+* VBN follows VCTRL and VBP mirrors it from VDD. Pump current is 5 uA at N = 24 by ICP code,
+* four times that while FAST is high.
+.subckt bias_beh VCTRL PD FAST ICP0 ICP1 ICP2 VBN VBP IREF VPRE VDD VSS
 + iunit=5u vpre=0.325 rpre=10k cin=1f
 Cvctrl VCTRL VSS {cin}
 Bon on 0 V = 0.5 - 0.5*tanh((V(PD,VSS) - V(VDD,VSS)/2)/0.02)
@@ -171,8 +171,6 @@ Bvbn vbnint VSS V = V(on)*V(VCTRL,VSS)
 Bvbp vbpint VSS V = V(VDD,VSS) - V(on)*V(VCTRL,VSS)
 Rvbn vbnint VBN 100
 Rvbp vbpint VBP 100
-Rvbnr vbnint VBNR 100
-Rvbpr vbpint VBPR 100
 Biref VDD IREF I = V(on)*iunit*(16 + 2*V(code))/24*(1 + 3*u(V(FAST,VSS)-V(VDD,VSS)/2))
 + *min(max((V(VDD,IREF) - 0.05)/0.1, 0), 1)
 Bvpre vpreint VSS V = V(on)*vpre

@@ -5,11 +5,11 @@
 + ICP0 ICP1 ICP2 FAST TRACK PRESET PD RSTN CLKOUT DIVCLK STATE0 STATE1 STATE2 VDD VSS
 
 * REFERENCE SIDE
-xpulse REF EN INJ VBNR VBPR BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS pulse_gen
+xpulse REF EN INJ VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS pulse_gen
 xpfd PREF NODE WIN EN UP UPB DN DNB VDD VSS pfd
 xpump UP UPB DN DNB IREF CPOUT VDD VSS charge_pump
 xfilter CPOUT VCTRL TRACK PRESET VPRE VSS loop_filter
-xbias VCTRL PD FAST ICP0 ICP1 ICP2 VBN VBP VBNR VBPR IREF VPRE VDD VSS bias
+xbias VCTRL PD FAST ICP0 ICP1 ICP2 VBN VBP IREF VPRE VDD VSS bias
 
 * OSCILLATOR AND DIVIDER
 xring VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE EN NODE CLK VDD VSS ring_osc
@@ -32,8 +32,6 @@ cw_vctrl VCTRL VSS {1f*cscale*wirescale}
 cw_vpre VPRE VSS {1f*cscale*wirescale}
 cw_vbn VBN VSS {1f*cscale*wirescale}
 cw_vbp VBP VSS {1f*cscale*wirescale}
-cw_vbnr VBNR VSS {1f*cscale*wirescale}
-cw_vbpr VBPR VSS {1f*cscale*wirescale}
 cw_clk CLK VSS {1f*cscale*wirescale}
 cw_half HALF VSS {1f*cscale*wirescale}
 cw_halfb HALFB VSS {1f*cscale*wirescale}

@@ -4,8 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from girth.drift import (Ring, calibrate_and_check, choose_band, deck, margin_mv,
-                         pushing_pct_per_v, ring_frequency, vctrl_for)
+from girth.drift import (calibrate_and_check, choose_band, margin_mv, pushing_pct_per_v,
+                         ring_frequency, vctrl_for)
 from girth.measure import MeasureError, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -84,44 +84,6 @@ def test_choose_band_uses_few_runs():
     assert len(calls) == len(set(calls)) <= 7
 
 
-def rough_table(error=0.01):
-    """Rough readings off by error, upwards on even bands and downwards on odd ones."""
-    return {band: value * (1 + error * (-1) ** band) for band, value in table().items()}
-
-
-@pytest.mark.parametrize("target", [table()[13] * 1.005, table()[13] * 1.035, table()[20] / 1.02])
-def test_choose_band_on_rough_readings_matches_whole_runs(target):
-    whole_calls = []
-
-    def frequency_of(band, exact=False):
-        if exact:
-            whole_calls.append(band)
-            return table()[band]
-        return rough_table()[band]
-
-    band, seen = choose_band(frequency_of, target, spread=0.015)
-    assert band == choose_band(table().__getitem__, target)[0]
-    assert {trial for trial in seen if abs(table()[trial] / target - 1) <= 0.015} <= set(
-        whole_calls)
-    assert all(abs(table()[trial] / target - 1) < 0.06 for trial in whole_calls)
-    assert all(seen[trial] == table()[trial] for trial in whole_calls)
-
-
-def test_choose_band_takes_whole_runs_where_rough_readings_would_turn_it():
-    whole_calls = []
-
-    def frequency_of(band, exact=False):
-        if exact:
-            whole_calls.append(band)
-            return table()[band]
-        return 0.98 * table()[band]
-
-    target = table()[13] / (1 - 0.019)
-    assert choose_band(lambda band: 0.98 * table()[band], target)[0] == 14
-    assert choose_band(frequency_of, target, spread=0.025)[0] == 13
-    assert {13, 14} <= set(whole_calls)
-
-
 def test_choose_band_rejects_falling_frequency():
     frequencies = table()
     with pytest.raises(MeasureError):
@@ -171,10 +133,9 @@ class Model:
         self.scale = scale
         self.runs = []
 
-    def frequency(self, band, vctrl, supply, temp, rough=False):
+    def frequency(self, band, vctrl, supply, temp):
         self.runs.append((band, vctrl, supply, temp))
-        exact = self.scale[(supply, temp)] * table()[band] * (1 + 1.2 * vctrl - 0.9 * vctrl ** 2)
-        return exact * (1.01 if rough else 1)
+        return self.scale[(supply, temp)] * table()[band] * (1 + 1.2 * vctrl - 0.9 * vctrl ** 2)
 
 
 @pytest.mark.parametrize("check_scale, end", [(0.985, 0.45), (1.03, 0.2)])
@@ -189,61 +150,6 @@ def test_calibrate_and_check_runs_the_end_on_the_target_side(check_scale, end):
     everywhere = [(v, model.frequency(band, v, *check)) for v in (0.2, 0.325, 0.45, checked[2])]
     assert vctrl == vctrl_for(everywhere)
     assert model.frequency(band, vctrl, *check) == pytest.approx(6.0e9, rel=5e-4)
-
-
-# RUNS SHARED BETWEEN SEARCHES
-
-class Runs(Ring):
-    """Ring whose decks are replaced by a record of what was run."""
-
-    def __init__(self, runs_on):
-        super().__init__(corner=None)
-        self.runs_on = runs_on
-        self.decks = []
-
-    def simulate(self, band, vctrl, supply, temp, rough=False):
-        self.decks.append((band, rough))
-        whole = 5e9 + 1e8 * band
-        if rough and band not in self.runs_on:
-            return whole * 1.01, False
-        return whole, True
-
-
-class Corner:
-    def preamble(self):
-        return "* corner"
-
-
-def test_rough_deck_differs_from_the_whole_deck_only_in_its_control_lines():
-    whole = deck(Corner(), 25, 0.325, 0.7, 25.0)
-    rough = deck(Corner(), 25, 0.325, 0.7, 25.0, rough=True)
-    assert whole.split(".control")[0] == rough.split(".control")[0]
-    assert "stop after 790" in rough and "v(node)=0.3500" in rough
-    assert rough.split(".control")[1].count("resume") == 1
-    assert "stop" not in whole.split(".control")[1]
-
-
-def test_rough_reading_then_whole_run():
-    ring = Runs(runs_on={})
-    assert ring.frequency(3, 0.325, 0.7, 25.0, rough=True) == pytest.approx(5.3e9 * 1.01)
-    assert ring.frequency(3, 0.325, 0.7, 25.0) == pytest.approx(5.3e9)
-    assert ring.frequency(3, 0.325, 0.7, 25.0, rough=True) == pytest.approx(5.3e9)
-    assert ring.decks == [(3, True), (3, False)]
-
-
-def test_rough_deck_that_runs_on_stands_as_the_whole_run():
-    ring = Runs(runs_on={4})
-    assert ring.frequency(4, 0.325, 0.7, 25.0, rough=True) == pytest.approx(5.4e9)
-    assert ring.frequency(4, 0.325, 0.7, 25.0) == pytest.approx(5.4e9)
-    assert ring.frequency(4, 0.3250001, 0.7, 25.0, rough=True) == pytest.approx(5.4e9)
-    assert ring.decks == [(4, True)]
-
-
-def test_whole_run_serves_a_rough_request():
-    ring = Runs(runs_on={})
-    ring.frequency(5, 0.325, 0.7, 25.0)
-    assert ring.frequency(5, 0.325, 0.7, 25.0, rough=True) == pytest.approx(5.5e9)
-    assert ring.decks == [(5, False)]
 
 
 # MARGIN AND PUSHING

@@ -372,17 +372,6 @@ def test_settling_spur_of_last_cycles():
     assert figures["spur_dbc"] == pytest.approx(20 * np.log10(np.pi / TOUT * amplitude), abs=0.3)
 
 
-@pytest.mark.parametrize("first, second", [(0.5e-12, 1e-12), (1e-12, 0.5e-12)])
-def test_settling_spur_at_every_harmonic(first, second):
-    ref = reference_edges(SETTLING_EDGES, start=4e-9)
-    clkout = clock_edges(ref, np.zeros(ref.size))
-    modulated = clkout + (first * np.sin(2 * np.pi * 3 * FREF * clkout)
-                          + second * np.cos(2 * np.pi * 7 * FREF * clkout))
-    figures = settling_figures(loop_waves(ref, np.zeros(ref.size), clkout=modulated), CORNER)
-    expected = 20 * np.log10(np.pi / TOUT * max(first, second))
-    assert figures["spur_dbc"] == pytest.approx(expected, abs=0.1)
-
-
 def test_settling_rejects_short_run():
     ref = reference_edges(STEP_CYCLES, start=4e-9)
     with pytest.raises(MeasureError):
@@ -412,7 +401,7 @@ def test_settling_rejects_garbled(probe):
 
 
 def test_settling_rejects_pref_that_stops():
-    waves, _ = settling(pref_count=SETTLING_EDGES - 13)
+    waves, _ = settling(pref_count=30)
     with pytest.raises(MeasureError):
         settling_figures(waves, CORNER)
 
@@ -509,51 +498,6 @@ def test_transistor_spur_window():
     assert figures["spur_dbc"] == pytest.approx(20 * np.log10(np.pi / TOUT * amplitude), abs=0.3)
 
 
-@pytest.mark.parametrize("first, second", [(0.91e-12, 1.84e-12), (1.84e-12, 0.91e-12)])
-def test_transistor_spur_at_every_harmonic(first, second):
-    error = lock_then_step(0.0)
-    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
-    clkout = clock_edges(ref, error)
-    inside = clkout < ref[STEP_EDGE]
-    modulated = clkout + inside * (first * np.sin(2 * np.pi * FREF * clkout)
-                                   + second * np.sin(2 * np.pi * 2 * FREF * clkout + 1.0))
-    figures = transistor_figures(loop_waves(ref, error, clkout=modulated), CORNER, *FREE_RUN)
-    lines = figures["spur_lines"]
-    assert len(lines) == RATIO // 2
-    assert lines[0] == pytest.approx(20 * np.log10(np.pi / TOUT * first), abs=0.2)
-    assert lines[1] == pytest.approx(20 * np.log10(np.pi / TOUT * second), abs=0.2)
-    assert max(lines[2:]) < -60
-    assert figures["spur_dbc"] == max(lines)
-
-
-def test_transistor_spur_at_half_the_output_rate():
-    amplitude = 1e-12
-    error = lock_then_step(0.0)
-    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
-    clkout = clock_edges(ref, error)
-    inside = clkout < ref[STEP_EDGE]
-    alternating = np.where(np.arange(clkout.size) % 2 == 0, amplitude, -amplitude)
-    figures = transistor_figures(loop_waves(ref, error, clkout=clkout + inside * alternating),
-                                 CORNER, *FREE_RUN)
-    expected = 20 * np.log10(np.pi / TOUT * amplitude)
-    assert figures["spur_lines"][-1] == pytest.approx(expected, abs=0.05)
-    assert figures["spur_dbc"] == figures["spur_lines"][-1]
-    assert figures["period_spread_ps"] == pytest.approx(4.0, abs=0.05)
-
-
-@pytest.mark.parametrize("position, move", [(12, 1.5e-12), (3, -1.5e-12)])
-def test_transistor_period_spread(position, move):
-    error = lock_then_step(8e-12, pull_in=3)
-    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
-    clkout = clock_edges(ref, error)
-    inside = (clkout >= ref[3]) & (clkout < ref[STEP_EDGE])
-    moved = clkout + inside * (np.arange(clkout.size) % RATIO == position) * move
-    moved += ~inside * (np.arange(clkout.size) % RATIO == 7) * 10e-12
-    figures = transistor_figures(loop_waves(ref, error, clkout=moved), CORNER, *FREE_RUN)
-    assert figures["spur_cycles"] == STEP_EDGE - 3
-    assert figures["period_spread_ps"] == pytest.approx(3.0, abs=1e-3)
-
-
 @pytest.mark.parametrize("drift", [1.5e-12, -3e-12])
 def test_transistor_residual_drift(drift):
     """VCTRL of the synthetic run is 0.32 V, and the calibration is off by the drift."""
@@ -576,8 +520,8 @@ def test_transistor_drift_at_mean_vctrl(step):
 
 
 @pytest.mark.parametrize("extra", [True, False])
-@pytest.mark.parametrize("cycle, ok", [(STEP_EDGE, 0), (TRANSISTOR_EDGES - 2, 0),
-                                       (TRANSISTOR_EDGES - 1, 1)])
+@pytest.mark.parametrize("cycle, ok", [(STEP_EDGE - 1, 1), (STEP_EDGE, 0),
+                                       (TRANSISTOR_EDGES - 2, 0), (TRANSISTOR_EDGES - 1, 1)])
 def test_transistor_count(extra, cycle, ok):
     ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
     error = lock_then_step(0.0)
@@ -589,16 +533,6 @@ def test_transistor_count(extra, cycle, ok):
     if not ok:
         expected[cycle - STEP_EDGE] += 1 if extra else -1
     assert figures["counts"].tolist() == expected
-
-
-@pytest.mark.parametrize("extra", [True, False])
-@pytest.mark.parametrize("cycle", [STEP_EDGE - 1, STEP_EDGE - SPUR_MIN_CYCLES])
-def test_transistor_rejects_miscount_in_spur_cycles(extra, cycle):
-    ref = reference_edges(TRANSISTOR_EDGES, STEP_EDGE, start=6e-9)
-    error = lock_then_step(0.0)
-    clkout = miscount(clock_edges(ref, error), ref, cycle, extra)
-    with pytest.raises(MeasureError):
-        transistor_figures(loop_waves(ref, error, clkout=clkout), CORNER, *FREE_RUN)
 
 
 @pytest.mark.parametrize("offset, move", [(1.4e-12, -15e-12), (-1.4e-12, 15e-12)])
@@ -892,9 +826,8 @@ def test_reference_phase_step(step_at_cycle):
             TREF + PHASE_STEP, abs=2e-14)
 
 
-def sources(text, resistors=None):
-    drives, loads = {}, {}
-    resistors = {} if resistors is None else resistors
+def sources(text):
+    drives, resistors, loads = {}, {}, {}
     for line in text.splitlines():
         name, plus, minus, value = line.split(" ", 3)
         if name.startswith("v"):
@@ -902,6 +835,7 @@ def sources(text, resistors=None):
             drives[name[1:]] = value
         elif name.startswith("r"):
             assert plus == f"{name[1:]}_drive" and minus == name[1:]
+            assert value == "1k"
             resistors[name[1:]] = value
         else:
             assert name.startswith("cw_") and plus == name[3:] and minus == "0"
@@ -917,14 +851,6 @@ def test_controls_band(band, high):
     drives = sources(controls(band))
     for bit in range(5):
         assert drives[f"band{bit}"] == ("{1*vdd}" if bit in high else "{0*vdd}")
-
-
-def test_controls_band_through_the_logic_buffer():
-    resistors = {}
-    sources(controls(5), resistors)
-    assert [resistors[f"band{bit}"] for bit in range(5)] == ["1.34k"] * 5
-    others = {name: value for name, value in resistors.items() if not name.startswith("band")}
-    assert len(others) == 13 and set(others.values()) == {"1k"}
 
 
 def test_controls_ratio_and_levels():

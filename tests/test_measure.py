@@ -6,8 +6,8 @@ import pytest
 
 from girth import measure
 from girth.measure import (MeasureError, average_power, counts_per_cycle, crossings,
-                           mean_frequency, period_spread, read_wrdata, spur_dbc, spur_lines,
-                           time_average, timing_error)
+                           mean_frequency, read_wrdata, spur_dbc, time_average,
+                           timing_error)
 
 CASES = Path(__file__).parent / "cases"
 FOUT = 6.0e9
@@ -172,168 +172,32 @@ def test_timing_error_rejects_missing_edge():
 
 # SPUR
 
-def sideband(amplitude, fout=FOUT):
-    return 20 * math.log10(math.pi * fout * amplitude)
-
-
 @pytest.mark.parametrize("drift", [1e-12, 2e-12, 4.2e-12])
 def test_spur_of_sawtooth(drift):
     edges = grid_edges(20, lambda k, t: drift * (k % N) / N)
-    assert spur_lines(edges, FREF, 1)[0] == pytest.approx(20 * math.log10(FOUT * drift), abs=0.5)
+    assert spur_dbc(edges, FREF) == pytest.approx(20 * math.log10(FOUT * drift), abs=0.5)
 
 
 @pytest.mark.parametrize("fout", [FOUT, 6.003e9])
 def test_spur_of_sine(fout):
     amplitude = 1e-12
     edges = grid_edges(16, lambda k, t: amplitude * np.sin(2 * np.pi * FREF * t + 0.3), fout=fout)
-    assert spur_dbc(edges, FREF, 1) == pytest.approx(sideband(amplitude, fout), abs=0.3)
+    expected = 20 * math.log10(math.pi * fout * amplitude)
+    assert spur_dbc(edges, FREF) == pytest.approx(expected, abs=0.3)
 
 
-def test_spur_lines_apart():
+def test_spur_ignores_other_frequencies():
     edges = grid_edges(16, lambda k, t: 1e-12 * np.sin(2 * np.pi * 2 * FREF * t))
-    lines = spur_lines(edges, FREF, 3)
-    assert lines[0] < -80 and lines[2] < -80
-    assert lines[1] == pytest.approx(sideband(1e-12), abs=0.05)
-
-
-@pytest.mark.parametrize("first, second", [(0.91e-12, 1.84e-12), (1.84e-12, 0.91e-12)])
-def test_spur_takes_the_largest_line(first, second):
-    def error(k, t):
-        return (first * np.sin(2 * np.pi * FREF * t + 0.7)
-                + second * np.cos(2 * np.pi * 2 * FREF * t - 0.2))
-
-    # The grid's linear fit takes about 1% of a line at fref out of an 8-cycle record
-    edges = grid_edges(8, error)
-    lines = spur_lines(edges, FREF, N // 2)
-    assert len(lines) == N // 2
-    assert lines[0] == pytest.approx(sideband(first), abs=0.15)
-    assert lines[1] == pytest.approx(sideband(second), abs=0.15)
-    assert max(lines[2:]) < -70
-    assert spur_dbc(edges, FREF, N // 2) == pytest.approx(sideband(max(first, second)), abs=0.15)
-
-
-@pytest.mark.parametrize("phase, share", [(0.0, 1.0), (math.pi, 1.0), (math.pi / 3, 0.5)])
-def test_spur_line_at_half_the_rate(phase, share):
-    """At 12 fref each edge is one sample, so only the real part of the line is there."""
-    amplitude = 1e-12
-    edges = grid_edges(8, lambda k, t: amplitude * np.cos(np.pi * k + phase))
-    lines = spur_lines(edges, FREF, N // 2)
-    assert lines[-1] == pytest.approx(sideband(share * amplitude), abs=0.05)
-    assert max(lines[:-1]) < -80
-    assert spur_dbc(edges, FREF, N // 2) == lines[-1]
-
-
-def test_spur_without_modulation():
-    assert spur_dbc(grid_edges(8), FREF, N // 2) < -150
+    assert spur_dbc(edges, FREF) < -80
 
 
 def test_spur_rejects_short_record():
     with pytest.raises(MeasureError):
-        spur_dbc(grid_edges(1)[:30], FREF, 1)
+        spur_dbc(grid_edges(1)[:30], FREF)
     with pytest.raises(MeasureError):
-        spur_dbc(grid_edges(4)[::-1], FREF, 1)
+        spur_dbc(grid_edges(4)[::-1], FREF)
     with pytest.raises(MeasureError):
-        spur_dbc(grid_edges(4), 0.0, 1)
-    with pytest.raises(MeasureError):
-        spur_dbc([], FREF, 1)
-
-
-def test_spur_rejects_garbled_record():
-    edges = grid_edges(4)
-    edges[40] = np.nan
-    with pytest.raises(MeasureError):
-        spur_lines(edges, FREF, N // 2)
-    with pytest.raises(MeasureError):
-        spur_lines(np.stack([grid_edges(4)] * 2), FREF, N // 2)
-
-
-@pytest.mark.parametrize("harmonics", [N // 2 + 1, 0, -1, 2.0, True, None])
-def test_spur_rejects_harmonics(harmonics):
-    with pytest.raises(MeasureError):
-        spur_lines(grid_edges(4), FREF, harmonics)
-
-
-# PERIOD SPREAD
-
-def patterned_edges(deviation, cycles=8, lead=139e-12, wobble=0.0):
-    """Clock edges with a given period deviation at each position of a reference cycle.
-
-    The first edge of each cycle comes lead after its reference edge. wobble moves position 5
-    against position 6, with the sign alternating cycle by cycle.
-    """
-    deviation = np.asarray(deviation, dtype=float)
-    assert deviation.size == N and abs(deviation.sum()) < 1e-18
-    ref = 1e-9 + np.arange(cycles + 1) / FREF
-    edges = []
-    for cycle in range(cycles + 1):
-        periods = 1 / FOUT + deviation.copy()
-        periods[5] += wobble * (-1) ** cycle
-        periods[6] -= wobble * (-1) ** cycle
-        edges.append(ref[cycle] + lead + np.concatenate(([0.0], np.cumsum(periods[:-1]))))
-    return np.concatenate(edges), ref
-
-
-def step_pattern():
-    deviation = np.zeros(N)
-    deviation[[11, 12, 23]] = [-3.3e-12, 2.4e-12, 0.9e-12]
-    return deviation
-
-
-def test_period_spread_of_a_pattern():
-    edges, ref = patterned_edges(step_pattern(), wobble=1e-12)
-    assert period_spread(edges, ref, N) == pytest.approx(5.7e-12, abs=1e-15)
-
-
-def test_period_spread_in_both_orders():
-    edges, ref = patterned_edges(step_pattern()[::-1])
-    assert period_spread(edges, ref, N) == pytest.approx(5.7e-12, abs=1e-15)
-    edges, ref = patterned_edges(-step_pattern())
-    assert period_spread(edges, ref, N) == pytest.approx(5.7e-12, abs=1e-15)
-
-
-@pytest.mark.parametrize("lead", [0.5e-12, 166e-12])
-def test_period_spread_counts_from_the_edge_after_ref(lead):
-    edges, ref = patterned_edges(step_pattern(), lead=lead)
-    assert period_spread(edges, ref, N) == pytest.approx(5.7e-12, abs=1e-15)
-
-
-def test_period_spread_of_a_steady_clock():
-    edges, ref = patterned_edges(np.zeros(N))
-    assert period_spread(edges, ref, N) == pytest.approx(0.0, abs=1e-16)
-
-
-def test_period_spread_rejects_too_few_cycles():
-    edges, ref = patterned_edges(step_pattern())
-    with pytest.raises(MeasureError):
-        period_spread(edges, ref[:2], N)
-    with pytest.raises(MeasureError):
-        period_spread(edges[:-N], ref, N)
-
-
-def test_period_spread_rejects_a_miscount():
-    edges, ref = patterned_edges(step_pattern())
-    with pytest.raises(MeasureError):
-        period_spread(np.delete(edges, 50), ref, N)
-    with pytest.raises(MeasureError):
-        period_spread(edges, ref, N - 1)
-
-
-@pytest.mark.parametrize("ratio", [1, 24.0, None])
-def test_period_spread_rejects_ratio(ratio):
-    edges, ref = patterned_edges(step_pattern())
-    with pytest.raises(MeasureError):
-        period_spread(edges, ref, ratio)
-
-
-def test_period_spread_rejects_garbled_edges():
-    edges, ref = patterned_edges(step_pattern())
-    edges[30] = np.nan
-    with pytest.raises(MeasureError):
-        period_spread(edges, ref, N)
-    with pytest.raises(MeasureError):
-        period_spread(edges[::-1], ref, N)
-    with pytest.raises(MeasureError):
-        period_spread([], ref, N)
+        spur_dbc(grid_edges(4), 0.0)
 
 
 # POWER

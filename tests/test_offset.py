@@ -144,7 +144,7 @@ def test_rising_pulses_reject_overlap():
 
 
 def test_chain_deck_drives_every_port_and_offset(tmp_path):
-    text = """.subckt pulse_gen REF EN INJ VBNR VBPR BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS
+    text = """.subckt pulse_gen REF EN INJ VBN VBP BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS
 N1 PULSE REF VSS VSS nmos_rvt l=20n nfin=2
 .ends
 .subckt loop_filter CPOUT VCTRL TRACK PRESET VPRE VSS
@@ -156,7 +156,7 @@ C2 VCTRL VSS 5p
     corner = SimpleNamespace(header=tmp_path / "header.sp", netlist=tmp_path / "cells.spice")
     offsets = {"n.xpulse.n1": 2e-3}
     deck = chain_deck(corner, text, 0.45, [10e-12, 20e-12], offsets, tap_fins=3)
-    assert "xpulse ref en inj vbnr vbpr band0 band1 band2 band3 band4 pulse pref vdd 0 pulse_gen" \
+    assert "xpulse ref en inj vbn vbp band0 band1 band2 band3 band4 pulse pref vdd 0 pulse_gen" \
         in deck
     assert "alter @n.xpulse.n1[delvtrand]=2.000000e-03" in deck
     initial = next(line for line in deck.splitlines() if line.startswith(".ic "))

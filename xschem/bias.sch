@@ -12,13 +12,11 @@ C {ipin.sym} -400 -520 0 0 {name=p5 lab=ICP1}
 C {ipin.sym} -400 -500 0 0 {name=p6 lab=ICP2}
 C {opin.sym} -400 -480 0 0 {name=p7 lab=VBN}
 C {opin.sym} -400 -460 0 0 {name=p8 lab=VBP}
-C {opin.sym} -400 -440 0 0 {name=p9 lab=VBNR}
-C {opin.sym} -400 -420 0 0 {name=p10 lab=VBPR}
-C {opin.sym} -400 -400 0 0 {name=p11 lab=IREF}
-C {opin.sym} -400 -380 0 0 {name=p12 lab=VPRE}
-C {iopin.sym} -400 -360 0 0 {name=p13 lab=VDD}
-C {iopin.sym} -400 -340 0 0 {name=p14 lab=VSS}
-T {The ring current is summed in the VBP diode from three sinks: a PTAT beta multiplier, a device with its gate at the supply, and the VCTRL converter. A threshold-referenced core sets IREF, and VPRE is a buffered fraction of the supply. PD high opens every branch. Two legs copy the ring current onto VBNR and VBPR for the pulse generator's replica stages.} 100 -660 0 0 0.25 0.25 {}
+C {opin.sym} -400 -440 0 0 {name=p9 lab=IREF}
+C {opin.sym} -400 -420 0 0 {name=p10 lab=VPRE}
+C {iopin.sym} -400 -400 0 0 {name=p11 lab=VDD}
+C {iopin.sym} -400 -380 0 0 {name=p12 lab=VSS}
+T {The ring current is summed in the VBP diode from three sinks: a PTAT beta multiplier, a device with its gate at the supply, and the VCTRL converter. A threshold-referenced core sets IREF, and VPRE is a buffered fraction of the supply. PD high opens every branch.} 100 -660 0 0 0.25 0.25 {}
 T {REFERENCE CORE} 120 -420 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 220 -300 2 0 {name=N1 model=pmos_slvt l=60n nfin=16}
 C {lab_pin.sym} 200 -330 0 0 {name=l1 lab=VDD}
@@ -267,7 +265,7 @@ T {N16 and N21 15 fins: the same current into the footer diode, 1/8.5 of a ring 
 T {N17 4, N23 4 and N24 64 fins with R4 6.8k: a PTAT beta multiplier fed from VBP, about 40% of the ring current; the ring at a frozen band moves 3.2% (tt), 2.2% (ss) and 3.5% (ff) over -40 to 125 C} 1080 100 0 0 0.15 0.15 {}
 T {N18 one RVT fin at l=300n with its gate at PDB: the supply-tracking share; the ring pushes -89, -55 and -115 %/V at a fixed current (tt, ss, ff) and +0.9, +11 and +3.8 %/V with it} 1080 120 0 0 0.15 0.15 {}
 T {N19 16 SLVT fins with R3 46k: the VCTRL converter, fine range 17 to 22% over 0.20 to 0.45 V} 1080 140 0 0 0.15 0.15 {}
-T {N14, N22, N26, N52, N63 and the switches below R1, R3, R4 and R6 open every branch while PD is high, with N68 and N69 on the replica lines: the bias draws 19 nA at tt -40 C and 1.31 uA at ff 125 C} 1080 160 0 0 0.15 0.15 {}
+T {N14, N22, N26, N52, N63 and the switches below R1, R3, R4 and R6 open every branch while PD is high: the bias draws 18 nA at tt -40 C and 0.87 uA at ff 125 C} 1080 160 0 0 0.15 0.15 {}
 T {PUMP REFERENCE} 2200 -560 0 0 0.3 0.3 {}
 C {lab_pin.sym} 2120 -150 0 0 {name=l76 lab=PI}
 N 2120 -150 2160 -150 {lab=PI}
@@ -445,55 +443,3 @@ C {lab_pin.sym} 2680 -295 0 1 {name=l115 lab=SC2}
 C {lab_pin.sym} 3060 -295 0 1 {name=l116 lab=SFC0}
 C {lab_pin.sym} 3220 -295 0 1 {name=l117 lab=SFC1}
 C {lab_pin.sym} 3380 -295 0 1 {name=l118 lab=SFC2}
-T {REPLICA LINES} 1100 -1060 0 0 0.3 0.3 {}
-C {asap7/pfet.sym} 1180 -900 2 1 {name=N64 model=pmos_slvt l=60n nfin=30}
-C {lab_pin.sym} 1160 -900 0 0 {name=l150 lab=VBP}
-C {lab_pin.sym} 1200 -930 0 1 {name=l151 lab=VDD}
-C {lab_pin.sym} 1200 -900 0 1 {name=l152 lab=VDD}
-N 1200 -870 1200 -820 {lab=VBNR}
-N 1200 -820 1200 -800 {lab=VBNR}
-C {asap7/nfet.sym} 1180 -770 0 0 {name=N65 model=nmos_rvt l=60n nfin=30}
-N 1160 -770 1160 -820 {lab=VBNR}
-N 1160 -820 1200 -820 {lab=VBNR}
-C {lab_pin.sym} 1200 -740 0 1 {name=l153 lab=VSS}
-C {lab_pin.sym} 1200 -770 0 1 {name=l154 lab=VSS}
-N 1200 -820 1300 -820 {lab=VBNR}
-N 1300 -820 1300 -800 {lab=VBNR}
-C {asap7/nfet.sym} 1280 -770 0 0 {name=N68 model=nmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 1260 -770 0 0 {name=l155 lab=PD}
-C {lab_pin.sym} 1300 -740 0 1 {name=l156 lab=VSS}
-C {lab_pin.sym} 1300 -770 0 1 {name=l157 lab=VSS}
-N 1300 -820 1340 -820 {lab=VBNR}
-N 1340 -820 1420 -820 {lab=VBNR}
-N 1340 -820 1340 -800 {lab=VBNR}
-C {capa.sym} 1340 -770 0 0 {name=C2 value="\{50f*cscale\}"}
-C {lab_pin.sym} 1340 -740 0 0 {name=l167 lab=VSS}
-C {lab_pin.sym} 1380 -820 3 1 {name=l158 lab=VBNR}
-N 1420 -820 1420 -770 {lab=VBNR}
-C {asap7/nfet.sym} 1440 -770 0 0 {name=N66 model=nmos_rvt l=60n nfin=30}
-C {lab_pin.sym} 1460 -740 0 1 {name=l159 lab=VSS}
-C {lab_pin.sym} 1460 -770 0 1 {name=l160 lab=VSS}
-N 1460 -800 1460 -850 {lab=VBPR}
-N 1460 -850 1460 -870 {lab=VBPR}
-C {asap7/pfet.sym} 1440 -900 2 1 {name=N67 model=pmos_slvt l=60n nfin=30}
-C {lab_pin.sym} 1460 -930 0 1 {name=l161 lab=VDD}
-C {lab_pin.sym} 1460 -900 0 1 {name=l162 lab=VDD}
-N 1420 -900 1420 -850 {lab=VBPR}
-N 1420 -850 1460 -850 {lab=VBPR}
-N 1460 -850 1580 -850 {lab=VBPR}
-N 1580 -870 1580 -850 {lab=VBPR}
-C {asap7/pfet.sym} 1560 -900 2 1 {name=N69 model=pmos_rvt l=20n nfin=2}
-C {lab_pin.sym} 1540 -900 0 0 {name=l163 lab=PDB}
-C {lab_pin.sym} 1580 -930 0 1 {name=l164 lab=VDD}
-C {lab_pin.sym} 1580 -900 0 1 {name=l165 lab=VDD}
-N 1580 -850 1620 -850 {lab=VBPR}
-N 1620 -850 1660 -850 {lab=VBPR}
-N 1620 -850 1620 -830 {lab=VBPR}
-C {capa.sym} 1620 -800 0 0 {name=C3 value="\{50f*cscale\}"}
-C {lab_pin.sym} 1620 -770 0 0 {name=l168 lab=VSS}
-C {lab_pin.sym} 1660 -850 0 1 {name=l166 lab=VBPR}
-T {The replica stages switch on both REF edges. On VBN and VBP they moved the ring's period by 12.6 ps within a reference cycle (tt, INJ low), so they get lines of their own, copied from VBP itself so that the fixed share of the ring current is in them too} 1740 -990 0 0 0.15 0.15 {}
-T {N64 and N65 30 fins, twice N16 and N21: VBNR sits at VBN. At the ring's density (15 fins) and with no capacitor the replica's own kick on its lines narrowed the pulse from 0.155 to 0.122 T (tt, 6 GHz)} 1740 -960 0 0 0.15 0.15 {}
-T {N66 and N67 30 fins: the same current into a copy of N15, so VBPR sits 1.8, 4.0 and 1.4 mV below VBP (tt, ss, ff) from the drain voltages of N16 and N66} 1740 -940 0 0 0.15 0.15 {}
-T {C2 and C3 50 fF: the lines hold within 5 to 8 mV at the REF edges and settle by the first REF edge 2.4 ns after the supply ramp at tt and ss. With 100 fF the pulse at ss was still 52% wide there, and 1 pF left VBNR at 0.17 V after 10 ns} 1740 -920 0 0 0.15 0.15 {}
-T {N68 and N69 two fins: clamps like N22 and N14, so the legs draw nothing while PD is high} 1740 -900 0 0 0.15 0.15 {}

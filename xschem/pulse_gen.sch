@@ -13,8 +13,8 @@ T {BAND INVERTERS} 20 1300 0 0 0.4 0.4 {}
 C {ipin.sym} -820 0 0 0 {name=p1 lab=REF}
 C {ipin.sym} 560 1250 0 0 {name=p2 lab=EN}
 C {ipin.sym} 1800 -300 0 0 {name=p3 lab=INJ}
-C {ipin.sym} -820 -400 0 0 {name=p4 lab=VBNR}
-C {ipin.sym} -820 -360 0 0 {name=p5 lab=VBPR}
+C {ipin.sym} -820 -400 0 0 {name=p4 lab=VBN}
+C {ipin.sym} -820 -360 0 0 {name=p5 lab=VBP}
 C {ipin.sym} 20 1400 0 0 {name=p6 lab=BAND0}
 C {ipin.sym} 220 1400 0 0 {name=p7 lab=BAND1}
 C {ipin.sym} 420 1400 0 0 {name=p8 lab=BAND2}
@@ -24,7 +24,6 @@ C {opin.sym} 2320 -600 0 0 {name=p11 lab=PULSE}
 C {opin.sym} 1120 1000 0 0 {name=p12 lab=PREF}
 C {iopin.sym} -820 -480 0 1 {name=p13 lab=VDD}
 C {iopin.sym} -820 -440 0 1 {name=p14 lab=VSS}
-T {VBNR and VBPR are the bias cell's replica lines. The replica stages switch on both REF edges, and on the ring's VBN and VBP they moved its period by 12.6 ps within a reference cycle (tt, INJ low)} -820 -560 0 0 0.2 0.2 {}
 
 N -820 0 -720 0 {lab=REF}
 C {asap7/pfet.sym} -700 -60 2 1 {name=N1p model=pmos_slvt l=20n nfin=8}
@@ -60,7 +59,7 @@ T {4 fins into the lead replica's 100 fins: REFI rises in 25 ps at tt, about a r
 C {asap7/pfet.sym} -200 -200 2 1 {name=Nah model=pmos_slvt l=40n nfin=96}
 C {lab_pin.sym} -180 -230 0 1 {name=l11 lab=VDD}
 C {lab_pin.sym} -180 -200 0 1 {name=l12 lab=VDD}
-C {lab_pin.sym} -220 -200 0 0 {name=l13 lab=VBPR}
+C {lab_pin.sym} -220 -200 0 0 {name=l13 lab=VBP}
 N -180 -170 -180 -130 {}
 C {asap7/pfet.sym} -200 -100 2 1 {name=Nap model=pmos_slvt l=40n nfin=48}
 C {lab_pin.sym} -180 -100 0 1 {name=l14 lab=VDD}
@@ -76,7 +75,7 @@ N -180 230 -180 270 {}
 C {asap7/nfet.sym} -200 300 0 0 {name=Naf model=nmos_rvt l=40n nfin=64}
 C {lab_pin.sym} -180 300 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -180 330 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} -220 300 0 0 {name=l20 lab=VBNR}
+C {lab_pin.sym} -220 300 0 0 {name=l20 lab=VBN}
 N -220 -100 -220 0 {lab=REFI}
 N -220 0 -220 100 {lab=REFI}
 N -180 0 0 0 {lab=RA}
@@ -84,7 +83,7 @@ C {lab_pin.sym} 0 0 3 1 {name=l21 lab=RA}
 T {One ring stage scaled for a pulse of 0.15 T: starving devices 180 and 120 fins} -480 360 0 0 0.2 0.2 {}
 T {(0.94 of the ring's), inverter pair 60/40 (0.63), bank copy at 0.75. The pulse} -480 380 0 0 0.2 0.2 {}
 T {is 0.134 to 0.154 T over bands 0 to 31 at tt. RA falls like node A: 30.0 ps} -480 400 0 0 0.2 0.2 {}
-T {against 31.3 ps at 6 GHz, tt. l=40n as the ring, so the delay tracks VBNR, VBPR.} -480 420 0 0 0.2 0.2 {}
+T {against 31.3 ps at 6 GHz, tt. l=60n as the ring, so the delay tracks VBN, VBP.} -480 420 0 0 0.2 0.2 {}
 
 N 0 0 0 450 {lab=RA}
 N 0 450 50 450 {lab=RA}
@@ -160,10 +159,10 @@ T {Switches 2, 3, 6, 12 and 24 fins: the ring's on-resistance times capacitance 
 T {Plate resistors as in the ring, so a switched-off plate sits at VDD} 100 680 0 0 0.2 0.2 {}
 
 N 0 0 980 0 {lab=RA}
-C {asap7/pfet.sym} 1000 -200 2 1 {name=Nbh model=pmos_slvt l=40n nfin=134}
+C {asap7/pfet.sym} 1000 -200 2 1 {name=Nbh model=pmos_slvt l=40n nfin=144}
 C {lab_pin.sym} 1020 -230 0 1 {name=l42 lab=VDD}
 C {lab_pin.sym} 1020 -200 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 980 -200 0 0 {name=l44 lab=VBPR}
+C {lab_pin.sym} 980 -200 0 0 {name=l44 lab=VBP}
 N 1020 -170 1020 -130 {}
 C {asap7/pfet.sym} 1000 -100 2 1 {name=Nbp model=pmos_slvt l=40n nfin=72}
 C {lab_pin.sym} 1020 -100 0 1 {name=l45 lab=VDD}
@@ -176,18 +175,16 @@ C {asap7/nfet.sym} 1000 200 0 0 {name=Nbs model=nmos_slvt l=20n nfin=96}
 C {lab_pin.sym} 1020 200 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 980 200 0 0 {name=l48 lab=VDD}
 N 1020 230 1020 270 {}
-C {asap7/nfet.sym} 1000 300 0 0 {name=Nbf model=nmos_rvt l=40n nfin=89}
+C {asap7/nfet.sym} 1000 300 0 0 {name=Nbf model=nmos_rvt l=40n nfin=96}
 C {lab_pin.sym} 1020 300 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1020 330 0 1 {name=l50 lab=VSS}
-C {lab_pin.sym} 980 300 0 0 {name=l51 lab=VBNR}
+C {lab_pin.sym} 980 300 0 0 {name=l51 lab=VBN}
 N 980 -100 980 0 {lab=RA}
 N 980 0 980 100 {lab=RA}
 N 1020 0 1200 0 {lab=RW}
 C {lab_pin.sym} 1200 0 3 1 {name=l52 lab=RW}
 T {Same stage as the lead replica, driven by RA so that its input edge is a ring edge.} 720 360 0 0 0.2 0.2 {}
-T {RW rises 0.16 T after RA falls. Starving devices 134 and 89 fins, 0.93 of the former 144 and 96:} 720 380 0 0 0.2 0.2 {}
-T {on lines of its own the pulse was 0.151 T at tt and 0.120 at ss, 6 GHz, against 0.155 and 0.133 on the ring's.} 720 400 0 0 0.2 0.2 {}
-T {The pulse is now 0.166, 0.140 and 0.149 T at 6 GHz and 0.162, 0.167 and 0.142 T at 4 GHz (ring bench, tt, ss, ff).} 720 420 0 0 0.2 0.2 {}
+T {RW rises 0.16 T after RA falls. Pulse 0.153 T at tt, 0.151 at ss, 0.140 at ff, 6 GHz.} 720 380 0 0 0.2 0.2 {}
 
 N 1200 0 1380 0 {lab=RW}
 C {asap7/pfet.sym} 1400 -60 2 1 {name=Nlp model=pmos_slvt l=40n nfin=8}
