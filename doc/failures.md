@@ -61,7 +61,7 @@ All figures are from the schematic transistors in plain ngspice decks in a scrat
 - **Fewer injection points.** Taking every other early or late point out of the fourteen fine points moved beta by 0.01 to 0.03, in one direction on the late side (tt, 6 GHz, late 0.438 to 0.417, offline on the ring bench's tt and ff logs). Not kept.
 - **beta_early at 6 GHz on its window edge.** The outermost early injection point lies within 0.1 ps of 0.1 T from the zero, so beta_early_6g takes one of two values as it falls in or out (0.448 or 0.406 at tt, 0.539 or 0.497 at ff). It now runs after its neighbour and sits on the line through them (ring bench, tt and ff, 38ad4ae).
 - **Replica lines at the ring's density, no capacitor.** With the four leg devices at 15 fins the period spread with INJ low was 0.075 ps, but the pulse narrowed from 0.158 to 0.124 T at 6 GHz and 0.128 T at 4 GHz, and β went to 0.384/0.526 (ring bench, tt, working tree before cc115fa). The replica's own kick on its lightly loaded lines (23 and 31 mV) sped it up. 45 and 90 fins without a capacitor gave 0.142 and 0.155 T in scratch decks at tt, and 90 fins would cost about 160 µW of bias.
-- **Replica lines with too much decoupling.** With 1 pF, VBNR was still at 0.17 V 10 ns after the supply ramp, and 200 fF on 15-fin legs gave no steady pulse at the first edges (scratch, tt). The lines now carry 50 fF each on 30-fin legs.
+- **Replica lines with too much decoupling.** With 1 pF, VBNR was still at 0.17 V 10 ns after the supply ramp, and 200 fF on 15-fin legs gave no steady pulse at the first edges (scratch, tt). Branch wp-spur13 carries 50 fF on each line, with 30-fin legs.
 - **Replica lines with 100 fF and the old width replica.** 30-fin legs with 100 fF each (cc115fa) gave a spread of 0.113 ps and β 0.372/0.590 at 6 GHz (ring bench, tt), but at ss the lines had not settled 2.9 ns after the ramp, so the bench read a 0.164 T pulse against 0.125 T settled. With 50 fF the settled ss pulse was 0.120 T, at its limit, so the width replica's starving devices went from 144/96 to 134/89 fins (ba6cc59).
 - **β early after the replica lines.** Taking the kick off the ring's lines brought β late at ff from 0.610 to 0.461 in the loop fit, but raised the early side: 0.597 and 0.593 at tt and ff in the ring bench, and 0.672 and 0.524 in the loop fit (signoff sim ring, scratch loop fit, wp-replica-bias 2ad5ab7). A wider pulse alone (width replica at 126/84 fins, 0.178 T) gave 0.359/0.602 at tt, and a weaker node-B injector with it 0.429/0.574, because the injector's zero moved (scratch ring-bench sweeps, tt, 6 GHz). Both injectors scaled to 0.75 gave 0.295/0.434 in one scratch sweep at tt, not yet run at every corner or at 4 GHz, so `injection_beta` stays open.
 
@@ -126,7 +126,7 @@ All runs below are plain ngspice decks on the schematic transistors of the ring,
 - **Nominal Δi/I within 3%.** Single mirror pairs from 32 fins at 80 nm to 48 fins at 640 nm spread 5.6 to 7.5% (NMOS) and 5.7 to 6.4% (PMOS) over the 0.20 to 0.45 V window at ss and 125 °C, with 0.75 to 1.2 MΩ of output resistance, so UP less DN spreads at least 11% while 3% at both ends needs about 3.3 MΩ a side (scratch). A cascode does not fit the 0.20 V of headroom. Plain two-device mirrors cannot meet this aim.
 - **PFD flip-flops at twice the fins.** The worst seed at ss went to −25.38 ps with all flip-flops and the output inverter doubled, and to −16.45 / +20.30 ps at the two window ends with the 6-fin DN switch (scratch, all 20 seeds). It trades one window end against the other.
 - **Source clamps on the pump.** Clamping PSOURCE to PBIAS and NSOURCE to IREF gave a nominal −4.73 ps and seed 4 −13.49 ps at 0.20 V, but +30.32 ps at 0.45 V, because the output PMOS conducts backwards once CPOUT is above PBIAS (scratch, ss).
-- **6-fin DN switch.** A 6-fin DN switch and replicas, with a 49-fin PMOS diode, brought the worst seed to 13.73, 18.32 and 10.87 ps and the nominal Δi/I at 0.20 V to 7.6, 8.8 and 8.0% at tt, ss and ff (offset bench, wp-pump-match 8133649), and the mismatch spur to −21.7, −19.2 and −23.7 dBc. In the loop it moved the settled timing error at the balance from +3.45 to +9.25 ps at tt (trials of the loop bench with the replica lines, wp-merge13), and the error in the last transistor cycle to 9.35 ps at tt and 8.16 ps at ss against the 10 ps lock limit (without the replica lines at ss). The nominal offset moved about +6 ps, so the pump stays as it was and `offset_margin` stays open.
+- **6-fin DN switch.** A 6-fin DN switch and replicas, with a 49-fin PMOS diode, brought the worst seed to 13.73, 18.32 and 10.87 ps and the nominal Δi/I at 0.20 V to 7.6, 8.8 and 8.0% at tt, ss and ff (offset bench, wp-pump-match 8133649), and the mismatch spur to −21.7, −19.2 and −23.7 dBc. In the loop it moved the settled timing error at the balance from +3.45 to +9.25 ps at tt (trials of the loop bench with the replica lines, wp-merge13), and the error in the last transistor cycle to 9.35 ps at tt and 8.16 ps at ss against the 10 ps lock limit (without the replica lines at ss). The nominal offset moved about +6 ps, so the pump stays as it was, and the 20 ps and 3% aims are not met.
 
 ## Behavioural blocks
 
@@ -174,5 +174,5 @@ All runs below are plain ngspice decks on the schematic transistors of the ring,
 - **Run lines of the loop bench.** The loop bench printed each run's "Transient analysis time" as its CPU. That figure is elapsed time: two copies of one deck pinned to one core each reported 14.0 s against 7.0 s of user CPU. In CI the run lines of the loop bench added up to 2030 to 2160 s a corner while its `cpu_s`, taken from the reaped children, read 1650 to 1780 s, so `cpu_s` was right and the run lines counted the waiting. Each run's CPU is now taken from its own child as it is reaped and written into its log, and the run lines print CPU and elapsed time apart.
 - **Settling run at 3 ps.** The settling runs (behavioural ring, pre-warped for its step) now run at 3 ps. A settling trial at ff ran through at 2.5 and 3 ps and moved by 0.028 and 0.042 fC against 2 ps, 0.16 and 0.23 mV of balance at 0.18 fC per mV, inside the settling run's 1 mV. The step run at ff ran through at 3 ps and locked with a last error of 1.25 ps against 2.06 ps at 2 ps, and at tt 1.03 against 1.41 ps. Both scratch decks came from the loop bench at ff of d82c9c7. With it the settling step took 194 s of CPU at tt against 243 s, and the two settling trials 55 s each against 73 s (signoff sim, wp-loop-cpu 113b1b4, tt and ss). Kept.
 - **Lock runs as the transistor secant steps.** To save the third transistor trial, every trial after the first pair was run on as the lock run (15 cycles before the step, so that at least eight settled), and kept when the balance lay within 0.2 mV of it. With the settling runs at 3 ps as well, the bench took 1328 s of CPU at tt against 1500 s for d82c9c7. At ss the lock run sat 0.12 mV above the balance, the free-running drift was 4.64 ps a cycle against 4.31 ps, and the error after the phase step came back only to −6.76 ps against −2.44 ps for a lock run at the balance (signoff sim, wp-loop-cpu 113b1b4 against d82c9c7, ss). At ss the early side recovers 1.1 to 2.8 ps a cycle, so a third of a picosecond of drift a cycle moves the tenth error by 4 ps. At ff the first pair already held the balance, so the longer lock run would have cost 36 s more. Reverted: the lock run stays at the balance.
-- **Loop bench CPU after the spur measurement.** The settling step with 24 cycles after the step (16 judged) instead of 40 (32 judged) saved 62 to 72 s a corner and read the same error, but it shortens what the lock row holds, so the bench keeps 40 and 32. One injection-fit run alone gave β 0.355/0.344 at ss against 0.388/0.497 from both, and the fast run alone never crosses the injector's zero. Dropping one to three cycles of the fast fit run moved β early at tt from 0.524 to 0.517, 0.509 and 0.498. Transistor trials of 10 and 8 cycles moved the balance by 0.08 to 0.09 and 0.20 to 0.25 mV (tt, ss), against the 0.12 mV that moved the ss post-step error by 4.3 ps. Band search runs of 1 ns read 0.13 to 0.16% high. A fixed shift of the first transistor pair would have saved the third trial at tt and ss (the transistor balance lay 0.95 mV below the settling balance there) but cost one at ff (0.09 to 0.14 mV). All from the loop bench of wp-loop-spur e176749 and main 066d5c0 (signoff sim, offline on their waves). The bench took 1236 to 1399 s alone, so `loop_cpu` stays open.
+- **Loop bench CPU after the spur measurement.** The settling step with 24 cycles after the step (16 judged) instead of 40 (32 judged) saved 62 to 72 s a corner and read the same error, but it shortens what the lock row holds, so the bench keeps 40 and 32. One injection-fit run alone gave β 0.355/0.344 at ss against 0.388/0.497 from both, and the fast run alone never crosses the injector's zero. Dropping one to three cycles of the fast fit run moved β early at tt from 0.524 to 0.517, 0.509 and 0.498. Transistor trials of 10 and 8 cycles moved the balance by 0.08 to 0.09 and 0.20 to 0.25 mV (tt, ss), against the 0.12 mV that moved the ss post-step error by 4.3 ps. Band search runs of 1 ns read 0.13 to 0.16% high. A fixed shift of the first transistor pair would have saved the third trial at tt and ss (the transistor balance lay 0.95 mV below the settling balance there) but cost one at ff (0.09 to 0.14 mV). All from the loop bench of wp-loop-spur e176749 and main 066d5c0 (signoff sim, offline on their waves). The bench took 1236 to 1399 s alone, against an aim of 1200 s in CI, which is not met.
 - **Replica lines and the spur at every harmonic, first clean-clone run.** With VBNR and VBPR and the spur read at every harmonic (branch wp-spur13, 18cfa91), the clean-clone `.ci/run` failed: at tt the transistor balance did not converge in five trials, and at ss the line at fref was −31.72 dBc against −32 (k2 −37.13 dBc, period spread 4.28 ps, last error 6.05 ps). At ff the bench locked with −34.58 dBc at fref, −40.61 dBc at 2·fref and a period spread of 2.45 ps. With INJ low the period spread fell from 12.6 to 0.12, 0.09 and 0.22 ps (ring bench). The product stays at 066d5c0 until the balance and the fref line are mended on that branch.
