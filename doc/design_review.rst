@@ -349,7 +349,7 @@ the readings' points.
      - The replica stages hang on VBNR and VBPR, which legs of their own in the bias cell
        mirror from VBP and VBN, with power-down clamps and 50 fF each. The spur row takes the
        largest line at k·fref for k = 1 to 12. The wider pulse on the quiet lines moved the
-       injector's zero 4 to 6 ps away from PREF, so PREF's RVT pair was weakened to put the
+       injector's zero about 4 ps further from PREF at tt, so PREF's RVT pair was weakened to put the
        zero where the pump balances.
      - ``loop`` bench, row ``ref_spur`` with ``spur_k1_dbc`` to ``spur_k12_dbc`` and
        ``period_spread_ps``; ``ring`` bench ``period_spread_inj_low_ps``.

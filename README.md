@@ -18,43 +18,57 @@ REF ─► pulse_gen ─ PULSE ────────────────�
 
 ## Results
 
-All figures come from the schematic transistors, with the estimated wire loads, at the corner's own supply and temperature (tt 0.70 V and 25 °C, ss 0.665 V and 125 °C, ff 0.735 V and −40 °C) unless the row gives another temperature. The "CI run" is the clean-clone `.ci/run` of revision 8b540fc, with an empty HOME, whose `signoff run signoff/girth.toml` ran every bench at every corner. None of these figures comes from the model, which is not built yet.
+All figures come from the schematic transistors, with the estimated wire loads, at the corner's own supply and temperature (tt 0.70 V and 25 °C, ss 0.665 V and 125 °C, ff 0.735 V and −40 °C) unless the row gives another temperature. The "CI run" is the clean-clone `.ci/run` of revision 66e041d, with an empty HOME, whose `signoff run signoff/girth.toml` ran every bench at every corner. None of these figures comes from the model, which is not built yet.
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest band, lowest frequency (GHz) | 2.50 | 2.01 | 3.48 | at most 4.0 | ring, CI run |
-| Highest band, highest frequency (GHz) | 8.39 | 6.78 | 10.81 | at least 6.0 | ring, CI run |
-| Least band overlap (%) | 71.1 | 70.2 | 63.7 | at least 10 | ring, CI run |
-| Least fine range (%) | 16.2 | 16.2 | 11.8 | | ring, CI run |
-| Band and VCTRL for 6 GHz | 25, 0.337 V | 30, 0.316 V | 17, 0.337 V | VCTRL 0.20 to 0.45 V | ring, CI run |
-| Band and VCTRL for 4 GHz | 14, 0.322 V | 20, 0.327 V | 1, 0.319 V | VCTRL 0.20 to 0.45 V | ring, CI run |
-| Kvco at 6 and 4 GHz (GHz/V) | 5.04, 3.97 | 4.08, 3.46 | 5.47, 3.86 | | ring, CI run |
-| Pulse width at 6 and 4 GHz (share of the period) | 0.158, 0.154 | 0.136, 0.160 | 0.146, 0.137 | 0.12 to 0.18 | ring, CI run |
-| β late and early at 6 GHz, single injections | 0.439, 0.406 | 0.462, 0.266 | 0.413, 0.494 | 0.25 to 0.5 | ring, CI run |
-| β late and early at 4 GHz, single injections | 0.480, 0.386 | 0.465, 0.315 | 0.433, 0.360 | 0.25 to 0.5 | ring, CI run |
-| β late and early at 6 GHz, loop fit | 0.345, **0.524** | 0.387, 0.498 | **0.610**, 0.442 | 0.25 to 0.5 | loop, CI run |
-| Drift margin inside the VCTRL window (mV) | 85.1 | 100.1 | 91.1 | at least 0 | drift, CI run |
-| Supply pushing at 6 GHz, frozen band (%/V) | 0.59 | 11.03 | 4.14 | at most 30 (236 before the compensated bias) | drift, CI run |
+| Lowest band, lowest frequency (GHz) | 2.52 | 2.02 | 3.52 | at most 4.0 | ring, CI run |
+| Highest band, highest frequency (GHz) | 8.44 | 6.82 | 10.84 | at least 6.0 | ring, CI run |
+| Least band overlap (%) | 72.1 | 70.3 | 63.0 | at least 10 | ring, CI run |
+| Least fine range (%) | 16.8 | 16.6 | 11.9 | | ring, CI run |
+| Band and VCTRL for 6 GHz | 25, 0.331 V | 30, 0.307 V | 17, 0.330 V | VCTRL 0.20 to 0.45 V | ring, CI run |
+| Band and VCTRL for 4 GHz | 14, 0.316 V | 20, 0.318 V | 0, 0.327 V | VCTRL 0.20 to 0.45 V | ring, CI run |
+| Kvco at 6 and 4 GHz (GHz/V) | 5.11, 3.95 | 4.28, 3.56 | 5.53, 4.08 | | ring, CI run |
+| Pulse width at 6 and 4 GHz (share of the period) | 0.164, 0.161 | 0.138, 0.166 | 0.148, 0.141 | 0.12 to 0.18 | ring, CI run |
+| β late and early at 6 GHz, single injections | 0.279, 0.440 | 0.276, 0.350 | 0.306, 0.463 | 0.25 to 0.5 | ring, CI run |
+| β late and early at 4 GHz, single injections | 0.261, 0.331 | 0.260, 0.316 | 0.271, 0.303 | 0.25 to 0.5 | ring, CI run |
+| β late and early at 6 GHz, loop fit | 0.257, 0.433 | 0.291, 0.300 | 0.318, 0.453 | 0.25 to 0.5 | loop, CI run |
+| Injector's zero after PREF at 6 and 4 GHz (ps) | 4.15, −3.69 | 3.77, −4.13 | 3.51, −3.39 | | ring, CI run |
+| Drift margin inside the VCTRL window (mV) | 87.5 | 96.9 | 91.0 | at least 0 | drift, CI run |
+| Supply pushing at 6 GHz, frozen band (%/V) | 0.44 | 11.2 | 3.4 | at most 30 (236 before the compensated bias) | drift, CI run |
 | NODE·WIN rises per reference cycle, N = 16 and 24 | 1 and 1 | 1 and 1 | 1 and 1 | exactly 1 | window, CI run |
 | Least WIN margin against NODE (T) | 0.398 | 0.362 | 0.426 | at least 0.25 | window, CI run |
 | Locked at N = 24, ten transistor cycles after a 0.2 T step | 1 | 1 | 1 | 1 | loop, CI run |
-| Error of the injected edge in the last transistor cycle (ps) | 3.59 | 2.42 | 1.49 | within 10 | loop, CI run |
-| Reference spur, transistors, no step (dBc) | −35.66 | −34.08 | −35.80 | at most −32 | loop, CI run |
-| Reference spur of the settling run (dBc) | −29.7 | −28.9 | −37.5 | printed only | loop, CI run |
-| Power of all analog blocks (mW) | 0.614 | 0.543 | 0.740 | at most 6.5 at tt | loop, CI run |
-| Ring, bias and buffer power at 6 GHz (mW) | 0.342, 0.058, 0.183 | 0.284, 0.043, 0.180 | 0.451, 0.081, 0.175 | | ring, CI run |
-| Static phase offset, worst of 20 mismatch seeds (ps) | 16.8 | 28.6 | 15.0 | at most 30 | offset, CI run |
-| Spur from the worst seed's offset (dBc) | −19.9 | −15.3 | −20.9 | at most −32 (stretch) | offset, CI run |
+| Error of the injected edge in the last transistor cycle (ps) | 3.59 | 2.83 | 2.96 | within 10 | loop, CI run |
+| Reference spur, largest line at k·fref for k = 1 to 12, transistors, no step (dBc) | −51.24 | −52.94 | −51.25 | at most −32 | loop, CI run |
+| Spur at fref and at 2·fref (dBc) | −51.24, −55.22 | −52.94, −59.45 | −51.25, −54.48 | | loop, CI run |
+| Spread of the mean output period over a reference cycle, locked (ps) | 1.07 | 0.84 | 1.11 | | loop, CI run |
+| Spread of the output period over a reference cycle, INJ low (ps) | 0.14 | 0.06 | 0.25 | | ring, CI run |
+| Free-running drift that the injector removes (ps a cycle) | 0.21 | 0.40 | 0.30 | | loop, CI run |
+| Reference spur of the settling run (dBc) | −31.3 | −36.2 | −31.8 | printed only | loop, CI run |
+| Power of all analog blocks (mW) | 0.668 | 0.598 | 0.814 | at most 6.5 at tt | loop, CI run |
+| Ring, bias and buffer power at 6 GHz (mW) | 0.342, 0.112, 0.183 | 0.284, 0.087, 0.180 | 0.450, 0.157, 0.175 | | ring, CI run |
+| Static phase offset, worst of 20 mismatch seeds (ps) | 16.58 | 28.57 | 14.84 | at most 30 (aim 20) | offset, CI run |
+| Worst seed with mismatch on the PFD flip-flops alone, and nominal (ps) | −9.85, −3.67 | −18.94, −8.94 | −7.93, −4.05 | | offset, CI run |
+| σ(Δi/I) over the seeds at 0.20 and 0.45 V (%) | 15.7, 15.8 | 12.1, 12.1 | 19.2, 19.3 | | offset, CI run |
+| Nominal Δi/I at 0.20 and 0.45 V (%) | **9.2**, −2.4 | **10.3**, −1.3 | **9.5**, −2.7 | aim within 3 | offset, CI run |
+| Least saturation margin of the output mirrors, DN at 0.20 V and UP at 0.45 V, FAST (mV) | 82.9, 127.3 | 50.4, 46.6 | 104.2, 189.6 | | offset, CI run |
+| Output resistance, DN mirror at 0.20 V and UP mirror at 0.45 V (MΩ) | 0.97, 1.55 | 0.93, 1.29 | 0.84, 1.27 | | offset, CI run |
+| Spur from the worst seed's offset (dBc) | −20.0 | −15.3 | −21.0 | at most −32 (stretch) | offset, CI run |
 | CPOUT excursion of the hold switch at the FAST current (mV) | | 48.6 at −40 °C | | at most 50 | filter, CI run |
 | Preset of VCTRL (µs) | | **0.496** at −40 °C, 0.241 at 125 °C | | at most 0.1 | filter, CI run |
 | Preset of C1 (µs) | | 0.795 at −40 °C, 0.513 at 125 °C | | at most 1.2 | filter, CI run |
 | Preset switch leakage while tracking (nA) | | | 0.115 at 125 °C | at most 0.2 | filter, CI run |
-| Standby draw of all analog blocks (mW) | | | 0.0039 at 125 °C | at most 0.15 | standby, CI run |
+| Standby draw of all analog blocks (mW) | | | 0.0042 at 125 °C | at most 0.15 | standby, CI run |
 | VCTRL droop in standby, over 10 µs (mV) | | | 0.142 at 125 °C | 1.5 planned | standby, CI run |
-| Ring frequency error 12 ns after PD falls (%), worst of −40 and 125 °C | 0.0031 | 0.0034 | 0.0126 | at most 0.06 | restart, CI run |
-| Bias draw while PD is high (µW), worst of −40 and 125 °C | 0.51 | 0.39 | 0.65 | at most 5 | restart, CI run |
+| Ring frequency error 12 ns after PD falls (%), worst of −40 and 125 °C | 0.0049 | 0.0052 | 0.0356 | at most 0.06 | restart, CI run |
+| Bias draw while PD is high (µW), worst of −40 and 125 °C | 0.75 | 0.57 | 0.97 | at most 5 | restart, CI run |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their attempts in `doc/failures.md`. The loop bench fits β from the corrections of two detuned runs of the whole loop, and the ring bench from single injections into the free-running ring, both as the slope of the correction against the timing error on each side of the injector's zero. The two benches do not agree yet, and the loop fit is outside its range at tt (early) and ff (late).
+Figures in bold miss their limit or aim and stand in `signoff/pending` with their attempts in `doc/failures.md`. The loop bench fits β from the corrections of two detuned runs of the whole loop, and the ring bench from single injections into the free-running ring, both as the slope of the correction against the timing error on each side of the injector's zero. Both now lie within 0.25 to 0.5 at every corner; the lowest is the single-injection late side at 4 GHz (0.260 at ss).
+
+Before the replica stages had bias lines of their own, the same loop bench read the spur at k = 1 and 2 as −35.95 and −29.20 dBc at tt, −34.34 and −30.42 at ss and −36.02 and −31.10 at ff, with a period spread of 6.70, 5.08 and 7.61 ps, and 12.6 ps with INJ low (tt). Those are `signoff sim` runs of the loop bench's harmonic measurement on the circuits of 8b540fc; the INJ-low figure comes from a scratch copy of the ring deck. The offset figures are those of the CI run of 8b540fc within 0.4 ps, since the pump and the PFD are unchanged and only PREF's delay stage moved in that bench. The PFD flip-flops make the worst seed, and the attempts to cut it are in `doc/failures.md`.
+
+The tracking bandwidth is not yet computed by the model. Icp (2.5 µA·N/24), R1 (11 kΩ) and C1 (70 pF) are unchanged, so by hand the loop's crossover Icp·R1·Kvco/(2π·N) is 0.95, 0.77 and 1.01 MHz at tt, ss and ff with the loop bench's Kvco at 6 GHz, below the 2 MHz limit. That is arithmetic, not a run.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
@@ -94,7 +108,7 @@ make test           # netlists from the schematics, then the unit tests
 
 `.ci/run` installs what the project uses, builds every netlist, runs `make test`, then `signoff run signoff/girth.toml` whole, prints the wall and CPU time of every bench run, and prints `signoff/pending`.
 
-The clean-clone `.ci/run` of 8b540fc, with an empty HOME, took 1667 s of wall time in the sign-off on 8 cores and 176.9 min of CPU (176 min 2 s user, 49 s system), against aims of 30 min and 180 min. The CPU of each bench run, at tt, ss and ff: loop 1997, 1832 and 1866 s; ring 742, 667 and 939 s; offset 352, 315 and 414 s; drift 246, 162 and 212 s; window 87, 77 and 138 s; restart 71 to 84 s for each of its six runs; filter 10 to 13 s for each of its three; standby 44 s. The run before it, a clean clone of da7ad09 with no shared folder beside it (so the lock was not compared), ran the first pair of transistor trials one after the other and took 1802 s of sign-off wall time and 165.7 min of CPU, with the loop bench at 1805, 1694 and 1666 s. Running that pair at once beside the settling step takes the wall time under 30 min but costs about 11 min of CPU, because the three loop corners then run nine simulations among the other benches. Both aims are met by the run of 8b540fc, the CPU aim by 3 min. Three runs of one earlier revision spread by 10% in CPU with the machine's speed, so that margin is smaller than the spread (see `doc/failures.md`, "Bench run time"). ngspice's own transient time is elapsed time, so the command benches count each run's CPU from its reaped process.
+The clean-clone `.ci/run` of 66e041d, with an empty HOME, took 1654 s of wall time in the sign-off on 8 cores and 180.7 min of CPU (179 min 48 s user, 54 s system), against aims of 30 min and, for this round, 150 min; the 150 min aim is missed and stands in `signoff/pending`. The CPU of each bench run, at tt, ss and ff: loop 1868, 1697 and 1951 s; ring 772, 739 and 950 s; offset 494, 455 and 492 s; drift 194, 124 and 201 s; window 87, 78 and 118 s; restart 78 to 92 s for each of its six runs; filter 10 to 12 s for each of its three; standby 43 s. The loop bench's lock run now doubles as its third secant step, which saves one 12-cycle transistor trial a corner; with its three corners running at once and nothing else, the bench took 1523, 1406 and 1566 s (signoff sim of the same code). Against the CI run of 8b540fc (176.9 min, 1667 s) the loop bench fell by 129 and 135 s at tt and ss and rose by 85 s at ff, and the offset bench rose by 142, 140 and 78 s, mostly because it now reruns the worst seed with mismatch on each device group. ngspice's own transient time is elapsed time, so the command benches count each run's CPU from its reaped process.
 
 ## Layout
 

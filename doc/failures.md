@@ -178,5 +178,5 @@ All runs below are plain ngspice decks on the schematic transistors of the ring,
 - **Loop bench CPU after the spur measurement.** The settling step with 24 cycles after the step (16 judged) instead of 40 (32 judged) saved 62 to 72 s a corner and read the same error, but it shortens what the lock row holds, so the bench keeps 40 and 32. One injection-fit run alone gave β 0.355/0.344 at ss against 0.388/0.497 from both, and the fast run alone never crosses the injector's zero. Dropping one to three cycles of the fast fit run moved β early at tt from 0.524 to 0.517, 0.509 and 0.498. Transistor trials of 10 and 8 cycles moved the balance by 0.08 to 0.09 and 0.20 to 0.25 mV (tt, ss), against the 0.12 mV that moved the ss post-step error by 4.3 ps. Band search runs of 1 ns read 0.13 to 0.16% high. A fixed shift of the first transistor pair would have saved the third trial at tt and ss (the transistor balance lay 0.95 mV below the settling balance there) but cost one at ff (0.09 to 0.14 mV). All from the loop bench of wp-loop-spur e176749 and main 066d5c0 (signoff sim, offline on their waves). The bench took 1236 to 1399 s alone, against an aim of 1200 s in CI, which is not met.
 - **Replica lines and the spur at every harmonic, first clean-clone run.** With VBNR and VBPR and the spur read at every harmonic (branch wp-spur13, 18cfa91), the clean-clone `.ci/run` failed: at tt the transistor balance did not converge in five trials, and at ss the line at fref was −31.72 dBc against −32 (k2 −37.13 dBc, period spread 4.28 ps, last error 6.05 ps). At ff the bench locked with −34.58 dBc at fref, −40.61 dBc at 2·fref and a period spread of 2.45 ps. With INJ low the period spread fell from 12.6 to 0.12, 0.09 and 0.22 ps (ring bench). The product stays at 066d5c0 until the balance and the fref line are mended on that branch.
 - **Why the tt balance did not converge and the ss fref line rose.** The replica lines widened the pulse, so the injector's zero moved from 4.8 to 8.6 ps after PREF at tt, 6 GHz (ring bench, CI runs of 8b540fc and 18cfa91), and to 10.6 and 6.8 ps at ss and ff, while the pump balances the loop 2 to 4 ps after PREF. The loop then holds a drift of β·Δ/(1 − β) a cycle, 4.4 ps at ss, which is the fref line. At tt the behavioural settling loop, whose injector takes the loop fit's β_early of 0.672 on that side, balanced 4.5 mV above the transistors (0.3308 against about 0.3264 V). The first transistor pair started there fell out of lock (errors running to −84 and −131 ps in twelve cycles), and the secant from two unlocked trials needed more than five. Both follow from the offset Δ between PREF and the injector's zero, which is mended below.
-- **PREF against the injector's zero.** With both injectors at 0.75 of their fins, the ring bench's injection sweep at one band and VCTRL (scratch decks, 6 GHz) put the zero 9.06, 10.98 and 6.99 ps after PREF at tt, ss and ff with PREF's RVT pair at 8 N (Nt1) and 6 P (Nt2). At 4 N and 3 P it read 4.31, 3.83 and 3.68 ps, at 3 N and 3 P 2.28 and 0.98 ps (tt, ss), and at 2 N and 2 P −2.38, −5.78 and −1.38 ps. At 4 GHz 4 N and 3 P read −3.55, −4.15 and −3.28 ps and 3 N and 3 P −5.85, −7.47 and −5.13 ps. 4 N and 3 P is kept, because it lands nearest the pump's balance at 6 GHz and keeps 4 GHz within 4.2 ps. With it the loop locked at every corner with the largest harmonic at −51.62, −53.70 and −46.88 dBc and a held drift of 0.17, 0.36 and −0.05 ps a cycle (signoff sim loop, wp-i13 445a1fc).
+- **PREF against the injector's zero.** With both injectors at 0.75 of their fins, the ring bench's injection sweep at one band and VCTRL (scratch decks, 6 GHz) put the zero 9.06, 10.98 and 6.99 ps after PREF at tt, ss and ff with PREF's RVT pair at 8 N (Nt1) and 6 P (Nt2). At 4 N and 3 P it read 4.31, 3.83 and 3.68 ps, at 3 N and 3 P 2.28 and 0.98 ps (tt, ss), and at 2 N and 2 P −2.38, −5.78 and −1.38 ps. At 4 GHz 4 N and 3 P read −3.55, −4.15 and −3.28 ps and 3 N and 3 P −5.85, −7.47 and −5.13 ps. 4 N and 3 P is kept, because it lands nearest the pump's balance at 6 GHz and keeps the zero at 4 GHz within 4.2 ps of PREF. With it the loop locked at every corner with the largest harmonic at −51.62, −53.70 and −46.88 dBc and a held drift of 0.17, 0.36 and −0.05 ps a cycle (signoff sim loop, wp-i13 445a1fc).
 - **Injector strength on the replica lines.** At 0.75 of both injectors' fins the loop fit gave β late/early 0.257/0.433, 0.291/0.300 and 0.318/0.453 at tt, ss and ff, and the ring bench 0.279/0.440 and 0.261/0.331 at 6 and 4 GHz, tt (signoff sim, wp-i13 445a1fc). At 0.8 the ring bench gave 0.316/0.474 at 6 GHz and 0.289/0.359 at 4 GHz, tt (scratch sweep), which would leave the loop fit's early side at ff within about 0.01 of 0.5, so 0.75 is kept. Its late side at 4 GHz, tt, sits 0.011 above the 0.25 floor.
