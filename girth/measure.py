@@ -215,9 +215,24 @@ def period_spread(edges, ref_edges, ratio):
     counts = np.diff(first)
     if np.any(counts != ratio):
         raise MeasureError(f"clock edges per reference cycle: {counts.tolist()}, {ratio} needed")
-    periods = np.diff(edges[first[:-1, None] + np.arange(ratio + 1)], axis=1)
-    means = periods.mean(axis=0)
+    means = position_periods(edges, ref_edges[:-1], ratio)
     return float(means.max() - means.min())
+
+
+def position_periods(edges, ref_edges, positions, least=1, skip=0):
+    """Mean clock period (s) at each of positions positions of a reference cycle.
+
+    Position 0 is the first clock edge after each reference edge. The first skip reference
+    edges are left out, and a reference edge counts only if all its periods follow it.
+    """
+    edges = _increasing("edges", edges)
+    ref_edges = _increasing("ref_edges", ref_edges, minimum=1)
+    first = np.searchsorted(edges, ref_edges[skip:], side="right")
+    first = first[first + positions < edges.size]
+    if first.size < least:
+        raise MeasureError(f"{first.size} reference cycles with {positions} clock periods, "
+                           f"at least {least} needed")
+    return np.diff(edges[first[:, None] + np.arange(positions + 1)], axis=1).mean(axis=0)
 
 
 # AVERAGES

@@ -18,23 +18,8 @@ DATA = "spread.txt"
 
 
 def position_periods(node_rises, ref_rises, positions=POSITIONS, skip=SKIP, least=LEAST):
-    """Mean NODE period (s) at each position of a reference cycle.
-
-    A cycle counts only if its first NODE rise is followed by all of its periods.
-    """
-    node_rises = np.asarray(node_rises, dtype=float)
-    ref_rises = np.asarray(ref_rises, dtype=float)
-    if np.any(np.diff(node_rises) <= 0) or np.any(np.diff(ref_rises) <= 0):
-        raise measure.MeasureError("NODE or REF rises are not in time order")
-    cycles = []
-    for ref in ref_rises[skip:]:
-        first = np.searchsorted(node_rises, ref, side="right")
-        if first + positions < node_rises.size:
-            cycles.append(np.diff(node_rises[first:first + positions + 1]))
-    if len(cycles) < least:
-        raise measure.MeasureError(
-            f"{len(cycles)} reference cycles with {positions} NODE periods, at least {least} needed")
-    return np.mean(cycles, axis=0)
+    """Mean NODE period (s) at each position of a reference cycle."""
+    return measure.position_periods(node_rises, ref_rises, positions, least, skip)
 
 
 def spread_from_waves(time, node, ref, supply):

@@ -302,6 +302,17 @@ def test_period_spread_of_a_steady_clock():
     assert period_spread(edges, ref, N) == pytest.approx(0.0, abs=1e-16)
 
 
+def test_position_periods_skip_and_partial_cycle():
+    edges, ref = patterned_edges(step_pattern())
+    edges = edges.copy()
+    edges[1] += 20e-12
+    means = measure.position_periods(edges[:-5], ref, N, skip=1)
+    assert means[11] - means[12] == pytest.approx(-5.7e-12, abs=1e-15)
+    assert np.argmin(means) == 11 and np.argmax(means) == 12
+    with pytest.raises(MeasureError, match="at least 9 needed"):
+        measure.position_periods(edges, ref, N, least=9, skip=1)
+
+
 def test_period_spread_rejects_too_few_cycles():
     edges, ref = patterned_edges(step_pattern())
     with pytest.raises(MeasureError):
