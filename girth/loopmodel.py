@@ -1,0 +1,320 @@
+import atexit
+import math
+import re
+import shutil
+import tempfile
+from pathlib import Path
+
+from girth import spice
+
+ROOT = spice.ROOT
+WINDOW = (0.20, 0.325, 0.45)
+
+# Keys of the parameter file, in the order they are written
+KEYS = ["corner", "temp", "vdd", "fref", "r1", "c1", "c2", "band_f", "icp_up", "icp_dn",
+        "fast_gain", "beta_late", "beta_early", "beta_late_4g", "beta_early_4g", "inj_reach_s",
+        "inj_zero_s", "inj_zero_4g_s", "leak_a", "bias_restart_s"]
+LENGTHS = {"band_f": 96, "icp_up": 5, "icp_dn": 5}
+BANDS = 32
+
+# Icarus and the model's own assertions print these when a run goes wrong
+FAILURE = re.compile(r"^\s*(ERROR|FATAL)\b|\berror\b|\bsorry\b|\bwarning\b", re.IGNORECASE)
+
+# Cycles a run may take before it is given up
+LOCK_LIMIT = 5000
+RELOCK_LIMIT = 2000
+STEP_SETTLE_CYCLES = 64
+
+# Cycles in lock before standby: 100 us, several of the tracking loop's 20 to 60 us time
+# constants, so that standby starts from a settled loop
+SETTLE_CYCLES = 25000
+
+
+class ModelError(spice.SimulationError):
+    pass
+
+
+class StepResponse(list):
+    """Timing errors after a phase step, with the settled error before it in `settled`."""
+
+    def __init__(self, errors, settled):
+        super().__init__(errors)
+        self.settled = settled
+
+
+# PARAMETER FILE
+
+def _number(key, value):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"parameter {key} = {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise ModelError(f"parameter {key} = {value!r} is not finite")
+    return number
+
+
+def _values(key, value):
+    """The numbers of one key as a flat list, band_f given as 32 triples or flat."""
+    if key in LENGTHS:
+        if isinstance(value, (str, bytes)) or not hasattr(value, "__iter__"):
+            raise ModelError(f"parameter {key} must be a list")
+        flat = []
+        for item in value:
+            if hasattr(item, "__iter__") and not isinstance(item, (str, bytes)):
+                flat.extend(item)
+            else:
+                flat.append(item)
+        if len(flat) != LENGTHS[key]:
+            raise ModelError(f"parameter {key} has {len(flat)} values, {LENGTHS[key]} needed")
+        return [_number(key, item) for item in flat]
+    return [_number(key, value)]
+
+
+def params_text(params):
+    missing = [key for key in KEYS if key not in params]
+    if missing:
+        raise ModelError(f"parameters missing: {', '.join(missing)}")
+    unknown = sorted(set(params) - set(KEYS))
+    if unknown:
+        raise ModelError(f"unknown parameters: {', '.join(unknown)}")
+    corner = str(params["corner"])
+    if not re.fullmatch(r"\w+", corner):
+        raise ModelError(f"corner {corner!r} is not one word")
+    lines = [f"corner {corner}"]
+    for key in KEYS[1:]:
+        lines.append(" ".join([key] + [repr(value) for value in _values(key, params[key])]))
+    return "\n".join(lines) + "\n"
+
+
+def write_params(params, path):
+    path = Path(path)
+    path.write_text(params_text(params))
+    return path
+
+
+def read_params(path):
+    """A parameter file as a dict, band_f as 32 triples; lines starting with # are comments."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        key, values = fields[0], fields[1:]
+        if key not in KEYS:
+            raise ModelError(f"{path}:{number}: unknown parameter {key}")
+        if key in params:
+            raise ModelError(f"{path}:{number}: parameter {key} given twice")
+        if key == "corner":
+            if len(values) != 1:
+                raise ModelError(f"{path}:{number}: corner needs one word")
+            params[key] = values[0]
+            continue
+        if len(values) != LENGTHS.get(key, 1):
+            raise ModelError(f"{path}:{number}: {key} has {len(values)} values, "
+                             f"{LENGTHS.get(key, 1)} needed")
+        numbers = [_number(key, value) for value in values]
+        if key == "band_f":
+            params[key] = [numbers[3 * band:3 * band + 3] for band in range(BANDS)]
+        elif key in LENGTHS:
+            params[key] = numbers
+        else:
+            params[key] = numbers[0]
+    missing = [key for key in KEYS if key not in params]
+    if missing:
+        raise ModelError(f"{path}: parameters missing: {', '.join(missing)}")
+    return params
+
+
+# BAND AND VCTRL FOR A TARGET
+
+def band_for(params, frequency):
+    """Band and VCTRL that put the free-running ring at frequency.
+
+    The band is the one whose mid-window point lies nearest the target among those whose
+    window reaches it, and VCTRL inverts its piecewise-linear law.
+    """
+    table = [_values("band_f", params["band_f"])[3 * band:3 * band + 3] for band in range(BANDS)]
+    reaching = [band for band, points in enumerate(table)
+                if min(points) <= frequency <= max(points)]
+    if not reaching:
+        raise ModelError(f"no band reaches {frequency / 1e9:.4f} GHz")
+    band = min(reaching, key=lambda b: abs(table[b][1] - frequency))
+    points = table[band]
+    for (v0, f0), (v1, f1) in zip(zip(WINDOW, points), zip(WINDOW[1:], points[1:])):
+        if min(f0, f1) <= frequency <= max(f0, f1) and f1 != f0:
+            return band, v0 + (frequency - f0) / (f1 - f0) * (v1 - v0)
+    raise ModelError(f"band {band} is flat at {frequency / 1e9:.4f} GHz")
+
+
+# COMPILE AND RUN
+
+SOURCES = {
+    "loop_run": (True, "tb/loop_run.sv"),
+    "loop_step": (False, "tb/loop_step.sv"),
+}
+
+_compiled = {}
+_build = None
+
+
+def _build_folder():
+    global _build
+    if _build is None:
+        _build = Path(tempfile.mkdtemp(prefix="girth-model-"))
+        atexit.register(shutil.rmtree, _build, ignore_errors=True)
+    return _build
+
+
+def logic_sources():
+    """The logic's files, in the order of its file list."""
+    listing = ROOT / "rtl/girth_logic.f"
+    if not listing.is_file():
+        raise ModelError(f"missing {listing}")
+    names = [line.strip() for line in listing.read_text().splitlines()
+             if line.strip() and not line.strip().startswith(("#", "//"))]
+    missing = [name for name in names if not (ROOT / name).is_file()]
+    if missing or not names:
+        raise ModelError(f"logic sources missing: {', '.join(missing) or 'the list is empty'}")
+    return names
+
+
+def model_sources():
+    names = sorted(str(path.relative_to(ROOT)) for path in (ROOT / "model").glob("*.sv"))
+    if not names:
+        raise ModelError("no model sources in model/")
+    return names
+
+
+def sources(top):
+    """Source files of one bench top, the logic's included where it needs them."""
+    with_logic, bench = SOURCES[top]
+    if not (ROOT / bench).is_file():
+        raise ModelError(f"missing source {bench}")
+    return [*(logic_sources() if with_logic else []), *model_sources(), bench]
+
+
+def compile_bench(top):
+    """The bench compiled once in this process."""
+    if top not in _compiled:
+        if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+            raise ModelError("Icarus Verilog (iverilog, vvp) is not installed")
+        target = _build_folder() / f"{top}.vvp"
+        log, status, cpu = spice.timed_run(
+            ["iverilog", "-g2012", "-o", str(target), *sources(top)], ROOT)
+        spice.RUNS.append((f"iverilog {top}", cpu))
+        if status != 0 or not target.is_file():
+            raise ModelError(f"iverilog {top} failed:\n{log.strip()}")
+        _compiled[top] = target
+    return _compiled[top]
+
+
+def check_log(log, name):
+    """Fail on any error, assertion or warning line, and on a run that did not end."""
+    bad = [line for line in log.splitlines() if FAILURE.search(line)]
+    if bad:
+        raise ModelError(f"{name}: {bad[0].strip()}")
+    if not re.search(r"^done$", log, re.MULTILINE):
+        raise ModelError(f"{name}: the bench did not reach its end")
+
+
+def run_bench(top, params, folder, name, plusargs):
+    run_folder = Path(folder) / name
+    run_folder.mkdir(parents=True, exist_ok=True)
+    params_file = write_params(params, run_folder / "params.txt")
+    return run_file(top, params_file, folder, name, plusargs)
+
+
+def run_file(top, params_file, folder, name, plusargs):
+    """One run of a bench top on a parameter file as it stands."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    command = ["vvp", "-n", str(compile_bench(top)), f"+params={Path(params_file).resolve()}",
+               *plusargs]
+    log, status, cpu = spice.timed_run(command, folder)
+    spice.RUNS.append((name, cpu))
+    (folder / f"{name}.log").write_text(log)
+    if status != 0:
+        raise ModelError(f"{name}: vvp exit {status}, see {folder}/{name}.log\n{log[-2000:]}")
+    check_log(log, name)
+    return log
+
+
+def figure(log, name):
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", log, re.MULTILINE)
+    if len(found) != 1:
+        raise ModelError(f"the run printed {len(found)} values of {name}, one needed")
+    return _number(name, found[0])
+
+
+def response(log, cycles):
+    """Timing errors that the step bench printed as `response K = value`, K = 1 to cycles."""
+    found = re.findall(r"^response (\S+) = (\S+)$", log, re.MULTILINE)
+    if [index for index, _ in found] != [str(k) for k in range(1, cycles + 1)]:
+        raise ModelError(f"the step run printed {len(found)} responses, {cycles} needed in order")
+    return [_number("response", value) for _, value in found]
+
+
+def _ratio(ratio):
+    if ratio not in (16, 18, 20, 22, 24):
+        raise ModelError(f"ratio {ratio} is not one of 16 to 24, even")
+    return ratio
+
+
+# FIGURES
+
+def cold_lock_us(params, ratio, folder):
+    """Cold start with the logic from reset until it reports LOCK and the windowed NODE rise
+    stays within 10 ps of the injector's zero, the ideal injected edge, for 64 cycles; the
+    time of the first of those cycles in us."""
+    ratio = _ratio(ratio)
+    log = run_bench("loop_run", params, folder, f"cold_n{ratio}",
+                    ["+mode=cold", f"+ratio={ratio}", f"+limit={LOCK_LIMIT}"])
+    return figure(log, "cold_lock_us")
+
+
+def relock_cycles(params, ratio, folder, standby_s=10e-6):
+    """Reference cycles from the edge that releases standby until the output stays within
+    10 ps of its ideal edge.
+
+    The logic locks from reset and the loop settles for SETTLE_CYCLES before standby is
+    requested through CTRL. Injections beyond reach in that cold start are printed, not failed,
+    since cold_lock_us judges them.
+    """
+    ratio = _ratio(ratio)
+    cycles = round(_number("standby_s", standby_s) * _number("fref", params["fref"]))
+    if cycles < 2:
+        raise ModelError(f"a standby of {standby_s} s is shorter than two reference cycles")
+    log = run_bench("loop_run", params, folder, f"relock_n{ratio}",
+                    ["+mode=relock", f"+ratio={ratio}", f"+limit={LOCK_LIMIT}",
+                     f"+relock_limit={RELOCK_LIMIT}",
+                     f"+settle={SETTLE_CYCLES}", f"+standby_cycles={cycles}"])
+    value = figure(log, "relock_cycles")
+    if value != int(value):
+        raise ModelError(f"relock_cycles = {value} is not a whole number")
+    return int(value)
+
+
+def step_response(params, step_s, cycles, folder, ratio=24):
+    """Timing errors of the injected edge against PREF in each cycle after a reference step.
+
+    The loop runs without the logic, as the loop bench's transistors do: BAND and VCTRL are
+    preset for N*fref, the bias settles, and ring, injection and counter start on one REF
+    edge. It settles for STEP_SETTLE_CYCLES before the step, which delays REF by step_s. The
+    result's `settled` is the mean error over the eight cycles before the step.
+    """
+    ratio = _ratio(ratio)
+    step_s = _number("step_s", step_s)
+    if not 0 < abs(step_s) < 1e-9:
+        raise ModelError(f"a phase step of {step_s} s is not between 0 and 1 ns")
+    if int(cycles) != cycles or cycles < 1:
+        raise ModelError(f"cycles must be a positive whole number, not {cycles!r}")
+    band, vctrl = band_for(params, ratio * _number("fref", params["fref"]))
+    log = run_bench("loop_step", params, folder, f"step_n{ratio}",
+                    [f"+ratio={ratio}", f"+band={band}", f"+vctrl_uv={round(vctrl * 1e6)}",
+                     f"+step_fs={round(step_s * 1e15)}", f"+cycles={int(cycles)}",
+                     f"+settle={STEP_SETTLE_CYCLES}"])
+    return StepResponse(response(log, int(cycles)), figure(log, "settled_s"))
