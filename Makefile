@@ -2,7 +2,7 @@ CELLS = pulse_gen pfd charge_pump loop_filter bias ring_osc tspc_div2 counter ou
 NETLISTS = $(CELLS:%=build/%.spice)
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists test lock-typical clean FORCE
+.PHONY: all netlists test lock-typical offset-groups clean FORCE
 
 all: netlists
 
@@ -31,3 +31,28 @@ lock-typical: netlists
 	-signoff sim signoff/girth.toml loop --corner tt
 	python3 -m girth.plots $(LOOP_RUN) 0.7 doc/lock_transient.png "Loop bench at tt, N = 24, 0.2 T phase step"
 
+
+# WORST OFFSET SEED BY DEVICE GROUP
+# The study reads the worst seed of the last offset run at CORNER and runs on that run's
+# netlist and corner header, so the offset bench must have run at that corner first.
+CORNER ?= tt
+OFFSET_RUN ?= build/signoff/girth.sim.offset/spec/offset/$(CORNER)
+SUPPLY_tt = 0.70
+SUPPLY_ss = 0.665
+SUPPLY_ff = 0.735
+TEMP_tt = 25
+TEMP_ss = 125
+TEMP_ff = -40
+CSCALE_tt = 1.0
+CSCALE_ss = 1.2
+CSCALE_ff = 0.8
+
+offset-groups:
+	@test -n "$(SUPPLY_$(CORNER))" || { echo "no corner $(CORNER): tt, ss or ff"; exit 1; }
+	@test -s $(OFFSET_RUN)/command.log || { echo "no offset run at $(CORNER): signoff sim signoff/girth.toml offset --corner $(CORNER)"; exit 1; }
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_PROCESS=$(CORNER) SIGNOFF_VDD=$(SUPPLY_$(CORNER)) \
+	SIGNOFF_TEMP=$(TEMP_$(CORNER)) SIGNOFF_CSCALE=$(CSCALE_$(CORNER)) \
+	SIGNOFF_HEADER=$(abspath $(OFFSET_RUN))/header.spice \
+	SIGNOFF_NETLIST=$(abspath $(OFFSET_RUN))/cells.spice \
+	SIGNOFF_DIR=$(CURDIR)/build/offset_groups/$(CORNER) \
+	python3 -m girth.offset groups $(OFFSET_RUN)/command.log

@@ -276,13 +276,14 @@ def cold_lock_us(params, ratio, folder):
     return figure(log, "cold_lock_us")
 
 
-def relock_cycles(params, ratio, folder, standby_s=10e-6):
+def relock_cycles(params, ratio, folder, standby_s=10e-6, band=None):
     """Reference cycles from the edge that releases standby until the output stays within
     10 ps of its ideal edge.
 
     The logic locks from reset and the loop settles for SETTLE_CYCLES before standby is
     requested through CTRL. Injections beyond reach in that cold start are printed, not failed,
-    since cold_lock_us judges them.
+    since cold_lock_us judges them. With a band, BAND_OVR holds it and the band search is
+    skipped, so only that band's entry of band_f is read.
     """
     ratio = _ratio(ratio)
     cycles = round(_number("standby_s", standby_s) * _number("fref", params["fref"]))
@@ -291,7 +292,8 @@ def relock_cycles(params, ratio, folder, standby_s=10e-6):
     log = run_bench("loop_run", params, folder, f"relock_n{ratio}",
                     ["+mode=relock", f"+ratio={ratio}", f"+limit={LOCK_LIMIT}",
                      f"+relock_limit={RELOCK_LIMIT}",
-                     f"+settle={SETTLE_CYCLES}", f"+standby_cycles={cycles}"])
+                     f"+settle={SETTLE_CYCLES}", f"+standby_cycles={cycles}"]
+                    + ([] if band is None else [f"+band_override={int(band)}"]))
     value = figure(log, "relock_cycles")
     if value != int(value):
         raise ModelError(f"relock_cycles = {value} is not a whole number")

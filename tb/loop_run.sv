@@ -11,6 +11,8 @@ module loop_run;
   int    limit = 5000;                // reference cycles before a lock is given up
   int    relock_limit = 2000;         // and a relock
   int    settle = 25000;              // cycles in lock before standby
+  int    band_override = -1;          // band written to BAND_OVR, or none
+  logic [7:0] control = 8'h00;        // CTRL bits kept across the standby writes
   longint standby_cycles = 2500;
   real   tref;
 
@@ -142,6 +144,7 @@ module loop_run;
     void'($value$plusargs("relock_limit=%d", relock_limit));
     void'($value$plusargs("settle=%d", settle));
     void'($value$plusargs("standby_cycles=%d", standby_cycles));
+    void'($value$plusargs("band_override=%d", band_override));
     if (mode != "cold" && mode != "relock")
       $fatal(1, "loop_run: unknown mode %s", mode);
     tolerate_reach = $test$plusargs("tolerate_reach") || mode == "relock";
@@ -166,6 +169,15 @@ module loop_run;
       reg_addr = 3'd3;
     end
 
+    // A band override skips the band search, for runs that measured one band only
+    if (band_override >= 0) begin
+      if (band_override > 31)
+        $fatal(1, "loop_run: band override %0d is not a band", band_override);
+      write_register(3'd2, 8'(band_override), taken);
+      control = 8'h02;
+      write_register(3'd0, control, taken);
+    end
+
     until_held(1'b1, limit, cycles, first);
     if (mode != "relock")
       check_model();
@@ -184,9 +196,9 @@ module loop_run;
       check_model();
       $display("vctrl_standby_v = %.6f", loop.vctrl);
       $display("vc1_standby_v = %.6f", loop.vc1);
-      write_register(3'd0, 8'h01, entered);
+      write_register(3'd0, control | 8'h01, entered);
       repeat (standby_cycles - 1) @(posedge ref_clk);
-      write_register(3'd0, 8'h00, taken);
+      write_register(3'd0, control, taken);
       $display("standby_us = %.6f", (taken - entered) * 1e-6);
       $display("vctrl_release_v = %.6f", loop.vctrl);
       $display("vc1_release_v = %.6f", loop.vc1);
