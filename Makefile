@@ -25,8 +25,8 @@ FORCE:
 
 LOOP_RUN = build/signoff/girth.sim.loop/spec/loop/tt
 
-# signoff sim exits non-zero while a row of the loop bench has no figure (model_agreement),
-# so its status is ignored here. The plot fails unless the loop bench printed its last figure.
+# signoff sim exits non-zero while a row of the loop bench misses its limit, so its status is
+# ignored here. The plot fails unless the loop bench printed its last figure.
 lock-typical: netlists
 	-signoff sim signoff/girth.toml loop --corner tt
 	python3 -m girth.plots $(LOOP_RUN) 0.7 doc/lock_transient.png "Loop bench at tt, N = 24, 0.2 T phase step"

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from girth import measure, spice
+from girth import loopmodel, measure, pumpruns, ringruns, spice
 
 FREF = 250e6
 TREF = 1 / FREF
@@ -34,7 +34,6 @@ SPUR_SPAN = 14
 SPUR_MIN_CYCLES = 8
 SPUR_HARMONICS = RATIO // 2
 TRANSISTOR_CYCLES = 10
-INJECTION_CYCLES = 10
 
 # LIMITS AND RESOLUTIONS
 LOCK_ERROR_LIMIT = 10e-12
@@ -43,8 +42,6 @@ TRANSISTOR_RESOLUTION = 0.2e-3
 SETTLED_CORRECTION = 0.4e-12
 PHASE_STEP = 0.2 * TOUT
 FIT_REACH = 0.1 * TOUT
-FIT_START = 0.12 * TOUT
-DETUNE = 1e-3
 
 # Presets of the first two trials differ by this drift a cycle, and every secant estimate must
 # stay within BALANCE_REACH of drift from the guess.
@@ -328,6 +325,7 @@ class Calibration:
     vbn: float
     window_delay: float  # from EN to the first NODE rise that passes WIN
     pref_delay: float  # from the ideal REF edge to PREF
+    pulse_centre: float | None = None  # centre of PULSE after PREF, runs with INJ high
 
 
 CALIBRATION_PROBES = ["v(xcore.node)", "v(xcore.win)", "v(xcore.pref)", "v(xcore.vbn)"]
@@ -356,9 +354,25 @@ def calibration_from(waves, vdd, vctrl, release_at=RELEASE_AT):
         raise measure.MeasureError("no PREF edge after EN")
     ideal = FIRST_EDGE + np.round((pref - FIRST_EDGE) / TREF) * TREF
     vbn = measure.time_average(waves["time"], waves["v(xcore.vbn)"], start, stop)
+    centre = pulse_centre(waves, vdd, pref) if "v(xcore.pulse)" in waves else None
     return Calibration(vctrl=vctrl, frequency=frequency, vbn=vbn,
                        window_delay=float(windowed[0] - release_at),
-                       pref_delay=float(np.median(pref - ideal)))
+                       pref_delay=float(np.median(pref - ideal)), pulse_centre=centre)
+
+
+def pulse_centre(waves, vdd, pref):
+    """Centre of the last whole injection pulse against the last PREF within a period of its
+    leading edge."""
+    opens = rises(waves, "v(xcore.pulse)", vdd)
+    closes = measure.crossings(waves["time"], waves["v(xcore.pulse)"], vdd / 2, "fall")
+    whole = [edge for edge in opens if np.any(closes > edge)]
+    if not whole:
+        raise measure.MeasureError("no whole injection pulse")
+    last = whole[-1]
+    before = pref[pref <= last + TOUT]
+    if before.size == 0:
+        raise measure.MeasureError("no PREF edge near the last injection pulse")
+    return float((last + closes[closes > last][0]) / 2 - before[-1])
 
 
 def ring_frequency(calibration, kvco, vctrl):
@@ -391,18 +405,22 @@ def reference_start(calibration, kvco, vctrl, error):
 
 # RING AT THE CORNER
 
-def free_running(corner, band, vctrl, ring=None, calibrate=False):
-    """Free-running ring in the loop, injection off, filter held.
+def free_running(corner, band, vctrl, ring=None, calibrate=False, pulse=False):
+    """Free-running ring in the loop, filter held, injection off unless pulse is set.
 
     A calibration runs REF and returns a Calibration. The band search holds REF still, so
     its short runs see no kick from the pulse generator, and returns the frequency alone.
+    With pulse set, INJ is high, so that the calibration also times PULSE, and the ring must
+    then be one that PULSE does not move.
     """
     kind = "ring" if ring is None else "model"
     stop = FIRST_EDGE + 2.25 * TREF if calibrate else RELEASE_AT + SETTLE + BAND_SPAN
     name = f"{kind}{'_cal' if calibrate else ''}_b{band:02d}_{vctrl * 1e3:.2f}mv"
-    text = deck(corner, "girth-lock free-running ring", band, vctrl, stop, CALIBRATION_PROBES,
-                ring=ring, clocked=calibrate, step=None if calibrate else BAND_STEP)
-    waves, step = simulate(corner, name, text, CALIBRATION_PROBES, with_step=True)
+    probes = CALIBRATION_PROBES + (["v(xcore.pulse)"] if pulse else [])
+    text = deck(corner, "girth-lock free-running ring", band, vctrl, stop, probes,
+                ring=ring, clocked=calibrate, step=None if calibrate else BAND_STEP,
+                inj=int(pulse))
+    waves, step = simulate(corner, name, text, probes, with_step=True)
     if calibrate:
         return calibration_from(waves, corner.vdd, vctrl)
     edges = rises(waves, "v(xcore.node)", corner.vdd)
@@ -512,43 +530,6 @@ def injection_shape(samples, reach=FIT_REACH, least=2):
     return {"beta_late": slopes["late"], "beta_early": slopes["early"], "zero": float(zero)}
 
 
-def injection_fit(corner, preset):
-    """Correction per injection against timing error, on transistors.
-
-    The ring runs detuned by DETUNE each way with injection on and the filter held. The slow
-    ring starts early of PREF and the fast one late, so each crosses the injector's zero and
-    leaves samples on both sides of it. The drift of each cycle is the free-running ring's
-    at that VCTRL, from the calibration and Kvco. NODE rises between injections cannot give
-    it, because the ring's period moves within each reference cycle.
-    """
-    calibration, kvco = preset["calibration"], preset["kvco"]
-    probes = ["v(xcore.pref)", "v(xcore.node)", "v(xcore.pulse)"]
-
-    def detuned(sign):
-        vctrl = calibration.vctrl - sign * DETUNE * calibration.frequency / kvco
-        edge = reference_start(calibration, kvco, vctrl, -sign * FIT_START)
-        text = deck(corner, "girth-lock injection fit", preset["band"], vctrl,
-                    edge + (INJECTION_CYCLES + 0.25) * TREF, probes, first_edge=edge, inj=1)
-        waves = simulate(corner, f"inject_{'slow' if sign > 0 else 'fast'}", text, probes)
-        pref = rises(waves, "v(xcore.pref)", corner.vdd)
-        node = rises(waves, "v(xcore.node)", corner.vdd)
-        error = measure.timing_error(node, pref)
-        return injection_samples(error, nominal_drift(calibration, kvco, vctrl)), waves, pref
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = list(pool.map(detuned, (+1, -1)))
-    samples = runs[0][0] + runs[1][0]
-    centres = []
-    for _, waves, pref in runs:
-        opens = rises(waves, "v(xcore.pulse)", corner.vdd)
-        closes = measure.crossings(waves["time"], waves["v(xcore.pulse)"], corner.vdd / 2,
-                                   "fall")
-        last = opens[-1]
-        centres.append((last + closes[closes > last][0]) / 2 - pref[pref <= last + TOUT][-1])
-    return injection_shape(samples) | {"pulse_centre": float(np.mean(centres)),
-                                       "samples": len(samples)}
-
-
 def behavioural_ring(corner, preset, injection):
     """Parameters of ring_osc_beh fitted to the transistor ring at this corner, and the
     calibration of the settling deck with them.
@@ -557,20 +538,26 @@ def behavioural_ring(corner, preset, injection):
     the behavioural ring's small load, so f0 is corrected by one free-running run of the
     settling deck at the preset VCTRL. The model's frequency is linear in f0, so that run
     also gives the corrected deck's calibration, its window delay scaled to the new period.
+    The behavioural ring pulls toward the centre of the PULSE that it sees, so that run has
+    INJ high with the ring's beta at 0, and the injector's zero after PREF is placed from the
+    centre that it times.
     """
     calibration = preset["calibration"]
     ring = {"f0": calibration.frequency, "bandref": preset["band"], "bandstep": 0,
             "kvco": preset["kvbn"], "vmid": calibration.vbn,
-            "beta": injection["beta_late"],
-            "early": injection["beta_early"] / injection["beta_late"],
-            "zero": injection["zero"] - injection["pulse_centre"]}
-    model = free_running(corner, preset["band"], calibration.vctrl, ring, calibrate=True)
+            "beta": 0.0, "early": injection["beta_early"] / injection["beta_late"], "zero": 0.0}
+    model = free_running(corner, preset["band"], calibration.vctrl, ring, calibrate=True,
+                         pulse=True)
+    if model.pulse_centre is None:
+        raise measure.MeasureError("the settling ring's calibration did not time PULSE")
     shift = model.frequency - calibration.frequency
     ring["f0"] -= shift
+    ring["beta"] = injection["beta_late"]
+    ring["zero"] = injection["zero"] - model.pulse_centre
     settling = Calibration(vctrl=model.vctrl, frequency=model.frequency - shift, vbn=model.vbn,
                            window_delay=model.window_delay * model.frequency
                            / (model.frequency - shift),
-                           pref_delay=model.pref_delay)
+                           pref_delay=model.pref_delay, pulse_centre=model.pulse_centre)
     return ring, settling
 
 
@@ -580,8 +567,9 @@ def injection_balance(calibration, kvco, injection):
     """VCTRL at which the injector, with NODE on PREF, takes out the free-running drift.
 
     The PFD balances with the windowed NODE edge near PREF, where the injector corrects by
-    beta times the distance to its zero, so the ring must drift by that much a cycle. This
-    lands within 0.5 mV below the settling balance at tt and ss.
+    beta times the distance to its zero, so the ring must drift by that much a cycle. With
+    beta and the zero from single injections this lands 0.8 mV below the settling balance at
+    tt.
     """
     zero = injection["zero"]
     beta = injection["beta_early"] if zero > 0 else injection["beta_late"]
@@ -747,6 +735,53 @@ class Loop:
         return e1 + (e2 - e1) * (vctrl - v1) / (v2 - v1)
 
 
+# MODEL AT THIS CORNER
+
+def single_injections(corner, preset):
+    """Injection strength, zero and reach at the 6 GHz point, from single injections into the
+    free-running ring: the model's own definition of beta."""
+    found = ringruns.injections(corner, preset["band"], preset["vctrl"], FOUT)
+    keys = ("beta_late", "beta_early", "inj_zero_s", "inj_reach_s")
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise measure.MeasureError(f"single injections gave no {', '.join(missing)}")
+    values = {key: float(found[key]) for key in keys}
+    if not all(np.isfinite(list(values.values()))):
+        raise measure.MeasureError(f"single injections gave a value not finite: {values}")
+    return values
+
+
+def model_parameters(corner, preset, single, pump, loop_filter):
+    """Parameters of the loop model from what this bench measures at its 6 GHz point.
+
+    The band at the preset carries the ring's line through the preset calibration with the
+    preset's Kvco, and every other band is left at 0 Hz, so that the model runs at this band.
+    The bench runs at 6 GHz only, so the 4 GHz keys repeat the 6 GHz ones, which the model
+    weighs by how far the ring lies below 6 GHz. The pump at the ratio's code is measured and
+    the other codes follow 2.5 uA*N/24 from it. The step response runs with the hold switch
+    closed and the bias settled, so the held leakage is left at 0 and the restart time at
+    three reference cycles.
+    """
+    calibration, kvco = preset["calibration"], preset["kvco"]
+    law = [calibration.frequency + kvco * (v - calibration.vctrl) for v in loopmodel.WINDOW]
+    band_f = [law if band == preset["band"] else [0.0] * 3 for band in range(loopmodel.BANDS)]
+    code = pumpruns.code_of(RATIO)
+    middle = pumpruns.MIDDLE
+    scale = [(16 + 2 * k) / RATIO for k in pumpruns.CODES]
+    r1, c1, c2 = loop_filter
+    return {
+        "corner": corner.name, "temp": corner.temp, "vdd": corner.vdd, "fref": FREF,
+        "r1": r1, "c1": c1, "c2": c2, "band_f": band_f,
+        "icp_up": [pump["up"][code][middle] * k for k in scale],
+        "icp_dn": [pump["down"][code][middle] * k for k in scale],
+        "fast_gain": pump["fast_gain"],
+        "beta_late": single["beta_late"], "beta_early": single["beta_early"],
+        "beta_late_4g": single["beta_late"], "beta_early_4g": single["beta_early"],
+        "inj_reach_s": single["inj_reach_s"], "inj_zero_s": single["inj_zero_s"],
+        "inj_zero_4g_s": single["inj_zero_s"], "leak_a": 0.0, "bias_restart_s": 3 * TREF,
+    }
+
+
 # FIGURES
 
 def settling_figures(waves, corner):
@@ -797,7 +832,8 @@ def transistor_figures(waves, corner, calibration, kvco):
     within the lock limit. The first error after the step already carries one injection,
     which takes back beta of the step, so the step must move the error by at least a quarter
     of its size (beta up to 0.75). The drift is the free-running ring's at the mean VCTRL of
-    the spur cycles, which the injector removes in every cycle.
+    the spur cycles, which the injector removes in every cycle. The settled error is the mean
+    error over the last SPUR_MIN_CYCLES cycles before the step.
     """
     ref = rises(waves, "v(ref)", corner.vdd)
     step = 1 + SPUR_SPAN
@@ -829,10 +865,60 @@ def transistor_figures(waves, corner, calibration, kvco):
         / (len(span) - 1) * 1e15,
         "counts": counts,
         "error": after,
+        "settled_error": float(np.mean(before[-SPUR_MIN_CYCLES:])),
         "count_ok": int(np.all(counts == RATIO)),
         "correction_ok": int(right_sign and settles),
         "error_ps": float(abs(after[-1]) * 1e12),
     }
+
+
+def step_beta(error, drift, zero, reach=FIT_REACH):
+    """Slope of the transistor loop's correction against its error after the phase step,
+    through the injector's zero.
+
+    The step leaves NODE early, so the samples (e, c(e)) of the cycles after it lie on the
+    early side, and those within reach of the zero give the slope, as injection_shape takes
+    beta_early. The loop's slope also carries the pump's share of the correction.
+    """
+    samples = injection_samples(error, drift)
+    offsets = np.array([e for e, _ in samples]) - zero
+    corrections = np.array([c for _, c in samples])
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(corrections))):
+        raise measure.MeasureError("an error after the step is not finite")
+    pick = (offsets < 0) & (offsets >= -reach)
+    if np.count_nonzero(pick) < 2:
+        raise measure.MeasureError(
+            f"{np.count_nonzero(pick)} cycles after the step within {reach * 1e12:.1f} ps "
+            "early of the injector's zero, 2 needed")
+    return float(np.sum(offsets[pick] * corrections[pick]) / np.sum(offsets[pick] ** 2))
+
+
+def step_error_pct(transistor_errors, model_errors, step, transistor_settled, model_settled):
+    """Largest distance of the model's phase-step response from the transistors', in percent of
+    the step.
+
+    The response of each loop is its timing error of the injected edge in every cycle after
+    the step, less its own settled error before the step, so that a static offset that the two
+    loops hold apart does not count. The figure is the largest difference between the two
+    responses over the cycles, taken cycle by cycle, as a share of the step's size. Both
+    sequences must hold the same cycles, from the first after the step.
+    """
+    transistor_errors = np.asarray(transistor_errors, dtype=float)
+    model_errors = np.asarray(model_errors, dtype=float)
+    for name, errors in (("transistor", transistor_errors), ("model", model_errors)):
+        if errors.ndim != 1 or errors.size == 0:
+            raise measure.MeasureError(f"the {name} step response holds no cycles")
+        if not np.all(np.isfinite(errors)):
+            raise measure.MeasureError(f"the {name} step response holds a value not finite")
+    if transistor_errors.size != model_errors.size:
+        raise measure.MeasureError(
+            f"{transistor_errors.size} transistor cycles against {model_errors.size} of the model")
+    if not np.all(np.isfinite([transistor_settled, model_settled])):
+        raise measure.MeasureError("a settled error before the step is not finite")
+    if not (np.isfinite(step) and step > 0):
+        raise measure.MeasureError(f"the phase step must be positive, not {step!r}")
+    difference = (model_errors - model_settled) - (transistor_errors - transistor_settled)
+    return float(np.max(np.abs(difference)) / step * 100)
 
 
 def show(name, value, digits=4):
@@ -847,19 +933,27 @@ def main(argv):
 
     # RING AT THE CORNER, ON TRANSISTORS
     preset = ring_preset(corner)
-    injection = injection_fit(corner, preset)
     kvco = preset["kvco"]
     show("band_6g", preset["band"])
     show("vctrl_6g", preset["vctrl"], 6)
     show("kvco_ghz_per_v", kvco / 1e9)
-    show("beta_late", injection["beta_late"])
-    show("beta_early", injection["beta_early"])
-    show("inj_zero_ps", injection["zero"] * 1e12)
+
+    # SINGLE INJECTIONS AND THE PUMP
+    single = single_injections(corner, preset)
+    pump = pumpruns.pump_currents(corner, codes=(pumpruns.code_of(RATIO),),
+                                  levels=(pumpruns.MIDDLE,))
+    show("beta_late_single", single["beta_late"])
+    show("beta_early_single", single["beta_early"])
+    show("inj_zero_single_ps", single["inj_zero_s"] * 1e12)
+    show("inj_reach_single_ps", single["inj_reach_s"] * 1e12)
     if argv[1] == "model":
         raise spice.SimulationError("the behavioural model of the loop is not built yet")
+    injection = {"beta_late": single["beta_late"], "beta_early": single["beta_early"],
+                 "zero": single["inj_zero_s"]}
 
     # SETTLING RUN WITH BEHAVIOURAL RING AND DIVIDERS
     ring, calibration = behavioural_ring(corner, preset, injection)
+    show("pulse_centre_ps", calibration.pulse_centre * 1e12)
     # The loop holds the windowed edge where the PFD balances, near PREF, wherever the
     # injector's zero lies, so the trials start there.
     settling = Loop(corner, preset["band"], calibration, kvco, ring)
@@ -914,6 +1008,20 @@ def main(argv):
     show("spur_dbc", checked["spur_dbc"])
     show("period_spread_ps", checked["period_spread_ps"])
     show("power_mw", checked["power_mw"])
+    show("beta_early_step", step_beta(checked["error"], checked["drift_ps"] * 1e-12,
+                                      single["inj_zero_s"]))
+
+    # MODEL ON THE SAME PHASE STEP
+    params = model_parameters(corner, preset, single, pump, pumpruns.corner_filter(corner))
+    model = loopmodel.step_response(params, PHASE_STEP, TRANSISTOR_CYCLES,
+                                    corner.folder / "model", ratio=RATIO)
+    print("model error ps: " + " ".join(f"{e * 1e12:.2f}" for e in model))
+    show("icp_up_ua", params["icp_up"][pumpruns.code_of(RATIO)] * 1e6)
+    show("icp_dn_ua", params["icp_dn"][pumpruns.code_of(RATIO)] * 1e6)
+    show("settled_transistor_ps", checked["settled_error"] * 1e12)
+    show("settled_model_ps", model.settled * 1e12)
+    show("step_error_pct", step_error_pct(checked["error"], model, PHASE_STEP,
+                                          checked["settled_error"], model.settled))
     show("cpu_s", spice.cpu_seconds(), 5)
     return 0
 

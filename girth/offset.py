@@ -5,10 +5,11 @@ import re
 import sys
 import zlib
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
-from girth import measure, spice
+from girth import measure, spice, spurterms
 
 FREF = 250e6
 TREF = 1 / FREF
@@ -71,7 +72,18 @@ TAP_FINS = {"tt": 2, "ss": 3, "ff": 1}
 CHAIN_CELLS = (("xpulse", "pulse_gen"), ("xpfd", "pfd"), ("xpump", "charge_pump"),
                ("xfilter", "loop_filter"), ("xbias", "bias"))
 HELD_CELLS = (("xpump", "charge_pump"), ("xbias", "bias"))
-CHAIN_PROBES = ["v(pref)", "v(node)", "v(win)", "v(up)", "v(dn)", "i(vsense)"]
+# Leakage while tracking is read in the chain decks at the balance. The held deck stops 1.5 ns
+# after its supply ramp, while VPRE is still rising and the pump's source nodes still move
+# its output current by nanoamperes. Each switch is read at its terminal on the node that it
+# leaks into (current into the device): the drains of the pump's off switches, and the preset
+# switches' sources on VCTRL and C1.
+SWITCH_PROBES = {"up": "@n.xpump.n8[ideff]", "down": "@n.xpump.n10[ideff]",
+                 "preset_vctrl": "@n.xfilter.npreset_vctrl[iseff]",
+                 "preset_c1": "@n.xfilter.npreset_c1[iseff]"}
+CHAIN_PROBES = ["v(pref)", "v(node)", "v(win)", "v(up)", "v(dn)", "i(vsense)",
+                *SWITCH_PROBES.values()]
+# The switch currents are read this far either side of PREF, away from the pulses
+QUIET_GUARD = 0.5e-9
 
 
 # NETLIST AND MISMATCH
@@ -196,16 +208,22 @@ def preamble(corner):
                      (corner.header, corner.netlist, spice.ROOT / "spice/globals.sp"))
 
 
-def rising_pulses(rises, width, edge=EDGE):
-    """PWL corner points of pulses that cross mid-level at each rise and width later."""
+def rising_pulses(rises, width, edge=EDGE, inverted=False):
+    """PWL corner points of pulses that cross mid-level at each rise and width later.
+
+    width is one for every pulse or one for each rise. Inverted pulses are low from each rise
+    for their width and high between.
+    """
+    widths = np.broadcast_to(np.asarray(width, dtype=float), np.shape(rises))
     points = [(0.0, 0)]
-    for rise in sorted(rises):
+    for rise, high in sorted(zip(rises, widths)):
         for time, level in ((rise - edge / 2, 0), (rise + edge / 2, 1),
-                            (rise + width - edge / 2, 1), (rise + width + edge / 2, 0)):
+                            (rise + high - edge / 2, 1), (rise + high + edge / 2, 0)):
             if time <= points[-1][0]:
                 raise measure.MeasureError(f"pulses overlap near {rise:.4e} s")
             points.append((time, level))
-    return " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+    return " ".join(f"{time:.6e} {{{1 - level if inverted else level}*vdd}}"
+                    for time, level in points)
 
 
 def reference_rises(cycles, first=FIRST_EDGE):
@@ -315,6 +333,12 @@ def capacitor_nodes(text, cell, instance, ports):
     return nodes
 
 
+BENCH_INVERTER = """.subckt bench_inverter a y vdd vss
+Nn y a vss vss nmos_rvt l=20n nfin=4
+Np y a vdd vdd pmos_rvt l=20n nfin=4
+.ends bench_inverter"""
+
+
 def chain_deck(corner, netlist, level, shifts, offsets, step=MAX_STEP, tap_fins=2, state=None,
                record=None):
     """Chain deck from the supply ramp, or from a recorded state (node to voltage).
@@ -354,10 +378,7 @@ vdd vdd 0 {supply}
 {logic_levels(chain_levels())}
 
 * BENCH DRIVERS
-.subckt bench_inverter a y vdd vss
-Nn y a vss vss nmos_rvt l=20n nfin=4
-Np y a vdd vdd pmos_rvt l=20n nfin=4
-.ends bench_inverter
+{BENCH_INVERTER}
 .subckt tap_inverter a y vdd vss
 Nn y a vss vss nmos_rvt l=20n nfin={tap_fins}
 Np y a vdd vdd pmos_rvt l=20n nfin={tap_fins}
@@ -406,6 +427,7 @@ Ninjector vdd pulse 0 0 nmos_rvt l=20n nfin=8
 .options method=trap chgtol={CHARGE_TOLERANCE:.0e}
 .control
 {alter_lines(offsets)}
+save all {' '.join(SWITCH_PROBES.values())}
 tran 1p {stop:.6e} 0 {step:.1e} {start}
 set wr_singlescale
 set wr_vecnames
@@ -425,6 +447,8 @@ class Cycle:
     charge: float     # net charge into the filter over one reference period (C)
     up_time: float
     down_time: float
+    leak: float = math.nan     # into the pump output through its off switches (A)
+    preset: float = math.nan   # into VCTRL and C1 through the preset switches (A)
 
     @property
     def on_difference(self):
@@ -456,12 +480,20 @@ def one_edge(edges, start, stop, what):
     return float(inside[0])
 
 
-def cycle_figures(waves, vdd, reference, on_times=True):
-    """Phase error, net charge and UP and DN on-times in each reference cycle.
+def quiet_mean(time, value, rise, guard=QUIET_GUARD):
+    """Mean of a sampled value over the period centred on rise, less guard either side of it."""
+    inside = (integral(time, value, rise - TREF / 2, rise - guard)
+              + integral(time, value, rise + guard, rise + TREF / 2))
+    return inside / (TREF - 2 * guard)
+
+
+def cycle_figures(waves, vdd, reference, on_times=True, leakage=False):
+    """Phase error, net charge, UP and DN on-times and leakage in each reference cycle.
 
     A cycle belongs to each reference time given, and spans half a period either side of it.
     The charge is taken over one whole period centred on the PREF rise, so the pump's tails
-    and its leakage count once each.
+    and its leakage count once each. The leakage is the mean of the switch currents over the
+    same period, less QUIET_GUARD either side of the PREF rise.
     """
     time = waves["time"]
     half = vdd / 2
@@ -485,8 +517,14 @@ def cycle_figures(waves, vdd, reference, on_times=True):
                     raise measure.MeasureError(f"{name.upper()} does not fall after {opened:.4e} s")
                 times[name] = float(closed[0] - opened)
         charge = integral(time, waves["i(vsense)"], rise - TREF / 2, rise + TREF / 2)
+        leaks = {}
+        if leakage:
+            leaks = {name: quiet_mean(time, waves[probe], rise)
+                     for name, probe in SWITCH_PROBES.items()}
+            leaks = {"leak": -leaks["up"] - leaks["down"],
+                     "preset": -leaks["preset_vctrl"] - leaks["preset_c1"]}
         cycles.append(Cycle(node - rise, charge, times.get("up", math.nan),
-                            times.get("dn", math.nan)))
+                            times.get("dn", math.nan), **leaks))
     return cycles
 
 
@@ -516,6 +554,8 @@ class Balance:
     slope: float      # charge per second of phase error (A)
     rounds: int
     on_time: float    # mean of the UP and DN on-times
+    leak: float = math.nan
+    preset: float = math.nan
 
 
 def find_balance(evaluate, guess, spacing=BRACKET, rounds=SEARCH_ROUNDS, first_round=3):
@@ -557,7 +597,9 @@ def find_balance(evaluate, guess, spacing=BRACKET, rounds=SEARCH_ROUNDS, first_r
                 return Balance(between(lambda cycle: cycle.delta),
                                between(lambda cycle: cycle.on_difference),
                                low + fraction * (high - low), slope, round_number,
-                               between(lambda cycle: cycle.on_time))
+                               between(lambda cycle: cycle.on_time),
+                               between(lambda cycle: cycle.leak),
+                               between(lambda cycle: cycle.preset))
             root = low + fraction * (high - low)
             shifts = [root - spacing / 4, root + spacing / 4]
             continue
@@ -670,7 +712,7 @@ GROUPS = (("mirrors", r"n\.xpump\.n(1|3|5|7|9)"),
           ("switches", r"n\.xpump\.n(2|4|6|8|10)"),
           ("gate_pair", r"n\.xpfd\.x(up|dn)_and\.\w+"),
           ("flops", r"n\.xpfd\.x(up|dn)\.\w+"),
-          ("iref", r"n\.xbias\.n(1|2|2[7-9]|3\d|4[01])"))
+          ("iref", r"n\.xbias\.n([1-5]|2[7-9]|3\d|4[01])"))
 REST = "rest"
 
 
@@ -850,6 +892,132 @@ def output_resistance(values, state, index, step=RESISTANCE_STEP):
     return 2 * step / -change
 
 
+# HELD PUMP PULSES
+# UPB and DN pulse together from bench inverters into the held output, first at the nominal
+# on-time to settle, then PULSE_STEP shorter and longer. The pulses come a reference period
+# apart, so each mirror's source node starts every pulse from the level it decays to in the
+# chain, and each pulse's charge is read over the period centred on it, as in the chain.
+PULSE_STEP = 4e-12
+PULSE_FIRST = 1e-9
+# A 40 ps step reads every pulse charge within 0.1 aC of a 10 ps step (ss, 0.20 V)
+PULSE_MAX_STEP = 40e-12
+OUTPUT_PROBES = {state: f"@{device}[ideff]" for state, (device, _, _) in OUTPUT_MIRRORS.items()}
+PULSE_PROBES = ["v(upb)", "v(dn)", *OUTPUT_PROBES.values(), SWITCH_PROBES["up"],
+                SWITCH_PROBES["down"]]
+
+
+def pulse_rises():
+    return PULSE_FIRST + np.arange(3) * TREF
+
+
+def pulse_widths(width, step=PULSE_STEP):
+    if not width > step:
+        raise measure.MeasureError(f"a pulse of {width!r} s is too short to shorten by {step} s")
+    return [width, width - step, width + step]
+
+
+def pulse_case(name, level, offsets):
+    """Control lines of one pulse run, whose waves go to name.dat."""
+    stop = pulse_rises()[-1] + TREF / 2 + 0.1e-9
+    lines = [alter_lines(offsets)] if offsets else []
+    lines += [f"alter vhold dc={level:.4f}", f"alter vctrl dc={level:.4f}",
+              f"tran 1p {stop:.6e} 0 {PULSE_MAX_STEP:.1e} uic",
+              f"wrdata {name}.dat {' '.join(PULSE_PROBES)}"]
+    return "\n".join(lines)
+
+
+def pulse_deck(corner, cases, width):
+    levels = chain_levels()
+    for name in ("en", "inj", "track", "preset") + tuple(f"band{bit}" for bit in range(5)):
+        levels.pop(name)
+    levels |= {"up": 0, "dnb": 1}
+    rises, widths = pulse_rises(), pulse_widths(width)
+    drivers = []
+    for name, inverted in (("upb", True), ("dn", False)):
+        drivers += [f"v{name} {name}_drive 0 pwl({rising_pulses(rises, widths, inverted=inverted)})",
+                    f"r{name} {name}_drive {name}_source 1k",
+                    f"x{name}1 {name}_source {name}_inverted vdd 0 bench_inverter",
+                    f"x{name}2 {name}_inverted {name} vdd 0 bench_inverter",
+                    *(f"cw_{net} {net} 0 {{1f*cscale*wirescale}}"
+                      for net in (f"{name}_source", f"{name}_inverted", name))]
+    return f"""girth-lock offset bench, pump pulses into a held output
+{preamble(corner)}
+
+* SUPPLY AND LOGIC LEVELS
+vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})
+{logic_levels(levels)}
+
+* SWITCH DRIVERS
+{BENCH_INVERTER}
+{chr(10).join(drivers)}
+
+* PUMP AND BIAS
+vctrl vctrl 0 0
+vhold cpout 0 0
+xpump up upb dn dnb iref cpout vdd 0 charge_pump
+xbias vctrl pd fast icp0 icp1 icp2 vbn vbp vbnr vbpr iref vpre vdd 0 bias
+{chr(10).join(f"cw_{net} {net} 0 {{1f*cscale*wirescale}}" for net in
+              ("iref", "vbn", "vbp", "vbnr", "vbpr", "vpre"))}
+
+.options method=trap chgtol={CHARGE_TOLERANCE:.0e}
+.control
+{saved_vectors(cases)}
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(cases)}
+echo DONE
+.endc
+.end
+"""
+
+
+def pulse_charges(waves, vdd, rises, period=TREF):
+    """Width and charge of each switch's pulses after the first, as a PulseCharge.
+
+    UP is read on the low pulse of UPB, which drives its switch. A pulse's charge is the output
+    mirror's current over the period centred on its start, less the switch's own leakage over
+    that period (its quiet mean, as in the chain).
+    """
+    time = waves["time"]
+    half = vdd / 2
+    edges = {"up": ("v(upb)", "fall", "rise"), "down": ("v(dn)", "rise", "fall")}
+    found = {}
+    for state, (probe, opening, closing) in edges.items():
+        opens = measure.crossings(time, waves[probe], half, opening)
+        closes = measure.crossings(time, waves[probe], half, closing)
+        # current into each device at the output: out of the UP mirror, into the DN mirror
+        sign = -1 if state == "up" else 1
+        widths, charges = [], []
+        for rise in rises[1:]:
+            start, stop = rise - period / 2, rise + period / 2
+            opened = one_edge(opens, start, stop, f"{state} switch opening")
+            closed = closes[closes > opened]
+            if closed.size == 0 or closed[0] >= stop:
+                raise measure.MeasureError(f"the {state} switch does not close after {opened:.4e} s")
+            widths.append(float(closed[0] - opened))
+            output = integral(time, waves[OUTPUT_PROBES[state]], start, stop)
+            leak = quiet_mean(time, waves[SWITCH_PROBES[state]], rise) * period
+            charges.append(sign * (output - leak))
+        found[state] = spurterms.PulseCharge(tuple(widths), tuple(charges))
+    return found
+
+
+def pulse_requests(offsets, held):
+    """A pulse run for every seed at each window end, with the held devices' offsets."""
+    return {f"pulses_s{seed}_l{index}": (level, {device.path: drawn[device.path]
+                                                 for device in held})
+            for seed, drawn in offsets.items() for index, level in enumerate(LEVELS)}
+
+
+def held_pulses(corner, folder_name, requests, width):
+    """Pulse charges of each switch for each request (name to level and offsets)."""
+    cases = [pulse_case(name, *request) for name, request in requests.items()]
+    folder, _ = spice.run_deck(corner.folder, folder_name, pulse_deck(corner, cases, width))
+    return {name: pulse_charges(measure.read_wrdata(folder / f"{name}.dat", PULSE_PROBES),
+                                corner.vdd, pulse_rises())
+            for name in requests}
+
+
 def expected_spread(currents, index, count):
     """Sigma of di/I that the pump devices' own sigmas give, summed in power."""
     def mismatch(tag):
@@ -905,7 +1073,7 @@ class Chain:
         self.folders[name] = folder
         waves = measure.read_wrdata(folder / "waves.dat", CHAIN_PROBES)
         return cycle_figures(waves, self.corner.vdd,
-                             reference_rises(len(shifts) + 1, first)[1:], on_times)
+                             reference_rises(len(shifts) + 1, first)[1:], on_times, on_times)
 
     def balance(self, label, level, offsets, guess, first_round=3):
         rounds = itertools.count()
@@ -1012,13 +1180,17 @@ def second_guess(held, carried, spacing=BRACKET, margin=CARRY_MARGIN):
     return held if abs(carried - held) <= spacing / 2 - margin else carried
 
 
-def main():
+def chain_at_corner():
     corner = spice.Corner()
     process = os.environ.get("SIGNOFF_PROCESS", corner.name)
     if process not in TAP_FINS or process not in RAMP_STEPS:
         raise spice.SimulationError(f"no tap stand-in or ramp step for process {process}")
     netlist = corner.netlist.read_text()
-    chain = Chain(corner, netlist, TAP_FINS[process], RAMP_STEPS[process])
+    return corner, netlist, Chain(corner, netlist, TAP_FINS[process], RAMP_STEPS[process])
+
+
+def bench():
+    corner, netlist, chain = chain_at_corner()
     pump = devices(netlist, (("xpump", "charge_pump"),))
     held = devices(netlist, HELD_CELLS)
     seeds = (0, *SEEDS)
@@ -1037,6 +1209,11 @@ def main():
                              held_requests(offsets, held, pump) | operating_requests(held))
     nominal = {level: chain.balance("nominal", level, offsets[0],
                                     chain.placement(level, offsets[0])) for level in LEVELS}
+
+    # HELD PUMP PULSES
+    # The pulses are centred on the nominal on-time, mean of the two window ends
+    pulses = held_pulses(corner, "held_pulses", pulse_requests(offsets, held),
+                         float(np.mean([nominal[level].on_time for level in LEVELS])))
 
     # TRANSFER
     transfers = {level: chain.transfer(level, offsets[0], nominal[level]) for level in LEVELS}
@@ -1127,41 +1304,172 @@ def main():
     highest = worst(results)
     show("worst_seed", highest["seed"])
     show("worst_vctrl_v", highest["level"])
+    show("worst_delta_ps", highest["delta"] * 1e12)
     show("offset_ps", abs(highest["delta"]) * 1e12)
     show("spur_dbc", spur_dbc(highest["delta"]))
 
-    # WORST SEED BY GROUP
-    level = highest["level"]
-    index = LEVELS.index(level)
-    drawn = offsets[highest["seed"]]
-    alone = {name: group_offsets(drawn, members)
-             for name, members in device_groups(chain.devices).items()}
-    held_paths = {device.path for device in held}
-    group_currents = held_currents(corner, "held_groups", {
-        f"i_{state}_{name}": (level, state, 0, {path: value for path, value in chosen.items()
-                                                 if path in held_paths})
-        for name, chosen in alone.items() for state in STATES})
-    nominal_sum = currents[f"i_up_s0_l{index}"] - currents[f"i_down_s0_l{index}"]
-    print(f"worst seed {highest['seed']} at {level:.2f} V, mismatch on one group alone")
-    print("group  delta_ps  di_pct  i_pct")
-    for name, chosen in alone.items():
-        up, down = group_currents[f"i_up_{name}"], -group_currents[f"i_down_{name}"]
-        found = chain.balance(f"worst_{name}", level, chosen,
-                              seed_guess(nominal[level], relative_difference(up, down),
-                                         mismatch[(0, index)]), 2)
-        print(f"{name}  {found.delta * 1e12:.2f}  {relative_difference(up, down) * 100:.2f}  "
-              f"{((up + down) / nominal_sum - 1) * 100:.2f}")
-        show(f"worst_{name}_ps", found.delta * 1e12)
-    show("worst_delta_ps", highest["delta"] * 1e12)
+    # SPUR TERMS
+    # By charge balance the pump terms set tup - tdn at the balance, so they are judged against
+    # dton. The offset also holds the PFD's own delays from PREF and NODE to UP and DN, which
+    # no pump term carries (the flip-flops make the worst seed), so the offset comparison is
+    # printed beside it. The preset switches leak into the filter beyond the sense source, so
+    # their line is printed and is not in this bench's balance.
+    # The row judges the specification's two terms, so terms_error_ps compares those alone. The
+    # held pump's tail charges and charge gain are lines that neither term holds, measured apart
+    # from the chain. The comparisons that add them, the tails alone over I and the tails with
+    # the charge per second of on-time g in place of I, are printed as terms_tail_error_ps and
+    # terms_gain_error_ps to show how much of the miss they carry; neither is the row's figure.
+    print("spur terms at each balance: terms = -(Tref*Ileak + ton*di)/I against dton, "
+          "pfd = delta - dton")
+    print("seed  vctrl_v  ton_ps  leak_pa  leak_ps  mismatch_ps  terms_ps  dton_ps  error_ps  "
+          "delta_ps  pfd_ps  offset_error_ps  preset_pa  preset_ps")
+    errors, offset_errors = {}, {}
+    for seed in seeds:
+        for index, level in enumerate(LEVELS):
+            found = nominal[level] if seed == 0 else balances[(seed, level)]
+            up, down = currents[f"i_up_s{seed}_l{index}"], -currents[f"i_down_s{seed}_l{index}"]
+            terms = spurterms.predict(found.leak, up, down, found.on_time, TREF)
+            preset = spurterms.leakage_time(found.preset, (up + down) / 2, TREF)
+            errors[(seed, level)] = found.on_difference - terms.on_difference
+            offset_errors[(seed, level)] = found.delta - terms.on_difference
+            print(f"{seed:4d}  {level:7.2f}  {found.on_time * 1e12:6.2f}  "
+                  f"{found.leak * 1e12:7.2f}  {terms.leakage * 1e12:7.3f}  "
+                  f"{terms.mismatch * 1e12:11.2f}  {terms.on_difference * 1e12:8.2f}  "
+                  f"{found.on_difference * 1e12:7.2f}  {errors[(seed, level)] * 1e12:8.2f}  "
+                  f"{found.delta * 1e12:8.2f}  {(found.delta - found.on_difference) * 1e12:6.2f}  "
+                  f"{offset_errors[(seed, level)] * 1e12:15.2f}  {found.preset * 1e12:9.2f}  "
+                  f"{preset * 1e12:9.3f}")
+    print("spur terms with the held pump's tail charges: tail = (Qtail,up - Qtail,dn)/I, "
+          "Qtail = Q(ton) - I*ton")
+    print("seed  vctrl_v  qup_ac  qdn_ac  tail_up_ac  tail_dn_ac  tail_ps  tail_terms_ps  "
+          "tail_error_ps  gain  gain_terms_ps  gain_error_ps")
+    tail_errors, gain_errors = {}, {}
+    for seed in seeds:
+        for index, level in enumerate(LEVELS):
+            found = nominal[level] if seed == 0 else balances[(seed, level)]
+            up, down = currents[f"i_up_s{seed}_l{index}"], -currents[f"i_down_s{seed}_l{index}"]
+            pulse = pulses[f"pulses_s{seed}_l{index}"]
+            terms = spurterms.predict_tails(found.leak, up, down, found.on_time, pulse["up"],
+                                            pulse["down"], TREF)
+            tails = [spurterms.tail_charge(pulse[state], current, found.on_time)
+                     for state, current in (("up", up), ("down", down))]
+            gained = spurterms.predict_tails(found.leak, up, down, found.on_time, pulse["up"],
+                                             pulse["down"], TREF, gain=True)
+            tail_errors[(seed, level)] = found.on_difference - terms.on_difference
+            gain_errors[(seed, level)] = found.on_difference - gained.on_difference
+            print(f"{seed:4d}  {level:7.2f}  {pulse['up'].at(found.on_time) * 1e18:6.1f}  "
+                  f"{pulse['down'].at(found.on_time) * 1e18:6.1f}  {tails[0] * 1e18:10.2f}  "
+                  f"{tails[1] * 1e18:10.2f}  {terms.tail * 1e12:7.2f}  "
+                  f"{terms.on_difference * 1e12:13.2f}  {tail_errors[(seed, level)] * 1e12:13.2f}  "
+                  f"{gained.gain:4.2f}  {gained.on_difference * 1e12:13.2f}  "
+                  f"{gain_errors[(seed, level)] * 1e12:13.2f}")
+    for index, level in enumerate(LEVELS):
+        tag = f"{level * 1e3:.0f}mv"
+        for state in ("up", "down"):
+            show(f"pulse_slope_{state}_{tag}_ua", pulses[f"pulses_s0_l{index}"][state].slope * 1e6)
+
+    (seed, level), error = spurterms.largest_error(errors)
+    show("terms_worst_seed", seed)
+    show("terms_worst_vctrl_v", level)
+    show("terms_error_ps", abs(error) * 1e12)
+    (seed, level), error = spurterms.largest_error(offset_errors)
+    show("terms_offset_worst_seed", seed)
+    show("terms_offset_worst_vctrl_v", level)
+    show("terms_offset_error_ps", abs(error) * 1e12)
+    (seed, level), error = spurterms.largest_error(tail_errors)
+    show("terms_tail_worst_seed", seed)
+    show("terms_tail_worst_vctrl_v", level)
+    show("terms_tail_error_ps", abs(error) * 1e12)
+    (seed, level), error = spurterms.largest_error(gain_errors)
+    show("terms_gain_worst_seed", seed)
+    show("terms_gain_worst_vctrl_v", level)
+    show("terms_gain_error_ps", abs(error) * 1e12)
+
     show("chain_reruns", len(chain.reruns))
     show_cpu(spice.RUNS)
     show("cpu_s", spice.cpu_seconds(), 5)
     return 0
 
 
+# GROUP STUDY
+# The study runs apart from the bench, on the worst seed that an offset run printed, with its
+# own placement and nominal balance at that seed's level.
+
+def logged_worst(log):
+    """Worst seed, its level and its offset (s) from the printed figures of an offset run."""
+    seed = spice.echoed(log, "worst_seed")
+    level = spice.echoed(log, "worst_vctrl_v")
+    delta = spice.echoed(log, "worst_delta_ps") * 1e-12
+    if not math.isfinite(delta):
+        raise measure.MeasureError(f"the worst offset is {delta}")
+    if seed not in SEEDS:
+        raise measure.MeasureError(f"worst seed {seed:g} is not one of the bench's seeds")
+    levels = [known for known in LEVELS if math.isclose(known, level, abs_tol=1e-6)]
+    if not levels:
+        raise measure.MeasureError(f"worst level {level:g} V is not a window end of the bench")
+    return int(seed), levels[0], delta
+
+
+def group_study(log_path):
+    log = Path(log_path)
+    if not log.is_file():
+        raise measure.MeasureError(f"no offset run log {log}")
+    seed, level, delta = logged_worst(log.read_text())
+    corner, netlist, chain = chain_at_corner()
+    held = devices(netlist, HELD_CELLS)
+    held_paths = {device.path for device in held}
+    nominal_offsets = threshold_offsets(chain.devices, 0)
+    drawn = threshold_offsets(chain.devices, seed)
+    alone = {name: group_offsets(drawn, members)
+             for name, members in device_groups(chain.devices).items()}
+    print(f"worst seed {seed} at {level:.2f} V from {log}, mismatch on one group alone")
+    for name, members in device_groups(chain.devices).items():
+        print(f"{name}: " + (f"{len(members)} devices" if name == REST else " ".join(members)))
+
+    requests = {f"i_{state}_s0": (level, state, 0, {path: 0.0 for path in held_paths})
+                for state in STATES}
+    requests |= {f"i_{state}_{name}": (level, state, 0, {path: value for path, value in
+                                                         chosen.items() if path in held_paths})
+                 for name, chosen in alone.items() for state in STATES}
+    currents = held_currents(corner, "held_groups", requests)
+    nominal = chain.balance("nominal", level, nominal_offsets,
+                            chain.placement(level, nominal_offsets))
+    nominal_sum = currents["i_up_s0"] - currents["i_down_s0"]
+    nominal_mismatch = relative_difference(currents["i_up_s0"], -currents["i_down_s0"])
+
+    print("group  delta_ps  di_pct  i_pct")
+    for name, chosen in alone.items():
+        up, down = currents[f"i_up_{name}"], -currents[f"i_down_{name}"]
+        found = chain.balance(f"worst_{name}", level, chosen,
+                              seed_guess(nominal, relative_difference(up, down),
+                                         nominal_mismatch), 2)
+        print(f"{name}  {found.delta * 1e12:.2f}  {relative_difference(up, down) * 100:.2f}  "
+              f"{((up + down) / nominal_sum - 1) * 100:.2f}")
+        show(f"worst_{name}_ps", found.delta * 1e12)
+    show("worst_delta_ps", delta * 1e12)
+    show("offset_nominal_ps", nominal.delta * 1e12)
+    show("chain_reruns", len(chain.reruns))
+    show_cpu(spice.RUNS)
+    show("cpu_s", spice.cpu_seconds(), 5)
+    return 0
+
+
+USAGE = "usage: python3 -m girth.offset [groups OFFSET_RUN_LOG]"
+
+
+def main(arguments):
+    if not arguments:
+        return bench()
+    if arguments[0] == "groups" and len(arguments) == 2:
+        return group_study(arguments[1])
+    print(USAGE, file=sys.stderr)
+    return 2
+
+
 # CPU OF THE RUNS
 
 RUN_KINDS = (("held currents", r"held(_groups)?"),
+             ("held pulses", r"held_pulses"),
              ("placement", r"placement_\d+mv"),
              ("nominal balance", r"nominal_\d+mv_round\d+"),
              ("seed first round", r"seed\d+_\d+mv_round0"),
@@ -1205,7 +1513,7 @@ def show(name, value, digits=4):
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasureError) as failure:
+        sys.exit(main(sys.argv[1:]))
+    except (spice.SimulationError, measure.MeasureError, spurterms.TermError) as failure:
         print(f"offset bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

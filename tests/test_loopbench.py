@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -9,16 +10,19 @@ from girth.loopbench import (C1, C1_NODE, C2, EDGE, EN_LEAD, FIRST_EDGE, FIT_REA
                              SETTLE, SETTLED_CORRECTION, SPUR_MIN_CYCLES, SPUR_SPAN, STEP_CYCLES,
                              STEP_PROBES, TOUT, TRANSISTOR_CYCLES, TRANSISTOR_TRIAL_CYCLES, TREF,
                              BAND_STEP, MAX_STEP, Loop,
-                             Calibration, at_loop_step, behavioural_ring, calibration_from,
+                             Calibration, free_running, model_parameters, at_loop_step, behavioural_ring, calibration_from,
                              controls, deck, filter_charge, injection_balance,
                              injection_samples, injection_shape, nominal_drift, reference,
                              reference_start, run_profile, secant_balance, settled_from,
-                             settling_figures, transient, transistor_figures)
+                             settling_figures, single_injections, step_beta,
+                             step_error_pct, transient, transistor_figures)
+from girth import loopmodel
 from girth.measure import MeasureError, crossings
 from girth.spice import SimulationError
 
 VDD = 0.7
 CORNER = SimpleNamespace(vdd=VDD, cscale=1.0)
+CASES = Path(__file__).parent / "cases"
 RAMP = 2e-12
 PREF_DELAY = 60e-12
 CLKOUT_DELAY = 25e-12
@@ -565,6 +569,15 @@ def test_transistor_residual_drift(drift):
     assert figures["drift_ps"] == pytest.approx(drift * 1e12, abs=1e-6)
 
 
+@pytest.mark.parametrize("steady", [3.8e-12, -2e-12])
+def test_transistor_settled_error_before_the_step(steady):
+    error = lock_then_step(8e-12, steady=steady, pull_in=4)
+    error[STEP_EDGE - SPUR_MIN_CYCLES - 1] = steady + 0.3e-12
+    error[STEP_EDGE - 1] = steady + 0.16e-12
+    figures = transistor_figures(transistor(error)[0], CORNER, *FREE_RUN)
+    assert figures["settled_error"] == pytest.approx(steady + 0.02e-12, abs=1e-16)
+
+
 @pytest.mark.parametrize("step", [1.5e-3, -1.5e-3])
 def test_transistor_drift_at_mean_vctrl(step):
     waves, ref = transistor(lock_then_step(0.0))
@@ -786,10 +799,11 @@ def test_reference_start_rejects_early_window():
 
 
 def calibration_waves(start=0.4e-9, windowed=24, period=1 / 6.01e9, pref=54e-12, count=60,
-                      kick=0.0):
+                      kick=0.0, pulse=None):
     """Free-running NODE edges after EN, each reference cycle fast or slow at its start.
 
-    VBN follows the kick, so its mean over a whole reference cycle is 0.43 V.
+    VBN follows the kick, so its mean over a whole reference cycle is 0.43 V. pulse gives the
+    leading edge and width of PULSE against every PREF edge, as lists over the edges.
     """
     node = RELEASE_AT + start + np.arange(count) * period
     phase = ((node - FIRST_EDGE) / TREF) % 1
@@ -805,6 +819,9 @@ def calibration_waves(start=0.4e-9, windowed=24, period=1 / 6.01e9, pref=54e-12,
         "v(xcore.pref)": square(prefs, TREF),
         "v(xcore.vbn)": (time, vbn),
     }
+    if pulse is not None:
+        leads, widths = (np.broadcast_to(value, prefs.shape) for value in pulse)
+        signals["v(xcore.pulse)"] = pulses(prefs + leads, widths)
     return sample(signals, stop), node
 
 
@@ -841,6 +858,52 @@ def test_calibration_rejects_dead_probe(probe):
     waves[probe] = np.zeros_like(waves["time"])
     with pytest.raises(MeasureError):
         calibration_from(waves, VDD, 0.31)
+
+
+@pytest.mark.parametrize("lead, width, centre", [(-10e-12, 27e-12, 3.5e-12),
+                                                 (2e-12, 27e-12, 15.5e-12),
+                                                 (-30e-12, 20e-12, -20e-12)])
+def test_calibration_times_the_pulse(lead, width, centre):
+    waves, _ = calibration_waves(pulse=(lead, width))
+    calibration = calibration_from(waves, VDD, 0.31)
+    assert calibration.pulse_centre == pytest.approx(centre, abs=1e-16)
+    assert calibration.pref_delay == pytest.approx(54e-12, abs=1e-16)
+
+
+def test_calibration_times_the_last_pulse():
+    waves, _ = calibration_waves(pulse=([-10e-12, 4e-12, -6e-12], 27e-12))
+    assert calibration_from(waves, VDD, 0.31).pulse_centre == pytest.approx(7.5e-12, abs=1e-16)
+
+
+def test_calibration_without_the_pulse():
+    waves, _ = calibration_waves()
+    assert calibration_from(waves, VDD, 0.31).pulse_centre is None
+
+
+def test_calibration_rejects_a_dead_pulse():
+    waves, _ = calibration_waves(pulse=(-10e-12, 27e-12))
+    waves["v(xcore.pulse)"] = np.zeros_like(waves["time"])
+    with pytest.raises(MeasureError, match="pulse"):
+        calibration_from(waves, VDD, 0.31)
+
+
+@pytest.mark.parametrize("pulse", [False, True])
+def test_free_running_calibration_with_the_pulse(monkeypatch, pulse):
+    runs = []
+
+    def simulate(corner, name, text, probes, with_step=False):
+        runs.append((text, probes))
+        waves, _ = calibration_waves(pulse=(-10e-12, 27e-12) if pulse else None)
+        return waves, transient(text)[1]
+
+    monkeypatch.setattr("girth.loopbench.simulate", simulate)
+    corner = SimpleNamespace(vdd=VDD, cscale=1.0, preamble=lambda: "* corner")
+    calibration = free_running(corner, 7, 0.31, calibrate=True, pulse=pulse)
+    (text, probes), = runs
+    assert ("v(xcore.pulse)" in probes) == pulse
+    assert re.search(r"^vinj inj_drive 0 \{(\d)\*vdd\}$", text, re.MULTILINE).group(1) == str(
+        int(pulse))
+    assert (calibration.pulse_centre is not None) == pulse
 
 
 # FILTER CHARGE
@@ -1027,19 +1090,59 @@ def test_run_profile_rejects_missing_figures(text, log):
 
 # BEHAVIOURAL RING
 
+class Quiet:
+    """free_running for the settling ring's calibration, which records how it was called."""
+
+    def __init__(self, model):
+        self.model = model
+        self.calls = []
+
+    def __call__(self, corner, band, vctrl, ring=None, **options):
+        self.calls.append((band, vctrl, dict(ring), options))
+        return self.model
+
+
 def test_behavioural_ring_shifts_f0_and_calibration(monkeypatch):
     model = Calibration(vctrl=0.31, frequency=6.012e9, vbn=0.425, window_delay=4.0e-9,
-                        pref_delay=50e-12)
-    monkeypatch.setattr("girth.loopbench.free_running", lambda *args, **kwargs: model)
+                        pref_delay=50e-12, pulse_centre=2e-12)
+    quiet = Quiet(model)
+    monkeypatch.setattr("girth.loopbench.free_running", quiet)
     preset = {"band": 7, "kvbn": 9e9, "calibration": CALIBRATION}
-    injection = {"beta_late": 0.4, "beta_early": 0.5, "zero": 12e-12, "pulse_centre": 2e-12}
+    injection = {"beta_late": 0.4, "beta_early": 0.5, "zero": 12e-12}
     ring, settling = behavioural_ring(CORNER, preset, injection)
     assert ring["f0"] == pytest.approx(CALIBRATION.frequency - 12e6, rel=1e-12)
+    assert ring["beta"] == pytest.approx(0.4)
     assert ring["early"] == pytest.approx(1.25)
     assert ring["zero"] == pytest.approx(10e-12)
     assert settling.frequency == pytest.approx(CALIBRATION.frequency, rel=1e-12)
     assert settling.window_delay == pytest.approx(4.0e-9 * 6.012 / 6.0, rel=1e-12)
     assert (settling.vctrl, settling.vbn, settling.pref_delay) == (0.31, 0.425, 50e-12)
+    assert settling.pulse_centre == 2e-12
+
+
+@pytest.mark.parametrize("centre, zero", [(2e-12, 10e-12), (-3e-12, 15e-12)])
+def test_behavioural_ring_zero_from_the_pulse_it_sees(monkeypatch, centre, zero):
+    model = Calibration(vctrl=0.31, frequency=6.0e9, vbn=0.425, window_delay=4.0e-9,
+                        pref_delay=50e-12, pulse_centre=centre)
+    quiet = Quiet(model)
+    monkeypatch.setattr("girth.loopbench.free_running", quiet)
+    preset = {"band": 7, "kvbn": 9e9, "calibration": CALIBRATION}
+    ring, _ = behavioural_ring(CORNER, preset, {"beta_late": 0.4, "beta_early": 0.5,
+                                                "zero": 12e-12})
+    assert ring["zero"] == pytest.approx(zero)
+    (band, vctrl, quiet_ring, options), = quiet.calls
+    assert (band, vctrl) == (7, CALIBRATION.vctrl)
+    assert quiet_ring["beta"] == 0
+    assert options == {"calibrate": True, "pulse": True}
+
+
+def test_behavioural_ring_needs_the_pulse(monkeypatch):
+    model = Calibration(vctrl=0.31, frequency=6.0e9, vbn=0.425, window_delay=4.0e-9,
+                        pref_delay=50e-12)
+    monkeypatch.setattr("girth.loopbench.free_running", Quiet(model))
+    preset = {"band": 7, "kvbn": 9e9, "calibration": CALIBRATION}
+    with pytest.raises(MeasureError, match="PULSE"):
+        behavioural_ring(CORNER, preset, {"beta_late": 0.4, "beta_early": 0.5, "zero": 0.0})
 
 
 # BAND SEARCH STEP
@@ -1169,3 +1272,213 @@ def test_lock_run_keeps_the_trials_phase():
     Loop.lock(loop, GUESS)
     assert seen == [("lock", 1 + SPUR_SPAN + TRANSISTOR_CYCLES, 1 + SPUR_SPAN, 1.5e-12)]
     assert SPUR_SPAN + 1 > TRANSISTOR_TRIAL_CYCLES
+
+
+# MODEL AGAINST TRANSISTORS
+
+def injected_response(beta, settled=0.0, cycles=TRANSISTOR_CYCLES):
+    """Errors after the phase step of a loop whose injector takes back beta of the error each
+    cycle; the first cycle already carries one injection."""
+    return settled - PHASE_STEP * (1 - beta) ** np.arange(1, cycles + 1)
+
+
+def test_step_error_of_a_known_pair():
+    transistor = np.array([-20e-12, -10e-12, -5e-12])
+    model = np.array([-18e-12, -13e-12, -5e-12])
+    assert step_error_pct(transistor, model, 30e-12, 0.0, 0.0) == pytest.approx(10.0)
+
+
+def test_step_error_of_equal_responses():
+    response = injected_response(0.44)
+    assert step_error_pct(response, response, PHASE_STEP, 0.0, 0.0) == pytest.approx(0.0)
+
+
+def test_step_error_leaves_out_each_static_offset():
+    transistor = injected_response(0.44, settled=3.6e-12)
+    model = injected_response(0.44, settled=-1.5e-12)
+    assert step_error_pct(transistor, model, PHASE_STEP, 3.6e-12, -1.5e-12) == pytest.approx(
+        0.0, abs=1e-9)
+    assert step_error_pct(transistor, model, PHASE_STEP, 0.0, 0.0) == pytest.approx(
+        5.1e-12 / PHASE_STEP * 100)
+
+
+@pytest.mark.parametrize("transistor_beta, model_beta", [(0.3, 0.6), (0.6, 0.3)])
+def test_step_error_shows_a_factor_of_two_in_beta(transistor_beta, model_beta):
+    figure = step_error_pct(injected_response(transistor_beta), injected_response(model_beta),
+                            PHASE_STEP, 0.0, 0.0)
+    assert figure == pytest.approx((0.7 ** 2 - 0.4 ** 2) * 100)
+
+
+def test_step_error_within_limit_for_a_tenth_in_beta():
+    figure = step_error_pct(injected_response(0.40), injected_response(0.44), PHASE_STEP,
+                            0.0, 0.0)
+    assert figure == pytest.approx(max(abs(0.56 ** k - 0.6 ** k) for k in range(1, 11)) * 100)
+    assert figure < 20
+
+
+def test_step_error_of_swapped_signs():
+    response = injected_response(0.44)
+    figure = step_error_pct(response, -response, PHASE_STEP, 0.0, 0.0)
+    assert figure == pytest.approx(2 * 0.56 * 100)
+
+
+@pytest.mark.parametrize("cycle", [0, TRANSISTOR_CYCLES - 1])
+@pytest.mark.parametrize("move", [4e-12, -4e-12])
+def test_step_error_takes_the_worst_cycle(cycle, move):
+    transistor = injected_response(0.44)
+    model = transistor.copy()
+    model[cycle] += move
+    model[(cycle + 5) % TRANSISTOR_CYCLES] -= move / 2
+    for pair in ((transistor, model), (model, transistor)):
+        assert step_error_pct(*pair, PHASE_STEP, 0.0, 0.0) == pytest.approx(
+            4e-12 / PHASE_STEP * 100)
+
+
+@pytest.mark.parametrize("model", [injected_response(0.44, cycles=9),
+                                   injected_response(0.44, cycles=11), [],
+                                   np.append(injected_response(0.44, cycles=9), np.nan),
+                                   np.append(injected_response(0.44, cycles=9), np.inf),
+                                   injected_response(0.44).reshape(2, 5)])
+def test_step_error_rejects_model(model):
+    with pytest.raises(MeasureError):
+        step_error_pct(injected_response(0.44), model, PHASE_STEP, 0.0, 0.0)
+    with pytest.raises(MeasureError):
+        step_error_pct(model, injected_response(0.44), PHASE_STEP, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("step, transistor_settled, model_settled", [
+    (0.0, 0.0, 0.0), (-PHASE_STEP, 0.0, 0.0), (np.nan, 0.0, 0.0), (PHASE_STEP, np.nan, 0.0),
+    (PHASE_STEP, 0.0, np.inf)])
+def test_step_error_rejects_step_and_settled(step, transistor_settled, model_settled):
+    response = injected_response(0.44)
+    with pytest.raises(MeasureError):
+        step_error_pct(response, response, step, transistor_settled, model_settled)
+
+
+# LOOP SLOPE AFTER THE STEP
+
+def recovering(beta, zero=4e-12, drift=0.2e-12, first=-28e-12, cycles=TRANSISTOR_CYCLES):
+    """Errors of a loop whose correction is beta times the distance to the zero."""
+    error = [first]
+    for _ in range(cycles - 1):
+        error.append(error[-1] + drift - beta * (error[-1] - zero))
+    return np.array(error)
+
+
+@pytest.mark.parametrize("beta", [0.2, 0.4])
+def test_step_beta_of_a_linear_loop(beta):
+    error = recovering(beta, first=-12e-12)
+    assert step_beta(error, 0.2e-12, 4e-12) == pytest.approx(beta, rel=1e-9)
+
+
+def test_step_beta_takes_the_cycles_within_reach():
+    error = recovering(0.3, first=-40e-12)
+    error[1] = error[0] + 0.2e-12 - 5e-12
+    for k in range(1, TRANSISTOR_CYCLES - 1):
+        error[k + 1] = error[k] + 0.2e-12 - 0.3 * (error[k] - 4e-12)
+    outside = error[:-1] - 4e-12 < -FIT_REACH
+    assert 0 < np.count_nonzero(outside) < TRANSISTOR_CYCLES - 3
+    assert step_beta(error, 0.2e-12, 4e-12) == pytest.approx(0.3, rel=1e-9)
+
+
+def test_step_beta_leaves_out_late_cycles():
+    error = [-12e-12]
+    for _ in range(TRANSISTOR_CYCLES - 1):
+        beta = 0.3 if error[-1] < 4e-12 else 0.9
+        error.append(error[-1] + 3e-12 - beta * (error[-1] - 4e-12))
+    assert np.count_nonzero(np.array(error[:-1]) > 4e-12) >= 3
+    assert step_beta(error, 3e-12, 4e-12) == pytest.approx(0.3, rel=1e-9)
+
+
+@pytest.mark.parametrize("error", [recovering(0.3, first=-40e-12, cycles=3), [-5e-12],
+                                   [-8e-12, np.nan, -3e-12, -1e-12]])
+def test_step_beta_rejects(error):
+    with pytest.raises(MeasureError):
+        step_beta(error, 0.2e-12, 4e-12)
+
+
+# MODEL PARAMETERS
+
+PRESET = {"band": 25, "vctrl": 0.3243, "kvco": 5.2e9,
+          "calibration": Calibration(vctrl=0.3243, frequency=6.001e9, vbn=0.43,
+                                     window_delay=4.07e-9, pref_delay=54e-12)}
+SINGLE = {"beta_late": 0.28, "beta_early": 0.44, "inj_zero_s": 4.15e-12, "inj_reach_s": 38e-12}
+PUMP = {"up": {4: {0.325: 2.67e-6}}, "down": {4: {0.325: 2.59e-6}}, "fast_gain": 3.6}
+MODEL_CORNER = SimpleNamespace(name="tt", temp=25.0, vdd=0.7)
+
+
+def test_model_parameters_hold_every_key():
+    params = model_parameters(MODEL_CORNER, PRESET, SINGLE, PUMP, (11e3, 70e-12, 5e-12))
+    assert sorted(params) == sorted(loopmodel.KEYS)
+    assert loopmodel.params_text(params).startswith("corner tt\n")
+    assert (params["r1"], params["c1"], params["c2"]) == (11e3, 70e-12, 5e-12)
+    assert (params["temp"], params["vdd"], params["fref"]) == (25.0, 0.7, FREF)
+
+
+def test_model_parameters_put_the_ring_line_at_its_band():
+    params = model_parameters(MODEL_CORNER, PRESET, SINGLE, PUMP, (11e3, 70e-12, 5e-12))
+    low, middle, high = params["band_f"][25]
+    assert middle == pytest.approx(6.001e9 + 5.2e9 * (0.325 - 0.3243), rel=1e-12)
+    assert (high - low) / 0.25 == pytest.approx(5.2e9, rel=1e-12)
+    assert all(row == [0.0] * 3 for band, row in enumerate(params["band_f"]) if band != 25)
+    band, vctrl = loopmodel.band_for(params, RATIO * FREF)
+    assert band == 25
+    assert vctrl == pytest.approx(0.3243 - 1e6 / 5.2e9, rel=1e-9)
+
+
+def test_model_parameters_pump_from_the_ratio_code():
+    params = model_parameters(MODEL_CORNER, PRESET, SINGLE, PUMP, (11e3, 70e-12, 5e-12))
+    assert params["icp_up"][4] == 2.67e-6 and params["icp_dn"][4] == 2.59e-6
+    assert params["icp_up"][0] == pytest.approx(2.67e-6 * 16 / 24)
+    assert params["icp_dn"][2] == pytest.approx(2.59e-6 * 20 / 24)
+    assert params["fast_gain"] == 3.6
+
+
+@pytest.mark.parametrize("late, early", [(0.28, 0.44), (0.44, 0.28)])
+def test_model_parameters_injection_from_single_injections(late, early):
+    single = SINGLE | {"beta_late": late, "beta_early": early}
+    params = model_parameters(MODEL_CORNER, PRESET, single, PUMP, (11e3, 70e-12, 5e-12))
+    assert (params["beta_late"], params["beta_early"]) == (late, early)
+    assert (params["beta_late_4g"], params["beta_early_4g"]) == (late, early)
+    assert params["inj_zero_s"] == params["inj_zero_4g_s"] == 4.15e-12
+    assert params["inj_reach_s"] == 38e-12
+
+
+def test_single_injections(monkeypatch):
+    calls = []
+
+    def injections(corner, band, vctrl, target_hz):
+        calls.append((band, vctrl, target_hz))
+        return SINGLE | {"pulse_share": 0.16}
+
+    monkeypatch.setattr("girth.ringruns.injections", injections)
+    assert single_injections(None, PRESET) == SINGLE
+    assert calls == [(25, 0.3243, FOUT)]
+
+
+@pytest.mark.parametrize("found", [{key: value for key, value in SINGLE.items()
+                                    if key != "inj_reach_s"},
+                                   SINGLE | {"beta_early": float("nan")}])
+def test_single_injections_reject(monkeypatch, found):
+    monkeypatch.setattr("girth.ringruns.injections", lambda *args: found)
+    with pytest.raises(MeasureError):
+        single_injections(None, PRESET)
+
+
+def recorded_step(path):
+    """Errors (s) after the step and the settled error before it, by loop, from a case file."""
+    rows = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, *values = line.split()
+            rows[name] = np.array([float(value) for value in values]) * 1e-12
+    return rows
+
+
+def test_step_error_of_the_tt_loop_bench():
+    """The loop bench's own errors at tt: the model's response lies 6.89 ps from the
+    transistors' in the third cycle after the step."""
+    rows = recorded_step(CASES / "loop_step_tt.txt")
+    figure = step_error_pct(rows["transistor"], rows["model"], PHASE_STEP,
+                            rows["transistor_settled"][0], rows["model_settled"][0])
+    assert figure == pytest.approx(6.891e-12 / PHASE_STEP * 100, rel=1e-9)

@@ -168,6 +168,12 @@ C2 VCTRL VSS 5p
     assert "efast fast_drive 0 vdd 0 0" in deck
     assert "Nn y a vss vss nmos_rvt l=20n nfin=3" in deck
     assert ".options method=trap chgtol=1e-17" in deck
+    lines = deck.splitlines()
+    saved = lines.index("save all @n.xpump.n8[ideff] @n.xpump.n10[ideff] "
+                        "@n.xfilter.npreset_vctrl[iseff] @n.xfilter.npreset_c1[iseff]")
+    assert saved < lines.index(next(line for line in lines if line.startswith("tran ")))
+    assert next(line for line in lines if line.startswith("wrdata ")).split()[2:] == \
+        offset.CHAIN_PROBES
     node = next(line for line in deck.splitlines() if line.startswith("vnode "))
     rises = pwl_crossings(node[node.index("(") + 1:-1], "rise")
     targets = offset.FIRST_EDGE + np.array([0, 1, 2]) * TREF + np.array([10e-12 + TOUT / 2, 10e-12,
@@ -460,6 +466,44 @@ def test_cycle_figures_rejects_a_missing_probe():
         cycle_figures(waves, VDD, REFERENCE)
 
 
+def with_switch_currents(waves, up_leak, down_leak, preset_vctrl, preset_c1, on=5e-6):
+    """Switch probes that leak steadily and carry the pump current while UP or DN is high."""
+    up, down = waves["v(up)"] > VDD / 2, waves["v(dn)"] > VDD / 2
+    waves["@n.xpump.n8[ideff]"] = np.where(up, -on, -up_leak)
+    waves["@n.xpump.n10[ideff]"] = np.where(down, on, down_leak)
+    waves["@n.xfilter.npreset_vctrl[iseff]"] = np.full_like(waves["time"], -preset_vctrl)
+    waves["@n.xfilter.npreset_c1[iseff]"] = np.full_like(waves["time"], -preset_c1)
+    return waves
+
+
+@pytest.mark.parametrize("up_leak, down_leak", [(50e-12, 20e-12), (20e-12, 50e-12)])
+def test_cycle_figures_read_the_leakage_into_each_node(up_leak, down_leak):
+    waves = with_switch_currents(chain_waves(np.concatenate([[1e-9], REFERENCE]), 5e-12),
+                                 up_leak, down_leak, 2e-12, 3e-12)
+    for cycle in cycle_figures(waves, VDD, REFERENCE, leakage=True):
+        assert cycle.leak == pytest.approx(up_leak - down_leak, rel=1e-9)
+        assert cycle.preset == pytest.approx(5e-12, rel=1e-9)
+    assert math.isnan(cycle_figures(waves, VDD, REFERENCE)[0].leak)
+
+
+def test_cycle_figures_leakage_needs_its_probes():
+    waves = with_switch_currents(chain_waves(np.concatenate([[1e-9], REFERENCE]), 5e-12),
+                                 50e-12, 20e-12, 2e-12, 3e-12)
+    del waves["@n.xfilter.npreset_c1[iseff]"]
+    with pytest.raises(KeyError):
+        cycle_figures(waves, VDD, REFERENCE, leakage=True)
+
+
+def test_quiet_mean_leaves_out_the_pulse():
+    time = np.linspace(0, 8e-9, 80001)
+    value = np.where(np.abs(time - 4e-9) < 0.2e-9, 1e-6, 1e-11)
+    value[time > 5e-9] = 3e-11
+    expected = (1e-11 * 1.5e-9 + 1e-11 * 0.5e-9 + 3e-11 * 1e-9) / 3e-9
+    assert offset.quiet_mean(time, value, 4e-9) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(MeasureError):
+        offset.quiet_mean(time, value, 6.5e-9)
+
+
 # EDGE TIMES
 
 def ramp_wave(rise, fall, stop=2e-9):
@@ -517,6 +561,15 @@ def test_find_balance_steps_out_of_the_bracket(root):
     assert found.delta == pytest.approx(root, abs=0.05e-12)
     assert 2 <= found.rounds <= offset.SEARCH_ROUNDS
     assert len(chain.calls) == found.rounds
+
+
+def test_find_balance_interpolates_the_leakage():
+    def leaky(shifts):
+        return [Cycle(shift, 5e-6 * (shift - 2e-12), 30e-12, 30e-12, leak=1e-11 * shift / 1e-12,
+                      preset=-2e-12) for shift in shifts]
+    found = find_balance(leaky, 0.0)
+    assert found.leak == pytest.approx(2e-11, rel=1e-9)
+    assert found.preset == pytest.approx(-2e-12, rel=1e-9)
 
 
 def test_find_balance_with_a_bend_stays_close():
@@ -892,8 +945,8 @@ def test_ramp_steps_for_every_process():
 def group_devices():
     return [Device(path, 4, 20e-9) for path in (
         "n.xpump.n1", "n.xpump.n10", "n.xpump.n9", "n.xpump.n11", "n.xpfd.xup_and.nn1",
-        "n.xpfd.xdn_and.np3", "n.xpfd.xup.nn1", "n.xbias.n1", "n.xbias.n3", "n.xbias.n41",
-        "n.xbias.n27", "n.xpulse.n1")]
+        "n.xpfd.xdn_and.np3", "n.xpfd.xup.nn1", "n.xbias.n1", "n.xbias.n3", "n.xbias.n6",
+        "n.xbias.n41", "n.xbias.n27", "n.xpulse.n1")]
 
 
 def test_device_groups_known_answer():
@@ -902,8 +955,26 @@ def test_device_groups_known_answer():
                       "switches": ["n.xpump.n10"],
                       "gate_pair": ["n.xpfd.xup_and.nn1", "n.xpfd.xdn_and.np3"],
                       "flops": ["n.xpfd.xup.nn1"],
-                      "iref": ["n.xbias.n1", "n.xbias.n41", "n.xbias.n27"],
-                      "rest": ["n.xpump.n11", "n.xbias.n3", "n.xpulse.n1"]}
+                      "iref": ["n.xbias.n1", "n.xbias.n3", "n.xbias.n41", "n.xbias.n27"],
+                      "rest": ["n.xpump.n11", "n.xbias.n6", "n.xpulse.n1"]}
+
+
+def test_device_groups_of_the_chain_netlist():
+    found = devices((CASES / "offset_chain.spice").read_text(), CHAIN_CELLS)
+    groups = offset.device_groups(found)
+    assert groups["mirrors"] == [f"n.xpump.n{number}" for number in (5, 3, 1, 7, 9)]
+    assert groups["switches"] == [f"n.xpump.n{number}" for number in (6, 4, 2, 8, 10)]
+    assert groups["gate_pair"] == [f"n.xpfd.x{side}_and.{device}" for side in ("up", "dn")
+                                   for device in ("np1", "np2", "nn1", "nn2", "np3", "nn3")]
+    assert groups["flops"] == [f"n.xpfd.x{side}.{device}" for side in ("up", "dn") for device in
+                               ("np1", "np2", "nn1", "np3", "nn2", "nn3", "np5", "nn5", "np4",
+                                "nn4")]
+    assert groups["iref"] == [f"n.xbias.n{number}" for number in (1, 2, 3, 4, 5, *range(27, 42))]
+    rest = groups["rest"]
+    assert len(rest) == len(found) - 5 - 5 - 12 - 20 - 20
+    assert {"n.xbias.n6", "n.xbias.n12", "n.xbias.n42", "n.xpfd.n14n", "n.xpfd.n25",
+            "n.xfilter.npreset_vctrl", "n.xpulse.n1p"} <= set(rest)
+    assert not any(path.startswith("n.xpump.") for path in rest)
 
 
 def test_device_groups_reject_an_empty_group():
@@ -931,6 +1002,45 @@ def test_group_offsets_keep_the_members_only():
         "n.xpump.n1": 2e-3, "n.xpump.n9": 0.0, "n.xbias.n1": 0.0}
     with pytest.raises(MeasureError):
         offset.group_offsets(drawn, ["n.xpump.n3"])
+
+
+LOG = """worst_seed = 4
+worst_vctrl_v = 0.2
+worst_delta_ps = -16.58
+offset_ps = 16.58
+"""
+
+
+def test_logged_worst_reads_the_seed_level_and_offset():
+    assert offset.logged_worst(LOG) == (4, 0.20, pytest.approx(-16.58e-12))
+    assert offset.logged_worst(LOG.replace("0.2\n", "0.45\n"))[1] == 0.45
+
+
+@pytest.mark.parametrize("old, new", [("worst_seed = 4", "worst_seed = 21"),
+                                      ("worst_seed = 4", "worst_seed = 0"),
+                                      ("worst_vctrl_v = 0.2", "worst_vctrl_v = 0.325")])
+def test_logged_worst_rejects_a_seed_or_level_the_bench_does_not_run(old, new):
+    with pytest.raises(MeasureError):
+        offset.logged_worst(LOG.replace(old, new))
+
+
+@pytest.mark.parametrize("old, new", [("worst_seed = 4\n", ""),
+                                      ("worst_delta_ps = -16.58", "worst_delta_ps = nan ps"),
+                                      ("worst_vctrl_v = 0.2", "worst_vctrl_v = low")])
+def test_logged_worst_rejects_a_missing_or_garbled_figure(old, new):
+    with pytest.raises((offset.spice.SimulationError, MeasureError)):
+        offset.logged_worst(LOG.replace(old, new))
+
+
+def test_group_study_fails_without_its_log(tmp_path):
+    with pytest.raises(MeasureError):
+        offset.group_study(tmp_path / "command.log")
+
+
+@pytest.mark.parametrize("arguments", [["groups"], ["nokit"], ["groups", "a.log", "b.log"]])
+def test_main_rejects_other_command_lines(arguments, capsys):
+    assert offset.main(arguments) == 2
+    assert "usage" in capsys.readouterr().err
 
 
 # RUN CPU

@@ -1,0 +1,189 @@
+import math
+import sys
+from pathlib import Path
+
+from girth import loopmodel, measure, noise, pumpruns, ringruns, spice, tracking
+
+FREF = 250e6
+RATIOS = (16, 18, 20, 22, 24)
+RELOCK_RATIOS = (24, 16)
+STANDBY = 10e-6
+TARGETS = {24: 6e9, 16: 4e9}
+MIDDLE = pumpruns.MIDDLE
+
+
+def show(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def extra_temperature(corner):
+    """Whether this run is one that the sign-off adds at another temperature for a row's `at`.
+
+    Those runs have a folder named after the corner and the temperature, and only the relock
+    row is judged in them.
+    """
+    return corner.folder.name != corner.name
+
+
+# PARAMETERS
+
+def parameters(corner, bands, injections, currents, leakage, restart):
+    """The model's parameters at the corner, from the block runs."""
+    r1, c1, c2 = pumpruns.corner_filter(corner)
+    six, four = injections[24], injections[16]
+    return {
+        "corner": corner.name, "temp": corner.temp, "vdd": corner.vdd, "fref": FREF,
+        "r1": r1, "c1": c1, "c2": c2,
+        "band_f": bands,
+        "icp_up": [currents["up"][code][MIDDLE] for code in pumpruns.CODES],
+        "icp_dn": [currents["down"][code][MIDDLE] for code in pumpruns.CODES],
+        "fast_gain": currents["fast_gain"],
+        "beta_late": six["beta_late"], "beta_early": six["beta_early"],
+        "beta_late_4g": four["beta_late"], "beta_early_4g": four["beta_early"],
+        "inj_reach_s": six["inj_reach_s"],
+        "inj_zero_s": six["inj_zero_s"], "inj_zero_4g_s": four["inj_zero_s"],
+        "leak_a": leakage["leak_a"],
+        "bias_restart_s": restart,
+    }
+
+
+def show_blocks(injections, currents, leakage, restart):
+    for ratio, figures in injections.items():
+        tag = f"{TARGETS[ratio] / 1e9:.0f}g"
+        show(f"beta_late_{tag}", figures["beta_late"])
+        show(f"beta_early_{tag}", figures["beta_early"])
+        show(f"inj_zero_ps_{tag}", figures["inj_zero_s"] * 1e12)
+        show(f"inj_reach_ps_{tag}", figures["inj_reach_s"] * 1e12)
+        show(f"pulse_share_{tag}", figures["pulse_share"])
+    for code in pumpruns.CODES:
+        show(f"icp_up_code{code}_ua", currents["up"][code][MIDDLE] * 1e6)
+        show(f"icp_dn_code{code}_ua", currents["down"][code][MIDDLE] * 1e6)
+    show("fast_gain", currents["fast_gain"])
+    show("leak_na", leakage["leak_a"] * 1e9)
+    show("droop_mv_10us", leakage["droop_mv"])
+    show("bias_restart_ns", restart * 1e9)
+
+
+# BENCHES
+
+def model_bench(corner):
+    """Block runs at the corner, then the model's cold lock and relock, the noise budget and
+    the pump path against the model."""
+    sweep = ringruns.band_sweep(corner)
+    for name in ("fmin_ghz", "fmax_ghz", "overlap_pct", "fine_min_pct"):
+        show(name, sweep[name])
+    injections = {}
+    for ratio, target in TARGETS.items():
+        tag = f"{target / 1e9:.0f}g"
+        band, vctrl = sweep[f"band_{tag}"], sweep[f"vctrl_{tag}"]
+        show(f"band_{tag}", band)
+        show(f"vctrl_{tag}", vctrl)
+        show(f"kvco_{tag}_ghz_per_v", sweep[f"kvco_{tag}_hz_per_v"] / 1e9)
+        injections[ratio] = ringruns.injections(corner, band, vctrl, target)
+    currents = pumpruns.pump_currents(corner, levels=(MIDDLE,))
+    leakage = pumpruns.held_leakage(corner)
+    restart = pumpruns.bias_restart(corner)
+    show_blocks(injections, currents, leakage, restart)
+    params = parameters(corner, sweep["band_f"], injections, currents, leakage, restart)
+
+    # Both directions of the step, because the UP and DN pulses have transients of their own
+    errors = []
+    for sign, tag in ((1, "node_early"), (-1, "node_late")):
+        path = pumpruns.pump_path_comparison(corner, currents=currents,
+                                             step=sign * pumpruns.PATH_STEP)
+        show(f"pump_vctrl_change_{tag}_mv", path["vctrl_change_mv"])
+        show(f"pump_model_change_{tag}_mv", path["model_change_mv"])
+        show(f"pump_error_{tag}_pct", path["error_pct"])
+        errors.append(path["error_pct"])
+    show("pump_error_pct", max(errors))
+
+    folder = corner.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    locks = {}
+    for ratio in RATIOS:
+        locks[ratio] = loopmodel.cold_lock_us(params, ratio, folder)
+        show(f"cold_lock_n{ratio}_us", locks[ratio])
+    show("cold_lock_us", max(locks.values()))
+    relocks = {}
+    for ratio in RELOCK_RATIOS:
+        relocks[ratio] = loopmodel.relock_cycles(params, ratio, folder, STANDBY)
+        show(f"relock_n{ratio}_cycles", relocks[ratio])
+    show("relock_cycles", max(relocks.values()))
+
+    r1, c1, c2 = pumpruns.corner_filter(corner)
+    six = injections[24]
+    budget = noise.jitter(corner, sweep["band_6g"], sweep["vctrl_6g"],
+                          min(six["beta_late"], six["beta_early"]),
+                          sweep["kvco_6g_hz_per_v"], params["icp_up"][4], r1, c1, c2, ratio=24)
+    for name, value in budget.items():
+        if name.endswith("_ps") and isinstance(value, float):
+            show(f"rj_estimate_{name}" if name != "rj_ps" else name, value)
+    return params
+
+
+def relock_bench(corner):
+    """The relock row alone, at a temperature that the sign-off adds for it.
+
+    The band for 6 GHz comes from a band search at mid-window, and the model holds it by
+    BAND_OVR, so only that band's triple is measured. The other entries of the model's band
+    table repeat it and are never read.
+    """
+    band, _ = ringruns.search_band(corner, TARGETS[24])
+    triple = [ringruns.ring_frequency(corner, band, level) for level in loopmodel.WINDOW]
+    vctrl = measure_vctrl(triple, TARGETS[24])
+    show("band_6g", band)
+    show("vctrl_6g", vctrl)
+    six = ringruns.injections(corner, band, vctrl, TARGETS[24])
+    currents = pumpruns.pump_currents(corner, levels=(MIDDLE,))
+    leakage = pumpruns.held_leakage(corner)
+    restart = pumpruns.bias_restart(corner)
+    show_blocks({24: six}, currents, leakage, restart)
+    params = parameters(corner, [triple] * 32, {24: six, 16: six}, currents, leakage, restart)
+    folder = corner.folder / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    cycles = loopmodel.relock_cycles(params, 24, folder, STANDBY, band=band)
+    show("relock_n24_cycles", cycles)
+    show("relock_cycles", cycles)
+
+
+def measure_vctrl(triple, target):
+    """VCTRL for target on one band's three points, linear between the two that bracket it."""
+    points = list(zip(loopmodel.WINDOW, triple))
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if min(f0, f1) <= target <= max(f0, f1) and f1 != f0:
+            return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    raise measure.MeasureError(f"the band does not reach {target / 1e9:.3f} GHz in the window")
+
+
+def tracking_bench(corner):
+    figures = pumpruns.tracking_figures(corner, ringruns.ring_frequency)
+    for line in pumpruns.tracking_table(figures):
+        print(line)
+    worst = figures["worst"]
+    show("worst_ratio", worst["ratio"])
+    show("worst_vctrl", worst["vctrl"])
+    show("ring_runs", figures["runs"])
+    show("bw_mhz", figures["bw_mhz"])
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("model", "tracking"):
+        print("usage: python3 -m girth.model model|tracking", file=sys.stderr)
+        return 2
+    try:
+        corner = spice.Corner()
+        if argv[1] == "tracking":
+            tracking_bench(corner)
+        elif extra_temperature(corner):
+            relock_bench(corner)
+        else:
+            model_bench(corner)
+    except (spice.SimulationError, measure.MeasureError) as failure:
+        print(f"{argv[1]} bench failed: {failure}", file=sys.stderr)
+        return 1
+    show("cpu_s", spice.cpu_seconds(), 5)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

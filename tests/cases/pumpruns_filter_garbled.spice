@@ -1,0 +1,7 @@
+* loop filter whose C1 names a parameter no header sets
+.subckt loop_filter CPOUT VCTRL TRACK PRESET VPRE VSS
+NHOLD VCTRL TRACK CPOUT VSS nmos_lvt l=20n nfin=300
+R1 VCTRL ZERO {11k*rscale} m=1
+C2 VCTRL VSS {5p*cscale} m=1
+C1 ZERO VSS {70p*nokit_scale} m=1
+.ends
