@@ -897,9 +897,11 @@ def output_resistance(values, state, index, step=RESISTANCE_STEP):
 # on-time to settle, then PULSE_STEP shorter and longer. The pulses come a reference period
 # apart, so each mirror's source node starts every pulse from the level it decays to in the
 # chain, and each pulse's charge is read over the period centred on it, as in the chain.
+# The pulse charges are not read in the chain decks, because at the balance they add up to the
+# chain's own net charge and would give back its on-time difference whatever the terms are.
 PULSE_STEP = 4e-12
 PULSE_FIRST = 1e-9
-# A 40 ps step reads every pulse charge within 0.1 aC of a 10 ps step (ss, 0.20 V)
+# A 40 ps step reads every pulse charge within 0.25 aC of a 10 ps step (ss, seed 12)
 PULSE_MAX_STEP = 40e-12
 OUTPUT_PROBES = {state: f"@{device}[ideff]" for state, (device, _, _) in OUTPUT_MIRRORS.items()}
 PULSE_PROBES = ["v(upb)", "v(dn)", *OUTPUT_PROBES.values(), SWITCH_PROBES["up"],
@@ -934,7 +936,8 @@ def pulse_deck(corner, cases, width):
     rises, widths = pulse_rises(), pulse_widths(width)
     drivers = []
     for name, inverted in (("upb", True), ("dn", False)):
-        drivers += [f"v{name} {name}_drive 0 pwl({rising_pulses(rises, widths, inverted=inverted)})",
+        pulses = rising_pulses(rises, widths, inverted=inverted)
+        drivers += [f"v{name} {name}_drive 0 pwl({pulses})",
                     f"r{name} {name}_drive {name}_source 1k",
                     f"x{name}1 {name}_source {name}_inverted vdd 0 bench_inverter",
                     f"x{name}2 {name}_inverted {name} vdd 0 bench_inverter",
@@ -993,7 +996,8 @@ def pulse_charges(waves, vdd, rises, period=TREF):
             opened = one_edge(opens, start, stop, f"{state} switch opening")
             closed = closes[closes > opened]
             if closed.size == 0 or closed[0] >= stop:
-                raise measure.MeasureError(f"the {state} switch does not close after {opened:.4e} s")
+                raise measure.MeasureError(
+                    f"the {state} switch does not close after {opened:.4e} s")
             widths.append(float(closed[0] - opened))
             output = integral(time, waves[OUTPUT_PROBES[state]], start, stop)
             leak = quiet_mean(time, waves[SWITCH_PROBES[state]], rise) * period

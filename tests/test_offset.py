@@ -143,6 +143,15 @@ def test_rising_pulses_reject_overlap():
         rising_pulses([1e-9, 1.1e-9], 0.2e-9)
 
 
+def test_rising_pulses_take_a_width_for_each_pulse_and_invert():
+    points = rising_pulses([2e-9, 1e-9], [0.4e-9, 0.3e-9], inverted=True)
+    np.testing.assert_allclose(pwl_crossings(points, "fall"), [1e-9, 2e-9], atol=1e-18)
+    np.testing.assert_allclose(pwl_crossings(points, "rise"), [1.3e-9, 2.4e-9], atol=1e-18)
+    assert points.split()[1] == "{1*vdd}"
+    with pytest.raises(ValueError):
+        rising_pulses([1e-9, 2e-9], [0.3e-9, 0.3e-9, 0.3e-9])
+
+
 def test_chain_deck_drives_every_port_and_offset(tmp_path):
     text = """.subckt pulse_gen REF EN INJ VBNR VBPR BAND0 BAND1 BAND2 BAND3 BAND4 PULSE PREF VDD VSS
 N1 PULSE REF VSS VSS nmos_rvt l=20n nfin=2
@@ -369,6 +378,159 @@ def test_expected_spread_sums_in_power():
 def test_expected_spread_rejects_a_missing_run():
     with pytest.raises(KeyError):
         expected_spread({"i_up_s0_l0": 5e-6, "i_down_s0_l0": -5e-6}, 0, 1)
+
+
+# HELD PUMP PULSES
+
+def test_pulse_widths_settle_then_step_either_side():
+    assert offset.pulse_widths(30e-12) == pytest.approx([30e-12, 26e-12, 34e-12])
+    assert offset.pulse_widths(42e-12, 2e-12) == pytest.approx([42e-12, 40e-12, 44e-12])
+    with pytest.raises(MeasureError):
+        offset.pulse_widths(3e-12)
+    with pytest.raises(MeasureError):
+        offset.pulse_widths(math.nan)
+
+
+def test_pulse_case_sets_level_offsets_and_writes_its_waves():
+    lines = offset.pulse_case("pulses_s3_l1", 0.45, {"n.xpump.n7": 1e-3}).splitlines()
+    assert lines[:3] == ["alter @n.xpump.n7[delvtrand]=1.000000e-03", "alter vhold dc=0.4500",
+                         "alter vctrl dc=0.4500"]
+    tran = lines[3].split()
+    assert tran[0] == "tran" and tran[-2:] == ["4.0e-11", "uic"]
+    assert float(tran[2]) == pytest.approx(offset.PULSE_FIRST + 2.5 * TREF + 0.1e-9)
+    assert lines[4].split() == ["wrdata", "pulses_s3_l1.dat", *offset.PULSE_PROBES]
+
+
+def test_pulse_deck_drives_both_switches_through_inverters(tmp_path):
+    corner = SimpleNamespace(header=tmp_path / "header.sp", netlist=tmp_path / "cells.spice")
+    cases = [offset.pulse_case("pulses_s0_l0", 0.2, {})]
+    lines = offset.pulse_deck(corner, cases, 30e-12).splitlines()
+    assert "xpump up upb dn dnb iref cpout vdd 0 charge_pump" in lines
+    assert "eup up_drive 0 vdd 0 0" in lines and "ednb dnb_drive 0 vdd 0 1" in lines
+    for name in ("upb", "dn"):
+        assert f"r{name} {name}_drive {name}_source 1k" in lines
+        assert f"x{name}1 {name}_source {name}_inverted vdd 0 bench_inverter" in lines
+        assert f"x{name}2 {name}_inverted {name} vdd 0 bench_inverter" in lines
+        for net in (f"{name}_source", f"{name}_inverted", name):
+            assert f"cw_{net} {net} 0 {{1f*cscale*wirescale}}" in lines
+    upb = next(line for line in lines if line.startswith("vupb "))
+    dn = next(line for line in lines if line.startswith("vdn "))
+    rises = offset.pulse_rises()
+    np.testing.assert_allclose(pwl_crossings(upb[upb.index("(") + 1:-1], "fall"), rises,
+                               atol=1e-18)
+    np.testing.assert_allclose(pwl_crossings(dn[dn.index("(") + 1:-1], "fall") - rises,
+                               [30e-12, 26e-12, 34e-12], atol=1e-18)
+    saved = next(line for line in lines if line.startswith("save all"))
+    assert set(saved.split()[2:]) == {probe for probe in offset.PULSE_PROBES if "@" in probe}
+    tran = next(line for line in lines if line.startswith("tran "))
+    assert lines.index(saved) < lines.index(tran)
+    assert ".options method=trap chgtol=1e-17" in lines
+
+
+def logic_pulses(rises, widths, stop, low=False):
+    time, value = edges_wave(rises, np.asarray(rises) + np.asarray(widths), stop)
+    return time, VDD - value if low else value
+
+
+def pulse_waves(widths=(30e-12, 26e-12, 34e-12), up=2.5e-6, down=2.0e-6, up_tail=90e-18,
+                down_tail=100e-18, up_leak=3e-9, down_leak=1e-9, decay=200e-12,
+                upb_low=True):
+    """UPB and DN pulses with each mirror's current: its DC current while its switch is on, a
+    tail that decays after it opens, and its switch's leakage."""
+    rises = offset.pulse_rises()
+    stop = rises[-1] + TREF / 2 + 0.1e-9
+    logic = {"v(upb)": logic_pulses(rises, widths, stop, low=upb_low),
+             "v(dn)": logic_pulses(rises, widths, stop)}
+    # the tail starts where the switch is fully off, with a point just before its step
+    starts = rises + np.asarray(widths) + RAMP / 2
+    corners = np.concatenate([t for t, _ in logic.values()] + [starts - 1e-18])
+    time = np.unique(np.concatenate([corners, np.arange(0, stop, 0.5e-12), [stop]]))
+    waves = {name: np.interp(time, t, v) for name, (t, v) in logic.items()}
+    on = np.interp(time, *edges_wave(rises, rises + np.asarray(widths), stop)) / VDD
+    after = np.zeros_like(time)
+    for start in starts:
+        late = time >= start
+        after[late] = np.exp(-(time[late] - start) / decay) / decay
+    waves[offset.OUTPUT_PROBES["up"]] = -(up * on + up_tail * after + up_leak)
+    waves[offset.SWITCH_PROBES["up"]] = -(up * on + up_leak)
+    waves[offset.OUTPUT_PROBES["down"]] = down * on + down_tail * after + down_leak
+    waves[offset.SWITCH_PROBES["down"]] = down * on + down_leak
+    waves["time"] = time
+    return waves
+
+
+@pytest.mark.parametrize("up_leak, down_leak", [(3e-9, 1e-9), (1e-9, 3e-9)])
+def test_pulse_charges_known_answer(up_leak, down_leak):
+    waves = pulse_waves(up_leak=up_leak, down_leak=down_leak)
+    found = offset.pulse_charges(waves, VDD, offset.pulse_rises())
+    for state, current, tail in (("up", 2.5e-6, 90e-18), ("down", 2.0e-6, 100e-18)):
+        assert found[state].widths == pytest.approx((26e-12, 34e-12), abs=1e-16)
+        assert found[state].charges == pytest.approx(
+            (current * 26e-12 + tail, current * 34e-12 + tail), abs=0.01e-18)
+        assert found[state].slope == pytest.approx(current, rel=1e-4)
+
+
+def test_pulse_charges_follow_each_current_and_tail():
+    found = offset.pulse_charges(pulse_waves(up=5e-6, down_tail=200e-18), VDD,
+                                 offset.pulse_rises())
+    assert found["up"].slope == pytest.approx(5e-6, rel=1e-4)
+    assert found["down"].at(30e-12) == pytest.approx(2e-6 * 30e-12 + 200e-18, abs=0.01e-18)
+
+
+def test_pulse_charges_reject_an_up_pulse_of_the_wrong_sense():
+    with pytest.raises(MeasureError):
+        offset.pulse_charges(pulse_waves(upb_low=False), VDD, offset.pulse_rises())
+
+
+def test_pulse_charges_reject_pulses_that_do_not_widen():
+    with pytest.raises(offset.spurterms.TermError):
+        offset.pulse_charges(pulse_waves(widths=(30e-12, 34e-12, 26e-12)), VDD,
+                             offset.pulse_rises())
+
+
+def test_pulse_charges_reject_a_short_run_or_a_missing_probe():
+    waves = pulse_waves()
+    short = {name: value[waves["time"] < offset.pulse_rises()[-1] + 1e-9]
+             for name, value in waves.items()}
+    with pytest.raises(MeasureError):
+        offset.pulse_charges(short, VDD, offset.pulse_rises())
+    del waves[offset.SWITCH_PROBES["down"]]
+    with pytest.raises(KeyError):
+        offset.pulse_charges(waves, VDD, offset.pulse_rises())
+
+
+def test_pulse_requests_cover_every_seed_and_level():
+    held = [Device("n.xpump.n7", 48, 80e-9), Device("n.xbias.n1", 16, 60e-9)]
+    offsets = {0: {"n.xpump.n7": 0.0, "n.xbias.n1": 0.0, "n.xpfd.n1": 0.0},
+               5: {"n.xpump.n7": 1e-3, "n.xbias.n1": -2e-3, "n.xpfd.n1": 4e-3}}
+    requests = offset.pulse_requests(offsets, held)
+    assert list(requests) == ["pulses_s0_l0", "pulses_s0_l1", "pulses_s5_l0", "pulses_s5_l1"]
+    assert requests["pulses_s5_l1"] == (0.45, {"n.xpump.n7": 1e-3, "n.xbias.n1": -2e-3})
+
+
+def write_wrdata(path, waves, names):
+    columns = ["time", *names]
+    rows = np.column_stack([waves[name] for name in columns])
+    path.write_text(" ".join(columns) + "\n" + "\n".join(
+        " ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+def test_held_pulses_read_every_request(monkeypatch, tmp_path):
+    requests = {"pulses_s0_l0": (0.2, {}), "pulses_s0_l1": (0.45, {})}
+    write_wrdata(tmp_path / "pulses_s0_l0.dat", pulse_waves(), offset.PULSE_PROBES)
+    write_wrdata(tmp_path / "pulses_s0_l1.dat", pulse_waves(up=3e-6), offset.PULSE_PROBES)
+    decks = []
+    monkeypatch.setattr(offset.spice, "run_deck",
+                        lambda folder, name, text: decks.append(text) or (tmp_path, "DONE"))
+    corner = SimpleNamespace(folder=tmp_path, header="header.spice", netlist="cells.spice",
+                             vdd=VDD)
+    found = offset.held_pulses(corner, "held_pulses", requests, 30e-12)
+    assert found["pulses_s0_l0"]["up"].slope == pytest.approx(2.5e-6, rel=1e-4)
+    assert found["pulses_s0_l1"]["up"].slope == pytest.approx(3e-6, rel=1e-4)
+    assert "alter vhold dc=0.4500" in decks[0]
+    (tmp_path / "pulses_s0_l1.dat").unlink()
+    with pytest.raises(MeasureError):
+        offset.held_pulses(corner, "held_pulses", requests, 30e-12)
 
 
 # CYCLE FIGURES
@@ -1051,9 +1213,10 @@ def test_runs_are_counted_by_kind():
             ("seed01_450mv_round1", 5.5), ("seed01_200mv_round0", 4.5),
             ("seed12_200mv_round0_5ps", 8.0), ("transfer_200mv", 41.0),
             ("held_groups", 1.0), ("worst_gate_pair_200mv_round0", 3.5),
-            ("worst_rest_200mv_round1", 3.0)]
+            ("worst_rest_200mv_round1", 3.0), ("held_pulses", 25.0)]
     assert offset.cpu_by_kind(runs) == {
-        "held currents": (2, 11.0), "placement": (1, 3.0), "nominal balance": (1, 4.0),
+        "held currents": (2, 11.0), "held pulses": (1, 25.0), "placement": (1, 3.0),
+        "nominal balance": (1, 4.0),
         "transfer": (2, 81.0), "seed first round": (2, 9.5), "seed later rounds": (1, 5.5),
         "stall rerun": (1, 8.0), "worst seed by group": (2, 6.5)}
 

@@ -129,6 +129,16 @@ All runs below are plain ngspice decks on the schematic transistors of the ring,
 - **Source clamps on the pump.** Clamping PSOURCE to PBIAS and NSOURCE to IREF gave a nominal −4.73 ps and seed 4 −13.49 ps at 0.20 V, but +30.32 ps at 0.45 V, because the output PMOS conducts backwards once CPOUT is above PBIAS (scratch, ss).
 - **6-fin DN switch.** A 6-fin DN switch and replicas, with a 49-fin PMOS diode, brought the worst seed to 13.73, 18.32 and 10.87 ps and the nominal Δi/I at 0.20 V to 7.6, 8.8 and 8.0% at tt, ss and ff (offset bench, wp-pump-match 8133649), and the mismatch spur to −21.7, −19.2 and −23.7 dBc. In the loop it moved the settled timing error at the balance from +3.45 to +9.25 ps at tt (trials of the loop bench with the replica lines, wp-merge13), and the error in the last transistor cycle to 9.35 ps at tt and 8.16 ps at ss against the 10 ps lock limit (without the replica lines at ss). The nominal offset moved about +6 ps, so the pump stays as it was, and the 20 ps and 3% aims are not met.
 
+## Logic and model
+
+- **Band search, first step on a 16-cycle count.** In the logic's first directed test (Icarus, ideal ring) the search ended with the code and its neighbour on the same side of the target, in the middle of the ladder, because a 16-cycle window resolves only about 6% and a target close to band 16 kept the top bit by mistake. The search now counts one more band towards the target, 68 cycles each, up to three times, before it reports CAL_FAIL. The worst-case search rises from 280 to 484 cycles.
+- **Injection gate of 8 cycles.** With the plan's gate of 8 phase_ok cycles before INJ rises, the model's cold lock failed at every ratio (typical parameter set of `tests/cases/model_tt.txt`, `girth.loopmodel`). FAST acquisition is overdamped, so after 8 cycles inside a quarter period the edge still sat near T/4, and injection started 35.6 ps from the injector's zero at 6 GHz, beyond the 33.9 ps that the transistors had been shown to correct, so the model's reach assertion stopped N = 18 to 24. At N = 16 the logic reported lock at 1.6 µs, but the ring was still 0.28% off frequency and the output sat 34 ps early for about 17 µs, so cold lock read 18.4 µs against 4 µs. With a gate of 48 cycles the same set locks in 2.72, 3.47, 3.76, 3.52 and 3.42 µs at N = 16 to 24, with no injection beyond reach, and the gate is now 48.
+- **Spur terms, the two terms alone (attempt 1).** The model's two pump terms, Tref·Ileak/I and ton·Δi/I, predict the UP and DN on-time difference at the balance by charge balance, and they miss it by up to 5.505 ps at tt (seed 18, 0.45 V) and 10.99 ps at ss (seed 12, 0.45 V) against 3 ps (`signoff sim` offset runs). The mismatch slope is right (a line through the error against the terms has a slope of 0.01), but a pump pulse of 25 to 45 ps moves far more charge than its DC current over the on-time: each mirror's source node swings to its rail while its switch is on and empties into the output over hundreds of picoseconds afterwards, about 171 aC up and 162 aC down a cycle at tt against 75 aC from the DC currents. The static offset itself also holds the PFD's own delays, which no pump term carries, so the terms are compared with the on-time difference and the offset comparison is printed beside it.
+- **Spur terms, measured tail charges (attempt 2).** Each switch's pulse charge was measured on the held pump, apart from the chain, per seed and window end, and (Qtail,up − Qtail,dn)/I was added to the terms. This removed the split between the window ends but left an error proportional to the prediction, 5.09 ps at tt and 8.20 ps at ss (seed 14, 0.20 V; `signoff sim` offset runs), because a picosecond of on-time moves only about 0.6 to 0.7 of I (1.3 µA for UP and 1.9 to 2.1 µA for DN against about 2.4 to 2.6 µA).
+- **Spur terms, charge gain (attempt 3).** With the three terms divided by the held pump's charge slope g instead of I, the error fell to 3.22 ps at tt and 4.44 ps at ss (seed 9, 0.45 V; `signoff sim` offset runs). The rest is the UP switch's on-time: UPB's low pulse is longer than UP's high pulse by 0.7 to 0.9 ps for most seeds but 2.0 ps (tt) and 2.8 ps (ss) for seed 9, and the chain reads the on-time on UP. The row's figure stays the two terms of the specification. Reading the UP on-time on UPB is the next step and was not run.
+- **Pump path in the NODE-late direction.** With ideal switched currents the model's pump path followed the transistors within 0.81, 0.14 and 1.39% at tt, ss and ff for the loop bench's step direction (NODE early), but missed by 83, 62 and 130% with NODE 0.2 T late, because the 74 ps UP pulses deliver about 0.1 fC a cycle less than Iup times the on-time (scratch runs of `pumpruns.pump_path_comparison`). The model bench therefore runs both directions and judges the worse.
+- **Model injector linear to its reach.** On the loop bench's 0.2 T step at tt the model's response missed the transistors' by 20.68% of the step against 20% (`signoff sim` loop, tt). The early-side correction of a single injection peaks at 6.6 ps near −17 ps from the zero and falls to 4.35 ps at −36 ps, while the model's injector was linear out to its reach, so the model corrected 14.8 ps in the second cycle where the transistors corrected about 5.5 ps. The transistors' first error after the step also carries 0.16 of the step already.
+
 ## Behavioural blocks
 
 - **Behavioural pulse generator.** RC-shaped edges put the injection zero 2.2 ps late of PREF, because an RC pulse is not symmetric. Edges shaped from the REF slope with a tanh brought it to 1.0 ps, the model's own second-order effect.
