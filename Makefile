@@ -2,7 +2,7 @@ CELLS = pulse_gen pfd charge_pump loop_filter bias ring_osc tspc_div2 counter ou
 NETLISTS = $(CELLS:%=build/%.spice)
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists test lock-typical offset-groups clean FORCE
+.PHONY: all netlists test lock-typical phase-noise offset-groups clean FORCE
 
 all: netlists
 
@@ -31,6 +31,11 @@ lock-typical: netlists
 	-signoff sim signoff/girth.toml loop --corner tt
 	python3 -m girth.plots $(LOOP_RUN) 0.7 doc/lock_transient.png "Loop bench at tt, N = 24, 0.2 T phase step"
 
+
+# The noise budget is part of the model bench; its plot is drawn from that run's saved budget.
+phase-noise: netlists
+	-signoff sim signoff/girth.toml model --corner tt
+	python3 -m girth.noise plot build/signoff/girth.sim.model/spec/model/tt doc/phase_noise.png "Noise budget at tt, N = 24, 6.0 GHz: estimate from the ISF and .noise"
 
 # WORST OFFSET SEED BY DEVICE GROUP
 # The study reads the worst seed of the last offset run at CORNER and runs on that run's

@@ -742,16 +742,17 @@ def single_injections(corner, preset):
     free-running ring: the model's own definition of beta."""
     found = ringruns.injections(corner, preset["band"], preset["vctrl"], FOUT)
     keys = ("beta_late", "beta_early", "inj_zero_s", "inj_reach_s")
-    missing = [key for key in keys if key not in found]
+    missing = [key for key in keys + ("curve",) if key not in found]
     if missing:
         raise measure.MeasureError(f"single injections gave no {', '.join(missing)}")
     values = {key: float(found[key]) for key in keys}
     if not all(np.isfinite(list(values.values()))):
         raise measure.MeasureError(f"single injections gave a value not finite: {values}")
-    return values
+    return values | {"curve": [tuple(float(value) for value in point)
+                               for point in found["curve"]]}
 
 
-def model_parameters(corner, preset, single, pump, loop_filter):
+def model_parameters(corner, preset, single, pump, loop_filter, laws):
     """Parameters of the loop model from what this bench measures at its 6 GHz point.
 
     The band at the preset carries the ring's line through the preset calibration with the
@@ -760,7 +761,7 @@ def model_parameters(corner, preset, single, pump, loop_filter):
     weighs by how far the ring lies below 6 GHz. The pump at the ratio's code is measured and
     the other codes follow 2.5 uA*N/24 from it. The step response runs with the hold switch
     closed and the bias settled, so the held leakage is left at 0 and the restart time at
-    three reference cycles.
+    three reference cycles. The pump's pulse laws come from the same deck as the model bench's.
     """
     calibration, kvco = preset["calibration"], preset["kvco"]
     law = [calibration.frequency + kvco * (v - calibration.vctrl) for v in loopmodel.WINDOW]
@@ -779,6 +780,9 @@ def model_parameters(corner, preset, single, pump, loop_filter):
         "beta_late_4g": single["beta_late"], "beta_early_4g": single["beta_early"],
         "inj_reach_s": single["inj_reach_s"], "inj_zero_s": single["inj_zero_s"],
         "inj_zero_4g_s": single["inj_zero_s"], "leak_a": 0.0, "bias_restart_s": 3 * TREF,
+        **loopmodel.injection_table(single["curve"], single["inj_zero_s"]),
+        **loopmodel.injection_table(single["curve"], single["inj_zero_s"], "_4g"),
+        **pumpruns.law_parameters(laws),
     }
 
 
@@ -1012,7 +1016,8 @@ def main(argv):
                                       single["inj_zero_s"]))
 
     # MODEL ON THE SAME PHASE STEP
-    params = model_parameters(corner, preset, single, pump, pumpruns.corner_filter(corner))
+    laws = pumpruns.pulse_laws(corner, pump)
+    params = model_parameters(corner, preset, single, pump, pumpruns.corner_filter(corner), laws)
     model = loopmodel.step_response(params, PHASE_STEP, TRANSISTOR_CYCLES,
                                     corner.folder / "model", ratio=RATIO)
     print("model error ps: " + " ".join(f"{e * 1e12:.2f}" for e in model))

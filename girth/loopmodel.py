@@ -13,9 +13,20 @@ WINDOW = (0.20, 0.325, 0.45)
 # Keys of the parameter file, in the order they are written
 KEYS = ["corner", "temp", "vdd", "fref", "r1", "c1", "c2", "band_f", "icp_up", "icp_dn",
         "fast_gain", "beta_late", "beta_early", "beta_late_4g", "beta_early_4g", "inj_reach_s",
-        "inj_zero_s", "inj_zero_4g_s", "leak_a", "bias_restart_s"]
-LENGTHS = {"band_f": 96, "icp_up": 5, "icp_dn": 5}
+        "inj_zero_s", "inj_zero_4g_s", "leak_a", "bias_restart_s", "pulse_up", "pulse_dn",
+        "pulse_up_fast", "pulse_dn_fast"]
+# The pulse keys hold 7 (width, charge) pairs each, flat in the file
+LENGTHS = {"band_f": 96, "icp_up": 5, "icp_dn": 5, "pulse_up": 14, "pulse_dn": 14,
+           "pulse_up_fast": 14, "pulse_dn_fast": 14}
 BANDS = 32
+
+# Injection tables at 6 and 4 GHz, INJECTION_POINTS single injections each
+INJECTION_POINTS = 32
+TABLES = {"": "6 GHz", "_4g": "4 GHz"}
+TABLE_KEYS = [f"inj_{column}{tag}_s" for tag in TABLES
+              for column in ("free", "error", "correction")]
+KEYS += TABLE_KEYS
+LENGTHS |= dict.fromkeys(TABLE_KEYS, INJECTION_POINTS)
 
 # Icarus and the model's own assertions print these when a run goes wrong
 FAILURE = re.compile(r"^\s*(ERROR|FATAL)\b|\berror\b|\bsorry\b|\bwarning\b", re.IGNORECASE)
@@ -71,6 +82,15 @@ def _values(key, value):
     return [_number(key, value)]
 
 
+def check_tables(params, where="parameter"):
+    """Every injection table must rise strictly in its free-running error."""
+    for tag in TABLES:
+        key = f"inj_free{tag}_s"
+        free = _values(key, params[key])
+        if any(after <= before for before, after in zip(free, free[1:])):
+            raise ModelError(f"{where} {key} does not rise strictly")
+
+
 def params_text(params):
     missing = [key for key in KEYS if key not in params]
     if missing:
@@ -78,6 +98,7 @@ def params_text(params):
     unknown = sorted(set(params) - set(KEYS))
     if unknown:
         raise ModelError(f"unknown parameters: {', '.join(unknown)}")
+    check_tables(params)
     corner = str(params["corner"])
     if not re.fullmatch(r"\w+", corner):
         raise ModelError(f"corner {corner!r} is not one word")
@@ -126,7 +147,41 @@ def read_params(path):
     missing = [key for key in KEYS if key not in params]
     if missing:
         raise ModelError(f"{path}: parameters missing: {', '.join(missing)}")
+    check_tables(params, f"{path}:")
     return params
+
+
+def injection_table(points, zero, tag=""):
+    """Injection table keys from single injections at one frequency.
+
+    Each point is (free, error, correction) in s: the free-running error of the injected NODE
+    rise against PREF, its error with the injection, and the lead of the rises after it, as
+    the ring bench measures them. The table takes both errors against the injector's zero
+    (zero, s after PREF). Every point is kept, and the widest gap is halved until the table
+    holds INJECTION_POINTS, so that its linear interpolation is the measured one.
+    """
+    if tag not in TABLES:
+        raise ModelError(f"no injection table {tag!r}, only {', '.join(map(repr, TABLES))}")
+    zero = _number("zero", zero)
+    if isinstance(points, (str, bytes)) or not hasattr(points, "__iter__"):
+        raise ModelError(f"single injections {points!r} are not a list")
+    rows = []
+    for point in points:
+        if isinstance(point, (str, bytes)) or not hasattr(point, "__len__") or len(point) != 3:
+            raise ModelError(f"single injection {point!r} is not (free, error, correction)")
+        free, error, correction = (_number(name, value) for name, value
+                                   in zip(("free", "error", "correction"), point))
+        rows.append((free - zero, error - zero, correction))
+    rows.sort()
+    if not 2 <= len(rows) <= INJECTION_POINTS:
+        raise ModelError(f"{len(rows)} single injections, 2 to {INJECTION_POINTS} needed")
+    if any(after[0] <= before[0] for before, after in zip(rows, rows[1:])):
+        raise ModelError("two single injections at one free-running error")
+    while len(rows) < INJECTION_POINTS:
+        gap = max(range(len(rows) - 1), key=lambda k: rows[k + 1][0] - rows[k][0])
+        rows.insert(gap + 1, tuple((a + b) / 2 for a, b in zip(rows[gap], rows[gap + 1])))
+    return {f"inj_{column}{tag}_s": [row[index] for row in rows]
+            for index, column in enumerate(("free", "error", "correction"))}
 
 
 # BAND AND VCTRL FOR A TARGET

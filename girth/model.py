@@ -1,4 +1,4 @@
-import math
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +10,11 @@ RELOCK_RATIOS = (24, 16)
 STANDBY = 10e-6
 TARGETS = {24: 6e9, 16: 4e9}
 MIDDLE = pumpruns.MIDDLE
+# A model run that does not lock within its cycle limit, or whose injection leaves the reach
+# that the transistors were shown to correct, gives its limit as the figure, so the row fails
+# with the other figures of the corner still judged.
+COLD_BOUND_US = loopmodel.LOCK_LIMIT / FREF * 1e6
+RELOCK_BOUND = loopmodel.RELOCK_LIMIT
 
 
 def show(name, value, digits=4):
@@ -25,9 +30,24 @@ def extra_temperature(corner):
     return corner.folder.name != corner.name
 
 
+# What the loop did, as against a model that could not be set up or read
+LOOP_FAILURE = re.compile(r"not held within|beyond its reach|outside its window|"
+                          r"rises in one reference cycle|model assertion failures")
+
+
+def bounded(run, bound, what):
+    try:
+        return run()
+    except loopmodel.ModelError as failure:
+        if not LOOP_FAILURE.search(str(failure)):
+            raise
+        print(f"{what} failed, figure set to the run's limit {bound:g}: {failure}")
+        return bound
+
+
 # PARAMETERS
 
-def parameters(corner, bands, injections, currents, leakage, restart):
+def parameters(corner, bands, injections, currents, laws, leakage, restart):
     """The model's parameters at the corner, from the block runs."""
     r1, c1, c2 = pumpruns.corner_filter(corner)
     six, four = injections[24], injections[16]
@@ -42,6 +62,9 @@ def parameters(corner, bands, injections, currents, leakage, restart):
         "beta_late_4g": four["beta_late"], "beta_early_4g": four["beta_early"],
         "inj_reach_s": six["inj_reach_s"],
         "inj_zero_s": six["inj_zero_s"], "inj_zero_4g_s": four["inj_zero_s"],
+        **loopmodel.injection_table(six["curve"], six["inj_zero_s"]),
+        **loopmodel.injection_table(four["curve"], four["inj_zero_s"], "_4g"),
+        **pumpruns.law_parameters(laws),
         "leak_a": leakage["leak_a"],
         "bias_restart_s": restart,
     }
@@ -81,15 +104,18 @@ def model_bench(corner):
         show(f"kvco_{tag}_ghz_per_v", sweep[f"kvco_{tag}_hz_per_v"] / 1e9)
         injections[ratio] = ringruns.injections(corner, band, vctrl, target)
     currents = pumpruns.pump_currents(corner, levels=(MIDDLE,))
+    laws = pumpruns.pulse_laws(corner, currents)
     leakage = pumpruns.held_leakage(corner)
     restart = pumpruns.bias_restart(corner)
     show_blocks(injections, currents, leakage, restart)
-    params = parameters(corner, sweep["band_f"], injections, currents, leakage, restart)
+    for line in pumpruns.law_lines(laws):
+        print(line)
+    params = parameters(corner, sweep["band_f"], injections, currents, laws, leakage, restart)
 
     # Both directions of the step, because the UP and DN pulses have transients of their own
     errors = []
     for sign, tag in ((1, "node_early"), (-1, "node_late")):
-        path = pumpruns.pump_path_comparison(corner, currents=currents,
+        path = pumpruns.pump_path_comparison(corner, currents=currents, laws=laws,
                                              step=sign * pumpruns.PATH_STEP)
         show(f"pump_vctrl_change_{tag}_mv", path["vctrl_change_mv"])
         show(f"pump_model_change_{tag}_mv", path["model_change_mv"])
@@ -99,15 +125,17 @@ def model_bench(corner):
 
     folder = corner.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    locks = {}
-    for ratio in RATIOS:
-        locks[ratio] = loopmodel.cold_lock_us(params, ratio, folder)
-        show(f"cold_lock_n{ratio}_us", locks[ratio])
+    locks = {ratio: bounded(lambda: loopmodel.cold_lock_us(params, ratio, folder),
+                            COLD_BOUND_US, f"cold lock at N = {ratio}")
+             for ratio in RATIOS}
+    for ratio, value in locks.items():
+        show(f"cold_lock_n{ratio}_us", value)
     show("cold_lock_us", max(locks.values()))
-    relocks = {}
-    for ratio in RELOCK_RATIOS:
-        relocks[ratio] = loopmodel.relock_cycles(params, ratio, folder, STANDBY)
-        show(f"relock_n{ratio}_cycles", relocks[ratio])
+    relocks = {ratio: bounded(lambda: loopmodel.relock_cycles(params, ratio, folder, STANDBY),
+                              RELOCK_BOUND, f"relock at N = {ratio}")
+               for ratio in RELOCK_RATIOS}
+    for ratio, value in relocks.items():
+        show(f"relock_n{ratio}_cycles", value)
     show("relock_cycles", max(relocks.values()))
 
     r1, c1, c2 = pumpruns.corner_filter(corner)
@@ -115,9 +143,7 @@ def model_bench(corner):
     budget = noise.jitter(corner, sweep["band_6g"], sweep["vctrl_6g"],
                           min(six["beta_late"], six["beta_early"]),
                           sweep["kvco_6g_hz_per_v"], params["icp_up"][4], r1, c1, c2, ratio=24)
-    for name, value in budget.items():
-        if name.endswith("_ps") and isinstance(value, float):
-            show(f"rj_estimate_{name}" if name != "rj_ps" else name, value)
+    print("\n".join(noise.printed(budget)))
     return params
 
 
@@ -135,13 +161,16 @@ def relock_bench(corner):
     show("vctrl_6g", vctrl)
     six = ringruns.injections(corner, band, vctrl, TARGETS[24])
     currents = pumpruns.pump_currents(corner, levels=(MIDDLE,))
+    laws = pumpruns.pulse_laws(corner, currents)
     leakage = pumpruns.held_leakage(corner)
     restart = pumpruns.bias_restart(corner)
     show_blocks({24: six}, currents, leakage, restart)
-    params = parameters(corner, [triple] * 32, {24: six, 16: six}, currents, leakage, restart)
+    params = parameters(corner, [triple] * 32, {24: six, 16: six}, currents, laws, leakage,
+                        restart)
     folder = corner.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    cycles = loopmodel.relock_cycles(params, 24, folder, STANDBY, band=band)
+    cycles = bounded(lambda: loopmodel.relock_cycles(params, 24, folder, STANDBY, band=band),
+                     RELOCK_BOUND, "relock at N = 24")
     show("relock_n24_cycles", cycles)
     show("relock_cycles", cycles)
 

@@ -323,20 +323,7 @@ def bias_restart(corner):
     return settling_time(waves["time"], waves["v(node)"], corner.vdd, release)
 
 
-# PUMP PATH AGAINST THE MODEL
-# PFD, pump, filter and bias with FAST high, from PREF, NODE and WIN edges set in time, for a
-# phase step held over PATH_CYCLES cycles after a warm-up cycle. The model puts each cycle's
-# Iup*tup - Idn*tdn on C2 at the PREF rise, with the model's currents (code 4 at mid-window
-# times the FAST gain) and the transistor run's on-times, and both are read half a reference
-# period after each PREF rise, once the pump is off.
-# The step is the loop bench's, PREF 0.2 T later, so the windowed NODE leads it. With NODE
-# 0.2 T late instead, the 74 ps UP pulses deliver about 0.1 fC a cycle less than Iup times their
-# on-time (tt), and the model's VCTRL runs 62 to 130% off the transistors' at the three corners.
-PATH_CYCLES = 60
-PATH_STEP = -0.2 * offset.TOUT
-PATH_MAX_STEP = 20e-12
-PATH_PROBES = ["v(pref)", "v(node)", "v(win)", "v(up)", "v(dn)", "i(vsense)", "v(vctrl)"]
-
+# BENCH DRIVERS
 
 def driver_subcircuits(tap_fins):
     return f""".subckt bench_inverter a y vdd vss
@@ -357,6 +344,203 @@ x{name}1 {name}_source {name}_inverted vdd 0 {inverter}
 x{name}2 {name}_inverted {name} vdd 0 {inverter}
 cw_{name}_source {name}_source 0 {{1f*cscale*wirescale}}
 cw_{name}_inverted {name}_inverted 0 {{1f*cscale*wirescale}}"""
+
+
+# PUMP PULSE LAW
+# The PFD drives the held pump and bias as it does in the loop, from PREF and one NODE edge a
+# cycle with WIN held high, at one NODE shift a cycle after a warm-up cycle, first at FAST low
+# and then at FAST high. Each switch's charge over the reference period centred on PREF is read
+# on its own output device, leakage included, and the two add up to the held output's charge.
+# Every pulse comes with one of the reset width from the other switch, as in the loop. A DN
+# pulse of the reset width takes about 37 aC off a 75 ps UP pulse at FAST (tt), so neither
+# switch is measured alone. Bench inverters in place of the PFD give DN edges about 4 ps
+# faster, and their DN pulses carry 22 to 24 aC more than the PFD's of the same width.
+# A switch's table holds its reset-width pulse from the cycle nearest the balance (the shortest
+# long pulse of the other switch) and then its long pulses. The shifts leave the longer pulse
+# of every cycle 8.3 ps or more ahead of the other at the three corners (ss, 0 ps), and a cycle
+# within LAW_MARGIN fails.
+LAW_SHIFTS = tuple(shift * 1e-12 for shift in (-175, -70, -50, -38, -30, -24,
+                                               0, 10, 20, 35, 60, 160))
+LAW_POINTS = 7
+LAW_MARGIN = 5e-12
+LAW_MAX_STEP = 40e-12
+# Share of the cycle's charge, and a floor, by which the two output devices may miss it
+LAW_SUM_SHARE = 0.01
+LAW_SUM_FLOOR = 5e-18
+LAW_FILES = {0: "slow.dat", 1: "fast.dat"}
+LAW_PROBES = ["v(pref)", "v(node)", "v(win)", "v(up)", "v(dn)", "i(vsense)",
+              *offset.OUTPUT_PROBES.values()]
+LAW_KEYS = {"up": "pulse_up", "down": "pulse_dn", "up_fast": "pulse_up_fast",
+            "down_fast": "pulse_dn_fast"}
+
+
+def law_deck(corner, tap_fins, shifts=LAW_SHIFTS, step=LAW_MAX_STEP):
+    rises = offset.node_rises(list(shifts))
+    references = offset.reference_rises(len(rises))
+    stop = rises[-1] + offset.TREF / 2 + 0.2e-9
+    levels = {"en": 1, "win": 1, "pd": 0, "fast": 0} | code_levels(FAST_CODE)
+    runs = []
+    for fast, name in LAW_FILES.items():
+        runs += [f"alter efast gain={fast}", f"tran 1p {stop:.6e} 0 {step:.1e} uic",
+                 f"wrdata {name} {' '.join(LAW_PROBES)}"]
+    return f"""girth-lock pump pulses from the PFD into a held output, {len(shifts)} shifts
+{offset.preamble(corner)}
+
+* SUPPLY AND LOGIC LEVELS
+vdd vdd 0 pwl(0 0 {offset.RAMP:.3e} {{vdd}})
+{offset.logic_levels(levels)}
+
+* BENCH DRIVERS
+{driver_subcircuits(tap_fins)}
+
+* PREF AND RING TAP
+{driven("pref", offset.rising_pulses(references, offset.TREF / 2), "bench_inverter")}
+{driven("node", offset.rising_pulses(rises, offset.TOUT / 2), "tap_inverter")}
+
+* PFD, HELD PUMP AND BIAS
+xpfd pref node win en up upb dn dnb vdd 0 pfd
+xpump up upb dn dnb iref cpout vdd 0 charge_pump
+vsense cpout held 0
+vhold held 0 {MIDDLE}
+vctrl vctrl 0 {MIDDLE}
+xbias vctrl pd fast icp0 icp1 icp2 vbn vbp vbnr vbpr iref vpre vdd 0 bias
+
+* WIRE LOADS BETWEEN BLOCKS
+{chr(10).join(f"cw_{net} {net} 0 {{1f*cscale*wirescale}}" for net in
+              ("pref", "node", "up", "upb", "dn", "dnb", "iref", "cpout", "vbn", "vbp", "vbnr",
+               "vbpr", "vpre"))}
+
+.options method=trap chgtol={offset.CHARGE_TOLERANCE:.0e}
+.control
+{offset.saved_vectors([" ".join(LAW_PROBES)])}
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(runs)}
+echo DONE
+.endc
+.end
+"""
+
+
+def law_readings(waves, vdd, cycles):
+    """UP and DN width (s) and charge (C, magnitudes) in each cycle after the warm-up.
+
+    The widths are the PFD's, as the pump path reads them. The UP device's current into its
+    drain leaves the output and the DN device's enters it, and the two must give the charge
+    through the held output.
+    """
+    references = offset.reference_rises(cycles + 1)[1:]
+    figures = offset.cycle_figures(waves, vdd, references)
+    pref = measure.crossings(waves["time"], waves["v(pref)"], vdd / 2, "rise")
+    readings = []
+    for centre, figure in zip(references, figures):
+        rise = offset.one_edge(pref, centre - offset.TREF / 2, centre + offset.TREF / 2, "PREF")
+        up, down = (offset.integral(waves["time"], waves[offset.OUTPUT_PROBES[state]],
+                                    rise - offset.TREF / 2, rise + offset.TREF / 2)
+                    for state in ("up", "down"))
+        up = -up
+        if not (up > 0 and down > 0):
+            raise measure.MeasureError(
+                f"the pump charges {up:.4e} C up and {down:.4e} C down near {rise:.4e} s are "
+                "not both positive")
+        if abs(up - down - figure.charge) > max(LAW_SUM_FLOOR, LAW_SUM_SHARE * abs(figure.charge)):
+            raise measure.MeasureError(
+                f"the output devices carry {(up - down) * 1e18:.2f} aC and the held output "
+                f"{figure.charge * 1e18:.2f} aC near {rise:.4e} s")
+        readings.append({"up_width": figure.up_time, "down_width": figure.down_time,
+                         "up_charge": up, "down_charge": down})
+    return readings
+
+
+def law_table(readings, state, points=LAW_POINTS, margin=LAW_MARGIN):
+    """Widths and charges of one switch's table: its reset-width pulse from the cycle whose
+    other pulse is the shortest long one, then its long pulses by width."""
+    other = {"up": "down", "down": "up"}[state]
+    long, short = [], []
+    for reading in readings:
+        own, partner = reading[f"{state}_width"], reading[f"{other}_width"]
+        if own >= partner + margin:
+            long.append((own, reading[f"{state}_charge"]))
+        elif partner >= own + margin:
+            short.append((partner, own, reading[f"{state}_charge"]))
+        else:
+            raise measure.MeasureError(
+                f"UP {reading['up_width'] * 1e12:.2f} ps and DN "
+                f"{reading['down_width'] * 1e12:.2f} ps lie within {margin * 1e12:.0f} ps")
+    if not short or len(long) != points - 1:
+        raise measure.MeasureError(
+            f"{len(long)} long and {len(short)} short {state.upper()} pulses, "
+            f"{points - 1} long and some short needed")
+    _, width, charge = min(short)
+    return [width, *(width for width, _ in sorted(long))], [charge, *(q for _, q in sorted(long))]
+
+
+def law_currents(currents):
+    """Model's UP and DN currents at the FAST code and mid-window, FAST low and high (A)."""
+    up = currents["up"][FAST_CODE][MIDDLE]
+    down = currents["down"][FAST_CODE][MIDDLE]
+    gain = currents["fast_gain"]
+    return {"up": up, "down": down, "up_fast": up * gain, "down_fast": down * gain}
+
+
+def laws_from(readings, currents, points=LAW_POINTS):
+    """Pulse laws of both switches at FAST low and high, each taken at the model's current.
+
+    readings maps the FAST level (0, 1) to the cycles of its run.
+    """
+    found = {}
+    for name, current in law_currents(currents).items():
+        state, fast = name.removesuffix("_fast"), int(name.endswith("_fast"))
+        widths, charges = law_table(readings[fast], state, points)
+        found[name] = tracking.PulseLaw(widths, charges, current)
+    return found
+
+
+def pulse_laws(corner, currents):
+    """Each switch's charge per reference cycle against the PFD's pulse width, at FAST low and
+    high, ICP code 4 and CPOUT mid-window, from one deck."""
+    process = process_of(corner)
+    if process not in offset.TAP_FINS:
+        raise spice.SimulationError(f"no tap stand-in for process {process}")
+    folder, _ = spice.run_deck(corner.folder, "pulse_law",
+                               law_deck(corner, offset.TAP_FINS[process]))
+    readings = {fast: law_readings(measure.read_wrdata(folder / name, LAW_PROBES), corner.vdd,
+                                   len(LAW_SHIFTS))
+                for fast, name in LAW_FILES.items()}
+    return laws_from(readings, currents)
+
+
+def law_parameters(laws):
+    """The model's pulse keys: each law as (width, charge) pairs."""
+    return {key: [[width, charge] for width, charge in zip(laws[name].widths, laws[name].charges)]
+            for name, key in LAW_KEYS.items()}
+
+
+def law_lines(laws):
+    """Lines of the law tables, one for each switch and FAST level."""
+    lines = ["switch  fast  current_ua  width_ps:charge_ac(excess over I*width, %)"]
+    for name, law in laws.items():
+        points = " ".join(f"{width * 1e12:.2f}:{charge * 1e18:.1f}"
+                          f"({charge / (law.current * width) * 100 - 100:+.0f})"
+                          for width, charge in zip(law.widths, law.charges))
+        lines.append(f"{name.removesuffix('_fast')}  {int(name.endswith('_fast'))}  "
+                     f"{law.current * 1e6:.3f}  {points}")
+    return lines
+
+
+# PUMP PATH AGAINST THE MODEL
+# PFD, pump, filter and bias with FAST high, from PREF, NODE and WIN edges set in time, for a
+# phase step held over PATH_CYCLES cycles after a warm-up cycle. The model puts each cycle's
+# Qup(tup) - Qdn(tdn) on C2 at the PREF rise, from the pulse laws at FAST high and the
+# transistor run's on-times, and both are read half a reference period after each PREF rise,
+# once the pump is off. The ideal switched currents, Iup*tup - Idn*tdn, are compared as well.
+# The loop bench's step is PREF 0.2 T later, so the windowed NODE leads it. With NODE 0.2 T
+# late instead, the 74 ps UP pulses deliver about 0.1 fC a cycle less than Iup times their
+# on-time (tt), and the ideal currents put the model's VCTRL 62 to 130% off the transistors'.
+PATH_CYCLES = 60
+PATH_STEP = -0.2 * offset.TOUT
+PATH_MAX_STEP = 20e-12
+PATH_PROBES = ["v(pref)", "v(node)", "v(win)", "v(up)", "v(dn)", "i(vsense)", "v(vctrl)"]
 
 
 def path_deck(corner, netlist, shifts, tap_fins, level=MIDDLE, step=PATH_MAX_STEP):
@@ -408,7 +592,7 @@ echo DONE
 """
 
 
-def pump_path(waves, vdd, cycles, up_current, down_current, r1, c1, c2, zero):
+def pump_path(waves, vdd, cycles, up_law, down_law, r1, c1, c2, zero):
     """Transistor and model VCTRL at the start and half a period after each counted PREF rise,
     and each cycle's charge in both, from a run whose first reference cycle is the warm-up.
 
@@ -428,7 +612,7 @@ def pump_path(waves, vdd, cycles, up_current, down_current, r1, c1, c2, zero):
     def at(times, probe):
         return np.interp(times, waves["time"], waves[probe])
 
-    charges = [tracking.cycle_charge(up_current, down_current, figure.up_time, figure.down_time)
+    charges = [tracking.cycle_charge(up_law, down_law, figure.up_time, figure.down_time)
                for figure in figures]
     model = tracking.filter_response([0.0, *charges], [begin, *starts], samples,
                                      float(at(begin, "v(vctrl)")), float(at(begin, zero)),
@@ -441,11 +625,14 @@ def pump_path(waves, vdd, cycles, up_current, down_current, r1, c1, c2, zero):
             "phase_errors": np.array([figure.delta for figure in figures])}
 
 
-def pump_path_comparison(corner, currents=None, step=PATH_STEP, cycles=PATH_CYCLES):
+def pump_path_comparison(corner, currents=None, laws=None, step=PATH_STEP, cycles=PATH_CYCLES):
     """Worst VCTRL difference of the model's pump path from the transistors' over a held phase
-    step, as a share (%) of the transistors' whole change."""
+    step, as a share (%) of the transistors' whole change, with the pulse laws and with the
+    ideal switched currents."""
     if currents is None:
         currents = pump_currents(corner, codes=(FAST_CODE,), levels=(MIDDLE,))
+    if laws is None:
+        laws = pulse_laws(corner, currents)
     process = process_of(corner)
     if process not in offset.TAP_FINS:
         raise spice.SimulationError(f"no tap stand-in for process {process}")
@@ -459,17 +646,24 @@ def pump_path_comparison(corner, currents=None, step=PATH_STEP, cycles=PATH_CYCL
     text = path_deck(corner, netlist, [step] * cycles, offset.TAP_FINS[process])
     folder, _ = spice.run_deck(corner.folder, "pump_path", text)
     waves = measure.read_wrdata(folder / "waves.dat", PATH_PROBES + [f"v({zero[0]})"])
-    up = currents["up"][FAST_CODE][MIDDLE] * currents["fast_gain"]
-    down = currents["down"][FAST_CODE][MIDDLE] * currents["fast_gain"]
+    up, down = laws["up_fast"], laws["down_fast"]
     path = pump_path(waves, corner.vdd, cycles, up, down, r1, c1, c2, f"v({zero[0]})")
+    ideal = pump_path(waves, corner.vdd, cycles, tracking.PulseLaw.switched(up.current),
+                      tracking.PulseLaw.switched(down.current), r1, c1, c2, f"v({zero[0]})")
     change = path["transistors"][-1] - path["transistors"][0]
     charge = np.sum(path["transistor_charges"])
+
+    def charge_error(charges):
+        return (np.sum(charges) - charge) / abs(charge) * 100
+
     return {"error_pct": tracking.path_error_pct(path["model"], path["transistors"]),
+            "ideal_error_pct": tracking.path_error_pct(ideal["model"], ideal["transistors"]),
             "vctrl_change_mv": change * 1e3,
             "model_change_mv": (path["model"][-1] - path["model"][0]) * 1e3,
-            "charge_error_pct": (np.sum(path["model_charges"]) - charge) / abs(charge) * 100,
+            "charge_error_pct": charge_error(path["model_charges"]),
+            "ideal_charge_error_pct": charge_error(ideal["model_charges"]),
             "phase_error_ps": float(np.mean(path["phase_errors"])) * 1e12,
-            "up_a": up, "down_a": down}
+            "up_a": up.current, "down_a": down.current}
 
 
 # TRACKING BANDWIDTH

@@ -23,7 +23,7 @@ WIRE_LOAD = "{1f*cscale*wirescale}"
 # BAND RUNS
 # After the supply ramp the band capacitor plates settle slowest at the high bands: read at
 # 1.6 ns, band 30 at 0.20 V ran 0.6% fast, and 0.07% at 2.0 ns (tt). A VCTRL step of 0.125 V
-# leaves 0.3% after 0.5 ns and within 0.07% after 1.0 ns (tt and ff, bands 0 to 31), because
+# leaves 0.3% after 0.5 ns and within 0.07% after 1.0 ns (tt and ff, seven bands), because
 # the bias charges the ring's large VBN gate load from a small diode current. Each level is
 # read over whole periods from the first NODE rise after its settling time.
 BAND_STEP = 3e-12
@@ -33,16 +33,16 @@ LEVEL_SETTLE = 1.0e-9
 # At 3 ps steps single periods scatter by about 0.06%, so two are averaged.
 MEASURE_PERIODS = 2
 # Each stretch is cut from the band below, which is slower, with this share of its frequency.
-ESTIMATE_MARGIN = 0.85
-FIRST_ESTIMATE = 1.5e9
-# A single reading that holds too few rises is run again once for a ring this slow.
+# A run whose stretches hold too few rises is run again once, cut for a ring this slow.
+ESTIMATE_MARGIN = 0.95
 SLOWEST = 1.5e9
 
 # SINGLE INJECTIONS
 # The pulse generator's replica lines settle later than the ring: a REF edge at 1.8 ns gives a
 # pulse 1.7% narrower than at 2.9 ns, at 2.2 ns 0.25% (tt, 6 GHz). INJECT puts every REF edge of
-# the sweep after 2.2 ns.
-INJECTION_STEP = 3e-12
+# the sweep after 2.2 ns. The corrections need 2 ps steps: at 2.5 and 3 ps beta moved by up to
+# 7.5% from the 2 ps runs (tt and ff).
+INJECTION_STEP = 2e-12
 INJECT = 2.6e-9
 FREE_RISES = 6
 PLACEMENT_TOLERANCE = 0.02  # of a period, PREF against its planned time in the first run
@@ -232,8 +232,8 @@ def band_run(corner, band, levels, estimates, name=None):
 def ring_frequency(corner, band, vctrl, estimate=None):
     """Free-running ring frequency (Hz) at one band and VCTRL, from one short run.
 
-    The run is cut for estimate, which must not lie above the ring's frequency. A run that
-    holds too few NODE rises for it is run again once for the slowest ring.
+    The run is cut for estimate, which should not lie above the ring's frequency, and is run
+    again once for the slowest ring where it holds too few NODE rises.
     """
     name = f"ring_b{band:02d}_{vctrl * 1e3:.1f}mv"
     try:
@@ -325,9 +325,13 @@ def band_sweep(corner):
     Each band's run is cut from the band below, so the bands run in order.
     """
     table = []
-    estimates = [FIRST_ESTIMATE] * len(LEVELS)
+    estimates = [SLOWEST] * len(LEVELS)
     for band in range(BANDS):
-        estimates = band_run(corner, band, LEVELS, estimates)
+        try:
+            estimates = band_run(corner, band, LEVELS, estimates)
+        except measure.MeasureError:
+            estimates = band_run(corner, band, LEVELS, [SLOWEST] * len(LEVELS),
+                                 f"band{band:02d}_long")
         table.append(estimates)
     return band_figures(table)
 
@@ -337,9 +341,10 @@ def band_sweep(corner):
 def injection_point(waves, supply, source_edge, free_rises, period):
     """Timing error e and correction c (s) of one single injection, with its pulse width.
 
-    e is the first NODE rise from half a period before PREF on, less PREF. c is the mean lead
-    of the third and fourth NODE rises from there over the free-running rises that they
-    replace, so a late edge pulled in gives a positive c.
+    e is the first NODE rise from half a period before PREF on, less PREF, and free the
+    free-running rise nearest PREF, less PREF, where that rise would fall without the
+    injection. c is the mean lead of the third and fourth NODE rises from there over the
+    free-running rises that they replace, so a late edge pulled in gives a positive c.
     """
     half = supply / 2
     time = waves["time"]
@@ -360,7 +365,8 @@ def injection_point(waves, supply, source_edge, free_rises, period):
     if node.size < 4 or opens.size == 0 or not np.any(closes > opens[0]):
         raise measure.MeasureError("the run ended before its NODE rises or its pulse")
     correction = (free_rises[which + 2] - node[2] + free_rises[which + 3] - node[3]) / 2
-    return {"error": float(node[0] - pref), "correction": float(correction),
+    return {"error": float(node[0] - pref), "free": float(free_rises[which] - pref),
+            "correction": float(correction),
             "width": float(closes[closes > opens[0]][0] - opens[0]), "pref": pref}
 
 
@@ -524,8 +530,9 @@ class Injections:
         result = injection_figures(
             fine_points, [(p["error"], p["correction"], p["width"]) for p in others], self.period)
         points = sorted((p["error"], p["correction"]) for p in fine + others)
+        curve = sorted((p["free"], p["error"], p["correction"]) for p in fine + others)
         return figures | result | {"period_s": self.period, "pref_delay_s": self.pref_delay,
-                                   "points": points, "runs": self.runs + 1}
+                                   "points": points, "curve": curve, "runs": self.runs + 1}
 
 
 def first_zero(points):
@@ -572,10 +579,11 @@ def main():
             print(f"{key} = {value:.6g}")
     for tag, result in results.items():
         for key, value in result.items():
-            if key != "points":
+            if key not in ("points", "curve"):
                 print(f"{key}_{tag} = {value:.6g}")
-        for e, c in result["points"]:
-            print(f"point {tag}: e {e * 1e12:.3f} ps, c {c * 1e12:.4f} ps")
+        for free, e, c in result["curve"]:
+            print(f"point {tag}: free {free * 1e12:.3f} ps, e {e * 1e12:.3f} ps, "
+                  f"c {c * 1e12:.4f} ps")
     print(f"cpu_s = {spice.cpu_seconds():.5g}")
     return 0
 

@@ -1,5 +1,6 @@
 import math
 import numbers
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -151,15 +152,66 @@ def end_slopes(points):
 
 
 # PUMP PATH
-# The model's pump path: each reference cycle puts Iup*tup - Idn*tdn on C2 at once, and
+# The model's pump path: each reference cycle puts Qup(tup) - Qdn(tdn) on C2 at once, and
 # between those kicks C2 shares its charge with C1 through R1.
+#
+# A pulse of a few tens of picoseconds is far from I times its width: the output current
+# ramps up over the pulse, the mirror's source node empties into the output after it, and a DN
+# pulse pulls the UP mirror's bias. Each switch's charge per reference cycle is therefore a
+# measured table against the PFD's pulse width, taken at one current I0 and scaled by I/I0:
+#   Q(w) = (I/I0) * Qtable(w)
+# linear between the points, on the line through zero below the first point, and rising
+# at I beyond the last one, where the current has settled.
 
-def cycle_charge(up_current, down_current, up_time, down_time):
-    """Net charge (C) into the filter in one cycle; both currents are magnitudes."""
-    values = [up_current, down_current, up_time, down_time]
-    if not all(math.isfinite(value) and value >= 0 for value in values):
-        raise measure.MeasureError(f"pump currents and on-times {values!r}")
-    return up_current * up_time - down_current * down_time
+@dataclass(frozen=True)
+class PulseLaw:
+    widths: tuple     # pulse widths, rising (s)
+    charges: tuple    # charge of one reference cycle with one pulse of each width (C)
+    current: float    # current I0 at which the table was measured (A)
+
+    def __post_init__(self):
+        widths = np.asarray(self.widths, dtype=float)
+        charges = np.asarray(self.charges, dtype=float)
+        if widths.ndim != 1 or widths.shape != charges.shape or widths.size < 2:
+            raise measure.MeasureError(
+                f"a pulse law needs two or more widths with a charge each, not {self.widths!r} "
+                f"and {self.charges!r}")
+        if not (np.all(np.isfinite(widths)) and np.all(np.isfinite(charges))):
+            raise measure.MeasureError("a pulse width or charge is not finite")
+        if widths[0] <= 0 or np.any(np.diff(widths) <= 0):
+            raise measure.MeasureError(f"the pulse widths {widths.tolist()} do not rise from zero")
+        if charges[0] <= 0 or np.any(np.diff(charges) <= 0):
+            raise measure.MeasureError(
+                f"the pulse charges {charges.tolist()} do not rise with the width")
+        object.__setattr__(self, "widths", tuple(widths.tolist()))
+        object.__setattr__(self, "charges", tuple(charges.tolist()))
+        object.__setattr__(self, "current", positive("current", self.current))
+
+    @classmethod
+    def switched(cls, current):
+        """The ideal switched current, Q(w) = I*w."""
+        current = positive("current", current)
+        return cls((1e-12, 1e-9), (current * 1e-12, current * 1e-9), current)
+
+    def charge(self, width, current=None):
+        width = positive("pulse width", width, zero=True)
+        scale = 1.0 if current is None else positive("current", current) / self.current
+        widths, charges = self.widths, self.charges
+        if width <= widths[0]:
+            found = charges[0] * width / widths[0]
+        elif width >= widths[-1]:
+            found = charges[-1] + self.current * (width - widths[-1])
+        else:
+            found = float(np.interp(width, widths, charges))
+        return scale * found
+
+
+def cycle_charge(up_law, down_law, up_time, down_time):
+    """Net charge (C) into the filter in one cycle, Qup(tup) - Qdn(tdn)."""
+    for name, law in (("UP", up_law), ("DN", down_law)):
+        if not isinstance(law, PulseLaw):
+            raise measure.MeasureError(f"the {name} law is {law!r}, not a pulse law")
+    return up_law.charge(up_time) - down_law.charge(down_time)
 
 
 def filter_response(charges, charge_times, sample_times, vctrl, zero, r1, c1, c2):

@@ -109,14 +109,41 @@ module girth_loop (
   real   r1, c1, c2, fast_gain, leak_a, bias_restart_s;
   real   beta_late, beta_early, beta_late_4g, beta_early_4g;
   real   inj_reach_s, inj_zero_s, inj_zero_4g_s;
+  real   inj_free [0:1][0:31], inj_error [0:1][0:31], inj_correction [0:1][0:31];  // 4, 6 GHz
+  real   pulse_law [0:55];            // UP, DN, UP at FAST, DN at FAST: 7 (width, charge) pairs
   logic  loaded = 1'b0;
 
-  localparam int KEYS = 20;
+  localparam int KEYS = 30;
   string key_names [KEYS] = '{"corner", "temp", "vdd", "fref", "r1", "c1", "c2", "band_f",
                               "icp_up", "icp_dn", "fast_gain", "beta_late", "beta_early",
                               "beta_late_4g", "beta_early_4g", "inj_reach_s", "inj_zero_s",
-                              "inj_zero_4g_s", "leak_a", "bias_restart_s"};
+                              "inj_zero_4g_s", "leak_a", "bias_restart_s", "pulse_up",
+                              "pulse_dn", "pulse_up_fast", "pulse_dn_fast", "inj_free_s",
+                              "inj_error_s", "inj_correction_s", "inj_free_4g_s",
+                              "inj_error_4g_s", "inj_correction_4g_s"};
   bit    key_seen [KEYS];
+
+  localparam int LAWS = 4;
+  string law_names [LAWS] = '{"pulse_up", "pulse_dn", "pulse_up_fast", "pulse_dn_fast"};
+
+  function automatic int law_index(input string key);
+    for (int k = 0; k < LAWS; k++)
+      if (law_names[k] == key)
+        return k;
+    return -1;
+  endfunction
+
+  // Injection tables, 32 points each: set 1 at 6 GHz and set 0 at 4 GHz
+  localparam int TABLES = 6;
+  string table_names [TABLES] = '{"inj_free_4g_s", "inj_error_4g_s", "inj_correction_4g_s",
+                                  "inj_free_s", "inj_error_s", "inj_correction_s"};
+
+  function automatic int table_index(input string key);
+    for (int k = 0; k < TABLES; k++)
+      if (table_names[k] == key)
+        return k;
+    return -1;
+  endfunction
 
   function automatic int key_index(input string key);
     for (int k = 0; k < KEYS; k++)
@@ -157,6 +184,17 @@ module girth_loop (
       end else if (key == "band_f") begin
         read_values(fd, key, 96);
         for (int k = 0; k < 96; k++) band_f[k] = values[k];
+      end else if (table_index(key) >= 0) begin
+        read_values(fd, key, 32);
+        for (int k = 0; k < 32; k++)
+          case (table_index(key) % 3)
+            0: inj_free[table_index(key) / 3][k] = values[k];
+            1: inj_error[table_index(key) / 3][k] = values[k];
+            2: inj_correction[table_index(key) / 3][k] = values[k];
+          endcase
+      end else if (law_index(key) >= 0) begin
+        read_values(fd, key, 14);
+        for (int k = 0; k < 14; k++) pulse_law[14 * law_index(key) + k] = values[k];
       end else if (key == "icp_up" || key == "icp_dn") begin
         read_values(fd, key, 5);
         for (int k = 0; k < 5; k++)
@@ -194,10 +232,12 @@ module girth_loop (
   task automatic distribute;
     for (int k = 0; k < 96; k++)
       ring.band_f[k] = band_f[k];
-    ring.beta_late = beta_late;
-    ring.beta_early = beta_early;
-    ring.beta_late_4g = beta_late_4g;
-    ring.beta_early_4g = beta_early_4g;
+    for (int set = 0; set < 2; set++)
+      for (int k = 0; k < 32; k++) begin
+        ring.inj_free[set][k] = inj_free[set][k];
+        ring.inj_error[set][k] = inj_error[set][k];
+        ring.inj_correction[set][k] = inj_correction[set][k];
+      end
     ring.inj_reach_s = inj_reach_s;
     pulse_gen.inj_zero_s = inj_zero_s;
     pulse_gen.inj_zero_4g_s = inj_zero_4g_s;
@@ -206,6 +246,8 @@ module girth_loop (
       pump.icp_dn[k] = icp_dn[k];
     end
     pump.fast_gain = fast_gain;
+    for (int k = 0; k < 56; k++)
+      pump.law[k] = pulse_law[k];
     filter.r1 = r1;
     filter.c1 = c1;
     filter.c2 = c2;

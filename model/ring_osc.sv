@@ -1,14 +1,16 @@
 // Injection-locked ring with its band bank: NODE rises from the band table and the injector.
 `timescale 1ps / 1fs
 module ring_osc_model #(
-  parameter real START_DELAY = 25.0,  // ps, first NODE rise after EN, as PREF after REF
-  parameter real START_LAG   = 1.0 / 6.0  // and then one stage delay late
+  parameter real START_DELAY = 125.0, // ps, first NODE rise after EN, as PREF after REF
+  parameter real START_LAG   = 1.0 / 6.0, // and then one stage delay late
+  parameter real LEAD        = 0.25   // period share from PULSE to the zero, as in
+                                      // pulse_gen_model
 ) (
   input  logic       en,
   input  logic [4:0] band,
   input  real        vctrl,
   input  real        level,           // bias share of the settled starving current
-  input  logic       pulse,           // rises at the injector's zero
+  input  logic       pulse,           // rises LEAD of a period before the injector's zero
   input  logic       stall,           // fault: ring stopped while EN is high
   input  real        drift,           // fault: relative shift of the free-running frequency
   input  logic       tolerate_reach,  // count injections beyond reach without an error
@@ -20,9 +22,16 @@ module ring_osc_model #(
   localparam real WINDOW_MID  = 0.325;
   localparam real WINDOW_HIGH = 0.45;
   localparam real LEVEL_FLOOR = 1e-6;
+  localparam int  POINTS      = 32;   // single injections in each table
+  localparam real PERIOD_4G   = 250.0;
+  localparam real PERIOD_6G   = 1e12 / 6e9;
 
-  real band_f [0:95];                 // loaded by the loop top, Hz at 0.20, 0.325, 0.45 V
-  real beta_late = 0.3, beta_early = 0.3, beta_late_4g = 0.3, beta_early_4g = 0.3;
+  // Loaded by the loop top. The tables are set 0 at 4 GHz and set 1 at 6 GHz, in s against
+  // the injector's zero, rising in the free-running error.
+  real band_f [0:95];                 // Hz at 0.20, 0.325, 0.45 V
+  real inj_free [0:1][0:POINTS-1];    // where the injected rise falls without the injection
+  real inj_error [0:1][0:POINTS-1];   // and with it
+  real inj_correction [0:1][0:POINTS-1];  // lead of the rises after it
   real inj_reach_s = 40e-12;          // at 6 GHz
 
   logic running;
@@ -30,7 +39,9 @@ module ring_osc_model #(
   real  phase;                        // cycles since the last rise, at t_update
   real  frequency;                    // Hz since t_update
   real  t_update, t_rise, t_next;
-  real  error;                        // timing error of the last injection, ps
+  real  error;                        // ps, last injected rise against the zero
+  real  pending;                      // ps, delay of the rises after the injected one
+  logic table_checked = 1'b0;
   int   reach_misses = 0;
 
   initial begin
@@ -44,6 +55,7 @@ module ring_osc_model #(
     t_rise = 0.0;
     t_next = 0.0;
     error = 0.0;
+    pending = 0.0;
   end
 
   // FREE-RUNNING FREQUENCY
@@ -67,14 +79,47 @@ module ring_osc_model #(
     return f * (level > LEVEL_FLOOR ? level : LEVEL_FLOOR) * (1.0 + drift);
   endfunction
 
-  // Injection strength, linear in frequency between the 4 and 6 GHz fits, held beyond them.
-  function automatic real beta(input logic late);
-    real w;
+  // MEASURED INJECTIONS
+  // Advance of the injected rise and lead of the rises after it at the free-running error x
+  // (ps at the set's own frequency), linear between the points and held beyond the ends.
+  task automatic measured(input int set, input real x, output real advance,
+                          output real correction);
+    real x0, x1, w;
+    int  k;
+    k = 0;
+    while (k < POINTS - 2 && x > inj_free[set][k + 1] * 1e12)
+      k = k + 1;
+    x0 = inj_free[set][k] * 1e12;
+    x1 = inj_free[set][k + 1] * 1e12;
+    w = (x - x0) / (x1 - x0);
+    w = (w < 0.0) ? 0.0 : (w > 1.0) ? 1.0 : w;
+    advance = 1e12 * ((1.0 - w) * (inj_error[set][k] - inj_free[set][k])
+                      + w * (inj_error[set][k + 1] - inj_free[set][k + 1]));
+    correction = 1e12 * ((1.0 - w) * inj_correction[set][k] + w * inj_correction[set][k + 1]);
+  endtask
+
+  task automatic check_tables;
+    for (int set = 0; set < 2; set++)
+      for (int k = 1; k < POINTS; k++)
+        if (inj_free[set][k] <= inj_free[set][k - 1])
+          $fatal(1, "ring_osc: the %0s injection table does not rise at point %0d",
+                 set ? "6 GHz" : "4 GHz", k + 1);
+    table_checked = 1'b1;
+  endtask
+
+  // Both tables are taken in shares of their own period and weighed linearly in frequency
+  // between 4 and 6 GHz, held beyond them.
+  task automatic injection(input real x, output real advance, output real correction);
+    real period_now, w, advance_4g, correction_4g, advance_6g, correction_6g;
+    period_now = 1e12 / frequency;
     w = (frequency - 4e9) / 2e9;
     w = (w < 0.0) ? 0.0 : (w > 1.0) ? 1.0 : w;
-    return late ? beta_late_4g + w * (beta_late - beta_late_4g)
-                : beta_early_4g + w * (beta_early - beta_early_4g);
-  endfunction
+    measured(0, x * PERIOD_4G / period_now, advance_4g, correction_4g);
+    measured(1, x * PERIOD_6G / period_now, advance_6g, correction_6g);
+    advance = period_now * ((1.0 - w) * advance_4g / PERIOD_4G + w * advance_6g / PERIOD_6G);
+    correction = period_now * ((1.0 - w) * correction_4g / PERIOD_4G
+                               + w * correction_6g / PERIOD_6G);
+  endtask
 
   // PHASE
   task automatic catch_up;
@@ -103,6 +148,7 @@ module ring_osc_model #(
     risen = 1'b0;
     t_update = $realtime;
     t_rise = $realtime;
+    pending = 0.0;
     frequency = free_frequency();
     phase = 1.0 - (START_DELAY * 1e-12 * frequency + START_LAG);
     schedule();
@@ -139,35 +185,45 @@ module ring_osc_model #(
       risen = 1'b1;
       t_rise = $realtime;
       t_update = $realtime;
-      phase = 0.0;
       frequency = free_frequency();
+      phase = -pending * 1e-12 * frequency;
+      pending = 0.0;
       schedule();
     end
   end
 
   // INJECTION
-  // The nearest NODE rise to the injector's zero is moved by beta times its timing error: a
-  // late rise, still to come, is pulled in itself, while an early rise has passed and the
-  // rises after it are pushed out. The reach scales with the period from its 6 GHz value,
-  // as the pulse and the node slopes do, and beyond it the correction is held at its edge.
+  // PULSE comes LEAD of a period before the injector's zero. The NODE rise nearest the zero,
+  // at x from it as the free-running ring would place it, is moved to x + advance(x), and the
+  // rises after it lead the free-running ones by correction(x). A rise that passed before
+  // PULSE only has the rises after it moved. The reach scales with the period from its
+  // 6 GHz value, as the tables do.
   always @(posedge pulse)
     if (running) begin : inject
-      real late, early, shift, reach;
+      real zero, coming, passed, advance, correction, reach;
+      if (!table_checked)
+        check_tables();
       catch_up();
-      late  = (1.0 - phase) / frequency * 1e12;
-      early = risen ? t_rise - $realtime : -1e12;
-      error = (-early <= late) ? early : late;
+      zero = $realtime + LEAD * 1e12 / frequency;
+      coming = $realtime + (1.0 - phase) / frequency * 1e12 - zero;
+      passed = risen ? t_rise - zero : -1e12;
+      if (-passed <= coming) begin
+        injection(passed, advance, correction);
+        error = passed;
+        phase = phase + correction * 1e-12 * frequency;
+      end else begin
+        injection(coming, advance, correction);
+        error = coming + advance;
+        phase = phase - advance * 1e-12 * frequency;
+        pending = -correction - advance;
+      end
       reach = inj_reach_s * 1e12 * 6e9 / frequency;
       if (error > reach || error < -reach) begin
         reach_misses = reach_misses + 1;
         if (!tolerate_reach && reach_misses <= 3)
           $error("ring_osc: injection %.2f ps from the injector's zero, beyond its reach of %.2f ps",
                  error, reach);
-        shift = beta(error > 0.0) * (error > 0.0 ? reach : -reach);
-      end else begin
-        shift = beta(error > 0.0) * error;
       end
-      phase = phase + shift * 1e-12 * frequency;
       schedule();
     end
 

@@ -16,7 +16,7 @@ from girth.loopbench import (C1, C1_NODE, C2, EDGE, EN_LEAD, FIRST_EDGE, FIT_REA
                              reference_start, run_profile, secant_balance, settled_from,
                              settling_figures, single_injections, step_beta,
                              step_error_pct, transient, transistor_figures)
-from girth import loopmodel
+from girth import loopmodel, pumpruns
 from girth.measure import MeasureError, crossings
 from girth.spice import SimulationError
 
@@ -1402,13 +1402,17 @@ def test_step_beta_rejects(error):
 PRESET = {"band": 25, "vctrl": 0.3243, "kvco": 5.2e9,
           "calibration": Calibration(vctrl=0.3243, frequency=6.001e9, vbn=0.43,
                                      window_delay=4.07e-9, pref_delay=54e-12)}
-SINGLE = {"beta_late": 0.28, "beta_early": 0.44, "inj_zero_s": 4.15e-12, "inj_reach_s": 38e-12}
+SINGLE = {"beta_late": 0.28, "beta_early": 0.44, "inj_zero_s": 4.15e-12, "inj_reach_s": 38e-12,
+          "curve": [(-30e-12, -30e-12, -4e-12), (8e-12, 3e-12, 0.0), (40e-12, 36e-12, 2e-12)]}
 PUMP = {"up": {4: {0.325: 2.67e-6}}, "down": {4: {0.325: 2.59e-6}}, "fast_gain": 3.6}
 MODEL_CORNER = SimpleNamespace(name="tt", temp=25.0, vdd=0.7)
+LAWS = {name: SimpleNamespace(widths=[30e-12 + 25e-12 * k for k in range(7)],
+                              charges=[2.6e-6 * (30e-12 + 25e-12 * k) for k in range(7)])
+        for name in pumpruns.LAW_KEYS}
 
 
 def test_model_parameters_hold_every_key():
-    params = model_parameters(MODEL_CORNER, PRESET, SINGLE, PUMP, (11e3, 70e-12, 5e-12))
+    params = model_parameters(MODEL_CORNER, PRESET, SINGLE, PUMP, (11e3, 70e-12, 5e-12), LAWS)
     assert sorted(params) == sorted(loopmodel.KEYS)
     assert loopmodel.params_text(params).startswith("corner tt\n")
     assert (params["r1"], params["c1"], params["c2"]) == (11e3, 70e-12, 5e-12)
@@ -1416,7 +1420,7 @@ def test_model_parameters_hold_every_key():
 
 
 def test_model_parameters_put_the_ring_line_at_its_band():
-    params = model_parameters(MODEL_CORNER, PRESET, SINGLE, PUMP, (11e3, 70e-12, 5e-12))
+    params = model_parameters(MODEL_CORNER, PRESET, SINGLE, PUMP, (11e3, 70e-12, 5e-12), LAWS)
     low, middle, high = params["band_f"][25]
     assert middle == pytest.approx(6.001e9 + 5.2e9 * (0.325 - 0.3243), rel=1e-12)
     assert (high - low) / 0.25 == pytest.approx(5.2e9, rel=1e-12)
@@ -1427,7 +1431,7 @@ def test_model_parameters_put_the_ring_line_at_its_band():
 
 
 def test_model_parameters_pump_from_the_ratio_code():
-    params = model_parameters(MODEL_CORNER, PRESET, SINGLE, PUMP, (11e3, 70e-12, 5e-12))
+    params = model_parameters(MODEL_CORNER, PRESET, SINGLE, PUMP, (11e3, 70e-12, 5e-12), LAWS)
     assert params["icp_up"][4] == 2.67e-6 and params["icp_dn"][4] == 2.59e-6
     assert params["icp_up"][0] == pytest.approx(2.67e-6 * 16 / 24)
     assert params["icp_dn"][2] == pytest.approx(2.59e-6 * 20 / 24)
@@ -1437,7 +1441,7 @@ def test_model_parameters_pump_from_the_ratio_code():
 @pytest.mark.parametrize("late, early", [(0.28, 0.44), (0.44, 0.28)])
 def test_model_parameters_injection_from_single_injections(late, early):
     single = SINGLE | {"beta_late": late, "beta_early": early}
-    params = model_parameters(MODEL_CORNER, PRESET, single, PUMP, (11e3, 70e-12, 5e-12))
+    params = model_parameters(MODEL_CORNER, PRESET, single, PUMP, (11e3, 70e-12, 5e-12), LAWS)
     assert (params["beta_late"], params["beta_early"]) == (late, early)
     assert (params["beta_late_4g"], params["beta_early_4g"]) == (late, early)
     assert params["inj_zero_s"] == params["inj_zero_4g_s"] == 4.15e-12

@@ -42,8 +42,8 @@ def test_filter_values_at_the_corner_scales():
     netlist = (CASES / "pumpruns_filter.spice").read_text()
     r1, c1, c2 = pumpruns.filter_values(netlist, HEADER)
     assert r1 == pytest.approx(13.2e3)
-    assert c1 == pytest.approx(84e-12)
-    assert c2 == pytest.approx(6e-12)
+    assert c1 == pytest.approx(84e-12, rel=1e-9, abs=0)
+    assert c2 == pytest.approx(6e-12, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name", ["pumpruns_filter_garbled.spice", "pumpruns_filter_no_c2.spice"])
@@ -137,7 +137,7 @@ def test_leakage_droop_and_worst_level_in_both_orders():
     assert found["vctrl"] == 0.45
     assert found["leak_a"] == pytest.approx(-2e-9)
     assert found["droop_mv"] == pytest.approx(-2e-9 * 10e-6 / 75e-12 * 1e3)
-    assert found["rows"][0]["other"] == pytest.approx(-0.5e-12)
+    assert found["rows"][0]["other"] == pytest.approx(0.5e-12, rel=1e-9, abs=0)
     found = pumpruns.leakage_from(leakage_values([-2e-9, 0.6e-9]), (0.2, 0.45), 70e-12, 5e-12)
     assert found["vctrl"] == 0.2
 
@@ -211,10 +211,16 @@ def test_settling_time_rejects_a_ring_still_moving_late():
                                VDD, RELEASE)
 
 
-# PUMP PATH
+# PFD AND PUMP WAVES
 
 R1, C1, C2 = 11e3, 70e-12, 5e-12
 UP, DOWN = 10e-6, 9e-6
+SWITCHED_UP, SWITCHED_DOWN = tracking.PulseLaw.switched(UP), tracking.PulseLaw.switched(DOWN)
+# Laws with a turn-on deficit on UP and a tail on DN, about as the pump has them at FAST
+TAILED_UP = tracking.PulseLaw((25e-12, 50e-12, 100e-12, 200e-12),
+                              (280e-18, 450e-18, 920e-18, 1880e-18), UP)
+TAILED_DOWN = tracking.PulseLaw((25e-12, 50e-12, 100e-12, 200e-12),
+                                (310e-18, 510e-18, 960e-18, 1860e-18), DOWN)
 ZERO = "v(xfilter.zero)"
 EDGE = 10e-12
 DELAY = 20e-12
@@ -229,22 +235,40 @@ def pulses(time, rises, widths):
     return VDD * value
 
 
-def path_waves(cycles, delta, start=0.3):
-    """PFD, pump and filter waves with every cycle's charge put on C2 as UP rises."""
-    pref = offset.reference_rises(cycles + 1)
-    node = pref + delta
+def pfd_waves(deltas, up_law=SWITCHED_UP, down_law=SWITCHED_DOWN):
+    """PFD and pump waves, a warm-up cycle at the first delta and then one cycle at each, with
+    each pulse's current set so that it carries its law's charge. The output devices carry
+    the current into their drains, out of the output for UP."""
+    deltas = np.array([deltas[0], *deltas])
+    pref = offset.reference_rises(deltas.size)
+    node = pref + deltas
     time = np.arange(0, pref[-1] + offset.TREF / 2 + 0.5e-9, 0.5e-12)
     off = np.maximum(pref, node) + DELAY + RESET
     up_times, down_times = off - pref - DELAY, off - node - DELAY
-    charges = UP * up_times - DOWN * down_times
+    up_charges = np.array([up_law.charge(width) for width in up_times])
+    down_charges = np.array([down_law.charge(width) for width in down_times])
     waves = {"time": time,
              "v(pref)": pulses(time, pref, offset.TREF / 2),
              "v(node)": pulses(time, node, offset.TOUT / 2),
              "v(win)": pulses(time, node - offset.TOUT / 4, offset.TOUT),
              "v(up)": pulses(time, pref + DELAY, up_times),
              "v(dn)": pulses(time, node + DELAY, down_times)}
-    waves["i(vsense)"] = (UP * waves["v(up)"] - DOWN * waves["v(dn)"]) / VDD
-    kicks = pref + DELAY
+    up_current = np.zeros_like(time)
+    down_current = np.zeros_like(time)
+    for rise, width, charge in zip(pref + DELAY, up_times, up_charges):
+        up_current += pulses(time, [rise], width) / VDD * charge / width
+    for rise, width, charge in zip(node + DELAY, down_times, down_charges):
+        down_current += pulses(time, [rise], width) / VDD * charge / width
+    waves[offset.OUTPUT_PROBES["up"]] = -up_current
+    waves[offset.OUTPUT_PROBES["down"]] = down_current
+    waves["i(vsense)"] = up_current - down_current
+    return waves, pref + DELAY, up_charges - down_charges
+
+
+def path_waves(cycles, delta, start=0.3, up_law=SWITCHED_UP, down_law=SWITCHED_DOWN):
+    """PFD, pump and filter waves with every cycle's charge put on C2 as UP rises."""
+    waves, kicks, charges = pfd_waves([delta] * cycles, up_law, down_law)
+    time = waves["time"]
     after = time >= kicks[0]
     vctrl = np.full(time.size, start)
     vctrl[after] = tracking.filter_response(charges, kicks, time[after], start, start, R1, C1, C2)
@@ -255,25 +279,48 @@ def path_waves(cycles, delta, start=0.3):
     return waves
 
 
+# PUMP PATH
+
 def test_pump_path_follows_a_model_run():
-    found = pumpruns.pump_path(path_waves(5, 30e-12), VDD, 5, UP, DOWN, R1, C1, C2, ZERO)
+    found = pumpruns.pump_path(path_waves(5, 30e-12), VDD, 5, SWITCHED_UP, SWITCHED_DOWN,
+                               R1, C1, C2, ZERO)
     assert tracking.path_error_pct(found["model"], found["transistors"]) < 0.2
     assert found["transistors"][-1] > found["transistors"][0]
     assert np.allclose(found["phase_errors"], 30e-12, atol=0.05e-12)
-    assert np.allclose(found["model_charges"], UP * 90e-12 - DOWN * 60e-12, rtol=1e-3)
-    assert np.allclose(found["transistor_charges"], found["model_charges"], rtol=1e-2)
+    assert np.allclose(found["model_charges"], UP * 90e-12 - DOWN * 60e-12, rtol=1e-3,
+                       atol=0)
+    assert np.allclose(found["transistor_charges"], found["model_charges"], rtol=1e-2,
+                       atol=0)
 
 
 def test_pump_path_sees_twice_the_current_and_swapped_currents():
     waves = path_waves(5, 30e-12)
-    twice = pumpruns.pump_path(waves, VDD, 5, 2 * UP, 2 * DOWN, R1, C1, C2, ZERO)
+    twice = pumpruns.pump_path(waves, VDD, 5, tracking.PulseLaw.switched(2 * UP),
+                               tracking.PulseLaw.switched(2 * DOWN), R1, C1, C2, ZERO)
     assert tracking.path_error_pct(twice["model"], twice["transistors"]) > 50
-    swapped = pumpruns.pump_path(waves, VDD, 5, DOWN, UP, R1, C1, C2, ZERO)
+    swapped = pumpruns.pump_path(waves, VDD, 5, SWITCHED_DOWN, SWITCHED_UP, R1, C1, C2, ZERO)
     assert tracking.path_error_pct(swapped["model"], swapped["transistors"]) > 30
 
 
+@pytest.mark.parametrize("delta", [30e-12, -30e-12])
+def test_pump_path_follows_the_pulse_laws_in_both_directions(delta):
+    waves = path_waves(5, delta, up_law=TAILED_UP, down_law=TAILED_DOWN)
+    found = pumpruns.pump_path(waves, VDD, 5, TAILED_UP, TAILED_DOWN, R1, C1, C2, ZERO)
+    assert tracking.path_error_pct(found["model"], found["transistors"]) < 0.2
+    up_time, down_time = (90e-12, 60e-12) if delta > 0 else (60e-12, 90e-12)
+    assert np.allclose(found["model_charges"],
+                       TAILED_UP.charge(up_time) - TAILED_DOWN.charge(down_time), rtol=1e-3,
+                       atol=0)
+    assert (found["transistors"][-1] > found["transistors"][0]) == (delta > 0)
+    ideal = pumpruns.pump_path(waves, VDD, 5, SWITCHED_UP, SWITCHED_DOWN, R1, C1, C2, ZERO)
+    assert tracking.path_error_pct(ideal["model"], ideal["transistors"]) > 10
+    swapped = pumpruns.pump_path(waves, VDD, 5, TAILED_DOWN, TAILED_UP, R1, C1, C2, ZERO)
+    assert tracking.path_error_pct(swapped["model"], swapped["transistors"]) > 10
+
+
 def test_pump_path_falls_with_an_early_node():
-    found = pumpruns.pump_path(path_waves(5, -30e-12), VDD, 5, UP, DOWN, R1, C1, C2, ZERO)
+    found = pumpruns.pump_path(path_waves(5, -30e-12), VDD, 5, SWITCHED_UP, SWITCHED_DOWN,
+                               R1, C1, C2, ZERO)
     assert found["transistors"][-1] < found["transistors"][0]
     assert tracking.path_error_pct(found["model"], found["transistors"]) < 0.2
 
@@ -284,9 +331,113 @@ def test_pump_path_rejects_a_missing_edge_or_a_short_run():
     lost["v(up)"] = np.where(waves["time"] > offset.reference_rises(6)[3] - 1e-9, 0.0,
                              waves["v(up)"])
     with pytest.raises(MeasureError):
-        pumpruns.pump_path(lost, VDD, 5, UP, DOWN, R1, C1, C2, ZERO)
+        pumpruns.pump_path(lost, VDD, 5, SWITCHED_UP, SWITCHED_DOWN, R1, C1, C2, ZERO)
     with pytest.raises(MeasureError):
-        pumpruns.pump_path(waves, VDD, 6, UP, DOWN, R1, C1, C2, ZERO)
+        pumpruns.pump_path(waves, VDD, 6, SWITCHED_UP, SWITCHED_DOWN, R1, C1, C2, ZERO)
+
+
+# PUMP PULSE LAW
+
+def test_law_deck_drives_the_held_pump_from_the_pfd():
+    text = pumpruns.law_deck(CORNER, 2, shifts=(-30e-12, 20e-12))
+    lines = text.splitlines()
+    assert "xpfd pref node win en up upb dn dnb vdd 0 pfd" in lines
+    assert "vhold held 0 0.325" in lines and "vsense cpout held 0" in lines
+    assert "ewin win_drive 0 vdd 0 1" in lines and "eicp2 icp2_drive 0 vdd 0 1" in lines
+    runs = [line for line in lines if line.startswith(("alter efast", "tran ", "wrdata"))]
+    assert [run.split()[0] for run in runs] == ["alter", "tran", "wrdata"] * 2
+    assert runs[0] == "alter efast gain=0" and runs[3] == "alter efast gain=1"
+    assert runs[2].startswith("wrdata slow.dat") and runs[5].startswith("wrdata fast.dat")
+    assert "@n.xpump.n7[ideff]" in runs[2] and "@n.xpump.n9[ideff]" in runs[5]
+    assert "save all @n.xpump.n7[ideff] @n.xpump.n9[ideff]" in lines
+    node = next(line for line in lines if line.startswith("vnode node_drive"))
+    # A warm-up edge and one for each shift
+    assert node.count("{1*vdd}") == 2 * 3
+
+
+LAW_DELTAS = [-150e-12, -60e-12, -35e-12, 40e-12, 80e-12, 150e-12]
+
+
+def test_law_readings_of_known_pulses():
+    waves, _, _ = pfd_waves(LAW_DELTAS, TAILED_UP, TAILED_DOWN)
+    found = pumpruns.law_readings(waves, VDD, len(LAW_DELTAS))
+    assert len(found) == len(LAW_DELTAS)
+    for reading, delta in zip(found, LAW_DELTAS):
+        up_time, down_time = RESET + max(delta, 0), RESET + max(-delta, 0)
+        assert reading["up_width"] == pytest.approx(up_time, abs=0.05e-12)
+        assert reading["down_width"] == pytest.approx(down_time, abs=0.05e-12)
+        assert reading["up_charge"] == pytest.approx(TAILED_UP.charge(up_time), rel=2e-3, abs=0)
+        assert reading["down_charge"] == pytest.approx(TAILED_DOWN.charge(down_time), rel=2e-3,
+                                                       abs=0)
+
+
+def test_law_readings_reject_swapped_or_garbled_currents():
+    waves, _, _ = pfd_waves(LAW_DELTAS, TAILED_UP, TAILED_DOWN)
+    swapped = dict(waves)
+    swapped[offset.OUTPUT_PROBES["up"]] = waves[offset.OUTPUT_PROBES["down"]]
+    swapped[offset.OUTPUT_PROBES["down"]] = waves[offset.OUTPUT_PROBES["up"]]
+    with pytest.raises(MeasureError):
+        pumpruns.law_readings(swapped, VDD, len(LAW_DELTAS))
+    doubled = dict(waves)
+    doubled[offset.OUTPUT_PROBES["down"]] = 2 * waves[offset.OUTPUT_PROBES["down"]]
+    with pytest.raises(MeasureError):
+        pumpruns.law_readings(doubled, VDD, len(LAW_DELTAS))
+    lost = dict(waves)
+    lost["v(dn)"] = np.where(waves["time"] > offset.reference_rises(7)[4] - 1e-9, 0.0,
+                             waves["v(dn)"])
+    with pytest.raises(MeasureError):
+        pumpruns.law_readings(lost, VDD, len(LAW_DELTAS))
+
+
+def reading(up_width, down_width):
+    return {"up_width": up_width, "down_width": down_width,
+            "up_charge": TAILED_UP.charge(up_width) + up_width * 1e-7 * (down_width > up_width),
+            "down_charge": TAILED_DOWN.charge(down_width)}
+
+
+LAW_READINGS = [reading(26e-12, 190e-12), reading(26.5e-12, 60e-12), reading(26.2e-12, 45e-12),
+                reading(40e-12, 27e-12), reading(75e-12, 27.5e-12), reading(200e-12, 28e-12)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_law_table_puts_the_reset_pulse_nearest_the_balance_first(order):
+    readings = LAW_READINGS[::order]
+    widths, charges = pumpruns.law_table(readings, "up", points=4)
+    assert widths == pytest.approx([26.2e-12, 40e-12, 75e-12, 200e-12], rel=1e-9, abs=0)
+    assert charges == pytest.approx([reading(26.2e-12, 45e-12)["up_charge"],
+                                     *(TAILED_UP.charge(width) for width in widths[1:])],
+                                    rel=1e-9, abs=0)
+    widths, charges = pumpruns.law_table(readings, "down", points=4)
+    assert widths == pytest.approx([27e-12, 45e-12, 60e-12, 190e-12], rel=1e-9, abs=0)
+    assert charges == pytest.approx([TAILED_DOWN.charge(width) for width in widths], rel=1e-9,
+                                    abs=0)
+
+
+def test_law_table_rejects_a_balanced_cycle_or_a_wrong_count():
+    with pytest.raises(MeasureError):
+        pumpruns.law_table(LAW_READINGS + [reading(30e-12, 33e-12)], "up", points=4)
+    with pytest.raises(MeasureError):
+        pumpruns.law_table(LAW_READINGS, "up", points=5)
+    with pytest.raises(MeasureError):
+        pumpruns.law_table(LAW_READINGS[:3], "down", points=4)
+
+
+def test_laws_take_the_model_currents_and_become_parameters():
+    currents = {"up": {4: {0.325: 2.6e-6}}, "down": {4: {0.325: 2.5e-6}}, "fast_gain": 3.6}
+    slow = [reading(26e-12, 190e-12), reading(26.5e-12, 60e-12), reading(26.2e-12, 45e-12),
+            reading(40e-12, 27e-12), reading(75e-12, 27.5e-12), reading(200e-12, 28e-12)]
+    laws = pumpruns.laws_from({0: slow, 1: slow[::-1]}, currents, points=4)
+    assert laws["up"].current == pytest.approx(2.6e-6, rel=1e-9, abs=0)
+    assert laws["down_fast"].current == pytest.approx(2.5e-6 * 3.6, rel=1e-9, abs=0)
+    assert laws["up"].widths == pytest.approx((26.2e-12, 40e-12, 75e-12, 200e-12), rel=1e-9,
+                                              abs=0)
+    assert laws["down"].charges[0] == pytest.approx(TAILED_DOWN.charge(27e-12), rel=1e-9,
+                                                    abs=0)
+    params = pumpruns.law_parameters(laws)
+    assert sorted(params) == ["pulse_dn", "pulse_dn_fast", "pulse_up", "pulse_up_fast"]
+    assert params["pulse_dn"][1] == pytest.approx([45e-12, TAILED_DOWN.charge(45e-12)],
+                                                  rel=1e-9, abs=0)
+    assert len(pumpruns.law_lines(laws)) == 5
 
 
 # TRACKING FIGURES

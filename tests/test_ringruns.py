@@ -374,8 +374,8 @@ class ModelInjections(ringruns.Injections):
         self.runs += 1
         self.offsets.append(offset)
         error = (offset - self.zero_offset) * PERIOD + 4 * PS
-        return {"error": error, "correction": self.correction(error), "width": 27 * PS,
-                "pref": 0.0}, 0.0
+        return {"error": error, "free": error + 5 * PS, "correction": self.correction(error),
+                "width": 27 * PS, "pref": 0.0}, 0.0
 
 
 def test_sweep_finds_the_zero_and_slopes_of_a_model_injector():
@@ -451,3 +451,22 @@ def test_ring_frequency_reads_a_slow_ring_again(monkeypatch):
     with pytest.raises(MeasureError):
         ringruns.ring_frequency(None, 0, 0.2)
     assert estimates[2:] == [ringruns.SLOWEST]
+
+
+def test_band_sweep_cuts_each_run_from_the_band_below(monkeypatch):
+    table = geometric_table()
+    calls = []
+
+    def run(corner, band, levels, estimates, name=None):
+        calls.append((band, list(estimates), name))
+        if band == 9 and name is None:
+            raise MeasureError("2 NODE rises")
+        return list(table[band])
+
+    monkeypatch.setattr(ringruns, "band_run", run)
+    figures = ringruns.band_sweep(None)
+    assert np.allclose(figures["band_f"], table)
+    assert calls[0][1] == [ringruns.SLOWEST] * 3
+    assert calls[5][1] == pytest.approx(list(table[4]))
+    retry = [call for call in calls if call[2] is not None]
+    assert retry == [(9, [ringruns.SLOWEST] * 3, "band09_long")]

@@ -102,13 +102,67 @@ def test_end_slopes_reject_bad_points(points):
 
 # PUMP PATH
 
-def test_cycle_charge_signs():
-    assert tracking.cycle_charge(10e-6, 8e-6, 100e-12, 50e-12) == pytest.approx(0.6e-15)
-    assert tracking.cycle_charge(10e-6, 8e-6, 50e-12, 100e-12) == pytest.approx(-0.3e-15)
+def close(value):
+    return pytest.approx(value, rel=1e-9, abs=0)
+
+
+# A law with a turn-on deficit and a tail, at 10 uA
+LAW_CURRENT = 10e-6
+LAW = tracking.PulseLaw((25e-12, 50e-12, 200e-12), (300e-18, 450e-18, 1900e-18), LAW_CURRENT)
+
+
+@pytest.mark.parametrize("width, charge", [(25e-12, 300e-18), (200e-12, 1900e-18),
+                                           (37.5e-12, 375e-18), (100e-12, 933.333e-18),
+                                           (12.5e-12, 150e-18), (0.0, 0.0),
+                                           (300e-12, 2900e-18)])
+def test_pulse_law_of_a_known_table(width, charge):
+    assert LAW.charge(width) == pytest.approx(charge, rel=1e-6, abs=1e-24)
+
+
+def test_pulse_law_scales_with_the_current():
+    assert LAW.charge(75e-12, 2 * LAW_CURRENT) == close(2 * LAW.charge(75e-12))
+    assert LAW.charge(300e-12, LAW_CURRENT / 4) == close(725e-18)
+    switched = tracking.PulseLaw.switched(8e-6)
+    for width in (0.0, 0.5e-12, 30e-12, 5e-9):
+        assert switched.charge(width) == pytest.approx(8e-6 * width, rel=1e-9, abs=1e-30)
+
+
+def test_cycle_charge_of_switched_currents_and_of_a_law():
+    up, down = tracking.PulseLaw.switched(10e-6), tracking.PulseLaw.switched(8e-6)
+    assert tracking.cycle_charge(up, down, 100e-12, 50e-12) == close(0.6e-15)
+    assert tracking.cycle_charge(up, down, 50e-12, 100e-12) == close(-0.3e-15)
+    # The law's 300 aC at 25 ps is 50 aC over I*w, so a balanced cycle is no longer zero
+    assert tracking.cycle_charge(LAW, up, 25e-12, 25e-12) == close(50e-18)
+    assert tracking.cycle_charge(up, LAW, 25e-12, 25e-12) == close(-50e-18)
+    assert tracking.cycle_charge(LAW, down, 50e-12, 25e-12) == close(250e-18)
+    assert tracking.cycle_charge(down, LAW, 25e-12, 50e-12) == close(-250e-18)
+
+
+@pytest.mark.parametrize("widths, charges, current", [
+    ((50e-12, 25e-12), (300e-18, 450e-18), 10e-6),
+    ((25e-12, 50e-12), (450e-18, 300e-18), 10e-6),
+    ((0.0, 50e-12), (0.0, 450e-18), 10e-6),
+    ((25e-12, 50e-12), (-300e-18, 450e-18), 10e-6),
+    ((25e-12, math.nan), (300e-18, 450e-18), 10e-6),
+    ((25e-12,), (300e-18,), 10e-6),
+    ((25e-12, 50e-12, 75e-12), (300e-18, 450e-18), 10e-6),
+    ((25e-12, 50e-12), (300e-18, 450e-18), 0.0),
+    ((25e-12, 50e-12), (300e-18, 450e-18), True),
+    ((25e-12, 50e-12), (300e-18, 450e-18), "10u")])
+def test_pulse_law_rejects_a_garbled_table(widths, charges, current):
     with pytest.raises(MeasureError):
-        tracking.cycle_charge(-10e-6, 8e-6, 50e-12, 100e-12)
+        tracking.PulseLaw(widths, charges, current)
+
+
+def test_cycle_charge_rejects_bad_inputs():
     with pytest.raises(MeasureError):
-        tracking.cycle_charge(10e-6, 8e-6, math.nan, 100e-12)
+        tracking.cycle_charge(10e-6, LAW, 50e-12, 100e-12)
+    with pytest.raises(MeasureError):
+        tracking.cycle_charge(LAW, LAW, math.nan, 100e-12)
+    with pytest.raises(MeasureError):
+        tracking.cycle_charge(LAW, LAW, 50e-12, -1e-12)
+    with pytest.raises(MeasureError):
+        LAW.charge(50e-12, -1e-6)
 
 
 def test_filter_response_of_one_charge():
