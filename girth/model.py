@@ -155,7 +155,8 @@ def relock_bench(corner):
     table repeat it and are never read.
     """
     band, _ = ringruns.search_band(corner, TARGETS[24])
-    triple = [ringruns.ring_frequency(corner, band, level) for level in loopmodel.WINDOW]
+    triple = [ringruns.ring_frequency(corner, band, level, TARGETS[24] / 2)
+              for level in loopmodel.WINDOW]
     vctrl = measure_vctrl(triple, TARGETS[24])
     show("band_6g", band)
     show("vctrl_6g", vctrl)

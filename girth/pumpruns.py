@@ -194,7 +194,9 @@ vdd vdd 0 pwl(0 0 {offset.RAMP:.3e} {{vdd}})
 {chr(10).join(blocks)}
 .ic {' '.join(initial)}
 
-.options method=trap
+* The default charge tolerance stops the supply ramp at -40 C on a logic level net, as in the
+* filter bench.
+.options method=trap chgtol={offset.CHARGE_TOLERANCE:.0e}
 .control
 save all {probes}
 tran 1n {STANDBY_START + standby:.6e} 0 {step:.1e} uic
