@@ -27,6 +27,9 @@ WIRE_LOAD = "{1f*cscale*wirescale}"
 # the bias charges the ring's large VBN gate load from a small diode current. Each level is
 # read over whole periods from the first NODE rise after its settling time.
 BAND_STEP = 3e-12
+# Below 0 C the kit's models can return NaN inside the ring's taps at 3 ps (ff, -40 C, band 24
+# at 0.325 V stalled 0.73 ns into the ramp), so the runs take 2.5 ps there, as the ring bench did.
+COLD_BAND_STEP = 2.5e-12
 REFERENCE_STEP = drift.REFERENCE_STEP
 RAMP_SETTLE = 2.2e-9
 LEVEL_SETTLE = 1.0e-9
@@ -222,11 +225,16 @@ def band_run(corner, band, levels, estimates, name=None):
     """Ring frequency (Hz) at each VCTRL level, in one run that steps through them in order."""
     plan, stop = schedule(estimates)
     name = name or f"band{band:02d}"
-    text = deck(corner, f"girth-lock ring, band {band}", band, stop, BAND_STEP,
+    step = band_step(corner.temp)
+    text = deck(corner, f"girth-lock ring, band {band}", band, stop, step,
                 [(start, level) for (start, _, _), level in zip(plan, levels)], ["v(node)"])
     waves = simulate(corner, name, text, ["v(node)"], stop)
     rises = measure.crossings(waves["time"], waves["v(node)"], corner.vdd / 2, "rise")
-    return [level_frequency(rises, reading, end) for _, reading, end in plan]
+    return [level_frequency(rises, reading, end, step) for _, reading, end in plan]
+
+
+def band_step(temp):
+    return COLD_BAND_STEP if temp < 0 else BAND_STEP
 
 
 def ring_frequency(corner, band, vctrl, estimate=None):

@@ -470,3 +470,8 @@ def test_band_sweep_cuts_each_run_from_the_band_below(monkeypatch):
     assert calls[5][1] == pytest.approx(list(table[4]))
     retry = [call for call in calls if call[2] is not None]
     assert retry == [(9, [ringruns.SLOWEST] * 3, "band09_long")]
+
+
+def test_band_step_is_finer_below_freezing():
+    assert ringruns.band_step(-40.0) == 2.5e-12
+    assert ringruns.band_step(25.0) == ringruns.band_step(125.0) == 3e-12

@@ -80,11 +80,13 @@ The sign-off report of a run is `build/signoff/girth/report.json`. The whole lis
 
 | Bench | What it runs |
 |---|---|
-| `ring` | bias, ring_osc and out_buffer with the real divider, counter and PFD on its taps, every run started from a supply ramp: every band at VCTRL = 0.20 and 0.45 V, 0.325 V for the bands that the search can pick, the bands and VCTRL for 4 and 6 GHz, then single injections from pulse_gen, driven from REF, at the 4 and 6 GHz points: pulse width as a fraction of the period, and beta on each side of the injector's zero |
+| `model` | the block runs at the corner, then the model. Bias, ring_osc, pulse_gen and out_buffer with the real divider, counter and PFD on the taps, every run started from a supply ramp: every band at VCTRL = 0.20, 0.325 and 0.45 V, the bands and VCTRL for 4 and 6 GHz, and single injections from pulse_gen at both points (β on each side of the injector's zero, the zero against PREF, the pulse width, the correction curve and its reach). Then the pump currents at every ICP code, the pump's charge per pulse against the PFD's pulse width at FAST low and high, the held filter's leakage in standby, the bias restart time, and the pump path (PFD, pump, filter and bias from set PREF and NODE edges, FAST high, a 0.2 T phase step held for 60 cycles each way) against the model's. The model then runs a cold lock with the logic at every ratio and a relock after 10 µs of standby at N = 24 and 16, and the noise budget gives the jitter estimate. In the runs that the sign-off adds at −40 and 125 °C for the relock row, only the 6 GHz band, its injections, the pump, the leakage and the restart are measured, and the model holds that band by BAND_OVR |
+| `tracking` | a band search at mid-window for every ratio, Kvco at both window ends of each ratio's band, the pump currents at every code, then the −3 dB bandwidth of the tracking loop's closed-loop phase transfer at every ratio and window end |
+| `logic` | the self-checking logic bench around the model, with the typical parameter set of `tests/cases/model_tt.txt`, and the Icarus reset test of the logic |
 | `window` | tspc_div2 and counter driven by pulse sources with the ring's tap phases: NODE·WIN rises in every reference cycle at N = 16 (4 GHz) and N = 24 (6 GHz), with the margins of WIN against NODE |
 | `drift` | the ring deck at the corner's process with its own supply and temperature: the band chosen at 0.665 V and 125 °C and the VCTRL for 6.0 GHz at 0.735 V and −40 °C, then the other way round, and the pushing at the corner's own 6 GHz point |
-| `loop` | the ring preset for 6.0 GHz and an injection fit on the transistor loop, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner, at 3 ps steps (balance by secant steps on the net charge through the hold switch over 12-cycle trials, to 1 mV, then a 0.2 T phase step and 40 cycles, the last 32 judged for lock), the balance refined on the transistors by 12-cycle trials to 0.2 mV, every trial after the first pair run on as the lock run and kept when the balance lies within 0.2 mV of it: the spur at every harmonic, the period spread and the power from at least eight settled cycles with no step, then ten cycles after the same step. One simulation runs at a time, except the settling step, which runs beside the transistor trials |
-| `offset` | pulse_gen, pfd, charge_pump and loop_filter with the bias at VCTRL = 0.20 and 0.45 V, nominal and over 20 fixed mismatch seeds, every chain deck after the first at each level started from that deck's recorded state: static offset, on-time difference and current mismatch of every seed, the worst offset and its spur, the transfer over one output period, and the pump currents |
+| `loop` | the ring preset for 6.0 GHz and single injections at that point, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner (β and the zero from the single injections), at 3 ps steps (balance by secant steps on the net charge through the hold switch over 12-cycle trials, to 1 mV, then a 0.2 T phase step and 40 cycles, the last 32 judged for lock), the balance refined on the transistors by 12-cycle trials to 0.2 mV, every trial after the first pair run on as the lock run and kept when the balance lies within 0.2 mV of it: the spur at every harmonic, the period spread and the power from at least eight settled cycles with no step, then ten cycles after the same step. The model then runs the same step from this bench's own measurements, and the two responses are compared. One simulation runs at a time, except the settling step, which runs beside the transistor trials |
+| `offset` | pulse_gen, pfd, charge_pump and loop_filter with the bias at VCTRL = 0.20 and 0.45 V, nominal and over 20 fixed mismatch seeds, every chain deck after the first at each level started from that deck's recorded state: static offset, on-time difference and current mismatch of every seed, the worst offset and its spur, the model's spur terms against every seed's on-time difference, the transfer over one output period, and the pump currents |
 | `standby` | every analog block in standby at ff and 125 °C for 0.4 µs, with the reference running from 18 ns before the last 0.1 µs: the draw over that 0.1 µs, and the VCTRL droop over the same stretch extrapolated to 10 µs |
 | `filter` | loop_filter with a held pump current source: the CPOUT excursion of the hold switch at the FAST current, the preset times of VCTRL and C1, and the leakage of every switch while tracking at ff and 125 °C |
 | `restart` | bias and ring: the ring frequency three reference cycles after PD falls against a fit to every NODE rise over the next 4 ns, and the bias draw while PD is high |
@@ -97,12 +99,14 @@ The whole transistor loop costs about 13 s of CPU for each reference cycle at 2 
 
 The project needs the `signoff` command, which judges what the project builds against the specification's limits in `signoff/girth.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The project also needs ngspice 45 with the kit's OSDI BSIM-CMG model, xschem, GNU make, and Python 3.11 with numpy, matplotlib and pytest (`requirements.txt`).
+The project also needs ngspice 45 with the kit's OSDI BSIM-CMG model, xschem, Icarus Verilog 13 (iverilog and vvp), Yosys with its built-in read_slang, GNU make, and Python 3.11 with numpy, matplotlib and pytest (`requirements.txt`).
 
 ## Use
 
 ```
 make lock-typical   # the loop bench at tt, and its lock transient plot in doc/lock_transient.png
+make phase-noise    # the model bench at tt, and its noise budget plot in doc/phase_noise.png
+make offset-groups CORNER=ss   # the worst offset seed again with mismatch on one device group at a time
 make test           # netlists from the schematics, then the unit tests
 ```
 
@@ -116,11 +120,14 @@ The clean-clone `.ci/run` of 66e041d, with an empty HOME, took 1654 s of wall ti
 |---|---|
 | `xschem/` | The nine leaf cells as drawn xschem schematics, which are the sources of their netlists, the small cells they are drawn from (the ring's band bank and tap, the PFD's and counter's gates), and symbols for the kit's FinFETs |
 | `spice/girth_core.sp` | The loop that wires the nine cells, with the wire load of every net between blocks |
-| `spice/behavioural.sp` | Behavioural models of the nine cells, with the same ports |
-| `benches/` | ngspice decks: `ring`, `window`, `filter`, `standby`, `bias_restart`, `pump`, and the behavioural loop |
-| `girth/` | The loop, offset and drift benches (`loopbench.py`, `offset.py`, `drift.py`), their ngspice runner and the measurements |
+| `spice/behavioural.sp` | Behavioural models of the nine cells, with the same ports, for the loop bench's settling run |
+| `rtl/` | The logic in SystemVerilog, top `girth_logic`, with its compile order in `girth_logic.f` |
+| `model/` | Real-number SystemVerilog models of the analog blocks and the loop that wires them for the logic |
+| `tb/` | The self-checking logic bench and the model's cold lock, relock and phase-step runs |
+| `benches/` | ngspice decks: `window`, `filter`, `standby`, `bias_restart`, `pump`, and the behavioural loop |
+| `girth/` | The command benches (`model.py` for the model and tracking benches, `loopbench.py`, `offset.py`, `drift.py`, `logicbench.py`), the block runs they share (`ringruns.py`, `pumpruns.py`), the model's equations (`loopmodel.py`, `tracking.py`, `spurterms.py`, `noise.py`), their ngspice runner and the measurements |
 | `tools/wireload.py` | Adds the estimated local wire load to every internal net of a netlist |
 | `tools/bench_times.py` | Prints the wall and CPU time of every bench run after a sign-off run, as CI does |
-| `tests/` | Unit tests of the measurements, with their input files in `tests/cases/` |
+| `tests/` | Unit tests of the measurements and the model, the logic's reset test and directed tests (`tests/logic_reset/`), with their input files in `tests/cases/` |
 | `doc/` | Design review, design failures and plots |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
