@@ -35,7 +35,9 @@ Plan findings
      - blocker
      - The neighbour across the target is counted and the nearer band wins. Calibration fails
        when the band cannot bracket the target, and acquisition has a time-out.
-     - Not built yet: the band search is part of the logic, pending with its logic bench cases.
+     - ``logic`` bench cases ``between_bands`` (the nearer of bands 20 and 21 chosen),
+       ``calibration_fails`` (CAL_FAIL, INJ never on) and ``drift_out_of_reach``; the
+       acquisition time-out by the drift case; the search's walk in ``tests/logic_reset``.
    * - 3
      - Sixteen binary bands overlap by only 7.5% of the wider band at the top, with no margin at
        the range ends, and cscale alone moves the lowest band by 12% at ff.
@@ -50,15 +52,17 @@ Plan findings
      - major
      - Nearer-band choice, acquisition with injection off and four times the pump current, lock
        from the divider state over 32 cycles. The worst case re-totals at 3.2 µs.
-     - Not built yet: the model row cold_lock is pending. The bias cell already switches the pump
-       current by four with FAST.
+     - ``model`` bench row ``cold_lock`` at every corner, worst of N = 16 to 24; ``logic``
+       bench cold lock at every N. The injection gate had to grow from 8 to 48 cycles, and the
+       band search can walk up to three more bands (``doc/failures.md``).
    * - 5
      - 10 mV of droop gives 10.7 ps of drift per cycle and an injected edge 21 to 43 ps off, so
        relock misses the 10 ps criterion.
      - major
      - Droop at most 1.5 mV in 10 µs at ff and 125 °C, about 9 nA on 60 pF, counting the hold,
        preset and bias input leakage. The bias is back within 0.06% three cycles after PD falls.
-     - Not built yet: the leakage bench and the model row relock are pending.
+     - ``model`` bench row ``relock`` at −40 and 125 °C, with the held filter's leakage and the
+       bias restart measured in the same run; ``logic`` bench case ``standby_10us``.
    * - 6
      - A 120-cycle loop run cannot settle (τ of 20 to 60 µs), so its spur reads the preset.
      - major
@@ -68,15 +72,15 @@ Plan findings
      - ``loop`` bench rows lock_typical, lock_corners, ref_spur and power. The whole transistor
        loop costs about 13 s a reference cycle, so the bench uses the specification's two-run
        arrangement: the search and the step response run with the behavioural ring and dividers
-       fitted at the corner, and ten cycles run on transistors alone. model_agreement is pending
-       with the model.
+       fitted at the corner, and ten cycles run on transistors alone. The model runs the same
+       step, row ``model_agreement``.
    * - 7
      - Mismatch adds a random offset: the worst of 20 seeds gives a spur of −29 to −26 dBc, and
        a 1.7 mV ripple in phase could cross −32 dBc at nominal.
      - major
      - Ripple budget of 1.0 mV; the offset bench prints the spur at its worst seed as a stretch
        row.
-     - Not built yet: the offset bench is pending.
+     - ``offset`` bench, stretch row ``spur_mismatch``.
    * - 8
      - At ss an NMOS switch with its gate at 0.665 V and its source at 0.45 V has 0.215 V of
        drive, near an RVT threshold.
@@ -88,7 +92,8 @@ Plan findings
      - Four pump levels for five ratios leave one ratio 9% high in Icp/N.
      - minor
      - ICP has three bits and one level for each ratio.
-     - The bias cell decodes one level per ratio; the model row tracking_bw is pending.
+     - The bias cell decodes one level per ratio; ``tracking`` bench row ``tracking_bw`` at
+       every ratio and both window ends.
 
 Later cases
 -----------
@@ -115,8 +120,7 @@ yet, so their rule is kept here and the case stands in the pending list.
      - Size the fine range, or compensate the bias against supply and temperature, for half a
        band step plus the drift. The ring bench must show that a band chosen at one supply and
        temperature extreme reaches its target at the other.
-     - Still open: pending row ``case_supply_drift``. The ring bench's VDD sensitivity run is
-       outside CI.
+     - ``drift`` bench rows ``drift_margin`` and ``supply_pushing`` (rows 15 and 23 below).
    * - 11
      - Injection can start two ring periods off. With FAST high the phase error decays slowly,
        the divider state holds still while the error is still 333 ps, injection starts, WIN
@@ -125,23 +129,25 @@ yet, so their rule is kept here and the case stands in the pending list.
      - Detect that PREF and the windowed NODE edge are within a quarter ring period for several
        cycles before INJ rises and before lock is reported, and recompute the acquisition
        budget.
-     - Not built yet: the logic. Pending row ``case_injection_start``.
+     - ``logic`` bench case ``injection_two_periods_off``: INJ never rises before the phase
+       gate, and lock is never reported on the wrong edge.
    * - 12
      - Lock judged from the sampled divider state flickers where the sampling edge meets a state
        change, and stays asserted if the ring or divider stops after lock.
      - major
      - Judge lock by the phase error between PREF and the windowed NODE edge, and require
        DIVCLK to keep counting at the reference rate.
-     - Not built yet: the logic. Pending row ``case_lock_detect``. The loop bench already judges
-       lock by that phase error and by the output count.
+     - The logic judges lock by phase_ok and the DIVCLK rate; ``logic`` bench case
+       ``stopped_ring`` (loss of lock and reacquisition). The loop bench judges lock by the
+       phase error and the output count.
    * - 13
      - After a long standby VCTRL droops (150 mV after 1 ms), the free-running ring sits near
        another harmonic, and the exit sequence has no way back to lock.
      - major
      - If lock is not confirmed after standby, or is lost later, turn injection off, preset
        VCTRL and rerun acquisition with FAST high. The logic bench gets a 1 ms standby case.
-     - Not built yet: the logic and the standby sequence. Pending row
-       ``case_standby_recovery``.
+     - ``logic`` bench cases ``standby_1ms`` (11.2 mV of droop, reacquired by itself) and
+       ``standby_in_acquisition``.
    * - 14
      - With injection on, a phase step mostly shows β and hardly the pump loop, so a model whose
        pump path is twice too strong still agrees within 20%, and cold lock (injection off, FAST
@@ -149,7 +155,10 @@ yet, so their rule is kept here and the case stands in the pending list.
      - major
      - Add a transistor run of about 60 cycles with INJ low and FAST high after a phase step,
        and report the worse of the two disagreements as step_error_pct.
-     - Not built yet: the model. Pending row ``case_pump_step``.
+     - The pump path is compared at block level in the ``model`` bench, a 0.2 T phase step
+       held for 60 cycles with FAST high, each way, against the model's pump path (own row
+       ``pump_path_agreement``); a 60-cycle run of the whole transistor loop would cost about
+       750 s a corner. ``model_agreement`` keeps the injection step.
 
 Review of the first loop
 ------------------------
@@ -289,14 +298,14 @@ arithmetic on the plan's numbers. The plan carries each fix.
        compensating temperature as well as supply, and Icp re-derived from the measured Kvco
        (pump reference 2.5 µA·N/24). The drift bench checks both directions at every process
        corner.
-     - ``drift`` bench and its rows; model row ``tracking_bw`` (next step).
+     - ``drift`` bench and its rows; ``tracking`` bench row ``tracking_bw``.
    * - 24
      - A preset through VCTRL alone charges C1 through R1 (5·R1·C1 is 5.5 µs at ss), so cold
        lock comes to 3.9 to 4.6 µs.
      - major
      - PRESET closes a switch to VCTRL and one to the C1 node, each sized for leakage too, with
        a preset-leakage line in the offset budget.
-     - ``filter`` bench rows; model row ``cold_lock`` (next step).
+     - ``filter`` bench rows; ``model`` bench row ``cold_lock``.
    * - 25
      - A replica-width pulse alone moves β the wrong way (0.14 at ss, 0.68 at ff), and a fixed
        replica load gives about 0.11 T at 4 GHz.
@@ -311,7 +320,7 @@ arithmetic on the plan's numbers. The plan carries each fix.
      - Post-standby timeout of 48 cycles, no 8-cycle gate after standby, relock judged by the
        output's criterion, band search again after two failed reacquisitions, then calibration
        failure.
-     - Next step: logic bench cases for standby exit and for a band out of reach after drift.
+     - ``logic`` bench cases ``standby_10us`` and ``drift_out_of_reach``.
    * - 27
      - A short transistor spur run reads the balance error: 1 mV is 2.3 ps of drift a cycle, and
        a 0.1% error in the behavioural fit is 4 ps.
@@ -377,7 +386,8 @@ the readings' points.
      - The ring bench's and the loop bench's β disagree, and the model needs one.
      - minor
      - One definition in the model bench, with the loop fit printed beside it.
-     - Next step: model bench, row ``model_agreement``.
+     - β comes from single injections in the ``model`` and ``loop`` benches, with the
+       step fit printed beside it; row ``model_agreement``.
    * - 32
      - A replica leg driven from VCTRL alone would miss the ring's fixed share (N24) and
        bleed (N18), so the pulse width would drift from the ring's over the corners.
@@ -390,7 +400,7 @@ the readings' points.
      - major
      - Icp stays at 2.5 µA·N/24, and R1 and C1 are unchanged. Mirrors in moderate inversion
        at equal or larger area were tried and recorded.
-     - ``offset`` bench margins; next step: model row ``tracking_bw``.
+     - ``offset`` bench margins; ``tracking`` bench row ``tracking_bw``.
    * - 34
      - A 20 ps offset still gives −18.4 to −28.0 dBc of mismatch spur.
      - major
@@ -423,3 +433,63 @@ the readings' points.
      - The loop bench drives BAND through the logic buffer's 1.34 kΩ. The period spread over
        a reference cycle shows no need for a local copy of BAND.
      - ``loop`` bench ``period_spread_ps``.
+
+Logic and model
+---------------
+
+The logic, its real-number model and the model bench were built next. Their first runs found the
+cases below, each from a run named in ``doc/failures.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Repair
+     - Covered by
+   * - 39
+     - After the plan's 8 phase_ok cycles the FAST acquisition, being overdamped, still left the
+       edge near T/4 and the ring 0.28% off frequency, so injection started beyond the reach
+       that the single injections showed (N = 18 to 24) or the output sat 34 ps early for about
+       17 µs after lock (N = 16, cold lock 18.4 µs).
+     - blocker
+     - The injection gate is 48 phase_ok cycles.
+     - ``model`` bench row ``cold_lock``; ``logic`` bench cold lock cases.
+   * - 40
+     - A 16-cycle first count resolves only about 6%, so a target near band 16 can keep a
+       wrong bit, and the code and its neighbour end on the same side of the target.
+     - major
+     - The search counts one more band towards the target, up to three times, before it
+       reports CAL_FAIL. The worst-case search grows from 280 to 484 cycles.
+     - ``tests/logic_reset`` search sweep; ``logic`` bench ``between_bands``.
+   * - 41
+     - The model's injector, linear out to its reach, corrected a 0.2 T step far faster than
+       the transistors, whose correction saturates near 6.6 ps a cycle on the early side,
+       and the transistors' first error after the step already carries 0.16 of the step.
+     - major
+     - The model takes the measured single-injection curves, both the injected rise's own
+       advance and the lasting correction.
+     - ``loop`` bench row ``model_agreement``.
+   * - 42
+     - With ideal switched currents the model's pump path missed the transistors' by 62 to
+       130% when NODE is late, because short UP pulses deliver less than I times their width.
+     - major
+     - The model's pump takes the measured charge per pulse behind the transistor PFD at
+       FAST low and high, and the pump path is compared in both directions.
+     - ``model`` bench own row ``pump_path_agreement``.
+   * - 43
+     - The two spur terms miss the pump's own on-time difference by up to 5.5 ps at tt and
+       11.0 ps at ss, because each mirror's source node delivers a tail of charge long after
+       its switch opens.
+     - major
+     - None yet: the row stays unmet with three recorded attempts, the measured tail and
+       charge-gain terms printed beside it.
+     - ``offset`` bench row ``spur_terms``; ``signoff/pending``.
+   * - 44
+     - The bias cell's noise on VBN and VBP sets the random jitter at 6 to 8.5 ps, against the
+       plan's 0.5 to 2 ps, which left the bias out of the budget.
+     - blocker
+     - None yet: the bias cell needs a design change for the jitter row.
+     - ``model`` bench row ``jitter``; ``signoff/pending``.
