@@ -108,21 +108,29 @@ def choose_band(frequency_of, target=TARGET, bands=BANDS, spread=0.0):
     return code, seen
 
 
-def vctrl_for(points, target=TARGET):
-    """VCTRL (V) at which the frequency reaches target, from (vctrl, frequency) points.
-
-    Linear between the two points that bracket the target, and linear from the nearest
-    end pair outside them.
-    """
+def rising_points(points, least=2, most=None):
+    """(vctrl, frequency) points sorted by VCTRL as two arrays, checked to be finite and
+    rising together."""
     points = sorted((float(v), float(f)) for v, f in points)
-    if len(points) < 2:
-        raise measure.MeasureError(f"{len(points)} points, at least 2 needed")
+    if len(points) < least or (most is not None and len(points) > most):
+        needed = least if most is None or most == least else f"{least} to {most}"
+        raise measure.MeasureError(f"{len(points)} points, {needed} needed")
     vctrl = np.array([v for v, _ in points])
     frequency = np.array([f for _, f in points])
     if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
         raise measure.MeasureError("a point is not finite")
     if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(frequency) <= 0):
         raise measure.MeasureError(f"frequency must rise with VCTRL: {points}")
+    return vctrl, frequency
+
+
+def vctrl_for(points, target=TARGET):
+    """VCTRL (V) at which the frequency reaches target, from (vctrl, frequency) points.
+
+    Linear between the two points that bracket the target, and linear from the nearest
+    end pair outside them.
+    """
+    vctrl, frequency = rising_points(points)
     index = int(np.searchsorted(frequency, target))
     index = min(max(index, 1), len(points) - 1)
     v1, v2 = vctrl[index - 1], vctrl[index]

@@ -1,8 +1,7 @@
 import re
 import sys
-from pathlib import Path
 
-from girth import loopmodel, measure, noise, pumpruns, ringruns, spice, tracking
+from girth import drift, loopmodel, measure, noise, pumpruns, ringruns, spice
 
 FREF = 250e6
 RATIOS = (16, 18, 20, 22, 24)
@@ -157,7 +156,7 @@ def relock_bench(corner):
     band, _ = ringruns.search_band(corner, TARGETS[24])
     triple = [ringruns.ring_frequency(corner, band, level, TARGETS[24] / 2)
               for level in loopmodel.WINDOW]
-    vctrl = measure_vctrl(triple, TARGETS[24])
+    vctrl = drift.vctrl_for(zip(loopmodel.WINDOW, triple), TARGETS[24])
     show("band_6g", band)
     show("vctrl_6g", vctrl)
     six = ringruns.injections(corner, band, vctrl, TARGETS[24])
@@ -174,15 +173,6 @@ def relock_bench(corner):
                      RELOCK_BOUND, "relock at N = 24")
     show("relock_n24_cycles", cycles)
     show("relock_cycles", cycles)
-
-
-def measure_vctrl(triple, target):
-    """VCTRL for target on one band's three points, linear between the two that bracket it."""
-    points = list(zip(loopmodel.WINDOW, triple))
-    for (v0, f0), (v1, f1) in zip(points, points[1:]):
-        if min(f0, f1) <= target <= max(f0, f1) and f1 != f0:
-            return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
-    raise measure.MeasureError(f"the band does not reach {target / 1e9:.3f} GHz in the window")
 
 
 def tracking_bench(corner):

@@ -138,15 +138,7 @@ def worst_bandwidth(icp, kvco, r1, c1, c2, ends=WINDOW):
 
 def end_slopes(points):
     """Slope (Hz/V) at each end of the parabola through three (vctrl, frequency) points."""
-    points = sorted((float(vctrl), float(frequency)) for vctrl, frequency in points)
-    if len(points) != 3:
-        raise measure.MeasureError(f"{len(points)} points, 3 needed")
-    vctrl = np.array([v for v, _ in points])
-    frequency = np.array([f for _, f in points])
-    if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency))):
-        raise measure.MeasureError("a point is not finite")
-    if np.any(np.diff(vctrl) <= 0) or np.any(np.diff(frequency) <= 0):
-        raise measure.MeasureError(f"frequency must rise with VCTRL: {points}")
+    vctrl, frequency = drift.rising_points(points, 3, 3)
     slope = np.polyder(np.polyfit(vctrl, frequency, 2))
     return float(np.polyval(slope, vctrl[0])), float(np.polyval(slope, vctrl[-1]))
 
