@@ -173,9 +173,16 @@ module loop_run;
     if (band_override >= 0) begin
       if (band_override > 31)
         $fatal(1, "loop_run: band override %0d is not a band", band_override);
+      // The registers leave reset a few cycles after rst_n, through the reset synchroniser
+      repeat (3) @(posedge ref_clk);
       write_register(3'd2, 8'(band_override), taken);
       control = 8'h02;
       write_register(3'd0, control, taken);
+      reg_addr = 3'd4;
+      #1;
+      if (reg_rdata != 8'(band_override))
+        $fatal(1, "loop_run: BAND reads %0d after an override of %0d", reg_rdata, band_override);
+      reg_addr = 3'd3;
     end
 
     until_held(1'b1, limit, cycles, first);

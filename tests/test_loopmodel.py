@@ -441,3 +441,13 @@ def test_model_pump_counts_a_garbled_law_as_a_fault(tmp_path, change):
     params["pulse_dn_fast"] = change(params["pulse_dn_fast"])
     charges, faults = pulse_charges(params, [("u", 0, 4, 1.0, 40e-12)], tmp_path)
     assert faults > 0
+
+
+def test_relock_on_an_overridden_band_reads_only_that_band(tmp_path):
+    params = loopmodel.read_params(TYPICAL)
+    band, _ = loopmodel.band_for(params, 6e9)
+    flat = params | {"band_f": [params["band_f"][band]] * loopmodel.BANDS}
+    cycles = loopmodel.relock_cycles(flat, 24, tmp_path, band=band)
+    log = (tmp_path / "relock_n24" / "relock_n24.log").read_text()
+    assert f"band = {band}\n" in log
+    assert 0 < cycles <= 16
