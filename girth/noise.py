@@ -512,8 +512,9 @@ vhold_c xring.c 0 dc 0
 hsense sense 0 vhold_a 1
 
 * KLU breaks .noise. At -40 C the operating point fails on nodes held only by off devices,
-* and a 1 TOhm shunt at every node (0.7 pA, its noise far below any device's) lets it converge.
-.options sparse rshunt=1e12
+* and a 10 GOhm shunt at every node (70 pA, its noise far below any device's) lets it converge.
+* 1 TOhm was not enough for the bias and pump at ff (VCTRL 0.3306 V).
+.options sparse rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames
@@ -559,8 +560,9 @@ eprobe_n probe_n 0 vbn 0 {weights[0]:.6e}
 eprobe probe probe_n vbp 0 {weights[1]:.6e}
 
 * KLU breaks .noise. At -40 C the operating point fails on nodes held only by off devices,
-* and a 1 TOhm shunt at every node (0.7 pA, its noise far below any device's) lets it converge.
-.options sparse rshunt=1e12
+* and a 10 GOhm shunt at every node (70 pA, its noise far below any device's) lets it converge.
+* 1 TOhm was not enough for the bias and pump at ff (VCTRL 0.3306 V).
+.options sparse rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames
