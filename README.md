@@ -76,6 +76,75 @@ The plot was written by `girth/plots.py`, the generator that `make lock-typical`
 
 The sign-off report of a run is `build/signoff/girth/report.json`. The whole list of what is not met yet is `signoff/pending`, which CI prints.
 
+## Logic
+
+The logic (`rtl/`, top `girth_logic`) runs on the 250 MHz reference. It calibrates the band, locks the loop, watches for loss of lock and runs the standby sequence by itself from reset. DIVCLK is counted by a 4-bit Gray counter in its own domain and handed to the reference domain through a two-flop synchroniser, so a stopped ring shows as a count that does not move. Yosys synthesises it to 985 generic cells with 135 flip-flops and no latches.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| ref_clk | in | 1 | 250 MHz reference |
+| rst_n | in | 1 | asynchronous reset, active low |
+| divclk | in | 1 | counter output, about fref with the ring at N·fref |
+| phase_ok | in | 1 | phase sampler: the last windowed NODE rise lay within a quarter ring period of PREF |
+| band | out | 5 | band code, frequency rises with the code |
+| nsel, icp | out | 3 each | ratio and pump level code, N/2 − 8 |
+| fast | out | 1 | four times the pump current (3.5 to 3.6 times as measured) |
+| inj | out | 1 | injection on |
+| track | out | 1 | hold switch closed |
+| preset | out | 1 | preset switches closed, VCTRL and C1 to VPRE |
+| pd | out | 1 | bias powered down |
+| en | out | 1 | ring, PFD, pulse generator and output buffer enabled |
+| div_rstn | out | 1 | divider and counter out of reset |
+| reg_wr, reg_addr, reg_wdata, reg_rdata | in, in, in, out | 1, 3, 8, 8 | register port, written on ref_clk |
+
+### Registers
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0 | CTRL | RW | [0] STANDBY request, [1] BAND_OVR_EN, [2] INJ_OVR_EN, [3] INJ_OVR (inj while INJ_OVR_EN); [7:4] must be 0 |
+| 1 | RATIO | RW | [4:0] N, one of 16, 18, 20, 22, 24; reset value 24 |
+| 2 | BAND_OVR | RW | [4:0] band used while BAND_OVR_EN, with no band search; [7:5] must be 0 |
+| 3 | STATUS | R, W1C on [1] and [3] | [0] LOCK, [1] LOSS_OF_LOCK, [2] CAL_FAIL, [3] WRITE_REFUSED, [4] IN_STANDBY |
+| 4 | BAND | R | [4:0] band in use, from the search or the override |
+| 5 | STATE | R | [3:0] sequencer state |
+| 6, 7 | | | read 0, a write is refused |
+
+A write of an odd or out-of-range N, of a reserved bit, or to a read-only address is refused. It changes nothing and sets WRITE_REFUSED. A new N, or a change of the override in effect, reruns the band search and acquisition. Writing the same N again does nothing.
+
+### Sequencer
+
+| Code | State | What happens |
+|---|---|---|
+| 0 | RESET | PD high, everything off |
+| 1 | SETTLE | bias settles for 25 cycles with PRESET closed and the ring running |
+| 2 | SEARCH | band search |
+| 3 | PRESET | VCTRL and C1 preset to VPRE for 300 cycles before a reacquisition |
+| 4 | ACQUIRE | INJ low, FAST and TRACK high, until phase_ok holds for 48 cycles; time-out after 1024 |
+| 5 | CONFIRM | INJ high, FAST low; 32 phase_ok cycles with DIVCLK at the reference rate (7 to 9 edges in 8 cycles), or a failure after 48 cycles |
+| 6 | LOCKED | STATUS.LOCK set; 4 missed phase_ok cycles or a stopped DIVCLK is loss of lock |
+| 7 | CAL_FAIL | INJ low, PRESET closed; left by standby, a new N or an override change |
+| 8 | SLEEP | standby entry: TRACK low first, then INJ, EN and div_rstn low |
+| 9 | STANDBY | PD high, BAND and the held VCTRL kept |
+| 10 | WAKE | standby exit: PD low, EN and INJ together 3 cycles later, div_rstn one cycle after, TRACK 7 cycles after that |
+
+The band search is a successive approximation over five steps with windows of 16, 16, 32, 64 and 64 cycles, each after 4 settling cycles at VPRE. The neighbour across the target is then counted for 64 cycles and the nearer band wins. A 16-cycle window resolves only about 6%, so a first step near the target can keep a wrong bit. Where the code and its neighbour lie on the same side of the target, the search counts one more band towards it, up to three times. It fails (CAL_FAIL, injection off) at an end band, after the third walk, or where the chosen band's count misses the target by more than 4%.
+
+Loss of lock turns injection off, presets VCTRL and C1 and reruns acquisition. Two failed reacquisitions on one band rerun the band search, and a second failed search sets CAL_FAIL, so the sequencer never cycles without end. A standby exit from lock skips the 48-cycle phase gate, because the ring is released in phase. If lock is not confirmed 48 cycles after the exit, the sequencer reacquires from a preset. A standby entered from any other state restarts the cold lock on exit.
+
+## Model
+
+The model closes the loop around the logic in real-number SystemVerilog (`model/`), with each analog block as a module that reads like its equations. It takes every figure that sets its behaviour from block runs that the model bench makes on the schematic transistors at the same corner (`girth/model.py`), and nothing is carried from one bench or corner to another.
+
+- The ring runs at the frequency of its band, piecewise linear in VCTRL between the three measured points of each band, and returns from power-down with the measured bias restart time.
+- Each injection moves the injected NODE rise and the rises after it by the measured single-injection curves (the rise's own advance and the lasting correction, both against the free-running timing error), so the injector saturates as the transistors do. β on each side is the small-signal slope of the same curve and feeds only the noise budget and the printed figures.
+- The PFD is tri-state with a 30 ps reset. The pump delivers the charge that the transistor pump delivers for a pulse of each width behind the transistor PFD, at FAST low and high, scaled by the measured current of each ICP code.
+- The filter is R1 in series with C1 and C2 shunt at the corner's rscale and cscale. The hold switch opens with TRACK low, and the held node then droops by the measured leakage of the hold switch, the preset switches and the bias input.
+- Assertions stop a run where the loop leaves what the model assumes: VCTRL outside its window in lock, more than one NODE·WIN rise a cycle, a pump with no current, or an injection outside the reach that the single injections showed to restore.
+
+The tracking bandwidth is the −3 dB bandwidth of the closed-loop phase transfer of the type-II loop (FAST low, injection off) with the measured Kvco at both window ends and the measured pump current, at every ratio (`girth/tracking.py`). The charge-pump spur terms, 2π·Ileak/I and 2π·(Δton/Tref)·(Δi/I), are coded in `girth/spurterms.py` and compared with every mismatch seed of the offset bench.
+
+The jitter figure is an estimate, not a simulated jitter, because ngspice devices make no noise in a transient. The impulse sensitivity function comes from 20 small charge kicks into one ring node in one transient at the 6 GHz point, the device noise from `.noise` at twelve held points of the cycle and at the bias and pump operating points, and the phase noise of each source from those, shaped by injection and by the tracking loop (`girth/noise.py`). The reference is taken as −150 dBc/Hz flat.
+
 ## Benches
 
 | Bench | What it runs |
