@@ -903,6 +903,9 @@ PULSE_STEP = 4e-12
 PULSE_FIRST = 1e-9
 # A 40 ps step reads every pulse charge within 0.25 aC of a 10 ps step (ss, seed 12)
 PULSE_MAX_STEP = 40e-12
+# The source edges are half the chain's, because the shortened pulse at ff is only about 16 ps
+# wide; the two bench inverters shape the edges that reach the switches.
+PULSE_EDGE = EDGE / 2
 OUTPUT_PROBES = {state: f"@{device}[ideff]" for state, (device, _, _) in OUTPUT_MIRRORS.items()}
 PULSE_PROBES = ["v(upb)", "v(dn)", *OUTPUT_PROBES.values(), SWITCH_PROBES["up"],
                 SWITCH_PROBES["down"]]
@@ -936,7 +939,7 @@ def pulse_deck(corner, cases, width):
     rises, widths = pulse_rises(), pulse_widths(width)
     drivers = []
     for name, inverted in (("upb", True), ("dn", False)):
-        pulses = rising_pulses(rises, widths, inverted=inverted)
+        pulses = rising_pulses(rises, widths, edge=PULSE_EDGE, inverted=inverted)
         drivers += [f"v{name} {name}_drive 0 pwl({pulses})",
                     f"r{name} {name}_drive {name}_source 1k",
                     f"x{name}1 {name}_source {name}_inverted vdd 0 bench_inverter",

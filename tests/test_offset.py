@@ -1226,3 +1226,12 @@ def test_runs_are_counted_by_kind():
 def test_a_run_of_no_known_kind_fails(name):
     with pytest.raises(MeasureError):
         offset.run_kind(name)
+
+
+def test_held_pulses_fit_the_shortest_balance_on_time():
+    # ff balances with an on-time near 20 ps, so the shortened pulse is about 16 ps wide
+    widths = offset.pulse_widths(20e-12)
+    points = offset.rising_pulses(offset.pulse_rises(), widths, edge=offset.PULSE_EDGE)
+    assert points.count("{1*vdd}") == 6
+    with pytest.raises(MeasureError):
+        offset.rising_pulses(offset.pulse_rises(), widths, edge=2 * offset.PULSE_EDGE)
