@@ -137,7 +137,7 @@ All runs below are plain ngspice decks on the schematic transistors of the ring,
 - **Spur terms, measured tail charges (attempt 2).** Each switch's pulse charge was measured on the held pump, apart from the chain, per seed and window end, and (Qtail,up − Qtail,dn)/I was added to the terms. This removed the split between the window ends but left an error proportional to the prediction, 5.09 ps at tt and 8.20 ps at ss (seed 14, 0.20 V; `signoff sim` offset runs), because a picosecond of on-time moves only about 0.6 to 0.7 of I (1.3 µA for UP and 1.9 to 2.1 µA for DN against about 2.4 to 2.6 µA).
 - **Spur terms, charge gain (attempt 3).** With the three terms divided by the held pump's charge slope g instead of I, the error fell to 3.22 ps at tt and 4.44 ps at ss (seed 9, 0.45 V; `signoff sim` offset runs). The rest is the UP switch's on-time: UPB's low pulse is longer than UP's high pulse by 0.7 to 0.9 ps for most seeds but 2.0 ps (tt) and 2.8 ps (ss) for seed 9, and the chain reads the on-time on UP. The row's figure stays the two terms of the specification. Reading the UP on-time on UPB is the next step and was not run.
 - **Pump path in the NODE-late direction.** With ideal switched currents the model's pump path followed the transistors within 0.81, 0.14 and 1.39% at tt, ss and ff for the loop bench's step direction (NODE early), but missed by 83, 62 and 130% with NODE 0.2 T late, because the 74 ps UP pulses deliver about 0.1 fC a cycle less than Iup times the on-time (scratch runs of `pumpruns.pump_path_comparison`). The model's pump now takes the measured charge per pulse behind the transistor PFD, which gives 1.6 and 5.9% (tt), 1.6 and 6.2% (ss) and 1.6 and 1.7% (ff) in the two directions (scratch runs of the same function), and the model bench runs both directions and judges the worse.
-- **Model injector linear to its reach.** On the loop bench's 0.2 T step at tt the model's response missed the transistors' by 20.68% of the step against 20% (`signoff sim` loop, tt). The early-side correction of a single injection peaks at 6.6 ps near −17 ps from the zero and falls to 4.35 ps at −36 ps, while the model's injector was linear out to its reach, so the model corrected 14.8 ps in the second cycle where the transistors corrected about 5.5 ps. The transistors' first error after the step also carries 0.16 of the step already. The model now takes the measured curves, the injected rise's own advance and the lasting correction, which gives 4.53% on the same recorded pair (`loopbench.step_error_pct` on `tests/cases/loop_step_tt.txt`).
+- **Model injector linear to its reach.** On the loop bench's 0.2 T step at tt the model's response missed the transistors' by 20.68% of the step against 20% (`signoff sim` loop, tt). The early-side correction of a single injection peaks at 6.6 ps near −17 ps from the zero and falls to 4.35 ps at −36 ps, while the model's injector was linear out to its reach, so the model corrected 14.8 ps in the second cycle where the transistors corrected about 5.5 ps. The transistors' first error after the step also carries 0.16 of the step already. The model now takes the measured curves, the injected rise's own advance and the lasting correction, which gives 4.53% on the same recorded pair (`loopbench.step_error_pct` on `tests/cases/loop_step_tt.txt`), and the loop bench then read 3.86, 9.93 and 2.16% at tt, ss and ff (`signoff sim` loop runs).
 - **Relock at ff and 125 °C.** The model's relock after 10 µs of standby took 795 cycles against 16 at ff and 125 °C, while it took 5 to 7 cycles at ss (−40 and 125 °C), ff (−40 °C) and tt (125 °C) (`signoff sim` model runs at ss and ff, the runs the sign-off adds at those temperatures). After 100 µs in lock the injected edge already sat 7.4 ps early of the injector's zero, because at ff and 125 °C the pump's balance lies that far from the zero (the zero is 2.37 ps after PREF and the pulse only 0.114 of the period). The held VCTRL rose 0.36 mV in standby (−2.05 nA of leakage, mostly the hold switch at 0.20 V), a drift of about 1.15 ps a cycle, so after the exit injection held the edge at −11.8 ps, beyond the 10 ps relock criterion, and the tracking loop took about 795 cycles to bring it inside. The offset between the pump's balance and the injector's zero at every corner and temperature is the cause to mend, not the relock sequence.
 - **Cold lock at ss.** The model's cold lock took 5.42 µs at ss and N = 20 against 4 µs, and 4.67, 4.71 and 3.81 µs at N = 18, 22 and 24 (`signoff sim` model run at ss), while tt took at most 3.74 µs and ff 2.83 µs. Acquisition, with FAST high and injection off, took 4.06 µs of it at N = 20. The band search chose band 25, 2.6% below 5 GHz at mid-window, so VCTRL had to move 33 mV, and while it moved the phase slipped by up to 2 ns. The frequency settled within about 0.4 µs, but the overdamped FAST loop then removed the phase error only at the rate of its zero, R1·C1 = 1.1 µs at ss, from 1 ns to the quarter period of 50 ps over 3.4 µs. Releasing the divider on a reference edge at the start of acquisition (attempt, not kept) changed nothing at N = 20 and took N = 16 from 2.18 to 3.01 µs, because the slip comes after the release. A phase alignment once the frequency has settled, or a smaller R1·C1 while FAST is high, is the next step.
 
