@@ -1,4 +1,4 @@
-CELLS = pulse_gen pfd charge_pump loop_filter bias ring_osc tspc_div2 counter out_buffer
+CELLS = pulse_gen pfd charge_pump loop_filter bias ring_osc tspc_div2 counter out_buffer phase_sampler
 NETLISTS = $(CELLS:%=build/%.spice)
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
