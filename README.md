@@ -152,6 +152,7 @@ The jitter figure is an estimate, not a simulated jitter, because ngspice device
 | `model` | the block runs at the corner, then the model. Bias, ring_osc, pulse_gen and out_buffer with the real divider, counter and PFD on the taps, every run started from a supply ramp: every band at VCTRL = 0.20, 0.325 and 0.45 V, the bands and VCTRL for 4 and 6 GHz, and single injections from pulse_gen at both points (β on each side of the injector's zero, the zero against PREF, the pulse width, the correction curve and its reach). Then the pump currents at every ICP code, the pump's charge per pulse against the PFD's pulse width at FAST low and high, the held filter's leakage in standby, the bias restart time, and the pump path (PFD, pump, filter and bias from set PREF and NODE edges, FAST high, a 0.2 T phase step held for 60 cycles each way) against the model's. The model then runs a cold lock with the logic at every ratio and a relock after 10 µs of standby at N = 24 and 16, and the noise budget gives the jitter estimate. In the runs that the sign-off adds at −40 and 125 °C for the relock row, only the 6 GHz band, its injections, the pump, the leakage and the restart are measured, and the model holds that band by BAND_OVR |
 | `tracking` | a band search at mid-window for every ratio, Kvco at both window ends of each ratio's band, the pump currents at every code, then the −3 dB bandwidth of the tracking loop's closed-loop phase transfer at every ratio and window end |
 | `logic` | the self-checking logic bench around the model, with the typical parameter set of `tests/cases/model_tt.txt`, and the Icarus reset test of the logic |
+| `phase_sampler` | the phase sampler driven from PREF, NODE and WIN edges through real drivers at the 4 and 6 GHz points of the corner, the windowed NODE rise swept against PREF and OK read at the next REF edge: the thresholds on each side as a share of the period, the verdict with no windowed rise, with a rise a period off and with EN low, and how long OK holds after the REF read |
 | `window` | tspc_div2 and counter driven by pulse sources with the ring's tap phases: NODE·WIN rises in every reference cycle at N = 16 (4 GHz) and N = 24 (6 GHz), with the margins of WIN against NODE |
 | `drift` | the ring deck at the corner's process with its own supply and temperature: the band chosen at 0.665 V and 125 °C and the VCTRL for 6.0 GHz at 0.735 V and −40 °C, then the other way round, and the pushing at the corner's own 6 GHz point |
 | `loop` | the ring preset for 6.0 GHz and single injections at that point, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner (β and the zero from the single injections), at 3 ps steps (balance by secant steps on the net charge through the hold switch over 12-cycle trials, to 1 mV, then a 0.2 T phase step and 40 cycles, the last 32 judged for lock), the balance refined on the transistors by 12-cycle trials to 0.2 mV, every trial after the first pair run on as the lock run and kept when the balance lies within 0.2 mV of it: the spur at every harmonic, the period spread and the power from at least eight settled cycles with no step, then ten cycles after the same step. The model then runs the same step from this bench's own measurements, and the two responses are compared. One simulation runs at a time, except the settling step, which runs beside the transistor trials |
@@ -187,13 +188,13 @@ The clean-clone `.ci/run` of 66e041d, with an empty HOME, took 1654 s of wall ti
 
 | Path | Contents |
 |---|---|
-| `xschem/` | The nine leaf cells as drawn xschem schematics, which are the sources of their netlists, the small cells they are drawn from (the ring's band bank and tap, the PFD's and counter's gates), and symbols for the kit's FinFETs |
-| `spice/girth_core.sp` | The loop that wires the nine cells, with the wire load of every net between blocks |
+| `xschem/` | The ten leaf cells as drawn xschem schematics, which are the sources of their netlists, the small cells they are drawn from (the ring's band bank and tap, the PFD's and counter's gates), and symbols for the kit's FinFETs |
+| `spice/girth_core.sp` | The loop that wires nine of the cells (the phase sampler not yet), with the wire load of every net between blocks |
 | `spice/behavioural.sp` | Behavioural models of the nine cells, with the same ports, for the loop bench's settling run |
 | `rtl/` | The logic in SystemVerilog, top `girth_logic`, with its compile order in `girth_logic.f` |
 | `model/` | Real-number SystemVerilog models of the analog blocks and the loop that wires them for the logic |
 | `tb/` | The self-checking logic bench and the model's cold lock, relock and phase-step runs |
-| `benches/` | ngspice decks: `window`, `filter`, `standby`, `bias_restart`, `pump`, and the behavioural loop |
+| `benches/` | ngspice decks: `phase_sampler`, `window`, `filter`, `standby`, `bias_restart`, `pump`, and the behavioural loop |
 | `girth/` | The command benches (`model.py` for the model and tracking benches, `loopbench.py`, `offset.py`, `drift.py`, `logicbench.py`), the block runs they share (`ringruns.py`, `pumpruns.py`), the model's equations (`loopmodel.py`, `tracking.py`, `spurterms.py`, `noise.py`), their ngspice runner and the measurements |
 | `tools/wireload.py` | Adds the estimated local wire load to every internal net of a netlist |
 | `tools/bench_times.py` | Prints the wall and CPU time of every bench run after a sign-off run, as CI does |
