@@ -132,7 +132,7 @@ def vctrl_for(points, target=TARGET):
     """
     vctrl, frequency = rising_points(points)
     index = int(np.searchsorted(frequency, target))
-    index = min(max(index, 1), len(points) - 1)
+    index = min(max(index, 1), vctrl.size - 1)
     v1, v2 = vctrl[index - 1], vctrl[index]
     f1, f2 = frequency[index - 1], frequency[index]
     return float(v1 + (target - f1) * (v2 - v1) / (f2 - f1))

@@ -276,3 +276,8 @@ def test_pushing_rejects_garbled():
         pushing_pct_per_v(math.nan, 6e9)
     with pytest.raises(MeasureError):
         pushing_pct_per_v(5.9e9, 6.1e9, 0.735, 0.665)
+
+
+def test_vctrl_for_takes_points_from_an_iterator():
+    points = zip((0.20, 0.325, 0.45), (5.4e9, 6.0e9, 6.6e9))
+    assert vctrl_for(points, 6.3e9) == pytest.approx(0.3875, rel=1e-9)
