@@ -491,5 +491,7 @@ cases below, each from a run named in ``doc/failures.md``.
      - The bias cell's noise on VBN and VBP sets the random jitter at 6 to 8.5 ps, against the
        plan's 0.5 to 2 ps, which left the bias out of the budget.
      - blocker
-     - None yet: the bias cell needs a design change for the jitter row.
+     - None in the product yet. Scaling the bias's ring-current part 16 times, with part of the
+       PTAT share moved to the supply share, estimated 3.11, 3.52 and 2.38 ps in a scratch
+       study (``doc/failures.md``), and waits for the other benches to run on it.
      - ``model`` bench row ``jitter``; ``signoff/pending``.

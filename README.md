@@ -18,61 +18,79 @@ REF ─► pulse_gen ─ PULSE ────────────────�
 
 ## Results
 
-All figures come from the schematic transistors, with the estimated wire loads, at the corner's own supply and temperature (tt 0.70 V and 25 °C, ss 0.665 V and 125 °C, ff 0.735 V and −40 °C) unless the row gives another temperature. The "CI run" is the clean-clone `.ci/run` of revision 66e041d, with an empty HOME, whose `signoff run signoff/girth.toml` ran every bench at every corner. None of these figures comes from the model, which is not built yet.
+Every figure below comes from the clean-clone `.ci/run` of revision 8f48e2a (the CI run), with an empty HOME, whose `signoff run signoff/girth.toml` ran every bench at every corner. "Transistors" are the schematic transistors with the estimated wire loads, at the corner's own supply and temperature (tt 0.70 V and 25 °C, ss 0.665 V and 125 °C, ff 0.735 V and −40 °C) unless the row gives another temperature. "Model" is the real-number model fed from the transistor block runs of the same bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise, not a simulated jitter. Figures in bold miss their limit and stand in `signoff/pending`, with their attempts in `doc/failures.md`.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Run and source |
 |---|---|---|---|---|---|
-| Lowest band, lowest frequency (GHz) | 2.52 | 2.02 | 3.52 | at most 4.0 | ring, CI run |
-| Highest band, highest frequency (GHz) | 8.44 | 6.82 | 10.84 | at least 6.0 | ring, CI run |
-| Least band overlap (%) | 72.1 | 70.3 | 63.0 | at least 10 | ring, CI run |
-| Least fine range (%) | 16.8 | 16.6 | 11.9 | | ring, CI run |
-| Band and VCTRL for 6 GHz | 25, 0.331 V | 30, 0.307 V | 17, 0.330 V | VCTRL 0.20 to 0.45 V | ring, CI run |
-| Band and VCTRL for 4 GHz | 14, 0.316 V | 20, 0.318 V | 0, 0.327 V | VCTRL 0.20 to 0.45 V | ring, CI run |
-| Kvco at 6 and 4 GHz (GHz/V) | 5.11, 3.95 | 4.28, 3.56 | 5.53, 4.08 | | ring, CI run |
-| Pulse width at 6 and 4 GHz (share of the period) | 0.164, 0.161 | 0.138, 0.166 | 0.148, 0.141 | 0.12 to 0.18 | ring, CI run |
-| β late and early at 6 GHz, single injections | 0.279, 0.440 | 0.276, 0.350 | 0.306, 0.463 | 0.25 to 0.5 | ring, CI run |
-| β late and early at 4 GHz, single injections | 0.261, 0.331 | 0.260, 0.316 | 0.271, 0.303 | 0.25 to 0.5 | ring, CI run |
-| β late and early at 6 GHz, loop fit | 0.257, 0.433 | 0.291, 0.300 | 0.318, 0.453 | 0.25 to 0.5 | loop, CI run |
-| Injector's zero after PREF at 6 and 4 GHz (ps) | 4.15, −3.69 | 3.77, −4.13 | 3.51, −3.39 | | ring, CI run |
-| Drift margin inside the VCTRL window (mV) | 87.5 | 96.9 | 91.0 | at least 0 | drift, CI run |
-| Supply pushing at 6 GHz, frozen band (%/V) | 0.44 | 11.2 | 3.4 | at most 30 (236 before the compensated bias) | drift, CI run |
-| NODE·WIN rises per reference cycle, N = 16 and 24 | 1 and 1 | 1 and 1 | 1 and 1 | exactly 1 | window, CI run |
-| Least WIN margin against NODE (T) | 0.398 | 0.362 | 0.426 | at least 0.25 | window, CI run |
-| Locked at N = 24, ten transistor cycles after a 0.2 T step | 1 | 1 | 1 | 1 | loop, CI run |
-| Error of the injected edge in the last transistor cycle (ps) | 3.59 | 2.83 | 2.96 | within 10 | loop, CI run |
-| Reference spur, largest line at k·fref for k = 1 to 12, transistors, no step (dBc) | −51.24 | −52.94 | −51.25 | at most −32 | loop, CI run |
-| Spur at fref and at 2·fref (dBc) | −51.24, −55.22 | −52.94, −59.45 | −51.25, −54.48 | | loop, CI run |
-| Spread of the mean output period over a reference cycle, locked (ps) | 1.07 | 0.84 | 1.11 | | loop, CI run |
-| Spread of the output period over a reference cycle, INJ low (ps) | 0.14 | 0.06 | 0.25 | | ring, CI run |
-| Free-running drift that the injector removes (ps a cycle) | 0.21 | 0.40 | 0.30 | | loop, CI run |
-| Reference spur of the settling run (dBc) | −31.3 | −36.2 | −31.8 | printed only | loop, CI run |
-| Power of all analog blocks (mW) | 0.668 | 0.598 | 0.814 | at most 6.5 at tt | loop, CI run |
-| Ring, bias and buffer power at 6 GHz (mW) | 0.342, 0.112, 0.183 | 0.284, 0.087, 0.180 | 0.450, 0.157, 0.175 | | ring, CI run |
-| Static phase offset, worst of 20 mismatch seeds (ps) | 16.58 | 28.57 | 14.84 | at most 30 (aim 20) | offset, CI run |
-| Worst seed with mismatch on the PFD flip-flops alone, and nominal (ps) | −9.85, −3.67 | −18.94, −8.94 | −7.93, −4.05 | | offset, CI run |
-| σ(Δi/I) over the seeds at 0.20 and 0.45 V (%) | 15.7, 15.8 | 12.1, 12.1 | 19.2, 19.3 | | offset, CI run |
-| Nominal Δi/I at 0.20 and 0.45 V (%) | **9.2**, −2.4 | **10.3**, −1.3 | **9.5**, −2.7 | aim within 3 | offset, CI run |
-| Least saturation margin of the output mirrors, DN at 0.20 V and UP at 0.45 V, FAST (mV) | 82.9, 127.3 | 50.4, 46.6 | 104.2, 189.6 | | offset, CI run |
-| Output resistance, DN mirror at 0.20 V and UP mirror at 0.45 V (MΩ) | 0.97, 1.55 | 0.93, 1.29 | 0.84, 1.27 | | offset, CI run |
-| Spur from the worst seed's offset (dBc) | −20.0 | −15.3 | −21.0 | at most −32 (stretch) | offset, CI run |
-| CPOUT excursion of the hold switch at the FAST current (mV) | | 48.6 at −40 °C | | at most 50 | filter, CI run |
-| Preset of VCTRL (µs) | | **0.496** at −40 °C, 0.241 at 125 °C | | at most 0.1 | filter, CI run |
-| Preset of C1 (µs) | | 0.795 at −40 °C, 0.513 at 125 °C | | at most 1.2 | filter, CI run |
-| Preset switch leakage while tracking (nA) | | | 0.115 at 125 °C | at most 0.2 | filter, CI run |
-| Standby draw of all analog blocks (mW) | | | 0.0042 at 125 °C | at most 0.15 | standby, CI run |
-| VCTRL droop in standby, over 10 µs (mV) | | | 0.142 at 125 °C | 1.5 planned | standby, CI run |
-| Ring frequency error 12 ns after PD falls (%), worst of −40 and 125 °C | 0.0049 | 0.0052 | 0.0356 | at most 0.06 | restart, CI run |
-| Bias draw while PD is high (µW), worst of −40 and 125 °C | 0.75 | 0.57 | 0.97 | at most 5 | restart, CI run |
+| Lowest band, lowest frequency (GHz) | 2.522 | 2.016 | 3.516 | at most 4.0 | model bench block runs, transistors |
+| Highest band, highest frequency (GHz) | 8.43 | 6.83 | 10.83 | at least 6.0 | model bench block runs, transistors |
+| Least band overlap (%) | 71.3 | 70.6 | 62.8 | at least 10 | model bench block runs, transistors |
+| Least fine range (%) | 16.8 | 16.7 | 11.9 |  | model bench block runs, transistors |
+| Band and VCTRL for 6 GHz | 25, 0.332 V | 30, 0.311 V | 17, 0.331 V | VCTRL 0.20 to 0.45 V | model bench block runs, transistors |
+| Band and VCTRL for 4 GHz | 14, 0.317 V | 20, 0.319 V | 0, 0.326 V | VCTRL 0.20 to 0.45 V | model bench block runs, transistors |
+| Kvco at 6 and 4 GHz (GHz/V) | 5.14, 3.95 | 4.18, 3.55 | 5.51, 4.06 |  | model bench block runs, transistors |
+| Pulse width at 6 and 4 GHz (share of the period) | 0.164, 0.161 | 0.138, 0.166 | 0.147, 0.141 | 0.12 to 0.18 | model bench block runs, transistors |
+| β late and early at 6 GHz, single injections | 0.282, 0.439 | 0.276, 0.350 | 0.308, 0.461 | 0.25 to 0.5 | model bench block runs, transistors |
+| β late and early at 4 GHz, single injections | 0.258, 0.332 | 0.258, 0.320 | 0.274, 0.306 | 0.25 to 0.5 | model bench block runs, transistors |
+| Injector's zero after PREF at 6 and 4 GHz (ps) | 4.13, −3.56 | 3.73, −4.19 | 3.49, −3.61 |  | model bench block runs, transistors |
+| Reach of a single injection at 6 and 4 GHz (ps) | 44.2, 67.9 | 45.0, 67.5 | 44.5, 69.0 |  | model bench block runs, transistors |
+| Pump current UP and DN at N = 24, FAST low (µA) | 2.667, 2.588 | 2.438, 2.339 | 3.251, 3.154 |  | model bench block runs, transistors |
+| Pump current with FAST high over FAST low | 3.62 | 3.54 | 3.63 |  | model bench block runs, transistors |
+| Held filter leakage (nA) and droop over 10 µs (mV), own temperature | 0.493, 0.0658 | −1.51, −0.168 | 0.617, 0.103 | droop 1.5 mV planned | model bench block runs, transistors |
+| Bias restart to within 0.06% (ns) | 3.14 | 3.11 | 2.35 | 12 (three cycles) | model bench block runs, transistors |
+| Pump path against the model, NODE early and late (%) | 1.58, 5.87 | 1.58, 6.18 | 1.63, 1.70 | at most 20 (own row) | model bench, transistors and model |
+| Tracking bandwidth, worst ratio and window end (MHz) | 1.468 | 1.339 | 1.567 | at most 2 | tracking bench, model from transistor block runs |
+| Cold lock, worst of N = 16 to 24 (µs) | 3.74 | **5.42** | 2.83 | at most 4 | model bench, model |
+| Cold lock at N = 16, 18, 20, 22, 24 (µs) | 2.52, 3.66, 3.71, 3.74, 3.57 | 2.18, 4.67, 5.42, 4.71, 3.81 | 2.73, 2.67, 2.65, 2.78, 2.83 |  | model bench, model |
+| Relock after 10 µs of standby at −40 and 125 °C, N = 24 (cycles) | 6, 6 | 5, 6 | **7, 795** | at most 16 | model bench at −40 and 125 °C, model |
+| Relock at the corner's own temperature, N = 24 and 16 (cycles) | 6, 13 | 6, 10 | 7, 14 | at most 16 | model bench, model |
+| Random jitter, 10 kHz to 100 MHz at 6 GHz (ps rms, estimate) | **8.60** | **8.84** | **6.23** | at most 4 (stretch 3) | model bench noise budget, estimate |
+| Jitter estimate by source: ring, bias, filter R1, reference, pump (ps) | 2.50, 8.22, 0.25, 0.12, 0.04 | 2.81, 8.38, 0.23, 0.12, 0.03 | 1.93, 5.91, 0.23, 0.13, 0.05 |  | model bench noise budget, estimate |
+| Drift margin inside the VCTRL window (mV) | 87.5 | 96.9 | 91.0 | at least 0 | drift bench, transistors |
+| Supply pushing at 6 GHz, frozen band (%/V) | 0.44 | 11.20 | 3.40 | at most 30 | drift bench, transistors |
+| NODE·WIN rises per reference cycle, N = 16 and 24 | 1, 1 | 1, 1 | 1, 1 | exactly 1 | window bench, transistors |
+| Least WIN margin against NODE (T) | 0.398 | 0.362 | 0.426 | at least 0.25 | window bench, transistors |
+| Locked at N = 24, ten transistor cycles after a 0.2 T step | 1 | 1 | 1 | 1 | loop bench, transistors |
+| Error of the injected edge in the last transistor cycle (ps) | 3.08 | 2.76 | 2.69 | within 10 | loop bench, transistors |
+| Reference spur, largest line at k·fref for k = 1 to 12 (dBc) | −52.08 | −53.37 | −49.94 | at most −32 | loop bench, transistors |
+| Spur at fref and at 2·fref (dBc) | −52.08, −53.87 | −53.37, −59.65 | −49.94, −53.54 |  | loop bench, transistors |
+| Spread of the mean output period over a reference cycle (ps) | 0.95 | 0.82 | 1.05 |  | loop bench, transistors |
+| Power of all analog blocks (mW) | 0.668 | 0.598 | 0.814 | at most 6.5 at tt (stretch 5) | loop bench, transistors |
+| Model against transistors on the 0.2 T step (%) | 3.86 | 9.93 | 2.16 | at most 20 | loop bench, model and transistors |
+| β late and early from single injections, and early from the step | 0.276, 0.443, 0.356 | 0.283, 0.341, 0.296 | 0.314, 0.458, 0.344 | 0.25 to 0.5 | loop bench, transistors |
+| Static phase offset, worst of 20 mismatch seeds (ps) | 16.58 | 28.57 | 14.84 | at most 30 (aim 20) | offset bench, transistors |
+| Spur terms against each seed's on-time difference (ps) | **5.50** | **10.99** | **4.42** | at most 3 | offset bench, model and transistors |
+| Spur from the worst seed's offset (dBc) | −20.0 | −15.3 | −21.0 | at most −32 (stretch) | offset bench, transistors |
+| CPOUT excursion of the hold switch at the FAST current (mV) |  | 48.6 at −40 °C |  | at most 50 | filter bench, transistors |
+| Preset of VCTRL (µs) |  | **0.496 at −40 °C, 0.241 at 125 °C** |  | at most 0.1 | filter bench, transistors |
+| Preset of C1 (µs) |  | 0.795 at −40 °C, 0.513 at 125 °C |  | at most 1.2 | filter bench, transistors |
+| Preset switch leakage while tracking (nA) |  |  | 0.115 at 125 °C | at most 0.2 | filter bench, transistors |
+| Standby draw of all analog blocks (mW) |  |  | 0.00418 at 125 °C | at most 0.15 | standby bench, transistors |
+| Ring frequency error 12 ns after PD falls (%) | 0.0022 at −40 °C, 0.0049 at 125 °C | 0.0052 at −40 °C, 0.0025 at 125 °C | 0.0356 at −40 °C, 0.0151 at 125 °C | at most 0.06 | restart bench, transistors |
+| Bias draw while PD is high (µW) | 0.0135 at −40 °C, 0.75 at 125 °C | 0.0118 at −40 °C, 0.572 at 125 °C | 0.0148 at −40 °C, 0.965 at 125 °C | at most 5 | restart bench, transistors |
+| Phase sampler thresholds early, late at 6 GHz (T) | 0.25, 0.29 | 0.27, 0.27 | 0.27, 0.25 | 0.15 to 0.35 (own rows) | phase_sampler bench, transistors |
+| Phase sampler thresholds early, late at 4 GHz (T) | 0.25, 0.29 | 0.29, 0.25 | 0.29, 0.25 | 0.15 to 0.35 (own rows) | phase_sampler bench, transistors |
+| Logic bench failures and unknown outputs after reset | 0, 0 |  |  | 0 and 0 | logic bench, logic in Icarus around the model |
 
-Figures in bold miss their limit or aim and stand in `signoff/pending` with their attempts in `doc/failures.md`. The loop bench fits β from the corrections of two detuned runs of the whole loop, and the ring bench from single injections into the free-running ring, both as the slope of the correction against the timing error on each side of the injector's zero. Both now lie within 0.25 to 0.5 at every corner; the lowest is the single-injection late side at 4 GHz (0.260 at ss).
+The rows that miss are these:
 
-Before the replica stages had bias lines of their own, the same loop bench read the spur at k = 1 and 2 as −35.95 and −29.20 dBc at tt, −34.34 and −30.42 at ss and −36.02 and −31.10 at ff, with a period spread of 6.70, 5.08 and 7.61 ps, and 12.6 ps with INJ low (tt). Those are `signoff sim` runs of the loop bench's harmonic measurement on the circuits of 8b540fc; the INJ-low figure comes from a scratch copy of the ring deck. The offset figures are those of the CI run of 8b540fc within 0.4 ps, since the pump and the PFD are unchanged and only PREF's delay stage moved in that bench. The PFD flip-flops make the worst seed, and the attempts to cut it are in `doc/failures.md`.
+- The jitter estimate is set by the bias cell's noise on VBN and VBP, which the plan's budget left out. The ring alone comes to 1.9 to 2.8 ps. The bias cell needs a design change for this row: a bias scaled 16 times at the same current density estimated 3.1 to 3.5 ps in a scratch study, which is not in the product yet (`doc/failures.md`).
+- Cold lock misses at ss, where acquisition takes about 4 µs at N = 20. The phase slipped while VCTRL slews to its band's target is removed by the overdamped FAST loop only at its R1·C1 rate (1.1 µs at ss).
+- Relock misses at ff and 125 °C. In lock the injected edge already sits 7.4 ps early of the injector's zero there, and the held VCTRL's rise in standby adds about 4 ps, so injection alone holds the output just beyond the 10 ps criterion until the tracking loop pulls it back.
+- The two spur terms miss the pump's on-time difference because each mirror's source node delivers a tail of charge after its switch opens. Three attempts are recorded, and the best (terms divided by the measured charge gain) reads 3.2 and 4.4 ps at tt and ss.
+- The preset of VCTRL stays at 0.496 µs at ss and −40 °C, as before.
 
-The tracking bandwidth is not yet computed by the model. Icp (2.5 µA·N/24), R1 (11 kΩ) and C1 (70 pF) are unchanged, so by hand the loop's crossover Icp·R1·Kvco/(2π·N) is 0.95, 0.77 and 1.01 MHz at tt, ss and ff with the loop bench's Kvco at 6 GHz, below the 2 MHz limit. That is arithmetic, not a run.
+The relock row is judged in the runs that the sign-off adds at −40 and 125 °C. Those runs measure only the 6 GHz band, its single injections, the pump, the held leakage and the restart at that temperature, so they judge N = 24. The relock at N = 16, which reads longer, is printed only at each corner's own temperature.
+
+The model's step response agrees with the transistors' because the model takes the measured single-injection curves, both the injected rise's own advance and its lasting correction. β from the step fit on the transistor loop (`beta_early_step`) includes the pump's share of the correction, so it lies below the single-injection figure.
 
 ![Lock transient at tt](doc/lock_transient.png)
 
 The plot was written by `girth/plots.py`, the generator that `make lock-typical` calls, from the loop bench at tt in the CI run of 7ba877f: the timing error of the injected edge against PREF after a phase step of 0.2 of the output period, in the settling run and in the cycles on transistors alone, the output count per reference cycle and the loop filter voltages.
+
+![Phase noise by source at tt](doc/phase_noise.png)
+
+The phase noise plot was written by `girth/noise.py` (`make phase-noise` calls it) from the model bench at tt in the CI run of 8f48e2a. It is an estimate: the phase noise of each source at 6.0 GHz from the impulse sensitivity function and `.noise`, shaped by injection and by the tracking loop.
 
 The sign-off report of a run is `build/signoff/girth/report.json`. The whole list of what is not met yet is `signoff/pending`, which CI prints.
 
@@ -182,7 +200,7 @@ make test           # netlists from the schematics, then the unit tests
 
 `.ci/run` installs what the project uses, builds every netlist, runs `make test`, then `signoff run signoff/girth.toml` whole, prints the wall and CPU time of every bench run, and prints `signoff/pending`.
 
-The clean-clone `.ci/run` of 66e041d, with an empty HOME, took 1654 s of wall time in the sign-off on 8 cores and 180.7 min of CPU (179 min 48 s user, 54 s system), against aims of 30 min and, for this round, 150 min; the 150 min aim is missed and stands in `signoff/pending`. The CPU of each bench run, at tt, ss and ff: loop 1868, 1697 and 1951 s; ring 772, 739 and 950 s; offset 494, 455 and 492 s; drift 194, 124 and 201 s; window 87, 78 and 118 s; restart 78 to 92 s for each of its six runs; filter 10 to 12 s for each of its three; standby 43 s. The loop bench's lock run now doubles as its third secant step, which saves one 12-cycle transistor trial a corner; with its three corners running at once and nothing else, the bench took 1523, 1406 and 1566 s (signoff sim of the same code). Against the CI run of 8b540fc (176.9 min, 1667 s) the loop bench fell by 129 and 135 s at tt and ss and rose by 85 s at ff, and the offset bench rose by 142, 140 and 78 s, mostly because it now reruns the worst seed with mismatch on each device group. ngspice's own transient time is elapsed time, so the command benches count each run's CPU from its reaped process.
+The clean-clone `.ci/run` of 8f48e2a, with an empty HOME, took 1751 s of wall time in the sign-off on 8 cores and 192.9 min of CPU (191 min 57 s user, 58 s system), against aims of 30 min and 180 min; the CPU aim is missed and stands in `signoff/pending`. A helper's bias study ran beside it on one or two cores, so the wall time may read a little long. The CPU of each bench run, at tt, ss and ff: loop 1283, 1211 and 1333 s; model 1010, 977 and 1094 s, and 268 to 308 s for each of the six runs that the sign-off adds at −40 and 125 °C for the relock row; offset 382, 370 and 392 s; tracking 183, 160 and 235 s; drift 136, 94 and 124 s; window 82, 67 and 104 s; phase_sampler 55, 47 and 58 s; restart 47 to 55 s for each of its six runs; filter 9 to 10 s for each of its three; standby 38 s; logic 23 s. Against the CI run of 66e041d (180.7 min) the ring bench (2461 s) is gone into the model bench, the loop bench fell by 1021 s in all because the settling ring takes β from single injections instead of two whole-loop fit runs, and the offset bench fell by 297 s because the group study is now `make offset-groups`. The model, tracking, logic and phase sampler benches are new. ngspice's own transient time is elapsed time, so the command benches count each run's CPU from its reaped process.
 
 ## Layout
 

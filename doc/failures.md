@@ -140,6 +140,7 @@ All runs below are plain ngspice decks on the schematic transistors of the ring,
 - **Model injector linear to its reach.** On the loop bench's 0.2 T step at tt the model's response missed the transistors' by 20.68% of the step against 20% (`signoff sim` loop, tt). The early-side correction of a single injection peaks at 6.6 ps near −17 ps from the zero and falls to 4.35 ps at −36 ps, while the model's injector was linear out to its reach, so the model corrected 14.8 ps in the second cycle where the transistors corrected about 5.5 ps. The transistors' first error after the step also carries 0.16 of the step already. The model now takes the measured curves, the injected rise's own advance and the lasting correction, which gives 4.53% on the same recorded pair (`loopbench.step_error_pct` on `tests/cases/loop_step_tt.txt`), and the loop bench then read 3.86, 9.93 and 2.16% at tt, ss and ff (`signoff sim` loop runs).
 - **Relock at ff and 125 °C.** The model's relock after 10 µs of standby took 795 cycles against 16 at ff and 125 °C, while it took 5 to 7 cycles at ss (−40 and 125 °C), ff (−40 °C) and tt (125 °C) (`signoff sim` model runs at ss and ff, the runs the sign-off adds at those temperatures). After 100 µs in lock the injected edge already sat 7.4 ps early of the injector's zero, because at ff and 125 °C the pump's balance lies that far from the zero (the zero is 2.37 ps after PREF and the pulse only 0.114 of the period). The held VCTRL rose 0.36 mV in standby (−2.05 nA of leakage, mostly the hold switch at 0.20 V), a drift of about 1.15 ps a cycle, so after the exit injection held the edge at −11.8 ps, beyond the 10 ps relock criterion, and the tracking loop took about 795 cycles to bring it inside. The offset between the pump's balance and the injector's zero at every corner and temperature is the cause to mend, not the relock sequence.
 - **Cold lock at ss.** The model's cold lock took 5.42 µs at ss and N = 20 against 4 µs, and 4.67, 4.71 and 3.81 µs at N = 18, 22 and 24 (`signoff sim` model run at ss), while tt took at most 3.74 µs and ff 2.83 µs. Acquisition, with FAST high and injection off, took 4.06 µs of it at N = 20. The band search chose band 25, 2.6% below 5 GHz at mid-window, so VCTRL had to move 33 mV, and while it moved the phase slipped by up to 2 ns. The frequency settled within about 0.4 µs, but the overdamped FAST loop then removed the phase error only at the rate of its zero, R1·C1 = 1.1 µs at ss, from 1 ns to the quarter period of 50 ps over 3.4 µs. Releasing the divider on a reference edge at the start of acquisition (attempt, not kept) changed nothing at N = 20 and took N = 16 from 2.18 to 3.01 µs, because the slip comes after the release. A phase alignment once the frequency has settled, or a smaller R1·C1 while FAST is high, is the next step.
+- **Bias noise, the jitter row.** The noise budget puts the integrated jitter at 8.60, 8.84 and 6.23 ps at tt, ss and ff against 4 ps (model bench, clean-clone CI run of 8f48e2a), 5.9 to 8.4 ps of it from the bias cell's noise on VBN and VBP. At tt the bias term's power comes 49% from the VBP diode N15, 13% from R4, 10% from N23, 8% from N17 and 7% from N18, and the PTAT loop's positive feedback raises the impedance at VBP from 3.3 to 4.1 kΩ, so it amplifies every source. A design study in a scratch tree, not applied to the product, found that scaling the ring-current part of the bias k times at the same current density (resistors by 1/k) cuts the bias term by √k with VBN and VBP unchanged (7.52 ps at k = 1, 3.79 at 4, 2.24 at 12, tt). At k = 16 (N15, N16, N21 240 fins, N17, N23 64, N24 1024, N19 256, N20, N25 64, N42 32, R3 2.875 kΩ, R4 425 Ω) the estimate was 3.19, 3.62 and 2.55 ps, but the quieter lines let the ring run 1.4% slower at 4 GHz at ss, −40 °C and 0.665 V, which took the 4 GHz margin on the second supply and temperature diagonal to −2.9 mV at tt and −9.7 mV at ss (attempt 1). Moving PTAT share to the supply share (N18 18 fins, R4 485 Ω) gave 3.17, 3.55 and 2.49 ps with margins of +0.5, −0.1 and +29.7 mV (attempt 2), and N18 19 fins with R4 520 Ω gave 3.11, 3.52 and 2.38 ps, margins of +1.9, +5.0 and +32.4 mV, pushing of 16.4, 21.5 and 25.6 %/V, restart errors within 0.0111% and a bias of 0.58 mW at tt (attempt 3, scratch runs of the noise budget, the drift and restart benches and a second-diagonal study script). The base circuit itself misses that 4 GHz diagonal at ss (−9.3 mV), which the drift bench does not yet check. Attempt 3 is not in the product, because the ring, loop, offset, standby and model benches have not run on it, and its noise decks at ff need `itl1=500` to converge.
 
 ## Behavioural blocks
 
