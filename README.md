@@ -200,7 +200,7 @@ make test           # netlists from the schematics, then the unit tests
 
 `.ci/run` installs what the project uses, builds every netlist, runs `make test`, then `signoff run signoff/girth.toml` whole, prints the wall and CPU time of every bench run, and prints `signoff/pending`.
 
-The clean-clone `.ci/run` of 8f48e2a, with an empty HOME, took 1751 s of wall time in the sign-off on 8 cores and 192.9 min of CPU (191 min 57 s user, 58 s system), against aims of 30 min and 180 min; the CPU aim is missed and stands in `signoff/pending`. A helper's bias study ran beside it on one or two cores, so the wall time may read a little long. The CPU of each bench run, at tt, ss and ff: loop 1283, 1211 and 1333 s; model 1010, 977 and 1094 s, and 268 to 308 s for each of the six runs that the sign-off adds at −40 and 125 °C for the relock row; offset 382, 370 and 392 s; tracking 183, 160 and 235 s; drift 136, 94 and 124 s; window 82, 67 and 104 s; phase_sampler 55, 47 and 58 s; restart 47 to 55 s for each of its six runs; filter 9 to 10 s for each of its three; standby 38 s; logic 23 s. Against the CI run of 66e041d (180.7 min) the ring bench (2461 s) is gone into the model bench, the loop bench fell by 1021 s in all because the settling ring takes β from single injections instead of two whole-loop fit runs, and the offset bench fell by 297 s because the group study is now `make offset-groups`. The model, tracking, logic and phase sampler benches are new. ngspice's own transient time is elapsed time, so the command benches count each run's CPU from its reaped process.
+The clean-clone `.ci/run` of 8f48e2a, with an empty HOME, took 1751 s of wall time in the sign-off on 8 cores and 192.9 min of CPU (191 min 57 s user, 58 s system), against aims of 30 min and 180 min; the CPU aim is missed and stands in `signoff/pending`. A scratch study of the bias ran beside it on one or two cores, so the wall time may read a little long. The CPU of each bench run, at tt, ss and ff: loop 1283, 1211 and 1333 s; model 1010, 977 and 1094 s, and 259 to 308 s for each of the six runs that the sign-off adds at −40 and 125 °C for the relock row; offset 382, 370 and 392 s; tracking 183, 160 and 235 s; drift 136, 94 and 124 s; window 82, 67 and 104 s; phase_sampler 55, 47 and 58 s; restart 47 to 55 s for each of its six runs; filter 9 to 10 s for each of its three; standby 38 s; logic 23 s. Against the CI run of 66e041d (180.7 min) the ring bench (2461 s) is gone into the model bench, the loop bench fell by 1021 s in all because the settling ring takes β from single injections instead of two whole-loop fit runs, and the offset bench fell by 297 s because the group study is now `make offset-groups`. The model, tracking, logic and phase sampler benches are new. ngspice's own transient time is elapsed time, so the command benches count each run's CPU from its reaped process.
 
 ## Layout
 
