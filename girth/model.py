@@ -2,6 +2,7 @@ import re
 import sys
 
 from girth import drift, loopmodel, measure, noise, pumpruns, ringruns, spice
+from girth.loopbench import show
 
 FREF = 250e6
 RATIOS = (16, 18, 20, 22, 24)
@@ -14,10 +15,6 @@ MIDDLE = pumpruns.MIDDLE
 # with the other figures of the corner still judged.
 COLD_BOUND_US = loopmodel.LOCK_LIMIT / FREF * 1e6
 RELOCK_BOUND = loopmodel.RELOCK_LIMIT
-
-
-def show(name, value, digits=4):
-    print(f"{name} = {value:.{digits}g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def extra_temperature(corner):

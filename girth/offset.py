@@ -339,6 +339,15 @@ Np y a vdd vdd pmos_rvt l=20n nfin=4
 .ends bench_inverter"""
 
 
+def driver_subcircuits(tap_fins):
+    """The bench inverter and the inverter that stands in for the ring's tap."""
+    return f"""{BENCH_INVERTER}
+.subckt tap_inverter a y vdd vss
+Nn y a vss vss nmos_rvt l=20n nfin={tap_fins}
+Np y a vdd vdd pmos_rvt l=20n nfin={tap_fins}
+.ends tap_inverter"""
+
+
 def chain_deck(corner, netlist, level, shifts, offsets, step=MAX_STEP, tap_fins=2, state=None,
                record=None):
     """Chain deck from the supply ramp, or from a recorded state (node to voltage).
@@ -378,11 +387,7 @@ vdd vdd 0 {supply}
 {logic_levels(chain_levels())}
 
 * BENCH DRIVERS
-{BENCH_INVERTER}
-.subckt tap_inverter a y vdd vss
-Nn y a vss vss nmos_rvt l=20n nfin={tap_fins}
-Np y a vdd vdd pmos_rvt l=20n nfin={tap_fins}
-.ends tap_inverter
+{driver_subcircuits(tap_fins)}
 
 * REFERENCE THROUGH TWO INVERTERS
 vref ref_drive 0 pwl({rising_pulses(reference_rises(len(rises), first), TREF / 2)})

@@ -327,17 +327,6 @@ def bias_restart(corner):
 
 # BENCH DRIVERS
 
-def driver_subcircuits(tap_fins):
-    return f""".subckt bench_inverter a y vdd vss
-Nn y a vss vss nmos_rvt l=20n nfin=4
-Np y a vdd vdd pmos_rvt l=20n nfin=4
-.ends bench_inverter
-.subckt tap_inverter a y vdd vss
-Nn y a vss vss nmos_rvt l=20n nfin={tap_fins}
-Np y a vdd vdd pmos_rvt l=20n nfin={tap_fins}
-.ends tap_inverter"""
-
-
 def driven(name, pwl, inverter):
     """A PWL source through 1 kOhm and two inverters onto the net name, wire loads between."""
     return f"""v{name} {name}_drive 0 pwl({pwl})
@@ -393,7 +382,7 @@ vdd vdd 0 pwl(0 0 {offset.RAMP:.3e} {{vdd}})
 {offset.logic_levels(levels)}
 
 * BENCH DRIVERS
-{driver_subcircuits(tap_fins)}
+{offset.driver_subcircuits(tap_fins)}
 
 * PREF AND RING TAP
 {driven("pref", offset.rising_pulses(references, offset.TREF / 2), "bench_inverter")}
@@ -562,7 +551,7 @@ vdd vdd 0 pwl(0 0 {offset.RAMP:.3e} {{vdd}})
 {offset.logic_levels(levels)}
 
 * BENCH DRIVERS
-{driver_subcircuits(tap_fins)}
+{offset.driver_subcircuits(tap_fins)}
 
 * PREF, RING TAP AND WINDOW
 {driven("pref", offset.rising_pulses(references, offset.TREF / 2), "bench_inverter")}
