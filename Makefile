@@ -2,7 +2,7 @@ CELLS = pulse_gen pfd charge_pump loop_filter bias ring_osc tspc_div2 counter ou
 NETLISTS = $(CELLS:%=build/%.spice)
 XSCHEM = xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists test lock-typical phase-noise offset-groups clean FORCE
+.PHONY: all netlists test lock-typical phase-noise offset-groups ratio-states clean FORCE
 
 all: netlists
 
@@ -61,3 +61,15 @@ offset-groups:
 	SIGNOFF_NETLIST=$(abspath $(OFFSET_RUN))/cells.spice \
 	SIGNOFF_DIR=$(CURDIR)/build/offset_groups/$(CORNER) \
 	python3 -m girth.offset groups $(OFFSET_RUN)/command.log
+
+# RATIO CHANGE IN EVERY COUNTER STATE
+# The ratio_change bench's deck at CORNER again, with NSEL moving in each counter state after the
+# windowed NODE rise, four runs at a time. Its table is written to doc/ratio_states_CORNER.md.
+RATIO_RUN = build/signoff/girth.sim.ratio_change/spec/ratio_change/$(CORNER)
+REVISION = $(shell git describe --always --dirty)
+
+ratio-states: netlists
+	@test -n "$(SUPPLY_$(CORNER))" || { echo "no corner $(CORNER): tt, ss or ff"; exit 1; }
+	-signoff sim signoff/girth.toml ratio_change --corner $(CORNER)
+	@test -s $(RATIO_RUN)/run.sp || { echo "no ratio_change run at $(CORNER)"; exit 1; }
+	python3 -m girth.ratiochange states $(CORNER) $(RATIO_RUN) $(SUPPLY_$(CORNER)) $(REVISION) doc/ratio_states_$(CORNER).md

@@ -235,6 +235,11 @@ module girth_seq (
 
       default: ;
     endcase
+
+    // A restart holds the divider in reset for one cycle from the edge that takes the new
+    // ratio, so the counter starts again from its reset state under the new select.
+    if (restart)
+      div_rstn_d = 1'b0;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

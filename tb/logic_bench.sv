@@ -45,12 +45,23 @@ module logic_bench;
     .reg_rdata (reg_rdata)
   );
 
+  // NSEL and div_rstn reach the divider divider_delay after the logic's outputs.
+  real        divider_delay = 0.0;
+  logic [2:0] nsel_late;
+  logic       div_rstn_late;
+
+  always @(nsel)
+    nsel_late <= #(divider_delay) nsel;
+
+  always @(div_rstn)
+    div_rstn_late <= #(divider_delay) div_rstn;
+
   // Injections beyond the injector's reach are counted and printed, not failed: the logic
   // cannot see the phase finer than the sampler's quarter period.
   girth_loop loop (
     .ref_clk        (ref_clk),
     .band           (band),
-    .nsel           (nsel),
+    .nsel           (nsel_late),
     .icp            (icp),
     .fast           (fast),
     .inj            (inj),
@@ -58,7 +69,7 @@ module logic_bench;
     .preset         (preset),
     .pd             (pd),
     .en             (en),
-    .div_rstn       (div_rstn),
+    .div_rstn       (div_rstn_late),
     .divclk         (divclk),
     .phase_ok       (phase_ok),
     .stall          (stall),
@@ -264,6 +275,7 @@ module logic_bench;
     rst_n = 1'b0;
     stall = 1'b0;
     drift = 0.0;
+    divider_delay = 0.0;
     scale_bands(1.0);
     repeat (4) @(posedge ref_clk);
     loop.restart(0.0);
@@ -292,7 +304,7 @@ module logic_bench;
     end
   endtask
 
-  task automatic end_case(input string name, input bit window_expected = 1'b0);
+  task automatic run_checks(input bit window_expected);
     int model_faults;
     model_faults = loop.pfd.edge_faults + loop.pump.current_faults
                  + (window_expected ? 0 : loop.filter.window_faults);
@@ -300,14 +312,22 @@ module logic_bench;
     check(wrong_lock_faults == 0,
           $sformatf("LOCK held on an edge beyond T/4 of PREF in %0d cycles", wrong_lock_faults));
     check(model_faults == 0, $sformatf("%0d model assertion failures", model_faults));
-    if (loop.ring.reach_misses != 0)
-      note($sformatf("%0d injections beyond reach", loop.ring.reach_misses));
+  endtask
+
+  task automatic report(input string name);
     if (case_ok) begin
       $display("case %s: pass (%s)", name, notes);
     end else begin
       failures = failures + 1;
       $display("case %s: FAIL, %s (%s)", name, problem, notes);
     end
+  endtask
+
+  task automatic end_case(input string name, input bit window_expected = 1'b0);
+    run_checks(window_expected);
+    if (loop.ring.reach_misses != 0)
+      note($sformatf("%0d injections beyond reach", loop.ring.reach_misses));
+    report(name);
   endtask
 
   // Common end of a lock: right band, right edge, no flags.
@@ -412,7 +432,7 @@ module logic_bench;
     while (state[3:0] == ST_ACQUIRE && phase_run < PHASE_GATE - 3 && cycle_count < 2 * COLD_LIMIT)
       cycle();
     check(state[3:0] == ST_ACQUIRE, "acquisition left before the slip");
-    loop.counter.count = loop.counter.count + 2;
+    loop.counter.slip();
     run(PHASE_GATE);
     check(!inj, "INJ on within 8 cycles of a slip by two periods");
     wait_lock(LONG_LIMIT, took);
@@ -420,7 +440,7 @@ module logic_bench;
     if (took > 0) begin
       check_locked(24, "after the slip in acquisition");
       run(100);
-      loop.counter.count = loop.counter.count + 2;
+      loop.counter.slip();
       run(LOSS_LATENCY);
       check(!lock(), "LOCK still high two periods off");
       check(status[STATUS_LOSS_OF_LOCK], "LOSS_OF_LOCK not set two periods off");
@@ -584,6 +604,55 @@ module logic_bench;
     end_case("ratio_change");
   endtask
 
+  // From lock at N = 16, RATIO is written to 24 with NSEL and div_rstn reaching the divider at
+  // 16 delays spread over a reference cycle, so the new select meets every counter state.
+  task automatic ratio_change_to_24;
+    int    took, failed, misses;
+    real   fastest, slowest;
+    string failing, first_problem;
+    failed = 0;
+    misses = 0;
+    fastest = 1e9;
+    slowest = 0.0;
+    failing = "";
+    first_problem = "";
+    for (int k = 0; k < 16; k++) begin
+      start_case(16);
+      wait_lock(COLD_LIMIT, took);
+      check(took > 0, "no cold LOCK at N = 16");
+      divider_delay = k * tref / 16.0;
+      write_register(ADDR_RATIO, 8'd24);
+      wait_lock(2 * COLD_LIMIT, took);
+      check(took > 0, "no LOCK at N = 24");
+      if (took > 0) begin
+        check_locked(24, "at N = 24");
+        check_rate(200, "at N = 24");
+        fastest = (took < fastest) ? took : fastest;
+        slowest = (took > slowest) ? took : slowest;
+      end
+      run_checks(1'b0);
+      misses = misses + loop.ring.reach_misses;
+      if (!case_ok) begin
+        failed = failed + 1;
+        if (first_problem == "")
+          first_problem = problem;
+        failing = {failing, (failing == "") ? "" : ", ",
+                   $sformatf("%0d/16 (STATE %0d, STATUS 0x%02h)", k, state[3:0], status)};
+      end
+    end
+    case_ok = (failed == 0);
+    problem = $sformatf("fails at %0d of 16 delays, first %s", failed, first_problem);
+    notes = "";
+    if (failed != 0)
+      note($sformatf("failing delays in Tref: %s", failing));
+    if (slowest > 0.0)
+      note($sformatf("LOCK at N = 24 after %.2f to %.2f us", fastest * tref * 1e-6,
+                     slowest * tref * 1e-6));
+    if (misses != 0)
+      note($sformatf("%0d injections beyond reach", misses));
+    report("ratio_change_to_24");
+  endtask
+
   // A refused write changes no register and leaves the loop in lock.
   logic [7:0] earlier [0:5];
   logic [7:0] later [0:5];
@@ -663,6 +732,7 @@ module logic_bench;
     if (wanted("standby_in_acquisition")) standby_in_acquisition();
     if (wanted("drift_out_of_reach")) drift_out_of_reach();
     if (wanted("ratio_change")) ratio_change();
+    if (wanted("ratio_change_to_24")) ratio_change_to_24();
     if (wanted("register_writes")) register_writes();
     $display("failures = %0d", failures);
     $finish;

@@ -81,9 +81,9 @@ C {lab_pin.sym} 800 130 0 1 {name=l18 lab=VSS}
 T {holds q2 low in reset} 870 85 0 0 0.2 0.2 {}
 N 800 0 800 70 {lab=q2}
 N 760 300 760 100 {lab=reset}
-C {gates/counter_flop.sym} 1200 0 0 0 {name=x3 fins=1}
+C {gates/counter_flop_gated.sym} 1200 0 0 0 {name=x3 fins=1}
 C {lab_pin.sym} 1200 -60 0 1 {name=l19 lab=VDD}
-C {lab_pin.sym} 1200 80 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 1200 120 0 1 {name=l20 lab=VSS}
 T {fins=1, as x2} 1160 -200 0 0 0.2 0.2 {}
 N 1120 200 1120 40 {lab=CLK}
 N 1120 40 1140 40 {lab=CLK}
@@ -109,9 +109,9 @@ C {lab_pin.sym} 2000 130 0 1 {name=l28 lab=VSS}
 T {holds q4 low in reset} 2070 85 0 0 0.2 0.2 {}
 N 2000 0 2000 70 {lab=q4}
 N 1960 300 1960 100 {lab=reset}
-C {gates/counter_flop.sym} 2400 0 0 0 {name=x5 fins=1}
+C {gates/counter_flop_gated.sym} 2400 0 0 0 {name=x5 fins=1}
 C {lab_pin.sym} 2400 -60 0 1 {name=l29 lab=VDD}
-C {lab_pin.sym} 2400 80 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 2400 120 0 1 {name=l30 lab=VSS}
 T {fins=1, as x2} 2360 -200 0 0 0.2 0.2 {}
 N 2320 200 2320 40 {lab=CLK}
 N 2320 40 2340 40 {lab=CLK}
@@ -137,6 +137,32 @@ C {lab_pin.sym} 3200 130 0 1 {name=l38 lab=VSS}
 T {holds q6 low in reset} 3270 85 0 0 0.2 0.2 {}
 N 3200 0 3200 70 {lab=q6}
 N 3160 300 3160 100 {lab=reset}
+T {SELF-CORRECTION} 2400 -720 0 0 0.3 0.3 {}
+T {x3 takes q2(q3 + q5_b) and x5 takes q4(q3 + q5) in place of q2 and q4. The legal
+cycle of every ratio is unchanged, and every other state, such as one that an NSEL
+change without a reset leaves, returns to the legal cycle of the selected ratio
+within 10 counter clocks (4 after a change between legal cycles).} 2400 -680 0 0 0.2 0.2 {}
+C {gates/counter_inv.sym} 1780 -450 0 0 {name=xq3 nn=1 np=1}
+C {lab_pin.sym} 1780 -490 0 1 {name=l144 lab=VDD}
+C {lab_pin.sym} 1780 -410 0 1 {name=l145 lab=VSS}
+T {1 fin: q3 feeds the two correcting inputs only} 1860 -440 0 0 0.2 0.2 {}
+N 1700 -450 1740 -450 {lab=q3_b}
+N 1820 -450 1820 -350 {lab=q3}
+N 1080 -350 2300 -350 {lab=q3}
+C {lab_wire.sym} 1500 -350 0 0 {name=l146 lab=q3}
+N 1080 -350 1080 60 {lab=q3}
+N 1080 60 1140 60 {lab=q3}
+N 2300 -350 2300 60 {lab=q3}
+N 2300 60 2340 60 {lab=q3}
+N 1140 80 1060 80 {lab=q5_b}
+N 1060 80 1060 480 {lab=q5_b}
+N 1060 480 2800 480 {lab=q5_b}
+C {lab_wire.sym} 2500 480 0 0 {name=l147 lab=q5_b}
+N 2340 80 2260 80 {lab=q5}
+N 2260 80 2260 760 {lab=q5}
+N 2260 760 1940 760 {lab=q5}
+N 1940 760 1940 800 {lab=q5}
+C {lab_wire.sym} 2100 760 0 0 {name=l148 lab=q5}
 T {RESET INVERTER} -760 420 0 0 0.3 0.3 {}
 C {gates/counter_inv.sym} -440 300 0 0 {name=xreset nn=1 np=1}
 C {lab_pin.sym} -440 260 0 1 {name=l39 lab=VDD}
@@ -238,7 +264,7 @@ N 1520 900 1580 900 {lab=sel6}
 N 1520 1650 1660 1650 {lab=sel6}
 T {RATIO SELECT} 560 480 0 0 0.3 0.3 {}
 T {sel4 is high for N = 16 and 18, sel5 for 18, 20 and 22,
-sel6 for 22 and 24. All at 1 fin, static, changing only in reset.} 560 520 0 0 0.2 0.2 {}
+sel6 for 22 and 24. All at 1 fin and static.} 560 520 0 0 0.2 0.2 {}
 N 600 600 780 600 {lab=NSEL2}
 N 780 600 780 1480 {lab=NSEL2}
 N 600 640 740 640 {lab=NSEL1}
