@@ -65,11 +65,12 @@ offset-groups:
 # RATIO CHANGE IN EVERY COUNTER STATE
 # The ratio_change bench's deck at CORNER again, with NSEL moving in each counter state after the
 # windowed NODE rise, four runs at a time. Its table is written to doc/ratio_states_CORNER.md.
-RATIO_RUN = build/signoff/girth.sim.ratio_change/spec/ratio_change/$(CORNER)
+RATIO_OUT = build/ratio_states/$(CORNER)/signoff
+RATIO_RUN = $(RATIO_OUT)/spec/ratio_change/$(CORNER)
 REVISION = $(shell git describe --always --dirty)
 
 ratio-states: netlists
 	@test -n "$(SUPPLY_$(CORNER))" || { echo "no corner $(CORNER): tt, ss or ff"; exit 1; }
-	-signoff sim signoff/girth.toml ratio_change --corner $(CORNER)
+	-signoff sim signoff/girth.toml ratio_change --corner $(CORNER) --out $(RATIO_OUT)
 	@test -s $(RATIO_RUN)/run.sp || { echo "no ratio_change run at $(CORNER)"; exit 1; }
 	python3 -m girth.ratiochange states $(CORNER) $(RATIO_RUN) $(SUPPLY_$(CORNER)) $(REVISION) doc/ratio_states_$(CORNER).md

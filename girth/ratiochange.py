@@ -164,7 +164,7 @@ def main(arguments=None):
             results = measure_cases(folder, supply, CASES)
         elif arguments[0] == "states" and len(arguments) == 6:
             corner, run, supply, revision, output = arguments[1:]
-            folder = Path("build/ratio_states") / corner
+            folder = Path("build/ratio_states") / corner / "cases"
             results = sweep(run, folder, float(supply), workers=int(os.environ.get("WORKERS", "4")))
             Path(output).write_text(sweep_table(corner, results, revision))
             print(Path(output).read_text())
