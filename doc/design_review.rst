@@ -495,3 +495,9 @@ cases below, each from a run named in ``doc/failures.md``.
        PTAT share moved to the supply share, estimated 3.11, 3.52 and 2.38 ps in a scratch
        study (``doc/failures.md``), and waits for the other benches to run on it.
      - ``model`` bench row ``jitter``; ``signoff/pending``.
+   * - 45
+     - NSEL moved to 24 in lock left the unreset counter in a false cycle, three pulses per 24
+       rises, and the search ended in CAL_FAIL.
+     - serious
+     - Self-correcting counter, divider reset on every ratio change.
+     - ``ratio_change`` bench; logic case ``ratio_change_to_24``.

@@ -127,7 +127,9 @@ The logic (`rtl/`, top `girth_logic`) runs on the 250 MHz reference. It calibrat
 | 5 | STATE | R | [3:0] sequencer state |
 | 6, 7 | | | read 0, a write is refused |
 
-A write of an odd or out-of-range N, of a reserved bit, or to a read-only address is refused. It changes nothing and sets WRITE_REFUSED. A new N, or a change of the override in effect, reruns the band search and acquisition. Writing the same N again does nothing.
+A write of an odd or out-of-range N, of a reserved bit, or to a read-only address is refused. It changes nothing and sets WRITE_REFUSED. A new N, or a change of the override in effect, holds the divider and counter in reset (div_rstn low) for one reference cycle from the edge that changes NSEL, and then reruns the band search and acquisition. Writing the same N again does nothing.
+
+The counter also returns to the cycle of the selected ratio by itself from any state, within 10 counter clocks (20 ring periods), and within 4 after a change from one legal cycle to another, so an NSEL change that meets no reset still settles to N.
 
 ### Sequencer
 
@@ -155,6 +157,7 @@ The model closes the loop around the logic in real-number SystemVerilog (`model/
 
 - The ring runs at the frequency of its band, piecewise linear in VCTRL between the three measured points of each band, and returns from power-down with the measured bias restart time.
 - Each injection moves the injected NODE rise and the rises after it by the measured single-injection curves (the rise's own advance and the lasting correction, both against the free-running timing error), so the injector saturates as the transistors do. β on each side is the small-signal slope of the same curve and feeds only the noise budget and the printed figures.
+- The divide-by-2 and counter are the transistors' twisted ring of six flip-flops, clocked on every second NODE rise, with the same select decode and the same gated inputs of flip-flops 3 and 5. DIVCLK is the inverse of the second flip-flop, and WIN opens at the NODE fall after q1 rises, so a false state or an NSEL change without a reset behaves as on the transistors.
 - The PFD is tri-state with a 30 ps reset. The pump delivers the charge that the transistor pump delivers for a pulse of each width behind the transistor PFD, at FAST low and high, scaled by the measured current of each ICP code.
 - The filter is R1 in series with C1 and C2 shunt at the corner's rscale and cscale. The hold switch opens with TRACK low, and the held node then droops by the measured leakage of the hold switch, the preset switches and the bias input.
 - Assertions stop a run where the loop leaves what the model assumes: VCTRL outside its window in lock, more than one NODE·WIN rise a cycle, a pump with no current, or an injection outside the reach that the single injections showed to restore.
@@ -172,6 +175,7 @@ The jitter figure is an estimate, not a simulated jitter, because ngspice device
 | `logic` | the self-checking logic bench around the model, with the typical parameter set of `tests/cases/model_tt.txt`, and the Icarus reset test of the logic |
 | `phase_sampler` | the phase sampler driven from PREF, NODE and WIN edges through real drivers at the 4 and 6 GHz points of the corner, the windowed NODE rise swept against PREF and OK read at the next REF edge: the thresholds on each side as a share of the period, the verdict with no windowed rise, with a rise a period off and with EN low, and how long OK holds after the REF read |
 | `window` | tspc_div2 and counter driven by pulse sources with the ring's tap phases: NODE·WIN rises in every reference cycle at N = 16 (4 GHz) and N = 24 (6 GHz), with the margins of WIN against NODE |
+| `ratio_change` | tspc_div2 and counter driven as in the window bench, started at N = 16 (4 GHz) and N = 18 (4.5 GHz), with NSEL moved to N = 24 with no divider reset 100 ps after the windowed NODE rise, in the counter state where the reference edge sits in lock: every WIN and DIVCLK period from 12 ring periods after the change to the end of the run (60 periods) must be 24 NODE periods. `make ratio-states CORNER=...` moves NSEL in every counter state instead and writes `doc/ratio_states_CORNER.md` |
 | `drift` | the ring deck at the corner's process with its own supply and temperature: the band chosen at 0.665 V and 125 °C and the VCTRL for 6.0 GHz at 0.735 V and −40 °C, then the other way round, and the pushing at the corner's own 6 GHz point |
 | `loop` | the ring preset for 6.0 GHz and single injections at that point, then the specification's two-run arrangement at N = 24: a settling run with the behavioural ring and dividers fitted at the corner (β and the zero from the single injections), at 3 ps steps (balance by secant steps on the net charge through the hold switch over 12-cycle trials, to 1 mV, then a 0.2 T phase step and 40 cycles, the last 32 judged for lock), the balance refined on the transistors by 12-cycle trials to 0.2 mV, every trial after the first pair run on as the lock run and kept when the balance lies within 0.2 mV of it: the spur at every harmonic, the period spread and the power from at least eight settled cycles with no step, then ten cycles after the same step. The model then runs the same step from this bench's own measurements, and the two responses are compared. One simulation runs at a time, except the settling step, which runs beside the transistor trials |
 | `offset` | pulse_gen, pfd, charge_pump and loop_filter with the bias at VCTRL = 0.20 and 0.45 V, nominal and over 20 fixed mismatch seeds, every chain deck after the first at each level started from that deck's recorded state: static offset, on-time difference and current mismatch of every seed, the worst offset and its spur, the model's spur terms against every seed's on-time difference, the transfer over one output period, and the pump currents |
@@ -195,6 +199,7 @@ The project also needs ngspice 45 with the kit's OSDI BSIM-CMG model, xschem, Ic
 make lock-typical   # the loop bench at tt, and its lock transient plot in doc/lock_transient.png
 make phase-noise    # the model bench at tt, and its noise budget plot in doc/phase_noise.png
 make offset-groups CORNER=ss   # the worst offset seed again with mismatch on one device group at a time
+make ratio-states CORNER=tt    # the ratio change to N = 24 in every counter state
 make test           # netlists from the schematics, then the unit tests
 ```
 
@@ -212,7 +217,7 @@ The clean-clone `.ci/run` of 8f48e2a, with an empty HOME, took 1751 s of wall ti
 | `rtl/` | The logic in SystemVerilog, top `girth_logic`, with its compile order in `girth_logic.f` |
 | `model/` | Real-number SystemVerilog models of the analog blocks and the loop that wires them for the logic |
 | `tb/` | The self-checking logic bench and the model's cold lock, relock and phase-step runs |
-| `benches/` | ngspice decks: `phase_sampler`, `window`, `filter`, `standby`, `bias_restart`, `pump`, and the behavioural loop |
+| `benches/` | ngspice decks: `phase_sampler`, `window`, `ratio_change`, `filter`, `standby`, `bias_restart`, `pump`, and the behavioural loop |
 | `girth/` | The command benches (`model.py` for the model and tracking benches, `loopbench.py`, `offset.py`, `drift.py`, `logicbench.py`), the block runs they share (`ringruns.py`, `pumpruns.py`), the model's equations (`loopmodel.py`, `tracking.py`, `spurterms.py`, `noise.py`), their ngspice runner and the measurements |
 | `tools/wireload.py` | Adds the estimated local wire load to every internal net of a netlist |
 | `tools/bench_times.py` | Prints the wall and CPU time of every bench run after a sign-off run, as CI does |
