@@ -77,7 +77,7 @@ All figures are from the schematic transistors in plain ngspice decks in a scrat
 - **Wires that cross instead of joining.** Two drafts of the counter ran a wire straight through the middle of another wire that it was meant to join (the q1_b riser through the chain wire, and sel6_b through the drain column of the select gate). xschem joins a wire end that lands on another wire, but two wires that cross are separate nets. A drawing check caught both before netlisting, and the wires were split at the junction. The netlist comparison would also have caught them.
 - **Stale number in a reason.** The old reason for the counter's clocked pull-up said that Q of tspc_div2 carries 24 fins of counter gates. With the first flip-flop at 2 fins it carries 28 (four clocked devices in each of six flip-flops), and the drawing says 28.
 
-- **Ratio change into a false cycle.** The counter's twisted ring (q1 from the NOR of the selected q4, q5 and q6) had no way back from a state off its legal cycle, and the sequencer kept div_rstn high through a ratio change. In lock the reference edge sits in the state right after q1 rises (q1..q6 = 100001 at N = 16), and extending the ring to six stages from there, or from 011110, enters a 12-state cycle with three DIVCLK and WIN pulses every 24 NODE rises. The ratio_change bench on the present netlists read 14 periods off 24 at N = 16 and none at N = 18 (tt, NSEL 99.6 ps after the windowed rise), and its sweep of every counter state failed at N = 16 states 0 and 4 and N = 18 state 4 (the same sweep as `make ratio-states` at tt, on the netlists of de2a358). The logic bench around a model with the same ring ended in CAL_FAIL (STATE 7, STATUS 0x04) at 4 of 16 NSEL arrival times, because the band search counted three DIVCLK edges a cycle and walked to band 0. No bench changed NSEL without a reset, and the model's counter counted modulo N. Flip-flops 3 and 5 now take q2(q3 + q5_b) and q4(q3 + q5), found by an exhaustive search of two-literal gates on the stage inputs that keep every legal cycle and lead all 64 states into the selected ratio's cycle. The gates sit in the first stage of a gated flip-flop cell, so the shift path gains no gate delay, and a private inverter gives q3, so the window's q1 keeps its own load. The sequencer also holds div_rstn low for one cycle on every ratio change, and the model's counter is now the same ring. Either repair alone passes the logic bench case, and together they give 0 periods off at tt, ss and ff, with the window margin at 0.3985, 0.3617 and 0.4257 T (signoff sim of 2d51e4f). The chain still counts at 11 GHz at ff and at 7.5 GHz at ss (scratch runs of the ratio_change deck).
+- **Ratio change into a false cycle.** The counter's twisted ring (q1 from the NOR of the selected q4, q5 and q6) had no way back from a state off its legal cycle, and the sequencer kept div_rstn high through a ratio change. In lock the reference edge sits in the state right after q1 rises (q1..q6 = 100001 at N = 16), and extending the ring to six stages from there, or from 011110, enters a 12-state cycle with three DIVCLK and WIN pulses every 24 NODE rises. The ratio_change bench on the present netlists read 14 periods off 24 at N = 16 and none at N = 18 (tt, NSEL 99.6 ps after the windowed rise), and its sweep of every counter state failed at N = 16 states 0 and 4 and N = 18 state 4 (the same sweep as `make ratio-states` at tt, on the netlists of de2a358). The logic bench around a model with the same ring ended in CAL_FAIL (STATE 7, STATUS 0x04) at 4 of 16 NSEL arrival times, because the band search counted three DIVCLK edges a cycle and walked to band 0. No bench changed NSEL without a reset, and the model's counter counted modulo N. Flip-flops 3 and 5 now take q2(q3 + q5_b) and q4(q3 + q5), found by an exhaustive search of two-literal gates on the stage inputs that keep every legal cycle and lead all 64 states into the selected ratio's cycle. The gates sit in the first stage of a gated flip-flop cell, so the shift path gains no gate delay, and a private inverter gives q3, so the window's q1 keeps its own load. The sequencer also holds div_rstn low for one cycle on every ratio change, and the model's counter is now the same ring. Either repair alone passes the logic bench case, and together they give 0 periods off at tt, ss and ff, with the window margin at 0.3985, 0.3617 and 0.4257 T (signoff sim of 2d51e4f). The chain still counts at 11 GHz at ff and at 7.5 GHz at ss (scratch runs of the ratio_change deck). The sweep of every counter state then leaves no period off 24 in any of the 17 cases at tt, ss or ff (`doc/ratio_states_tt.md`, `_ss.md`, `_ff.md`).
 - **Case clash in the gated flip-flop.** The first drawing of the gated cell kept the plain flip-flop's internal nets a, b and c beside its new ports A, B and C, which ngspice would have merged. The netlist showed it before any run, and the internal nets were renamed.
 
 ## Pulse generator, PFD, charge pump and loop filter
