@@ -46,7 +46,7 @@ Every figure below comes from the clean-clone `.ci/run` of revision 8f48e2a (the
 | Relock at the corner's own temperature, N = 24 and 16 (cycles) | 6, 13 | 6, 10 | 7, 14 | at most 16 | model bench, model |
 | Random jitter, 10 kHz to 100 MHz at 6 GHz (ps rms, estimate) | **8.60** | **8.84** | **6.23** | at most 4 (stretch 3) | model bench noise budget, estimate |
 | Jitter estimate by source: ring, bias, filter R1, reference, pump (ps) | 2.50, 8.22, 0.25, 0.12, 0.04 | 2.81, 8.38, 0.23, 0.12, 0.03 | 1.93, 5.91, 0.23, 0.13, 0.05 |  | model bench noise budget, estimate |
-| Drift margin inside the VCTRL window (mV) | 87.5 | 96.9 | 91.0 | at least 0 | drift bench, transistors |
+| Drift margin inside the VCTRL window at 6 GHz (mV) | 87.5 | 96.9 | 91.0 | at least 0 | drift bench, transistors |
 | Supply pushing at 6 GHz, frozen band (%/V) | 0.44 | 11.20 | 3.40 | at most 30 | drift bench, transistors |
 | NODE·WIN rises per reference cycle, N = 16 and 24 | 1, 1 | 1, 1 | 1, 1 | exactly 1 | window bench, transistors |
 | Least WIN margin against NODE (T) | 0.398 | 0.362 | 0.426 | at least 0.25 | window bench, transistors |
@@ -79,6 +79,10 @@ The rows that miss are these:
 - Relock misses at ff and 125 °C. In lock the injected edge already sits 7.4 ps early of the injector's zero there, and the held VCTRL's rise in standby adds about 4 ps, so injection alone holds the output just beyond the 10 ps criterion until the tracking loop pulls it back.
 - The two spur terms miss the pump's on-time difference because each mirror's source node delivers a tail of charge after its switch opens. Three attempts are recorded, and the best (terms divided by the measured charge gain) reads 3.2 and 4.4 ps at tt and ss.
 - The preset of VCTRL stays at 0.496 µs at ss and −40 °C, as before.
+
+The nominal spur rests on the picosecond or so left between the pump's balance and the injector's zero, so it moves by several dB with the drive of the logic levels and the time step. The worst mismatch seed's offset gives −20.0, −15.3 and −21.0 dBc.
+
+Mismatch is a threshold offset (delvtrand) with σ = 30 mV for one fin at 20 nm, scaled by 1/√(nfin·L/20 nm), on every FinFET of pulse_gen, pfd, charge_pump, loop_filter and bias, over 20 fixed seeds.
 
 The relock row is judged in the runs that the sign-off adds at −40 and 125 °C. Those runs measure only the 6 GHz band, its single injections, the pump, the held leakage and the restart at that temperature, so they judge N = 24. The relock at N = 16, which reads longer, is printed only at each corner's own temperature.
 
@@ -149,7 +153,7 @@ The counter also returns to the cycle of the selected ratio by itself from any s
 
 The band search is a successive approximation over five steps with windows of 16, 16, 32, 64 and 64 cycles, each after 4 settling cycles at VPRE. The neighbour across the target is then counted for 64 cycles and the nearer band wins. A 16-cycle window resolves only about 6%, so a first step near the target can keep a wrong bit. Where the code and its neighbour lie on the same side of the target, the search counts one more band towards it, up to three times. It fails (CAL_FAIL, injection off) at an end band, after the third walk, or where the chosen band's count misses the target by more than 4%.
 
-Loss of lock turns injection off, presets VCTRL and C1 and reruns acquisition. Two failed reacquisitions on one band rerun the band search, and a second failed search sets CAL_FAIL, so the sequencer never cycles without end. A standby exit from lock skips the 48-cycle phase gate, because the ring is released in phase. If lock is not confirmed 48 cycles after the exit, the sequencer reacquires from a preset. A standby entered from any other state restarts the cold lock on exit.
+Loss of lock turns injection off, presets VCTRL and C1 and reruns acquisition. Two failed reacquisitions on one band rerun the band search, and a second failed search sets CAL_FAIL, so the sequencer never cycles without end. A standby exit from lock skips the 48-cycle phase gate. The ring restarts when EN reaches it and the counter when div_rstn does, and neither is retimed to REF, so the exit comes back in phase only when those edges arrive within a narrow delay after REF. The design does not set that delay yet, and at other delays the exit fails to confirm and the sequencer reacquires from a preset. If lock is not confirmed 48 cycles after the exit, the sequencer reacquires from a preset. A standby entered from any other state restarts the cold lock on exit.
 
 ## Model
 
