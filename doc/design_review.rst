@@ -501,3 +501,15 @@ cases below, each from a run named in ``doc/failures.md``.
      - serious
      - Self-correcting counter, divider reset on every ratio change.
      - ``ratio_change`` bench; logic case ``ratio_change_to_24``.
+   * - 46
+     - At ff band 0 runs above 4.0 GHz at VPRE, so N = 16 ends in CAL_FAIL; the model held VPRE
+       at 0.325 V and never searched hot.
+     - serious
+     - End band kept within 12%; model takes measured VPRE, cold lock at 125 °C.
+     - ``model`` row ``cold_lock_bank_end``; logic cases ``end_band_*``.
+   * - 47
+     - The documents overstated the standby exit phase and left out the mismatch sigma, the drift
+       margin's 6 GHz condition and the nominal spur's sensitivity.
+     - minor
+     - README and pending rows say what holds now.
+     - README; ``signoff/pending``.

@@ -13,9 +13,10 @@ RESET_BENCH = ROOT / "tests/logic_reset/tb_reset.sv"
 
 # Cases of tb/logic_bench.sv, each of which must print its own line
 CASES = ["cold_lock_n16", "cold_lock_n18", "cold_lock_n20", "cold_lock_n22", "cold_lock_n24",
-         "between_bands", "calibration_fails", "injection_two_periods_off", "stopped_ring",
-         "standby_10us", "standby_1ms", "standby_in_acquisition", "drift_out_of_reach",
-         "ratio_change", "ratio_change_to_24", "register_writes"]
+         "between_bands", "end_band_low", "end_band_low_near", "end_band_high", "end_band_beyond",
+         "calibration_fails", "injection_two_periods_off", "stopped_ring", "standby_10us",
+         "standby_1ms", "standby_in_acquisition", "drift_out_of_reach", "ratio_change",
+         "ratio_change_to_24", "register_writes"]
 
 CASE_LINE = re.compile(r"^(case (\S+): (pass|FAIL)\b.*)$", re.MULTILINE)
 

@@ -762,6 +762,7 @@ def model_parameters(corner, preset, single, pump, loop_filter, laws):
     the other codes follow 2.5 uA*N/24 from it. The step response runs with the hold switch
     closed and the bias settled, so the held leakage is left at 0 and the restart time at
     three reference cycles. The pump's pulse laws come from the same deck as the model bench's.
+    The step run never closes the preset switches, so VPRE is left at mid-window.
     """
     calibration, kvco = preset["calibration"], preset["kvco"]
     law = [calibration.frequency + kvco * (v - calibration.vctrl) for v in loopmodel.WINDOW]
@@ -771,8 +772,8 @@ def model_parameters(corner, preset, single, pump, loop_filter, laws):
     scale = [(16 + 2 * k) / RATIO for k in pumpruns.CODES]
     r1, c1, c2 = loop_filter
     return {
-        "corner": corner.name, "temp": corner.temp, "vdd": corner.vdd, "fref": FREF,
-        "r1": r1, "c1": c1, "c2": c2, "band_f": band_f,
+        "corner": corner.name, "temp": corner.temp, "vdd": corner.vdd,
+        "vpre": loopmodel.WINDOW[1], "fref": FREF, "r1": r1, "c1": c1, "c2": c2, "band_f": band_f,
         "icp_up": [pump["up"][code][middle] * k for k in scale],
         "icp_dn": [pump["down"][code][middle] * k for k in scale],
         "fast_gain": pump["fast_gain"],

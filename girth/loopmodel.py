@@ -11,7 +11,7 @@ ROOT = spice.ROOT
 WINDOW = (0.20, 0.325, 0.45)
 
 # Keys of the parameter file, in the order they are written
-KEYS = ["corner", "temp", "vdd", "fref", "r1", "c1", "c2", "band_f", "icp_up", "icp_dn",
+KEYS = ["corner", "temp", "vdd", "vpre", "fref", "r1", "c1", "c2", "band_f", "icp_up", "icp_dn",
         "fast_gain", "beta_late", "beta_early", "beta_late_4g", "beta_early_4g", "inj_reach_s",
         "inj_zero_s", "inj_zero_4g_s", "leak_a", "bias_restart_s", "pulse_up", "pulse_dn",
         "pulse_up_fast", "pulse_dn_fast"]
@@ -30,6 +30,8 @@ LENGTHS |= dict.fromkeys(TABLE_KEYS, INJECTION_POINTS)
 
 # Icarus and the model's own assertions print these when a run goes wrong
 FAILURE = re.compile(r"^\s*(ERROR|FATAL)\b|\berror\b|\bsorry\b|\bwarning\b", re.IGNORECASE)
+# and the ring this, when it needs a band that band_f leaves at 0
+NOT_MEASURED = re.compile(r"^band (\d+) not measured$", re.MULTILINE)
 
 # Cycles a run may take before it is given up
 LOCK_LIMIT = 5000
@@ -43,6 +45,14 @@ SETTLE_CYCLES = 25000
 
 class ModelError(spice.SimulationError):
     pass
+
+
+class BandNotMeasured(ModelError):
+    """The run needed a band whose entries of band_f are all 0."""
+
+    def __init__(self, band, name):
+        super().__init__(f"{name}: band {band} not measured")
+        self.band = band
 
 
 class StepResponse(list):
@@ -82,13 +92,18 @@ def _values(key, value):
     return [_number(key, value)]
 
 
-def check_tables(params, where="parameter"):
-    """Every injection table must rise strictly in its free-running error."""
+def check_params(params, where="parameter"):
+    """Every injection table must rise strictly in its free-running error, and VPRE must lie
+    inside the VCTRL window."""
     for tag in TABLES:
         key = f"inj_free{tag}_s"
         free = _values(key, params[key])
         if any(after <= before for before, after in zip(free, free[1:])):
             raise ModelError(f"{where} {key} does not rise strictly")
+    vpre = _number("vpre", params["vpre"])
+    if not WINDOW[0] <= vpre <= WINDOW[-1]:
+        raise ModelError(f"{where} vpre = {vpre} V lies outside the VCTRL window "
+                         f"{WINDOW[0]} to {WINDOW[-1]} V")
 
 
 def params_text(params):
@@ -98,7 +113,7 @@ def params_text(params):
     unknown = sorted(set(params) - set(KEYS))
     if unknown:
         raise ModelError(f"unknown parameters: {', '.join(unknown)}")
-    check_tables(params)
+    check_params(params)
     corner = str(params["corner"])
     if not re.fullmatch(r"\w+", corner):
         raise ModelError(f"corner {corner!r} is not one word")
@@ -147,7 +162,7 @@ def read_params(path):
     missing = [key for key in KEYS if key not in params]
     if missing:
         raise ModelError(f"{path}: parameters missing: {', '.join(missing)}")
-    check_tables(params, f"{path}:")
+    check_params(params, f"{path}:")
     return params
 
 
@@ -292,10 +307,21 @@ def run_file(top, params_file, folder, name, plusargs):
     log, status, cpu = spice.timed_run(command, folder)
     spice.RUNS.append((name, cpu))
     (folder / f"{name}.log").write_text(log)
+    missing = NOT_MEASURED.search(log)
+    if missing:
+        raise BandNotMeasured(int(missing.group(1)), name)
     if status != 0:
         raise ModelError(f"{name}: vvp exit {status}, see {folder}/{name}.log\n{log[-2000:]}")
     check_log(log, name)
     return log
+
+
+def last_log(folder, name):
+    """The log of the last run called name in folder."""
+    path = Path(folder) / name / f"{name}.log"
+    if not path.is_file():
+        raise ModelError(f"no log of the run {name} in {folder}")
+    return path.read_text()
 
 
 def figure(log, name):
@@ -338,7 +364,8 @@ def relock_cycles(params, ratio, folder, standby_s=10e-6, band=None):
     The logic locks from reset and the loop settles for SETTLE_CYCLES before standby is
     requested through CTRL. Injections beyond reach in that cold start are printed, not failed,
     since cold_lock_us judges them. With a band, BAND_OVR holds it and the band search is
-    skipped, so only that band's entry of band_f is read.
+    skipped. The override lands a few cycles into the bias settle, and until then the ring runs
+    on band 16, the search's first band, so band_f must hold both bands.
     """
     ratio = _ratio(ratio)
     cycles = round(_number("standby_s", standby_s) * _number("fref", params["fref"]))

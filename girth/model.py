@@ -43,27 +43,32 @@ def bounded(run, bound, what):
 
 # PARAMETERS
 
-def parameters(corner, bands, injections, currents, laws, leakage, restart):
+def parameters(corner, vpre, bands, injections, currents, laws, leakage, restart):
     """The model's parameters at the corner, from the block runs."""
     r1, c1, c2 = pumpruns.corner_filter(corner)
     six, four = injections[24], injections[16]
     return {
-        "corner": corner.name, "temp": corner.temp, "vdd": corner.vdd, "fref": FREF,
+        "corner": corner.name, "temp": corner.temp, "vdd": corner.vdd, "vpre": vpre, "fref": FREF,
         "r1": r1, "c1": c1, "c2": c2,
         "band_f": bands,
         "icp_up": [currents["up"][code][MIDDLE] for code in pumpruns.CODES],
         "icp_dn": [currents["down"][code][MIDDLE] for code in pumpruns.CODES],
         "fast_gain": currents["fast_gain"],
         "beta_late": six["beta_late"], "beta_early": six["beta_early"],
-        "beta_late_4g": four["beta_late"], "beta_early_4g": four["beta_early"],
-        "inj_reach_s": six["inj_reach_s"],
-        "inj_zero_s": six["inj_zero_s"], "inj_zero_4g_s": four["inj_zero_s"],
+        "inj_reach_s": six["inj_reach_s"], "inj_zero_s": six["inj_zero_s"],
         **loopmodel.injection_table(six["curve"], six["inj_zero_s"]),
-        **loopmodel.injection_table(four["curve"], four["inj_zero_s"], "_4g"),
+        **four_gigahertz(four),
         **pumpruns.law_parameters(laws),
         "leak_a": leakage["leak_a"],
         "bias_restart_s": restart,
     }
+
+
+def four_gigahertz(four):
+    """The model's keys of the single injections at 4 GHz."""
+    return {"beta_late_4g": four["beta_late"], "beta_early_4g": four["beta_early"],
+            "inj_zero_4g_s": four["inj_zero_s"],
+            **loopmodel.injection_table(four["curve"], four["inj_zero_s"], "_4g")}
 
 
 def show_blocks(injections, currents, leakage, restart):
@@ -91,6 +96,8 @@ def model_bench(corner):
     sweep = ringruns.band_sweep(corner)
     for name in ("fmin_ghz", "fmax_ghz", "overlap_pct", "fine_min_pct"):
         show(name, sweep[name])
+    vpre = pumpruns.preset_voltage(corner)
+    show("vpre_v", vpre)
     injections = {}
     for ratio, target in TARGETS.items():
         tag = f"{target / 1e9:.0f}g"
@@ -106,7 +113,8 @@ def model_bench(corner):
     show_blocks(injections, currents, leakage, restart)
     for line in pumpruns.law_lines(laws):
         print(line)
-    params = parameters(corner, sweep["band_f"], injections, currents, laws, leakage, restart)
+    params = parameters(corner, vpre, sweep["band_f"], injections, currents, laws, leakage,
+                        restart)
 
     # Both directions of the step, because the UP and DN pulses have transients of their own
     errors = []
@@ -127,6 +135,8 @@ def model_bench(corner):
     for ratio, value in locks.items():
         show(f"cold_lock_n{ratio}_us", value)
     show("cold_lock_us", max(locks.values()))
+    for ratio in TARGETS:
+        show_lock_point(loopmodel.last_log(folder, f"cold_n{ratio}"), ratio)
     relocks = {ratio: bounded(lambda: loopmodel.relock_cycles(params, ratio, folder, STANDBY),
                               RELOCK_BOUND, f"relock at N = {ratio}")
                for ratio in RELOCK_RATIOS}
@@ -143,13 +153,93 @@ def model_bench(corner):
     return params
 
 
+# The run at 125 C of the fast corner repeats the cold lock at N = 16, because band 0 lies
+# nearest 4.0 GHz there (3.52 GHz at 0.20 V and -40 C, against 2.52 GHz at tt and 2.02 GHz at
+# ss) and the low bands run fastest hot. The corner's own run covers -40 C with its whole band
+# table. Here the table is measured band by band as the search asks for each one.
+BANK_END_RUNS = (("ff", 125.0),)
+
+
+def table_rows(table):
+    """The model's band table from the bands measured so far, 0 Hz where a band is not."""
+    return [table.get(band, [0.0] * len(loopmodel.WINDOW)) for band in range(loopmodel.BANDS)]
+
+
+def measure_band(corner, table, band):
+    """Frequencies of one band at the window's three levels, each run cut from the nearest
+    measured band below, or from half the slowest measured band where none lies below."""
+    below = [other for other in table if other < band]
+    if below:
+        estimates = table[max(below)]
+    else:
+        estimates = [max(0.5 * value, ringruns.SLOWEST) for value in table[min(table)]]
+    try:
+        return ringruns.band_run(corner, band, ringruns.LEVELS, estimates)
+    except measure.MeasureError:
+        return ringruns.band_run(corner, band, ringruns.LEVELS,
+                                 [ringruns.SLOWEST] * len(ringruns.LEVELS), f"band{band:02d}_long")
+
+
+def on_measured_bands(corner, params, table, run):
+    """run() on the band table, each band that the model asks for measured first."""
+    while True:
+        params["band_f"] = table_rows(table)
+        try:
+            return run()
+        except loopmodel.BandNotMeasured as missing:
+            if missing.band in table:
+                raise
+            table[missing.band] = measure_band(corner, table, missing.band)
+
+
+def measured_cold_lock(corner, params, table, folder, ratio):
+    """Cold lock (us) at ratio on the bands measured as the search asks, and its log."""
+    value = on_measured_bands(corner, params, table, lambda: bounded(
+        lambda: loopmodel.cold_lock_us(params, ratio, folder), COLD_BOUND_US,
+        f"cold lock at N = {ratio}"))
+    return value, loopmodel.last_log(folder, f"cold_n{ratio}")
+
+
+def show_lock_point(log, ratio):
+    """The band that a cold lock's search chose and the VCTRL it locked at, where it locked."""
+    searched = re.findall(r"^searched_band = (\d+)$", log, re.MULTILINE)
+    locked = re.findall(r"^vctrl_v = (\S+)$", log, re.MULTILINE)
+    show(f"search_band_n{ratio}", int(searched[0]) if searched else -1)
+    if locked:
+        show(f"lock_vctrl_n{ratio}", float(locked[0]))
+
+
+def bank_end_cold_lock(corner, params, table, folder):
+    """Cold lock at N = 16 on this temperature's band table, with single injections at 4 GHz
+    from the band that the search picks."""
+    first, log = measured_cold_lock(corner, params, table, folder, 16)
+    searched = re.findall(r"^searched_band = (\d+)$", log, re.MULTILINE)
+    if not searched:
+        if not re.search(r"^search_failed$", log, re.MULTILINE):
+            raise loopmodel.ModelError("the N = 16 cold lock printed no band search result")
+        show("cold_lock_n16_us", first)
+        show("bands_measured_n16", len(table))
+        show_lock_point(log, 16)
+        return
+    band = int(searched[0])
+    vctrl = drift.vctrl_for(zip(loopmodel.WINDOW, table[band]), TARGETS[16])
+    show("vctrl_4g", vctrl)
+    params.update(four_gigahertz(ringruns.injections(corner, band, vctrl, TARGETS[16])))
+    value, log = measured_cold_lock(corner, params, table, folder, 16)
+    show("cold_lock_n16_us", value)
+    show("bands_measured_n16", len(table))
+    show_lock_point(log, 16)
+
+
 def relock_bench(corner):
-    """The relock row alone, at a temperature that the sign-off adds for it.
+    """The relock row, at a temperature that the sign-off adds for it.
 
     The band for 6 GHz comes from a band search at mid-window, and the model holds it by
-    BAND_OVR, so only that band's triple is measured. The other entries of the model's band
-    table repeat it and are never read.
+    BAND_OVR, so only that band and the search's first band, which the ring runs on until the
+    override lands, are measured for the relock.
     """
+    vpre = pumpruns.preset_voltage(corner)
+    show("vpre_v", vpre)
     band, _ = ringruns.search_band(corner, TARGETS[24])
     triple = [ringruns.ring_frequency(corner, band, level, TARGETS[24] / 2)
               for level in loopmodel.WINDOW]
@@ -162,14 +252,19 @@ def relock_bench(corner):
     leakage = pumpruns.held_leakage(corner)
     restart = pumpruns.bias_restart(corner)
     show_blocks({24: six}, currents, leakage, restart)
-    params = parameters(corner, [triple] * 32, {24: six, 16: six}, currents, laws, leakage,
-                        restart)
+    table = {band: triple}
+    params = parameters(corner, vpre, table_rows(table), {24: six, 16: six}, currents, laws,
+                        leakage, restart)
     folder = corner.folder / "model"
     folder.mkdir(parents=True, exist_ok=True)
-    cycles = bounded(lambda: loopmodel.relock_cycles(params, 24, folder, STANDBY, band=band),
-                     RELOCK_BOUND, "relock at N = 24")
+    cycles = on_measured_bands(corner, params, table, lambda: bounded(
+        lambda: loopmodel.relock_cycles(params, 24, folder, STANDBY, band=band),
+        RELOCK_BOUND, "relock at N = 24"))
     show("relock_n24_cycles", cycles)
     show("relock_cycles", cycles)
+    show("bands_measured", len(table))
+    if (corner.name, corner.temp) in BANK_END_RUNS:
+        bank_end_cold_lock(corner, params, table, folder)
 
 
 def tracking_bench(corner):

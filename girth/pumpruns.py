@@ -249,6 +249,65 @@ def held_leakage(corner, levels=LEAK_LEVELS):
     return leakage_from({name: spice.echoed(log, name) for name in names}, levels, c1, c2)
 
 
+# PRESET VOLTAGE
+# VPRE as the band search sees it, with PRESET closed and the bias's VCTRL input on VPRE, IREF
+# into a copy of the pump's input diode. The buffer's gate settles within 20 ns of the supply
+# ramp, so VPRE is read over PRESET_SPAN from PRESET_SETTLE on, and a reading that still moves
+# by more than PRESET_DRIFT from the span before it fails.
+PRESET_SETTLE = 60e-9
+PRESET_SPAN = 20e-9
+PRESET_DRIFT = 0.5e-3
+PRESET_STEP = 0.2e-9
+
+
+def preset_deck(corner):
+    stop = PRESET_SETTLE + PRESET_SPAN
+    levels = {"pd": 0, "fast": 0} | code_levels(FAST_CODE)
+    wires = "\n".join(f"cw_{net} {net} 0 {{1f*cscale*wirescale}}"
+                      for net in ("vbn", "vbp", "vbnr", "vbpr", "iref", "vpre"))
+    return f"""girth-lock preset voltage
+{offset.preamble(corner)}
+
+* SUPPLY AND LOGIC LEVELS
+vdd vdd 0 pwl(0 0 {offset.RAMP:.3e} {{vdd}})
+{offset.logic_levels(levels)}
+
+* BIAS WITH VCTRL ON VPRE
+xbias vpre pd fast icp0 icp1 icp2 vbn vbp vbnr vbpr iref vpre vdd 0 bias
+niref iref iref 0 0 nmos_rvt l=80n nfin=32
+{wires}
+
+.options method=trap chgtol={offset.CHARGE_TOLERANCE:.0e}
+.control
+tran 10p {stop:.6e} 0 {PRESET_STEP:.1e} uic
+meas tran early avg v(vpre) from={PRESET_SETTLE - PRESET_SPAN:.6e} to={PRESET_SETTLE:.6e}
+meas tran late avg v(vpre) from={PRESET_SETTLE:.6e} to={stop:.6e}
+echo "early = $&early"
+echo "late = $&late"
+echo DONE
+.endc
+.end
+"""
+
+
+def settled_preset(early, late, supply, drift=PRESET_DRIFT):
+    """VPRE (V) from its two readings, which must agree within drift and lie inside the
+    supply."""
+    if not all(math.isfinite(value) for value in (early, late)):
+        raise measure.MeasureError(f"VPRE readings {early!r}, {late!r}")
+    if abs(late - early) > drift:
+        raise measure.MeasureError(f"VPRE still moves {1e3 * (late - early):.2f} mV over "
+                                   f"{PRESET_SPAN * 1e9:.0f} ns")
+    if not 0.0 < late < supply:
+        raise measure.MeasureError(f"VPRE {late:.4f} V lies outside the supply")
+    return late
+
+
+def preset_voltage(corner):
+    _, log = spice.run_deck(corner.folder, "preset_voltage", preset_deck(corner))
+    return settled_preset(spice.echoed(log, "early"), spice.echoed(log, "late"), corner.vdd)
+
+
 # BIAS RESTART
 # The restart deck's circuit and run, with the waves written for a reading at every NODE rise.
 # The reading spans the restart bench's four periods, because a single period reads up to

@@ -6,10 +6,10 @@ module bias_model (
   output real  vpre
 );
 
-  localparam real VPRE    = 0.325;
   localparam real SETTLED = 0.0006;   // error at bias_restart_s
 
   real restart_s = 12e-9;             // loaded by the loop top
+  real settled_vpre = 0.0;            // V, loaded by the loop top
   real tau, start;
 
   initial begin
@@ -25,11 +25,11 @@ module bias_model (
     start = $realtime;
     while ($realtime - start < 16.0 * tau) begin
       level = 1.0 - $exp(-($realtime - start + tau / 16.0) / tau);
-      vpre  = VPRE * level;
+      vpre  = settled_vpre * level;
       #(tau / 8.0);
     end
     level = 1.0;
-    vpre  = VPRE;
+    vpre  = settled_vpre;
   end
 
   // POWER DOWN

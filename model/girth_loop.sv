@@ -103,7 +103,7 @@ module girth_loop (
 
   // PARAMETERS
   string corner;
-  real   temp, vdd, fref;
+  real   temp, vdd, preset_voltage, fref;
   real   band_f [0:95];
   real   icp_up [0:4], icp_dn [0:4];
   real   r1, c1, c2, fast_gain, leak_a, bias_restart_s;
@@ -113,13 +113,13 @@ module girth_loop (
   real   pulse_law [0:55];            // UP, DN, UP at FAST, DN at FAST: 7 (width, charge) pairs
   logic  loaded = 1'b0;
 
-  localparam int KEYS = 30;
-  string key_names [KEYS] = '{"corner", "temp", "vdd", "fref", "r1", "c1", "c2", "band_f",
-                              "icp_up", "icp_dn", "fast_gain", "beta_late", "beta_early",
-                              "beta_late_4g", "beta_early_4g", "inj_reach_s", "inj_zero_s",
-                              "inj_zero_4g_s", "leak_a", "bias_restart_s", "pulse_up",
-                              "pulse_dn", "pulse_up_fast", "pulse_dn_fast", "inj_free_s",
-                              "inj_error_s", "inj_correction_s", "inj_free_4g_s",
+  localparam int KEYS = 31;
+  string key_names [KEYS] = '{"corner", "temp", "vdd", "vpre", "fref", "r1", "c1", "c2",
+                              "band_f", "icp_up", "icp_dn", "fast_gain", "beta_late",
+                              "beta_early", "beta_late_4g", "beta_early_4g", "inj_reach_s",
+                              "inj_zero_s", "inj_zero_4g_s", "leak_a", "bias_restart_s",
+                              "pulse_up", "pulse_dn", "pulse_up_fast", "pulse_dn_fast",
+                              "inj_free_s", "inj_error_s", "inj_correction_s", "inj_free_4g_s",
                               "inj_error_4g_s", "inj_correction_4g_s"};
   bit    key_seen [KEYS];
 
@@ -204,6 +204,7 @@ module girth_loop (
         read_values(fd, key, 1);
         if (key == "temp")                temp = values[0];
         else if (key == "vdd")            vdd = values[0];
+        else if (key == "vpre")           preset_voltage = values[0];
         else if (key == "fref")           fref = values[0];
         else if (key == "r1")             r1 = values[0];
         else if (key == "c1")             c1 = values[0];
@@ -254,6 +255,7 @@ module girth_loop (
     filter.leak_a = leak_a;
     filter.vdd = vdd;
     bias.restart_s = bias_restart_s;
+    bias.settled_vpre = preset_voltage;
   endtask
 
   initial begin : read_parameters

@@ -79,6 +79,18 @@ module ring_osc_model #(
     return f * (level > LEVEL_FLOOR ? level : LEVEL_FLOOR) * (1.0 + drift);
   endfunction
 
+  // BANDS NOT MEASURED
+  // A band whose three points are all 0 was left out of the table. The run ends as soon as the
+  // ring needs it, so that its caller can measure that band and run again.
+  task automatic need_band;
+    int b;
+    b = band;
+    if (band_f[3 * b] == 0.0 && band_f[3 * b + 1] == 0.0 && band_f[3 * b + 2] == 0.0) begin
+      $display("band %0d not measured", b);
+      $finish;
+    end
+  endtask
+
   // MEASURED INJECTIONS
   // Advance of the injected rise and lead of the rises after it at the free-running error x
   // (ps at the set's own frequency), linear between the points and held beyond the ends.
@@ -134,6 +146,7 @@ module ring_osc_model #(
   endtask
 
   task automatic retune;
+    need_band();
     catch_up();
     frequency = free_frequency();
     schedule();
@@ -144,6 +157,7 @@ module ring_osc_model #(
   // and node A falls one stage delay later, so the first NODE rise comes START_DELAY plus
   // START_LAG of a period after EN.
   task automatic start;
+    need_band();
     running = 1'b1;
     risen = 1'b0;
     t_update = $realtime;
@@ -160,8 +174,10 @@ module ring_osc_model #(
     disable oscillate.wait_rise;
   endtask
 
-  always @(en or stall)
-    if (en && !stall && !running)
+  // The logic's first REF edge can raise EN for a moment before its reset reaches BAND, so
+  // the ring starts only on a known band.
+  always @(en or stall or band)
+    if (en && !stall && !running && !$isunknown(band))
       start();
     else if ((!en || stall) && running)
       stop();

@@ -1,7 +1,8 @@
 // Band search by successive approximation on the DIVCLK count, then the nearer neighbour.
 `timescale 1ns / 1ps
 module girth_bandsearch #(
-  parameter int FINE_REACH_PERCENT = 4
+  parameter int FINE_REACH_PERCENT = 4,
+  parameter int END_REACH_PERCENT  = 12
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -18,6 +19,8 @@ module girth_bandsearch #(
   // Largest distance from the window length, in counts of the final window,
   // that the fine range still brackets with VCTRL starting at mid-window.
   localparam int FINE_REACH = FINAL_WINDOW * FINE_REACH_PERCENT / 100;
+  // And for an end band with the target beyond it, from VPRE to the far end of its window
+  localparam int END_REACH  = FINAL_WINDOW * END_REACH_PERCENT / 100;
 
   logic       busy;
   logic [2:0] step;
@@ -47,7 +50,6 @@ module girth_bandsearch #(
   logic [7:0] first_distance, second_distance;
   logic       take_second;
   logic [7:0] chosen_distance;
-  logic       decide_fail;
 
   always_comb begin
     first_below     = (first_count <= 8'(FINAL_WINDOW));
@@ -56,22 +58,31 @@ module girth_bandsearch #(
     second_distance = second_below ? 8'(FINAL_WINDOW) - total : total - 8'(FINAL_WINDOW);
     take_second     = (second_distance < first_distance);
     chosen_distance = take_second ? second_distance : first_distance;
-    decide_fail     = (first_below == second_below) || (chosen_distance > 8'(FINE_REACH));
   end
 
   // An early SAR step with a 16-cycle window resolves only 1/16, so it can keep a bit for a
   // band up to 6% above the target. Both counted bands then lie on one side, and the search
-  // walks on towards the target, a band at a time, before it gives up.
-  logic       walk_on;
+  // walks on towards the target, a band at a time, before it gives up. Where that walk would
+  // leave the bank (band 0 above the target, band 31 below it), the end band is kept if its
+  // count lies within END_REACH.
+  logic       one_side;
   logic [4:0] outermost;         // counted band nearest the target's side
+  logic       at_end;
+  logic [7:0] end_distance;
+  logic       walk_on;
+  logic       decide_fail;
 
   always_comb begin
+    one_side     = (first_below == second_below);
     if (second_below)
       outermost = (first_band > band) ? first_band : band;
     else
       outermost = (first_band < band) ? first_band : band;
-    walk_on = (first_below == second_below) && (walk != 2'(WALK_LIMIT))
-           && !(second_below && outermost == 5'd31) && !(!second_below && outermost == 5'd0);
+    at_end       = one_side && (outermost == (second_below ? 5'd31 : 5'd0));
+    end_distance = (outermost == band) ? second_distance : first_distance;
+    walk_on      = one_side && !at_end && (walk != 2'(WALK_LIMIT));
+    decide_fail  = at_end ? (end_distance > 8'(END_REACH))
+                          : (one_side || (chosen_distance > 8'(FINE_REACH)));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -130,7 +141,9 @@ module girth_bandsearch #(
             busy <= 1'b0;
             done <= 1'b1;
             fail <= decide_fail;
-            if (!take_second)
+            if (at_end)
+              band <= outermost;
+            else if (!take_second)
               band <= first_band;
           end
         end

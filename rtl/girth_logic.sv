@@ -1,7 +1,8 @@
 // Logic of the girth-lock clock multiplier.
 `timescale 1ns / 1ps
 module girth_logic #(
-  parameter int FINE_REACH_PERCENT = 4
+  parameter int FINE_REACH_PERCENT = 4,
+  parameter int END_REACH_PERCENT  = 12
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -90,7 +91,8 @@ module girth_logic #(
 
   // BAND SEARCH
   girth_bandsearch #(
-    .FINE_REACH_PERCENT (FINE_REACH_PERCENT)
+    .FINE_REACH_PERCENT (FINE_REACH_PERCENT),
+    .END_REACH_PERCENT  (END_REACH_PERCENT)
   ) band_search (
     .clk   (ref_clk),
     .rst_n (ref_rst_n),

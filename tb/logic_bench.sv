@@ -10,6 +10,9 @@ module logic_bench;
   localparam int  LOSS_LATENCY = 8;      // cycles from a wrong or stopped edge to LOCK low
   localparam int  LONG_LIMIT   = 5000;   // cycles to relock after a fault
   localparam int  PHASE_GATE   = 48;     // phase_ok cycles before INJ may rise
+  localparam real VCTRL_LOW    = 0.20;   // V, points of the band table
+  localparam real VCTRL_MIDDLE = 0.325;
+  localparam real VCTRL_HIGH   = 0.45;
 
   // LOGIC AND LOOP
   logic       ref_clk = 1'b0;
@@ -266,6 +269,17 @@ module logic_bench;
       loop.ring.band_f[k] = band_table[k] * factor;
   endtask
 
+  // As the ring runs it, piecewise linear between the points at 0.20, 0.325 and 0.45 V
+  function automatic real band_frequency(input int code, input real vctrl);
+    real low, middle, high;
+    low = loop.ring.band_f[3 * code];
+    middle = loop.ring.band_f[3 * code + 1];
+    high = loop.ring.band_f[3 * code + 2];
+    if (vctrl <= VCTRL_MIDDLE)
+      return low + (vctrl - VCTRL_LOW) / (VCTRL_MIDDLE - VCTRL_LOW) * (middle - low);
+    return middle + (vctrl - VCTRL_MIDDLE) / (VCTRL_HIGH - VCTRL_MIDDLE) * (high - middle);
+  endfunction
+
   // CASE FRAME
   task automatic start_case(input int ratio);
     logic [7:0] readback;
@@ -376,22 +390,23 @@ module logic_bench;
     end_case($sformatf("cold_lock_n%0d", ratio));
   endtask
 
-  // The table is scaled so that 5 GHz lies a fifth of the way from the mid-window point of
-  // one band to the next: that band must win.
+  // The table is scaled so that 5 GHz lies a fifth of the way from one band to the next, at
+  // VPRE where the search counts them: that band must win.
   task automatic between_bands;
     int took, nearer;
     real target, low, high, factor;
     target = 20 * loop.fref;
     nearer = -1;
-    for (int b = 0; b < 31; b++)
-      if (band_table[3 * b + 1] <= target && band_table[3 * b + 4] > target)
-        nearer = b;
     start_case(20);
+    for (int b = 0; b < 31; b++)
+      if (band_frequency(b, loop.preset_voltage) <= target
+          && band_frequency(b + 1, loop.preset_voltage) > target)
+        nearer = b;
     if (nearer < 0) begin
       fail("no pair of bands around 5 GHz in the table");
     end else begin
-      low = band_table[3 * nearer + 1];
-      high = band_table[3 * nearer + 4];
+      low = band_frequency(nearer, loop.preset_voltage);
+      high = band_frequency(nearer + 1, loop.preset_voltage);
       factor = target / (low + 0.2 * (high - low));
       scale_bands(factor);
       wait_lock(COLD_LIMIT, took);
@@ -405,11 +420,9 @@ module logic_bench;
     end_case("between_bands");
   endtask
 
-  // No band reaches 6 GHz once every frequency is cut to 0.6 of the table.
-  task automatic calibration_fails;
+  // CAL_FAIL reached from the search and held, with injection never on
+  task automatic check_calibration_fails;
     int took;
-    start_case(24);
-    scale_bands(0.6);
     wait_state(ST_CAL_FAIL, 2 * COLD_LIMIT, took);
     check(took > 0, "CAL_FAIL state not reached in 8 us");
     check(status[STATUS_CAL_FAIL], "CAL_FAIL not reported");
@@ -419,6 +432,51 @@ module logic_bench;
     check(lock_rises == 0 && !lock(), "LOCK reported");
     if (took > 0)
       note($sformatf("CAL_FAIL after %.2f us", took * tref * 1e-6));
+  endtask
+
+  // END BANDS
+  // The table is scaled so that an end band runs offset from the target at the model's VPRE,
+  // with the target beyond it: band 0 above the target, band 31 below. Where the band is to
+  // lock, its window end must still reach the target on the scaled table. FAST acquisition
+  // takes more than COLD_LIMIT to pull VCTRL that far from VPRE, so LONG_LIMIT applies.
+  task automatic end_band(input string name, input int ratio, input real offset,
+                          input bit locks);
+    int  took, code, window_end;
+    real target, factor;
+    target = ratio * loop.fref;
+    code = (offset > 0.0) ? 0 : 31;
+    window_end = (code == 0) ? 0 : 3 * code + 2;
+    start_case(ratio);
+    factor = target * (1.0 + offset) / band_frequency(code, loop.preset_voltage);
+    scale_bands(factor);
+    note($sformatf("band %0d %.3f GHz at VPRE %.3f V and %.3f GHz at %.2f V, table scaled by %.4f",
+                   code, band_frequency(code, loop.preset_voltage) * 1e-9, loop.preset_voltage,
+                   loop.ring.band_f[window_end] * 1e-9, (code == 0) ? VCTRL_LOW : VCTRL_HIGH,
+                   factor));
+    if (locks) begin
+      check((code == 0) ? loop.ring.band_f[window_end] < target
+                        : loop.ring.band_f[window_end] > target,
+            $sformatf("band %0d does not reach %.3f GHz at its window end", code, target * 1e-9));
+      wait_lock(LONG_LIMIT, took);
+      if (took < 0) begin
+        fail($sformatf("no LOCK within %0d cycles, STATE %0d, STATUS 0x%02h", LONG_LIMIT,
+                       state[3:0], status));
+      end else begin
+        check(band == 5'(code), $sformatf("band %0d chosen, the end band is %0d", band, code));
+        check_locked(ratio, "at lock");
+        note($sformatf("LOCK after %.2f us", took * tref * 1e-6));
+      end
+    end else begin
+      check_calibration_fails();
+    end
+    end_case(name);
+  endtask
+
+  // No band reaches 6 GHz once every frequency is cut to 0.6 of the table.
+  task automatic calibration_fails;
+    start_case(24);
+    scale_bands(0.6);
+    check_calibration_fails();
     end_case("calibration_fails");
   endtask
 
@@ -724,6 +782,10 @@ module logic_bench;
     for (int ratio = 16; ratio <= 24; ratio += 2)
       if (wanted($sformatf("cold_lock_n%0d", ratio))) cold_lock(ratio);
     if (wanted("between_bands")) between_bands();
+    if (wanted("end_band_low")) end_band("end_band_low", 16, 0.098, 1'b1);
+    if (wanted("end_band_low_near")) end_band("end_band_low_near", 16, 0.0125, 1'b1);
+    if (wanted("end_band_high")) end_band("end_band_high", 24, -0.065, 1'b1);
+    if (wanted("end_band_beyond")) end_band("end_band_beyond", 16, 0.16, 1'b0);
     if (wanted("calibration_fails")) calibration_fails();
     if (wanted("injection_two_periods_off")) injection_two_periods_off();
     if (wanted("stopped_ring")) stopped_ring();

@@ -78,6 +78,22 @@ module loop_run;
     end
   end
 
+  // FIRST BAND SEARCH
+  // Its band, or its failure, for runs whose band table is measured as the search asks for it
+  logic [3:0] state_before = 4'd0;
+  bit         searched = 1'b0;
+
+  always @(negedge ref_clk) begin
+    if (!searched && state_before == 4'd2 && logic_top.state != 4'd2) begin
+      searched = 1'b1;
+      if (logic_top.state == 4'd7)
+        $display("search_failed");
+      else
+        $display("searched_band = %0d", band);
+    end
+    state_before = logic_top.state;
+  end
+
   // REGISTER WRITE
   // Returns the time of the REF edge that takes the write.
   task automatic write_register(input logic [2:0] address, input logic [7:0] data,

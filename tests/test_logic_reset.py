@@ -104,6 +104,15 @@ def test_wide_fine_reach_is_caught(tmp_path):
     assert search_errors(output) > 0
 
 
+@pytest.mark.parametrize("percent, note", [(30, "end reach widened to 30%."),
+                                           (0, "an end band beyond the target is never kept.")])
+def test_wrong_end_reach_is_caught(tmp_path, percent, note):
+    sources = broken_copy(tmp_path, "girth_logic.sv", "parameter int END_REACH_PERCENT  = 12",
+                          f"parameter int END_REACH_PERCENT  = {percent}", note)
+    _, output = simulate("tb_search", sources, tmp_path)
+    assert search_errors(output) > 0
+
+
 def test_search_without_walk_is_caught(tmp_path):
     sources = broken_copy(tmp_path, "girth_pkg.sv", "WALK_LIMIT           = 3;",
                           "WALK_LIMIT           = 0;", "the search never walks past its neighbour.")

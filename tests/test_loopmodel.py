@@ -77,6 +77,14 @@ def test_parameter_file_round_trip(tmp_path):
     assert again["pulse_up_fast"][:2] == pytest.approx([25.4417e-12, 275.7e-18], rel=1e-9, abs=0)
 
 
+def test_unmeasured_bands_round_trip(tmp_path):
+    params = typical()
+    params["band_f"] = [[0.0] * 3 if band % 2 else row for band, row in enumerate(params["band_f"])]
+    again = loopmodel.read_params(loopmodel.write_params(params, tmp_path / "params.txt"))
+    assert again == params
+    assert again["band_f"][1] == [0.0] * 3
+
+
 def test_missing_key_fails_in_python():
     params = typical()
     del params["leak_a"]
@@ -91,6 +99,8 @@ def test_missing_key_fails_in_python():
     ({"c2": float("nan")}, "not finite"),
     ({"rscale": 1.0}, "unknown parameters: rscale"),
     ({"corner": "t t"}, "one word"),
+    ({"vpre": 0.46}, "vpre = 0.46 V lies outside the VCTRL window"),
+    ({"vpre": 0.0}, "vpre = 0.0 V lies outside the VCTRL window"),
 ])
 def test_bad_parameter_fails_in_python(change, message):
     with pytest.raises(loopmodel.ModelError, match=message):
@@ -104,6 +114,8 @@ def test_bad_parameter_fails_in_python(change, message):
     (lambda text: re.sub(r"^pulse_up_fast .*\n", "", text, flags=re.M), "pulse_up_fast"),
     (lambda text: re.sub(r"^(pulse_dn .*) \S+$", r"\1", text, flags=re.M), "pulse_dn has 13"),
     (lambda text: text + "rscale 1\n", "unknown parameter rscale"),
+    (lambda text: re.sub(r"^vpre .*\n", "", text, flags=re.M), "vpre"),
+    (lambda text: re.sub(r"^vpre .*$", "vpre 0.5", text, flags=re.M), "outside the VCTRL window"),
 ])
 def test_bad_file_fails_to_read(tmp_path, edit, message):
     path = tmp_path / "params.txt"
@@ -132,6 +144,7 @@ def test_model_reads_a_good_file(tmp_path):
     (lambda text: re.sub(r"^(pulse_up .*) \S+$", r"\1", text, flags=re.M), "value 14 of pulse_up"),
     (lambda text: text + "rscale 1\n", "unknown parameter rscale"),
     (lambda text: text + "leak_a 1e-9\n", "given twice"),
+    (lambda text: re.sub(r"^vpre .*\n", "", text, flags=re.M), "parameter vpre missing"),
     (lambda text: re.sub(r"^(inj_error_s .*) \S+$", r"\1", text, flags=re.M),
      "value 32 of inj_error_s"),
     (lambda text: re.sub(r"^(inj_free_4g_s) (\S+) (\S+)", r"\1 \3 \2", text, flags=re.M),
@@ -336,6 +349,45 @@ def test_cold_lock_within_reason(tmp_path):
     assert 1.5 < value < 6.0
 
 
+def without_bands(params, bands):
+    """The parameters with the rows of some bands at 0 Hz, bands not measured."""
+    return params | {"band_f": [[0.0] * 3 if band in bands else row
+                                for band, row in enumerate(params["band_f"])]}
+
+
+def test_cold_lock_stops_at_a_band_not_measured(tmp_path):
+    # At N = 24 the search counts bands 16 and 24 below 6 GHz, and then band 28
+    params = typical(inj_reach_s=80e-12)
+    assert 1.5 < loopmodel.cold_lock_us(params, 24, tmp_path / "full") < 6.0
+    log = (tmp_path / "full/cold_n24/cold_n24.log").read_text()
+    assert "not measured" not in log
+    with pytest.raises(loopmodel.BandNotMeasured, match="band 28 not measured") as stop:
+        loopmodel.cold_lock_us(without_bands(params, range(28, 32)), 24, tmp_path / "cut")
+    assert stop.value.band == 28
+    log = (tmp_path / "cut/cold_n24/cold_n24.log").read_text()
+    assert log.startswith("band 28 not measured\n")
+
+
+def test_relock_stops_at_a_band_not_measured(tmp_path):
+    params = typical()
+    band, _ = loopmodel.band_for(params, 6e9)
+    with pytest.raises(loopmodel.BandNotMeasured) as stop:
+        loopmodel.relock_cycles(without_bands(params, [band]), 24, tmp_path, band=band)
+    assert stop.value.band == band
+
+
+def test_search_counts_at_vpre(tmp_path):
+    # Counted at the top of the window, the bands run faster than at its foot, so the search
+    # ends lower
+    bands = []
+    for vpre in (0.20, 0.45):
+        params = typical(inj_reach_s=80e-12, vpre=vpre)
+        loopmodel.cold_lock_us(params, 24, tmp_path / f"{vpre}")
+        log = (tmp_path / f"{vpre}/cold_n24/cold_n24.log").read_text()
+        bands.append(int(loopmodel.figure(log, "band")))
+    assert bands[0] > bands[1]
+
+
 def test_relock_droop_follows_the_leakage(tmp_path, monkeypatch):
     monkeypatch.setattr(loopmodel, "SETTLE_CYCLES", 2500)
     # After 2500 cycles the measured pulse laws leave VCTRL 0.16 mV short of its settled value,
@@ -443,11 +495,12 @@ def test_model_pump_counts_a_garbled_law_as_a_fault(tmp_path, change):
     assert faults > 0
 
 
-def test_relock_on_an_overridden_band_reads_only_that_band(tmp_path):
+def test_relock_on_an_overridden_band_skips_the_search(tmp_path):
+    # The ring runs on band 16 only until the override lands
     params = loopmodel.read_params(TYPICAL)
     band, _ = loopmodel.band_for(params, 6e9)
-    flat = params | {"band_f": [params["band_f"][band]] * loopmodel.BANDS}
-    cycles = loopmodel.relock_cycles(flat, 24, tmp_path, band=band)
+    both = without_bands(params, set(range(loopmodel.BANDS)) - {band, 16})
+    cycles = loopmodel.relock_cycles(both, 24, tmp_path, band=band)
     log = (tmp_path / "relock_n24" / "relock_n24.log").read_text()
     assert f"band = {band}\n" in log
     assert 0 < cycles <= 16

@@ -483,3 +483,29 @@ def test_tracking_figures_of_a_known_ring():
     low = next(row for row in found["rows"] if row["ratio"] == 16 and row["vctrl"] == 0.20)
     assert low["icp"] == pytest.approx(1.9e-6)
     assert len(pumpruns.tracking_table(found)) == 11
+
+
+# PRESET VOLTAGE
+
+def test_settled_preset_is_the_later_reading():
+    assert pumpruns.settled_preset(0.3441, 0.3444, 0.735) == pytest.approx(0.3444)
+
+
+@pytest.mark.parametrize("early, late, supply", [
+    (0.300, 0.344, 0.735),          # still rising
+    (0.344, 0.300, 0.735),          # still falling
+    (0.80, 0.80, 0.735),            # above the supply
+    (-0.01, -0.01, 0.735),          # below ground
+    (float("nan"), 0.344, 0.735),
+])
+def test_unsettled_or_impossible_preset_fails(early, late, supply):
+    with pytest.raises(MeasureError):
+        pumpruns.settled_preset(early, late, supply)
+
+
+def test_preset_deck_ties_vctrl_to_vpre(tmp_path):
+    corner = SimpleNamespace(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice")
+    deck = pumpruns.preset_deck(corner)
+    assert "xbias vpre pd fast icp0 icp1 icp2 vbn vbp vbnr vbpr iref vpre vdd 0 bias" in deck
+    assert "epd pd_drive 0 vdd 0 0" in deck
+    assert "meas tran late avg v(vpre)" in deck and 'echo "late = $&late"' in deck

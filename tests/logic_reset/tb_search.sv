@@ -5,6 +5,7 @@ module tb_search;
   localparam real REF_HALF_NS = 2.0;
   localparam real COUNT_STEP  = 1.0 / 64.0;   // one count of the final window
   localparam real FINE_REACH  = 0.04;
+  localparam real END_REACH   = 0.12;
 
   logic       ref_clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -98,11 +99,19 @@ module tb_search;
       below_range = band_error(speed, step, 0);    // positive: target under band 0
       above_range = band_error(speed, step, 31);   // negative: target over band 31
 
-      // Either outcome is allowed within one count of a limit.
-      must_fail = (below_range > COUNT_STEP) || (above_range < -COUNT_STEP)
-               || (nearest > FINE_REACH + COUNT_STEP);
-      must_pass = (below_range < -COUNT_STEP) && (above_range > COUNT_STEP)
-               && (nearest < FINE_REACH - COUNT_STEP);
+      // Beyond an end band that band must lie within the end reach, and between them the
+      // nearest within the fine reach. Either outcome is allowed within one count of a limit.
+      if (below_range > COUNT_STEP) begin
+        must_fail = below_range > END_REACH + COUNT_STEP;
+        must_pass = below_range < END_REACH - COUNT_STEP;
+      end else if (above_range < -COUNT_STEP) begin
+        must_fail = -above_range > END_REACH + COUNT_STEP;
+        must_pass = -above_range < END_REACH - COUNT_STEP;
+      end else begin
+        must_fail = nearest > FINE_REACH + COUNT_STEP;
+        must_pass = (below_range < -COUNT_STEP) && (above_range > COUNT_STEP)
+                 && (nearest < FINE_REACH - COUNT_STEP);
+      end
 
       runs++;
       if (dut.band_search.fail)

@@ -100,7 +100,7 @@ The sign-off report of a run is `build/signoff/girth/report.json`. The whole lis
 
 ## Logic
 
-The logic (`rtl/`, top `girth_logic`) runs on the 250 MHz reference. It calibrates the band, locks the loop, watches for loss of lock and runs the standby sequence by itself from reset. DIVCLK is counted by a 4-bit Gray counter in its own domain and handed to the reference domain through a two-flop synchroniser, so a stopped ring shows as a count that does not move. Yosys synthesises it to 985 generic cells with 135 flip-flops and no latches.
+The logic (`rtl/`, top `girth_logic`) runs on the 250 MHz reference. It calibrates the band, locks the loop, watches for loss of lock and runs the standby sequence by itself from reset. DIVCLK is counted by a 4-bit Gray counter in its own domain and handed to the reference domain through a two-flop synchroniser, so a stopped ring shows as a count that does not move. Yosys synthesises it to 1037 generic cells with 135 flip-flops and no latches (the synthesis of `tests/test_rtl_synth.py`).
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -151,7 +151,9 @@ The counter also returns to the cycle of the selected ratio by itself from any s
 | 9 | STANDBY | PD high, BAND and the held VCTRL kept |
 | 10 | WAKE | standby exit: PD low, EN and INJ together 3 cycles later, div_rstn one cycle after, TRACK 7 cycles after that |
 
-The band search is a successive approximation over five steps with windows of 16, 16, 32, 64 and 64 cycles, each after 4 settling cycles at VPRE. The neighbour across the target is then counted for 64 cycles and the nearer band wins. A 16-cycle window resolves only about 6%, so a first step near the target can keep a wrong bit. Where the code and its neighbour lie on the same side of the target, the search counts one more band towards it, up to three times. It fails (CAL_FAIL, injection off) at an end band, after the third walk, or where the chosen band's count misses the target by more than 4%.
+The band search is a successive approximation over five steps with windows of 16, 16, 32, 64 and 64 cycles, each after 4 settling cycles with VCTRL preset to VPRE. The neighbour across the target is then counted for 64 cycles and the nearer band wins. A 16-cycle window resolves only about 6%, so a first step near the target can keep a wrong bit. Where the code and its neighbour lie on the same side of the target, the search counts one more band towards it, up to three times.
+
+The walk stops at the ends of the bank. Where band 0 still counts above the target, or band 31 below it, that end band is kept if its count misses the target by at most 12% (7 counts of 64), because the far end of its VCTRL window is the only reach left. At the fast corner band 0 runs above 4.0 GHz at VPRE (about 1.3% at −40 °C and 10% at 125 °C), so N = 16 ends on band 0 there and acquisition pulls VCTRL below VPRE. The search fails (CAL_FAIL, injection off) where an end band misses by more than 12%, after the third walk, or where a band with the target between it and its neighbour misses by more than 4%.
 
 Loss of lock turns injection off, presets VCTRL and C1 and reruns acquisition. Two failed reacquisitions on one band rerun the band search, and a second failed search sets CAL_FAIL, so the sequencer never cycles without end. A standby exit from lock skips the 48-cycle phase gate. The ring restarts when EN reaches it and the counter when div_rstn does, and neither is retimed to REF, so the exit comes back in phase only when those edges arrive within a narrow delay after REF. The design does not set that delay yet, and at other delays the exit fails to confirm and the sequencer reacquires from a preset. If lock is not confirmed 48 cycles after the exit, the sequencer reacquires from a preset. A standby entered from any other state restarts the cold lock on exit.
 
@@ -160,6 +162,7 @@ Loss of lock turns injection off, presets VCTRL and C1 and reruns acquisition. T
 The model closes the loop around the logic in real-number SystemVerilog (`model/`), with each analog block as a module that reads like its equations. It takes every figure that sets its behaviour from block runs that the model bench makes on the schematic transistors at the same corner (`girth/model.py`), and nothing is carried from one bench or corner to another.
 
 - The ring runs at the frequency of its band, piecewise linear in VCTRL between the three measured points of each band, and returns from power-down with the measured bias restart time.
+- PRESET takes VCTRL and C1 to the VPRE measured at the corner and temperature.
 - Each injection moves the injected NODE rise and the rises after it by the measured single-injection curves (the rise's own advance and the lasting correction, both against the free-running timing error), so the injector saturates as the transistors do. β on each side is the small-signal slope of the same curve and feeds only the noise budget and the printed figures.
 - The divide-by-2 and counter are the transistors' twisted ring of six flip-flops, clocked on every second NODE rise, with the same select decode and the same gated inputs of flip-flops 3 and 5. DIVCLK is the inverse of the second flip-flop, and WIN opens at the NODE fall after q1 rises, so a false state or an NSEL change without a reset behaves as on the transistors.
 - The PFD is tri-state with a 30 ps reset. The pump delivers the charge that the transistor pump delivers for a pulse of each width behind the transistor PFD, at FAST low and high, scaled by the measured current of each ICP code.
@@ -174,7 +177,7 @@ The jitter figure is an estimate, not a simulated jitter, because ngspice device
 
 | Bench | What it runs |
 |---|---|
-| `model` | the block runs at the corner, then the model. Bias, ring_osc, pulse_gen and out_buffer with the real divider, counter and PFD on the taps, every run started from a supply ramp: every band at VCTRL = 0.20, 0.325 and 0.45 V, the bands and VCTRL for 4 and 6 GHz, and single injections from pulse_gen at both points (β on each side of the injector's zero, the zero against PREF, the pulse width, the correction curve and its reach). Then the pump currents at every ICP code, the pump's charge per pulse against the PFD's pulse width at FAST low and high, the held filter's leakage in standby, the bias restart time, and the pump path (PFD, pump, filter and bias from set PREF and NODE edges, FAST high, a 0.2 T phase step held for 60 cycles each way) against the model's. The model then runs a cold lock with the logic at every ratio and a relock after 10 µs of standby at N = 24 and 16, and the noise budget gives the jitter estimate. In the runs that the sign-off adds at −40 and 125 °C for the relock row, only the 6 GHz band, its injections, the pump, the leakage and the restart are measured, and the model holds that band by BAND_OVR |
+| `model` | the block runs at the corner, then the model. Bias, ring_osc, pulse_gen and out_buffer with the real divider, counter and PFD on the taps, every run started from a supply ramp: every band at VCTRL = 0.20, 0.325 and 0.45 V, the bands and VCTRL for 4 and 6 GHz, and single injections from pulse_gen at both points (β on each side of the injector's zero, the zero against PREF, the pulse width, the correction curve and its reach). Then the pump currents at every ICP code, the pump's charge per pulse against the PFD's pulse width at FAST low and high, the held filter's leakage in standby, the bias restart time, and the pump path (PFD, pump, filter and bias from set PREF and NODE edges, FAST high, a 0.2 T phase step held for 60 cycles each way) against the model's. VPRE is read from the bias in one ring run at mid-window. The model then runs a cold lock with the logic at every ratio and a relock after 10 µs of standby at N = 24 and 16, and the noise budget gives the jitter estimate. In the runs that the sign-off adds at −40 and 125 °C for the relock row, only VPRE, the 6 GHz band, its injections, the pump, the leakage and the restart are measured, and the model holds that band by BAND_OVR. At the fast corner those runs also make a cold lock with band search at N = 16. Its band table is measured band by band as the search asks for each one, and the single injections at 4 GHz are taken on the band that the search chose |
 | `tracking` | a band search at mid-window for every ratio, Kvco at both window ends of each ratio's band, the pump currents at every code, then the −3 dB bandwidth of the tracking loop's closed-loop phase transfer at every ratio and window end |
 | `logic` | the self-checking logic bench around the model, with the typical parameter set of `tests/cases/model_tt.txt`, and the Icarus reset test of the logic |
 | `phase_sampler` | the phase sampler driven from PREF, NODE and WIN edges through real drivers at the 4 and 6 GHz points of the corner, the windowed NODE rise swept against PREF and OK read at the next REF edge: the thresholds on each side as a share of the period, the verdict with no windowed rise, with a rise a period off and with EN low, and how long OK holds after the REF read |

@@ -144,6 +144,8 @@ All runs below are plain ngspice decks on the schematic transistors of the ring,
 - **Relock at ff and 125 °C.** The model's relock after 10 µs of standby took 795 cycles against 16 at ff and 125 °C, while it took 5 to 7 cycles at ss (−40 and 125 °C), ff (−40 °C) and tt (125 °C) (`signoff sim` model runs at ss and ff, the runs the sign-off adds at those temperatures). After 100 µs in lock the injected edge already sat 7.4 ps early of the injector's zero, because at ff and 125 °C the pump's balance lies that far from the zero (the zero is 2.37 ps after PREF and the pulse only 0.114 of the period). The held VCTRL rose 0.36 mV in standby (−2.05 nA of leakage, mostly the hold switch at 0.20 V), a drift of about 1.15 ps a cycle, so after the exit injection held the edge at −11.8 ps, beyond the 10 ps relock criterion, and the tracking loop took about 795 cycles to bring it inside. The offset between the pump's balance and the injector's zero at every corner and temperature is the cause to mend, not the relock sequence.
 - **Cold lock at ss.** The model's cold lock took 5.42 µs at ss and N = 20 against 4 µs, and 4.67, 4.71 and 3.81 µs at N = 18, 22 and 24 (`signoff sim` model run at ss), while tt took at most 3.74 µs and ff 2.83 µs. Acquisition, with FAST high and injection off, took 4.06 µs of it at N = 20. The band search chose band 25, 2.6% below 5 GHz at mid-window, so VCTRL had to move 33 mV, and while it moved the phase slipped by up to 2 ns. The frequency settled within about 0.4 µs, but the overdamped FAST loop then removed the phase error only at the rate of its zero, R1·C1 = 1.1 µs at ss, from 1 ns to the quarter period of 50 ps over 3.4 µs. Releasing the divider on a reference edge at the start of acquisition (attempt, not kept) changed nothing at N = 20 and took N = 16 from 2.18 to 3.01 µs, because the slip comes after the release. A phase alignment once the frequency has settled, or a smaller R1·C1 while FAST is high, is the next step.
 - **Bias noise, the jitter row.** The noise budget puts the integrated jitter at 8.60, 8.84 and 6.23 ps at tt, ss and ff against 4 ps (model bench, clean-clone CI run of 8f48e2a), 5.9 to 8.4 ps of it from the bias cell's noise on VBN and VBP. At tt the bias term's power comes 49% from the VBP diode N15, 13% from R4, 10% from N23, 8% from N17 and 7% from N18, and the PTAT loop's positive feedback raises the impedance at VBP from 3.3 to 4.1 kΩ, so it amplifies every source. A design study in a scratch tree, not applied to the product, found that scaling the ring-current part of the bias k times at the same current density (resistors by 1/k) cuts the bias term by √k with VBN and VBP unchanged (7.52 ps at k = 1, 3.79 at 4, 2.24 at 12, tt). At k = 16 (N15, N16, N21 240 fins, N17, N23 64, N24 1024, N19 256, N20, N25 64, N42 32, R3 2.875 kΩ, R4 425 Ω) the estimate was 3.19, 3.62 and 2.55 ps, but the quieter lines let the ring run 1.4% slower at 4 GHz at ss, −40 °C and 0.665 V, which took the 4 GHz margin on the second supply and temperature diagonal to −2.9 mV at tt and −9.7 mV at ss (attempt 1). Moving PTAT share to the supply share (N18 18 fins, R4 485 Ω) gave 3.17, 3.55 and 2.49 ps with margins of +0.5, −0.1 and +29.7 mV (attempt 2), and N18 19 fins with R4 520 Ω gave 3.11, 3.52 and 2.38 ps, margins of +1.9, +5.0 and +32.4 mV, pushing of 16.4, 21.5 and 25.6 %/V, restart errors within 0.0111% and a bias of 0.58 mW at tt (attempt 3, scratch runs of the noise budget, the drift and restart benches and a second-diagonal study script). The base circuit itself misses that 4 GHz diagonal at ss (−9.3 mV), which the drift bench does not yet check. Attempt 3 is not in the product, because the ring, loop, offset, standby and model benches have not run on it, and its noise decks at ff need `itl1=500` to converge.
+- **Band search at the bottom of the bank.** At the fast corner band 0 already runs above 4.0 GHz at VPRE, 4.050 GHz at −40 °C and 4.392 GHz at 125 °C, so at N = 16 the last SAR step and the neighbour step both counted above the target, the walk could not go below band 0, and the search ended in CAL_FAIL, although band 0 reaches 4.0 GHz inside the window (0.327 V at −40 °C, 0.237 V at 125 °C). The model missed it because its bias held VPRE at 0.325 V, where band 0 at −40 °C read 3.996 GHz, and its runs at 125 °C held the 6 GHz band by BAND_OVR. With VPRE read from the bias at each corner and temperature (0.3444 V at ff and −40 °C, 0.3482 V at 125 °C) and a cold lock at N = 16 at 125 °C on the bands that its search asked for, the present search failed at both temperatures (`search_failed`, the run's 20 µs bound; the model runs of `signoff sim` model at ff on this revision's parameter files, rerun with the search before the repair). The search now keeps an end band whose count misses the target by at most 12% (7 counts of 64), which gives band 0 locked at 0.327 V in 2.71 µs at −40 °C and at 0.238 V in 3.97 µs at 125 °C (same runs), while a band 16% beyond still ends in CAL_FAIL (logic bench). The ring model also starts only once BAND is known, because it could start on an unknown band for a moment after reset.
+- **VPRE read over the supply ramp.** The first reading of VPRE came from a ring run 2.7 ns long and gave 0.117 V at ff and −40 °C and 0.277 V at 125 °C, which the model refused as outside the window (`signoff sim` model at ff). The buffer's gate settles within 20 ns of the supply ramp, so VPRE is now read from the bias alone, with VCTRL on VPRE, between 60 and 80 ns, and a reading that still moves by 0.5 mV fails. It gives 0.3283 V at tt, 0.3140 V at ss, 0.3444 V at ff and −40 °C and 0.3482 V at ff and 125 °C.
 
 ## Behavioural blocks
 
