@@ -224,7 +224,7 @@ The clean-clone `.ci/run` of 8f48e2a, with an empty HOME, took 1751 s of wall ti
 | `rtl/` | The logic in SystemVerilog, top `girth_logic`, with its compile order in `girth_logic.f` |
 | `model/` | Real-number SystemVerilog models of the analog blocks and the loop that wires them for the logic |
 | `tb/` | The self-checking logic bench and the model's cold lock, relock and phase-step runs |
-| `benches/` | ngspice decks: `phase_sampler`, `window`, `ratio_change`, `filter`, `standby`, `bias_restart`, `pump`, and the behavioural loop |
+| `benches/` | ngspice decks: `phase_sampler`, `window`, `ratio_change` (with the tap drivers and divider loads of `divider_loads.sp`, which both share), `filter`, `standby`, `bias_restart`, `pump`, and the behavioural loop |
 | `girth/` | The command benches (`model.py` for the model and tracking benches, `loopbench.py`, `offset.py`, `drift.py`, `logicbench.py`), the block runs they share (`ringruns.py`, `pumpruns.py`), the model's equations (`loopmodel.py`, `tracking.py`, `spurterms.py`, `noise.py`), their ngspice runner and the measurements |
 | `tools/wireload.py` | Adds the estimated local wire load to every internal net of a netlist |
 | `tools/bench_times.py` | Prints the wall and CPU time of every bench run after a sign-off run, as CI does |
