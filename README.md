@@ -18,7 +18,7 @@ REF ─► pulse_gen ─ PULSE ────────────────�
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of revision 8f48e2a (the CI run), with an empty HOME, whose `signoff run signoff/girth.toml` ran every bench at every corner. "Transistors" are the schematic transistors with the estimated wire loads, at the corner's own supply and temperature (tt 0.70 V and 25 °C, ss 0.665 V and 125 °C, ff 0.735 V and −40 °C) unless the row gives another temperature. "Model" is the real-number model fed from the transistor block runs of the same bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise, not a simulated jitter. Figures in bold miss their limit and stand in `signoff/pending`, with their attempts in `doc/failures.md`.
+Every figure below comes from the clean-clone `.ci/run` of revision c790365 (the CI run), with an empty HOME, whose `signoff run signoff/girth.toml` ran every bench at every corner. "Transistors" are the schematic transistors with the estimated wire loads, at the corner's own supply and temperature (tt 0.70 V and 25 °C, ss 0.665 V and 125 °C, ff 0.735 V and −40 °C) unless the row gives another temperature. "Model" is the real-number model fed from the transistor block runs of the same bench at the same corner. The jitter is an estimate from simulated sensitivities and device noise, not a simulated jitter. Figures in bold miss their limit and stand in `signoff/pending`, with their attempts in `doc/failures.md`.
 
 | Figure | tt | ss | ff | Limit | Run and source |
 |---|---|---|---|---|---|
@@ -28,6 +28,8 @@ Every figure below comes from the clean-clone `.ci/run` of revision 8f48e2a (the
 | Least fine range (%) | 16.8 | 16.7 | 11.9 |  | model bench block runs, transistors |
 | Band and VCTRL for 6 GHz | 25, 0.332 V | 30, 0.311 V | 17, 0.331 V | VCTRL 0.20 to 0.45 V | model bench block runs, transistors |
 | Band and VCTRL for 4 GHz | 14, 0.317 V | 20, 0.319 V | 0, 0.326 V | VCTRL 0.20 to 0.45 V | model bench block runs, transistors |
+| Band searched at N = 16 and the VCTRL of lock | 14, 0.317 V | 20, 0.318 V | 0, 0.327 V; at 125 °C 0, 0.238 V | VCTRL 0.20 to 0.45 V | model bench, model on transistor block runs |
+| VPRE, own temperature and at −40 and 125 °C (V) | 0.328; 0.328, 0.331 | 0.314; 0.311, 0.314 | 0.344; 0.344, 0.348 |  | model bench, transistors |
 | Kvco at 6 and 4 GHz (GHz/V) | 5.14, 3.95 | 4.18, 3.55 | 5.51, 4.06 |  | model bench block runs, transistors |
 | Pulse width at 6 and 4 GHz (share of the period) | 0.164, 0.161 | 0.138, 0.166 | 0.147, 0.141 | 0.12 to 0.18 | model bench block runs, transistors |
 | β late and early at 6 GHz, single injections | 0.282, 0.439 | 0.276, 0.350 | 0.308, 0.461 | 0.25 to 0.5 | model bench block runs, transistors |
@@ -40,9 +42,10 @@ Every figure below comes from the clean-clone `.ci/run` of revision 8f48e2a (the
 | Bias restart to within 0.06% (ns) | 3.14 | 3.11 | 2.35 | 12 (three cycles) | model bench block runs, transistors |
 | Pump path against the model, NODE early and late (%) | 1.58, 5.87 | 1.58, 6.18 | 1.63, 1.70 | at most 20 (own row) | model bench, transistors and model |
 | Tracking bandwidth, worst ratio and window end (MHz) | 1.468 | 1.339 | 1.567 | at most 2 | tracking bench, model from transistor block runs |
-| Cold lock, worst of N = 16 to 24 (µs) | 3.74 | **5.42** | 2.83 | at most 4 | model bench, model |
-| Cold lock at N = 16, 18, 20, 22, 24 (µs) | 2.52, 3.66, 3.71, 3.74, 3.57 | 2.18, 4.67, 5.42, 4.71, 3.81 | 2.73, 2.67, 2.65, 2.78, 2.83 |  | model bench, model |
-| Relock after 10 µs of standby at −40 and 125 °C, N = 24 (cycles) | 6, 6 | 5, 6 | **7, 795** | at most 16 | model bench at −40 and 125 °C, model |
+| Cold lock, worst of N = 16 to 24 (µs) | 3.67 | **5.27** | 3.08 | at most 4 | model bench, model |
+| Cold lock at N = 16, 18, 20, 22, 24 (µs) | 3.67, 3.37, 3.59, 3.42, 3.24 | 3.48, 5.27, 4.37, 2.15, 2.06 | 2.72, 2.85, 1.80, 3.08, 2.65 |  | model bench, model |
+| Cold lock at N = 16 at 125 °C, band table of that temperature (µs) |  |  | 3.97 | at most 4 (own row) | model bench at 125 °C, model |
+| Relock after 10 µs of standby at −40 and 125 °C, N = 24 (cycles) | 6, 6 | 5, 6 | **7, 793** | at most 16 | model bench at −40 and 125 °C, model |
 | Relock at the corner's own temperature, N = 24 and 16 (cycles) | 6, 13 | 6, 10 | 7, 14 | at most 16 | model bench, model |
 | Random jitter, 10 kHz to 100 MHz at 6 GHz (ps rms, estimate) | **8.60** | **8.84** | **6.23** | at most 4 (stretch 3) | model bench noise budget, estimate |
 | Jitter estimate by source: ring, bias, filter R1, reference, pump (ps) | 2.50, 8.22, 0.25, 0.12, 0.04 | 2.81, 8.38, 0.23, 0.12, 0.03 | 1.93, 5.91, 0.23, 0.13, 0.05 |  | model bench noise budget, estimate |
@@ -50,14 +53,15 @@ Every figure below comes from the clean-clone `.ci/run` of revision 8f48e2a (the
 | Supply pushing at 6 GHz, frozen band (%/V) | 0.44 | 11.20 | 3.40 | at most 30 | drift bench, transistors |
 | NODE·WIN rises per reference cycle, N = 16 and 24 | 1, 1 | 1, 1 | 1, 1 | exactly 1 | window bench, transistors |
 | Least WIN margin against NODE (T) | 0.398 | 0.362 | 0.426 | at least 0.25 | window bench, transistors |
+| WIN and DIVCLK periods off 24 after NSEL moves from N = 16 and 18 to 24 with no divider reset | 0, 0 | 0, 0 | 0, 0 | 0 (own row) | ratio_change bench, transistors |
 | Locked at N = 24, ten transistor cycles after a 0.2 T step | 1 | 1 | 1 | 1 | loop bench, transistors |
-| Error of the injected edge in the last transistor cycle (ps) | 3.08 | 2.76 | 2.69 | within 10 | loop bench, transistors |
-| Reference spur, largest line at k·fref for k = 1 to 12 (dBc) | −52.08 | −53.37 | −49.94 | at most −32 | loop bench, transistors |
-| Spur at fref and at 2·fref (dBc) | −52.08, −53.87 | −53.37, −59.65 | −49.94, −53.54 |  | loop bench, transistors |
+| Error of the injected edge in the last transistor cycle (ps) | 3.14 | 2.76 | 2.70 | within 10 | loop bench, transistors |
+| Reference spur, largest line at k·fref for k = 1 to 12 (dBc) | −52.10 | −53.36 | −50.00 | at most −32 | loop bench, transistors |
+| Spur at fref and at 2·fref (dBc) | −52.10, −54.05 | −53.36, −59.65 | −50.00, −53.57 |  | loop bench, transistors |
 | Spread of the mean output period over a reference cycle (ps) | 0.95 | 0.82 | 1.05 |  | loop bench, transistors |
-| Power of all analog blocks (mW) | 0.668 | 0.598 | 0.814 | at most 6.5 at tt (stretch 5) | loop bench, transistors |
-| Model against transistors on the 0.2 T step (%) | 3.86 | 9.93 | 2.16 | at most 20 | loop bench, model and transistors |
-| β late and early from single injections, and early from the step | 0.276, 0.443, 0.356 | 0.283, 0.341, 0.296 | 0.314, 0.458, 0.344 | 0.25 to 0.5 | loop bench, transistors |
+| Power of all analog blocks (mW) | 0.668 | 0.598 | 0.815 | at most 6.5 at tt (stretch 5) | loop bench, transistors |
+| Model against transistors on the 0.2 T step (%) | 4.04 | 9.91 | 2.24 | at most 20 | loop bench, model and transistors |
+| β late and early from single injections, and early from the step | 0.276, 0.443, 0.356 | 0.283, 0.341, 0.297 | 0.314, 0.458, 0.345 | 0.25 to 0.5 | loop bench, transistors |
 | Static phase offset, worst of 20 mismatch seeds (ps) | 16.58 | 28.57 | 14.84 | at most 30 (aim 20) | offset bench, transistors |
 | Spur terms against each seed's on-time difference (ps) | **5.50** | **10.99** | **4.42** | at most 3 | offset bench, model and transistors |
 | Spur from the worst seed's offset (dBc) | −20.0 | −15.3 | −21.0 | at most −32 (stretch) | offset bench, transistors |
@@ -75,7 +79,7 @@ Every figure below comes from the clean-clone `.ci/run` of revision 8f48e2a (the
 The rows that miss are these:
 
 - The jitter estimate is set by the bias cell's noise on VBN and VBP, which the plan's budget left out. The ring alone comes to 1.9 to 2.8 ps. The bias cell needs a design change for this row: a bias scaled 16 times at the same current density estimated 3.1 to 3.5 ps in a scratch study, which is not in the product yet (`doc/failures.md`).
-- Cold lock misses at ss, where acquisition takes about 4 µs at N = 20. The phase slipped while VCTRL slews to its band's target is removed by the overdamped FAST loop only at its R1·C1 rate (1.1 µs at ss).
+- Cold lock misses at ss, where it takes 5.27 µs at N = 18 and 4.37 µs at N = 20. The phase slipped while VCTRL slews to its band's target is removed by the overdamped FAST loop only at its R1·C1 rate (1.1 µs at ss).
 - Relock misses at ff and 125 °C. In lock the injected edge already sits 7.4 ps early of the injector's zero there, and the held VCTRL's rise in standby adds about 4 ps, so injection alone holds the output just beyond the 10 ps criterion until the tracking loop pulls it back.
 - The two spur terms miss the pump's on-time difference because each mirror's source node delivers a tail of charge after its switch opens. Three attempts are recorded, and the best (terms divided by the measured charge gain) reads 3.2 and 4.4 ps at tt and ss.
 - The preset of VCTRL stays at 0.496 µs at ss and −40 °C, as before.
@@ -153,7 +157,7 @@ The counter also returns to the cycle of the selected ratio by itself from any s
 
 The band search is a successive approximation over five steps with windows of 16, 16, 32, 64 and 64 cycles, each after 4 settling cycles with VCTRL preset to VPRE. The neighbour across the target is then counted for 64 cycles and the nearer band wins. A 16-cycle window resolves only about 6%, so a first step near the target can keep a wrong bit. Where the code and its neighbour lie on the same side of the target, the search counts one more band towards it, up to three times.
 
-The walk stops at the ends of the bank. Where band 0 still counts above the target, or band 31 below it, that end band is kept if its count misses the target by at most 12% (7 counts of 64), because the far end of its VCTRL window is the only reach left. At the fast corner band 0 runs above 4.0 GHz at VPRE (about 1.3% at −40 °C and 10% at 125 °C), so N = 16 ends on band 0 there and acquisition pulls VCTRL below VPRE. The search fails (CAL_FAIL, injection off) where an end band misses by more than 12%, after the third walk, or where a band with the target between it and its neighbour misses by more than 4%.
+The walk stops at the ends of the bank. Where band 0 still counts above the target, or band 31 below it, that end band is kept if its count misses the target by at most 12% (7 counts of 64), because the far end of its VCTRL window is the only reach left. At the fast corner band 0 runs above 4.0 GHz at VPRE (4.07 GHz at −40 °C and 4.41 GHz at 125 °C in the model's band tables of the CI run), so N = 16 ends on band 0 there, and acquisition pulls VCTRL from VPRE down to 0.327 and 0.238 V. The search fails (CAL_FAIL, injection off) where an end band misses by more than 12%, after the third walk, or where a band with the target between it and its neighbour misses by more than 4%.
 
 Loss of lock turns injection off, presets VCTRL and C1 and reruns acquisition. Two failed reacquisitions on one band rerun the band search, and a second failed search sets CAL_FAIL, so the sequencer never cycles without end. A standby exit from lock skips the 48-cycle phase gate. The ring restarts when EN reaches it and the counter when div_rstn does, and neither is retimed to REF, so the exit comes back in phase only when those edges arrive within a narrow delay after REF. The design does not set that delay yet, and at other delays the exit fails to confirm and the sequencer reacquires from a preset. If lock is not confirmed 48 cycles after the exit, the sequencer reacquires from a preset. A standby entered from any other state restarts the cold lock on exit.
 
@@ -212,7 +216,7 @@ make test           # netlists from the schematics, then the unit tests
 
 `.ci/run` installs what the project uses, builds every netlist, runs `make test`, then `signoff run signoff/girth.toml` whole, prints the wall and CPU time of every bench run, and prints `signoff/pending`.
 
-The clean-clone `.ci/run` of 8f48e2a, with an empty HOME, took 1751 s of wall time in the sign-off on 8 cores and 192.9 min of CPU (191 min 57 s user, 58 s system), against aims of 30 min and 180 min; the CPU aim is missed and stands in `signoff/pending`. A scratch study of the bias ran beside it on one or two cores, so the wall time may read a little long. The CPU of each bench run, at tt, ss and ff: loop 1283, 1211 and 1333 s; model 1010, 977 and 1094 s, and 259 to 308 s for each of the six runs that the sign-off adds at −40 and 125 °C for the relock row; offset 382, 370 and 392 s; tracking 183, 160 and 235 s; drift 136, 94 and 124 s; window 82, 67 and 104 s; phase_sampler 55, 47 and 58 s; restart 47 to 55 s for each of its six runs; filter 9 to 10 s for each of its three; standby 38 s; logic 23 s. Against the CI run of 66e041d (180.7 min) the ring bench (2461 s) is gone into the model bench, the loop bench fell by 1021 s in all because the settling ring takes β from single injections instead of two whole-loop fit runs, and the offset bench fell by 297 s because the group study is now `make offset-groups`. The model, tracking, logic and phase sampler benches are new. ngspice's own transient time is elapsed time, so the command benches count each run's CPU from its reaped process.
+The clean-clone `.ci/run` of c790365, with an empty HOME, took 2109 s of wall time in the sign-off on 8 cores and 266.1 min of CPU (264 min 47 s user, 1 min 19 s system), against aims of 30 min and 180 min. Both aims are missed and stand in `signoff/pending`. The CPU of each bench run, at tt, ss and ff: loop 1701, 1612 and 1754 s; model 1328, 1258 and 1413 s, and 337 to 424 s for five of the six runs that the sign-off adds at −40 and 125 °C, 676 s for the run at ff and 125 °C with its cold lock at N = 16; offset 505, 473 and 517 s; tracking 210, 184 and 278 s; ratio_change 179, 131 and 206 s; drift 185, 135 and 165 s; window 100, 74 and 134 s; phase_sampler 70, 63 and 82 s; restart 70 to 81 s for each of its six runs; filter 10 to 13 s for each of its three; standby 47 s; logic 45 s. Against the CI run of 8f48e2a (192.9 min) the benches whose circuits and runs did not change (restart, phase_sampler, offset, drift, loop) took 20 to 40% more CPU each, so most of the rise is the machine, not the work. The new parts are the ratio_change bench (516 s in all), the cold lock at N = 16 at ff and 125 °C (about 340 s) and the logic bench's new cases (about 22 s). ngspice's own transient time is elapsed time, so the command benches count each run's CPU from its reaped process.
 
 ## Layout
 
