@@ -200,11 +200,17 @@ def measured_cold_lock(corner, params, table, folder, ratio):
     return value, loopmodel.last_log(folder, f"cold_n{ratio}")
 
 
+def searched_band(log):
+    """The band that a cold lock's first search chose, or None where it printed none."""
+    found = re.findall(r"^searched_band = (\d+)$", log, re.MULTILINE)
+    return int(found[0]) if found else None
+
+
 def show_lock_point(log, ratio):
     """The band that a cold lock's search chose and the VCTRL it locked at, where it locked."""
-    searched = re.findall(r"^searched_band = (\d+)$", log, re.MULTILINE)
+    band = searched_band(log)
     locked = re.findall(r"^vctrl_v = (\S+)$", log, re.MULTILINE)
-    show(f"search_band_n{ratio}", int(searched[0]) if searched else -1)
+    show(f"search_band_n{ratio}", -1 if band is None else band)
     if locked:
         show(f"lock_vctrl_n{ratio}", float(locked[0]))
 
@@ -213,15 +219,14 @@ def bank_end_cold_lock(corner, params, table, folder):
     """Cold lock at N = 16 on this temperature's band table, with single injections at 4 GHz
     from the band that the search picks."""
     first, log = measured_cold_lock(corner, params, table, folder, 16)
-    searched = re.findall(r"^searched_band = (\d+)$", log, re.MULTILINE)
-    if not searched:
+    band = searched_band(log)
+    if band is None:
         if not re.search(r"^search_failed$", log, re.MULTILINE):
             raise loopmodel.ModelError("the N = 16 cold lock printed no band search result")
         show("cold_lock_n16_us", first)
         show("bands_measured_n16", len(table))
         show_lock_point(log, 16)
         return
-    band = int(searched[0])
     vctrl = drift.vctrl_for(zip(loopmodel.WINDOW, table[band]), TARGETS[16])
     show("vctrl_4g", vctrl)
     params.update(four_gigahertz(ringruns.injections(corner, band, vctrl, TARGETS[16])))

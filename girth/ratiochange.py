@@ -36,9 +36,8 @@ def change_time(time, nsel, supply):
     return float(rises[0])
 
 
-def windowed_rises(time, node, win, supply):
-    """Times (s) of the NODE rises at which WIN is high."""
-    rises = measure.crossings(time, node, supply / 2, "rise")
+def windowed_rises(rises, time, win, supply):
+    """The NODE rise times (s) at which WIN is high."""
     return rises[np.interp(rises, time, win) > supply / 2]
 
 
@@ -61,7 +60,7 @@ def case_figures(waves, supply, shift):
         raise measure.MeasureError(f"{rises.size} NODE rises in the run")
     period = float(np.median(np.diff(rises)))
     change = change_time(time, waves["v(nsel2)"], supply)
-    windows = windowed_rises(time, node, waves["v(win)"], supply)
+    windows = windowed_rises(rises, time, waves["v(win)"], supply)
     before = windows[windows < change]
     if before.size == 0:
         raise measure.MeasureError("no windowed NODE rise before NSEL moves")
@@ -130,8 +129,7 @@ def sweep(run, folder, supply, workers):
         ratio, shift = case
         name = f"n{ratio}_s{shift}"
         place, _ = spice.run_deck(folder, name, case_deck(deck, cells, ratio, shift))
-        waves = measure.read_wrdata(place / data_name(ratio, shift), COLUMNS)
-        return case_figures(waves, supply, shift)
+        return measure_cases(place, supply, [case])[case]
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return dict(zip(cases, pool.map(one, cases)))
